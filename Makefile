@@ -1,0 +1,42 @@
+# JEWIL: build, lint and sign off. `make test` is what CI runs (see README.md).
+SHELL := /bin/bash
+PYTHON ?= python3
+RTL := rtl/jw_track.sv
+BUILD := build
+
+.PHONY: all rtl lint unit test loop signoff pending clean
+
+all: rtl lint
+
+# The logic: compiled by Icarus and linted by Verilator (both must be clean).
+rtl: $(BUILD)/rtl/jw_track.vvp
+$(BUILD)/rtl/jw_track.vvp: $(RTL) benches/tb/jw_loop_top.sv
+	mkdir -p $(BUILD)/rtl
+	verilator --lint-only -Wall $(RTL)
+	iverilog -g2012 -o $@ $(RTL)
+
+# The analog netlists: wire loads, delvtrand, nothing ideal inside or between the blocks.
+lint:
+	$(PYTHON) benches/lint_netlist.py analog
+
+# Unit tests of the measurement code, the lint and the co-simulation bridge.
+unit:
+	$(PYTHON) -m pytest -q tests/unit
+
+# The main job: the closed loop at the typical corner, printing its figures.
+loop: rtl
+	signoff sim signoff/jewil.toml loop --corner tt
+
+# The whole sign-off run; its last line is the verdict.
+signoff: rtl lint
+	signoff run signoff/jewil.toml
+
+pending:
+	@echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# The test command: everything built from source, every test, then the sign-off run, whole.
+test: rtl lint unit pending
+	signoff run signoff/jewil.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,40 @@
+* jw_core: the JEWIL analog core. Places leaves and the ring parent only; every net here is an output
+* of a leaf, which carries that net's wire load.
+*
+* Phases: the ring's stage k drives Pk (OUTP) and Nk (OUTN); rising edges come in the order
+* P0 N1 P2 N3 N0 P1 N2 P3, one stage delay (T/8) apart, so PH0..PH7 are buffered in that order.
+* Phase 0 (PH0) is stage 0's OUTP; at lock it falls at d1, the middle of the injection window.
+*
+* Ports:
+*   VDD VSS            supply (VDD also feeds the phase buffers and the divider)
+*   REF                reference input, 250 MHz, from the bench's kit inverters
+*   INJEN              injection enable (logic: inj_en)
+*   ARM                ring release (logic: stop_arm); low holds the ring stopped
+*   OE                 phase-buffer enable (logic: out_en), glitch-free in each buffer
+*   DIVRSTB            divider reset, active low (logic: div_rst)
+*   B0..B4 F0..F10     band and fine codes (logic, registered on clk_ref's falling edge)
+*   N0..N4             division ratio (logic: n_div)
+*   PH0..PH7           the eight phases, each into a fanout-of-four load outside the core
+*   CLKREF             the buffered reference, to the logic (clk_ref)
+*   BBLATE             the bang-bang sampler's decision, 1 = ring late (to the logic)
+*   DIVOUT             the divided clock, to the logic (div_out)
+.subckt jw_core VDD VSS REF INJEN ARM OE DIVRSTB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
++ N0 N1 N2 N3 N4 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 CLKREF BBLATE DIVOUT
+xbias VDD VSS VDDR VDDP jw_bias
+xrefbuf VDD VSS REF CLKREF jw_refbuf
+xpulse VDD VSS VDDP CLKREF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
++ UP DN UPB DNB SCLK REL jw_pulse
+xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL
++ RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
+* The sampler sees stage 3 through its taps at SCLK = d0: BBLATE = 1 while stage 3 has not yet crossed.
+xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
+xdiv VDD VSS TP0 DIVRSTB N0 N1 N2 N3 N4 DIVOUT jw_div
+xph0 VDD VSS RP0 OE PH0 jw_buf
+xph1 VDD VSS RN1 OE PH1 jw_buf
+xph2 VDD VSS RP2 OE PH2 jw_buf
+xph3 VDD VSS RN3 OE PH3 jw_buf
+xph4 VDD VSS RN0 OE PH4 jw_buf
+xph5 VDD VSS RP1 OE PH5 jw_buf
+xph6 VDD VSS RN2 OE PH6 jw_buf
+xph7 VDD VSS RP3 OE PH7 jw_buf
+.ends jw_core

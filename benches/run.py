@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""JEWIL benches, run by signoff as command benches: `python3 benches/run.py MODE`.
+
+Mode loop: the closed loop at N = 16, 4 GHz, every analog block as transistors (jw_core from
+$SIGNOFF_NETLIST and the parents in analog/top), the tracking filter's RTL in the loop through d_cosim
+on Icarus, bridged through kit inverters. Steps, all on the same deck:
+  1. free-running runs, injection off, to find the band and the null fine code (the code whose
+     free-running frequency is N * fref);
+  2. one free-running run at the preset code (null + 8 LSB), which also gives the ring's phase against
+     the injection window, so that the lock run starts with a 90 degree output phase error;
+  3. the lock run: acquisition gear, then tracking gear, then 16 measured reference cycles.
+Figures print as `name = value`. Any simulation error or abort fails the bench (exit code 1).
+"""
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import cosim  # noqa: E402
+import kit  # noqa: E402
+import measure  # noqa: E402
+
+FREF = 250e6
+N_DIV = 16
+T_REF = 1 / FREF
+FINE_BITS, BAND_BITS = 11, 5
+FINE_MAX = 2**FINE_BITS - 1
+PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code (architecture: figures, loop.locked)
+PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
+ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
+SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote (model: A = 12, T = 8 lock from beta 0.5)
+TSTEP = 3e-12  # trap; the null code and the lock run use the same step, so they agree
+FREE_STOP = 3.5e-9  # a free run: 1.2 ns of start-up, then the periods measured
+FREE_SETTLE = 1.2e-9
+REF_START_FREE = 1.0e-9
+VDDR_START = {"tt": 0.63, "ss": 0.60, "ff": 0.66}  # the ring supply's first guess; each run measures it
+KIT_CELLS = ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL", "TIEHIx1_ASAP7_75t_SL", "TIELOx1_ASAP7_75t_SL"]
+FO4_CELL = "INVx1_ASAP7_75t_SL"  # four of these on each phase: four times the phase buffer's output stage
+PHASE_NODES = [f"ph{k}" for k in range(8)]
+REF_RISE = 30e-12  # the reference source's edges, before the two kit inverters sharpen them
+D1_NODE = "xcore.xpulse.d1"  # the replica's middle tap: the boundary between the UP and DN halves
+
+
+class BenchError(RuntimeError):
+    """A simulation failed, aborted or gave nothing to measure: the bench fails."""
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+
+    @classmethod
+    def from_env(cls):
+        try:
+            env = os.environ
+            return cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                       pathlib.Path(env["SIGNOFF_HEADER"]), pathlib.Path(env["SIGNOFF_NETLIST"]),
+                       pathlib.Path(env["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+class Loop:
+    """The loop deck and its runs."""
+
+    def __init__(self, corner):
+        self.c = corner
+        self.kit = corner.folder / "kit_cells.sp"
+        self.kit.write_text(kit.cells_text(KIT_CELLS))
+
+    # ---- the deck -------------------------------------------------------------------------------
+    def common(self, title):
+        c = self.c
+        return [f"* {title} at {c.name}",
+                f".include {c.header}",
+                f".include {c.netlist}",
+                f".include {ROOT}/analog/top/jw_ring.sp",
+                f".include {ROOT}/analog/top/jw_core.sp",
+                f".include {self.kit}",
+                ".option method=trap klu",  # KLU: three times the sparse solver's speed on this deck
+                # the IP's supply; the FO4 loads and the bench's drivers each on a supply of their own
+                "Vdd vdd 0 {vdd}",
+                "Vload vddl 0 {vdd}",
+                "Vdrv vddd 0 {vdd}"]
+
+    def reference(self, t0):
+        """250 MHz into the core's REF through two kit inverters (real edges, real source impedance)."""
+        return [f"Vref refsrc 0 pulse(0 {{vdd}} {t0:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
+                f"{T_REF / 2 - REF_RISE:.6e} {T_REF:.6e})",
+                f"xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
+                f"xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
+
+    @staticmethod
+    def tie(node, level):
+        cell = "TIEHIx1_ASAP7_75t_SL" if level else "TIELOx1_ASAP7_75t_SL"
+        return f"xtie_{node} 0 vddd {node} {cell}"
+
+    def core(self, cosim_inputs):
+        ports = ["vdd", "0", "ref", "injen", "arm", "oe", "divrstb", *[f"b{k}" for k in range(BAND_BITS)],
+                 *[f"f{k}" for k in range(FINE_BITS)], *[f"n{k}" for k in range(5)], *PHASE_NODES,
+                 "clkref", "bblate", "divout"]
+        lines = ["xcore " + " ".join(ports) + " jw_core"]
+        for ph in PHASE_NODES:  # fanout of four on each phase, on its own supply
+            lines += [f"xfo4_{ph}_{j} 0 vddl {ph} fo4_{ph}_{j} {FO4_CELL}" for j in range(4)]
+        # the logic's inputs from the core, each into a kit inverter as the logic's pins would be
+        lines += ["xlin_div 0 vddd divout div_logic INVx1_ASAP7_75t_SL"]
+        if not cosim_inputs:  # otherwise the bridge's own kit inverters load these two nodes
+            lines += ["xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",
+                      "xlin_clk 0 vddd clkref clk_logic INVx1_ASAP7_75t_SL"]
+        lines += [self.tie("arm", 1), self.tie("oe", 1), self.tie("divrstb", 1)]
+        lines += [self.tie(f"n{k}", b) for k, b in enumerate(bits(N_DIV, 5))]
+        return lines
+
+    def static_codes(self, band, fine, injen):
+        return ([self.tie(f"b{k}", b) for k, b in enumerate(bits(band, BAND_BITS))]
+                + [self.tie(f"f{k}", b) for k, b in enumerate(bits(fine, FINE_BITS))]
+                + [self.tie("injen", injen)])
+
+    def initial(self, vddr):
+        """Ring nodes in one static state of the oscillation, the ring supply near its running level."""
+        ic = {"xcore.vddr": vddr, "xcore.vddp": vddr}
+        for k in range(4):
+            p = 0.0 if k % 2 == 0 else vddr
+            ic[f"xcore.rp{k}"], ic[f"xcore.rn{k}"] = p, vddr - p
+        return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
+
+    # ---- running --------------------------------------------------------------------------------
+    def run(self, name, lines, stop, step, vectors):
+        """Write and run one deck; return its waveforms. A failed or aborted run raises."""
+        folder = self.c.folder / name
+        folder.mkdir(exist_ok=True)
+        data = folder / "wave.txt"
+        deck = folder / "deck.sp"
+        deck.write_text("\n".join(lines + [
+            f".tran {step:.3e} {stop:.6e}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {data} " + " ".join(vectors),
+            ".endc", ".end"]) + "\n")
+        # signoff's start-up file (SPICE_USERINIT_DIR) loads the kit's OSDI device and sets one thread
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exit code {done.returncode} in {folder}")
+        try:
+            measure.check_log(log)
+            return measure.read_wrdata(data, [v for v in vectors])
+        except Exception as error:
+            raise BenchError(f"{name}: {error}") from None
+
+    def free_run(self, name, band, fine, vddr, stop=FREE_STOP):
+        """Injection off: the free-running ring at one code, with the reference running."""
+        lines = (self.common(f"free-running ring, band {band}, fine {fine}") + self.reference(REF_START_FREE)
+                 + self.core(cosim_inputs=False) + self.static_codes(band, fine, 0) + [self.initial(vddr)])
+        vectors = ["v(ph0)", "v(xcore.rp0)", "v(xcore.vddr)", "v(refsrc)", f"v({D1_NODE})"]
+        w = self.run(name, lines, stop, TSTEP, vectors)
+        rise = measure.edges(w["time"], w["v(ph0)"], self.c.vdd / 2, rising=True)
+        rise = rise[rise > FREE_SETTLE]
+        if len(rise) < 4:
+            raise BenchError(f"{name}: the ring did not oscillate ({len(rise)} phase-0 edges after "
+                             f"{FREE_SETTLE * 1e9:.1f} ns)")
+        freq = (len(rise) - 1) / (rise[-1] - rise[0])
+        settled = w["time"] > FREE_SETTLE
+        return {"freq": freq, "vddr": float(np.mean(w["v(xcore.vddr)"][settled])), "wave": w,
+                "name": name}
+
+    def first_edge_for_error(self, pre, degrees):
+        """The first reference edge's time that puts stage 0's fall `degrees` late against d1."""
+        w, half = pre["wave"], self.c.vdd / 2
+        ref = measure.edges(w["time"], w["v(refsrc)"], half, rising=True)
+        d1 = measure.edges(w["time"], w[f"v({D1_NODE})"], w["v(xcore.vddr)"].mean() / 2, rising=True)
+        if len(ref) < 1 or len(d1) < 1:
+            raise BenchError("preset run: no reference or d1 edge to time the window by")
+        lag = float(d1[0] - ref[0])  # reference source to d1
+        if not 10e-12 < lag < 0.5e-9:
+            raise BenchError(f"preset run: d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
+        fall = measure.edges(w["time"], w["v(xcore.rp0)"], w["v(xcore.vddr)"].mean() / 2, rising=False)
+        t_out = 1 / pre["freq"]
+        fall = fall[fall > 2.0e-9]
+        if not len(fall):
+            raise BenchError("preset run: no fall of stage 0 after 2 ns")
+        t_d1 = fall[0] - degrees / 360.0 * t_out
+        return t_d1 - lag - REF_RISE / 2
+
+    def lock_run(self, band, preset, vddr, t0):
+        """The closed loop: RTL filter through d_cosim, acquisition then tracking gear."""
+        folder = self.c.folder / "lock"
+        folder.mkdir(exist_ok=True)
+        try:
+            vvp = cosim.compile(folder, band, preset, ACQ_CYCLES, shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK)
+            logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
+                                [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0", relative=True)
+        except cosim.CosimError as error:
+            raise BenchError(f"lock run: {error}") from None
+        lines = (self.common(f"closed loop, band {band}, preset fine {preset}") + self.reference(t0)
+                 + self.core(cosim_inputs=True) + logic + [self.initial(vddr)])
+        cycles = 1 + ACQ_CYCLES + TRACK_CYCLES + MEAS_CYCLES
+        stop = t0 + cycles * T_REF + 0.3e-9
+        vectors = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",
+                    "v(bblate)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES]
+                   + [f"v(f{k})" for k in range(FINE_BITS)])
+        wave = self.run("lock", lines, stop, TSTEP, vectors)
+        log = (folder / "run.log").read_text()
+        try:
+            trace = cosim.read_trace(log)
+        except cosim.CosimError as error:
+            raise BenchError(f"lock run: {error}") from None
+        if len(trace) < cycles - 2:
+            raise BenchError(f"lock run: the logic traced {len(trace)} reference cycles of {cycles}")
+        return {"wave": wave, "trace": trace, "t0": t0}
+
+    def figures(self, run, null, t0):
+        """The loop's figures over the last 16 reference cycles of the lock run."""
+        w, vdd, half = run["wave"], self.c.vdd, self.c.vdd / 2
+        t = w["time"]
+        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
+        clk = measure.edges(t, w["v(clkref)"], half, rising=True)
+        ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
+        cyc = measure.ref_cycles(ref, ph0, N_DIV)
+        k_end = len(ref) - 1  # cycles [ref[k], ref[k+1]) for k < k_end
+        k0 = k_end - MEAS_CYCLES
+        if k0 < 1:
+            raise BenchError(f"lock run: {k_end} whole reference cycles, fewer than {MEAS_CYCLES + 1}")
+        # votes and codes: the logic takes cycle k's vote, and sets its codes, on the falling edge inside it
+        votes, fines = [], []
+        for k in range(k_end):
+            inside = [row for row in run["trace"] if ref[k] < row["t"] * 1e-9 < ref[k + 1]]
+            if len(inside) != 1 and k >= k0:
+                raise BenchError(f"lock run: cycle {k} holds {len(inside)} trace lines, not one")
+            votes.append(inside[0]["vote"] if inside else -1)
+            fines.append(inside[0]["fine"] if inside else -1)
+        sl = slice(k0, k_end)
+        locked, reasons = measure.lock(cyc["count"][sl], cyc["delay_ps"][sl], fines[k0:k_end],
+                                       votes[k0:k_end], null, N_DIV)
+        # the injection window against each reference edge, from the run's own UP and DN pulses
+        up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
+        dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
+        if len(up) < MEAS_CYCLES or len(dn) < MEAS_CYCLES:
+            raise BenchError(f"lock run: {len(up)} UP and {len(dn)} DN pulses, fewer than the measured cycles")
+        a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
+        b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
+        spe, _ = measure.spe_ps(ref[k0:k_end + 1], ph0, N_DIV, a, b)
+        spur, _ = measure.spur_dbc(t, w["v(ph0)"], ref[k0], ref[k_end], FREF, N_DIV)
+        power = measure.power_mw(t, w["i(vdd)"], np.full_like(t, vdd), ref[k0], ref[k_end])
+        # settling: the reference-to-phase-0 delay against its mean over the measured cycles
+        final = float(np.mean(cyc["delay_ps"][sl]))
+        t_out = T_REF / N_DIV
+        start_err = (cyc["delay_ps"][0] - final) * 1e-12 / t_out * 360.0
+        start_err = (start_err + 180.0) % 360.0 - 180.0
+        try:
+            settle = measure.settle_time(cyc["start"], cyc["delay_ps"], final, 2.5) - ref[0]
+        except measure.NotSettled:
+            settle = float("nan")
+        # R11: when the fine code lines move, against the last d0 (clk_ref's rising edge) before them
+        moves = []
+        for k in range(FINE_BITS):
+            for rising in (True, False):
+                moves += list(measure.edges(t, w[f"v(f{k})"], half, rising=rising))
+        moves = [m for m in moves if m > clk[0]]
+        after = [m - clk[np.searchsorted(clk, m) - 1] for m in moves]
+        # nominal phase spacing and duty over the measured cycles, at the FO4 loads
+        span = (ref[k0], ref[k_end])
+        phases = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
+        phases = [p[(p >= span[0]) & (p < span[1])] for p in phases]
+        spacing = self.spacing_error(phases, t_out)
+        fall0 = measure.edges(t, w["v(ph0)"], half, rising=False)
+        duty = self.duty_error(phases[0], fall0, t_out)
+        sel = (t >= span[0]) & (t < span[1])
+        for reason in reasons:
+            print(f"not locked: {reason}", file=sys.stderr)
+        fig = {
+            "locked": locked,
+            "spe_ps": spe,
+            "spur_dbc": spur,
+            "power_mw": power,
+            "settle_ns": settle * 1e9,
+            "phase_error_start_deg": start_err,
+            "fine_start": fines[1] if fines[1] >= 0 else fines[2],
+            "fine_end": fines[k_end - 1],
+            "fine_min_measured": min(fines[k0:k_end]),
+            "fine_max_measured": max(fines[k0:k_end]),
+            "votes_late_measured": sum(votes[k0:k_end]),
+            "delay_span_ps": float(np.ptp(cyc["delay_ps"][sl])),
+            "ref_to_ph0_ps": final,
+            "spacing_err_ps_nominal": spacing,
+            "duty_err_pct_nominal": duty,
+            "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel]) * 1e3),
+        }
+        if after:
+            fig["fine_move_after_d0_ns_min"] = min(after) * 1e9
+            fig["fine_move_after_d0_ns_max"] = max(after) * 1e9
+        return fig
+
+    @staticmethod
+    def spacing_error(phases, t_out):
+        """Worst |spacing - T/8| between consecutive phases' rising edges (phase 7 to the next phase 0)."""
+        worst = 0.0
+        for e0 in phases[0][:-1]:
+            times = [e0]
+            for p in phases[1:]:
+                later = p[p > times[-1]]
+                if not len(later):
+                    return float("nan")
+                times.append(later[0])
+            nxt = phases[0][phases[0] > times[-1]]
+            if not len(nxt):
+                break
+            times.append(nxt[0])
+            worst = max(worst, float(np.max(np.abs(np.diff(times) - t_out / 8))))
+        return worst * 1e12
+
+    @staticmethod
+    def duty_error(rise, fall, t_out):
+        """Worst |high time / period - 50 %| of phase 0 over the measured edges, in %."""
+        worst = 0.0
+        for r in rise[:-1]:
+            f = fall[fall > r]
+            if len(f):
+                worst = max(worst, abs((f[0] - r) / t_out - 0.5) * 100)
+        return worst
+
+
+def parallel(jobs):
+    """Run independent simulations side by side (one ngspice thread each)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def loop_mode():
+    corner = Corner.from_env()
+    bench = Loop(corner)
+    target = N_DIV * FREF
+    # 1. band: the end bands give f(band) ~ 1/(C0 + k*band); the nearest band to N * fref at the
+    #    middle of the fine range is then checked and moved by one until it brackets the target.
+    mid_fine = FINE_MAX // 2 + 1
+    vddr0 = VDDR_START.get(corner.name, 0.6)
+    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0) for b in (0, 2**BAND_BITS - 1)])
+    f0, f31 = ends[0]["freq"], ends[1]["freq"]
+    if not f0 > target > f31:
+        raise BenchError(f"bands 0..31 run {f31 / 1e9:.3f}..{f0 / 1e9:.3f} GHz at mid fine: "
+                         f"{target / 1e9:.3f} GHz is out of reach")
+    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * (2**BAND_BITS - 1)))
+    runs = {0: ends[0], 2**BAND_BITS - 1: ends[1]}
+    for _ in range(4):
+        if band not in runs:
+            runs[band] = bench.free_run(f"band{band}", band, mid_fine, vddr0)
+        step = 1 if runs[band]["freq"] > target else -1  # too fast: one band slower
+        if band + step in runs and (runs[band]["freq"] - target) * (runs[band + step]["freq"] - target) < 0:
+            break
+        band += step
+    near = [b for b in runs if abs(b - band) <= 1]
+    band = min(near, key=lambda b: abs(runs[b]["freq"] - target))
+    vddr = runs[band]["vddr"]
+    # 2. the null fine code: two codes, interpolated (the bank is close to linear over this span),
+    #    then one run at the estimate and a last linear correction.
+    codes = (FINE_MAX // 4, 3 * FINE_MAX // 4)
+    fa, fb = parallel([(bench.free_run, f"fine{code}", band, code, vddr) for code in codes])
+    if not fa["freq"] > target > fb["freq"]:
+        raise BenchError(f"band {band}: fine codes {codes} run {fa['freq'] / 1e9:.4f} and "
+                         f"{fb['freq'] / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
+    slope = (fb["freq"] - fa["freq"]) / (codes[1] - codes[0])  # Hz a code (negative: more C)
+    guess = int(round(codes[0] + (target - fa["freq"]) / slope))
+    check = bench.free_run(f"fine{guess}", band, guess, vddr)
+    null = int(round(guess + (target - check["freq"]) / slope))
+    preset = null + PRESET_OFFSET_LSB
+    if not 0 <= preset <= FINE_MAX:
+        raise BenchError(f"the preset fine code {preset} is off the bank (null {null})")
+    # 3. the free-running ring at the preset code: where it stands against the window.
+    pre = bench.free_run("preset", band, preset, vddr, stop=FREE_STOP + 2e-9)
+    t0 = bench.first_edge_for_error(pre, PHASE_ERROR_DEG)
+    # 4. the lock run
+    lock = bench.lock_run(band, preset, vddr, t0)
+    fig = bench.figures(lock, null, t0)
+    print(f"band = {band}")
+    print(f"fine_null = {null}")
+    print(f"fine_preset = {preset}")
+    print(f"fine_lsb_ppm = {-slope / target * 1e6:.3f}")
+    print(f"free_run_null_ghz = {(check['freq'] + (null - guess) * slope) / 1e9:.5f}")
+    print(f"vddr_v = {vddr:.4f}")
+    for name, value in fig.items():
+        measure.print_figure(name, value)
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop",):
+        print("usage: run.py loop", file=sys.stderr)
+        return 2
+    try:
+        {"loop": loop_mode}[argv[1]]()
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,64 @@
+# JEWIL: injection-locked clock multiplier on ASAP7
+
+JEWIL generates the fabric clock of a network-on-chip switch: a 250 MHz reference multiplied by
+N = 12..16 gives 3.0 to 4.0 GHz in eight phases, at 0.7 V +-5 % and 0 to 100 C, on the ASAP7 predictive
+FinFET models (pre-layout). A four-stage pseudo-differential ring is pulled into phase once a reference
+cycle by gated bipolar injection: a window of T/4, made from the reference edge by two replica ring
+stages, pulls stage 0 one way in its first half (UP) and the other way in its second (DN), so the
+injection does no work when stage 0 falls at the middle of the window. A digital tracking loop, fed by a
+bang-bang sampler on stage 3, keeps the ring's free-running frequency at N * fref by its 11-bit fine
+capacitor bank, so that in steady state the injection hardly corrects at all.
+
+```
+ ref ─► jw_refbuf ─┬──────────────────────────────────────────────► clk_ref (logic)
+                   └► jw_pulse: 2 replica stages (same codes), d0 d1 d2
+                        ├─ UP = d0·!d1 ─┐  ├─ DN = d1·!d2 ─┐  └─ SCLK (matched to the gates and a tap)
+ jw_bias ─ VDDR ─►┌─────────────────────▼───────────────────▼──────── jw_ring ───────────────┐
+                  │ 4 × jw_stage on one header; jw_inj on every stage (live on stage 0);     │
+                  │ jw_cband (5 b) and jw_cfine (11 b) on the nodes; jw_tap on all 8 nodes    │
+                  └──────┬───────────────────────┬────────────────────────┬─────────────────┘
+                  stage 3 taps             phase-0 tap                 8 nodes
+                  jw_sampler ◄─ SCLK       jw_div ÷N                   jw_buf ×8 (EN) ─► ph[7:0], FO4
+                      │ bb_late                │ div_out
+                      ▼                        ▼
+  rtl/jw_track (tracking filter on clk_ref; codes leave on its falling edge) ─► band[4:0], fine[10:0]
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the model or the schematic
+(transistors). Nothing analog is drawn on ASAP7, so no figure here comes from an extracted layout.
+
+RESULTS_TABLE
+
+The rows not met yet, and every part of the specification not built yet, are listed in
+`signoff/pending`, which CI prints.
+
+## Set up and run
+
+The machine needs ngspice (with OSDI and d_cosim), Icarus Verilog, Verilator, Python 3 with numpy, the
+ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, a tool the project needs and does not
+ship (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every failing item is on `signoff/pending`.
+
+The main job, the closed loop at the typical corner with its figures printed:
+
+    make loop
+
+The tests, as CI runs them (everything built from source, the unit tests, the netlist lint, then
+`signoff run signoff/jewil.toml`, whole):
+
+    make test
+
+`.ci/run` installs what these use (a virtual environment with the packages of `requirements.txt`) and
+then calls `make test`.
+
+## Layout of the repository
+
+- `analog/` the leaf blocks, one SPICE subcircuit a file (conventions in `analog/README.md`);
+  `analog/top/` the parents `jw_ring` and `jw_core`, which only place leaves.
+- `rtl/` the logic (SystemVerilog): the tracking filter `jw_track`.
+- `benches/` the benches (`run.py`), measurement code (`measure.py`), the co-simulation bridge
+  (`cosim.py`, `tb/`), the kit cells that benches place (`kit.py`) and the netlist lint.
+- `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
+- `tests/` unit tests; `docs/` the review table (`docs/review.md`), design notes and the datasheet.

@@ -19,12 +19,12 @@
 .subckt jw_pulse VDD VSS VDDP REF EN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
 + UP DN UPB DNB SCLK REL
 * --- input split: RB = !REF (one inverter), RT = REF (two), into the shaping stage
-Nrbn  RB   REF  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ 8 fins: RB = !REF drives the shaper's INN (3.4 fF) alone
-Nrbp  RB   REF  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nrbn
-Nrxn  RX   REF  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: first of RT's two inverters
-Nrxp  RX   REF  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to Nrxn
-Nrtn  RT   RX   VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ 12 fins: RT = REF drives the shaper's INP; sized so the shaper's pair crosses with the ring's own P/N skew
-Nrtp  RT   RX   VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to Nrtn
+Nrbn  RB   REF  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: RB = !REF drives the shaper's INN (3.4 fF) alone
+Nrbp  RB   REF  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to Nrbn
+Nrxn  RX   REF  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ 2 fins: first of RT's two inverters
+Nrxp  RX   REF  VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to Nrxn
+Nrtn  RT   RX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ 6 fins: RT = REF drives the shaper's INP; sized so the shaper's pair crosses with the ring's own P/N skew
+Nrtp  RT   RX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to Nrtn
 * --- shaping stage and two replica stages on VDDP, loaded like ring nodes
 Xs0 VDDP VSS RT RB R0P R0N jw_stage
 Xs1 VDDP VSS R0P R0N R1P R1N jw_stage
@@ -51,30 +51,30 @@ Xt1n VDD VSS R1N D1 jw_tap
 Xt2p VDD VSS R2P D2 jw_tap
 Xt2n VDD VSS R2N D2B jw_tap
 * phase-buffer dummies: each ring node also drives a phase buffer's input
-Nzn0p Z0P  R0P  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp0p Z0P  R0P  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
-Nzn0n Z0N  R0N  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp0n Z0N  R0N  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
-Nzn1p Z1P  R1P  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp1p Z1P  R1P  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
-Nzn1n Z1N  R1N  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp1n Z1N  R1N  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
-Nzn2p Z2P  R2P  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp2p Z2P  R2P  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
-Nzn2n Z2N  R2N  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as on the ring: a phase buffer's input (6 + 6 fins)
-Nzp2n Z2N  R2N  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ PMOS half of the dummy
+Nzn0p Z0P  R0P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp0p Z0P  R0P  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
+Nzn0n Z0N  R0N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp0n Z0N  R0N  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
+Nzn1p Z1P  R1P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp1p Z1P  R1P  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
+Nzn1n Z1N  R1N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp1n Z1N  R1N  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
+Nzn2p Z2P  R2P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp2p Z2P  R2P  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
+Nzn2n Z2N  R2N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as on the ring: jw_buf's input stage (3 fins SLVT N, 3 fins LVT P)
+Nzp2n Z2N  R2N  VDD  VDD  pmos_lvt l=20n nfin=3 delvtrand=0 $ PMOS half of the dummy, LVT as in jw_buf
 * --- the next stage's input on the last pair, as every ring node drives one
-Nxn2p VSS  R2P  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ gate of a jw_stage driver NMOS (16 fins, 2x L)
-Nxp2p VDDP R2P  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ gate of a jw_stage driver PMOS (20 fins, 2x L)
-Nxn2n VSS  R2N  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ gate of a jw_stage driver NMOS (16 fins, 2x L)
-Nxp2n VDDP R2N  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ gate of a jw_stage driver PMOS (20 fins, 2x L)
-* --- tap-load dummies (gate of an inverter, 6 + 6 fins): every tap drives ~24-26 fins
-Nyn0  VSS  D0   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
-Nyp0  VDD  D0   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
-Nyn2  VSS  D2   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
-Nyp2  VDD  D2   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
-Nyn2b VSS  D2B  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
-Nyp2b VDD  D2B  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ gate load only
+Nxn2p X2P  R2P  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
+Nxp2p X2P  R2P  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
+Nxn2n X2N  R2N  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
+Nxp2n X2N  R2N  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
+* --- tap-load dummies (an inverter, 6 + 6 fins, on its own output): every tap drives ~24-26 fins
+Nyn0  YD0  D0   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+Nyp0  YD0  D0   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+Nyn2  YD2  D2   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+Nyp2  YD2  D2   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+Nyn2b YD2B D2B  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+Nyp2b YD2B D2B  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
 * --- enable
 Nenn  ENB  EN   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ static
 Nenp  ENB  EN   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ static
@@ -85,24 +85,24 @@ Nuan3 UX2  EN   VSS  VSS  nmos_slvt l=20n nfin=9 delvtrand=0 $ NAND3 stack, stat
 Nuap1 UX   D0   VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
 Nuap2 UX   D1B  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
 Nuap3 UX   EN   VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
-Nubn1 UXA  UX   VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ fan-out ~3
-Nubp1 UXA  UX   VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nubn2 UXB  UXA  VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ fan-out ~3
-Nubp2 UXB  UXA  VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to the NMOS
-Nubn3 UP   UXB  VSS  VSS  nmos_slvt l=20n nfin=36 delvtrand=0 $ 36 fins: UP is the rail of jw_inj's UP devices
-Nubp3 UP   UXB  VDD  VDD  pmos_slvt l=20n nfin=36 delvtrand=0 $ matched to the NMOS
+Nubn1 UXA  UX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
+Nubp1 UXA  UX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
+Nubn2 UXB  UXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
+Nubp2 UXB  UXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
+Nubn3 UP   UXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: UP is the rail of jw_inj's UP devices
+Nubp3 UP   UXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
 Nvap1 VX   D0B  VX1  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, 9 fins each
 Nvap2 VX1  D1   VX2  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack
 Nvap3 VX2  ENB  VDD  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, static input at the top
 Nvan1 VX   D0B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nvan2 VX   D1   VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nvan3 VX   ENB  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
-Nvbn1 VXA  VX   VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ fan-out ~3
-Nvbp1 VXA  VX   VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nvbn2 VXB  VXA  VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ fan-out ~3
-Nvbp2 VXB  VXA  VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to the NMOS
-Nvbn3 UPB  VXB  VSS  VSS  nmos_slvt l=20n nfin=36 delvtrand=0 $ 36 fins: as UP's driver
-Nvbp3 UPB  VXB  VDD  VDD  pmos_slvt l=20n nfin=36 delvtrand=0 $ matched to the NMOS
+Nvbn1 VXA  VX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
+Nvbp1 VXA  VX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
+Nvbn2 VXB  VXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
+Nvbp2 VXB  VXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
+Nvbn3 UPB  VXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: as UP's driver
+Nvbp3 UPB  VXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
 * --- DN and DNB
 Ndan1 DX   D1   DX1  VSS  nmos_slvt l=20n nfin=9 delvtrand=0 $ NAND3 stack, 9 fins each = the NOR3's 9-fin PMOS stack
 Ndan2 DX1  D2B  DX2  VSS  nmos_slvt l=20n nfin=9 delvtrand=0 $ NAND3 stack
@@ -110,24 +110,24 @@ Ndan3 DX2  EN   VSS  VSS  nmos_slvt l=20n nfin=9 delvtrand=0 $ NAND3 stack, stat
 Ndap1 DX   D1   VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
 Ndap2 DX   D2B  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
 Ndap3 DX   EN   VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ NAND3 pull-up: = the NOR3's NMOS
-Ndbn1 DXA  DX   VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ fan-out ~3
-Ndbp1 DXA  DX   VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Ndbn2 DXB  DXA  VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ fan-out ~3
-Ndbp2 DXB  DXA  VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to the NMOS
-Ndbn3 DN   DXB  VSS  VSS  nmos_slvt l=20n nfin=36 delvtrand=0 $ 36 fins: DN is the rail of jw_inj's DN devices
-Ndbp3 DN   DXB  VDD  VDD  pmos_slvt l=20n nfin=36 delvtrand=0 $ matched to the NMOS
+Ndbn1 DXA  DX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
+Ndbp1 DXA  DX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
+Ndbn2 DXB  DXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
+Ndbp2 DXB  DXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
+Ndbn3 DN   DXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: DN is the rail of jw_inj's DN devices
+Ndbp3 DN   DXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
 Neap1 EX   D1B  EX1  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, 9 fins each
 Neap2 EX1  D2   EX2  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack
 Neap3 EX2  ENB  VDD  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, static input at the top
 Nean1 EX   D1B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nean2 EX   D2   VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nean3 EX   ENB  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
-Nebn1 EXA  EX   VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ fan-out ~3
-Nebp1 EXA  EX   VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nebn2 EXB  EXA  VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ fan-out ~3
-Nebp2 EXB  EXA  VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to the NMOS
-Nebn3 DNB  EXB  VSS  VSS  nmos_slvt l=20n nfin=36 delvtrand=0 $ 36 fins: as DN's driver
-Nebp3 DNB  EXB  VDD  VDD  pmos_slvt l=20n nfin=36 delvtrand=0 $ matched to the NMOS
+Nebn1 EXA  EX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
+Nebp1 EXA  EX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
+Nebn2 EXB  EXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
+Nebp2 EXB  EXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
+Nebn3 DNB  EXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: as DN's driver
+Nebp3 DNB  EXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
 * --- SCLK: NOR3 and inverters as UPB's (static inputs low), then a tap
 Nsap1 SX   D0B  SX1  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, 9 fins each
 Nsap2 SX1  VSS  SX2  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack
@@ -135,12 +135,14 @@ Nsap3 SX2  VSS  VDD  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ NOR3 stack, stati
 Nsan1 SX   D0B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nsan2 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
 Nsan3 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ NOR3 pull-down
-Nsbn1 SXA  SX   VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ fan-out ~3
-Nsbp1 SXA  SX   VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=12 delvtrand=0 $ fan-out ~3
-Nsbp2 SXB  SXA  VDD  VDD  pmos_slvt l=20n nfin=12 delvtrand=0 $ matched to the NMOS
-Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=36 delvtrand=0 $ as UPB's last inverter
-Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=36 delvtrand=0 $ matched to the NMOS
+Nsbn1 SXA  SX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
+Nsbp1 SXA  SX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
+Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
+Nsbp2 SXB  SXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
+Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ as UPB's last inverter
+Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
+Nsyn  SZ   SY   VSS  VSS  nmos_slvt l=20n nfin=24 delvtrand=0 $ dummy inverter: SY loaded like the UP/DN lines, so it switches with them
+Nsyp  SZ   SY   VDD  VDD  pmos_slvt l=20n nfin=24 delvtrand=0 $ dummy inverter, PMOS half
 Xts VDD VSS SY SCLK jw_tap
 * --- REL latch
 Nrl1  RL   D0   RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL at d0 once ARM is high
@@ -151,8 +153,12 @@ Nrkn  RLB  RL   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrkp  RLB  RL   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrfn  RL   RLB  VSS  VSS  nmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback: 1 fin at 4x L loses to the stack and to Nrlp
 Nrfp  RL   RLB  VDD  VDD  pmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback
-Nron  REL  RLB  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ 8 fins: drives STOP (jw_inj's 2 x 32-fin gates)
-Nrop  REL  RLB  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nron
+Nr1n  RLC  RLB  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ REL delay: two more inverters put the wake's first P0 fall nearer the window centre
+Nr1p  RLC  RLB  VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to Nr1n
+Nr2n  RLD  RLC  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ fan-out ~3 to Nro*
+Nr2p  RLD  RLC  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ matched to Nr2n
+Nron  REL  RLD  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ 8 fins: drives STOP (jw_inj's 2 x 32-fin gates)
+Nrop  REL  RLD  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nron
 Cw_rb RB VSS {0.15f*wire*cscale}
 Cw_rx RX VSS {0.15f*wire*cscale}
 Cw_rt RT VSS {0.15f*wire*cscale}
@@ -173,10 +179,18 @@ Cw_sx SX VSS {0.15f*wire*cscale}
 Cw_sx1 SX1 VSS {0.15f*wire*cscale}
 Cw_sx2 SX2 VSS {0.15f*wire*cscale}
 Cw_sy SY VSS {0.15f*wire*cscale}
+Cw_sz SZ VSS {0.15f*wire*cscale}
+Cw_x2p X2P VSS {0.15f*wire*cscale}
+Cw_x2n X2N VSS {0.15f*wire*cscale}
+Cw_yd0 YD0 VSS {0.15f*wire*cscale}
+Cw_yd2 YD2 VSS {0.15f*wire*cscale}
+Cw_yd2b YD2B VSS {0.15f*wire*cscale}
 Cw_rl RL VSS {0.15f*wire*cscale}
 Cw_rl1 RL1 VSS {0.15f*wire*cscale}
 Cw_rl2 RL2 VSS {0.15f*wire*cscale}
 Cw_rlb RLB VSS {0.15f*wire*cscale}
+Cw_rlc RLC VSS {0.15f*wire*cscale}
+Cw_rld RLD VSS {0.15f*wire*cscale}
 Cw_up UP VSS {0.15f*wire*cscale}
 Cw_upb UPB VSS {0.15f*wire*cscale}
 Cw_dn DN VSS {0.15f*wire*cscale}

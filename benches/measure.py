@@ -499,3 +499,54 @@ def figure_line(name, value):
 
 def print_figure(name, value, file=None):
     print(figure_line(name, value), file=file or sys.stdout, flush=True)
+
+
+# --------------------------------------------------------------------------------------- phases
+
+def spacing_err_ps(phases, t_out):
+    """Worst |spacing - T/8| of eight phases, in ps.
+
+    `phases` holds the rising edges of phase 0..7 (arrays, s), ordered so that phase k+1 follows
+    phase k by T/8; t_out is the output period T.  From each phase-0 edge that has a later phase-0
+    edge, the chain phase 0 -> 1 -> ... -> 7 -> the next phase 0 takes each phase's first edge after
+    the one before; every step of it counts.  Raises unless there are 8 phases, a whole chain, and a
+    positive period.
+    """
+    if len(phases) != 8:
+        raise ValueError(f"need 8 phases, got {len(phases)}")
+    if not (math.isfinite(t_out) and t_out > 0):
+        raise ValueError(f"t_out must be positive, got {t_out}")
+    ph = [_edge_list(f"phase {k}", p, 1) for k, p in enumerate(phases)]
+    worst, chains = 0.0, 0
+    for e0 in ph[0][:-1]:
+        times = [e0]
+        for p in ph[1:] + [ph[0]]:
+            later = p[p > times[-1]]
+            if not later.size:
+                break
+            times.append(later[0])
+        if len(times) < 9:
+            break
+        chains += 1
+        worst = max(worst, float(np.max(np.abs(np.diff(times) - t_out / 8))))
+    if not chains:
+        raise ValueError("no whole chain of the eight phases")
+    return worst / PS
+
+
+def duty_err_pct(rise, fall, t_out):
+    """Worst |high time / T - 50 %| over the rising edges that have a later rise and a fall between."""
+    r = _edge_list("rise", rise, 2)
+    f = _edge_list("fall", fall, 1)
+    if not (math.isfinite(t_out) and t_out > 0):
+        raise ValueError(f"t_out must be positive, got {t_out}")
+    worst, seen = 0.0, 0
+    for a, b in zip(r[:-1], r[1:]):
+        inside = f[(f > a) & (f < b)]
+        if inside.size != 1:
+            continue
+        seen += 1
+        worst = max(worst, abs((inside[0] - a) / t_out - 0.5) * 100)
+    if not seen:
+        raise ValueError("no whole high phase between two rising edges")
+    return worst

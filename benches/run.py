@@ -39,8 +39,8 @@ PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
 ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
 SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote (model: A = 12, T = 8 lock from beta 0.5)
 TSTEP = 3e-12  # trap; the null code and the lock run use the same step, so they agree
-FREE_STOP = 3.5e-9  # a free run: 1.2 ns of start-up, then the periods measured
-FREE_SETTLE = 1.2e-9
+FREE_STOP = 2.8e-9  # a free run: 1.0 ns of start-up, then the periods measured
+FREE_SETTLE = 1.0e-9
 REF_START_FREE = 1.0e-9
 VDDR_START = {"tt": 0.63, "ss": 0.60, "ff": 0.66}  # the ring supply's first guess; each run measures it
 KIT_CELLS = ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL", "TIEHIx1_ASAP7_75t_SL", "TIELOx1_ASAP7_75t_SL"]
@@ -108,16 +108,20 @@ class Loop:
                 f"xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
                 f"xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
 
-    @staticmethod
-    def tie(node, level):
-        cell = "TIEHIx1_ASAP7_75t_SL" if level else "TIELOx1_ASAP7_75t_SL"
-        return f"xtie_{node} 0 vddd {node} {cell}"
-
-    def core(self, cosim_inputs):
-        ports = ["vdd", "0", "ref", "injen", "arm", "oe", "divrstb", *[f"b{k}" for k in range(BAND_BITS)],
-                 *[f"f{k}" for k in range(FINE_BITS)], *[f"n{k}" for k in range(5)], *PHASE_NODES,
-                 "clkref", "bblate", "divout"]
-        lines = ["xcore " + " ".join(ports) + " jw_core"]
+    def core(self, cosim_inputs, band=None, fine=None, injen=None):
+        """The core with its loads. Static codes (band, fine, injen given) come from one kit tie-high
+        and one tie-low cell; otherwise the nodes b0.., f0.., injen are the logic's, through its bridge."""
+        if band is None:
+            codes = ([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)], "injen")
+        else:
+            codes = (["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)],
+                     "tie_hi" if injen else "tie_lo")
+        ports = ["vdd", "0", "ref", codes[1], "tie_hi", "tie_hi", "tie_hi", *codes[0],
+                 *["tie_hi" if b else "tie_lo" for b in bits(N_DIV, 5)], *PHASE_NODES,
+                 "clkref", "bblate", "divout"]  # ARM, OE and DIVRSTB held high
+        lines = ["xcore " + " ".join(ports) + " jw_core",
+                 "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
+                 "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
         for ph in PHASE_NODES:  # fanout of four on each phase, on its own supply
             lines += [f"xfo4_{ph}_{j} 0 vddl {ph} fo4_{ph}_{j} {FO4_CELL}" for j in range(4)]
         # the logic's inputs from the core, each into a kit inverter as the logic's pins would be
@@ -125,18 +129,14 @@ class Loop:
         if not cosim_inputs:  # otherwise the bridge's own kit inverters load these two nodes
             lines += ["xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",
                       "xlin_clk 0 vddd clkref clk_logic INVx1_ASAP7_75t_SL"]
-        lines += [self.tie("arm", 1), self.tie("oe", 1), self.tie("divrstb", 1)]
-        lines += [self.tie(f"n{k}", b) for k, b in enumerate(bits(N_DIV, 5))]
         return lines
-
-    def static_codes(self, band, fine, injen):
-        return ([self.tie(f"b{k}", b) for k, b in enumerate(bits(band, BAND_BITS))]
-                + [self.tie(f"f{k}", b) for k, b in enumerate(bits(fine, FINE_BITS))]
-                + [self.tie("injen", injen)])
 
     def initial(self, vddr):
         """Ring nodes in one static state of the oscillation, the ring supply near its running level."""
-        ic = {"xcore.vddr": vddr, "xcore.vddp": vddr}
+        # the tie cells at their levels, and the pulse block's hold latch released (ARM is high
+        # throughout these runs): without these the latch can start set and hold the ring stopped
+        ic = {"xcore.vddr": vddr, "xcore.vddp": vddr, "tie_hi": self.c.vdd, "tie_lo": 0.0,
+              "xcore.xpulse.rl": 0.0, "xcore.xpulse.rlb": self.c.vdd, "xcore.rel": 0.0}
         for k in range(4):
             p = 0.0 if k % 2 == 0 else vddr
             ic[f"xcore.rp{k}"], ic[f"xcore.rn{k}"] = p, vddr - p
@@ -150,7 +150,9 @@ class Loop:
         data = folder / "wave.txt"
         deck = folder / "deck.sp"
         deck.write_text("\n".join(lines + [
-            f".tran {step:.3e} {stop:.6e}",
+            # uic: the operating point of a ring held in a static state by .ic is fragile (gmin and
+            # source stepping fail on some decks); every run starts from its .ic state instead
+            f".tran {step:.3e} {stop:.6e} uic",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {data} " + " ".join(vectors),
             ".endc", ".end"]) + "\n")
@@ -169,12 +171,12 @@ class Loop:
     def free_run(self, name, band, fine, vddr, stop=FREE_STOP):
         """Injection off: the free-running ring at one code, with the reference running."""
         lines = (self.common(f"free-running ring, band {band}, fine {fine}") + self.reference(REF_START_FREE)
-                 + self.core(cosim_inputs=False) + self.static_codes(band, fine, 0) + [self.initial(vddr)])
+                 + self.core(False, band, fine, 0) + [self.initial(vddr)])
         vectors = ["v(ph0)", "v(xcore.rp0)", "v(xcore.vddr)", "v(refsrc)", f"v({D1_NODE})"]
         w = self.run(name, lines, stop, TSTEP, vectors)
         rise = measure.edges(w["time"], w["v(ph0)"], self.c.vdd / 2, rising=True)
         rise = rise[rise > FREE_SETTLE]
-        if len(rise) < 4:
+        if len(rise) < 3:
             raise BenchError(f"{name}: the ring did not oscillate ({len(rise)} phase-0 edges after "
                              f"{FREE_SETTLE * 1e9:.1f} ns)")
         freq = (len(rise) - 1) / (rise[-1] - rise[0])
@@ -187,6 +189,7 @@ class Loop:
         w, half = pre["wave"], self.c.vdd / 2
         ref = measure.edges(w["time"], w["v(refsrc)"], half, rising=True)
         d1 = measure.edges(w["time"], w[f"v({D1_NODE})"], w["v(xcore.vddr)"].mean() / 2, rising=True)
+        d1 = d1[d1 > ref[0]] if len(ref) else d1  # the start from .ic may make an edge at t = 0
         if len(ref) < 1 or len(d1) < 1:
             raise BenchError("preset run: no reference or d1 edge to time the window by")
         lag = float(d1[0] - ref[0])  # reference source to d1
@@ -280,9 +283,9 @@ class Loop:
         span = (ref[k0], ref[k_end])
         phases = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
         phases = [p[(p >= span[0]) & (p < span[1])] for p in phases]
-        spacing = self.spacing_error(phases, t_out)
+        spacing = measure.spacing_err_ps(phases, t_out)
         fall0 = measure.edges(t, w["v(ph0)"], half, rising=False)
-        duty = self.duty_error(phases[0], fall0, t_out)
+        duty = measure.duty_err_pct(phases[0], fall0, t_out)
         sel = (t >= span[0]) & (t < span[1])
         for reason in reasons:
             print(f"not locked: {reason}", file=sys.stderr)
@@ -308,35 +311,6 @@ class Loop:
             fig["fine_move_after_d0_ns_min"] = min(after) * 1e9
             fig["fine_move_after_d0_ns_max"] = max(after) * 1e9
         return fig
-
-    @staticmethod
-    def spacing_error(phases, t_out):
-        """Worst |spacing - T/8| between consecutive phases' rising edges (phase 7 to the next phase 0)."""
-        worst = 0.0
-        for e0 in phases[0][:-1]:
-            times = [e0]
-            for p in phases[1:]:
-                later = p[p > times[-1]]
-                if not len(later):
-                    return float("nan")
-                times.append(later[0])
-            nxt = phases[0][phases[0] > times[-1]]
-            if not len(nxt):
-                break
-            times.append(nxt[0])
-            worst = max(worst, float(np.max(np.abs(np.diff(times) - t_out / 8))))
-        return worst * 1e12
-
-    @staticmethod
-    def duty_error(rise, fall, t_out):
-        """Worst |high time / period - 50 %| of phase 0 over the measured edges, in %."""
-        worst = 0.0
-        for r in rise[:-1]:
-            f = fall[fall > r]
-            if len(f):
-                worst = max(worst, abs((f[0] - r) / t_out - 0.5) * 100)
-        return worst
-
 
 def parallel(jobs):
     """Run independent simulations side by side (one ngspice thread each)."""

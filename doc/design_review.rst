@@ -32,7 +32,13 @@ In standby the ring draws only leakage and its header stays on, so VDDR rises to
 ring starts fast by far more than the hold range, and settles only as VDDR recovers through the header
 and its decoupling. A model with a constant free-running frequency cannot see this. The relock figure is
 to take the free-running frequency against time after release from a transistor run of standby and
-wake at each corner. Still open; on ``signoff/pending`` with the recovery time measured so far.
+wake at each corner. One such run was made at tt (schematic: jw_bias and jw_ring with their leaves, band
+5, fine 1024, STOP held for 30 ns through kit inverters, then released): in standby VDDR stayed near its
+running level (0.605 V at 20 ns, 0.628 V at 29.9 ns, against 0.631 V running), because the STOP devices
+draw current from the stopped ring; after release the free-running frequency was within 0.04 % of its
+final value 2 ns later and within 0.01 % 6 ns later. VDDR was still rising at the end of the 30 ns
+standby, so a longer standby was not covered by that run. Still open, on ``signoff/pending``: the
+relock figure does not use such a run yet, and the ss and ff corners and longer standby were not run.
 
 4. The replica's supply drop against N
 --------------------------------------

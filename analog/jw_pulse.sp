@@ -9,7 +9,9 @@
 *   UPB = its complement: NOR3(D0B, D1, ENB) and the same three inverters
 *   DN  = d1 & !d2 & EN:  NAND3(D1, D2B, EN) ...;  DNB: NOR3(D1B, D2, ENB) ...
 *   SCLK = d0 through a NOR3 and three inverters like UPB's, then a jw_tap (the sampler
-*          sees stage 3 through a tap), so it samples where the injection does zero work.
+*          sees stage 3 through a tap); the last inverter and its trim load set it so that
+*          jw_sampler balances where the injection does zero work (4 ps before the UP/DN
+*          boundary at tt).
 *   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
 * On REF's falling edge the taps fall in the same order, so no window opens. The NAND3 and
 * NOR3 inputs are 12 fins each and dummies even out the tap loads, so that the taps keep
@@ -139,10 +141,10 @@ Nsbn1 SXA  SX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3
 Nsbp1 SXA  SX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to the NMOS
 Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
 Nsbp2 SXB  SXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
-Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ as UPB's last inverter
+Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins into the trim load below
 Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nsyn  SZ   SY   VSS  VSS  nmos_slvt l=20n nfin=24 delvtrand=0 $ dummy inverter: SY loaded like the UP/DN lines, so it switches with them
-Nsyp  SZ   SY   VDD  VDD  pmos_slvt l=20n nfin=24 delvtrand=0 $ dummy inverter, PMOS half
+Nsyn  SZ   SY   VSS  VSS  nmos_slvt l=20n nfin=10 delvtrand=0 $ 10-fin trim inverter: puts SCLK at the sampler's balance = zero work (set at tt, band 6)
+Nsyp  SZ   SY   VDD  VDD  pmos_slvt l=20n nfin=10 delvtrand=0 $ trim inverter, PMOS half
 Xts VDD VSS SY SCLK jw_tap
 * --- REL latch
 Nrl1  RL   D0   RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL at d0 once ARM is high

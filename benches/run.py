@@ -38,7 +38,10 @@ PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code (architect
 PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
 ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
 SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote (model: A = 12, T = 8 lock from beta 0.5)
-TSTEP = 3e-12  # trap; the null code and the lock run use the same step, so they agree
+# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss; at ff the sampler regenerates so fast that
+# trap stopped with "timestep too small" at 3 ps (it ran at 2.5, 2 and 1 ps). The null code and the
+# lock run use the same step, so they agree.
+TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 FREE_STOP = 2.8e-9  # a free run: 1.0 ns of start-up, then the periods measured
 FREE_SETTLE = 1.0e-9
 REF_START_FREE = 1.0e-9
@@ -83,8 +86,13 @@ class Loop:
 
     def __init__(self, corner):
         self.c = corner
+        if corner.name not in TSTEPS:
+            raise BenchError(f"no time step is set for corner {corner.name}")
+        self.tstep = TSTEPS[corner.name]
         self.kit = corner.folder / "kit_cells.sp"
-        self.kit.write_text(kit.cells_text(KIT_CELLS))
+        # The kit's extracted cells: its schematic ones (no parasitic capacitance on their nodes) stopped
+        # trap with "timestep too small" on the reference driver's nodes in the first nanosecond.
+        self.kit.write_text(kit.cells_text(KIT_CELLS, extracted=True))
 
     # ---- the deck -------------------------------------------------------------------------------
     def common(self, title):
@@ -103,8 +111,9 @@ class Loop:
 
     def reference(self, t0):
         """250 MHz into the core's REF through two kit inverters (real edges, real source impedance)."""
-        return [f"Vref refsrc 0 pulse(0 {{vdd}} {t0:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
+        return [f"Vref refgen 0 pulse(0 {{vdd}} {t0:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
                 f"{T_REF / 2 - REF_RISE:.6e} {T_REF:.6e})",
+                "Rref refgen refsrc 200",  # the source's own impedance (the ideal edge alone stopped trap at ff)
                 f"xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
                 f"xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
 
@@ -168,15 +177,15 @@ class Loop:
         except Exception as error:
             raise BenchError(f"{name}: {error}") from None
 
-    def free_run(self, name, band, fine, vddr, stop=FREE_STOP):
+    def free_run(self, name, band, fine, vddr, stop=FREE_STOP, min_edges=4):
         """Injection off: the free-running ring at one code, with the reference running."""
         lines = (self.common(f"free-running ring, band {band}, fine {fine}") + self.reference(REF_START_FREE)
                  + self.core(False, band, fine, 0) + [self.initial(vddr)])
         vectors = ["v(ph0)", "v(xcore.rp0)", "v(xcore.vddr)", "v(refsrc)", f"v({D1_NODE})"]
-        w = self.run(name, lines, stop, TSTEP, vectors)
+        w = self.run(name, lines, stop, self.tstep, vectors)
         rise = measure.edges(w["time"], w["v(ph0)"], self.c.vdd / 2, rising=True)
         rise = rise[rise > FREE_SETTLE]
-        if len(rise) < 3:
+        if len(rise) < min_edges:
             raise BenchError(f"{name}: the ring did not oscillate ({len(rise)} phase-0 edges after "
                              f"{FREE_SETTLE * 1e9:.1f} ns)")
         freq = (len(rise) - 1) / (rise[-1] - rise[0])
@@ -220,7 +229,7 @@ class Loop:
         vectors = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",
                     "v(bblate)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES]
                    + [f"v(f{k})" for k in range(FINE_BITS)])
-        wave = self.run("lock", lines, stop, TSTEP, vectors)
+        wave = self.run("lock", lines, stop, self.tstep, vectors)
         log = (folder / "run.log").read_text()
         try:
             trace = cosim.read_trace(log)
@@ -277,7 +286,7 @@ class Loop:
         for k in range(FINE_BITS):
             for rising in (True, False):
                 moves += list(measure.edges(t, w[f"v(f{k})"], half, rising=rising))
-        moves = [m for m in moves if m > clk[0]]
+        moves = [m for m in moves if m > ref[0]]  # after the first reference edge: not the start-up
         after = [m - clk[np.searchsorted(clk, m) - 1] for m in moves]
         # nominal phase spacing and duty over the measured cycles, at the FO4 loads
         span = (ref[k0], ref[k_end])
@@ -327,17 +336,19 @@ def loop_mode():
     #    middle of the fine range is then checked and moved by one until it brackets the target.
     mid_fine = FINE_MAX // 2 + 1
     vddr0 = VDDR_START.get(corner.name, 0.6)
-    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0) for b in (0, 2**BAND_BITS - 1)])
+    # the end bands only place the search: one whole period (two edges) is enough there
+    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0, FREE_STOP, 2) for b in (0, 2**BAND_BITS - 1)])
     f0, f31 = ends[0]["freq"], ends[1]["freq"]
-    if not f0 > target > f31:
-        raise BenchError(f"bands 0..31 run {f31 / 1e9:.3f}..{f0 / 1e9:.3f} GHz at mid fine: "
-                         f"{target / 1e9:.3f} GHz is out of reach")
+    # beyond an end band at mid fine, that end band with the rest of the fine range
     band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * (2**BAND_BITS - 1)))
+    band = min(max(band, 0), 2**BAND_BITS - 1)
     runs = {0: ends[0], 2**BAND_BITS - 1: ends[1]}
     for _ in range(4):
         if band not in runs:
             runs[band] = bench.free_run(f"band{band}", band, mid_fine, vddr0)
         step = 1 if runs[band]["freq"] > target else -1  # too fast: one band slower
+        if not 0 <= band + step < 2**BAND_BITS:
+            break
         if band + step in runs and (runs[band]["freq"] - target) * (runs[band + step]["freq"] - target) < 0:
             break
         band += step
@@ -348,6 +359,9 @@ def loop_mode():
     #    then one run at the estimate and a last linear correction.
     codes = (FINE_MAX // 4, 3 * FINE_MAX // 4)
     fa, fb = parallel([(bench.free_run, f"fine{code}", band, code, vddr) for code in codes])
+    if not fa["freq"] > target > fb["freq"]:  # then the whole fine range
+        codes = (0, FINE_MAX)
+        fa, fb = parallel([(bench.free_run, f"fine{code}", band, code, vddr) for code in codes])
     if not fa["freq"] > target > fb["freq"]:
         raise BenchError(f"band {band}: fine codes {codes} run {fa['freq'] / 1e9:.4f} and "
                          f"{fb['freq'] / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")

@@ -20,5 +20,15 @@ which asks for more correction: at this header size the two nearly cancel the tr
 weak there (7 ps a cycle). The abort coincides with gate-only dummy transistors in `jw_pulse` (drain,
 source and bulk on one net) that ngspice reports as singular internal nodes.
 
-**Fix under test.** A stiffer ring supply (a larger header), stronger injection, and the dummies made
-into real inverter loads; see the loop bench's latest figures in the README for what came of it.
+**Fix.** The ring's header went from 160 to 640 fins (`jw_bias`), so VDDR sits 0.03 V below VDD at tt
+and barely moves with the injection's current; the gate-only dummies in `jw_pulse` became real inverter
+loads; the injectors went from 16 to 32 fins (`jw_inj`, for the weak response outside the window).
+
+**What the fix gave (runs E1 and E2, tt, schematic, copies of the blocks with the 640-fin header and
+16- or 24-fin injectors, 3 ps step).** The ring pulled in from about 60 degrees and held: the
+reference-to-phase-0 delay settled within 2.5 ps 14 to 16 ns after the first edge and moved 0.34 ps over
+the last 16 cycles; static phase error 1.2 to 1.3 ps; spur -46 to -47 dBc; 6 late votes of 16. But the
+fine code settled 7 to 9 LSB above the null code found free-running, so `loop.locked` was 0: with the
+LSB at about 100 ppm at tt, a code offset of one LSB holds the ring 0.39 ps off in phase, and the
+sampler's balance point sat about 3 ps from the injection's zero-work point. The SCLK trim in
+`jw_pulse` (set at tt by the phase-response run of the ring core) is what sets that offset.

@@ -26,7 +26,9 @@ high, and the STOP devices then pull the held nodes the wrong way.
 
 **Fix.** The STOP devices take their rails from the DN pair (DNB for OUTP, DN for OUTN), whose
 first half opens only after REL has fallen; two inverters more in REL's driver. Same deck:
-P0's first fall lands 0.9 ps after the window's centre (tt, band 5, fine 1400, EN high); with EN
-low it lands ~15 ps early (the held P0 sits just above the taps' threshold).
+P0's first fall lands 0.9 ps after the window's centre (tt, band 5, fine 1400, EN high, 16-fin
+injectors) and 3.6 ps after it with the final 32-fin injectors (band 6, fine 800; zero work is
+4 ps before the centre, so the wake starts ~8 ps late); the first period is 241.5 ps, then 250.
+With EN low P0 falls ~15 ps early (the held P0, 0.33 V, sits just above the taps' threshold).
 
 Run: /tmp/jw/ring r0.sp, wake.py (tt); transistor schematic.

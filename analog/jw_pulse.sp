@@ -143,8 +143,8 @@ Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
 Nsbp2 SXB  SXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
 Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins into the trim load below
 Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
-Nsyn  SZ   SY   VSS  VSS  nmos_slvt l=20n nfin=10 delvtrand=0 $ 10-fin trim inverter: puts SCLK at the sampler's balance = zero work (set at tt, band 6)
-Nsyp  SZ   SY   VDD  VDD  pmos_slvt l=20n nfin=10 delvtrand=0 $ trim inverter, PMOS half
+Nsyn  SZ   SY   VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ 7-fin trim inverter (0.38 ps a fin): puts SCLK at the sampler's balance = zero work; 10 fins left the closed loop 3 LSB above its null at tt
+Nsyp  SZ   SY   VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ trim inverter, PMOS half
 Xts VDD VSS SY SCLK jw_tap
 * --- REL latch
 Nrl1  RL   D0   RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL at d0 once ARM is high

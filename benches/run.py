@@ -39,9 +39,9 @@ PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
 ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
 SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote (model: A = 12, T = 8 lock from beta 0.5)
 # trap's maximum step: 83 steps a 4 GHz cycle at tt and ss; at ff the sampler regenerates so fast that
-# trap stopped with "timestep too small" at 3 ps (it ran at 2.5, 2 and 1 ps). The null code and the
+# trap stopped with "timestep too small" at 3 ps and 2.5 ps (it ran at 2 and 1 ps). The null code and the
 # lock run use the same step, so they agree.
-TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 FREE_STOP = 2.8e-9  # a free run: 1.0 ns of start-up, then the periods measured
 FREE_SETTLE = 1.0e-9
 REF_START_FREE = 1.0e-9

@@ -3,14 +3,15 @@
 **What was seen.** With trap at a 3 ps maximum step, the ff free-running runs of the loop deck stopped
 at about 1.09 ns with "Timestep too small" (ngspice names a node of the reference driver), at band 0
 and at band 8 alike: the moment jw_sampler's SCLK edge arrives and the comparator regenerates. The
-same deck ran at 2.5 ps, 2 ps and 1 ps; neither KLU off, nor gear, nor gmin, rshunt or looser
-tolerances made the 3 ps run pass (copies of the bench's ff `band0` deck, run in `/tmp`). At tt and ss
+same band-0 deck ran at 2.5 ps, 2 ps and 1 ps, but the band-31 deck stopped at 2.5 ps as well; neither
+KLU off, nor gear, nor gmin, rshunt, a higher iteration limit (itl4) or looser tolerances made the 3 ps
+run pass (copies of the bench's ff `band0` deck, run in `/tmp`). At tt and ss
 the 3 ps runs went through. A 4 ps step stopped at tt too, and the kit's schematic (.cdl) cells in place
 of its extracted ones stopped in the first nanosecond at tt and ff.
 
 **Cause.** At ff, 0 C the StrongARM regenerates in a few ps, faster than trap at a 3 ps step can follow;
 ngspice then fails to converge at any smaller step it tries.
 
-**Fix.** The bench's maximum step is set by corner: 3 ps at tt and ss, 2.5 ps at ff (`TSTEPS` in
-`benches/run.py`), the extracted kit cells stay, and the reference source drives its kit inverters
+**Fix.** The bench's maximum step is set by corner: 3 ps at tt and ss, 2 ps at ff (`TSTEPS` in
+`benches/run.py`; the ff run costs half as much again), the extracted kit cells stay, and the reference source drives its kit inverters
 through 200 ohm. A corner with no step set fails the bench.

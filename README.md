@@ -29,7 +29,30 @@ capacitor bank, so that in steady state the injection hardly corrects at all.
 Each figure names the run that made it and whether it comes from the model or the schematic
 (transistors). Nothing analog is drawn on ASAP7, so no figure here comes from an extracted layout.
 
-RESULTS_TABLE
+The closed loop at N = 16, 4 GHz, from `make loop` (`signoff sim signoff/jewil.toml loop --corner tt`)
+and the same bench at the other corners (`--corner ss`, `--corner ff`); every analog block as
+transistors (schematic), the tracking filter's RTL in the loop through d_cosim on Icarus. The locked
+row and limit is in the first column; "pending" means the row is listed on `signoff/pending`.
+
+| Row (limit) | tt | ss | ff |
+|---|---|---|---|
+| lock_tt, lock: `loop.locked` (1) | **1** | 0 (pending: fine 5-6 LSB above null) | not run at the final trim |
+| static_phase_error: `loop.spe_ps` (<= 6 ps) | 3.69 ps | 3.51 ps | not run at the final trim |
+| ref_spur: `loop.spur_dbc` (<= -32 dBc) | -36.6 dBc | -37.9 dBc | not run at the final trim |
+| power: `loop.power_mw` (<= 12 mW, tt) | 0.76 mW | (0.53 mW) | |
+| model_phase_step, model_freq_step | pending: no model yet | | |
+
+Other figures of the same runs (tt / ss): band 7 / 0; null fine code 1123 / 961; fine LSB 103 / 149 ppm;
+preset null + 8; start 64 / 48 degrees late; the delay settled within 2.5 ps 40 / 24 ns after the first
+edge and moved 0.03 / 0.58 ps over the last 16 cycles; fine code over them 1123-1124 / 966-967; 8 / 5
+late votes of 16; the fine code lines move 2.015-2.018 ns after d0 (R11); nominal eight-phase spacing
+error 9.0 / 9.2 ps and phase-0 duty error 3.7 / 3.5 % at the FO4 loads; the bench's own cost 37.1 / 35.4
+CPU minutes. The ff run at the final trim is made by CI; the rows that can fail there (`lock`) are on
+`signoff/pending`.
+
+Block figures from the designers' own block decks (sampler offset, divider ranges, buffer delays, ring
+end points) are in `docs/design-notes/`; they come from hand-run decks that are not benches of the
+sign-off, and are not repeated here as results.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

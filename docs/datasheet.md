@@ -28,7 +28,19 @@ bench; the codes leave the logic on that falling edge, 2 ns after the injection 
 
 ## Closed loop at N = 16, 4 GHz (bench loop, schematic)
 
-LOOP_TABLE
+Runs: `signoff sim signoff/jewil.toml loop --corner tt` and `--corner ss` (schematic), final blocks.
+
+| Figure | tt | ss |
+|---|---|---|
+| locked (the loop's lock criterion) | 1 | 0 (fine code 5-6 LSB above null) |
+| static phase error | 3.69 ps | 3.51 ps |
+| reference spur, worse sideband | -36.6 dBc | -37.9 dBc |
+| core power with eight buffers (FO4 loads on their own supply) | 0.76 mW | 0.53 mW |
+| band, null fine code, fine LSB | 7, 1123, 103 ppm | 0, 961, 149 ppm |
+| ring supply VDDR | 0.672 V | 0.636 V |
+| settling from 64 / 48 degrees late (delay within 2.5 ps) | 40 ns | 24 ns |
+| nominal eight-phase spacing error, phase-0 duty error (FO4 loads) | 9.0 ps, 3.7 % | 9.2 ps, 3.5 % |
+| fine code lines move after d0 | 2.015-2.018 ns | 2.017-2.020 ns |
 
 ## Not yet characterised
 

@@ -22,3 +22,7 @@ not in the closed loop, and nothing trims it at ss.
 the pulse block alone (tt, band 6) moved SCLK 0.38 ps earlier a fin removed. The ss offset is not
 fixed: a trim that holds over corners (or a sampler whose balance follows the window) is still to
 come, and the row `lock` stays on `signoff/pending` until it holds at every corner.
+
+**Result.** With the 7-fin trim the loop bench at tt gave `locked = 1`: fine code 1123-1124 over the
+last 16 cycles against a null of 1123, 8 late votes of 16, delay span 0.03 ps, static phase error
+3.69 ps, spur -36.6 dBc. At ss the code settled 5-6 LSB above its null of 961 (votes 5 late, 11 early).

@@ -36,9 +36,9 @@ row and limit is in the first column; "pending" means the row is listed on `sign
 
 | Row (limit) | tt | ss | ff |
 |---|---|---|---|
-| lock_tt, lock: `loop.locked` (1) | **1** | 0 (pending: fine 5-6 LSB above null) | 1 at the earlier 10-fin SCLK trim; not run at the final one |
-| static_phase_error: `loop.spe_ps` (<= 6 ps) | 3.69 ps | 3.51 ps | 3.91 ps at the earlier trim |
-| ref_spur: `loop.spur_dbc` (<= -32 dBc) | -36.6 dBc | -37.9 dBc | -36.6 dBc at the earlier trim |
+| lock_tt, lock: `loop.locked` (1) | **1** | 0 (pending: fine 5-6 LSB above null) | 0 (pending: fine 5 LSB below null) |
+| static_phase_error: `loop.spe_ps` (<= 6 ps) | 3.69 ps | 3.51 ps | 4.73 ps |
+| ref_spur: `loop.spur_dbc` (<= -32 dBc) | -36.6 dBc | -37.9 dBc | -34.9 dBc |
 | power: `loop.power_mw` (<= 12 mW, tt) | 0.76 mW | (0.53 mW) | |
 | model_phase_step, model_freq_step | pending: no model yet | | |
 
@@ -47,9 +47,9 @@ preset null + 8; start 64 / 48 degrees late; the delay settled within 2.5 ps 40 
 edge and moved 0.03 / 0.58 ps over the last 16 cycles; fine code over them 1123-1124 / 966-967; 8 / 5
 late votes of 16; the fine code lines move 2.015-2.018 ns after d0 (R11); nominal eight-phase spacing
 error 9.0 / 9.2 ps and phase-0 duty error 3.7 / 3.5 % at the FO4 loads; the bench's own cost 37.1 / 35.4
-CPU minutes. At ff the bench was run only with the earlier 10-fin SCLK trim (fine code 1134-1135
-against a null of 1136, power 1.13 mW, 53.9 CPU minutes at a 2 ps step); the run at the final trim is
-made by CI, and the row that can fail there (`lock`) is on `signoff/pending`.
+CPU minutes. The ff column is from the clean-clone run of `.ci/run` (`signoff run`, commit be5eed5,
+51.7 CPU minutes at a 2 ps step; with the earlier 10-fin SCLK trim ff had locked, fine 1134-1135
+against null 1136). `lock` is on `signoff/pending` for ss and ff.
 
 Block figures from the designers' own block decks (sampler offset, divider ranges, buffer delays, ring
 end points) are in `docs/design-notes/`; they come from hand-run decks that are not benches of the

@@ -17,7 +17,7 @@ $(BUILD)/rtl/jw_track.vvp: $(RTL) benches/tb/jw_loop_top.sv
 
 # The analog netlists: wire loads, delvtrand, nothing ideal inside or between the blocks.
 lint:
-	$(PYTHON) benches/lint_netlist.py analog
+	$(PYTHON) -m benches.lint_netlist analog
 
 # Unit tests of the measurement code, the lint and the co-simulation bridge.
 unit:

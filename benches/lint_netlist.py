@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Lint of the JEWIL analog netlists (the conventions of analog/README.md).
 
-    python3 benches/lint_netlist.py analog          lints analog/*.sp (leaves) and analog/top/*.sp
-    python3 benches/lint_netlist.py FILE.sp ...      lints the files given (a file under a directory
+    python3 -m benches.lint_netlist analog          lints analog/*.sp (leaves) and analog/top/*.sp
+    python3 -m benches.lint_netlist FILE.sp ...      lints the files given (a file under a directory
                                                     named top/ is a parent)
 
 Prints one line per problem, `file:line: rule`, and exits 1; prints one summary line and exits 0

@@ -2,7 +2,7 @@ Second review of the plan: cases that hold
 ==========================================
 
 Four cases found by reading the plan and the specification. Each held for the plan as written; what
-the design does about each, and the run that shows it or will, is below and in ``docs/review.md``.
+the design does about each, and the run that shows it or will, is below and in the review table below.
 Nothing here was simulated unless a run is named.
 
 1. n_div changed in standby

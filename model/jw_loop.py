@@ -51,10 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-_BENCHES = Path(__file__).resolve().parents[1] / "benches"
-if str(_BENCHES) not in sys.path:
-    sys.path.insert(0, str(_BENCHES))
-import measure  # noqa: E402  (the lock rule lives in one place)
+from benches import measure  # the lock rule lives in one place
 
 N_DIV = 16
 FREF = 250e6

@@ -14,9 +14,8 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(REPO / "benches"))
-import cosim  # noqa: E402
-import kit  # noqa: E402
+from benches import cosim
+from benches import kit
 
 BAND = [f"nb{i}" for i in range(5)]
 FINE = [f"nf{i}" for i in range(11)]

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
-import kit  # noqa: E402
+from benches import kit
 
 NAMES = ["INVx1_ASAP7_75t_SL", "TIEHIx1_ASAP7_75t_SL"]
 

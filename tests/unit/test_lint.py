@@ -8,8 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-import lint_netlist as lint  # noqa: E402
+from benches import lint_netlist as lint
 
 LINT = ROOT / "benches" / "lint_netlist.py"
 

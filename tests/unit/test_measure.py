@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "benches"))
-import measure as m  # noqa: E402
+from benches import measure as m
 
 CASES = ROOT / "tests" / "cases"
 PS = 1e-12

@@ -16,11 +16,9 @@ import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(REPO))
-sys.path.insert(0, str(REPO / "benches"))
-from model import jw_loop as m  # noqa: E402
-import cosim  # noqa: E402
-import measure  # noqa: E402
+from model import jw_loop as m
+from benches import cosim
+from benches import measure
 
 NULL = 1024
 

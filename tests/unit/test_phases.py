@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
-import measure  # noqa: E402
+from benches import measure
 
 T = 250e-12
 

@@ -1,181 +1,26 @@
-#!/usr/bin/env python3
-"""JEWIL benches, run by signoff as command benches: `python3 benches/run.py MODE`.
-
-Mode loop: the closed loop at N = 16, 4 GHz, every analog block as transistors (jw_core from
-$SIGNOFF_NETLIST and the parents in analog/top), the tracking filter's RTL in the loop through d_cosim
-on Icarus, bridged through kit inverters. Steps, all on the same deck:
-  1. free-running runs, injection off, to find the band and the null fine code (the code whose
-     free-running frequency is N * fref);
-  2. one free-running run at the preset code (null + 8 LSB), which also gives the ring's phase against
-     the injection window, so that the lock run starts with a 90 degree output phase error;
-  3. the lock run: acquisition gear, then tracking gear, then 16 measured reference cycles.
-Figures print as `name = value`. Any simulation error or abort fails the bench (exit code 1).
-"""
-import concurrent.futures
-import dataclasses
-import os
-import pathlib
-import re
-import resource
-import subprocess
+"""Bench loop: the closed loop at N = 16, 4 GHz, every analog block as transistors, the tracking
+filter's RTL in the loop through d_cosim on Icarus. The band and the null fine code come from
+free-running runs of the same deck with injection off; the lock run starts from the null + 8 LSB
+with a 90 degree output phase error."""
 import sys
 
 import numpy as np
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(HERE))
-import cosim  # noqa: E402
-import kit  # noqa: E402
-import measure  # noqa: E402
+from . import cosim, measure
+from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FREF, N_DIV, PHASE_NODES,
+                   REF_RISE, T_REF, VDDR_START, BenchError, Corner, Deck, main, parallel)
 
-FREF = 250e6
-N_DIV = 16
-T_REF = 1 / FREF
-FINE_BITS, BAND_BITS = 11, 5
-FINE_MAX = 2**FINE_BITS - 1
-PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code (architecture: figures, loop.locked)
+PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code
 PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
 ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
-SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote (model: A = 12, T = 8 lock from beta 0.5)
-# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss; at ff the sampler regenerates so fast that
-# trap stopped with "timestep too small" at 3 ps and 2.5 ps (it ran at 2 and 1 ps). The null code and the
-# lock run use the same step, so they agree.
-TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
+SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote
 FREE_STOP = 2.8e-9  # a free run: 1.0 ns of start-up, then the periods measured
 FREE_SETTLE = 1.0e-9
 REF_START_FREE = 1.0e-9
-VDDR_START = {"tt": 0.63, "ss": 0.60, "ff": 0.66}  # the ring supply's first guess; each run measures it
-KIT_CELLS = ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL", "TIEHIx1_ASAP7_75t_SL", "TIELOx1_ASAP7_75t_SL"]
-FO4_CELL = "INVx1_ASAP7_75t_SL"  # four of these on each phase: four times the phase buffer's output stage
-PHASE_NODES = [f"ph{k}" for k in range(8)]
-REF_RISE = 30e-12  # the reference source's edges, before the two kit inverters sharpen them
-D1_NODE = "xcore.xpulse.d1"  # the replica's middle tap: the boundary between the UP and DN halves
 
 
-class BenchError(RuntimeError):
-    """A simulation failed, aborted or gave nothing to measure: the bench fails."""
-
-
-@dataclasses.dataclass
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-    header: pathlib.Path
-    netlist: pathlib.Path
-    folder: pathlib.Path
-
-    @classmethod
-    def from_env(cls):
-        try:
-            env = os.environ
-            return cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
-                       pathlib.Path(env["SIGNOFF_HEADER"]), pathlib.Path(env["SIGNOFF_NETLIST"]),
-                       pathlib.Path(env["SIGNOFF_DIR"]))
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-class Loop:
-    """The loop deck and its runs."""
-
-    def __init__(self, corner):
-        self.c = corner
-        if corner.name not in TSTEPS:
-            raise BenchError(f"no time step is set for corner {corner.name}")
-        self.tstep = TSTEPS[corner.name]
-        self.kit = corner.folder / "kit_cells.sp"
-        # The kit's extracted cells: its schematic ones (no parasitic capacitance on their nodes) stopped
-        # trap with "timestep too small" on the reference driver's nodes in the first nanosecond.
-        self.kit.write_text(kit.cells_text(KIT_CELLS, extracted=True))
-
-    # ---- the deck -------------------------------------------------------------------------------
-    def common(self, title):
-        c = self.c
-        return [f"* {title} at {c.name}",
-                f".include {c.header}",
-                f".include {c.netlist}",
-                f".include {ROOT}/analog/top/jw_ring.sp",
-                f".include {ROOT}/analog/top/jw_core.sp",
-                f".include {self.kit}",
-                ".option method=trap klu",  # KLU: three times the sparse solver's speed on this deck
-                # the IP's supply; the FO4 loads and the bench's drivers each on a supply of their own
-                "Vdd vdd 0 {vdd}",
-                "Vload vddl 0 {vdd}",
-                "Vdrv vddd 0 {vdd}"]
-
-    def reference(self, t0):
-        """250 MHz into the core's REF through two kit inverters (real edges, real source impedance)."""
-        return [f"Vref refgen 0 pulse(0 {{vdd}} {t0:.6e} {REF_RISE:.3e} {REF_RISE:.3e} "
-                f"{T_REF / 2 - REF_RISE:.6e} {T_REF:.6e})",
-                "Rref refgen refsrc 200",  # the source's own impedance (the ideal edge alone stopped trap at ff)
-                f"xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
-                f"xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
-
-    def core(self, cosim_inputs, band=None, fine=None, injen=None):
-        """The core with its loads. Static codes (band, fine, injen given) come from one kit tie-high
-        and one tie-low cell; otherwise the nodes b0.., f0.., injen are the logic's, through its bridge."""
-        if band is None:
-            codes = ([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)], "injen")
-        else:
-            codes = (["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)],
-                     "tie_hi" if injen else "tie_lo")
-        ports = ["vdd", "0", "ref", codes[1], "tie_hi", "tie_hi", "tie_hi", *codes[0],
-                 *["tie_hi" if b else "tie_lo" for b in bits(N_DIV, 5)], *PHASE_NODES,
-                 "clkref", "bblate", "divout"]  # ARM, OE and DIVRSTB held high
-        lines = ["xcore " + " ".join(ports) + " jw_core",
-                 "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
-                 "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
-        for ph in PHASE_NODES:  # fanout of four on each phase, on its own supply
-            lines += [f"xfo4_{ph}_{j} 0 vddl {ph} fo4_{ph}_{j} {FO4_CELL}" for j in range(4)]
-        # the logic's inputs from the core, each into a kit inverter as the logic's pins would be
-        lines += ["xlin_div 0 vddd divout div_logic INVx1_ASAP7_75t_SL"]
-        if not cosim_inputs:  # otherwise the bridge's own kit inverters load these two nodes
-            lines += ["xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",
-                      "xlin_clk 0 vddd clkref clk_logic INVx1_ASAP7_75t_SL"]
-        return lines
-
-    def initial(self, vddr):
-        """Ring nodes in one static state of the oscillation, the ring supply near its running level."""
-        # the tie cells at their levels, and the pulse block's hold latch released (ARM is high
-        # throughout these runs): without these the latch can start set and hold the ring stopped
-        ic = {"xcore.vddr": vddr, "xcore.vddp": vddr, "tie_hi": self.c.vdd, "tie_lo": 0.0,
-              "xcore.xpulse.rl": 0.0, "xcore.xpulse.rlb": self.c.vdd, "xcore.rel": 0.0}
-        for k in range(4):
-            p = 0.0 if k % 2 == 0 else vddr
-            ic[f"xcore.rp{k}"], ic[f"xcore.rn{k}"] = p, vddr - p
-        return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
-
-    # ---- running --------------------------------------------------------------------------------
-    def run(self, name, lines, stop, step, vectors):
-        """Write and run one deck; return its waveforms. A failed or aborted run raises."""
-        folder = self.c.folder / name
-        folder.mkdir(exist_ok=True)
-        data = folder / "wave.txt"
-        deck = folder / "deck.sp"
-        deck.write_text("\n".join(lines + [
-            # uic: the operating point of a ring held in a static state by .ic is fragile (gmin and
-            # source stepping fail on some decks); every run starts from its .ic state instead
-            f".tran {step:.3e} {stop:.6e} uic",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {data} " + " ".join(vectors),
-            ".endc", ".end"]) + "\n")
-        # signoff's start-up file (SPICE_USERINIT_DIR) loads the kit's OSDI device and sets one thread
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exit code {done.returncode} in {folder}")
-        try:
-            measure.check_log(log)
-            return measure.read_wrdata(data, [v for v in vectors])
-        except Exception as error:
-            raise BenchError(f"{name}: {error}") from None
+class Loop(Deck):
+    """The loop deck's free runs, its lock run and the loop's figures."""
 
     def free_run(self, name, band, fine, vddr, stop=FREE_STOP, min_edges=4):
         """Injection off: the free-running ring at one code, with the reference running."""
@@ -321,12 +166,6 @@ class Loop:
             fig["fine_move_after_d0_ns_max"] = max(after) * 1e9
         return fig
 
-def parallel(jobs):
-    """Run independent simulations side by side (one ngspice thread each)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
-        futures = [pool.submit(*job) for job in jobs]
-        return [future.result() for future in futures]
-
 
 def loop_mode():
     corner = Corner.from_env()
@@ -337,12 +176,12 @@ def loop_mode():
     mid_fine = FINE_MAX // 2 + 1
     vddr0 = VDDR_START.get(corner.name, 0.6)
     # the end bands only place the search: one whole period (two edges) is enough there
-    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0, FREE_STOP, 2) for b in (0, 2**BAND_BITS - 1)])
+    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0, FREE_STOP, 2) for b in (0, BAND_MAX)])
     f0, f31 = ends[0]["freq"], ends[1]["freq"]
     # beyond an end band at mid fine, that end band with the rest of the fine range
-    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * (2**BAND_BITS - 1)))
-    band = min(max(band, 0), 2**BAND_BITS - 1)
-    runs = {0: ends[0], 2**BAND_BITS - 1: ends[1]}
+    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * (BAND_MAX)))
+    band = min(max(band, 0), BAND_MAX)
+    runs = {0: ends[0], BAND_MAX: ends[1]}
     for _ in range(4):
         if band not in runs:
             runs[band] = bench.free_run(f"band{band}", band, mid_fine, vddr0)
@@ -388,20 +227,5 @@ def loop_mode():
         measure.print_figure(name, value)
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop",):
-        print("usage: run.py loop", file=sys.stderr)
-        return 2
-    try:
-        {"loop": loop_mode}[argv[1]]()
-    except BenchError as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(loop_mode))

@@ -52,7 +52,7 @@ CPU minutes. The ff column is from the clean-clone run of `.ci/run` (`signoff ru
 against null 1136). `lock` is on `signoff/pending` for ss and ff.
 
 Block figures from the designers' own block decks (sampler offset, divider ranges, buffer delays, ring
-end points) are in `docs/design-notes/`; they come from hand-run decks that are not benches of the
+end points) are in `doc/design-notes/`; they come from hand-run decks that are not benches of the
 sign-off, and are not repeated here as results.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
@@ -82,7 +82,7 @@ then calls `make test`.
 - `analog/` the leaf blocks, one SPICE subcircuit a file (conventions in `analog/README.md`);
   `analog/top/` the parents `jw_ring` and `jw_core`, which only place leaves.
 - `rtl/` the logic (SystemVerilog): the tracking filter `jw_track`.
-- `benches/` the benches (`run.py`), measurement code (`measure.py`), the co-simulation bridge
+- `benches/` a Python package: one module a bench (`loop.py`) over the shared deck (`deck.py`), the measurements (`measure.py`), the co-simulation bridge
   (`cosim.py`, `tb/`), the kit cells that benches place (`kit.py`) and the netlist lint.
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
-- `tests/` unit tests; `docs/` the review table (`docs/review.md`), design notes and the datasheet.
+- `tests/` unit tests; `doc/` the review table (`doc/design_review.rst`), design notes and the datasheet.

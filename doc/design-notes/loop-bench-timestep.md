@@ -13,5 +13,5 @@ of its extracted ones stopped in the first nanosecond at tt and ff.
 ngspice then fails to converge at any smaller step it tries.
 
 **Fix.** The bench's maximum step is set by corner: 3 ps at tt and ss, 2 ps at ff (`TSTEPS` in
-`benches/run.py`; the ff run costs half as much again), the extracted kit cells stay, and the reference source drives its kit inverters
+`benches/deck.py`; the ff run costs half as much again), the extracted kit cells stay, and the reference source drives its kit inverters
 through 200 ohm. A corner with no step set fails the bench.

@@ -1,53 +1,11 @@
-"""JEWIL closed loop, one step per reference cycle: injection-locked ring plus tracking filter.
-
-Phase. phi[k] is the phase of stage 0's fall against d1 (the middle of injection window k), in
-output cycles (UI = 1/(N fref), 250 ps at 4 GHz); phi > 0 is a late ring. Between window k and
-window k+1 the ring runs N of its own cycles, which take N/f seconds against 1/fref:
-
-    phi[k+1] = phi[k] + N * sum_i s_i * (N fref - f_i) / f_i  -  PRC(phi[k])  (+ noise)
-
-with f_i the free-running frequency of each code that holds during the interval and s_i its share
-of the interval (below). A slow ring (f < N fref) grows late. PRC(phi) is the phase that one window
-removes: odd, zero at phi = 0, slope beta at lock (stable for 0 < beta < 2), unstable root at
-+-0.5 UI. Adler's weak-injection limit is PRC = beta/(2 pi) sin(2 pi phi); a measured PRC is a
-24-point table, interpolated periodically.
-
-Tuning. f_free(fine) = f0 (1 - lsb (fine - null)), f0 = N fref: more fine code, more C, slower.
-The band is fixed here.
-
-Sampler. bb_late[k] = 1 when phi[k] + offset > 0 (stage 3 not yet crossed at d0: ring late). It
-sees the phase before window k acts.
-
-Filter and its timing, as rtl/jw_track.sv inside benches/tb/jw_loop_top.sv do it. Reference cycle
-k starts at the k-th rising edge of clk_ref after time 0 (k = 0, 1, ...); window k follows that edge
-and the filter acts on the falling edge of cycle k, T/2 later:
-  - reset is held until the second rising edge (cycle 1): cycle 0 takes no vote, and the codes sit
-    at the presets (the filter's reset values) through cycle 0;
-  - vote n (n = 0, 1, ...) is taken at the falling edge of cycle k = n + 1 from bb_late[k], in the
-    acquisition gear for n < acq_cycles and in the tracking gear after;
-  - the code that vote n makes leaves the logic at that same falling edge: it holds for the second
-    half of cycle k (share s = 1/2 of the interval from window k to window k+1; the first half runs
-    on the code of vote n-1) and through window k+1, so vote n first moves phi[k+2].
-Lock windows and settling times below count votes: vote n is reference cycle n + 1.
-
-Lock rule: benches/measure.py's lock() over 16 cycles: every cycle N phase-0 periods, the
-reference-to-phase-0 delay span < 5 ps, fine within +-2 LSB of the null code, |#late - #early| <= 4.
-The model's phase-0 delay is ((1/2 + phi) mod 1) UI: at lock the edge sits half a UI from the
-point where the measured delay wraps.
-
-Adler's locking time (continuous limit of the sine map, no frequency error):
-    dphi/dk = -(beta/(2 pi)) sin(2 pi phi)  =>  tan(pi phi[k]) = tan(pi phi0) exp(-beta k)
-    k_lock = ln(tan(pi |phi0|) / tan(pi tol)) / beta   cycles,   t_lock = k_lock / fref.
-
-    python3 -m model.jw_loop sweep      prints the lock grid and settling table (reported figures)
-"""
+"""JEWIL's loop, one step a reference cycle: the injection-locked ring and its tracking filter."""
 
 from __future__ import annotations
 
 import dataclasses
 import math
 import sys
-from pathlib import Path
+from collections.abc import Mapping
 
 import numpy as np
 
@@ -56,8 +14,17 @@ from benches import measure  # the lock rule lives in one place
 N_DIV = 16
 FREF = 250e6
 PRC_POINTS = 24
+FRAC_BITS = 6                            # jw_track's FRAC_W
 LOCK_CYCLES = measure.LOCK_CYCLES        # 16
 PHASE_TOL_UI = 0.02                      # 5 ps at 4 GHz
+SETTLE_TOL_S = 5e-12
+RELOCK_SPAN_DEG = 170.0
+RELOCK_STEP_DEG = 1.0
+RELOCK_FINE_STEP_DEG = 0.05
+RELOCK_TAIL_CYCLES = 2000
+PHASE_STEP_CYCLES = 12
+FREQ_STEP_CYCLES = 8
+DITHER_CYCLES = 4096
 
 
 class ModelError(ValueError):
@@ -73,7 +40,7 @@ def _int(name, value, lo, hi):
 
 
 def _real(name, value, lo=-math.inf, hi=math.inf):
-    if isinstance(value, (bool, np.bool_)):
+    if isinstance(value, (bool, np.bool_, str, bytes)):
         raise ModelError(f"{name} must be a number, got {value!r}")
     try:
         x = float(value)
@@ -84,7 +51,37 @@ def _real(name, value, lo=-math.inf, hi=math.inf):
     return x
 
 
-# ------------------------------------------------------------------------------- phase response
+def _wrap(phi):
+    """Phase folded onto [-1/2, 1/2) UI."""
+    return (phi + 0.5) % 1.0 - 0.5
+
+
+def _keys(name, given, required, extra=False):
+    if not isinstance(given, Mapping):
+        raise ModelError(f"{name} must be a dict, got {type(given).__name__}")
+    missing = [k for k in required if k not in given]
+    unknown = sorted(str(k) for k in given if k not in required)
+    if missing:
+        raise ModelError(f"{name}: missing {', '.join(missing)}")
+    if unknown and not extra:
+        raise ModelError(f"{name}: unknown {', '.join(unknown)}")
+
+
+def _phase_trace(name, values, min_cycles):
+    if isinstance(values, (str, bytes)):
+        raise ModelError(f"{name} must be a list of phases, got a string")
+    try:
+        v = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds something that is not a number") from None
+    if v.ndim != 1 or not np.all(np.isfinite(v)):
+        raise ModelError(f"{name} must be a finite 1-d sequence")
+    if v.size < min_cycles:
+        raise ModelError(f"{name} has {v.size} cycles, the comparison needs {min_cycles}")
+    return v
+
+
+# ----------------------------------------------------------------------------- phase response
 
 class SinePrc:
     """Adler's weak-injection limit: PRC(phi) = beta/(2 pi) sin(2 pi phi)."""
@@ -120,11 +117,85 @@ class TablePrc:
         return float((1 - a) * self.values[j] + a * self.values[(j + 1) % PRC_POINTS])
 
 
-# ------------------------------------------------------------------------------- tuning line
+class FittedPrc:
+    """The blocks bench's table with its fitted slope at lock, period 1 UI.
+
+    Within half a table step of the zero-work point the response is the line of slope beta through
+    that point. The bench fits beta from both signs of error, and the table's chords there straddle
+    lock, so they give neither side's slope. Elsewhere it is the table, linear between points.
+    """
+
+    def __init__(self, values, beta):
+        table = TablePrc(values)
+        if np.max(np.abs(table.values)) > 0.5:
+            raise ModelError("PRC table removes more than half a UI in one window")
+        self.beta = _real("beta", beta)
+        if not 1e-3 <= abs(self.beta) < 4.0:
+            raise ModelError(f"beta = {beta} is not the slope of a phase response")
+        self.zero = _zero_near_lock(table.values, math.copysign(1.0, self.beta))
+        step = 1.0 / PRC_POINTS
+        chord = (table(self.zero + step) - table(self.zero - step)) / (2 * step)
+        # a sharp response can be steeper at lock than its chords over a table step, so only a
+        # factor of 4 (beta in other units, or from another table) is refused
+        if chord * self.beta <= 0 or not 0.25 <= self.beta / chord <= 4.0:
+            raise ModelError(f"beta = {self.beta:.4g} against the table's slope {chord:.4g} "
+                             f"at its zero")
+
+        # knots on the axis centred on the zero
+        half = step / 2
+        u = _wrap(np.arange(PRC_POINTS) * step - self.zero)
+        keep = np.abs(u) >= half
+        u = np.concatenate([u[keep], [-half, half]])
+        y = np.concatenate([table.values[keep], [-self.beta * half, self.beta * half]])
+        order = np.argsort(u)
+        self.u, self.y = u[order], y[order]
+
+    def __call__(self, phi):
+        out = np.interp(_wrap(np.asarray(phi, dtype=float) - self.zero), self.u, self.y, period=1.0)
+        return float(out) if out.ndim == 0 else out
+
+    def fixed_point(self, slip):
+        """The phase within a quarter UI of lock where one window removes exactly `slip` UI, on a
+        segment of the lock's slope sign; the one nearest the zero-work point."""
+        slip = _real("slip", slip)
+        best = None
+        for i in range(self.u.size - 1):
+            u0, u1 = self.u[i], self.u[i + 1]
+            y0, y1 = self.y[i] - slip, self.y[i + 1] - slip
+            if u1 < -0.25 or u0 > 0.25 or (y1 - y0) * self.beta <= 0 or y0 * y1 > 0:
+                continue
+            x = u0 - y0 * (u1 - u0) / (y1 - y0)
+            if abs(x) <= 0.25 and (best is None or abs(x) < abs(best)):
+                best = x
+        if best is None:
+            raise ModelError(f"no phase near lock holds a slip of {slip:.4g} UI a cycle: "
+                             f"beyond the hold range")
+        return self.zero + float(best)
+
+
+def _zero_near_lock(values, sign):
+    """The table's zero within a quarter UI of phi = 0 with a slope of this sign, nearest 0."""
+    x = _wrap(np.arange(PRC_POINTS) / PRC_POINTS)
+    order = np.argsort(x)
+    x, v = x[order], values[order] * sign
+    best = None
+    for i in range(PRC_POINTS - 1):
+        a, b = v[i], v[i + 1]
+        if a <= 0 <= b and a < b:
+            z = x[i] - a * (x[i + 1] - x[i]) / (b - a)
+            if abs(z) <= 0.25 and (best is None or abs(z) < abs(best)):
+                best = z
+    if best is None:
+        side = "rising" if sign > 0 else "falling"
+        raise ModelError(f"the phase response has no {side} zero within 0.25 UI of lock")
+    return float(best)
+
+
+# ----------------------------------------------------------------------------- tuning line
 
 @dataclasses.dataclass(frozen=True)
 class Tuning:
-    """f_free(fine) = f0 (1 - lsb (fine - null)), f0 = N fref unless given."""
+    """f_free(fine) = f0 (1 - lsb (fine - null)), f0 = N fref unless given (more C, slower)."""
     null: int
     lsb: float = 0.0003
     n: int = N_DIV
@@ -139,13 +210,18 @@ class Tuning:
         if self.f0 is not None:
             _real("f0", self.f0, 1e6, 1e12)
 
-    def f_free(self, fine):
+    def f_free(self, fine, error=0.0):
+        """`error` is a fractional frequency error on top of the code's (the supply after wake)."""
         f0 = self.n * self.fref if self.f0 is None else self.f0
-        return f0 * (1 - self.lsb * (fine - self.null))
+        return f0 * (1 - self.lsb * (fine - self.null)) * (1 + error)
 
-    def slip_ui(self, fine):
-        """Lateness one reference interval adds on this code: N (N fref - f) / f, in UI."""
-        f = self.f_free(fine)
+    def slip_ui(self, fine, error=0.0):
+        """Lateness one reference interval adds: N (N fref - f) / f UI.
+
+        Between two windows the ring runs N of its own cycles, which take N/f seconds against
+        1/fref, so a slow ring (f < N fref) grows late.
+        """
+        f = self.f_free(fine, error)
         return self.n * (self.n * self.fref - f) / f
 
 
@@ -154,7 +230,7 @@ def sampler(phi, offset=0.0):
     return 1 if phi + offset > 0 else 0
 
 
-# ------------------------------------------------------------------------------- jw_track twin
+# ----------------------------------------------------------------------------- jw_track twin
 
 class JwTrack:
     """Bit-exact twin of rtl/jw_track.sv. negedge() is one falling edge of clk with rst_n high."""
@@ -285,7 +361,7 @@ class JwLoopTop:
         return self.track.fine if self.rst_n else self.preset_fine
 
 
-# ------------------------------------------------------------------------------- closed loop
+# ----------------------------------------------------------------------------- closed loop
 
 @dataclasses.dataclass
 class Run:
@@ -314,14 +390,23 @@ class Run:
 
 def run(start_fine, null, phi0, acq_cycles, track_cycles, shift_acq=0, shift_trk=4, dec_m=1,
         beta=0.7, prc=None, lsb=0.0003, offset=0.0, n=N_DIV, fref=FREF, band=16,
-        extra_cycles=LOCK_CYCLES, sampler_sign=1, noise_ui=0.0, seed=1, code_share=0.5):
+        extra_cycles=LOCK_CYCLES, sampler_sign=1, noise_ui=0.0, seed=1, code_share=0.5, f0=None):
     """The closed loop from reset: 1 reset cycle, acq_cycles + track_cycles + extra_cycles votes.
 
-    prc: a SinePrc/TablePrc (default SinePrc(beta)). sampler_sign = -1 inverts bb_late (a fault).
-    noise_ui: rms white phase noise added per cycle (seeded). code_share: the share of each
-    interval that runs on the newer code (1/2: codes change on the falling edge).
+    phi[k] is stage 0's fall against d1, the middle of window k, in output UI (> 0: late), taken
+    before window k acts:
+        phi[k+1] = phi[k] + sum_i s_i slip(f_i) - PRC(phi[k]) (+ noise)
+    with s_i the share of the interval on each code. The sampler sees phi[k] at d0 of cycle k and
+    the filter votes on the falling edge of the same cycle, T/2 later. Reset holds until the second
+    rising edge, so cycle 0 takes no vote; vote n falls in cycle n + 1. The code a vote makes runs
+    the second half of its own interval (code_share) and all of the next, so vote n first moves
+    phi[n + 2] in full. The phase-0 delay is ((1/2 + phi) mod 1) UI: at lock the edge sits half a
+    UI from where the measured delay wraps.
+
+    prc: a SinePrc, TablePrc or FittedPrc (default SinePrc(beta)). sampler_sign = -1 inverts
+    bb_late (a fault). noise_ui: rms white phase noise added a cycle (seeded).
     """
-    tuning = Tuning(null=null, lsb=lsb, n=n, fref=fref)
+    tuning = Tuning(null=null, lsb=lsb, n=n, fref=fref, f0=f0)
     prc = SinePrc(beta) if prc is None else prc
     phi0 = _real("phi0", phi0, -10.0, 10.0)
     offset = _real("offset", offset, -0.5, 0.5)
@@ -396,10 +481,17 @@ def settle_vote(values, center, tol, reset_cycles=1):
     return int(out[-1]) + 1 - reset_cycles
 
 
-# ------------------------------------------------------------------------------- Adler
+# ----------------------------------------------------------------------------- Adler
 
 def adler_cycles(beta, phi0, tol):
-    """Adler's closed form: cycles for the sine map's phase to fall from |phi0| to tol."""
+    """Adler's locking time in cycles, the continuous limit of the sine map with no frequency error:
+
+        dphi/dk = -(beta / 2 pi) sin(2 pi phi)  =>  tan(pi phi[k]) = tan(pi phi0) exp(-beta k)
+        k_lock = ln(tan(pi |phi0|) / tan(pi tol)) / beta
+
+    as solved in the time-domain analysis of Adler's equation for injection-locked LC and ring
+    oscillators (AUT Journal of Electrical Engineering), section 3.
+    """
     beta = _real("beta", beta)
     phi0 = abs(_real("phi0", phi0, -0.5, 0.5))
     tol = _real("tol", tol, 0.0, 0.5)
@@ -419,7 +511,324 @@ def phase_map_cycles(prc, phi0, tol, drift_ui=0.0, max_cycles=100000):
     raise ModelError(f"phase not within {tol} UI after {max_cycles} cycles")
 
 
-# ------------------------------------------------------------------------------- sweep
+# ----------------------------------------------------------------------------- fitted model
+
+PARAM_KEYS = ("n_div", "fref_hz", "band", "null_fine", "f_null_hz", "prc_ui", "beta", "lsb_ppm",
+              "band_step_lsb", "sampler_offset_ui", "divider", "edges", "wake")
+WAKE_KEYS = ("first_edge_error_ui", "freq_error_ppm", "vddr_after_release_v", "standby_power_mw")
+
+
+@dataclasses.dataclass(frozen=True)
+class WakeCourse:
+    """The free-running frequency error after release, from the standby-and-wake run.
+
+    ppm against the ring's settled free-running frequency at the held codes (> 0: fast), time from
+    release, linear between points and held beyond both ends.
+    """
+    time_ns: np.ndarray
+    ppm: np.ndarray
+    first_edge_error_ui: float
+    vddr_after_release_v: float
+    standby_power_mw: float
+
+    @classmethod
+    def fit(cls, wake):
+        # the wake run reports more figures than the model reads
+        _keys("wake", wake, WAKE_KEYS, extra=True)
+        course = wake["freq_error_ppm"]
+        if isinstance(course, (str, bytes)):
+            raise ModelError("wake.freq_error_ppm must be a list of (t_ns, ppm)")
+        try:
+            points = np.asarray(course, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("wake.freq_error_ppm must be a list of (t_ns, ppm) numbers") from None
+        if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 1:
+            raise ModelError(f"wake.freq_error_ppm must be a list of (t_ns, ppm), "
+                             f"got shape {points.shape}")
+        if not np.all(np.isfinite(points)):
+            raise ModelError("wake.freq_error_ppm holds NaN or infinity")
+        time_ns, ppm = points[:, 0], points[:, 1]
+        if time_ns[0] < 0 or np.any(np.diff(time_ns) <= 0):
+            raise ModelError("wake.freq_error_ppm: times must start at or after release and rise")
+        if np.max(np.abs(ppm)) > 1e5:
+            raise ModelError("wake.freq_error_ppm: beyond 10 % is not a ring near its target")
+        bounds = {"first_edge_error_ui": (-0.5, 0.5), "vddr_after_release_v": (0.0, 1.5),
+                  "standby_power_mw": (0.0, 100.0)}
+        scalars = {key: _real(f"wake.{key}", wake[key], *span) for key, span in bounds.items()}
+        return cls(time_ns=time_ns, ppm=ppm, **scalars)
+
+    def mean_error(self, t0_ns, t1_ns):
+        """Mean fractional error over [t0, t1], exact for the piecewise-linear course."""
+        inside = self.time_ns[(self.time_ns > t0_ns) & (self.time_ns < t1_ns)]
+        t = np.concatenate([[t0_ns], inside, [t1_ns]])
+        error = np.interp(t, self.time_ns, self.ppm) * 1e-6
+        return float(np.trapezoid(error, t) / (t1_ns - t0_ns))
+
+    def cycle_errors(self, cycles, t_ref_ns):
+        """Mean error of each reference interval k, [k T, (k + 1) T], window 0 at release."""
+        return np.array([self.mean_error(k * t_ref_ns, (k + 1) * t_ref_ns) for k in range(cycles)])
+
+
+@dataclasses.dataclass(frozen=True)
+class Model:
+    """The loop at one corner, with what the blocks bench measured there."""
+    n: int
+    fref: float
+    band: int
+    null: int
+    f_null: float
+    prc: FittedPrc
+    lsb: float
+    band_step_lsb: float
+    sampler_offset_ui: float
+    wake: WakeCourse
+    divider: Mapping
+    edges: Mapping
+
+    @classmethod
+    def fit(cls, params):
+        """The model from the blocks bench's parameters (keys PARAM_KEYS, wake's WAKE_KEYS)."""
+        _keys("params", params, PARAM_KEYS)
+        n = _int("n_div", params["n_div"], 12, 16)
+        fref = _real("fref_hz", params["fref_hz"], 1e6, 1e10)
+        # a null more than 1 % off N fref is beyond any hold range: not a null
+        f_null = _real("f_null_hz", params["f_null_hz"], 0.99 * n * fref, 1.01 * n * fref)
+        band_step = _real("band_step_lsb", params["band_step_lsb"])
+        if band_step == 0:
+            raise ModelError("band_step_lsb is zero")
+        for key in ("divider", "edges"):
+            if not isinstance(params[key], Mapping):
+                raise ModelError(f"{key} must be a dict, got {type(params[key]).__name__}")
+        return cls(n=n, fref=fref,
+                   band=_int("band", params["band"], 0, 31),
+                   null=_int("null_fine", params["null_fine"], 0, 2047),
+                   f_null=f_null,
+                   prc=FittedPrc(params["prc_ui"], params["beta"]),
+                   lsb=_real("lsb_ppm", params["lsb_ppm"], 0.1, 1e4) * 1e-6,
+                   band_step_lsb=band_step,
+                   sampler_offset_ui=_real("sampler_offset_ui", params["sampler_offset_ui"],
+                                           -0.25, 0.25),
+                   wake=WakeCourse.fit(params["wake"]),
+                   divider=params["divider"], edges=params["edges"])
+
+    @property
+    def beta(self):
+        return self.prc.beta
+
+    @property
+    def ui_s(self):
+        return 1.0 / (self.n * self.fref)
+
+    @property
+    def t_ref_s(self):
+        return 1.0 / self.fref
+
+    @property
+    def t_ref_ns(self):
+        return 1e9 / self.fref
+
+    @property
+    def tuning(self):
+        return Tuning(null=self.null, lsb=self.lsb, n=self.n, fref=self.fref, f0=self.f_null)
+
+    @property
+    def balance_ui(self):
+        """The sampler's balance on the phase axis: bb_late = 1 above it."""
+        return self.prc.zero + self.sampler_offset_ui
+
+    def step(self, phi, slip):
+        """phi[k+1] = phi[k] + slip - PRC(phi[k])"""
+        return phi + slip - self.prc(phi)
+
+
+# ----------------------------------------------------------------------------- figures
+
+def relock_cycles(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
+    """Reference cycles from release until phase 0 stays within 5 ps of its settled phase, for each
+    wake error (UI against the settled phase); inf where it is still outside near the run's end.
+
+    Tracking is blanked after wake, so the codes hold at the null and the ring runs at the held
+    code's frequency times (1 + e(t)), e the supply's recovery. Window 0 is the first after release.
+    Phase 0 is checked before each window (phi[k]) and after it (phi[k] - PRC(phi[k])); in between,
+    the ring drifts from one to the other.
+    """
+    errors = np.atleast_1d(np.asarray(errors_ui, dtype=float))
+    t_ref_ns = model.t_ref_ns
+    cycles = int(math.ceil(model.wake.time_ns[-1] / t_ref_ns)) + 1 + tail_cycles
+    slip = model.tuning.slip_ui(model.null, model.wake.cycle_errors(cycles, t_ref_ns))
+    final_slip = model.tuning.slip_ui(model.null, model.wake.ppm[-1] * 1e-6)
+    try:
+        before = model.prc.fixed_point(final_slip)
+    except ModelError as error:
+        raise measure.NotSettled(f"relock: {error}") from None
+    after = before - final_slip
+    tol = SETTLE_TOL_S / model.ui_s
+
+    phi = before + errors
+    last_out = np.full(errors.shape, -1)
+    for k in range(cycles):
+        corrected = model.step(phi, 0.0)
+        last_out = np.where(np.abs(_wrap(phi - before)) > tol, 2 * k, last_out)
+        last_out = np.where(np.abs(_wrap(corrected - after)) > tol, 2 * k + 1, last_out)
+        phi = corrected + slip[k]
+    # outside before window k: settled from just after it; outside after it: from window k + 1
+    settled = -(-last_out // 2)
+    return np.where(last_out >= 2 * (cycles - LOCK_CYCLES), math.inf, settled.astype(float))
+
+
+@dataclasses.dataclass(frozen=True)
+class Relock:
+    errors_deg: np.ndarray
+    ns: np.ndarray
+
+    @property
+    def worst(self):
+        i = int(np.argmax(self.ns))
+        return float(self.ns[i]), float(self.errors_deg[i])
+
+
+def relock_sweep(model):
+    """Relock over wake errors -170..+170 degrees: 1 degree steps, then 0.05 degree steps over the
+    two degrees around the slowest. That is at the span's end, or next to an unstable root inside
+    the span, where the escape slows without bound as the start nears the root."""
+    count = int(round(2 * RELOCK_SPAN_DEG / RELOCK_STEP_DEG)) + 1
+    coarse = np.linspace(-RELOCK_SPAN_DEG, RELOCK_SPAN_DEG, count)
+    ns = relock_cycles(model, coarse / 360.0) * model.t_ref_ns
+    centre = coarse[int(np.argmax(ns))]
+    count = int(round(2 * RELOCK_STEP_DEG / RELOCK_FINE_STEP_DEG)) + 1
+    fine = np.linspace(centre - RELOCK_STEP_DEG, centre + RELOCK_STEP_DEG, count)
+    fine = fine[np.abs(fine) <= RELOCK_SPAN_DEG + 1e-9]
+    errors = np.concatenate([coarse, fine])
+    ns = np.concatenate([ns, relock_cycles(model, fine / 360.0) * model.t_ref_ns])
+    return Relock(errors_deg=errors, ns=ns)
+
+
+def relock_ns(model):
+    """blocks.relock_ns: the worst of relock_sweep. Raises measure.NotSettled when a start does not
+    settle within the run."""
+    result = relock_sweep(model)
+    worst, _ = result.worst
+    if not math.isfinite(worst):
+        bad = result.errors_deg[~np.isfinite(result.ns)]
+        raise measure.NotSettled(f"relock: {bad.size} wake errors (e.g. {bad[0]:+.2f} deg) are "
+                                 f"not within 5 ps of the settled phase after "
+                                 f"{RELOCK_TAIL_CYCLES} cycles")
+    return worst
+
+
+def relock_from_wake_ns(model):
+    """Relock from the wake run's own first-edge error."""
+    cycles = relock_cycles(model, [model.wake.first_edge_error_ui])[0]
+    if not math.isfinite(cycles):
+        raise measure.NotSettled("relock from the measured wake error does not settle")
+    return float(cycles * model.t_ref_ns)
+
+
+def dither_ui(model, shift_trk):
+    """rms phase about the sampler's balance in the model's own noiseless tracking loop, in lock."""
+    r = run(model.null, model.null, model.balance_ui, 0, DITHER_CYCLES, shift_trk=shift_trk,
+            prc=model.prc, lsb=model.lsb, offset=-model.balance_ui, n=model.n, fref=model.fref,
+            band=model.band, extra_cycles=0, f0=model.f_null)
+    tail = r.phi[DITHER_CYCLES // 2:]
+    return float(np.sqrt(np.mean((tail - model.balance_ui) ** 2)))
+
+
+def track_bw_mhz(model, noise_ps=None, shift_trk=None):
+    """blocks.track_bw_mhz: the tracking gear's unity-gain frequency.
+
+    Linearised, the sampler gives K = sqrt(2/pi) / sigma votes a UI of phase for Gaussian timing
+    noise of rms sigma, a vote moves the code 2^-shift_trk LSB, and the ring turns the code into
+    slip, which the injection filters: phi[k+1] = (1 - beta) phi[k] + slip[k]. The code made at
+    cycle k's falling edge runs half of interval k, so
+        G(z) = step K N lsb (1/2 + z^-1 / 2) / ((1 - z^-1) (z - 1 + beta))
+    and the figure is where |G| falls through 1.
+
+    We take sigma as the least timing noise the sampler can see at this corner, because less noise
+    means more gain and a wider loop. noise_ps is the rms phase error of the ring against a
+    noiseless reference (the jitter estimate's figure, dither included). sigma is never below the
+    phase wander of the loop's own code dither (dither_ui), which every chip has, and without
+    noise_ps it is that alone. shift_trk defaults to the loop bench's gear.
+    """
+    if shift_trk is None:
+        # imported here, not at the top, because the benches import this module
+        from benches.loop import SHIFT_TRK as shift_trk
+    shift_trk = _int("shift_trk", shift_trk, 0, 7)
+    noise_ps = 0.0 if noise_ps is None else _real("noise_ps", noise_ps, 0.0, 100.0)
+    if not 0.0 < model.beta < 2.0:
+        raise ModelError(f"beta = {model.beta:.3g}: the injection does not hold a phase to track")
+    sigma = max(dither_ui(model, shift_trk), noise_ps * 1e-12 / model.ui_s)
+    gain = math.sqrt(2 / math.pi) / sigma
+    step = 2.0 ** -min(shift_trk, FRAC_BITS)
+    loop = step * gain * model.n * model.lsb
+
+    def magnitude(w):
+        z = complex(math.cos(w), math.sin(w))
+        return abs(loop * (0.5 + 0.5 / z) / ((1 - 1 / z) * (z - 1 + model.beta)))
+
+    lo, hi = 1e-9, math.pi
+    if magnitude(hi) >= 1.0:
+        raise ModelError("the tracking gear's gain is above 1 up to half the reference frequency")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if magnitude(mid) > 1.0:
+            lo = mid
+        else:
+            hi = mid
+    return hi / (2 * math.pi) * model.fref / 1e6
+
+
+def step_trace(model, phi0_ui, cycles, code_step_lsb=0, code_share=0.5):
+    """phi at each window with tracking frozen: the null code, stepped by code_step_lsb on the
+    falling edge of cycle 0 (code_share of interval 0 runs on the new code)."""
+    before = model.tuning.slip_ui(model.null)
+    after = model.tuning.slip_ui(model.null + code_step_lsb)
+    phi = np.empty(cycles)
+    phi[0] = phi0_ui
+    for k in range(cycles - 1):
+        slip = (1 - code_share) * before + code_share * after if k == 0 else after
+        phi[k + 1] = model.step(phi[k], slip)
+    return phi
+
+
+def phase_step_err_pct(model, phi0_ui, phi_transistor):
+    """loop.phase_step_err_pct: 100 max|phi_tr - phi_model| / |phi_0|, from the same start.
+
+    phi_transistor holds phi at each window from the first (the one at phi0_ui), tracking frozen
+    at the null code. phi_0 is the start's distance from the model's settled phase. Phases are
+    compared modulo 1 UI.
+    """
+    phi0 = _real("phi0_ui", phi0_ui, -0.5, 0.5)
+    measured = _phase_trace("phi_transistor", phi_transistor, PHASE_STEP_CYCLES)
+    size = abs(_wrap(phi0 - model.prc.fixed_point(model.tuning.slip_ui(model.null))))
+    if size < 1.0 / PRC_POINTS:
+        raise ModelError(f"a phase step of {size:.4f} UI is too small to judge the response by")
+    modelled = step_trace(model, phi0, measured.size)
+    return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / size
+
+
+def freq_step_shift_ui(model, code_step_lsb):
+    """The settled phase shift of a code step: step N lsb / beta UI."""
+    return code_step_lsb * model.n * model.lsb / model.beta
+
+
+def freq_step_err_pct(model, phi_start_ui, code_step_lsb, phi_transistor, code_share=0.5):
+    """loop.freq_step_err_pct: 100 max|phi_tr - phi_model| / |step N lsb / beta|, one start.
+
+    phi_transistor holds phi at each window from the cycle whose falling edge steps the code
+    (phi_start_ui's) on, tracking frozen.
+    """
+    phi_start = _real("phi_start_ui", phi_start_ui, -0.5, 0.5)
+    step = _int("code_step_lsb", code_step_lsb, -64, 64)
+    if step == 0:
+        raise ModelError("code_step_lsb is zero: no frequency step")
+    code_share = _real("code_share", code_share, 0.0, 1.0)
+    measured = _phase_trace("phi_transistor", phi_transistor, FREQ_STEP_CYCLES)
+    modelled = step_trace(model, phi_start, measured.size, step, code_share)
+    shift = abs(freq_step_shift_ui(model, step))
+    return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / shift
+
+
+# ----------------------------------------------------------------------------- sweep
 
 def sweep(out=sys.stdout):
     """The figures for choosing A, T and shift_trk; printed as plain text."""
@@ -471,4 +880,4 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["sweep"]:
         sweep()
     else:
-        sys.exit("usage: python3 -m model.jw_loop sweep")
+        sys.exit("usage: python3 -m model.jw_loop sweep   (the lock grid and settling table)")

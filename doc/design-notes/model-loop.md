@@ -37,3 +37,47 @@
   N fref, which is beta * |offset| / (N lsb) LSB off null (2.1 LSB here). The dither adds one LSB.
 - Not fixed here: it depends on the block figures (beta, the sampler's offset, lsb), not on the
   model. The lock rule needs roughly beta * |offset| < 1.5 N lsb.
+
+## The first Adler test of the relock claimed a closer match than the map can give (test fault)
+
+- Failed: `test_relock_agrees_with_adler` first held the fitted model's relock from 90 degrees to
+  Adler's closed form within 2 % and one cycle. At beta 0.2 the map gave 12 cycles against 13.8
+  from the closed form, and at beta 0.1 it gave 26 against 27.7. From 170 degrees the two agree
+  to under one cycle at beta 0.05, 0.1 and 0.2. These are model figures from
+  `/tmp/jw_model/try.py` and the test itself, with a 24-point sine table and no frequency error.
+- Cause: the map decays by (1 - beta) a cycle where Adler's flow decays by exp(-beta). Near the
+  unstable root it escapes by (1 + beta) where the flow escapes by exp(beta). Each rate differs by
+  about beta/2. From 170 degrees the two errors nearly cancel, but from 90 degrees only the decay
+  is left. The relock also ends at a window's corrected phase, which saves up to one cycle.
+- Fix: the test now allows one cycle plus beta/2 of the closed form. It checks starts of 30, 90,
+  150 and +-170 degrees at beta 0.05, 0.1 and 0.2. The model was right.
+
+## Open: at its noise floor the tracking gear is far wider than 2 MHz
+
+- Seen: `track_bw_mhz` with no noise figure linearises the bang-bang gain at the phase wander of
+  the loop's own code dither. We ran the model with a sine table at beta 0.95 (model figures from
+  `/tmp/jw_model/track_gears.py`, not from a blocks run). The unity-gain frequency in MHz was:
+
+  | Tracking gear (shift) | Floor, 103 ppm | 1 ps, 103 ppm | 2 ps, 103 ppm | 2 ps, 149 ppm |
+  |---|---|---|---|---|
+  | 2 (loop bench) | 24.7 | 3.44 | 1.72 | 2.49 |
+  | 3 | 16.9 | 1.72 | 0.86 | 1.24 |
+  | 4 | 14.4 | 0.86 | 0.43 | 0.62 |
+  | 6 | 3.63 | 0.22 | 0.11 | 0.16 |
+
+- Cause: the sampler's linearised gain is sqrt(2/pi)/sigma votes a UI. The dither's own wander is
+  only 0.06-0.2 ps, so with nothing else the gain is very high. Random timing noise of 1-2 ps
+  lowers it 10-20 times.
+- Not fixed here: the figure needs the jitter estimate's noiseless-reference figure as noise_ps.
+  Until that figure exists, blocks.track_bw_mhz prints the floor, which is an upper bound.
+  Even at 2 ps the loop bench's gear 2 is over 2 MHz at an ss-like 149 ppm LSB.
+
+## The supply's recovery after wake moves the unstable root inside the relock span
+
+- Seen: a linear-near-lock response at beta 1.0 relocks from any error within +-170 degrees in
+  16 ns when the wake is quiet. With the ring 2000 ppm slow for the first 20 ns, the slowest start
+  was 168.7 degrees and took 48 ns. This is the model, `test_relock_recovery_moves_the_unstable_root_inside`.
+- Cause: while the ring runs slow, each window must also remove the slip s, so the unstable root
+  sits at 1/2 - s/beta UI (168.5 degrees) instead of 180. Starts close to it escape slowly.
+- Fix in the model: the relock grid is 1 degree over the span, then 0.05 degree over the two
+  degrees around the slowest point, so a root that moves inside the span is found.

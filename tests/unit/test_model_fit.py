@@ -1,5 +1,6 @@
 """The loop model fitted from block parameters: relock, tracking bandwidth, step figures."""
 
+import cmath
 import copy
 import math
 
@@ -207,12 +208,14 @@ def test_track_bw_known_answer():
     model = m.Model.fit(params(0.95))
     expect = 0.25 * math.sqrt(2 / math.pi) / 0.02 * 16 * 103e-6 * 250.0 / (2 * math.pi * 0.95)
     assert expect == pytest.approx(0.689, abs=0.001)
-    bw = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2)
+    bw = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=1)
     assert bw == pytest.approx(expect, rel=0.03)
-    assert m.track_bw_mhz(model, noise_ps=10.0, shift_trk=2) == pytest.approx(bw / 2, rel=0.03)
-    assert m.track_bw_mhz(model, noise_ps=5.0, shift_trk=3) == pytest.approx(bw / 2, rel=0.03)
+    half = pytest.approx(bw / 2, rel=0.03)
+    assert m.track_bw_mhz(model, noise_ps=10.0, shift_trk=2, dec_m=1) == half
+    assert m.track_bw_mhz(model, noise_ps=5.0, shift_trk=3, dec_m=1) == half
     lsb2 = m.Model.fit(params(0.95, lsb_ppm=206.0))
-    assert m.track_bw_mhz(lsb2, noise_ps=5.0, shift_trk=2) == pytest.approx(2 * bw, rel=0.03)
+    assert m.track_bw_mhz(lsb2, noise_ps=5.0, shift_trk=2, dec_m=1) == pytest.approx(2 * bw,
+                                                                                      rel=0.03)
 
 
 def test_track_bw_floor_is_the_dither():
@@ -220,12 +223,14 @@ def test_track_bw_floor_is_the_dither():
     dither = m.dither_ui(model, 2)
     per_lsb = 16 * 103e-6 / 0.95                                         # phase of one whole LSB
     assert 0.1 * per_lsb < dither < per_lsb
-    floor = m.track_bw_mhz(model, shift_trk=2)
-    assert floor == m.track_bw_mhz(model, noise_ps=0.0, shift_trk=2)
-    assert floor > m.track_bw_mhz(model, noise_ps=2.0, shift_trk=2)
+    floor = m.track_bw_mhz(model, shift_trk=2, dec_m=1)
+    assert floor == m.track_bw_mhz(model, noise_ps=0.0, shift_trk=2, dec_m=1)
+    assert floor > m.track_bw_mhz(model, noise_ps=2.0, shift_trk=2, dec_m=1)
     # noise below the dither does not raise the gain further
-    assert m.track_bw_mhz(model, noise_ps=0.5 * dither * 250, shift_trk=2) == floor
-    assert m.track_bw_mhz(model) == m.track_bw_mhz(model, shift_trk=2)  # the loop bench's gear
+    assert m.track_bw_mhz(model, noise_ps=0.5 * dither * 250, shift_trk=2, dec_m=1) == floor
+    assert m.track_bw_mhz(model) == m.track_bw_mhz(model, shift_trk=6, dec_m=4)  # the chosen gear
+    # a group of four holds the code four times as long, so the dither grows
+    assert m.dither_ui(model, 6, 4) > 1.5 * m.dither_ui(model, 6, 1)
 
 
 def test_track_bw_refuses():
@@ -233,9 +238,140 @@ def test_track_bw_refuses():
     with pytest.raises(m.ModelError):
         m.track_bw_mhz(inverted, noise_ps=2.0)
     model = m.Model.fit(params(0.95))
-    for args in ((float("nan"), 2), (-1.0, 2), ("2", 2), (2.0, 8), (2.0, 1.5)):
+    for args in ((float("nan"), 2), (-1.0, 2), ("2", 2), (2.0, 8), (2.0, 1.5), (2.0, 2, 0),
+                 (2.0, 2, 17), (2.0, 2, 4.0)):
         with pytest.raises(m.ModelError):
             m.track_bw_mhz(model, *args)
+
+
+def test_group_gain_known_answers():
+    sigma = 0.01
+    one = math.sqrt(2 / math.pi) / sigma
+    assert m.group_gain(1, 0.0, sigma) == pytest.approx(one)
+    # a tie moves nothing, so an even group gains as the odd one below it
+    for dec_m, g in ((2, 1.0), (3, 1.5), (4, 1.5), (5, 1.875), (8, 2.1875)):
+        assert m.group_gain(dec_m, 0.0, sigma) == pytest.approx(g * one)
+    assert m.group_gain(16, 0.0, sigma) == pytest.approx(math.sqrt(32 / math.pi) * one, rel=0.02)
+    # the votes of a group agree on the dither
+    for dec_m in (1, 4, 16):
+        assert m.group_gain(dec_m, sigma, 0.0) == pytest.approx(one)
+    assert m.group_gain(1, 0.01, 0.02) == pytest.approx(math.sqrt(2 / math.pi) / math.sqrt(5e-4))
+    # in a group of four, white noise gains more than dither of the same rms
+    assert m.group_gain(4, 0.001, 0.1) * 0.1 == pytest.approx(1.5 * math.sqrt(2 / math.pi),
+                                                              rel=0.01)
+    assert m.group_gain(4, 0.1, 0.001) * 0.1 == pytest.approx(math.sqrt(2 / math.pi), rel=0.01)
+    assert m.group_gain(4, 0.01, 0.02) > 1.1 * m.group_gain(4, 0.02, 0.01)
+    for args in ((0, 0.0, sigma), (17, 0.0, sigma), (4.0, 0.0, sigma), (4, 0.0, 0.0),
+                 (4, -0.01, sigma), (4, float("nan"), sigma), (4, 0.0, "0.01")):
+        with pytest.raises(m.ModelError):
+            m.group_gain(*args)
+
+
+def test_loop_gain_known_answers():
+    model = m.Model.fit(params(0.95))
+    step, gain, per_lsb = 0.25, 50.0, 16 * 103e-6
+    for w in (1e-3, 0.05, 1.0):
+        z = cmath.exp(1j * w)
+        one = step * gain * per_lsb * (0.5 + 0.5 / z) / ((1 - 1 / z) * (z - 1 + 0.95))
+        assert m.loop_gain(model, gain, 2, 1, w) == pytest.approx(one, rel=1e-9)
+    # slow, every group length is an integrator of step gain N lsb / (beta M) a cycle
+    w = 1e-4
+    for dec_m in (1, 2, 4, 16):
+        slow = step * gain * per_lsb / (0.95 * w * dec_m)
+        assert abs(m.loop_gain(model, gain, 2, dec_m, w)) == pytest.approx(slow, rel=0.01)
+    # beta 1, M = 2: phi is the slip of the interval before, (c[j-2] + c[j-1]) / 2, then c[j-1]
+    model = m.Model.fit(params(1.0))
+    for w in (0.01, 0.3, 1.2):
+        z = cmath.exp(2j * w)
+        two = step * gain * per_lsb * (0.75 / z + 0.25 / z**2) / (1 - 1 / z)
+        assert m.loop_gain(model, gain, 2, 2, w) == pytest.approx(two, rel=1e-9)
+
+
+def test_track_bw_decimation_known_answer():
+    """Noise far above the dither: a group of M votes acts once, with g(M) times one vote's gain,
+    so the unity-gain frequency scales by g(M) / M."""
+    model = m.Model.fit(params(0.95))
+    one = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=1)
+    for dec_m, g in ((2, 1.0), (3, 1.5), (4, 1.5), (16, 3.1421)):
+        bw = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=dec_m)
+        assert bw == pytest.approx(one * g / dec_m, rel=0.03), dec_m
+
+
+def test_track_bw_matches_the_bang_bang_loop():
+    """The linearised figure against the twin's own loop, 2 ps of white timing noise at the sampler,
+    a 2 LSB disturbance, gear 2 in groups of 4. Measured 0.618 MHz against 0.642. The two agree
+    within 15 %, and a model with twice or half the gain is outside it."""
+    model = m.Model.fit(params(0.95))
+    direct = m.track_bw_direct_mhz(model, 2, 4, 2.0, 20000, white_ps=2.0, seed=1)
+    total_ps = math.hypot(2.0, m.dither_ui(model, 2, 4) * 250)
+    assert m.track_bw_mhz(model, total_ps, 2, 4) == pytest.approx(direct, rel=0.15)
+    for lsb_ppm in (206.0, 51.5):
+        wrong = m.Model.fit(params(0.95, lsb_ppm=lsb_ppm))
+        assert m.track_bw_mhz(wrong, total_ps, 2, 4) != pytest.approx(direct, rel=0.15)
+
+
+def test_track_gear_matches_the_bang_bang_loop():
+    """The chosen gear with 2 ps of white noise at the sampler: the measured gain at the linearised
+    crossing (0.040 MHz) is 1.05. A model whose gain is off by 2 would see 2 or 1/2 there."""
+    model = m.Model.fit(params(0.95))
+    total_ps = math.hypot(2.0, m.dither_ui(model, 6, 4) * 250)
+    crossing = m.track_bw_mhz(model, total_ps)
+    assert crossing == pytest.approx(0.040, abs=0.002)
+    measured = m.track_response(model, crossing, 6, 4, 1.0, 150000, white_ps=2.0, seed=2)
+    assert abs(measured) == pytest.approx(1.0, abs=0.15)
+
+
+FLOOR_MISS = pytest.mark.xfail(strict=True, reason="with no noise the sampler is not linear: the "
+                               "measured response depends on beta and on where the null falls in "
+                               "its LSB")
+
+
+@pytest.mark.parametrize("beta,fraction", [(0.95, 0.0), pytest.param(0.7, 0.0, marks=FLOOR_MISS),
+                                           pytest.param(1.0, 0.0, marks=FLOOR_MISS),
+                                           pytest.param(0.7, 0.25, marks=FLOOR_MISS),
+                                           pytest.param(0.7, 0.5, marks=FLOOR_MISS)])
+def test_track_bw_floor_matches_the_bang_bang_loop(beta, fraction):
+    """The chosen gear at its dither floor, no other noise, a 0.2 LSB disturbance. The null code
+    runs `fraction` LSB fast. Measured 0.363 MHz against 0.378 at beta 0.95, 0.332 against
+    0.553 at beta 0.7 and 0.362 against 0.210 at 1.0. A quarter LSB off, the dither's own lines
+    give 11 MHz, and half an LSB off the code does not answer 0.2 LSB at all."""
+    given = params(beta)
+    given["f_null_hz"] = 4e9 * (1 + fraction * 103e-6)
+    model = m.Model.fit(given)
+    direct = m.track_bw_direct_mhz(model, 6, 4, 0.2, 20000)
+    assert m.track_bw_mhz(model) == pytest.approx(direct, rel=0.15)
+
+
+def test_track_response_refuses():
+    model = m.Model.fit(params(0.95))
+    for args in ((0.0, 2, 4, 1.0, 1000), (1.0, 2, 4, 0.0, 1000), (1.0, 2, 0, 1.0, 1000),
+                 (1.0, 2, 4, 1.0, 8), (float("nan"), 2, 4, 1.0, 1000), (200.0, 2, 4, 1.0, 1000)):
+        with pytest.raises(m.ModelError):
+            m.track_response(model, *args)
+    # a range the gain does not cross 1 in
+    with pytest.raises(m.ModelError):
+        m.track_bw_direct_mhz(model, 2, 1, 0.5, 2000, lo_mhz=50.0, hi_mhz=100.0, halvings=1)
+
+
+@pytest.mark.parametrize("beta,lsb_ppm", [(0.7, 80.0), (0.7, 150.0), (1.0, 80.0), (1.0, 150.0),
+                                          (0.7, 103.0), (1.0, 103.0)])
+def test_track_gear_floor_within_target(beta, lsb_ppm):
+    model = m.Model.fit(params(beta, lsb_ppm=lsb_ppm))
+    assert (m.TRACK_SHIFT, m.TRACK_DEC) == (6, 4)
+    assert m.track_bw_mhz(model) <= 1.0
+    assert m.dither_ui(model, 6, 4) * 250 < 0.5
+
+
+def test_track_drift_is_followed():
+    """0.1 % in 1 ms at an ff-like 80 ppm LSB is 12.5 LSB. The code stays within its quantum of
+    the one that cancels the drift and the phase within a picosecond, where frozen codes would
+    leave 5.7 ps. The same drift in 1 us outruns the gear's 1/256 LSB a cycle."""
+    model = m.Model.fit(params(0.7, lsb_ppm=80.0))
+    for ppm in (1000.0, -1000.0):
+        drift = m.track_drift(model, ppm, 1.0)
+        assert drift.slips == 0 and drift.worst_lag_lsb <= 1.01 and drift.worst_phase_ps < 1.0
+    fast = m.track_drift(model, 1000.0, 0.001)
+    assert fast.worst_lag_lsb > 10.0 and fast.worst_phase_ps > 4.0
 
 
 # ---------------------------------------------------------------- phase and frequency steps

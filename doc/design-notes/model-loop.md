@@ -52,7 +52,7 @@
 - Fix: the test now allows one cycle plus beta/2 of the closed form. It checks starts of 30, 90,
   150 and +-170 degrees at beta 0.05, 0.1 and 0.2. The model was right.
 
-## Open: at its noise floor the tracking gear is far wider than 2 MHz
+## At its noise floor the tracking gear was far wider than 2 MHz
 
 - Seen: `track_bw_mhz` with no noise figure linearises the bang-bang gain at the phase wander of
   the loop's own code dither. We ran the model with a sine table at beta 0.95 (model figures from
@@ -66,11 +66,73 @@
   | 6 | 3.63 | 0.22 | 0.11 | 0.16 |
 
 - Cause: the sampler's linearised gain is sqrt(2/pi)/sigma votes a UI. The dither's own wander is
-  only 0.06-0.2 ps, so with nothing else the gain is very high. Random timing noise of 1-2 ps
-  lowers it 10-20 times.
-- Not fixed here: the figure needs the jitter estimate's noiseless-reference figure as noise_ps.
-  Until that figure exists, blocks.track_bw_mhz prints the floor, which is an upper bound.
-  Even at 2 ps the loop bench's gear 2 is over 2 MHz at an ss-like 149 ppm LSB.
+  only 0.06-0.2 ps, so with nothing else the gain is very high. The figure also left out the
+  filter's decimation, which holds the code for M reference cycles and acts once on the sign of
+  the sum of M votes.
+- Fix: the figure now has the decimation. A group of M votes with white timing noise gains
+  g(M) times one vote (g = 1, 1, 1.5, 1.5, 1.875 for M = 1..5, about sqrt(2M/pi), because a tie
+  moves nothing). On the dither the votes of a group agree, since the code moves only at group
+  ends, so the group gains as one vote. The loop gain is taken at the group rate, with the
+  group's phases, the half interval on the new code and the injection's pole, and it reduces to
+  the old form at M = 1. Slow, it is an integrator of step K N lsb / (beta M) a cycle.
+- The tracking gear is now shift 6 in groups of 4 (cfg_shift_trk = 6, cfg_dec = 3). Its floor is
+  at most 0.57 MHz over beta 0.7-1.0 and LSB 80-150 ppm, wherever the null falls in its LSB, and
+  its dither stays under 0.39 ps. Model figures, sine tables, from `/tmp/jw_model2/grid.py` (null
+  exactly on its code) and, for the chosen gear, the worst over the null's place in its LSB from
+  `fracscan.py`:
+
+  | Gear (shift, M) | Floor, beta 0.7 | Floor, beta 0.85 | Floor, beta 1.0 | Dither, worst |
+  |---|---|---|---|---|
+  | 6, 1 | 6.35 MHz | 4.63 MHz | 1.62 MHz | 0.19 ps |
+  | 6, 2 | 1.79 MHz | 1.39 MHz | 0.56 MHz | 0.27 ps |
+  | 6, 3 | 0.90 MHz | 0.70 MHz | 0.29 MHz | 0.35 ps |
+  | 6, 4 (chosen) | 0.57 MHz | 0.46 MHz | 0.29 MHz | 0.38 ps |
+  | 5, 6 | 0.61 MHz | 0.50 MHz | 0.27 MHz | 0.37 ps |
+  | 4, 8 | 0.80 MHz | 0.65 MHz | 0.36 MHz | 0.41 ps |
+
+  The floor hardly moves with the LSB (80, 103 and 150 ppm give the same figure within 8 %),
+  because the dither's wander scales with N lsb / beta as the gain does. With 2 ps of white noise
+  the chosen gear is at 0.040 MHz (beta 0.95, 103 ppm).
+
+## The linearised bandwidth against the bang-bang loop itself
+
+- We checked the figure on the model's own loop: the filter's twin in its tracking gear, the
+  fitted response and tuning, the ring's frequency moved by a small sine. The loop gain is
+  -C/U at the sine's frequency, with U the slip the injection sees and C the part the code makes,
+  and the crossing is found by bisection (`track_bw_direct_mhz`, seed 1, fixed counts). Model
+  figures from the unit tests and `/tmp/jw_model2/direct.py`, `white64.py`, `amp.py`:
+
+  | Case (beta, LSB, gear, noise) | Linearised | Measured |
+  |---|---|---|
+  | 0.95, 103 ppm, (2, 1), 2 ps white | 1.717 MHz | 1.713 MHz |
+  | 0.95, 103 ppm, (2, 4), 2 ps white | 0.642 MHz | 0.618 MHz |
+  | 0.95, 103 ppm, (4, 4), 2 ps white | 0.160 MHz | 0.153 MHz |
+  | 0.95, 103 ppm, (6, 1), 1 ps white | 0.215 MHz | 0.220 MHz |
+  | 0.95, 103 ppm, (6, 4), 2 ps white | 0.040 MHz | gain 1.05 there |
+  | 0.95, 103 ppm, (6, 4), 1 ps white | 0.079 MHz | 0.042 MHz |
+  | 0.7, 150 ppm, (4, 8), 2 ps white | 0.223 MHz | 0.150 MHz |
+  | 0.95, 103 ppm, (6, 4), floor | 0.378 MHz | 0.363 MHz |
+  | 0.7, 103 ppm, (6, 4), floor | 0.553 MHz | 0.332 MHz |
+  | 1.0, 103 ppm, (6, 4), floor | 0.210 MHz | 0.362 MHz |
+
+- The two agree within 5 % when the white noise is well above the phase of one LSB
+  (N lsb / beta, 0.43 ps at beta 0.95 and 103 ppm). Nearer to it the code's one-LSB quantum is
+  not smoothed by the noise, and the loop is slower than the figure: half of it at 1 ps, and
+  0.67 of it for gear (4, 8) at beta 0.7 and 150 ppm, where one LSB is 0.86 ps. At the dither floor
+  there is no noise to linearise the sampler. The measured response then depends on beta and on
+  where the null falls in its LSB. A quarter LSB off, the dither's own spectral lines give 11 MHz,
+  and half an LSB off the code does not answer a 0.2 LSB disturbance at all. The floor is kept as
+  a bound from the Gaussian equivalent of the dither's rms, and those cases are listed misses in
+  the unit tests.
+
+## The tracking gear follows a slow drift
+
+- With the chosen gear the model ran a ring that drifts 0.1 % in 1 ms, both ways, at beta 0.7
+  and 1.0 and LSB 80 and 150 ppm, with no noise and with 2 ps of white noise
+  (`/tmp/jw_model2/drift.py`). No cycle slipped. The code stayed within 1.2 LSB of the one that
+  cancels the drift and the phase within 0.95 ps of the balance, where frozen codes would leave
+  4.0-5.7 ps. The gear's slew is 1/256 LSB a cycle, about 80 times the 12.5 LSB a millisecond of
+  the drift at 80 ppm.
 
 ## The supply's recovery after wake moves the unstable root inside the relock span
 

@@ -1,65 +1,119 @@
-* jw_buf: phase buffer, one a ring node (eight identical copies). IN swings 0..VDDR (~0.6 V,
-* 4 GHz); OUT is full swing on VDD into a fanout-of-four load. Two stages, net non-inverting:
-*   INB = !IN           first stage: the only load on the ring node, fixed whatever EN does
-*   OUT = !(INB | ENLB) second stage: a NOR2 that is the gate of the enable
-* Glitch-free enable: EN passes two C2MOS latches, a master transparent while IN is high and a
-* slave transparent while IN is low (OUT already low), which drives the gate. ENLB so changes only
-* while IN is low, from a value that had the whole high half-cycle to settle: OUT starts and stops
-* on whole cycles, stays low while disabled, and EN may change at any time (it is asynchronous to
-* the ring while the loop is out of lock). The first stage and the latches keep running while
-* disabled, so the ring's load does not change.
-*.pininfo VDD:B VSS:B IN:I EN:I OUT:O
-.subckt jw_buf VDD VSS IN EN OUT
-* first stage: threshold at ~VDDR/2, so the 0..VDDR swing keeps its duty cycle
-Nn1  INB  IN   VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ 3+3 fins on the ring node; drives ~15 fins (FO ~5)
-Np1  INB  IN   VDD  VDD pmos_lvt  l=20n nfin=3 delvtrand=0  $ LVT: threshold 0.30 V (VDDR/2) on VDD, and off at IN = VDDR
-* clock of the latches: CKN = !INB
-Nckn CKN  INB  VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: drives four 1-fin gates only
-Nckp CKN  INB  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nckn
-* master latch, transparent while INB = 0 (IN high): ENMB = !EN, ENM = EN
-Nm1p MPM  EN   VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: ENMB has 125 ps to settle
-Nm2p ENMB INB  MPM  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while INB = 0
-Nm2n ENMB CKN  MNM  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while CKN = 1
-Nm1n MNM  EN   VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin, as Nm1p
-Nmin ENM  ENMB VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1-fin inverter: ENM for the keeper and the slave
-Nmip ENM  ENMB VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nmin
-* master keeper, active while INB = 1: ENMB = !ENM
-Nk1p KPM  ENM  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: holds ENMB through IN low
-Nk2p ENMB CKN  KPM  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while CKN = 0
-Nk2n ENMB INB  KNM  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while INB = 1
-Nk1n KNM  ENM  VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin, as Nk1p
-* slave latch, transparent while INB = 1 (IN low): ENLB = !ENM
-Nd1p DPM  ENM  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: ENLB has 125 ps to settle
-Nd2p ENLB CKN  DPM  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while CKN = 0
-Nd2n ENLB INB  DNM  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while INB = 1
-Nd1n DNM  ENM  VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin, as Nd1p
-Nlin ENL  ENLB VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1-fin inverter: ENL for the keeper
-Nlip ENL  ENLB VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nlin
-* slave keeper, active while INB = 0: ENLB = !ENL
-Nf1p FPM  ENL  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: holds ENLB through IN high
-Nf2p ENLB INB  FPM  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while INB = 0
-Nf2n ENLB CKN  FNM  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch, on while CKN = 1
-Nf1n FNM  ENL  VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin, as Nf1p
-* output stage: NOR2(INB, ENLB), as strong as a kit INVx1 (3 fins); INB next to OUT, ENLB next to VDD
-Non1 OUT  INB  VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ 3 fins: falls into the FO4 load (4 x INVx1)
-Non2 OUT  ENLB VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: only holds OUT low while disabled
-Nop1 OM   ENLB VDD  VDD pmos_slvt l=20n nfin=6 delvtrand=0  $ series pair of 6 fins ~ one 3-fin PMOS: rise = fall
-Nop2 OUT  INB  OM   VDD pmos_slvt l=20n nfin=6 delvtrand=0  $ series with Nop1, switching device next to OUT
-* wire loads on every net the block owns
-Cw_inb  INB  VSS {0.15f*wire*cscale}
-Cw_ckn  CKN  VSS {0.15f*wire*cscale}
-Cw_mpm  MPM  VSS {0.15f*wire*cscale}
-Cw_mnm  MNM  VSS {0.15f*wire*cscale}
-Cw_enmb ENMB VSS {0.15f*wire*cscale}
-Cw_enm  ENM  VSS {0.15f*wire*cscale}
-Cw_kpm  KPM  VSS {0.15f*wire*cscale}
-Cw_knm  KNM  VSS {0.15f*wire*cscale}
-Cw_dpm  DPM  VSS {0.15f*wire*cscale}
-Cw_dnm  DNM  VSS {0.15f*wire*cscale}
-Cw_enlb ENLB VSS {0.15f*wire*cscale}
-Cw_enl  ENL  VSS {0.15f*wire*cscale}
-Cw_fpm  FPM  VSS {0.15f*wire*cscale}
-Cw_fnm  FNM  VSS {0.15f*wire*cscale}
-Cw_om   OM   VSS {0.15f*wire*cscale}
-Cw_out  OUT  VSS {0.15f*wire*cscale}
+* jw_buf: phase buffers for the two nodes of one ring stage, with a glitch-free enable
+*.pininfo VDD:B VSS:B INP:I INN:I EN:I OUTP:O OUTN:O
+.subckt jw_buf VDD VSS INP INN EN OUTP OUTN
+* The ring swings 0..VDDR and an inverter on VDD switches below the stage's crossing, so a
+* single-ended first stage skews rise against fall. Each side's first stage is cross-coupled to the
+* other by keepers, so INBP and INBN switch together where INP and INN cross, whatever the corner
+* or VDDR. OUTP = INP & EN, OUTN = INN & EN.
+
+* first stage, cross-coupled
+Nn1p INBP INP  VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ 3+3 fins on the ring node, the only load there; drives ~16 fins
+Np1p INBP INP  VDD  VDD pmos_slvt l=20n nfin=3 delvtrand=0  $ SLVT as the NMOS, so the pair tracks over corners
+Nn1n INBN INN  VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ as Nn1p
+Np1n INBN INN  VDD  VDD pmos_slvt l=20n nfin=3 delvtrand=0  $ as Np1p
+Nkpp INBN INBP VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ keeper, 1 of 3 fins: pulls the two sides to one crossing; 2 fins slow INB and skew 0.2 ps more
+Nknp INBN INBP VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ keeper
+Nkpn INBP INBN VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ keeper, mirror of Nkpp
+Nknn INBP INBN VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ keeper, mirror of Nknp
+
+* Each side's enable passes two C2MOS latches clocked by its own INB: a master transparent while
+* the input is high and a slave transparent while it is low (output already low). ENLB changes
+* only in the low half, from a value settled through the high half, so the output starts and stops
+* on whole cycles and EN may change at any time. The latches run while disabled, so the ring's load
+* does not change with EN.
+
+* P side: clock CKNP = !INBP
+Ncknp CKNP  INBP  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ drives four 1-fin gates only
+Nckpp CKNP  INBP  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Ncknp
+* P side master, transparent while INBP = 0
+Nm1pp MPMP  EN    VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ ENMBP has a half-cycle to settle
+Nm2pp ENMBP INBP  MPMP  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nm2np ENMBP CKNP  MNMP  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nm1np MNMP  EN    VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nminp ENMP  ENMBP VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nmipp ENMP  ENMBP VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+* P side master keeper, active while INBP = 1
+Nk1pp KPMP  ENMP  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ holds ENMBP through the low half
+Nk2pp ENMBP CKNP  KPMP  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nk2np ENMBP INBP  KNMP  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nk1np KNMP  ENMP  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+* P side slave, transparent while INBP = 1
+Nd1pp DPMP  ENMP  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ ENLBP has a half-cycle to settle
+Nd2pp ENLBP CKNP  DPMP  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nd2np ENLBP INBP  DNMP  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nd1np DNMP  ENMP  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nlinp ENLP  ENLBP VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nlipp ENLP  ENLBP VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+* P side slave keeper, active while INBP = 0
+Nf1pp FPMP  ENLP  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ holds ENLBP through the high half
+Nf2pp ENLBP INBP  FPMP  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nf2np ENLBP CKNP  FNMP  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ clock switch
+Nf1np FNMP  ENLP  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+* P side output: NOR2(INBP, ENLBP), INBP next to the output
+Non1p OUTP  INBP  VSS   VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ as strong as a kit INVx1 into the FO4 load; 4 fins skew +1.9 ps
+Non2p OUTP  ENLBP VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ only holds OUTP low while disabled
+Nop1p OMP   ENLBP VDD   VDD pmos_slvt l=20n nfin=6 delvtrand=0  $ series pair of 6 fins for equal rise and fall; 5 fins skew +1.6 ps
+Nop2p OUTP  INBP  OMP   VDD pmos_slvt l=20n nfin=6 delvtrand=0  $ switching device next to the output
+
+* N side, as the P side
+Ncknn CKNN  INBN  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nckpn CKNN  INBN  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nm1pn MPMN  EN    VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nm2pn ENMBN INBN  MPMN  VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nm2nn ENMBN CKNN  MNMN  VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nm1nn MNMN  EN    VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nminn ENMN  ENMBN VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nmipn ENMN  ENMBN VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nk1pn KPMN  ENMN  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nk2pn ENMBN CKNN  KPMN  VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nk2nn ENMBN INBN  KNMN  VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nk1nn KNMN  ENMN  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nd1pn DPMN  ENMN  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nd2pn ENLBN CKNN  DPMN  VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nd2nn ENLBN INBN  DNMN  VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nd1nn DNMN  ENMN  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nlinn ENLN  ENLBN VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nlipn ENLN  ENLBN VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nf1pn FPMN  ENLN  VDD   VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nf2pn ENLBN INBN  FPMN  VDD pmos_slvt l=20n nfin=1 delvtrand=0
+Nf2nn ENLBN CKNN  FNMN  VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nf1nn FNMN  ENLN  VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Non1n OUTN  INBN  VSS   VSS nmos_slvt l=20n nfin=3 delvtrand=0
+Non2n OUTN  ENLBN VSS   VSS nmos_slvt l=20n nfin=1 delvtrand=0
+Nop1n OMN   ENLBN VDD   VDD pmos_slvt l=20n nfin=6 delvtrand=0
+Nop2n OUTN  INBN  OMN   VDD pmos_slvt l=20n nfin=6 delvtrand=0
+
+* wire loads
+Cw_inbp  INBP  VSS {0.15f*wire*cscale}
+Cw_cknp  CKNP  VSS {0.15f*wire*cscale}
+Cw_mpmp  MPMP  VSS {0.15f*wire*cscale}
+Cw_mnmp  MNMP  VSS {0.15f*wire*cscale}
+Cw_enmbp ENMBP VSS {0.15f*wire*cscale}
+Cw_enmp  ENMP  VSS {0.15f*wire*cscale}
+Cw_kpmp  KPMP  VSS {0.15f*wire*cscale}
+Cw_knmp  KNMP  VSS {0.15f*wire*cscale}
+Cw_dpmp  DPMP  VSS {0.15f*wire*cscale}
+Cw_dnmp  DNMP  VSS {0.15f*wire*cscale}
+Cw_enlbp ENLBP VSS {0.15f*wire*cscale}
+Cw_enlp  ENLP  VSS {0.15f*wire*cscale}
+Cw_fpmp  FPMP  VSS {0.15f*wire*cscale}
+Cw_fnmp  FNMP  VSS {0.15f*wire*cscale}
+Cw_omp   OMP   VSS {0.15f*wire*cscale}
+Cw_outp  OUTP  VSS {0.15f*wire*cscale}
+Cw_inbn  INBN  VSS {0.15f*wire*cscale}
+Cw_cknn  CKNN  VSS {0.15f*wire*cscale}
+Cw_mpmn  MPMN  VSS {0.15f*wire*cscale}
+Cw_mnmn  MNMN  VSS {0.15f*wire*cscale}
+Cw_enmbn ENMBN VSS {0.15f*wire*cscale}
+Cw_enmn  ENMN  VSS {0.15f*wire*cscale}
+Cw_kpmn  KPMN  VSS {0.15f*wire*cscale}
+Cw_knmn  KNMN  VSS {0.15f*wire*cscale}
+Cw_dpmn  DPMN  VSS {0.15f*wire*cscale}
+Cw_dnmn  DNMN  VSS {0.15f*wire*cscale}
+Cw_enlbn ENLBN VSS {0.15f*wire*cscale}
+Cw_enln  ENLN  VSS {0.15f*wire*cscale}
+Cw_fpmn  FPMN  VSS {0.15f*wire*cscale}
+Cw_fnmn  FNMN  VSS {0.15f*wire*cscale}
+Cw_omn   OMN   VSS {0.15f*wire*cscale}
+Cw_outn  OUTN  VSS {0.15f*wire*cscale}
 .ends jw_buf

@@ -29,12 +29,9 @@ xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DN
 * The sampler sees stage 3 through its taps at SCLK = d0: BBLATE = 1 while stage 3 has not yet crossed.
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
 xdiv VDD VSS TP0 DIVRSTB N0 N1 N2 N3 N4 DIVOUT jw_div
-xph0 VDD VSS RP0 OE PH0 jw_buf
-xph1 VDD VSS RN1 OE PH1 jw_buf
-xph2 VDD VSS RP2 OE PH2 jw_buf
-xph3 VDD VSS RN3 OE PH3 jw_buf
-xph4 VDD VSS RN0 OE PH4 jw_buf
-xph5 VDD VSS RP1 OE PH5 jw_buf
-xph6 VDD VSS RN2 OE PH6 jw_buf
-xph7 VDD VSS RP3 OE PH7 jw_buf
+* each phase buffer takes both nodes of its stage
+xph04 VDD VSS RP0 RN0 OE PH0 PH4 jw_buf
+xph51 VDD VSS RP1 RN1 OE PH5 PH1 jw_buf
+xph26 VDD VSS RP2 RN2 OE PH2 PH6 jw_buf
+xph73 VDD VSS RP3 RN3 OE PH7 PH3 jw_buf
 .ends jw_core

@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/jw_track.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop signoff pending clean
+.PHONY: all rtl lint unit test loop loop-n12 signoff pending clean
 
 all: rtl lint
 
@@ -26,6 +26,10 @@ unit:
 # The main job: the closed loop at the typical corner, printing its figures.
 loop: rtl
 	signoff sim signoff/jewil.toml loop --corner tt
+
+# The same loop at N = 12, 3 GHz (CI runs N = 16 alone): the replica's supply drop against N.
+loop-n12: rtl
+	JEWIL_N_DIV=12 signoff sim signoff/jewil.toml loop --corner tt
 
 # The whole sign-off run; its last line is the verdict.
 signoff: rtl lint

@@ -22,7 +22,8 @@ BAND_MAX = 2**BAND_BITS - 1
 # trap's maximum step: 83 steps a 4 GHz cycle at tt and ss; at ff the sampler regenerates so fast that
 # trap stopped with "timestep too small" at 3 ps and 2.5 ps (it ran at 2 and 1 ps)
 TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
-VDDR_START = {"tt": 0.63, "ss": 0.60, "ff": 0.66}  # the ring supply's first guess; each run measures it
+VDDR_START = {"tt": 0.68, "ss": 0.64, "ff": 0.71}  # the ring supply's first guess; each run measures it
+VDDP_DROP = 4e-3  # the replica's supply under the ring's, first guess
 KIT_CELLS = ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL", "TIEHIx1_ASAP7_75t_SL", "TIELOx1_ASAP7_75t_SL"]
 FO4_CELL = "INVx1_ASAP7_75t_SL"  # four of these on each phase: four times the phase buffer's output stage
 PHASE_NODES = [f"ph{k}" for k in range(8)]
@@ -66,6 +67,7 @@ class Deck:
         if corner.name not in TSTEPS:
             raise BenchError(f"no time step is set for corner {corner.name}")
         self.tstep = TSTEPS[corner.name]
+        self.cpu_seconds = {}  # each run's ngspice CPU time, by run name
         self.kit = corner.folder / "kit_cells.sp"
         # the kit's extracted cells: its schematic ones (no parasitic capacitance on their nodes)
         # stopped trap with "timestep too small" on the reference driver's nodes in the first ns
@@ -93,7 +95,7 @@ class Deck:
                 "xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
                 "xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
 
-    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV):
+    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV, arm="tie_hi"):
         """The core with its loads. Static codes (band, fine, injen given) come from one kit tie-high
         and one tie-low cell; otherwise the nodes b0.., f0.., injen are the logic's, through its bridge."""
         if band is None:
@@ -101,9 +103,9 @@ class Deck:
         else:
             codes = (["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)],
                      "tie_hi" if injen else "tie_lo")
-        ports = ["vdd", "0", "ref", codes[1], "tie_hi", "tie_hi", "tie_hi", *codes[0],
+        ports = ["vdd", "0", "ref", codes[1], arm, "tie_hi", "tie_hi", *codes[0],
                  *["tie_hi" if b else "tie_lo" for b in bits(n_div, 5)], *PHASE_NODES,
-                 "clkref", "bblate", "divout"]  # ARM, OE and DIVRSTB held high
+                 "clkref", "bblate", "divout"]  # OE and DIVRSTB held high; ARM too unless a node is given
         lines = ["xcore " + " ".join(ports) + " jw_core",
                  "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
                  "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
@@ -116,16 +118,34 @@ class Deck:
                       "xlin_clk 0 vddd clkref clk_logic INVx1_ASAP7_75t_SL"]
         return lines
 
-    def initial(self, vddr):
-        """Ring nodes in one static state of the oscillation, the ring supply near its running level."""
+    def initial(self, vddr, vddp=None, band=None, fine=None):
+        """Ring nodes in one static state of the oscillation, the supplies at their running levels.
+        With the codes given, the replica rests as it does between reference edges and every
+        switched-off bank bit's mid node starts where it runs once settled."""
         # the tie cells at their levels, and the pulse block's hold latch released (ARM is high
         # throughout these runs): without these the latch can start set and hold the ring stopped
-        ic = {"xcore.vddr": vddr, "xcore.vddp": vddr, "tie_hi": self.c.vdd, "tie_lo": 0.0,
+        vddp = vddr if vddp is None else vddp
+        ic = {"xcore.vddr": vddr, "xcore.vddp": vddp, "tie_hi": self.c.vdd, "tie_lo": 0.0,
               "xcore.xpulse.rl": 0.0, "xcore.xpulse.rlb": self.c.vdd, "xcore.rel": 0.0}
+        ring = {}
         for k in range(4):
             p = 0.0 if k % 2 == 0 else vddr
+            ring[f"p{k}"], ring[f"n{k}"] = p, vddr - p
             ic[f"xcore.rp{k}"], ic[f"xcore.rn{k}"] = p, vddr - p
+        if band is not None:
+            cells = self.cells()
+            replica = replica_rest(cells["jw_pulse"], vddp)
+            ic.update({f"xcore.xpulse.{node}": value for node, value in replica.items()})
+            codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
+                             bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
+            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes))
+            ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes))
         return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
+
+    def cells(self):
+        """Each subcircuit's element lines, by name, from the corner's netlist and the parents."""
+        text = self.c.netlist.read_text() + "\n" + (ROOT / "analog/top/jw_ring.sp").read_text()
+        return subcircuits(text)
 
     def run(self, name, lines, stop, step, vectors):
         """Write and run one deck in a folder of its own; return its waveforms. A failed or aborted
@@ -142,16 +162,206 @@ class Deck:
             f"wrdata {data} " + " ".join(vectors),
             ".endc", ".end"]) + "\n")
         # signoff's start-up file (SPICE_USERINIT_DIR) loads the kit's OSDI device and sets one thread
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exit code {done.returncode} in {folder}")
+        with open(folder / "run.log", "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+        log = (folder / "run.log").read_text(errors="replace")
+        code = os.waitstatus_to_exitcode(status)
+        if code != 0:
+            raise BenchError(f"ngspice exit code {code} in {folder}")
         try:
             measure.check_log(log)
             return measure.read_wrdata(data, list(vectors))
         except Exception as error:
             raise BenchError(f"{name}: {error}") from None
+
+
+def subcircuits(text):
+    """{name: [element lines, lower case, comments and continuations folded]} of a SPICE text."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    out, name = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            name, out[words[1]] = words[1], [" ".join(words)]
+        elif words[0] == ".ends":
+            name = None
+        elif name:
+            out[name].append(" ".join(words))
+    return out
+
+
+def coupling(cells, bank):
+    """A bank cell's mid nodes: {mid: (gate port index, Cs / (Cs + Cp))}. Cs joins NODE to the mid
+    node, Cp the mid node to VSS; wire loads are left out."""
+    ports = cells[bank][0].split()[2:]
+    series, shunt, gate = {}, {}, {}
+    for line in cells[bank][1:]:
+        words = line.split()
+        if words[0].startswith("c") and not words[0].startswith("cw"):
+            value = float(words[3].strip("{}").split("f")[0])
+            if words[1] == ports[0] and words[2] != "vss":
+                series[words[2]] = value
+            elif words[2] == "vss":
+                shunt[words[1]] = value
+        elif words[0].startswith("n"):
+            gate[words[1]] = ports.index(words[2])
+    return {mid: (gate[mid], cs / (cs + shunt.get(mid, 0.0))) for mid, cs in series.items()}
+
+
+def bank_start(cells, parent, path, nodes, codes):
+    """.ic values of the switched-off bits' mid nodes in one parent: the mid node at its coupling
+    ratio times its bank node's start, so that it never dips below ground, where it runs once
+    settled. Started at 0 V instead, the off switch conducts backwards and pumps it up over tens
+    of ns."""
+    ic = {}
+    ratios = {bank: coupling(cells, bank) for bank in ("jw_cband", "jw_cfine")}
+    for line in cells[parent][1:]:
+        words = line.split()
+        if words[-1] not in ratios or words[1] not in nodes:
+            continue
+        pins = words[1:-1]
+        for mid, (port, ratio) in ratios[words[-1]].items():
+            pin = pins[port]
+            if pin == "vss" or not codes.get(pin, 1):
+                ic[f"{path}.{words[0]}.{mid}"] = ratio * nodes[words[1]]
+    return ic
+
+
+def replica_rest(pulse, vddp):
+    """The replica's stage nodes between reference edges (REF low): {node: volts}. The shaping
+    stage takes RT low and RB high; each stage inverts both of its inputs."""
+    level = {"rt": 0.0, "rb": vddp}
+    for line in pulse[1:]:
+        words = line.split()
+        if words[-1] == "jw_stage" and words[1] == "vddp" and words[3] in level and words[4] in level:
+            level[words[5]], level[words[6]] = vddp - level[words[3]], vddp - level[words[4]]
+    if len(level) < 4:
+        raise BenchError("the replica's stages were not found in jw_pulse")
+    return {node: value for node, value in level.items() if node not in ("rt", "rb")}
+
+
+REF_START_FREE = 1.0e-9
+# Under uic the kit's devices start with no charge, so the first time step kicks the bias mirror's
+# gate to about 0.9 V: the header turns off and VDDR sags 25 mV for 0.3 ns, which leaves VDDP about
+# 2.5 mV low to recover with its 2 ns time constant. By 8 ns that has fallen to about 20 ppm of the
+# ring's frequency, so the null's fine runs measure the reference cycle from 8 ns.
+FREE_SETTLE = 8.0e-9
+FREE_REF_START = 0.2e-9  # so that a reference edge falls just after FREE_SETTLE
+FREE_STOP = FREE_REF_START + 3 * T_REF + REF_RISE + 0.3e-9
+BAND_SETTLE, BAND_STOP = 1.5e-9, 3.5e-9  # the band runs only place the search
+FREE_VECTORS = ["v(ph0)", "v(xcore.rp0)", "v(xcore.vddr)", "v(xcore.vddp)", "v(refsrc)", f"v({D1_NODE})"]
+
+
+def free_run(deck, name, band, fine, vddr=None, stop=FREE_STOP, settle=FREE_SETTLE, min_edges=4,
+             n_div=N_DIV, vddp=None):
+    """Injection off: the free-running ring at one code, with the reference running, started from
+    the supplies' and the banks' settled state. The frequency is the slope of phase 0's rising
+    edges over whole reference cycles after `settle`; drift_ppm is the frequency of the window's
+    second half against its first."""
+    if vddr is None:
+        vddr = VDDR_START.get(deck.c.name, 0.6)
+    lines = (deck.common(f"free-running ring, band {band}, fine {fine}") + deck.reference(FREE_REF_START)
+             + deck.core(False, band, fine, 0, n_div) + [deck.initial(vddr, vddp, band, fine)])
+    w = deck.run(name, lines, stop, deck.tstep, FREE_VECTORS)
+    t, half = w["time"], deck.c.vdd / 2
+    ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
+    ref = ref[ref >= settle]
+    rise = measure.edges(t, w["v(ph0)"], half, rising=True)
+    start, end = (ref[0], ref[-1]) if len(ref) >= 2 else (settle, t[-1])
+    rise = rise[(rise >= start) & (rise < end)]
+    if len(rise) < min_edges:
+        raise BenchError(f"{name}: the ring did not oscillate ({len(rise)} phase-0 edges after "
+                         f"{start * 1e9:.2f} ns)")
+    index = np.arange(len(rise))
+    freq = 1 / np.polyfit(index, rise, 1)[0]
+    drift = 0.0
+    if len(rise) >= 8:
+        first, second = (np.polyfit(index[part], rise[part], 1)[0]
+                         for part in (slice(0, len(rise) // 2), slice(len(rise) // 2, None)))
+        drift = (first / second - 1) * 1e6
+    window = (t >= start) & (t < end)
+    # the reference source to d1, the window's middle (the replica runs with injection off too)
+    d1 = measure.edges(t, w[f"v({D1_NODE})"], half, rising=True)
+    lags = [d - ref[np.searchsorted(ref, d) - 1] for d in d1 if len(ref) and d > ref[0]]
+    return {"freq": freq, "lag": float(np.median(lags)) if lags else float("nan"),
+            "vddr": float(np.mean(w["v(xcore.vddr)"][window])),
+            "vddp": float(np.mean(w["v(xcore.vddp)"][window])), "drift_ppm": drift, "wave": w,
+            "name": name, "band": band, "fine": fine}
+
+
+def find_null(deck, n_div=N_DIV):
+    """The band nearest N * fref at mid fine, then the fine code whose free run is on N * fref.
+    Returns band, null, slope_hz_per_code, f_null_hz, vddr, vddp, lag (reference source to d1),
+    drift_ppm (the worst of the fine runs) and every free run's frequency by (band, fine)."""
+    target = n_div * FREF
+    freqs, done = {}, []
+
+    def runs(jobs, stop=FREE_STOP, settle=FREE_SETTLE, min_edges=8):
+        results = parallel([(free_run, deck, f"band{band}_fine{fine}", band, fine, vddr, stop, settle,
+                             min_edges, n_div, vddp) for band, fine, vddr, vddp in jobs])
+        for run in results:
+            freqs[(run["band"], run["fine"])] = run["freq"]
+        if settle == FREE_SETTLE:
+            done.extend(results)
+        return results
+
+    # band: the end bands give f(band) ~ 1/(C0 + k*band), then the nearest band is checked
+    # and moved by one until it brackets the target; each run starts from its nearest band's supplies
+    mid_fine = FINE_MAX // 2 + 1
+    vddr0 = VDDR_START.get(deck.c.name, 0.6)
+    ends = runs([(b, mid_fine, vddr0, vddr0 - VDDP_DROP) for b in (0, BAND_MAX)], BAND_STOP, BAND_SETTLE, 2)
+    f0, f31 = ends[0]["freq"], ends[1]["freq"]
+    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * BAND_MAX))
+    band = min(max(band, 0), BAND_MAX)
+    by_band = {0: ends[0], BAND_MAX: ends[1]}
+
+    def supplies(b):
+        # the band runs are too short for VDDP to settle: it starts from VDDR and the usual drop
+        near = by_band[min(by_band, key=lambda known: abs(known - b))]
+        return near["vddr"], near["vddr"] - VDDP_DROP
+
+    for _ in range(4):
+        if band not in by_band:
+            by_band[band] = runs([(band, mid_fine, *supplies(band))], BAND_STOP, BAND_SETTLE, 4)[0]
+        step = 1 if by_band[band]["freq"] > target else -1  # too fast: one band slower
+        if not 0 <= band + step <= BAND_MAX:
+            break
+        if band + step in by_band and ((by_band[band]["freq"] - target)
+                                       * (by_band[band + step]["freq"] - target) < 0):
+            break
+        band += step
+    near = [b for b in by_band if abs(b - band) <= 1]
+    band = min(near, key=lambda b: abs(by_band[b]["freq"] - target))
+    vddr, vddp = supplies(band)
+
+    # null: two codes interpolated (the bank is close to linear over this span), one run at the
+    # estimate and a last linear correction
+    codes = (FINE_MAX // 4, 3 * FINE_MAX // 4)
+    fa, fb = runs([(band, code, vddr, vddp) for code in codes])
+    if not fa["freq"] > target > fb["freq"]:
+        codes = (0, FINE_MAX)
+        fa, fb = runs([(band, code, vddr, vddp) for code in codes])
+    if not fa["freq"] > target > fb["freq"]:
+        raise BenchError(f"band {band}: fine codes {codes} run {fa['freq'] / 1e9:.4f} and "
+                         f"{fb['freq'] / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
+    slope = (fb["freq"] - fa["freq"]) / (codes[1] - codes[0])  # negative: more C
+    guess = int(round(codes[0] + (target - fa["freq"]) / slope))
+    check = runs([(band, guess, (fa["vddr"] + fb["vddr"]) / 2, (fa["vddp"] + fb["vddp"]) / 2)])[0]
+    null = int(round(guess + (target - check["freq"]) / slope))
+    return {"band": band, "null": null, "slope_hz_per_code": slope,
+            "f_null_hz": check["freq"] + (null - guess) * slope, "vddr": check["vddr"],
+            "vddp": check["vddp"], "lag": check["lag"],
+            "drift_ppm": max((run["drift_ppm"] for run in done), key=abs),
+            "freqs": freqs}
 
 
 def parallel(jobs, workers=4):

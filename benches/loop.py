@@ -1,101 +1,117 @@
-"""Bench loop: the closed loop at N = 16, 4 GHz, every analog block as transistors, the tracking
-filter's RTL in the loop through d_cosim on Icarus. The band and the null fine code come from
-free-running runs of the same deck with injection off; the lock run starts from the null + 8 LSB
-with a 90 degree output phase error."""
+"""Bench loop: the closed loop on transistors, the tracking filter's RTL in the loop through d_cosim."""
+import os
 import sys
 
 import numpy as np
 
 from . import cosim, measure
-from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FREF, N_DIV, PHASE_NODES,
-                   REF_RISE, T_REF, VDDR_START, BenchError, Corner, Deck, main, parallel)
+from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE, T_REF,
+                   BenchError, Corner, Deck, find_null, main)
 
 PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code
-PHASE_ERROR_DEG = 90.0  # initial output phase error of the lock run
-ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 8, 16
-SHIFT_ACQ, SHIFT_TRK = 0, 2  # acquisition gear: 1 LSB a vote; tracking gear: 1/4 LSB a vote
-FREE_STOP = 2.8e-9  # a free run: 1.0 ns of start-up, then the periods measured
-FREE_SETTLE = 1.0e-9
-REF_START_FREE = 1.0e-9
+PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
+START_TOLERANCE_DEG = 10.0
+# 8 LSB at 1 LSB a vote and the phase's pull-in, then the tracking gear's own settling, then the
+# cycles the lock rule reads
+ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 12, 16
+SHIFT_ACQ, SHIFT_TRK, DEC_TRK = 0, 6, 4  # acquisition gear: 1 LSB a vote; tracking: 1/64 LSB a group of 4 votes
+NULL_AGREEMENT_LSB = 2.0
+LOCK_SETTLE = FREE_SETTLE  # the first window comes no earlier: the supplies have settled
+PRESET_STOP = LOCK_SETTLE + 3.0e-9
+LOCK_VECTORS = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",
+                 "v(bblate)", "i(vdd)", "v(xcore.rp0)", f"v({D1_NODE})"] + [f"v({ph})" for ph in PHASE_NODES]
+                + [f"v(f{k})" for k in range(FINE_BITS)])
+
+
+def division_ratio():
+    """N from JEWIL_N_DIV (the make target loop-n12 sets 12); 16 when unset."""
+    text = os.environ.get("JEWIL_N_DIV", str(N_DIV))
+    try:
+        n_div = int(text)
+    except ValueError:
+        raise BenchError(f"JEWIL_N_DIV = {text!r} is not a whole number") from None
+    if not 12 <= n_div <= 16:
+        raise BenchError(f"JEWIL_N_DIV = {n_div} is outside 12..16")
+    return n_div
 
 
 class Loop(Deck):
-    """The loop deck's free runs, its lock run and the loop's figures."""
+    """The lock deck: the core with the logic through its bridge, and the loop's figures."""
 
-    def free_run(self, name, band, fine, vddr, stop=FREE_STOP, min_edges=4):
-        """Injection off: the free-running ring at one code, with the reference running."""
-        lines = (self.common(f"free-running ring, band {band}, fine {fine}") + self.reference(REF_START_FREE)
-                 + self.core(False, band, fine, 0) + [self.initial(vddr)])
-        vectors = ["v(ph0)", "v(xcore.rp0)", "v(xcore.vddr)", "v(refsrc)", f"v({D1_NODE})"]
-        w = self.run(name, lines, stop, self.tstep, vectors)
-        rise = measure.edges(w["time"], w["v(ph0)"], self.c.vdd / 2, rising=True)
-        rise = rise[rise > FREE_SETTLE]
-        if len(rise) < min_edges:
-            raise BenchError(f"{name}: the ring did not oscillate ({len(rise)} phase-0 edges after "
-                             f"{FREE_SETTLE * 1e9:.1f} ns)")
-        freq = (len(rise) - 1) / (rise[-1] - rise[0])
-        settled = w["time"] > FREE_SETTLE
-        return {"freq": freq, "vddr": float(np.mean(w["v(xcore.vddr)"][settled])), "wave": w,
-                "name": name}
+    def __init__(self, corner, n_div):
+        super().__init__(corner)
+        self.n_div = n_div
+        self.t_out = T_REF / n_div
 
-    def first_edge_for_error(self, pre, degrees):
-        """The first reference edge's time that puts stage 0's fall `degrees` late against d1."""
-        w, half = pre["wave"], self.c.vdd / 2
-        ref = measure.edges(w["time"], w["v(refsrc)"], half, rising=True)
-        d1 = measure.edges(w["time"], w[f"v({D1_NODE})"], w["v(xcore.vddr)"].mean() / 2, rising=True)
-        d1 = d1[d1 > ref[0]] if len(ref) else d1  # the start from .ic may make an edge at t = 0
-        if len(ref) < 1 or len(d1) < 1:
-            raise BenchError("preset run: no reference or d1 edge to time the window by")
-        lag = float(d1[0] - ref[0])  # reference source to d1
-        if not 10e-12 < lag < 0.5e-9:
-            raise BenchError(f"preset run: d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
-        fall = measure.edges(w["time"], w["v(xcore.rp0)"], w["v(xcore.vddr)"].mean() / 2, rising=False)
-        t_out = 1 / pre["freq"]
-        fall = fall[fall > 2.0e-9]
-        if not len(fall):
-            raise BenchError("preset run: no fall of stage 0 after 2 ns")
-        t_d1 = fall[0] - degrees / 360.0 * t_out
-        return t_d1 - lag - REF_RISE / 2
-
-    def lock_run(self, band, preset, vddr, t0):
-        """The closed loop: RTL filter through d_cosim, acquisition then tracking gear."""
-        folder = self.c.folder / "lock"
+    def lock_deck(self, folder, band, preset, vddr, vddp, t0):
         folder.mkdir(exist_ok=True)
         try:
-            vvp = cosim.compile(folder, band, preset, ACQ_CYCLES, shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK)
+            vvp = cosim.compile(folder, band, preset, ACQ_CYCLES, shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK,
+                                dec_m=DEC_TRK)
             logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
                                 [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0", relative=True)
         except cosim.CosimError as error:
-            raise BenchError(f"lock run: {error}") from None
-        lines = (self.common(f"closed loop, band {band}, preset fine {preset}") + self.reference(t0)
-                 + self.core(cosim_inputs=True) + logic + [self.initial(vddr)])
+            raise BenchError(f"{folder.name} run: {error}") from None
+        return (self.common(f"closed loop, band {band}, preset fine {preset}") + self.reference(t0)
+                + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, preset)])
+
+    def aim(self, band, preset, vddr, vddp, lag):
+        """The first reference edge's time that puts stage 0's fall PHASE_ERROR_DEG late of d1 at the
+        first window, from a run of the lock deck itself with the reference held low."""
+        if not 10e-12 < lag < 0.5e-9:
+            raise BenchError(f"d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
+        lines = self.lock_deck(self.c.folder / "preset", band, preset, vddr, vddp, 1.0)
+        w = self.run("preset", lines, PRESET_STOP, self.tstep, ["v(xcore.rp0)", "v(xcore.vddr)"])
+        level = float(np.mean(w["v(xcore.vddr)"])) / 2
+        falls = measure.edges(w["time"], w["v(xcore.rp0)"], level, rising=False)
+        falls = falls[falls > LOCK_SETTLE]
+        if len(falls) < 3:
+            raise BenchError(f"preset run: {len(falls)} falls of stage 0 after {LOCK_SETTLE * 1e9:.1f} ns")
+        t_d1 = falls[-1] - PHASE_ERROR_DEG / 360 * float(np.mean(np.diff(falls)))
+        return t_d1 - lag - REF_RISE / 2
+
+    def lock_run(self, band, preset, vddr, vddp, t0):
         cycles = 1 + ACQ_CYCLES + TRACK_CYCLES + MEAS_CYCLES
-        stop = t0 + cycles * T_REF + 0.3e-9
-        vectors = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",
-                    "v(bblate)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES]
-                   + [f"v(f{k})" for k in range(FINE_BITS)])
-        wave = self.run("lock", lines, stop, self.tstep, vectors)
-        log = (folder / "run.log").read_text()
+        lines = self.lock_deck(self.c.folder / "lock", band, preset, vddr, vddp, t0)
+        wave = self.run("lock", lines, t0 + cycles * T_REF + 0.3e-9, self.tstep, LOCK_VECTORS)
         try:
-            trace = cosim.read_trace(log)
+            trace = cosim.read_trace((self.c.folder / "lock" / "run.log").read_text())
         except cosim.CosimError as error:
             raise BenchError(f"lock run: {error}") from None
         if len(trace) < cycles - 2:
             raise BenchError(f"lock run: the logic traced {len(trace)} reference cycles of {cycles}")
-        return {"wave": wave, "trace": trace, "t0": t0}
+        return {"wave": wave, "trace": trace}
 
-    def figures(self, run, null, t0):
-        """The loop's figures over the last 16 reference cycles of the lock run."""
-        w, vdd, half = run["wave"], self.c.vdd, self.c.vdd / 2
+    def start_error_deg(self, w, ref):
+        """Stage 0's fall against d1 at the run's first window, in output degrees (late positive). The
+        fall is the free ring's, extrapolated from its falls before the first reference edge: the
+        window itself already pulls the fall that follows it."""
+        t = w["time"]
+        level = float(np.mean(w["v(xcore.vddr)"])) / 2
+        d1 = measure.edges(t, w[f"v({D1_NODE})"], self.c.vdd / 2, rising=True)
+        d1 = d1[(d1 > ref[0]) & (d1 < ref[0] + 0.5e-9)]
+        falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
+        falls = falls[falls < ref[0]][-5:]
+        if not len(d1) or len(falls) < 3:
+            raise BenchError("lock run: no d1 edge at the first window, or too few stage 0 falls before it")
+        period = float(np.mean(np.diff(falls)))
+        fall = falls[-1] + round((d1[0] - falls[-1]) / period) * period
+        return (fall - d1[0]) / self.t_out * 360
+
+    def figures(self, run, null, lsb_ppm):
+        """The loop's figures over the last MEAS_CYCLES reference cycles of the lock run."""
+        w, vdd, half, n = run["wave"], self.c.vdd, self.c.vdd / 2, self.n_div
         t = w["time"]
         ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
         clk = measure.edges(t, w["v(clkref)"], half, rising=True)
         ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
-        cyc = measure.ref_cycles(ref, ph0, N_DIV)
+        cyc = measure.ref_cycles(ref, ph0, n)
         k_end = len(ref) - 1  # cycles [ref[k], ref[k+1]) for k < k_end
         k0 = k_end - MEAS_CYCLES
         if k0 < 1:
             raise BenchError(f"lock run: {k_end} whole reference cycles, fewer than {MEAS_CYCLES + 1}")
+        start_err = self.start_error_deg(w, ref)
+
         # votes and codes: the logic takes cycle k's vote, and sets its codes, on the falling edge inside it
         votes, fines = [], []
         for k in range(k_end):
@@ -106,7 +122,8 @@ class Loop(Deck):
             fines.append(inside[0]["fine"] if inside else -1)
         sl = slice(k0, k_end)
         locked, reasons = measure.lock(cyc["count"][sl], cyc["delay_ps"][sl], fines[k0:k_end],
-                                       votes[k0:k_end], null, N_DIV)
+                                       votes[k0:k_end], null, n)
+
         # the injection window against each reference edge, from the run's own UP and DN pulses
         up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
         dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
@@ -114,41 +131,62 @@ class Loop(Deck):
             raise BenchError(f"lock run: {len(up)} UP and {len(dn)} DN pulses, fewer than the measured cycles")
         a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
         b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
-        spe, _ = measure.spe_ps(ref[k0:k_end + 1], ph0, N_DIV, a, b)
-        spur, _ = measure.spur_dbc(t, w["v(ph0)"], ref[k0], ref[k_end], FREF, N_DIV)
-        power = measure.power_mw(t, w["i(vdd)"], np.full_like(t, vdd), ref[k0], ref[k_end])
+        span = ref[k0:k_end + 1]
+        t0, t1 = ref[k0], ref[k_end]
+        rises = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
+        falls = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
+        rises = [r[(r >= t0) & (r < t1)] for r in rises]
+        falls = [f[(f >= t0) & (f < t1)] for f in falls]
+        # an unlocked ring may slip a cycle, which these measures refuse: its figures are then left out
+        locked_figures, agreement = {}, {}
+        try:
+            spe, _ = measure.spe_ps(span, ph0, n, a, b)
+            free_ppm = measure.free_period_error_ppm(span, ph0, n, a, b)
+            # the code that would run the ring free at N * fref here; a higher code is slower
+            null_in_lock = float(np.mean(fines[k0:k_end])) - free_ppm / lsb_ppm
+            agreement = {"free_period_error_ppm": free_ppm, "null_error_lsb": null - null_in_lock}
+            locked_figures = {
+                "spe_ps": spe,
+                "spe_signed_ps": measure.spe_signed_ps(span, ph0, n, a, b),
+                "spur_dbc": measure.spur_worst_dbc(t, [w[f"v({ph})"] for ph in PHASE_NODES], t0, t1, FREF, n)[0],
+                "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0],
+            }
+        except ValueError as error:
+            if locked:
+                raise BenchError(f"lock run: {error}") from None
+            reasons.append(f"the locked run's figures cannot be measured: {error}")
+        null_error = agreement.get("null_error_lsb", float("nan"))
+        if locked and abs(null_error) > NULL_AGREEMENT_LSB:
+            locked = 0
+            reasons.append(f"the null {null} is {null_error:+.1f} LSB from the code the in-lock free "
+                           f"periods give")
+        spacing, _ = measure.spacing_static_ps(rises, self.t_out)
+        duty, _ = measure.duty_static_pct(rises, falls, self.t_out)
+        power = measure.power_mw(t, w["i(vdd)"], np.full_like(t, vdd), t0, t1)
+        sel = (t >= t0) & (t < t1)
+
         # settling: the reference-to-phase-0 delay against its mean over the measured cycles
         final = float(np.mean(cyc["delay_ps"][sl]))
-        t_out = T_REF / N_DIV
-        start_err = (cyc["delay_ps"][0] - final) * 1e-12 / t_out * 360.0
-        start_err = (start_err + 180.0) % 360.0 - 180.0
         try:
             settle = measure.settle_time(cyc["start"], cyc["delay_ps"], final, 2.5) - ref[0]
         except measure.NotSettled:
             settle = float("nan")
-        # R11: when the fine code lines move, against the last d0 (clk_ref's rising edge) before them
+
+        # when the fine code lines move, against the last clk_ref rising edge before them
         moves = []
         for k in range(FINE_BITS):
             for rising in (True, False):
                 moves += list(measure.edges(t, w[f"v(f{k})"], half, rising=rising))
-        moves = [m for m in moves if m > ref[0]]  # after the first reference edge: not the start-up
-        after = [m - clk[np.searchsorted(clk, m) - 1] for m in moves]
-        # nominal phase spacing and duty over the measured cycles, at the FO4 loads
-        span = (ref[k0], ref[k_end])
-        phases = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
-        phases = [p[(p >= span[0]) & (p < span[1])] for p in phases]
-        spacing = measure.spacing_err_ps(phases, t_out)
-        fall0 = measure.edges(t, w["v(ph0)"], half, rising=False)
-        duty = measure.duty_err_pct(phases[0], fall0, t_out)
-        sel = (t >= span[0]) & (t < span[1])
+        after = [m - clk[np.searchsorted(clk, m) - 1] for m in moves if m > ref[0]]
+
         for reason in reasons:
             print(f"not locked: {reason}", file=sys.stderr)
-        fig = {
-            "locked": locked,
-            "spe_ps": spe,
-            "spur_dbc": spur,
+        # an unlocked run's phase error and spur are not the loop's: they print under other names
+        fig = {"locked": locked}
+        fig.update({name if locked else f"{name}_unlocked": value for name, value in locked_figures.items()})
+        fig.update(agreement)
+        fig.update({
             "power_mw": power,
-            "settle_ns": settle * 1e9,
             "phase_error_start_deg": start_err,
             "fine_start": fines[1] if fines[1] >= 0 else fines[2],
             "fine_end": fines[k_end - 1],
@@ -159,8 +197,10 @@ class Loop(Deck):
             "ref_to_ph0_ps": final,
             "spacing_err_ps_nominal": spacing,
             "duty_err_pct_nominal": duty,
-            "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel]) * 1e3),
-        }
+            "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3,
+        })
+        if np.isfinite(settle):
+            fig["settle_ns"] = settle * 1e9
         if after:
             fig["fine_move_after_d0_ns_min"] = min(after) * 1e9
             fig["fine_move_after_d0_ns_max"] = max(after) * 1e9
@@ -168,63 +208,35 @@ class Loop(Deck):
 
 
 def loop_mode():
-    corner = Corner.from_env()
-    bench = Loop(corner)
-    target = N_DIV * FREF
-    # 1. band: the end bands give f(band) ~ 1/(C0 + k*band); the nearest band to N * fref at the
-    #    middle of the fine range is then checked and moved by one until it brackets the target.
-    mid_fine = FINE_MAX // 2 + 1
-    vddr0 = VDDR_START.get(corner.name, 0.6)
-    # the end bands only place the search: one whole period (two edges) is enough there
-    ends = parallel([(bench.free_run, f"band{b}", b, mid_fine, vddr0, FREE_STOP, 2) for b in (0, BAND_MAX)])
-    f0, f31 = ends[0]["freq"], ends[1]["freq"]
-    # beyond an end band at mid fine, that end band with the rest of the fine range
-    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * (BAND_MAX)))
-    band = min(max(band, 0), BAND_MAX)
-    runs = {0: ends[0], BAND_MAX: ends[1]}
-    for _ in range(4):
-        if band not in runs:
-            runs[band] = bench.free_run(f"band{band}", band, mid_fine, vddr0)
-        step = 1 if runs[band]["freq"] > target else -1  # too fast: one band slower
-        if not 0 <= band + step < 2**BAND_BITS:
-            break
-        if band + step in runs and (runs[band]["freq"] - target) * (runs[band + step]["freq"] - target) < 0:
-            break
-        band += step
-    near = [b for b in runs if abs(b - band) <= 1]
-    band = min(near, key=lambda b: abs(runs[b]["freq"] - target))
-    vddr = runs[band]["vddr"]
-    # 2. the null fine code: two codes, interpolated (the bank is close to linear over this span),
-    #    then one run at the estimate and a last linear correction.
-    codes = (FINE_MAX // 4, 3 * FINE_MAX // 4)
-    fa, fb = parallel([(bench.free_run, f"fine{code}", band, code, vddr) for code in codes])
-    if not fa["freq"] > target > fb["freq"]:  # then the whole fine range
-        codes = (0, FINE_MAX)
-        fa, fb = parallel([(bench.free_run, f"fine{code}", band, code, vddr) for code in codes])
-    if not fa["freq"] > target > fb["freq"]:
-        raise BenchError(f"band {band}: fine codes {codes} run {fa['freq'] / 1e9:.4f} and "
-                         f"{fb['freq'] / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
-    slope = (fb["freq"] - fa["freq"]) / (codes[1] - codes[0])  # Hz a code (negative: more C)
-    guess = int(round(codes[0] + (target - fa["freq"]) / slope))
-    check = bench.free_run(f"fine{guess}", band, guess, vddr)
-    null = int(round(guess + (target - check["freq"]) / slope))
+    n_div = division_ratio()
+    bench = Loop(Corner.from_env(), n_div)
+    target = n_div * FREF
+    null_search = find_null(bench, n_div)
+    band, null, slope = null_search["band"], null_search["null"], null_search["slope_hz_per_code"]
+    vddr, vddp = null_search["vddr"], null_search["vddp"]
+    lsb_ppm = -slope / target * 1e6
     preset = null + PRESET_OFFSET_LSB
     if not 0 <= preset <= FINE_MAX:
         raise BenchError(f"the preset fine code {preset} is off the bank (null {null})")
-    # 3. the free-running ring at the preset code: where it stands against the window.
-    pre = bench.free_run("preset", band, preset, vddr, stop=FREE_STOP + 2e-9)
-    t0 = bench.first_edge_for_error(pre, PHASE_ERROR_DEG)
-    # 4. the lock run
-    lock = bench.lock_run(band, preset, vddr, t0)
-    fig = bench.figures(lock, null, t0)
+    print(f"n_div = {n_div}")
     print(f"band = {band}")
     print(f"fine_null = {null}")
     print(f"fine_preset = {preset}")
-    print(f"fine_lsb_ppm = {-slope / target * 1e6:.3f}")
-    print(f"free_run_null_ghz = {(check['freq'] + (null - guess) * slope) / 1e9:.5f}")
-    print(f"vddr_v = {vddr:.4f}")
+    measure.print_figure("fine_lsb_ppm", lsb_ppm)
+    measure.print_figure("free_run_null_ghz", null_search["f_null_hz"] / 1e9)
+    measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
+    measure.print_figure("vddr_v", vddr)
+
+    t0 = bench.aim(band, preset, vddr, vddp, null_search["lag"])
+    fig = bench.figures(bench.lock_run(band, preset, vddr, vddp, t0), null, lsb_ppm)
     for name, value in fig.items():
         measure.print_figure(name, value)
+    cpu = bench.cpu_seconds
+    measure.print_figure("core_minutes_null", sum(cpu[run] for run in cpu if run.startswith("band")) / 60)
+    measure.print_figure("core_minutes_lock", (cpu["preset"] + cpu["lock"]) / 60)
+    if abs(fig["phase_error_start_deg"] - PHASE_ERROR_DEG) > START_TOLERANCE_DEG:
+        raise BenchError(f"the lock run's first window found stage 0 {fig['phase_error_start_deg']:.1f} "
+                         f"degrees late, not {PHASE_ERROR_DEG:.0f} +- {START_TOLERANCE_DEG:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,22 +1,5 @@
-"""JEWIL measurements: the figures the loop bench prints, from ngspice output.
-
-Everything is SI inside (seconds, volts, amperes, hertz); a function whose name ends in a unit
-(spe_ps, power_mw) returns that unit.  Every function raises ValueError on input it cannot measure
-(missing or garbled data, NaN, too short a record, an ngspice error or abort): a measurement that
-cannot be made is never returned as a number.
-
-    read_wrdata   ngspice `wrdata` ASCII output (bench sets wr_vecnames, preferably wr_singlescale)
-    check_log     ngspice log: errors, aborts, failed .meas, no analysis end
-    edges         interpolated level crossings, rising or falling
-    periods       differences of successive edges
-    ref_cycles    per reference cycle: phase-0 rising edges, their count, reference-to-phase-0 delay
-    spe_ps        static phase error: |P_inj - mean(P_other)| per reference cycle, in ps
-    spur_dbc      reference spur: coherent FFT of phase 0, worse sideband at n*fref +- fref, in dBc
-    power_mw      mean power delivered by a supply, in mW
-    lock          the lock criterion over the last 16 reference cycles
-    settle_time   first time after which a trace stays within a tolerance of its final value
-    figure_line / print_figure   `name = value` lines
-"""
+"""Measurements from ngspice output. Everything inside is SI; a function named for a unit (spe_ps)
+returns that unit, and every function raises ValueError on input it cannot measure."""
 
 from __future__ import annotations
 
@@ -279,17 +262,17 @@ def ref_cycles(ref_edges, ph0_rise, n):
     }
 
 
-def spe_ps(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
-    """Static phase error: per reference cycle, |P_inj - mean of the other n-1 periods|, in ps.
+def injection_periods(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
+    """Per reference cycle, the phase-0 period that holds the injection window and the mean of the
+    n-1 periods after it (the ring running free). Returns (injected, free) arrays in s.
 
-    A phase-0 period is the interval between two successive phase-0 rising edges.  For the
-    reference edge r_k the injection window is [r_k + a, r_k + b] (a, b: the offsets, in s); P_inj
-    is the period that holds the window, or that overlaps it most (the earlier one on a tie).  The
-    cycle's other n-1 periods are the n-1 that follow P_inj, up to the period that holds the next
-    window, which must be exactly n periods later.  The cycles are those between successive
-    reference edges (len(ref_edges)-1 of them).  Returns (mean over cycles in ps, per-cycle list).
-    Raises when a window overlaps no period, when two windows are not n periods apart, or when the
-    phase-0 edges do not cover a cycle's n periods.
+    A phase-0 period is the interval between two successive phase-0 rising edges. For the
+    reference edge r_k the injection window is [r_k + a, r_k + b] (a, b: the offsets, in s); the
+    injected period is the one that holds the window, or overlaps it most (the earlier one on a
+    tie). The next window must lie exactly n periods later. The cycles are those between
+    successive reference edges (len(ref_edges)-1 of them). Raises when a window overlaps no
+    period, when two windows are not n periods apart, or when the phase-0 edges do not cover a
+    cycle's n periods.
     """
     r = _edge_list("ref_edges", ref_edges, 2)
     e = _edge_list("ph0_rise", ph0_rise, 2)
@@ -308,7 +291,7 @@ def spe_ps(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
         return i if ov[i] > 0 else None
 
     idx = [holder(k) for k in range(r.size)]
-    out = []
+    injected, free = [], []
     for k in range(r.size - 1):
         i = idx[k]
         if i is None:
@@ -319,10 +302,33 @@ def spe_ps(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
             raise ValueError(f"cycle {k + 1}: the injection window overlaps no phase-0 period")
         if i + n > per.size:
             raise ValueError(f"cycle {k}: phase-0 edges end before the cycle's {n} periods")
-        p_inj = per[i]
-        others = per[i + 1:i + n]
-        out.append(abs(p_inj - others.mean()) / PS)
+        injected.append(per[i])
+        free.append(per[i + 1:i + n].mean())
+    return np.array(injected), np.array(free)
+
+
+def spe_ps(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
+    """Static phase error: per reference cycle, |injected period - mean of the other n-1|, in ps
+    (see injection_periods). Returns (mean over cycles, per-cycle list)."""
+    injected, free = injection_periods(ref_edges, ph0_rise, n, window_start_offset, window_end_offset)
+    out = list(np.abs(injected - free) / PS)
     return float(np.mean(out)), out
+
+
+def spe_signed_ps(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
+    """The mean of injected period - mean of the other n-1, in ps: positive when the injection
+    lengthens the period (it retards a ring that runs fast)."""
+    injected, free = injection_periods(ref_edges, ph0_rise, n, window_start_offset, window_end_offset)
+    return float(np.mean(injected - free)) / PS
+
+
+def free_period_error_ppm(ref_edges, ph0_rise, n, window_start_offset, window_end_offset):
+    """The ring's free-running periods in lock (the n-1 periods without injection) against the
+    reference's 1/(n fref), in ppm: positive when the ring runs slow."""
+    r = _edge_list("ref_edges", ref_edges, 2)
+    _, free = injection_periods(r, ph0_rise, n, window_start_offset, window_end_offset)
+    target = float(np.mean(np.diff(r))) / n
+    return (float(np.mean(free)) / target - 1) * 1e6
 
 
 # --------------------------------------------------------------------------------------- spectrum
@@ -368,7 +374,7 @@ def spur_sidebands(t, v, t0, t1, fref, n, min_cycles=4):
 
 
 def spur_dbc(t, v, t0, t1, fref, n, min_cycles=4):
-    """Reference spur of phase 0: (worse of the two sidebands in dBc, carrier bin frequency in Hz).
+    """Reference spur of one clock: (worse of the two sidebands in dBc, carrier bin frequency in Hz).
 
     See spur_sidebands for the method and for what raises.
     """
@@ -503,21 +509,15 @@ def print_figure(name, value, file=None):
 
 # --------------------------------------------------------------------------------------- phases
 
-def spacing_err_ps(phases, t_out):
-    """Worst |spacing - T/8| of eight phases, in ps.
-
-    `phases` holds the rising edges of phase 0..7 (arrays, s), ordered so that phase k+1 follows
-    phase k by T/8; t_out is the output period T.  From each phase-0 edge that has a later phase-0
-    edge, the chain phase 0 -> 1 -> ... -> 7 -> the next phase 0 takes each phase's first edge after
-    the one before; every step of it counts.  Raises unless there are 8 phases, a whole chain, and a
-    positive period.
-    """
+def phase_chains(phases):
+    """The eight phases' rising edges by output cycle: one row a phase-0 edge that has a later one,
+    holding that edge, each next phase's first edge after the one before, and the next phase-0 edge.
+    Rows stop at the first cycle whose chain is cut short. Raises unless there are 8 phases and a
+    whole chain."""
     if len(phases) != 8:
         raise ValueError(f"need 8 phases, got {len(phases)}")
-    if not (math.isfinite(t_out) and t_out > 0):
-        raise ValueError(f"t_out must be positive, got {t_out}")
     ph = [_edge_list(f"phase {k}", p, 1) for k, p in enumerate(phases)]
-    worst, chains = 0.0, 0
+    rows = []
     for e0 in ph[0][:-1]:
         times = [e0]
         for p in ph[1:] + [ph[0]]:
@@ -527,26 +527,73 @@ def spacing_err_ps(phases, t_out):
             times.append(later[0])
         if len(times) < 9:
             break
-        chains += 1
-        worst = max(worst, float(np.max(np.abs(np.diff(times) - t_out / 8))))
-    if not chains:
+        rows.append(times)
+    if not rows:
         raise ValueError("no whole chain of the eight phases")
-    return worst / PS
+    return np.array(rows)
 
 
-def duty_err_pct(rise, fall, t_out):
-    """Worst |high time / T - 50 %| over the rising edges that have a later rise and a fall between."""
-    r = _edge_list("rise", rise, 2)
-    f = _edge_list("fall", fall, 1)
+def _period(t_out):
     if not (math.isfinite(t_out) and t_out > 0):
         raise ValueError(f"t_out must be positive, got {t_out}")
-    worst, seen = 0.0, 0
-    for a, b in zip(r[:-1], r[1:]):
-        inside = f[(f > a) & (f < b)]
-        if inside.size != 1:
-            continue
-        seen += 1
-        worst = max(worst, abs((inside[0] - a) / t_out - 0.5) * 100)
-    if not seen:
-        raise ValueError("no whole high phase between two rising edges")
-    return worst
+    return float(t_out)
+
+
+def spacing_static_ps(phases, t_out):
+    """Static spacing: each phase's mean spacing from its predecessor over the cycles, in ps, and
+    the worst |spacing - T/8|. Returns (worst, [spacing of phase 0..7]); phase 0's predecessor is
+    phase 7 of the cycle before. `phases` holds the rising edges of phase 0..7 (s), phase k+1
+    following phase k by T/8."""
+    t_out = _period(t_out)
+    steps = np.diff(phase_chains(phases), axis=1)  # column j: phase j to phase j+1
+    spacing = np.roll(steps.mean(axis=0), 1) / PS
+    return float(np.max(np.abs(spacing - t_out / 8 / PS))), [float(x) for x in spacing]
+
+
+def duty_static_pct(rises, falls, t_out):
+    """Static duty: each phase's mean high time over its whole high phases against T, in %, and the
+    worst |duty - 50 %|. Returns (worst, [duty of each phase]). A high phase runs from a rise to the
+    one fall before the next rise."""
+    t_out = _period(t_out)
+    if len(rises) != len(falls) or not len(rises):
+        raise ValueError(f"{len(rises)} rising and {len(falls)} falling edge lists")
+    duty = []
+    for k, (rise, fall) in enumerate(zip(rises, falls)):
+        r = _edge_list(f"phase {k} rise", rise, 2)
+        f = _edge_list(f"phase {k} fall", fall, 1)
+        high = []
+        for a, b in zip(r[:-1], r[1:]):
+            inside = f[(f > a) & (f < b)]
+            if inside.size == 1:
+                high.append(inside[0] - a)
+        if not high:
+            raise ValueError(f"phase {k}: no whole high phase between two rising edges")
+        duty.append(float(np.mean(high)) / t_out * 100)
+    return float(np.max(np.abs(np.array(duty) - 50))), duty
+
+
+def dj_pp_ps(phases, t_out):
+    """Deterministic jitter: each phase's rising edges against a grid of period T through their
+    mean place; the peak-to-peak of that displacement in ps, the worst phase. Returns (worst, [pp of
+    each phase]). Raises on a missing or extra edge (a period off T by more than a quarter)."""
+    t_out = _period(t_out)
+    out = []
+    for k, p in enumerate(phases):
+        e = _edge_list(f"phase {k}", p, 2)
+        if np.any(np.abs(np.diff(e) - t_out) > t_out / 4):
+            raise ValueError(f"phase {k}: a period is more than T/4 off T (a missing or extra edge)")
+        shift = e - e[0] - np.arange(e.size) * t_out
+        out.append(float(np.ptp(shift)) / PS)
+    if len(out) != 8:
+        raise ValueError(f"need 8 phases, got {len(out)}")
+    return max(out), out
+
+
+def spur_worst_dbc(t, waves, t0, t1, fref, n):
+    """Reference spur of each phase (spur_dbc) and the worst: returns (worst dBc, its phase index,
+    [each phase's spur])."""
+    if not len(waves):
+        raise ValueError("no phase to measure")
+    spurs = [spur_dbc(t, v, t0, t1, fref, n)[0] for v in waves]
+    k = int(np.argmax(spurs))
+    return spurs[k], k, spurs

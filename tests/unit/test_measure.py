@@ -258,6 +258,32 @@ def test_spe_most_overlap_wins():
     assert m.spe_ps(r, e, N, A, B)[0] == pytest.approx(0.2, abs=1e-6)
 
 
+@pytest.mark.parametrize("stretch", [3.0, -3.0])
+def test_spe_signed_keeps_the_sign(stretch):
+    r, e = locked_edges(4, stretch)
+    assert m.spe_signed_ps(r, e, N, A, B) == pytest.approx(stretch, abs=1e-6)
+
+
+@pytest.mark.parametrize("stretch", [3.0, -3.0])
+def test_free_period_error_of_a_ring_the_injection_corrects(stretch):
+    # a 3 ps stretch a cycle makes the reference cycle 16 * 250 + 3 ps: the free periods of 250 ps
+    # are 3/16 ps short of 1/(N fref), a fast ring (negative)
+    r, e = locked_edges(4, stretch)
+    expect = (250 / (250 + stretch / 16) - 1) * 1e6
+    assert m.free_period_error_ppm(r, e, N, A, B) == pytest.approx(expect, rel=1e-6)
+    assert abs(expect) == pytest.approx(750, abs=1)
+
+
+def test_free_period_error_bad_input():
+    r, e = locked_edges(3, 3.0)
+    with pytest.raises(ValueError):
+        m.free_period_error_ppm(r[:1], e, N, A, B)
+    with pytest.raises(ValueError):
+        m.free_period_error_ppm(r, np.where(np.arange(e.size) == 7, np.nan, e), N, A, B)
+    with pytest.raises(ValueError):
+        m.spe_signed_ps(r, e, N - 1, A, B)
+
+
 def test_spe_bad_input():
     r, e = locked_edges(3, 3.0)
     with pytest.raises(ValueError, match="periods between windows"):

@@ -42,8 +42,62 @@ Runs: `signoff sim signoff/jewil.toml loop --corner tt` and `--corner ss` (schem
 | nominal eight-phase spacing error, phase-0 duty error (FO4 loads) | 9.0 ps, 3.7 % | 9.2 ps, 3.5 % |
 | fine code lines move after d0 | 2.015-2.018 ns | 2.017-2.020 ns |
 
+## Capacitor area
+
+Every ideal capacitor of the core is given an area as if it were built from the kit's thin-oxide
+SLVT gate. The gate capacitance was measured once in a small deck at tt (a 100-fin NMOS and PMOS at
+l = 20 nm with source, drain and bulk grounded, the gate ramped 0 to 0.7 V, C = i / (dV/dt)): 0.067 fF a
+fin at 0.68 V (inversion) and 0.023 fF at 0 V, for both types. One fin under one gate takes
+27 nm x 54 nm (fin pitch by gate pitch), so the density is 46 fF/um2 at the running bias. Wire loads
+(0.15 fF on every net) stand for routing and are not counted.
+
+| Capacitor | Value (tt) | Instances | Fins each | Area, all instances |
+|---|---|---|---|---|
+| jw_bias Cdr (VDDR decoupling) | 2 pF | 1 | 29 700 | 43 um2 |
+| jw_bias Cdp (VDDP decoupling) | 20 pF | 1 | 297 000 | 433 um2 |
+| jw_cband (Cb and C0..C4) | 52.1 fF | 14 | 774 | 16 um2 |
+| jw_cfine (Cs and Cp of 11 bits) | 46.9 fF | 14 | 697 | 14 um2 |
+| Total | | | | 506 um2 |
+
+The replica's decoupling is sized against the charge it draws at each REF edge (about 54 fC):
+20 pF keeps the kick on VDDP at 2.7 mV, and with the 100 ohm feed its time constant is 2 ns, so a
+start-up or wake upset is gone within about 10 ns. The earlier 200 pF would have taken 4 330 um2.
+
+## Tuning (bench tuning, schematic)
+
+The free-running core with all its loads and injection off. The band at 3.0 or 4.0 GHz is a band
+whose fine range holds that frequency in its middle half. The worst overlap comes from runs of both
+bands of the pair. The other pairs touching 3-4 GHz come from a period model fitted to the runs,
+and each of them beats the run pair by more than twice the model's error. The fine carries are run
+on the ring with its header, banks and taps alone and are counted in that deck's own LSB. Every other
+figure comes from the whole core.
+
+Runs: the tuning bench through `signoff sim` at each column's corner and temperature (schematic),
+with the 20-fin fine bank.
+
+| Figure | tt, 0 C | tt, 100 C | ss, 100 C | ff, 0 C |
+|---|---|---|---|---|
+| fastest code (band 0, fine 0) | 7.108 GHz | 6.310 GHz | 4.455 GHz | 9.870 GHz |
+| slowest code (band 31, fine 2047) | 1.772 GHz | 1.580 GHz | 0.997 GHz | 2.876 GHz |
+| worst band overlap (slower/faster band) | 15.07 % (17/16) | 16.71 % (14/13) | 26.57 % (6/5) | 9.44 % (31/30) |
+| band at 3.0 GHz / at 4.0 GHz | 14 / 7 | 11 / 4 | 2 / 0 | 31 / 19 |
+| fine range in those bands | 20.7 / 28.3 % | 23.3 / 33.1 % | 42.7 / 49.9 % | 11.6 / 15.8 % |
+| fine LSB at 3.0 / 4.0 GHz | 92 / 122 ppm | 102 / 135 ppm | 166 / 219 ppm | 53 / 71 ppm |
+| drift to the other end of 0-100 C, fixed codes, band at 4 GHz | -11.07 % | -11.14 % | -11.14 % | -11.08 % |
+| least fine carry / carry into bit 10 (ring deck) | 0.98 / 0.98 LSB | 0.95 / 3.74 LSB | 0.96 / 1.97 LSB | 1.00 / 1.15 LSB |
+| CPU time of the run | 3.7 min | 4.2 min | 3.8 min | 4.1 min |
+
+The ring slows by about 11 % from 0 C to 100 C at fixed codes at every corner, so a ring calibrated
+cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 4 % under 3.0 GHz,
+and 3.0 GHz lies in band 31, the last band. Each point is measured within 1.2 ns of a static start,
+where the ring still runs 0.1-0.2 % slow against its period at 4 ns.
+
+![Tuning curves and fine carries at tt, 0 C](tuning-curves.png)
+
+The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run leaves in its folder.
+
 ## Not yet characterised
 
-Tuning range and band overlap over temperature, the phase response at ss and ff, mismatch (phase
+The tuning figures at ss, 0 C and ff, 100 C, the phase response at ss and ff, mismatch (phase
 spacing, duty, SPE), jitter, relock from standby, the tracking bandwidth and the cold start are not
 measured yet; `signoff/pending` lists each with its reason.

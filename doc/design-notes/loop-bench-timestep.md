@@ -15,3 +15,11 @@ ngspice then fails to converge at any smaller step it tries.
 **Fix.** The bench's maximum step is set by corner: 3 ps at tt and ss, 2 ps at ff (`TSTEPS` in
 `benches/deck.py`; the ff run costs half as much again), the extracted kit cells stay, and the reference source drives its kit inverters
 through 200 ohm. A corner with no step set fails the bench.
+
+**Checked again with the sampler's clock tied off.** The same ff free run (band 0, fine 1024, 3.5 ns,
+whole core on the current blocks) stopped at 1.0735 ns at a 3 ps step, 58 ps after the first REF edge,
+and ran through at 2 ps. Removing the replica's dummy DNB load in jw_pulse (a jw_inj whose PMOS has
+drain, source and bulk on one node, which gives singular-matrix warnings) did not help. With
+jw_sampler's CLK gates tied to VSS (tail off, precharge on) the run went through at 3 ps. The 2 ps
+step is therefore the sampler's regeneration alone; it costs the ff loop run half as much again, and
+the remedy belongs in jw_sampler, not in the bench. Runs: hand decks at ff, 0 C (schematic).

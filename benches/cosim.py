@@ -6,11 +6,11 @@
 
 The kit inverters' subcircuits come from benches/kit.py (cells_text([INV_IN, INV_OUT])).
 
-Signal path, one kit inverter a direction, so that the logic's vectors carry complements and the
-analog nodes carry the true code (benches/tb/jw_loop_top.sv says the same):
+Signal path (benches/tb/jw_loop_top.sv says the same): one kit inverter into the logic, two out of
+it, so that the analog nodes carry the true code and read all zeros before the logic's first values:
 
-    clk, bb  -> INVx1_ASAP7_75t_SL -> adc_bridge -> d_cosim dig_in_n  = ~{bb_late, clk_ref}
-    d_cosim dig_out_n = ~{inj_en, band[4:0], fine[10:0]} -> dac_bridge -> INVx2_ASAP7_75t_SL -> node
+    clk, bb  -> INVx1_ASAP7_75t_SL -> adc_bridge -> d_cosim dig_in_n = ~{bb_late, clk_ref}
+    d_cosim dig_out = {inj_en, band[4:0], fine[10:0]} -> dac_bridge -> INVx1 -> INVx2_ASAP7_75t_SL -> node
 
 ivlng maps a vector MSB first, so the d_cosim node lists are written in the vectors' order.
 Every XSPICE element has its delays set here: XSPICE's default is 1 ns.
@@ -147,7 +147,7 @@ def lines(vvp_path, clk_node: str, bb_node: str, band_nodes, fine_nodes, injen_n
     out.append(f".model {p}_adc adc_bridge in_low={{0.3*{vdd}}} in_high={{0.7*{vdd}}} "
                f"rise_delay={ADC_DELAY:g} fall_delay={ADC_DELAY:g}")
 
-    # Outputs, in the order of dig_out_n: inj_en, band[4]..band[0], fine[10]..fine[0].
+    # Outputs, in the order of dig_out: inj_en, band[4]..band[0], fine[10]..fine[0].
     outs = [("inj", injen_node)]
     outs += [(f"b{i}", band_nodes[i]) for i in reversed(range(BAND_W))]
     outs += [(f"f{i}", fine_nodes[i]) for i in reversed(range(FINE_W))]
@@ -160,7 +160,9 @@ def lines(vvp_path, clk_node: str, bb_node: str, band_nodes, fine_nodes, injen_n
     out.append(f".model {p}_dac dac_bridge out_low=0 out_high={{{vdd}}} out_undef={{0.5*{vdd}}} "
                f"input_load=1e-15 t_rise={DAC_EDGE:g} t_fall={DAC_EDGE:g}")
     for tag, node in outs:
-        out.append(f"X{p}_o{tag} {vss_node} {vdd_node} {p}_{tag}_n {node} {INV_OUT}"
+        out.append(f"X{p}_a{tag} {vss_node} {vdd_node} {p}_{tag}_n {p}_{tag}_b {INV_IN}"
+                   f"   $ 1x kit inverter: restores the true code")
+        out.append(f"X{p}_o{tag} {vss_node} {vdd_node} {p}_{tag}_b {node} {INV_OUT}"
                    f"   $ 2x kit inverter: real edges into the code line")
     return out
 

@@ -1,13 +1,16 @@
 `timescale 1ps / 1ps
 // jw_loop_top: the digital side of the loop deck, run inside ngspice by d_cosim on Icarus.
 //
-// One input and one output vector (the shape that Verilator's vlnggen keeps too). The bridge places
-// one kit inverter on every path (analog -> INVx1 -> adc_bridge -> here, and here -> dac_bridge ->
-// INVx2 -> analog), so both vectors carry complements and the analog nodes carry the true code:
-//     dig_in_n  = ~{bb_late, clk_ref}
-//     dig_out_n = ~{inj_en, band[4:0], fine[10:0]}
+// One input and one output vector (the shape that Verilator's vlnggen keeps too). The inputs pass
+// one kit inverter (analog -> INVx1 -> adc_bridge -> here), so they arrive complemented; the outputs
+// pass two (here -> dac_bridge -> INVx1 -> INVx2 -> analog) and carry the true code:
+//     dig_in_n = ~{bb_late, clk_ref}
+//     dig_out  =  {inj_en, band[4:0], fine[10:0]}
+// The outputs are true because d_cosim holds every output at 0 until Icarus's time-zero values
+// arrive (about 11 ps): an all-zero code only opens bank switches for that moment, while an
+// all-ones code would ground every off bit's mid node and shift its DC level for tens of ns.
 // ivlng maps the vectors MSB first: the first d_cosim input node is dig_in_n[1] (bb_late), the
-// first output node dig_out_n[16] (inj_en), then band[4] .. band[0], fine[10] .. fine[0].
+// first output node dig_out[16] (inj_en), then band[4] .. band[0], fine[10] .. fine[0].
 //
 // Configuration comes from a generated include (benches/cosim.py writes it) that defines
 // JW_PRESET_BAND, JW_PRESET_FINE, JW_ACQ_CYCLES, JW_SHIFT_ACQ, JW_SHIFT_TRK and JW_DEC (M - 1);
@@ -34,7 +37,7 @@ module jw_loop_top #(
     parameter int DEC         = `JW_DEC
 ) (
     input  logic [1:0]               dig_in_n,
-    output logic [BAND_W+FINE_W:0]   dig_out_n
+    output logic [BAND_W+FINE_W:0]   dig_out
 );
 
     localparam int CYC_W = 16;
@@ -107,7 +110,7 @@ module jw_loop_top #(
     logic [FINE_W-1:0] fine_o;
     assign band_o    = rst_n ? band : BAND_W'(PRESET_BAND);
     assign fine_o    = rst_n ? fine : FINE_W'(PRESET_FINE);
-    assign dig_out_n = ~{1'b1, band_o, fine_o};
+    assign dig_out   = {1'b1, band_o, fine_o};
 
     // $strobe takes plain variables only: the times are kept in reals.
     real t_vote_ns;

@@ -50,15 +50,15 @@ def _fake_vvp(tmp_path):
 
 TB = """`timescale 1ps / 1ps
 module tb;
-    // Bridge view: dig_in_n = ~{{bb_late, clk_ref}}, analog code = ~dig_out_n.
+    // Bridge view: dig_in_n = ~{{bb_late, clk_ref}}, analog code = dig_out.
     logic [1:0]  din_n = 2'b11;
-    logic [16:0] dout_n;
-    jw_loop_top dut (.dig_in_n(din_n), .dig_out_n(dout_n));
+    logic [16:0] dout;
+    jw_loop_top dut (.dig_in_n(din_n), .dig_out(dout));
     localparam int N = {n};
     localparam logic [N-1:0] LATE = {late};
-    always @(dout_n)
-        $display("TBOUT t=%0t inj=%b band=%b fine=%b", $time, ~dout_n[16], ~dout_n[15:11],
-                 ~dout_n[10:0]);
+    always @(dout)
+        $display("TBOUT t=%0t inj=%b band=%b fine=%b", $time, dout[16], dout[15:11],
+                 dout[10:0]);
     initial begin
         for (int i = 0; i < N; i++) begin
             #1000 din_n[0] = 1'b0;                       // clk_ref rises at 1 ns + 4 ns * i
@@ -132,7 +132,7 @@ def test_lines_set_every_delay(tmp_path):
 
 
 def test_lines_polarity_and_bit_order(tmp_path):
-    """Each path has exactly one kit inverter, and the vectors' order is MSB first."""
+    """One kit inverter into the logic and two out of it, and the vectors' order is MSB first."""
     ln = cosim.lines(_fake_vvp(tmp_path), "clk", "bb", BAND, FINE, "injen", "vdd", "0")
     by_out, by_in = {}, {}      # Y net -> (cell, A net); A net -> (cell, Y net)
     for x in _elements(ln, "X"):
@@ -144,15 +144,17 @@ def test_lines_polarity_and_bit_order(tmp_path):
     # inputs: analog -> INVx1 -> adc_bridge -> d_cosim, in the order {bb_late, clk_ref}
     assert [by_out[n] for n in adc[0]] == [(cosim.INV_IN, "bb"), (cosim.INV_IN, "clk")]
     assert dut[0] == adc[1]
-    # outputs: d_cosim -> dac_bridge -> INVx2 -> analog, {inj_en, band[4:0], fine[10:0]}
+    # outputs: d_cosim -> dac_bridge -> INVx1 -> INVx2 -> analog, {inj_en, band[4:0], fine[10:0]}
     assert dac[0] == dut[1]
-    assert len(by_in) == len(by_out) == 2 + 17      # one inverter a path, no more
+    assert len(by_in) == len(by_out) == 2 + 2 * 17  # one inverter in, two out, no more
     want = ["injen"] + BAND[::-1] + FINE[::-1]
-    assert [by_in[n] for n in dac[1]] == [(cosim.INV_OUT, w) for w in want]
-    # the top inverts both vectors, so that the analog nodes carry the true values
+    first = [by_in[n] for n in dac[1]]
+    assert [cell for cell, _ in first] == [cosim.INV_IN] * 17
+    assert [by_in[net] for _, net in first] == [(cosim.INV_OUT, w) for w in want]
+    # the top inverts the inputs and drives the true code, so that time zero reads all zeros
     top = cosim.RTL_FILES[1].read_text()
     assert "clk_ref = ~dig_in_n[0]" in top and "bb_late = ~dig_in_n[1]" in top
-    assert "assign dig_out_n = ~{1'b1, band_o, fine_o}" in top
+    assert "assign dig_out   = {1'b1, band_o, fine_o};" in top
 
 
 def test_lines_differential_vss(tmp_path):
@@ -219,7 +221,7 @@ def test_acquisition_late_down_early_up(tmp_path):
     assert {r["gear"] for r in trace} == {0} and {r["band"] for r in trace} == {22}
     # votes on the falling edges: 7, 11, 15 ... ns
     assert [r["t"] for r in trace] == [7.0 + 4 * j for j in range(8)]
-    # the analog side (complement of the vector) carries the true code after each vote
+    # the analog side (the vector itself) carries the true code after each vote
     for r in trace:
         assert _code_at(outs, int(r["t"] * 1000)) == (1, 22, r["fine"])
 
@@ -274,9 +276,14 @@ def test_rails_saturate(tmp_path, preset, votes, want):
 
 def test_decimation_sign_of_sum_and_tie(tmp_path):
     votes = [1, 1, 1, 0] + [0, 1, 0, 0] + [1, 0, 0, 1]
-    trace, _, _ = _run_top(tmp_path, votes, dec_m=4)
+    trace, _, _ = _run_top(tmp_path, votes, acq_cycles=0, shift_trk=0, dec_m=4)
     fine = [r["fine"] for r in trace]
     assert fine == [1024] * 3 + [1023] + [1023] * 3 + [1024] + [1024] * 4
+
+
+def test_acquisition_gear_takes_every_vote(tmp_path):
+    trace, _, _ = _run_top(tmp_path, [1, 1, 1, 0, 0], acq_cycles=5, dec_m=4)
+    assert [r["fine"] for r in trace] == [1023, 1022, 1021, 1022, 1023]
 
 
 LOAD_TB = """`timescale 1ps / 1ps

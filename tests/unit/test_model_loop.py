@@ -184,11 +184,11 @@ def test_twin_known_answers():
 TOP_TB = """`timescale 1ps / 1ps
 module tb_top;
     logic [1:0]  din_n = 2'b11;                 // ~{{bb_late, clk_ref}}
-    logic [16:0] dout_n;
-    jw_loop_top dut (.dig_in_n(din_n), .dig_out_n(dout_n));
+    logic [16:0] dout;
+    jw_loop_top dut (.dig_in_n(din_n), .dig_out(dout));
     localparam int N = {n};
     localparam logic [N-1:0] LATE = {late};
-    always @(dout_n) $display("TBOUT t=%0t fine=%0d", $time, ~dout_n[10:0]);
+    always @(dout) $display("TBOUT t=%0t fine=%0d", $time, dout[10:0]);
     initial begin
         for (int i = 0; i < N; i++) begin
             #1000 din_n[0] = 1'b0;              // clk_ref rises at 1 ns + 4 ns i (cycle i)

@@ -282,10 +282,10 @@ class JwTrack:
         shift_trk = _int("shift_trk", shift_trk, 0, 2**self.sh_w - 1)
         dec = _int("dec", dec, 0, 2**self.dec_w - 1)
 
-        # one vote and the decimated decision (v = -1 when late)
+        # one vote and the decimated decision (v = -1 when late); the acquisition gear takes every vote
         vote = -1 if bb_late else 1
         sum_now = self.dec_sum + vote
-        dec_done = self.dec_cnt >= dec
+        dec_done = not gear or self.dec_cnt >= dec
         # step of the active gear, 2^(FRAC_W - k), k clamped to FRAC_W
         k = min(shift_trk if gear else shift_acq, self.frac_w)
         step = 1 << (self.frac_w - k)

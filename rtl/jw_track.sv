@@ -3,7 +3,8 @@
 // Once per reference cycle, on clk's falling edge (2 ns after the injection window, when the
 // sampler's bb_late has long settled), the filter takes one vote:
 //     v = -1 when bb_late = 1 (ring late: less capacitance, fine code down), +1 otherwise.
-// Votes are summed over M = cfg_dec + 1 reference cycles; at the end of each group
+// In the tracking gear votes are summed over M = cfg_dec + 1 reference cycles (the acquisition gear
+// acts on every vote, M = 1); at the end of each group
 //     acc <- sat(acc + sign(sum) * 2^(FRAC_W - k)),   k = gear ? cfg_shift_trk : cfg_shift_acq,
 // in units of 2^-FRAC_W LSB, so one decimated vote moves the fine code by 2^-k LSB (k = 0: 1 LSB,
 // the acquisition gear; k = 4: 1/16 LSB, the tracking gear). A tie (sum = 0) moves nothing.
@@ -65,7 +66,7 @@ module jw_track #(
     always_comb begin
         vote     = bb_late ? -SUM_W'(1) : SUM_W'(1);
         sum_now  = dec_sum + vote;
-        dec_done = (dec_cnt >= cfg_dec);
+        dec_done = !gear || (dec_cnt >= cfg_dec);
     end
 
     // ---- step size of the active gear, 2^(FRAC_W - k) ----

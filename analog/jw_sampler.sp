@@ -3,10 +3,12 @@
 * rising edge (the latch keeps Q through CLK low, while the comparator precharges).
 * CLK low: OL, OR, XP, XN precharged to VDD. CLK high: the tail pulls the pair's sources down;
 * the side with the higher input discharges its X node first, the cross-coupled pair regenerates,
-* and the side that wins pulls its output low (OL when INP > INN), which sets the latch.
+* and the side that wins pulls its output low (OL when INP > INN), which sets the latch. A second
+* latch pair runs straight to the tail, so a decision still finishes when the data cross during it.
 * The comparator's decision weighs its inputs over the first ps after CLK rises (its aperture);
-* the two inverters in front of each input delay the data by as much, so that the balance point
-* sits at CLK's 50 % crossing. They also keep the comparator's kickback off the taps.
+* the two inverters in front of each input delay the data by about as much, so that the balance
+* sits within about 1.5 ps of CLK's 50 % crossing. They also keep the comparator's kickback off the
+* taps.
 * CLK load: tail 3 fins + four 1-fin precharge gates. INP, INN load: one 3+3-fin inverter each.
 *.pininfo VDD:B VSS:B CLK:I INP:I INN:I Q:O
 .subckt jw_sampler VDD VSS CLK INP INN Q
@@ -27,6 +29,8 @@ Nll   OL   OR  XP   VSS nmos_slvt l=20n nfin=2 delvtrand=0  $ latch NMOS: 2 fins
 Nlr   OR   OL  XN   VSS nmos_slvt l=20n nfin=2 delvtrand=0  $ matched to Nll
 Npl   OL   OR  VDD  VDD pmos_slvt l=20n nfin=2 delvtrand=0  $ latch PMOS: holds the losing side at VDD
 Npr   OR   OL  VDD  VDD pmos_slvt l=20n nfin=2 delvtrand=0  $ matched to Npl
+Ntl   OL   OR  TAIL VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ latch straight to the tail: completes the decision after the data pass by
+Ntr   OR   OL  TAIL VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Ntl
 Nrol  OL   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ precharge: 1 fin restores OL well within CLK low
 Nror  OR   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nrol
 Nrxp  XP   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ precharge of XP: no memory of the last decision

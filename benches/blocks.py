@@ -22,6 +22,9 @@ INJ_ON = 8.0e-9  # injection enabled here, while REF is low
 FIRST_WINDOW = 9.0e-9
 PRE_SETTLED = 5.5e-9  # the pre-run's stage 0 falls after this time place the windows
 TAIL_CYCLES = 12  # output cycles run after the last window
+# windows 11 ring periods apart: 6 to settle, then 4 falls before the next window for the fit
+WINDOW_SPACING_UI = 11
+REF_HIGH = 1.0e-9  # the windows' reference pulses: REF falls well before the next window
 BEFORE_GAP_UI, AFTER_GAP_UI, SETTLE_UI = 0.55, 4.0, 6.0
 BALANCE_SPAN_UI = 2.5 / PRC_POINTS  # windows this near the zero map the sampler's balance
 # sampler offset deck
@@ -203,8 +206,8 @@ def _detector_lines(deck, title, band, fine, vddr, rises, injen_on):
     loads = "\n".join(BUFFER_LOAD.format(p=p, n=n) for p, n in RING_PAIRS)
     pwl = ["0 0"]
     for r in rises:
-        pwl += [f"{r:.6e} 0", f"{r + REF_RISE:.6e} {c.vdd}", f"{r + T_REF / 2:.6e} {c.vdd}",
-                f"{r + T_REF / 2 + REF_RISE:.6e} 0"]
+        pwl += [f"{r:.6e} 0", f"{r + REF_RISE:.6e} {c.vdd}", f"{r + REF_HIGH:.6e} {c.vdd}",
+                f"{r + REF_HIGH + REF_RISE:.6e} 0"]
     codes = ["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)]
     inj = f"pwl(0 {c.vdd} {INJ_ON:.4e} {c.vdd} {INJ_ON + REF_RISE:.4e} 0)" if injen_on else f"dc {c.vdd}"
     return (deck.common(title) + [DETECTOR_CORE.format(loads=loads),
@@ -253,8 +256,8 @@ def phase_response(deck, band, fine, vddr):
         d1_at = start + n * t_out + shift - phi * t_out
         rises.append(d1_at - lag)
         shift -= PRC_GUESS_BETA / (2 * np.pi) * np.sin(2 * np.pi * (phi - PRC_GUESS_ZERO)) * t_out
-        n += N_DIV
-    if rises[0] < INJ_ON + 0.3e-9 or np.min(np.diff(rises)) < T_REF / 2 + 0.5e-9:
+        n += WINDOW_SPACING_UI
+    if rises[0] < INJ_ON + 0.3e-9 or np.min(np.diff(rises)) < REF_HIGH + 0.5e-9:
         raise BenchError("phase response: the window edges do not fit the run's timing")
     stop = rises[-1] + lag + TAIL_CYCLES * t_out
     w = deck.run("prc", _detector_lines(deck, "phase response", band, fine, vddr, regular + rises, True),

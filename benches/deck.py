@@ -3,6 +3,7 @@ import concurrent.futures
 import dataclasses
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -29,6 +30,10 @@ FO4_CELL = "INVx1_ASAP7_75t_SL"  # four of these on each phase: four times the p
 PHASE_NODES = [f"ph{k}" for k in range(8)]
 REF_RISE = 30e-12  # the reference source's edges, before the two kit inverters sharpen them
 D1_NODE = "xcore.xpulse.d1"  # the replica's middle tap: the boundary between the UP and DN halves
+
+
+TOO_SMALL = re.compile(r"timestep too small", re.I)
+RETRIED = []  # runs made again at a finer step
 
 
 class BenchError(RuntimeError):
@@ -149,7 +154,23 @@ class Deck:
 
     def run(self, name, lines, stop, step, vectors):
         """Write and run one deck in a folder of its own; return its waveforms. A failed or aborted
-        run raises."""
+        run raises.
+
+        A run that stops with "timestep too small" is run once more at two thirds of the step. Trap
+        at 3 ps loses the sampler's regeneration now and then (the stop comes at a decision, where
+        ngspice names the reference source's node), and the same deck runs through at a finer step.
+        Every such retry is listed in RETRIED, which main() prints."""
+        log = self._simulate(name, lines, stop, step, vectors)
+        if TOO_SMALL.search(log):
+            RETRIED.append(name)
+            log = self._simulate(name, lines, stop, step * 2 / 3, vectors)
+        try:
+            measure.check_log(log)
+            return measure.read_wrdata(self.c.folder / name / "wave.txt", list(vectors))
+        except Exception as error:
+            raise BenchError(f"{name}: {error}") from None
+
+    def _simulate(self, name, lines, stop, step, vectors):
         folder = self.c.folder / name
         folder.mkdir(exist_ok=True)
         data = folder / "wave.txt"
@@ -166,16 +187,12 @@ class Deck:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
                                        stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
-        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+        self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
-        if code != 0:
+        if code != 0 and not TOO_SMALL.search(log):
             raise BenchError(f"ngspice exit code {code} in {folder}")
-        try:
-            measure.check_log(log)
-            return measure.read_wrdata(data, list(vectors))
-        except Exception as error:
-            raise BenchError(f"{name}: {error}") from None
+        return log
 
 
 def subcircuits(text):
@@ -372,7 +389,7 @@ def parallel(jobs, workers=4):
 
 
 def main(bench):
-    """Run one bench function; print its cost; exit 1 when a simulation failed."""
+    """Run one bench function; print its cost and its retried runs; exit 1 when a simulation failed."""
     code = 0
     try:
         bench()
@@ -380,6 +397,9 @@ def main(bench):
         print(f"bench failed: {error}", file=sys.stderr)
         code = 1
     finally:
+        for name in RETRIED:
+            print(f"note: run {name} stopped with timestep too small and was run again at 2/3 of the step")
+        print(f"runs_retried = {len(RETRIED)}")
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return code

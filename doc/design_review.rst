@@ -1,51 +1,237 @@
-Second review of the plan: cases that hold
-==========================================
+Design review table
+===================
 
-Four cases found by reading the plan and the specification. Each held for the plan as written; what
-the design does about each, and the run that shows it or will, is below and in the review table below.
-Nothing here was simulated unless a run is named.
+Three rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
+reading of the plan (S1-S4), L1-L9 on the first closed loop and P1-P5 on the revised plan. Each
+row gives the failing case in short, its severity, what the design does about it, the test or run
+that covers it and its latest result. "Schematic" figures are transistor runs (nothing analog is
+drawn on ASAP7); "model" figures come from the behavioural loop fitted to the blocks bench. A row
+whose test or run is not built yet says so and stands on ``signoff/pending``.
 
-1. n_div changed in standby
----------------------------
+The benches named here are run by ``signoff sim signoff/jewil.toml BENCH --corner C``; a "dev run"
+is the same bench run from a private copy of the configuration while the part was being built.
 
-Band and fine are held through standby, and the injection locks the ring on whatever harmonic of the
-reference it runs near, so a ring woken at 4.0 GHz after n_div was changed from 16 to 12 stays locked at
-4.0 GHz; lock detection needs two bad windows (about 0.4 us) to notice, and with auto-recalibration off
-the fabric keeps the wrong clock. The rule the logic is to keep: a change of n_div while in standby
-forces a full calibration on wake, with the outputs held low until lock. Not built yet: the registers
-and standby control come with the sequencer; the rule stands on ``signoff/pending``.
+Findings on the first plan
+--------------------------
 
-2. Exact cumulative count against a locked ring
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
 
-In lock div_out has a fixed phase against clk_ref; if its Gray count changes within the synchroniser's
-aperture, each sample reads n or n-1, so an exact count over 8 windows is wrong about half the time
-and a locked ring can be declared out of lock. A jitter-free RTL simulation resolves the sample the same
-way every time and hides it. The rule the logic is to keep: release div_rst from clk_ref's falling edge,
-after acquisition and on each wake, so that the count changes far from the sampling edge, and start lock
-counting after that. Not built yet (lock detection comes with the sequencer); on ``signoff/pending``.
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - R1 one-polarity injection locks T/8 off zero work, and early errors see a dead zone
+     - high
+     - Gated bipolar injection: UP then DN halves of a T/4 window from the replica's d0, d1, d2; the
+       same jw_inj on every stage; the sampler on stage 3 at d0
+     - blocks: 24-point phase response, both signs; model relock over -170..+170 degrees;
+       ``loop.spe_ps``
+     - Phase response odd with one zero, beta 0.92 at tt and 0.91 at ss (dev runs of the blocks
+       bench, schematic). Relock: see S3 and the blocks bench rows.
+   * - R2 loads and mismatch break the 3 ps spacing
+     - high
+     - jw_inj on every stage, one tap on every node, one header, keepers at most 25 %, two-stage
+       buffers, at most 3 fine bits on one pair
+     - mismatch bench (16 seeds at ss); the loop's static spacing
+     - Static spacing 0.38 ps (tt) and 0.48 ps (ss) in the loop bench's runs before the detector and
+       threshold repairs, not locked. Mismatch bench not built yet.
+   * - R3 band overlap computed in the wrong direction
+     - high
+     - Pairs ordered by frequency; a gap prints negative
+     - ``tests/unit/test_tuning.py`` (a 2 % gap in both code orders prints -2 %);
+       ``tuning.overlap_pct``
+     - Unit test passes. Worst overlap 15.1 % (tt, 0 C), 16.8 % (tt, 100 C), 26.6 % (ss, 100 C),
+       9.4 % (ff, 0 C) (tuning bench, schematic)
+   * - R4 the loop bench could not show the tracking loop acting
+     - high
+     - Null code from the same deck, preset null + 8 LSB, 90 degree start, acquisition then
+       tracking gear; lock needs fine within 2 LSB of the null and balanced votes
+     - loop: fine-code trace and ``locked``
+     - See L1, L2 and P1 below
+   * - R5 temperature drift runs the fine code to a rail
+     - medium
+     - The tuning bench prints the 0-100 C drift; the logic's glitch-free band hop
+     - ``tuning.drift_pct``; a cocotb ramp through band hops
+     - Drift -11.1 % from 0 to 100 C at fixed codes at every corner run (tuning bench); the fine
+       range at 4 GHz is 28-50 %. The ramp through band hops comes with the logic (pending)
+   * - R6 the band search can leave the ring beyond the hold range or on N +- 1
+     - high
+     - Search on sign(count - N W), nearer band kept, fine search by count before injection; the
+       divider benched at the ring's highest frequency
+     - ``blocks.divider_ok``; ``blocks.cal_locked`` (sequencer)
+     - Divider right at N = 12..16 up to 7.26 GHz (tt), 4.71 (ss), 10.43 (ff) (blocks bench dev runs).
+       The sequencer is not built yet (pending)
+   * - R7 lock detection across clock domains; unchecked configuration
+     - medium
+     - Count within 1 a window, cumulative count over 8 windows exact, W >= 4N, range-checked fields
+     - cocotb cases
+     - Not built yet (pending)
+   * - R8 runts and too-fast cycles at mode changes
+     - medium
+     - Glitch-free enable in each buffer; STOP only in stage 0's stopped state; wake released by
+       the pulse path
+     - blocks: standby-and-wake run; cocotb checks of the enable
+     - Shortest output pulse 123.3 ps against a 124 ps half period with EN toggled at tt (edges dev
+       run). The standby logic is not built yet (pending)
+   * - R9 fine bank short of codes; SPE and spur at zero margin
+     - high
+     - 11 fine bits, LSB at most 0.03 % at ss and 4 GHz, range at least the band step + 7 % at ff
+       and 3 GHz; every bit's switch the same 20-fin RVT device
+     - tuning: LSB, range and the carry check
+     - Monotonic at every point run, worst carry 0.92-1.09 LSB; LSB 219 ppm at ss 4 GHz; overlap at
+       least 9.5 % at ff (tuning bench, schematic)
+   * - R10 simulation cost
+     - medium
+     - Budget in core-minutes, each bench prints its own; tuning by search, not sweep; the phase
+       response in one transient
+     - ``core_minutes`` of every bench
+     - Tuning 3.7-5.3 CPU minutes a run. Blocks and loop over their targets (pending
+       ``blocks_bench_cost``, ``loop_bench_cost``)
+   * - R11 code changes landed on the injection window
+     - medium
+     - Codes leave the logic on clk_ref's falling edge
+     - ``loop.fine_move_after_d0_ns_min``, ``_max``
+     - 2.015-2.020 ns after d0 in the first closed loop's runs
 
-3. Ring supply recovery after standby
--------------------------------------
+Cases from a second reading of the plan
+---------------------------------------
 
-In standby the ring draws only leakage and its header stays on, so VDDR rises towards VDD; on wake the
-ring starts fast by far more than the hold range, and settles only as VDDR recovers through the header
-and its decoupling. A model with a constant free-running frequency cannot see this. The relock figure is
-to take the free-running frequency against time after release from a transistor run of standby and
-wake at each corner. One such run was made at tt (schematic: jw_bias and jw_ring with their leaves, band
-5, fine 1024, STOP held for 30 ns through kit inverters, then released): in standby VDDR stayed near its
-running level (0.605 V at 20 ns, 0.628 V at 29.9 ns, against 0.631 V running), because the STOP devices
-draw current from the stopped ring; after release the free-running frequency was within 0.04 % of its
-final value 2 ns later and within 0.01 % 6 ns later. VDDR was still rising at the end of the 30 ns
-standby, so a longer standby was not covered by that run. Still open, on ``signoff/pending``: the
-relock figure does not use such a run yet, and the ss and ff corners and longer standby were not run.
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
 
-4. The replica's supply drop against N
---------------------------------------
+   * - Case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - S1 n_div changed in standby: the ring relocks on the old harmonic
+     - high
+     - A change of n_div in standby forces a full calibration on wake, outputs low until lock
+     - cocotb case
+     - Not built yet (registers and standby control, pending)
+   * - S2 an exact cumulative count fails when div_out sits in the synchroniser's aperture
+     - medium
+     - div_rst released on clk_ref's falling edge, lock counting after it
+     - cocotb case with div_out at the sampling edge
+     - Not built yet (lock detect, pending)
+   * - S3 the ring's supply recovers after standby, so the wake runs off frequency
+     - medium
+     - The relock figure takes the free-running frequency after release from the standby-and-wake
+       run at each corner
+     - ``blocks.relock_ns`` with the wake run's ``freq_error_ppm``
+     - The blocks bench passes the wake run's frequency course to the model (``Model.fit``). The
+       first four periods after release run 2.6 % (tt), 5.1 % (ss) and 0.7 % (ff) slow
+       (edges dev runs, schematic)
+   * - S4 the replica's supply drop moves with N
+     - medium
+     - VDDP taken from VDDR through an RC (2 ns), so its DC level is the ring's at every N
+     - ``make loop-n12`` (``vddp_drop_mv`` at N = 12 beside N = 16)
+     - VDDP 3.9 mV (tt) and 3.7 mV (ss) under VDDR at N = 16; N = 12 not run yet (pending)
 
-A replica supplied from a header of its own draws current once a reference cycle, so its drop, and so
-its delay, goes as 1/N while the ring's does not; at N = 12 the window would sit some 2.8 ps off the
-sampler's balance. Fixed in the plan's circuit: the replica's supply VDDP is taken from the ring's own
-VDDR through a small resistor with its own decoupling (``analog/jw_bias.sp``), so its DC level is the
-ring's at every N. The run at N = 12 beside N = 16 is still to be added to the loop bench; on
-``signoff/pending``.
+Findings on the first closed loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
+
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - L1 the null was measured before the supplies settled
+     - high
+     - VDDP's decoupling 20 pF (2 ns); every run starts from the settled supplies, the replica at
+       rest and every off bit's mid node at its level; free runs measured after 8 ns; the
+       co-simulation bridge reads all zeros before the logic's first values
+     - loop: ``null_error_lsb`` (part of the lock rule)
+     - -1.5 LSB at tt, -3.6 LSB at ss before the bridge repair (loop bench, schematic)
+   * - L2 the sampler's balance is not the injection's zero-work point
+     - high
+     - SCLK is d0 through a copy of DNB's chain and a tap; the trim is gone
+     - blocks: ``delta_ps`` and ``code_offset_lsb``
+     - delta -4.6 ps at tt, -6.1 ps at ss against budgets of 0.67 and 1.09 ps (dev runs): not met
+       (pending ``detector_delta``)
+   * - L3 taps and buffers switched below the ring's mid-swing
+     - high
+     - Pair buffer with cross-coupled first stages switching at the stage's crossing; taps 3:3 fins
+     - blocks: ``edges_*`` rise-minus-fall delays
+     - Buffers -0.43 (tt), -0.03 (ss), -0.61 ps (ff); taps -0.20, -0.99, +0.40 ps (edges dev runs)
+   * - L4 the spacing figure mixed the injection's periodic disturbance into the static spacing
+     - medium
+     - Static spacing and duty on all eight phases; ``dj_pp_ps`` on its own
+     - loop and mismatch benches; ``tests/unit/test_phases.py``
+     - Unit tests pass; loop figures as under R2
+   * - L5 a 200 pF ideal capacitor decoupled the replica
+     - medium
+     - 20 pF; every ideal capacitor has an area in the datasheet (0.067 fF a fin)
+     - datasheet area table; ``loop.vddp_drop_mv``
+     - 506 um2 of capacitors in all; VDDP drop as under S4
+   * - L6 standby fights the ring and burns its running current
+     - high
+     - Measured as it is now; the fight-free hold comes with the standby logic (P3)
+     - blocks: standby-and-wake run
+     - Standby 1.01 mW against 0.77 running at tt, 0.68/0.54 at ss, 1.58/1.14 at ff (pending
+       ``standby_hold``)
+   * - L7 the loop bench's start and its unlocked figures
+     - medium
+     - Start aimed from a run of the lock deck itself and checked at the first window (90 +- 10
+       degrees); ``spe_ps`` and ``spur_dbc`` only from a locked run
+     - loop at every corner
+     - See the loop rows in the README
+   * - L8 divider range and model parameters were claims
+     - medium
+     - Divider benched at every N at the fastest code; the model fitted from the blocks bench
+     - blocks: ``divider_ok``, the model's figures
+     - Divider as under R6; model fitted at each corner the blocks bench runs
+   * - L9 the house
+     - low
+     - ``benches`` is a package that the model imports, one module a bench over ``deck.py``; one
+       folder ``doc`` and this one table
+     - ``duplicates``; no module edits ``sys.path``
+     - Done
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
+
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - P1 a 1 ps detector budget is looser than the lock rule
+     - high
+     - Budget 1.5 N LSB T / beta at each corner, printed with the code offset it predicts
+     - blocks: ``delta_budget_ps``
+     - As under L2
+   * - P2 a frequency step read from the lock run cannot see a wrong tuning slope
+     - high
+     - A run beside the lock run with tracking frozen: 12 windows from a 90 degree start at the
+       null, then 8 after a +4 LSB step, each against the model from the same start
+     - ``loop.phase_step_err_pct``, ``freq_step_err_pct``; unit tests with beta or the LSB off
+       by 2x
+     - Unit tests pass (each 2x error misses by more than 20 %)
+   * - P3 a pseudo-differential ring has no fight-free held state
+     - high
+     - Series device in every stage opened on stage 0, clamps to the rails (with the standby logic)
+     - blocks: standby-and-wake run
+     - Not built yet (pending ``standby_hold``)
+   * - P4 the CPU budget was taken from an idle machine
+     - medium
+     - Budget at CI's rate; each bench prints ``core_minutes``
+     - CI's wall time
+     - See R10
+   * - P5 the spur row did not hold the injection's periodic displacement
+     - medium
+     - The spur is the worst of all eight phases; ``dj_pp_ps`` printed against 2 ps
+     - loop; ``tests/unit/test_phases.py`` (one displaced edge on one phase of eight)
+     - Unit tests pass; ``dj_pp_ps`` 5.4 ps at tt in an unlocked run (pending ``loop_dj_pp``)

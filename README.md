@@ -18,7 +18,7 @@ capacitor bank, so that in steady state the injection hardly corrects at all.
                   │ jw_cband (5 b) and jw_cfine (11 b) on the nodes; jw_tap on all 8 nodes    │
                   └──────┬───────────────────────┬────────────────────────┬─────────────────┘
                   stage 3 taps             phase-0 tap                 8 nodes
-                  jw_sampler ◄─ SCLK       jw_div ÷N                   jw_buf ×8 (EN) ─► ph[7:0], FO4
+                  jw_sampler ◄─ SCLK       jw_div ÷N                   jw_buf ×4 pairs ─► ph[7:0], FO4
                       │ bb_late                │ div_out
                       ▼                        ▼
   rtl/jw_track (tracking filter on clk_ref; codes leave on its falling edge) ─► band[4:0], fine[10:0]
@@ -28,32 +28,27 @@ capacitor bank, so that in steady state the injection hardly corrects at all.
 
 Each figure names the run that made it and whether it comes from the model or the schematic
 (transistors). Nothing analog is drawn on ASAP7, so no figure here comes from an extracted layout.
+"Dev run" means the bench named, run from a private copy of the configuration while its part was
+built; the full figures of every bench at every corner are in the sign-off run's spec tables
+(`build/signoff/jewil/spec/`).
 
-The closed loop at N = 16, 4 GHz, from `make loop` (`signoff sim signoff/jewil.toml loop --corner tt`)
-and the same bench at the other corners (`--corner ss`, `--corner ff`); every analog block as
-transistors (schematic), the tracking filter's RTL in the loop through d_cosim on Icarus. The locked
-row and limit is in the first column; "pending" means the row is listed on `signoff/pending`.
+| Row (limit) | Figure | Run |
+|---|---|---|
+| range_low (<= 3.0 GHz) | fmin 1.77 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C) | tuning, schematic |
+| range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 4.46 (ss, 100 C), 9.87 (ff, 0 C) | tuning, schematic |
+| band_overlap (>= 5 %) | 15.1 % (tt, 0 C), 16.8 % (tt, 100 C), 26.6 % (ss, 100 C), 9.4 % (ff, 0 C) | tuning, schematic |
+| lock_tt, lock | not met: the sampler balances 4.6 ps (tt), 6.1 ps (ss), 5.5 ps (ff) before the injection's zero-work point, against budgets of 0.67, 1.09, 0.47 ps | blocks dev runs, schematic |
+| static_phase_error, ref_spur | not measured: printed only from a locked run | loop |
+| power (<= 12 mW, tt) | 0.78 mW in the first repaired loop run | loop dev run, schematic |
+| relock, tracking_bandwidth | printed by the blocks bench at every corner | blocks, model |
+| model_phase_step, model_freq_step | printed by the loop bench's frozen run at every corner | loop, model and schematic |
 
-| Row (limit) | tt | ss | ff |
-|---|---|---|---|
-| lock_tt, lock: `loop.locked` (1) | **1** | 0 (pending: fine 5-6 LSB above null) | 0 (pending: fine 5 LSB below null) |
-| static_phase_error: `loop.spe_ps` (<= 6 ps) | 3.69 ps | 3.51 ps | 4.73 ps |
-| ref_spur: `loop.spur_dbc` (<= -32 dBc) | -36.6 dBc | -37.9 dBc | -34.9 dBc |
-| power: `loop.power_mw` (<= 12 mW, tt) | 0.76 mW | (0.53 mW) | |
-| model_phase_step, model_freq_step | pending: no model yet | | |
-
-Other figures of the same runs (tt / ss): band 7 / 0; null fine code 1123 / 961; fine LSB 103 / 149 ppm;
-preset null + 8; start 64 / 48 degrees late; the delay settled within 2.5 ps 40 / 24 ns after the first
-edge and moved 0.03 / 0.58 ps over the last 16 cycles; fine code over them 1123-1124 / 966-967; 8 / 5
-late votes of 16; the fine code lines move 2.015-2.018 ns after d0 (R11); nominal eight-phase spacing
-error 9.0 / 9.2 ps and phase-0 duty error 3.7 / 3.5 % at the FO4 loads; the bench's own cost 37.1 / 35.4
-CPU minutes. The ff column is from the clean-clone run of `.ci/run` (`signoff run`, commit be5eed5,
-51.7 CPU minutes at a 2 ps step; with the earlier 10-fin SCLK trim ff had locked, fine 1134-1135
-against null 1136). `lock` is on `signoff/pending` for ss and ff.
-
-Block figures from the designers' own block decks (sampler offset, divider ranges, buffer delays, ring
-end points) are in `doc/design-notes/`; they come from hand-run decks that are not benches of the
-sign-off, and are not repeated here as results.
+Block figures of the same dev runs (schematic): the phase response's slope beta 0.92 (tt), 0.91 (ss),
+0.90 (ff); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner; the divider right
+at N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff); the fine code monotonic, LSB at most 219 ppm
+at ss and 4 GHz. The tracking gear's bandwidth is at most 0.57 MHz at the dither floor (model, for
+beta 0.7-1.0 and LSB 80-150 ppm). The design notes in `doc/design-notes/` give each fault met, its
+cause and its fix, and `doc/design_review.rst` gives every review finding with its latest result.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
@@ -65,7 +60,8 @@ ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, a tool the proj
 ship (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is on `signoff/pending`.
 
-The main job, the closed loop at the typical corner with its figures printed:
+The main job, the loop bench at the typical corner with its figures printed (`make loop-closed` adds
+the whole closed loop on transistors, `make blocks` and `make tuning` run those benches):
 
     make loop
 
@@ -82,7 +78,10 @@ then calls `make test`.
 - `analog/` the leaf blocks, one SPICE subcircuit a file (conventions in `analog/README.md`);
   `analog/top/` the parents `jw_ring` and `jw_core`, which only place leaves.
 - `rtl/` the logic (SystemVerilog): the tracking filter `jw_track`.
-- `benches/` a Python package: one module a bench (`loop.py`) over the shared deck (`deck.py`), the measurements (`measure.py`), the co-simulation bridge
-  (`cosim.py`, `tb/`), the kit cells that benches place (`kit.py`) and the netlist lint.
+- `model/` the loop's behavioural model, fitted per corner from the blocks bench.
+- `benches/` a Python package: one module a bench (`tuning.py`, `blocks.py`, `loop.py`) over the shared
+  deck (`deck.py`), the measurements (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
+  kit cells that benches place (`kit.py`) and the netlist lint.
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
-- `tests/` unit tests; `doc/` the review table (`doc/design_review.rst`), design notes and the datasheet.
+- `tests/` unit tests; `doc/` the review table (`doc/design_review.rst`), design notes, the datasheet
+  and the tuning curves (`doc/plot_tuning.py` draws `doc/tuning-curves.png`).

@@ -16,6 +16,9 @@ from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, 
 
 WORKERS = 2  # ngspice runs side by side
 PRC_POINTS = 24
+# windows in the transient: more than the table's points, because the response bunches the windows near
+# the zero and leaves wider gaps near the unstable root (24 left a 0.126 UI gap at ss)
+PRC_WINDOWS = 30
 PRC_GUESS_BETA, PRC_GUESS_ZERO = 0.9, 0.075  # place the windows only; every position is measured
 PRE_EDGES = 2  # regular reference edges, injection off, before the windows
 INJ_ON = 8.0e-9  # injection enabled here, while REF is low
@@ -233,7 +236,7 @@ def _crossing_after(times, t, span):
 
 
 def phase_response(deck, band, fine, vddr):
-    """The 24-window transient: the ring free-running at the null code, injection on, each reference
+    """The phase-response transient (PRC_WINDOWS windows): the ring free-running at the null code, injection on, each reference
     edge placed for the next window phase. Returns the per-window measurements."""
     c, half = deck.c, deck.c.vdd / 2
     regular = [REF_START_FREE + k * T_REF for k in range(PRE_EDGES)]
@@ -252,7 +255,7 @@ def phase_response(deck, band, fine, vddr):
     # window j sits on the free ring's fall n_j, the target phase late of d1; the guessed response
     # moves the later falls
     rises, shift, n = [], 0.0, int(np.ceil((FIRST_WINDOW - start) / t_out))
-    for phi in window_targets():
+    for phi in window_targets(PRC_WINDOWS):
         d1_at = start + n * t_out + shift - phi * t_out
         rises.append(d1_at - lag)
         shift -= PRC_GUESS_BETA / (2 * np.pi) * np.sin(2 * np.pi * (phi - PRC_GUESS_ZERO)) * t_out

@@ -23,8 +23,9 @@ model. Each figure names the run that made it.
 | DIVOUT | out | the divided clock, to the logic |
 
 The logic (rtl/jw_track.sv) takes one vote a reference cycle on clk_ref's falling edge and moves the
-fine code by 1 LSB a vote in the acquisition gear and 1/4 LSB in the tracking gear used by the loop
-bench; the codes leave the logic on that falling edge, 2 ns after the injection window.
+fine code by 1 LSB a vote in the acquisition gear, and by 1/64 LSB a group of four votes in the
+tracking gear, whose bandwidth is then at most 0.57 MHz (model, at the loop's own dither). The codes
+leave the logic on that falling edge, 2 ns after the injection window.
 
 ## Closed loop at N = 16, 4 GHz (bench loop, schematic)
 
@@ -72,20 +73,20 @@ and each of them beats the run pair by more than twice the model's error. The fi
 on the ring with its header, banks and taps alone and are counted in that deck's own LSB. Every other
 figure comes from the whole core.
 
-Runs: the tuning bench through `signoff sim` at each column's corner and temperature (schematic),
-with the 20-fin fine bank.
+Runs: the tuning bench of the sign-off run (`.ci/run` on a clean clone of commit 055771a), at each
+column's corner and temperature, schematic.
 
-| Figure | tt, 0 C | tt, 100 C | ss, 100 C | ff, 0 C |
-|---|---|---|---|---|
-| fastest code (band 0, fine 0) | 7.108 GHz | 6.310 GHz | 4.455 GHz | 9.870 GHz |
-| slowest code (band 31, fine 2047) | 1.772 GHz | 1.580 GHz | 0.997 GHz | 2.876 GHz |
-| worst band overlap (slower/faster band) | 15.07 % (17/16) | 16.71 % (14/13) | 26.57 % (6/5) | 9.44 % (31/30) |
-| band at 3.0 GHz / at 4.0 GHz | 14 / 7 | 11 / 4 | 2 / 0 | 31 / 19 |
-| fine range in those bands | 20.7 / 28.3 % | 23.3 / 33.1 % | 42.7 / 49.9 % | 11.6 / 15.8 % |
-| fine LSB at 3.0 / 4.0 GHz | 92 / 122 ppm | 102 / 135 ppm | 166 / 219 ppm | 53 / 71 ppm |
-| drift to the other end of 0-100 C, fixed codes, band at 4 GHz | -11.07 % | -11.14 % | -11.14 % | -11.08 % |
-| least fine carry / carry into bit 10 (ring deck) | 0.98 / 0.98 LSB | 0.95 / 3.74 LSB | 0.96 / 1.97 LSB | 1.00 / 1.15 LSB |
-| CPU time of the run | 3.7 min | 4.2 min | 3.8 min | 4.1 min |
+| Figure | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
+|---|---|---|---|---|---|---|
+| fastest code (band 0, fine 0) | 7.108 GHz | 6.302 GHz | 5.013 GHz | 4.453 GHz | 9.870 GHz | 8.745 GHz |
+| slowest code (band 31, fine 2047) | 1.775 GHz | 1.583 GHz | 1.118 GHz | 0.999 GHz | 2.880 GHz | 2.564 GHz |
+| worst band overlap (slower band) | 15.17 % (17) | 16.84 % (14) | 23.99 % (8) | 26.84 % (6) | 9.47 % (31) | 9.88 % (29) |
+| band at 3.0 / 4.0 GHz | 14 / 7 | 11 / 4 | 4 / 0 | 2 / 0 | 31 / 19 | 26 / 15 |
+| fine range in those bands | 20.8 / 28.4 % | 23.4 / 33.2 % | 37.6 / 50.3 % | 42.9 / 49.9 % | 11.7 / 15.9 % | 13.1 / 17.9 % |
+| fine LSB at 3.0 / 4.0 GHz | 92 / 122 ppm | 103 / 136 ppm | 150 / 196 ppm | 166 / 219 ppm | 53 / 71 ppm | 60 / 79 ppm |
+| drift to the other end of 0-100 C, band at 4 GHz | -11.13 % | -11.21 % | -11.10 % | -11.20 % | -11.11 % | -11.15 % |
+| least fine carry (ring deck) | 0.99 LSB | 0.99 LSB | 0.92 LSB | 0.98 LSB | 1.00 LSB | 1.00 LSB |
+| CPU time of the run | 3.8 min | 4.3 min | 3.6 min | 3.7 min | 4.4 min | 5.1 min |
 
 The ring slows by about 11 % from 0 C to 100 C at fixed codes at every corner, so a ring calibrated
 cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 4 % under 3.0 GHz,
@@ -94,7 +95,7 @@ where the ring still runs 0.1-0.2 % slow against its period at 4 ns.
 
 ![Tuning curves and fine carries at tt, 0 C](tuning-curves.png)
 
-The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run leaves in its folder.
+The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run above leaves in its folder.
 
 ## Not yet characterised
 

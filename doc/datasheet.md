@@ -99,6 +99,8 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-The tuning figures at ss, 0 C and ff, 100 C, the phase response at ss and ff, mismatch (phase
-spacing, duty, SPE), jitter, relock from standby, the tracking bandwidth and the cold start are not
-measured yet; `signoff/pending` lists each with its reason.
+The loop does not lock yet at any corner, because the sampler balances about 5 ps before the
+injection's zero-work point (design note on SCLK as a copy of the boundary), so the static phase
+error and the reference spur have no locked figure. Mismatch (phase spacing, duty, SPE), the jitter
+estimate and the cold start are not built yet. `signoff/pending` lists each with its reason, and the
+sign-off run's tables give the blocks bench's relock and tracking bandwidth at every corner (model).

@@ -37,11 +37,11 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | range_low (<= 3.0 GHz) | fmin 1.77 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C) | tuning, schematic |
 | range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 4.46 (ss, 100 C), 9.87 (ff, 0 C) | tuning, schematic |
 | band_overlap (>= 5 %) | 15.1 % (tt, 0 C), 16.8 % (tt, 100 C), 26.6 % (ss, 100 C), 9.4 % (ff, 0 C) | tuning, schematic |
-| lock_tt, lock | not met: the sampler balances 5.1 ps (tt, loop bench dev run of commit 5316c5c), 6.1 ps (ss) and 5.5 ps (ff, detector dev runs) before the injection's zero-work point, against budgets of about 0.67, 1.09 and 0.47 ps, so the fine code parks about 9 LSB below its null at tt | loop and blocks dev runs, schematic and model |
+| lock_tt, lock | not met at any corner: the sampler balances 5.07 ps (tt), 5.51 ps (ss) and 5.68 ps (ff) before the injection's zero-work point, against budgets of 0.86, 1.20 and 0.48 ps, so the fine code parks 7 to 18 LSB below its null | sign-off run of commit 6a97937 (loop and blocks), schematic and model |
 | static_phase_error, ref_spur | not measured: printed only from a locked run | loop |
-| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | loop dev run of commit 5316c5c, schematic |
-| relock, tracking_bandwidth | printed by the blocks bench at every corner | blocks, model |
-| model_phase_step, model_freq_step (<= 20 %) | 6.0 % and 4.1 % at tt; ss and ff in the sign-off run's tables | loop dev run of commit 5316c5c, model against schematic |
+| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | sign-off run of commit 6a97937 (loop), schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 28 ns (tt), 56 ns (ss, not met), 32 ns (ff); bandwidth 0.23, 0.28, 0.02 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 6a97937 (blocks), model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 6.0 % (tt), 65.4 % (ss, not met), 6.8 % (ff); frequency 4.1 % (tt), 744 % (ss, not met), 102 % (ff, not met); from the frozen run, not a locked run | sign-off run of commit 6a97937 (loop), model against schematic |
 
 Block figures of the same dev runs (schematic): the phase response's slope beta 0.92 (tt), 0.91 (ss),
 0.90 (ff); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner; the divider right

@@ -29,8 +29,8 @@ Findings on the first plan
        same jw_inj on every stage; the sampler on stage 3 at d0
      - blocks: 24-point phase response, both signs; model relock over -170..+170 degrees;
        ``loop.spe_ps``
-     - Phase response odd with one zero, beta 0.92 at tt and 0.91 at ss (dev runs of the blocks
-       bench, schematic). Relock: see S3 and the blocks bench rows.
+     - Phase response odd with one zero, beta 0.904 (tt), 0.907 (ss), 0.905 (ff) (blocks bench of
+       the sign-off run of commit 6a97937, schematic). Relock: see S3 and the blocks bench rows.
    * - R2 loads and mismatch break the 3 ps spacing
      - high
      - jw_inj on every stage, one tap on every node, one header, keepers at most 25 %, two-stage
@@ -43,8 +43,8 @@ Findings on the first plan
      - Pairs ordered by frequency; a gap prints negative
      - ``tests/unit/test_tuning.py`` (a 2 % gap in both code orders prints -2 %);
        ``tuning.overlap_pct``
-     - Unit test passes. Worst overlap 15.1 % (tt, 0 C), 16.8 % (tt, 100 C), 26.6 % (ss, 100 C),
-       9.4 % (ff, 0 C) (tuning bench, schematic)
+     - Unit test passes. Worst overlap 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 26.8 % (ss, 100 C),
+       9.5 % (ff, 0 C) (tuning bench of the sign-off run of commit 055771a, schematic)
    * - R4 the loop bench could not show the tracking loop acting
      - high
      - Null code from the same deck, preset null + 8 LSB, 90 degree start, acquisition then
@@ -81,15 +81,16 @@ Findings on the first plan
      - 11 fine bits, LSB at most 0.03 % at ss and 4 GHz, range at least the band step + 7 % at ff
        and 3 GHz; every bit's switch the same 20-fin RVT device
      - tuning: LSB, range and the carry check
-     - Monotonic at every point run, worst carry 0.92-1.09 LSB; LSB 219 ppm at ss 4 GHz; overlap at
-       least 9.5 % at ff (tuning bench, schematic)
+     - Monotonic at every point run, least carry 0.92 LSB; LSB 219 ppm at ss 4 GHz; overlap at
+       least 9.5 % at ff (tuning bench of the sign-off run of commit 055771a, schematic)
    * - R10 simulation cost
      - medium
      - Budget in core-minutes, each bench prints its own; tuning by search, not sweep; the phase
        response in one transient
      - ``core_minutes`` of every bench
-     - Tuning 3.7-5.3 CPU minutes a run. Blocks and loop over their targets (pending
-       ``blocks_bench_cost``, ``loop_bench_cost``)
+     - Tuning 3.6-5.1 CPU minutes a run (sign-off run of commit 055771a). Blocks 20 (tt), 21 (ss),
+       32 (ff) and loop 33, 34, 59 core minutes (sign-off run of commit 6a97937), over their targets
+       (pending ``blocks_bench_cost``, ``loop_bench_cost``)
    * - R11 code changes landed on the injection window
      - medium
      - Codes leave the logic on clk_ref's falling edge
@@ -155,8 +156,9 @@ Findings on the first closed loop
      - high
      - SCLK is d0 through a copy of DNB's chain and a tap; the trim is gone
      - blocks: ``delta_ps`` and ``code_offset_lsb``
-     - delta -4.6 ps at tt, -6.1 ps at ss against budgets of 0.67 and 1.09 ps (dev runs): not met
-       (pending ``detector_delta``)
+     - delta -5.07 (tt), -5.51 (ss), -5.68 ps (ff) against budgets of 0.86, 1.20 and 0.48 ps, code
+       offset -8.9, -6.9, -17.6 LSB (blocks bench of the sign-off run of commit 6a97937, schematic):
+       not met (pending ``detector_delta``)
    * - L3 taps and buffers switched below the ring's mid-swing
      - high
      - Pair buffer with cross-coupled first stages switching at the stage's crossing; taps 3:3 fins
@@ -176,8 +178,8 @@ Findings on the first closed loop
      - high
      - Measured as it is now; the fight-free hold comes with the standby logic (P3)
      - blocks: standby-and-wake run
-     - Standby 1.01 mW against 0.77 running at tt, 0.68/0.54 at ss, 1.58/1.14 at ff (pending
-       ``standby_hold``)
+     - Standby 1.01 mW against 0.76 running at tt, 0.66/0.51 at ss, 1.58/1.14 at ff (blocks bench
+       of the sign-off run of commit 6a97937, schematic; pending ``standby_hold``)
    * - L7 the loop bench's start and its unlocked figures
      - medium
      - Start aimed from a run of the lock deck itself and checked at the first window (90 +- 10
@@ -219,7 +221,10 @@ Findings on the revised plan
        null, then 8 after a +4 LSB step, each against the model from the same start
      - ``loop.phase_step_err_pct``, ``freq_step_err_pct``; unit tests with beta or the LSB off
        by 2x
-     - Unit tests pass (each 2x error misses by more than 20 %)
+     - Unit tests pass (each 2x error misses by more than 20 %). Phase step 6.0 % (tt), 65.4 %
+       (ss), 6.8 % (ff); frequency step 4.1 %, 744 %, 102 % (loop bench of the sign-off run of
+       commit 6a97937, model against schematic, from the null of a loop that does not lock; the ss
+       frozen run drifts off its null; pending ``model_phase_step``, ``model_freq_step``)
    * - P3 a pseudo-differential ring has no fight-free held state
      - high
      - Series device in every stage opened on stage 0, clamps to the rails (with the standby logic)
@@ -234,4 +239,6 @@ Findings on the revised plan
      - medium
      - The spur is the worst of all eight phases; ``dj_pp_ps`` printed against 2 ps
      - loop; ``tests/unit/test_phases.py`` (one displaced edge on one phase of eight)
-     - Unit tests pass; ``dj_pp_ps`` 5.4 ps at tt in an unlocked run (pending ``loop_dj_pp``)
+     - Unit tests pass; ``dj_pp_ps`` 2.6 (tt), 23.6 (ss), 3.5 ps (ff) in the frozen run's cycles
+       at the null, not locked (loop bench of the sign-off run of commit 6a97937, schematic;
+       pending ``loop_dj_pp``)

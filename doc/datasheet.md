@@ -27,21 +27,39 @@ fine code by 1 LSB a vote in the acquisition gear, and by 1/64 LSB a group of fo
 tracking gear, whose bandwidth is then at most 0.57 MHz (model, at the loop's own dither). The codes
 leave the logic on that falling edge, 2 ns after the injection window.
 
-## Closed loop at N = 16, 4 GHz (bench loop, schematic)
+## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
 
-Runs: `signoff sim signoff/jewil.toml loop --corner tt` and `--corner ss` (schematic), final blocks.
+The loop does not lock yet at any corner, so this table gives the runs that stand in for a locked
+run. The blocks bench measures the detector and fits the model. The loop bench settles the fine code
+on that model and then runs the whole core on transistors, tracking frozen at the null code, from a
+90 degree error and after a +4 LSB code step. Its cycles at the null are the nearest thing to lock,
+and their phase error and jitter are printed as unlocked figures.
 
-| Figure | tt | ss |
-|---|---|---|
-| locked (the loop's lock criterion) | 1 | 0 (fine code 5-6 LSB above null) |
-| static phase error | 3.69 ps | 3.51 ps |
-| reference spur, worse sideband | -36.6 dBc | -37.9 dBc |
-| core power with eight buffers (FO4 loads on their own supply) | 0.76 mW | 0.53 mW |
-| band, null fine code, fine LSB | 7, 1123, 103 ppm | 0, 961, 149 ppm |
-| ring supply VDDR | 0.672 V | 0.636 V |
-| settling from 64 / 48 degrees late (delay within 2.5 ps) | 40 ns | 24 ns |
-| nominal eight-phase spacing error, phase-0 duty error (FO4 loads) | 9.0 ps, 3.7 % | 9.2 ps, 3.5 % |
-| fine code lines move after d0 | 2.015-2.018 ns | 2.017-2.020 ns |
+Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 6a97937),
+at each column's corner, 27 C.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, null fine code (blocks bench) | 6, 1099 | 0, 449 | 19, 1193 |
+| phase response slope beta | 0.904 | 0.907 | 0.905 |
+| sampler balance against the zero-work point (budget) | -5.07 ps (0.86) | -5.51 ps (1.20) | -5.68 ps (0.48) |
+| fine code offset that this predicts | -8.9 LSB | -6.9 LSB | -17.6 LSB |
+| locked (model's settling run) | 0 | 0 | 0 |
+| phase error in the frozen run's cycles at the null (not locked) | 0.37 ps | 22.0 ps | 1.0 ps |
+| peak-to-peak deterministic jitter there (not locked) | 2.6 ps | 23.6 ps | 3.5 ps |
+| core power with eight buffers, frozen run | 0.78 mW | 0.53 mW | 1.16 mW |
+| relock after wake, worst over -170..+170 degrees (model) | 28 ns | 56 ns | 32 ns |
+| tracking bandwidth (model) | 0.23 MHz | 0.28 MHz | 0.021 MHz |
+| model against the frozen run, phase step | 6.0 % | 65.4 % | 6.8 % |
+| model against the frozen run, +4 LSB frequency step | 4.1 % | 744 % | 102 % |
+| first wake edge's error (blocks bench, standby and wake) | 7.7 degrees | 20.3 degrees | 1.05 degrees |
+| core power in standby / running (same run) | 1.01 / 0.76 mW | 0.66 / 0.51 mW | 1.58 / 1.14 mW |
+
+The model's settling run parks the fine code 4 LSB below the null with every vote late at each
+corner, as the sampler's early balance predicts. At ss the frozen run does not hold at its null, so
+both step comparisons fail there. At ff the frequency step moves the phase by only 1.23 ps, and the
+comparison is normalised by that shift. The standby hold still fights stage 0, so standby draws more
+than the running core.
 
 ## Capacitor area
 

@@ -131,7 +131,9 @@ Cases from a second reading of the plan
      - medium
      - VDDP taken from VDDR through an RC (2 ns), so its DC level is the ring's at every N
      - ``make loop-n12`` (``vddp_drop_mv`` at N = 12 beside N = 16)
-     - VDDP 3.9 mV (tt) and 3.7 mV (ss) under VDDR at N = 16; N = 12 not run yet (pending)
+     - VDDP 3.9 mV (tt) and 3.7 mV (ss) under VDDR at N = 16 (loop bench, schematic); 6.7 mV at
+       N = 12, tt (``make loop-n12`` on commit 540ff26, schematic, a loop parked 4 LSB below its
+       null). SPE at N = 12 waits for lock (pending ``loop_n12``)
 
 Findings on the first closed loop
 ---------------------------------

@@ -12,7 +12,7 @@ clock edge gave ~6 ps: the offset follows the clock edge and the comparator's sp
 
 **Fix.** Two inverters in front of each input (non-inverting), sized so their delay matches the
 aperture: first 3+3 fins (the tap's fixed load), second 2+2 fins, tail 3 fins. They also keep the
-comparator's kickback off the taps. Same deck, after the latch fix (see jw_sampler-latch-hysteresis):
+comparator's kickback off the taps. Same deck, after the latch fix (design note on the latch's hysteresis):
 balance -0.08..+0.01 ps at tt, +0.42..+0.77 ps at ss, -0.22..-0.17 ps at ff (transistor schematic).
 Sensitivity at tt: CLK edge 7 -> 20 ps moves it -0.28 -> +0.32 ps; input edge 14 -> 43 ps moves it
 +0.80 -> -1.14 ps. A 16-seed mismatch run at tt (10 mV on every transistor) gave mean -0.03 ps,

@@ -17,4 +17,4 @@ the CLK-high half, which in the core is when the logic takes bb_late (clk_ref's 
 finishes whatever the inputs do. Decisions now settle about 25 ps after the clock. Same deck at tt:
 the flip is at -1.26 ps with the previous decision late and -1.14 ps with it early, for both a
 400 ps and a 1.8 ns high time (schematic). The balance moved, which the detector budget has to
-take up (see jw_pulse-sclk-boundary-copy).
+take up (design note on SCLK as a copy of the boundary).

@@ -745,7 +745,8 @@ def measure_blocks(corner, workers=WORKERS):
 
 
 def blocks_mode():
-    params, figures = block_runs(Corner.from_env())
+    deck = Deck(Corner.from_env())
+    params, figures = block_runs(deck.c, deck=deck)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
@@ -756,6 +757,14 @@ def blocks_mode():
         raise BenchError(f"model: {error}") from None
     measure.print_figure("relock_ns", relock)
     measure.print_figure("track_bw_mhz", bandwidth)
+
+    # CPU time by group (the neighbour band's run counts with the null's)
+    cpu = deck.cpu_seconds
+    groups = {"null": "band", "prc": "prc", "sampler": "sampler"}
+    for group, prefix in groups.items():
+        measure.print_figure(f"core_minutes_{group}", sum(cpu[run] for run in cpu if run.startswith(prefix)) / 60)
+    rest = [run for run in cpu if not run.startswith(tuple(groups.values()))]
+    measure.print_figure("core_minutes_other", sum(cpu[run] for run in rest) / 60)
 
 
 if __name__ == "__main__":

@@ -317,8 +317,9 @@ def free_run(deck, name, band, fine, vddr=None, stop=FREE_STOP, settle=FREE_SETT
 
 def find_null(deck, n_div=N_DIV):
     """The band nearest N * fref at mid fine, then the fine code whose free run is on N * fref.
-    Returns band, null, slope_hz_per_code, f_null_hz, vddr, vddp, lag (reference source to d1),
-    drift_ppm (the worst of the fine runs) and every free run's frequency by (band, fine)."""
+    Returns band, null, slope_hz_per_code (the bank's slope at the null), f_null_hz, vddr, vddp, lag
+    (reference source to d1), drift_ppm (the worst of the fine runs) and every free run's frequency
+    by (band, fine)."""
     target = n_div * FREF
     freqs, done = {}, []
 
@@ -360,25 +361,84 @@ def find_null(deck, n_div=N_DIV):
     band = min(near, key=lambda b: abs(by_band[b]["freq"] - target))
     vddr, vddp = supplies(band)
 
-    # null: two codes interpolated (the bank is close to linear over this span), one run at the
-    # estimate and a last linear correction
-    codes = (FINE_MAX // 4, 3 * FINE_MAX // 4)
-    fa, fb = runs([(band, code, vddr, vddp) for code in codes])
-    if not fa["freq"] > target > fb["freq"]:
-        codes = (0, FINE_MAX)
-        fa, fb = runs([(band, code, vddr, vddp) for code in codes])
-    if not fa["freq"] > target > fb["freq"]:
-        raise BenchError(f"band {band}: fine codes {codes} run {fa['freq'] / 1e9:.4f} and "
-                         f"{fb['freq'] / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
-    slope = (fb["freq"] - fa["freq"]) / (codes[1] - codes[0])  # negative: more C
-    guess = int(round(codes[0] + (target - fa["freq"]) / slope))
-    check = runs([(band, guess, (fa["vddr"] + fb["vddr"]) / 2, (fa["vddp"] + fb["vddp"]) / 2)])[0]
-    null = int(round(guess + (target - check["freq"]) / slope))
+    # null: a bracket, then steps on a line fitted to the runs near N * fref until the code it
+    # gives has been run. A check with no run SLOPE_SPAN or more codes off runs beside a companion
+    # that far away, so the LSB is the bank's local slope rather than a chord over half of it.
+    fine_runs = {}
+
+    def measure_codes(codes, start):
+        for run in runs([(band, code, *start) for code in codes if code not in fine_runs]):
+            fine_runs[run["fine"]] = run
+
+    def by_code():
+        return {code: run["freq"] for code, run in fine_runs.items()}
+
+    measure_codes((FINE_MAX // 4, 3 * FINE_MAX // 4), (vddr, vddp))
+    if not min(by_code().values()) < target < max(by_code().values()):
+        measure_codes((0 if fine_runs[FINE_MAX // 4]["freq"] <= target else FINE_MAX,), (vddr, vddp))
+    null = None
+    for _ in range(NULL_CHECKS + 1):
+        try:
+            estimate, slope = fine_estimate(by_code(), target)
+        except ValueError as error:
+            raise BenchError(f"band {band}: {error}") from None
+        code = int(round(estimate))
+        if code in fine_runs:
+            null = code
+            break
+        near = sorted(fine_runs.values(), key=lambda run: abs(run["freq"] - target))[:2]
+        start = (np.mean([run["vddr"] for run in near]), np.mean([run["vddp"] for run in near]))
+        codes = [code]
+        if not any(SLOPE_SPAN <= abs(other - code) <= 2 * SLOPE_SPAN for other in fine_runs):
+            codes.append(code + SLOPE_SPAN if code + SLOPE_SPAN <= FINE_MAX else code - SLOPE_SPAN)
+        measure_codes(codes, start)
+    if null is None:
+        raise BenchError(f"band {band}: the null search did not settle on one fine code in {NULL_CHECKS} checks")
+    off_lsb = (fine_runs[null]["freq"] - target) / -slope
+    if abs(off_lsb) > NULL_AGREEMENT_LSB:
+        raise BenchError(f"band {band}: the free run at the null {null} is {off_lsb:+.1f} LSB off "
+                         f"{target / 1e9:.3f} GHz")
+    check = fine_runs[null]
     return {"band": band, "null": null, "slope_hz_per_code": slope,
-            "f_null_hz": check["freq"] + (null - guess) * slope, "vddr": check["vddr"],
-            "vddp": check["vddp"], "lag": check["lag"],
-            "drift_ppm": max((run["drift_ppm"] for run in done), key=abs),
-            "freqs": freqs}
+            "f_null_hz": target + slope * (null - estimate), "vddr": check["vddr"], "vddp": check["vddp"],
+            "lag": check["lag"], "drift_ppm": max((run["drift_ppm"] for run in done), key=abs), "freqs": freqs}
+
+
+NULL_CHECKS = 4
+NULL_AGREEMENT_LSB = 2.0
+SLOPE_SPAN = 24  # codes: a free run's frequency is good to a fraction of an LSB, not to one
+
+
+def fine_estimate(freqs, target, span=SLOPE_SPAN):
+    """The fine code whose free run sits on target, from {code: Hz} on one band, and the bank's
+    slope there (Hz a code). A line is fitted to the runs within 2 span codes of the run nearest
+    target, with the nearest run at least span codes off added when they span less. Raises
+    ValueError when the runs do not bracket target or the frequency does not fall with the code."""
+    codes = sorted(freqs)
+    values = np.array([freqs[code] for code in codes], float)
+    if len(codes) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("the null needs two or more finite free-run frequencies")
+    faster = [code for code in codes if freqs[code] > target]
+    slower = [code for code in codes if freqs[code] <= target]
+    if not faster or not slower:
+        raise ValueError(f"fine codes {codes[0]}..{codes[-1]} run {values.max() / 1e9:.4f} to "
+                         f"{values.min() / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
+    nearest = min(codes, key=lambda code: abs(freqs[code] - target))
+    local = [code for code in codes if abs(code - nearest) <= 2 * span]
+    if max(local) - min(local) < span:
+        far = [code for code in codes if abs(code - nearest) >= span]
+        if not far:
+            raise ValueError(f"no free run {span} or more codes from fine {nearest}")
+        local.append(min(far, key=lambda code: abs(code - nearest)))
+    x = np.array(local, float) - nearest
+    slope, at_nearest = np.polyfit(x, [freqs[code] for code in local], 1)
+    if not slope < 0:
+        raise ValueError("the free-run frequency does not fall with a higher fine code")
+    estimate = nearest + (target - at_nearest) / slope
+    lo, hi = max(faster), min(slower)
+    if lo < hi:
+        estimate = min(max(estimate, lo), hi)
+    return float(estimate), float(slope)
 
 
 def parallel(jobs, workers=4):

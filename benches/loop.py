@@ -7,8 +7,8 @@ import numpy as np
 from model import jw_loop
 
 from . import blocks, cosim, measure
-from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE, T_REF,
-                   BenchError, Corner, Deck, bits, find_null, main, parallel)
+from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, NULL_AGREEMENT_LSB, PHASE_NODES,
+                   REF_RISE, T_REF, BenchError, Corner, Deck, bits, find_null, main, parallel)
 
 PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
@@ -19,7 +19,6 @@ ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 6, 16
 # tracking frozen: windows from a 90 degree start at the null, then after a +4 LSB code step
 STEP_PHASE_CYCLES, STEP_FREQ_CYCLES, STEP_LSB = 12, 8, 4
 SHIFT_ACQ, SHIFT_TRK, DEC_TRK = 0, 6, 4  # acquisition gear: 1 LSB a vote; tracking: 1/64 LSB a group of 4 votes
-NULL_AGREEMENT_LSB = 2.0
 LOCK_SETTLE = FREE_SETTLE  # the first window comes no earlier: the supplies have settled
 PRESET_STOP = LOCK_SETTLE + 3.0e-9
 LOCK_VECTORS = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",

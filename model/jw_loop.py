@@ -999,10 +999,13 @@ def freq_step_shift_ui(model, code_step_lsb):
 
 
 def freq_step_err_pct(model, phi_start_ui, code_step_lsb, phi_transistor, code_share=0.5):
-    """loop.freq_step_err_pct: 100 max|phi_tr - phi_model| / |step N lsb / beta|, one start.
+    """loop.freq_step_err_pct: 100 max|dphi_tr - dphi_model| / |step N lsb / beta|.
 
     phi_transistor holds phi at each window from the cycle whose falling edge steps the code
-    (phi_start_ui's) on, tracking frozen.
+    (phi_start_ui's) on, tracking frozen. Each side's response is its phase against its own phase
+    at the step, the model's from its settled phase at the null. Started from the transistors'
+    phase instead, the model would also relax onto its own settled phase, which is the phase
+    step's error and is no response to the code step.
     """
     phi_start = _real("phi_start_ui", phi_start_ui, -0.5, 0.5)
     step = _int("code_step_lsb", code_step_lsb, -64, 64)
@@ -1010,9 +1013,11 @@ def freq_step_err_pct(model, phi_start_ui, code_step_lsb, phi_transistor, code_s
         raise ModelError("code_step_lsb is zero: no frequency step")
     code_share = _real("code_share", code_share, 0.0, 1.0)
     measured = _phase_trace("phi_transistor", phi_transistor, FREQ_STEP_CYCLES)
-    modelled = step_trace(model, phi_start, measured.size, step, code_share)
+    settled = model.prc.fixed_point(model.tuning.slip_ui(model.null))
+    modelled = step_trace(model, settled, measured.size, step, code_share)
     shift = abs(freq_step_shift_ui(model, step))
-    return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / shift
+    error = _wrap((measured - phi_start) - (modelled - settled))
+    return 100.0 * float(np.max(np.abs(error))) / shift
 
 
 # ----------------------------------------------------------------------------- sweep

@@ -401,7 +401,7 @@ def test_step_figures_see_beta_and_lsb_off_by_two():
     right = m.Model.fit(params(0.95))
     phase, freq = _traces(right)
     assert m.phase_step_err_pct(right, 0.25, phase) == 0.0
-    assert m.freq_step_err_pct(right, phase[-1], 4, freq) == 0.0
+    assert m.freq_step_err_pct(right, phase[-1], 4, freq) == pytest.approx(0.0, abs=1e-6)
     for scale in (2.0, 0.5):
         wrong_beta = m.Model.fit(params(0.95 * scale, table=[scale * v for v in sine(0.95)]))
         assert m.phase_step_err_pct(wrong_beta, 0.25, phase) > 20.0
@@ -422,6 +422,24 @@ def test_step_figures_see_a_late_cycle_and_a_wrong_sign():
     assert m.phase_step_err_pct(right, -0.25, -phase) == pytest.approx(0.0, abs=1e-9)
     # a start of the other sign is not the same response
     assert m.phase_step_err_pct(right, 0.25, -phase) > 100.0
+
+
+def test_freq_step_judges_the_response_not_the_settled_phase():
+    """Transistors settled 0.7 ps off the model's settled phase (the phase step's error) and then
+    moving exactly as the model does: the frequency step matches. A ring still drifting at the step,
+    or one that moves half as far, does not."""
+    model = m.Model.fit(params(0.9, lsb_ppm=217.0))
+    settled = model.prc.fixed_point(model.tuning.slip_ui(NULL))
+    response = m.step_trace(model, settled, 8, 4) - settled
+    offset = -0.7e-12 * 4e9
+    start = settled + offset
+    assert m.freq_step_err_pct(model, start, 4, start + response) == pytest.approx(0.0, abs=1e-6)
+    shift = m.freq_step_shift_ui(model, 4)
+    assert shift * 250 == pytest.approx(3.86, rel=0.01)  # ps: the ss run's shift
+    drifting = start + response + 0.1 * shift * np.arange(8)
+    assert m.freq_step_err_pct(model, start, 4, drifting) > 20.0
+    assert m.freq_step_err_pct(model, start, 4, start + response / 2) > 20.0
+    assert m.freq_step_err_pct(model, start, 4, start - response) > 150.0
 
 
 def test_step_figures_refuse_garbled_input():

@@ -31,3 +31,16 @@ runs read 20.6 % and 19.4 %. At tt the transistors settle 0.39 ps off the model 
 2.2 ps (LSB 126 ppm), so the old figure rose from 4.1 % in the sign-off run to 19.4 % while the
 response itself matched within 0.05 ps. The phase step reads 9.5 % (ss) and 7.1 % (tt) under both
 measures. ff has not been rerun.
+
+**At ff.** The same comparison read 102 % at ff in the sign-off run of commit 6a97937. There the
+transistor phase sat flat at 14.853 ps before the step (within 0.002 ps over windows 5 to 12) and
+the step moved it by 1.230 ps, against the model's 1.289 ps. The model's settled phase at the null
+was 16.109 ps, so its trace relaxed 1.26 ps towards it as well as taking the step. Re-analysed from
+the waveforms of a loop bench run at ff (commit 540ff26, schematic against the model), a comparison
+of the two responses reads 4.5 %.
+
+The ring at ff sat about 300 ppm fast against the model's null, mostly because of the time step.
+The frozen run and the phase-response run stopped with "timestep too small" and were run again at
+1.33 ps, while the null's free runs stayed at 2 ps. Free runs of band 19, fine 1193 gave 3.999963 GHz
+at 2 ps and 4.000774 GHz at 1.33 ps, 203 ppm (2.8 LSB) apart. This offset is not mended. It stays
+open on `signoff/pending` (ff_timestep_null).

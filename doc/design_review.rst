@@ -29,8 +29,8 @@ Findings on the first plan
        same jw_inj on every stage; the sampler on stage 3 at d0
      - blocks: 24-point phase response, both signs; model relock over -170..+170 degrees;
        ``loop.spe_ps``
-     - Phase response odd with one zero, beta 0.904 (tt), 0.907 (ss), 0.905 (ff) (blocks bench of
-       the sign-off run of commit 6a97937, schematic). Relock: see S3 and the blocks bench rows.
+     - Phase response odd with one zero, beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (blocks bench of
+       the sign-off run of commit 7586025, schematic). Relock: see S3 and the blocks bench rows.
    * - R2 loads and mismatch break the 3 ps spacing
      - high
      - jw_inj on every stage, one tap on every node, one header, keepers at most 25 %, two-stage
@@ -88,8 +88,8 @@ Findings on the first plan
      - Budget in core-minutes, each bench prints its own; tuning by search, not sweep; the phase
        response in one transient
      - ``core_minutes`` of every bench
-     - Tuning 3.6-5.1 CPU minutes a run (sign-off run of commit 055771a). Blocks 20 (tt), 21 (ss),
-       32 (ff) and loop 33, 34, 59 core minutes (sign-off run of commit 6a97937), over their targets
+     - Tuning 3.6-5.1 CPU minutes a run (sign-off run of commit 055771a). Blocks 26 (tt), 23 (ss),
+       40 (ff) and loop 43, 39, 69 core minutes (sign-off run of commit 7586025), over their targets
        (pending ``blocks_bench_cost``, ``loop_bench_cost``)
    * - R11 code changes landed on the injection window
      - medium
@@ -153,14 +153,18 @@ Findings on the first closed loop
        rest and every off bit's mid node at its level; free runs measured after 8 ns; the
        co-simulation bridge reads all zeros before the logic's first values
      - loop: ``null_error_lsb`` (part of the lock rule)
-     - -1.5 LSB at tt, -3.6 LSB at ss before the bridge repair (loop bench, schematic)
+     - -1.5 LSB at tt, -3.6 LSB at ss before the bridge repair (loop bench, schematic); -1.06 LSB
+       at N = 12, tt (``make loop-n12`` on commit 540ff26). The null search now runs the code it
+       returns; the frozen runs' free periods sit -73 (tt), -47 (ss) and -250 ppm (ff) off the null,
+       ff's from runs retried at a smaller step (sign-off run of commit 7586025, schematic; pending
+       ``ff_timestep_null``)
    * - L2 the sampler's balance is not the injection's zero-work point
      - high
      - SCLK is d0 through a copy of DNB's chain and a tap; the trim is gone
      - blocks: ``delta_ps`` and ``code_offset_lsb``
-     - delta -5.07 (tt), -5.51 (ss), -5.68 ps (ff) against budgets of 0.86, 1.20 and 0.48 ps, code
-       offset -8.9, -6.9, -17.6 LSB (blocks bench of the sign-off run of commit 6a97937, schematic):
-       not met (pending ``detector_delta``)
+     - delta -5.08 (tt), -5.73 (ss), -5.68 ps (ff) against budgets of 0.83, 1.45 and 0.47 ps, code
+       offset -9.1, -5.9, -18.2 LSB (blocks bench of the sign-off run of commit 7586025, schematic):
+       not met after three recorded attempts (pending ``detector_delta``)
    * - L3 taps and buffers switched below the ring's mid-swing
      - high
      - Pair buffer with cross-coupled first stages switching at the stage's crossing; taps 3:3 fins
@@ -181,7 +185,7 @@ Findings on the first closed loop
      - Measured as it is now; the fight-free hold comes with the standby logic (P3)
      - blocks: standby-and-wake run
      - Standby 1.01 mW against 0.76 running at tt, 0.66/0.51 at ss, 1.58/1.14 at ff (blocks bench
-       of the sign-off run of commit 6a97937, schematic; pending ``standby_hold``)
+       of the sign-off run of commit 7586025, schematic; pending ``standby_hold``)
    * - L7 the loop bench's start and its unlocked figures
      - medium
      - Start aimed from a run of the lock deck itself and checked at the first window (90 +- 10
@@ -223,10 +227,10 @@ Findings on the revised plan
        null, then 8 after a +4 LSB step, each against the model from the same start
      - ``loop.phase_step_err_pct``, ``freq_step_err_pct``; unit tests with beta or the LSB off
        by 2x
-     - Unit tests pass (each 2x error misses by more than 20 %). Phase step 6.0 % (tt), 65.4 %
-       (ss), 6.8 % (ff); frequency step 4.1 %, 744 %, 102 % (loop bench of the sign-off run of
-       commit 6a97937, model against schematic, from the null of a loop that does not lock; the ss
-       frozen run drifts off its null; pending ``model_phase_step``, ``model_freq_step``)
+     - Unit tests pass (each 2x error misses by more than 20 %). Phase step 7.1 % (tt), 9.5 %
+       (ss), 7.1 % (ff); frequency step 2.1 %, 2.5 %, 2.5 % (loop bench of the sign-off run of
+       commit 7586025, model against schematic, from the null of a loop that does not lock; each
+       side's response is taken from its own phase at the step)
    * - P3 a pseudo-differential ring has no fight-free held state
      - high
      - Series device in every stage opened on stage 0, clamps to the rails (with the standby logic)
@@ -241,6 +245,6 @@ Findings on the revised plan
      - medium
      - The spur is the worst of all eight phases; ``dj_pp_ps`` printed against 2 ps
      - loop; ``tests/unit/test_phases.py`` (one displaced edge on one phase of eight)
-     - Unit tests pass; ``dj_pp_ps`` 2.6 (tt), 23.6 (ss), 3.5 ps (ff) in the frozen run's cycles
-       at the null, not locked (loop bench of the sign-off run of commit 6a97937, schematic;
+     - Unit tests pass; ``dj_pp_ps`` 2.78 (tt), 2.34 (ss), 3.52 ps (ff) in the frozen run's cycles
+       at the null, not locked (loop bench of the sign-off run of commit 7586025, schematic;
        pending ``loop_dj_pp``)

@@ -35,31 +35,31 @@ on that model and then runs the whole core on transistors, tracking frozen at th
 90 degree error and after a +4 LSB code step. Its cycles at the null are the nearest thing to lock,
 and their phase error and jitter are printed as unlocked figures.
 
-Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 6a97937),
+Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 7586025),
 at each column's corner, 27 C.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code (blocks bench) | 6, 1099 | 0, 449 | 19, 1193 |
-| phase response slope beta | 0.904 | 0.907 | 0.905 |
-| sampler balance against the zero-work point (budget) | -5.07 ps (0.86) | -5.51 ps (1.20) | -5.68 ps (0.48) |
-| fine code offset that this predicts | -8.9 LSB | -6.9 LSB | -17.6 LSB |
+| band, null fine code, local fine LSB | 6, 1098, 126 ppm | 0, 474, 217 ppm | 19, 1193, 71 ppm |
+| phase response slope beta | 0.904 | 0.901 | 0.905 |
+| sampler balance against the zero-work point (budget) | -5.08 ps (0.83) | -5.73 ps (1.45) | -5.68 ps (0.47) |
+| fine code offset that this predicts | -9.1 LSB | -5.9 LSB | -18.2 LSB |
 | locked (model's settling run) | 0 | 0 | 0 |
-| phase error in the frozen run's cycles at the null (not locked) | 0.37 ps | 22.0 ps | 1.0 ps |
-| peak-to-peak deterministic jitter there (not locked) | 2.6 ps | 23.6 ps | 3.5 ps |
+| phase error in the frozen run's cycles at the null (not locked) | 0.29 ps | 0.19 ps | 1.00 ps |
+| peak-to-peak deterministic jitter there (not locked) | 2.78 ps | 2.34 ps | 3.52 ps |
 | core power with eight buffers, frozen run | 0.78 mW | 0.53 mW | 1.16 mW |
-| relock after wake, worst over -170..+170 degrees (model) | 28 ns | 56 ns | 32 ns |
-| tracking bandwidth (model) | 0.23 MHz | 0.28 MHz | 0.021 MHz |
-| model against the frozen run, phase step | 6.0 % | 65.4 % | 6.8 % |
-| model against the frozen run, +4 LSB frequency step | 4.1 % | 744 % | 102 % |
-| first wake edge's error (blocks bench, standby and wake) | 7.7 degrees | 20.3 degrees | 1.05 degrees |
+| relock after wake, worst over -170..+170 degrees (model) | 32 ns | 44 ns | 32 ns |
+| tracking bandwidth (model) | 0.22 MHz | 0.25 MHz | 0.018 MHz |
+| model against the frozen run, phase step | 7.1 % | 9.5 % | 7.1 % |
+| model against the frozen run, +4 LSB frequency step | 2.1 % | 2.6 % | 2.5 % |
+| first wake edge's error (blocks bench, standby and wake) | 7.7 degrees | 20.2 degrees | 1.05 degrees |
 | core power in standby / running (same run) | 1.01 / 0.76 mW | 0.66 / 0.51 mW | 1.58 / 1.14 mW |
 
-The model's settling run parks the fine code 4 LSB below the null with every vote late at each
-corner, as the sampler's early balance predicts. At ss the frozen run does not hold at its null, so
-both step comparisons fail there. At ff the frequency step moves the phase by only 1.23 ps, and the
-comparison is normalised by that shift. The standby hold still fights stage 0, so standby draws more
-than the running core.
+The model's settling run parks the fine code below the null with every vote late at each corner, as
+the sampler's early balance predicts. The frozen run compares each side's response from its own phase
+at the step, and the null is the code whose own free run sits on 4 GHz (design notes on the null
+search and on the frequency step). The standby hold still fights stage 0, so standby draws more than
+the running core, and the ss wake's 20 degree first edge sets its 44 ns relock.
 
 ## Capacitor area
 

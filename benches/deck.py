@@ -377,7 +377,7 @@ def find_null(deck, n_div=N_DIV):
     if not min(by_code().values()) < target < max(by_code().values()):
         measure_codes((0 if fine_runs[FINE_MAX // 4]["freq"] <= target else FINE_MAX,), (vddr, vddp))
     null = None
-    for _ in range(NULL_CHECKS + 1):
+    for check in range(NULL_CHECKS + 1):
         try:
             estimate, slope = fine_estimate(by_code(), target)
         except ValueError as error:
@@ -385,6 +385,8 @@ def find_null(deck, n_div=N_DIV):
         code = int(round(estimate))
         if code in fine_runs:
             null = code
+            break
+        if check == NULL_CHECKS:
             break
         near = sorted(fine_runs.values(), key=lambda run: abs(run["freq"] - target))[:2]
         start = (np.mean([run["vddr"] for run in near]), np.mean([run["vddp"] for run in near]))

@@ -47,8 +47,8 @@ Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.901 (ss
 run of commit 7586025, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner
 and the divider right at N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks
 bench); the fine code monotonic, LSB at most 219 ppm at ss and 4 GHz (sign-off run of commit 055771a,
-tuning). The tracking gear's bandwidth is at most 0.57 MHz at the dither floor (model, for
-beta 0.7-1.0 and LSB 80-150 ppm). The design notes in `doc/design-notes/` give each fault met, its
+tuning). The tracking gear's bandwidth is 0.22 MHz (tt), 0.25 (ss) and 0.018 (ff) (model fitted
+to the blocks bench of the sign-off run of commit 7586025). The design notes in `doc/design-notes/` give each fault met, its
 cause and its fix, and `doc/design_review.rst` gives every review finding with its latest result.
 
 The rows not met yet, and every part of the specification not built yet, are listed in

@@ -24,7 +24,8 @@ model. Each figure names the run that made it.
 
 The logic (rtl/jw_track.sv) takes one vote a reference cycle on clk_ref's falling edge and moves the
 fine code by 1 LSB a vote in the acquisition gear, and by 1/64 LSB a group of four votes in the
-tracking gear, whose bandwidth is then at most 0.57 MHz (model, at the loop's own dither). The codes
+tracking gear, whose bandwidth is then 0.22 MHz at tt (model fitted to the blocks bench of the
+sign-off run of commit 7586025; every corner in the loop table below). The codes
 leave the logic on that falling edge, 2 ns after the injection window.
 
 ## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)

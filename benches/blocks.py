@@ -401,11 +401,16 @@ DIVIDER_RELEASE = 0.4e-9  # RSTB rises once the ring runs
 # the input period at band 0, fine 0 on this deck with some margin (measured 138, 212 and 96 ps at tt,
 # ss and ff); a slower ring leaves too few output edges and fails the run
 DIVIDER_PERIOD = {"tt": 155e-12, "ss": 235e-12, "ff": 106e-12}
-WAKE_REF_START = 1.6e-9  # the first reference edge releases the ring
-WAKE_ARM = 1.2e-9
-WAKE_HELD = 0.5e-9  # standby is measured from here to ARM, after the start from .ic
-WAKE_AFTER = 3.5e-9  # run on after the release
-WAKE_GROUP = 4  # output periods a point of the frequency course
+# The reference runs through standby, as it does in use, so the replica keeps drawing from VDDP.
+# Two reference cycles settle the held core, the third is measured as standby, and the ring is
+# released by the window after ARM. After release the ring takes over 10 ns to reach its free
+# frequency (ss: +900 ppm at 3 ns, +300 ppm at 10 ns), so the course runs for three cycles and the
+# model holds its last point.
+WAKE_REF_START = 1.6e-9
+WAKE_ARM = WAKE_REF_START + 2 * T_REF - 0.4e-9
+WAKE_RELEASE = WAKE_REF_START + 2 * T_REF
+WAKE_AFTER = 3 * T_REF
+WAKE_GROUP = 8  # output periods a point: the replica's ripple repeats at each of REF's two edges
 
 
 def edge_delays(t, first, second, out, level, inverting, start=0.0):
@@ -615,7 +620,7 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
     c = deck.c
     f_settled = f_settled_hz or N_DIV * FREF
     vddr = vddr or VDDR_START.get(c.name, 0.6)
-    stop = WAKE_REF_START + WAKE_AFTER
+    stop = WAKE_RELEASE + WAKE_AFTER
     arm = f"pwl(0 {c.vdd} {WAKE_ARM:.5e} {c.vdd} {WAKE_ARM + REF_RISE:.5e} 0)"
     # the hold's own state: latch set, stage 0's OUTP high and OUTN low, the ring consistent after it
     ic = {"xcore.vddr": vddr, "xcore.vddp": vddr, "tie_hi": c.vdd, "tie_lo": 0.0,
@@ -643,10 +648,9 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
         t_out = 1 / f_settled
         phase = wake_phase(release, d1, falls, t_out)
         course = frequency_course(falls, release, f_settled)
-        held = (t > WAKE_HELD) & (t < WAKE_ARM)
-        # no reference edge falls in this window: the replica's share (about 0.02 mW) is left out
-        standby = measure.power_mw(t, w["i(vdd)"], c.vdd, WAKE_HELD, WAKE_ARM)
-        running = measure.power_mw(t, w["i(vdd)"], c.vdd, t[-1] - 2e-9, t[-1])
+        held = (t > WAKE_ARM - T_REF) & (t < WAKE_ARM)
+        standby = measure.power_mw(t, w["i(vdd)"], c.vdd, WAKE_ARM - T_REF, WAKE_ARM)
+        running = measure.power_mw(t, w["i(vdd)"], c.vdd, t[-1] - T_REF, t[-1])
         pulse = min(shortest_pulse(t, w[f"v({ph})"], half, release) for ph in PHASE_NODES)
     except ValueError as error:
         raise BenchError(f"standby and wake: {error}") from None
@@ -655,7 +659,7 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
             "first_edge_error_ui": phase, "first_edge_error_deg": phase * 360.0,
             "vddr_standby_v": float(np.mean(w["v(xcore.vddr)"][held])),
             "vddr_after_release_v": float(np.mean(w["v(xcore.vddr)"][first_after])),
-            "vddr_running_v": float(np.mean(w["v(xcore.vddr)"][t > t[-1] - 2e-9])),
+            "vddr_running_v": float(np.mean(w["v(xcore.vddr)"][t > t[-1] - T_REF])),
             "shortest_pulse_ps": pulse * 1e12, "freq_error_ppm": course}
 
 
@@ -751,11 +755,16 @@ def blocks_mode():
         measure.print_figure(name, value)
     try:
         model = jw_loop.Model.fit(params)
-        relock = jw_loop.relock_ns(model)
+        sweep = jw_loop.relock_sweep(model)
+        relock = jw_loop.relock_ns(model, sweep)
         bandwidth = jw_loop.track_bw_mhz(model)
     except (jw_loop.ModelError, measure.NotSettled) as error:
         raise BenchError(f"model: {error}") from None
     measure.print_figure("relock_ns", relock)
+    measure.print_figure("relock_worst_error_deg", sweep.worst[1])
+    measure.print_figure("relock_roots_in_span", len(sweep.roots_deg))
+    for k, root in enumerate(sweep.roots_deg):
+        measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
 
     # CPU time by group (the neighbour band's run counts with the null's)

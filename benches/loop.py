@@ -364,12 +364,28 @@ def loop_mode():
     measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
     measure.print_figure("vddr_v", vddr)
 
-    # the same block runs as the blocks bench, and the model fitted from them
+    # the transistor runs need the null alone, so they go side by side with the block runs
     compare = n_div == N_DIV
     if not compare and form == "two-run":
         raise BenchError(f"the two-run form needs the model, fitted at N = {N_DIV}; run N = {n_div} closed")
+
+    def frozen_run():
+        start = bench.aim(band, null, vddr, vddp, null_search["lag"], True)
+        return bench.step_run(band, null, vddr, vddp, start)
+
+    def closed_run():
+        start = bench.aim(band, preset, vddr, vddp, null_search["lag"])
+        return bench.lock_run(band, preset, vddr, vddp, start)
+
+    jobs = []
     if compare:
-        params, block_figures = blocks.block_runs(bench.c, deck=bench, null=null_search)
+        jobs += [(blocks.block_runs, bench.c, blocks.WORKERS, bench, null_search), (frozen_run,)]
+    if form == "closed":
+        jobs.append((closed_run,))
+    runs = parallel(jobs)
+
+    if compare:
+        params, block_figures = runs[0]
         for name in ("beta", "delta_ps", "code_offset_lsb"):
             measure.print_figure(f"blocks_{name}", block_figures[name])
         try:
@@ -379,24 +395,11 @@ def loop_mode():
     else:
         print(f"note: the model comparison runs at N = {N_DIV} only")
 
-    # transistor runs side by side: the frozen run (P2) and, in the closed form, the lock run
-    aims, jobs = [], []
-    if compare:
-        aims.append((bench.aim, band, null, vddr, vddp, null_search["lag"], True))
-    if form == "closed":
-        aims.append((bench.aim, band, preset, vddr, vddp, null_search["lag"]))
-    starts = parallel(aims)
-    if compare:
-        jobs.append((bench.step_run, band, null, vddr, vddp, starts[0]))
-    if form == "closed":
-        jobs.append((bench.lock_run, band, preset, vddr, vddp, starts[-1]))
-    runs = parallel(jobs)
-
     fig = {}
     if form == "closed":
         fig = bench.figures(runs[-1], null, lsb_ppm)
     if compare:
-        frozen = runs[0]
+        frozen = runs[1]
         phis = frozen["phis"]
         fig.update({"phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
                     "phase_step_err_pct": jw_loop.phase_step_err_pct(model, phis[0], phis[:STEP_PHASE_CYCLES]),

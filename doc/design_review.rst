@@ -155,9 +155,10 @@ Findings on the first closed loop
      - loop: ``null_error_lsb`` (part of the lock rule)
      - -1.5 LSB at tt, -3.6 LSB at ss before the bridge repair (loop bench, schematic); -1.06 LSB
        at N = 12, tt (``make loop-n12`` on commit 540ff26). The null search now runs the code it
-       returns; the frozen runs' free periods sit -73 (tt), -47 (ss) and -250 ppm (ff) off the null,
-       ff's from runs retried at a smaller step (sign-off run of commit 7586025, schematic; pending
-       ``ff_timestep_null``)
+       returns; the frozen runs' free periods sit -73 (tt) and -47 ppm (ss) off the null (sign-off
+       run of commit 7586025, schematic), and -35 ppm at ff with every ff run at 4/3 ps (loop bench at
+       ff on a working copy of commit 5dff33e, schematic; -250 ppm before, from runs retried at a
+       smaller step than the null's)
    * - L2 the sampler's balance is not the injection's zero-work point
      - high
      - SCLK is d0 through a copy of DNB's chain and a tap; the trim is gone

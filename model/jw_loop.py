@@ -19,8 +19,7 @@ LOCK_CYCLES = measure.LOCK_CYCLES        # 16
 PHASE_TOL_UI = 0.02                      # 5 ps at 4 GHz
 SETTLE_TOL_S = 5e-12
 RELOCK_SPAN_DEG = 170.0
-RELOCK_STEP_DEG = 1.0
-RELOCK_FINE_STEP_DEG = 0.05
+RELOCK_STEP_DEG = 0.05  # 0.035 ps at 4 GHz
 RELOCK_TAIL_CYCLES = 2000
 PHASE_STEP_CYCLES = 12
 FREQ_STEP_CYCLES = 8
@@ -654,6 +653,11 @@ def relock_cycles(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
     Phase 0 is checked before each window (phi[k]) and after it (phi[k] - PRC(phi[k])); in between,
     the ring drifts from one to the other.
     """
+    return _relock(model, errors_ui, tail_cycles)[0]
+
+
+def _relock(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
+    """relock_cycles, and the whole cycles each start gains or loses on its way to the settled phase."""
     errors = np.atleast_1d(np.asarray(errors_ui, dtype=float))
     t_ref_ns = model.t_ref_ns
     cycles = int(math.ceil(model.wake.time_ns[-1] / t_ref_ns)) + 1 + tail_cycles
@@ -675,13 +679,15 @@ def relock_cycles(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
         phi = corrected + slip[k]
     # outside before window k: settled from just after it; outside after it: from window k + 1
     settled = -(-last_out // 2)
-    return np.where(last_out >= 2 * (cycles - LOCK_CYCLES), math.inf, settled.astype(float))
+    settled = np.where(last_out >= 2 * (cycles - LOCK_CYCLES), math.inf, settled.astype(float))
+    return settled, np.rint(phi - before).astype(int)
 
 
 @dataclasses.dataclass(frozen=True)
 class Relock:
     errors_deg: np.ndarray
     ns: np.ndarray
+    roots_deg: np.ndarray  # unstable roots inside the span
 
     @property
     def worst(self):
@@ -690,25 +696,41 @@ class Relock:
 
 
 def relock_sweep(model):
-    """Relock over wake errors -170..+170 degrees: 1 degree steps, then 0.05 degree steps over the
-    two degrees around the slowest. That is at the span's end, or next to an unstable root inside
-    the span, where the escape slows without bound as the start nears the root."""
+    """Relock over wake errors -170..+170 degrees in RELOCK_STEP_DEG steps.
+
+    The slowest start sits at the span's end, or next to the unstable root where that lies inside
+    the span. There the escape slows without bound as the start nears the root, so a grid alone
+    gives whatever its nearest point happens to give. The root is found where two neighbouring
+    starts settle a whole cycle apart, and the starts one step either side of it stand in for the
+    grid's points within a step of it.
+    """
     count = int(round(2 * RELOCK_SPAN_DEG / RELOCK_STEP_DEG)) + 1
-    coarse = np.linspace(-RELOCK_SPAN_DEG, RELOCK_SPAN_DEG, count)
-    ns = relock_cycles(model, coarse / 360.0) * model.t_ref_ns
-    centre = coarse[int(np.argmax(ns))]
-    count = int(round(2 * RELOCK_STEP_DEG / RELOCK_FINE_STEP_DEG)) + 1
-    fine = np.linspace(centre - RELOCK_STEP_DEG, centre + RELOCK_STEP_DEG, count)
-    fine = fine[np.abs(fine) <= RELOCK_SPAN_DEG + 1e-9]
-    errors = np.concatenate([coarse, fine])
-    ns = np.concatenate([ns, relock_cycles(model, fine / 360.0) * model.t_ref_ns])
-    return Relock(errors_deg=errors, ns=ns)
+    grid = np.linspace(-RELOCK_SPAN_DEG, RELOCK_SPAN_DEG, count)
+    cycles, wraps = _relock(model, grid / 360.0)
+    roots = []
+    settles = np.isfinite(cycles)
+    for i in np.nonzero((np.diff(wraps) != 0) & settles[:-1] & settles[1:])[0]:
+        lo, hi = grid[i], grid[i + 1]
+        for _ in range(30):
+            mid = (lo + hi) / 2
+            if _relock(model, [mid / 360.0])[1][0] == wraps[i]:
+                lo = mid
+            else:
+                hi = mid
+        roots.append((lo + hi) / 2)
+    keep = np.array([all(abs(e - r) >= RELOCK_STEP_DEG for r in roots) for e in grid], dtype=bool)
+    near = np.array([r + d for r in roots for d in (-RELOCK_STEP_DEG, RELOCK_STEP_DEG)
+                     if abs(r + d) <= RELOCK_SPAN_DEG])
+    near_cycles = _relock(model, near / 360.0)[0] if near.size else np.array([])
+    return Relock(errors_deg=np.concatenate([grid[keep], near]),
+                  ns=np.concatenate([cycles[keep], near_cycles]) * model.t_ref_ns,
+                  roots_deg=np.array(roots))
 
 
-def relock_ns(model):
+def relock_ns(model, result=None):
     """blocks.relock_ns: the worst of relock_sweep. Raises measure.NotSettled when a start does not
     settle within the run."""
-    result = relock_sweep(model)
+    result = result or relock_sweep(model)
     worst, _ = result.worst
     if not math.isfinite(worst):
         bad = result.errors_deg[~np.isfinite(result.ns)]

@@ -116,15 +116,15 @@ def test_wake_phase_sign_and_window():
 
 
 def test_frequency_course_known_ppm_and_sign():
-    falls = 2e-9 + np.arange(13) * 240 * PS
+    falls = 2e-9 + np.arange(25) * 240 * PS
     course = blocks.frequency_course(falls, 1.9e-9, 4e9)
     assert len(course) == 3
-    assert course[0][0] == pytest.approx((2e-9 + 480 * PS - 1.9e-9) * 1e9)
+    assert course[0][0] == pytest.approx((2e-9 + 960 * PS - 1.9e-9) * 1e9)
     assert all(ppm == pytest.approx((250 / 240 - 1) * 1e6) for _, ppm in course)
-    slow = blocks.frequency_course(2e-9 + np.arange(9) * 260 * PS, 1.9e-9, 4e9)
-    assert all(ppm < 0 for _, ppm in slow)
+    slow = blocks.frequency_course(2e-9 + np.arange(17) * 260 * PS, 1.9e-9, 4e9)
+    assert len(slow) == 2 and all(ppm < 0 for _, ppm in slow)
     with pytest.raises(ValueError):
-        blocks.frequency_course(falls[:4], 1.9e-9, 4e9)
+        blocks.frequency_course(falls[:8], 1.9e-9, 4e9)
     with pytest.raises(ValueError):
         blocks.frequency_course(falls, 1.9e-9, 0.0)
     with pytest.raises(ValueError):

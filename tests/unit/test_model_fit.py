@@ -150,7 +150,7 @@ def test_relock_grid():
     sweep = m.relock_sweep(m.Model.fit(params(0.95)))
     errors = np.sort(sweep.errors_deg)
     assert errors[0] == -170.0 and errors[-1] == 170.0
-    assert np.any(np.isclose(np.diff(errors), 0.05)) and np.max(np.diff(errors)) <= 1.0 + 1e-9
+    assert np.allclose(np.diff(errors), 0.05)
     by_error = dict(zip(np.round(sweep.errors_deg, 6), sweep.ns))
     assert by_error[0.0] == 0.0
     for e in (10.0, 90.0, 170.0):                                       # an odd response: symmetric
@@ -191,6 +191,23 @@ def test_relock_recovery_moves_the_unstable_root_inside():
     model = m.Model.fit(params(1.0, table=triangle(1.0), course=course))
     worst, at = m.relock_sweep(model).worst
     assert 167.5 < at < 169.5 and worst > 2 * 16.0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_relock_root_inside_known_answer(sign):
+    """A ring 2000 ppm slow for good, on the triangle: slip s = 0.0321 UI a cycle, settled phase
+    s/beta, unstable root 1/2 - s/beta, so the root sits 1/2 - 2 s/beta = 156.9 degrees late of
+    the settled phase (157.0 early for a ring as fast). The slowest start is a grid step off it."""
+    error = -0.002 * sign
+    model = m.Model.fit(params(1.0, table=triangle(1.0), course=[(0.0, error * 1e6)]))
+    sweep = m.relock_sweep(model)
+    slip = -16 * error / (1 + error)
+    root = sign * (0.5 - 2 * abs(slip)) * 360
+    assert sweep.roots_deg == pytest.approx([root], abs=0.01)
+    worst, _ = sweep.worst
+    beside = np.abs(np.abs(sweep.errors_deg - root) - m.RELOCK_STEP_DEG) < 1e-6
+    assert np.count_nonzero(beside) == 2 and worst == np.max(sweep.ns[beside]) > 40.0
+    assert not np.any(np.abs(sweep.errors_deg - root) < m.RELOCK_STEP_DEG - 1e-9)
 
 
 def test_relock_from_wake():

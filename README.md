@@ -82,7 +82,8 @@ then calls `make test`.
 - `model/` the loop's behavioural model, fitted per corner from the blocks bench.
 - `benches/` a Python package: one module a bench (`tuning.py`, `blocks.py`, `loop.py`) over the shared
   deck (`deck.py`), the measurements (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
-  kit cells that benches place (`kit.py`) and the netlist lint.
+  kit cells that benches place (`kit.py`) and the netlist lint; `gate_cap.sp`, a plain deck for the
+  kit's gate capacitance a fin.
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
 - `tests/` unit tests; `doc/` the review table (`doc/design_review.rst`), design notes, the datasheet
   and the tuning curves (`doc/plot_tuning.py` draws `doc/tuning-curves.png`).

@@ -65,11 +65,12 @@ the running core, and the ss wake's 20 degree first edge sets its 44 ns relock.
 ## Capacitor area
 
 Every ideal capacitor of the core is given an area as if it were built from the kit's thin-oxide
-SLVT gate. The gate capacitance was measured once in a small deck at tt (a 100-fin NMOS and PMOS at
-l = 20 nm with source, drain and bulk grounded, the gate ramped 0 to 0.7 V, C = i / (dV/dt)): 0.067 fF a
-fin at 0.68 V (inversion) and 0.023 fF at 0 V, for both types. One fin under one gate takes
-27 nm x 54 nm (fin pitch by gate pitch), so the density is 46 fF/um2 at the running bias. Wire loads
-(0.15 fF on every net) stand for routing and are not counted.
+SLVT gate. The gate_cap bench measures the gate capacitance at every corner (a 100-fin NMOS and PMOS
+at l = 20 nm with source, drain and bulk on one rail and the gate ramped across the supply in 1 ns,
+C = i / (dV/dt)). At tt it gives 0.067 fF a fin 20 mV short of full inversion and 0.023 fF with the
+gate off, for both types (`signoff sim signoff/jewil.toml gate_cap --corner tt`, schematic). One fin
+under one gate takes 27 nm x 54 nm (fin pitch by gate pitch), so the density is 46 fF/um2 at the
+running bias. Wire loads (0.15 fF on every net) stand for routing and are not counted.
 
 | Capacitor | Value (tt) | Instances | Fins each | Area, all instances |
 |---|---|---|---|---|

@@ -17,3 +17,9 @@ for `.noise` (it breaks it; see the kit traps), which the loop bench does not ru
 **Also measured (ring-only deck, tt, band 8, fine 1024):** the free-running frequency at a maximum step
 of 1 ps, 2 ps and 5 ps was 3.7540, 3.7532 and 3.7472 GHz. The bench uses 3 ps: the null code and the
 lock run are taken at the same step, so their small offset from the 1 ps frequency cancels.
+
+**The transistor runs beside the block runs.** The frozen run needs only the null, so the loop bench
+now starts it (with its aim run) beside the block runs, once the null search ends. At ff the bench
+took 38 minutes of wall time against 62 in the sign-off run of commit 7586025, which was CI's longest
+job (`signoff sim signoff/jewil.toml loop --corner ff` on a working copy of commit 5dff33e, with every
+ff run at 4/3 ps; 65.7 core minutes).

@@ -23,3 +23,10 @@ drain, source and bulk on one node, which gives singular-matrix warnings) did no
 jw_sampler's CLK gates tied to VSS (tail off, precharge on) the run went through at 3 ps. The 2 ps
 step is therefore the sampler's regeneration alone; it costs the ff loop run half as much again, and
 the remedy belongs in jw_sampler, not in the bench. Runs: hand decks at ff, 0 C (schematic).
+
+**Every ff run at 4/3 ps.** The long ff runs (the phase response and the frozen run) still stopped at
+2 ps and were run again at 4/3 ps, so the null's free runs and the frozen run sat on different steps
+and 203 ppm apart (design note on the frequency step). Every ff run now takes 4/3 ps from the start.
+The loop bench at ff then ran with no stop, 65.7 core minutes against 68.7, and its frozen run sat
+35 ppm off its null against 250 before (`signoff sim signoff/jewil.toml loop --corner ff` on a
+working copy of commit 5dff33e with this change, schematic). The cause in jw_sampler is still open.

@@ -42,5 +42,10 @@ of the two responses reads 4.5 %.
 The ring at ff sat about 300 ppm fast against the model's null, mostly because of the time step.
 The frozen run and the phase-response run stopped with "timestep too small" and were run again at
 1.33 ps, while the null's free runs stayed at 2 ps. Free runs of band 19, fine 1193 gave 3.999963 GHz
-at 2 ps and 4.000774 GHz at 1.33 ps, 203 ppm (2.8 LSB) apart. This offset is not mended. It stays
-open on `signoff/pending` (ff_timestep_null).
+at 2 ps and 4.000774 GHz at 1.33 ps, 203 ppm (2.8 LSB) apart.
+
+Every ff run now takes 4/3 ps from the start (design note on the loop bench's time step). The loop
+bench at ff found its null at 1196 and no run stopped, and the frozen run's free periods sat 35 ppm
+slow against the null, where they had sat 250 ppm fast. The phase step then read 5.1 % and the
+frequency step 3.0 % (`signoff sim signoff/jewil.toml loop --corner ff` on a working copy of commit
+5dff33e with that change, schematic against the model).

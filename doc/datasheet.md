@@ -60,7 +60,8 @@ The model's settling run parks the fine code below the null with every vote late
 the sampler's early balance predicts. The frozen run compares each side's response from its own phase
 at the step, and the null is the code whose own free run sits on 4 GHz (design notes on the null
 search and on the frequency step). The standby hold still fights stage 0, so standby draws more than
-the running core, and the ss wake's 20 degree first edge sets its 44 ns relock.
+the running core. The relock sweep finds the phase response's unstable root near the span's ends,
+and inside it where the ring runs fast after wake (design note on the relock and the unstable root).
 
 ## Capacitor area
 

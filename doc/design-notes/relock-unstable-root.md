@@ -37,12 +37,25 @@ triangular response, root at +156.9 or -157.0 degrees).
 With this bench the relock is a figure of the design, and it is not met. The hand-run course at ss
 gives 80 ns, at a start 0.05 degrees from the root at +167.76 degrees (model).
 
+**Where the error after release comes from.** The wake deck starts the switched-off bank bits'
+mid nodes at 0 V, where a long standby leaves them: on a node held high, an off bit's mid node
+loses its charge through the off switch, since nothing else holds it. After release that node's
+swing takes the mid node below ground, the off switch conducts backwards, and the mid node is
+pumped up over tens of ns, with the ring running fast meanwhile. The course does not depend on how
+long the deck holds the core (8 or 28 ns of standby gave the same course within 5 ppm). With those
+mid nodes started at their running level instead (as the free runs start them), the same deck ran
+1200 ppm fast over the first 2 ns and then within 100 to 130 ppm of the null, and the model's
+relock at ss came out at 36 ns with no root inside the span (hand runs at ss, schematic; model).
+
 **Not fixed (design).** Relock from +-170 degrees within 40 ns needs the unstable root outside the
-span at every corner, with a margin that also covers the wake's frequency error. That needs an
-injection whose response is balanced about 180 degrees, and a wake with little frequency error,
-which the hold redesign (a series device in every stage and clamps on stage 0) is meant to give.
-Both stay open (relock on the pending list).
+span at every corner, with a margin that also covers the wake's frequency error. The first step is a
+defined level for every off bit's mid node (a weak device that holds it while the bit is off), so
+that standby leaves it where it runs. That changes the banks' off capacitance and so every tuning
+row, and it goes with the hold redesign (a series device in every stage and clamps on stage 0).
+An injection whose response is balanced about 180 degrees would add margin. Both stay open (relock
+on the pending list).
 
 Runs: hand copies of the ss wake deck of the sign-off run of commit 7586025, 12 ns after release
-with 1.2 ns and 9.2 ns of standby, and of its ss null deck to 24 ns (schematic); the model on that
-run's ss tables (model).
+with 1.2 ns and 9.2 ns of standby, and of its ss null deck to 24 ns; the new wake run with 8 and 28 ns
+of standby and with the off bits' mid nodes started at their running level (schematic); the model on
+the ss tables of the blocks bench (model).

@@ -29,4 +29,5 @@ the remedy belongs in jw_sampler, not in the bench. Runs: hand decks at ff, 0 C 
 and 203 ppm apart (design note on the frequency step). Every ff run now takes 4/3 ps from the start.
 The loop bench at ff then ran with no stop, 65.7 core minutes against 68.7, and its frozen run sat
 35 ppm off its null against 250 before (`signoff sim signoff/jewil.toml loop --corner ff` on a
-working copy of commit 5dff33e with this change, schematic). The cause in jw_sampler is still open.
+working copy of commit 5dff33e with this change, schematic). Why trap stops at ff is traced in the
+design note on jw_sampler and trap's stop at ff: a larger step would buy little there.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/jw_track.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop loop-closed loop-n12 blocks tuning signoff pending clean
+.PHONY: all rtl lint unit test loop loop-closed loop-n12 blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
@@ -41,6 +41,11 @@ blocks:
 
 tuning:
 	signoff sim signoff/jewil.toml tuning --corner tt
+
+# The kit's gate capacitance a fin, behind the datasheet's capacitor areas (no row reads it, so the
+# sign-off run leaves it out).
+gate-cap:
+	signoff sim signoff/jewil.toml gate_cap --corner tt
 
 # The whole sign-off run; its last line is the verdict.
 signoff: rtl lint

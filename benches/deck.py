@@ -20,9 +20,10 @@ N_DIV = 16
 FINE_BITS, BAND_BITS = 11, 5
 FINE_MAX = 2**FINE_BITS - 1
 BAND_MAX = 2**BAND_BITS - 1
-# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss. At ff the sampler regenerates so fast that
-# trap stopped with "timestep too small" at 3 ps and 2.5 ps, and the long runs at 2 ps too, so every
-# ff run takes the step at which those ran through and the null and the lock deck stay comparable
+# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss. At ff trap stops with "timestep too small"
+# on nodes of a few tenths of a fF that settle in under a ps (load-only inverter outputs, the sampler's
+# X nodes), at 3 and 2.5 ps and in the long runs at 2 ps too. Every ff run takes the step at which
+# those ran through, so that the null and the lock deck stay comparable.
 TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 4e-12 / 3}
 VDDR_START = {"tt": 0.68, "ss": 0.64, "ff": 0.71}  # the ring supply's first guess; each run measures it
 VDDP_DROP = 4e-3  # the replica's supply under the ring's, first guess

@@ -29,8 +29,10 @@ Findings on the first plan
        same jw_inj on every stage; the sampler on stage 3 at d0
      - blocks: 24-point phase response, both signs; model relock over -170..+170 degrees;
        ``loop.spe_ps``
-     - Phase response odd with one zero, beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (blocks bench of
-       the sign-off run of commit 7586025, schematic). Relock: see S3 and the blocks bench rows.
+     - Phase response with one zero, beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (blocks bench of the
+       sign-off run of commit 03c10a1, schematic). Its unstable root sits near the span's ends, not
+       at 180 degrees: relock 36 (tt), 80 (ss), 60 ns (ff) (same run, model; see S3, pending
+       ``relock``)
    * - R2 loads and mismatch break the 3 ps spacing
      - high
      - jw_inj on every stage, one tap on every node, one header, keepers at most 25 %, two-stage
@@ -88,9 +90,10 @@ Findings on the first plan
      - Budget in core-minutes, each bench prints its own; tuning by search, not sweep; the phase
        response in one transient
      - ``core_minutes`` of every bench
-     - Tuning 3.6-5.1 CPU minutes a run (sign-off run of commit 055771a). Blocks 26 (tt), 23 (ss),
-       40 (ff) and loop 43, 39, 69 core minutes (sign-off run of commit 7586025), over their targets
-       (pending ``blocks_bench_cost``, ``loop_bench_cost``)
+     - Tuning 2.3-4.1 CPU minutes a run, blocks 24 (tt), 21 (ss), 42 (ff) and loop 38, 35, 66 core
+       minutes, the whole sign-off run 44 minutes of wall time (sign-off run of commit 03c10a1). The
+       blocks and loop benches are over their targets (pending ``blocks_bench_cost``,
+       ``loop_bench_cost``)
    * - R11 code changes landed on the injection window
      - medium
      - Codes leave the logic on clk_ref's falling edge
@@ -124,9 +127,11 @@ Cases from a second reading of the plan
      - The relock figure takes the free-running frequency after release from the standby-and-wake
        run at each corner
      - ``blocks.relock_ns`` with the wake run's ``freq_error_ppm``
-     - The blocks bench passes the wake run's frequency course to the model (``Model.fit``). The
-       first four periods after release run 2.6 % (tt), 5.1 % (ss) and 0.7 % (ff) slow
-       (edges dev runs, schematic)
+     - The wake run starts in a settled standby with the reference running and follows the ring for
+       three reference cycles after release; the ring runs several hundred ppm fast for over 10 ns
+       at ss, from the off bank bits' mid nodes (design note on the relock and the unstable root).
+       Relock 36 (tt), 80 (ss), 60 ns (ff) (blocks bench of the sign-off run of commit 03c10a1,
+       model; pending ``relock``)
    * - S4 the replica's supply drop moves with N
      - medium
      - VDDP taken from VDDR through an RC (2 ns), so its DC level is the ring's at every N
@@ -155,16 +160,15 @@ Findings on the first closed loop
      - loop: ``null_error_lsb`` (part of the lock rule)
      - -1.5 LSB at tt, -3.6 LSB at ss before the bridge repair (loop bench, schematic); -1.06 LSB
        at N = 12, tt (``make loop-n12`` on commit 540ff26). The null search now runs the code it
-       returns; the frozen runs' free periods sit -73 (tt) and -47 ppm (ss) off the null (sign-off
-       run of commit 7586025, schematic), and -35 ppm at ff with every ff run at 4/3 ps (loop bench at
-       ff on a working copy of commit 5dff33e, schematic; -250 ppm before, from runs retried at a
-       smaller step than the null's)
+       returns; the frozen runs' free periods sit -73 (tt), -47 (ss) and -35 ppm (ff) off the null,
+       with every ff run at 4/3 ps (sign-off run of commit 03c10a1, schematic; -250 ppm at ff before,
+       from runs retried at a smaller step than the null's)
    * - L2 the sampler's balance is not the injection's zero-work point
      - high
      - SCLK is d0 through a copy of DNB's chain and a tap; the trim is gone
      - blocks: ``delta_ps`` and ``code_offset_lsb``
-     - delta -5.08 (tt), -5.73 (ss), -5.68 ps (ff) against budgets of 0.83, 1.45 and 0.47 ps, code
-       offset -9.1, -5.9, -18.2 LSB (blocks bench of the sign-off run of commit 7586025, schematic):
+     - delta -5.08 (tt), -5.73 (ss), -5.65 ps (ff) against budgets of 0.83, 1.45 and 0.47 ps, code
+       offset -9.1, -5.9, -18.1 LSB (blocks bench of the sign-off run of commit 03c10a1, schematic):
        not met after three recorded attempts (pending ``detector_delta``)
    * - L3 taps and buffers switched below the ring's mid-swing
      - high
@@ -178,15 +182,16 @@ Findings on the first closed loop
      - Unit tests pass; loop figures as under R2
    * - L5 a 200 pF ideal capacitor decoupled the replica
      - medium
-     - 20 pF; every ideal capacitor has an area in the datasheet (0.067 fF a fin)
+     - 20 pF; every ideal capacitor has an area in the datasheet (0.067 fF a fin, gate_cap bench)
      - datasheet area table; ``loop.vddp_drop_mv``
      - 506 um2 of capacitors in all; VDDP drop as under S4
    * - L6 standby fights the ring and burns its running current
      - high
      - Measured as it is now; the fight-free hold comes with the standby logic (P3)
      - blocks: standby-and-wake run
-     - Standby 1.01 mW against 0.76 running at tt, 0.66/0.51 at ss, 1.58/1.14 at ff (blocks bench
-       of the sign-off run of commit 7586025, schematic; pending ``standby_hold``)
+     - Standby 1.01 mW against 0.76 running at tt, 0.67/0.51 at ss, 1.57/1.14 at ff, the reference
+       running through standby (blocks bench of the sign-off run of commit 03c10a1, schematic;
+       pending ``standby_hold``)
    * - L7 the loop bench's start and its unlocked figures
      - medium
      - Start aimed from a run of the lock deck itself and checked at the first window (90 +- 10
@@ -229,8 +234,8 @@ Findings on the revised plan
      - ``loop.phase_step_err_pct``, ``freq_step_err_pct``; unit tests with beta or the LSB off
        by 2x
      - Unit tests pass (each 2x error misses by more than 20 %). Phase step 7.1 % (tt), 9.5 %
-       (ss), 7.1 % (ff); frequency step 2.1 %, 2.5 %, 2.5 % (loop bench of the sign-off run of
-       commit 7586025, model against schematic, from the null of a loop that does not lock; each
+       (ss), 5.1 % (ff); frequency step 2.1 %, 2.6 %, 3.0 % (loop bench of the sign-off run of
+       commit 03c10a1, model against schematic, from the null of a loop that does not lock; each
        side's response is taken from its own phase at the step)
    * - P3 a pseudo-differential ring has no fight-free held state
      - high
@@ -241,11 +246,12 @@ Findings on the revised plan
      - medium
      - Budget at CI's rate; each bench prints ``core_minutes``
      - CI's wall time
-     - See R10
+     - 44 minutes for the whole sign-off run, with the loop bench's transistor runs beside its block
+       runs (sign-off run of commit 03c10a1); see R10
    * - P5 the spur row did not hold the injection's periodic displacement
      - medium
      - The spur is the worst of all eight phases; ``dj_pp_ps`` printed against 2 ps
      - loop; ``tests/unit/test_phases.py`` (one displaced edge on one phase of eight)
-     - Unit tests pass; ``dj_pp_ps`` 2.78 (tt), 2.34 (ss), 3.52 ps (ff) in the frozen run's cycles
-       at the null, not locked (loop bench of the sign-off run of commit 7586025, schematic;
+     - Unit tests pass; ``dj_pp_ps`` 2.78 (tt), 2.34 (ss), 2.81 ps (ff) in the frozen run's cycles
+       at the null, not locked (loop bench of the sign-off run of commit 03c10a1, schematic;
        pending ``loop_dj_pp``)

@@ -37,18 +37,18 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | range_low (<= 3.0 GHz) | fmin 1.78 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
 | range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 4.45 (ss, 100 C), 9.87 (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
 | band_overlap (>= 5 %) | 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 26.8 % (ss, 100 C), 9.5 % (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
-| lock_tt, lock | not met at any corner after three recorded attempts: the sampler balances 5.08 ps (tt), 5.73 ps (ss) and 5.68 ps (ff) before the injection's zero-work point, against budgets of 0.83, 1.45 and 0.47 ps, so the fine code parks 6 to 18 LSB below its null | sign-off run of commit 7586025 (loop and blocks), schematic and model |
+| lock_tt, lock | not met at any corner after three recorded attempts: the sampler balances 5.08 ps (tt), 5.73 ps (ss) and 5.65 ps (ff) before the injection's zero-work point, against budgets of 0.83, 1.45 and 0.47 ps, so the fine code parks 6 to 18 LSB below its null | sign-off run of commit 03c10a1 (loop and blocks), schematic and model |
 | static_phase_error, ref_spur | not measured: printed only from a locked run | loop |
-| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | sign-off run of commit 7586025 (loop), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 32 ns (tt), 44 ns (ss, not met), 32 ns (ff); bandwidth 0.22, 0.25, 0.018 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 7586025 (blocks), model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.5 % (ss), 7.1 % (ff); frequency 2.1 % (tt), 2.6 % (ss), 2.5 % (ff); from the frozen run at the null, not a locked run | sign-off run of commit 7586025 (loop), model against schematic |
+| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | sign-off run of commit 03c10a1 (loop), schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 80 ns (ss, not met), 60 ns (ff, not met), where the ring's error after wake puts the phase response's unstable root inside the span (+167.8 degrees at ss, -168.2 at ff); bandwidth 0.22, 0.25, 0.018 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 03c10a1 (blocks), model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.5 % (ss), 5.1 % (ff); frequency 2.1 % (tt), 2.6 % (ss), 3.0 % (ff); from the frozen run at the null, not a locked run | sign-off run of commit 03c10a1 (loop), model against schematic |
 
 Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (sign-off
-run of commit 7586025, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner
+run of commit 03c10a1, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner
 and the divider right at N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks
 bench); the fine code monotonic, LSB at most 219 ppm at ss and 4 GHz (sign-off run of commit 055771a,
 tuning). The tracking gear's bandwidth is 0.22 MHz (tt), 0.25 (ss) and 0.018 (ff) (model fitted
-to the blocks bench of the sign-off run of commit 7586025). The design notes in `doc/design-notes/` give each fault met, its
+to the blocks bench of the sign-off run of commit 03c10a1). The design notes in `doc/design-notes/` give each fault met, its
 cause and its fix, and `doc/design_review.rst` gives every review finding with its latest result.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
@@ -62,7 +62,8 @@ ship (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed of
 that every failing item is on `signoff/pending`.
 
 The main job, the loop bench at the typical corner with its figures printed (`make loop-closed` adds
-the whole closed loop on transistors, `make blocks` and `make tuning` run those benches):
+the whole closed loop on transistors, `make blocks` and `make tuning` run those benches, `make gate-cap`
+the kit's gate capacitance behind the datasheet's capacitor areas):
 
     make loop
 

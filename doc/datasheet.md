@@ -25,7 +25,7 @@ model. Each figure names the run that made it.
 The logic (rtl/jw_track.sv) takes one vote a reference cycle on clk_ref's falling edge and moves the
 fine code by 1 LSB a vote in the acquisition gear, and by 1/64 LSB a group of four votes in the
 tracking gear, whose bandwidth is then 0.22 MHz at tt (model fitted to the blocks bench of the
-sign-off run of commit 7586025; every corner in the loop table below). The codes
+sign-off run of commit 03c10a1; every corner in the loop table below). The codes
 leave the logic on that falling edge, 2 ns after the injection window.
 
 ## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
@@ -36,25 +36,28 @@ on that model and then runs the whole core on transistors, tracking frozen at th
 90 degree error and after a +4 LSB code step. Its cycles at the null are the nearest thing to lock,
 and their phase error and jitter are printed as unlocked figures.
 
-Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 7586025),
-at each column's corner, 27 C.
+Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 03c10a1),
+at each column's corner (tt 25 C, ss 100 C, ff 0 C).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code, local fine LSB | 6, 1098, 126 ppm | 0, 474, 217 ppm | 19, 1193, 71 ppm |
+| band, null fine code, local fine LSB | 6, 1098, 126 ppm | 0, 474, 217 ppm | 19, 1196, 70 ppm |
 | phase response slope beta | 0.904 | 0.901 | 0.905 |
-| sampler balance against the zero-work point (budget) | -5.08 ps (0.83) | -5.73 ps (1.45) | -5.68 ps (0.47) |
-| fine code offset that this predicts | -9.1 LSB | -5.9 LSB | -18.2 LSB |
+| sampler balance against the zero-work point (budget) | -5.08 ps (0.83) | -5.73 ps (1.45) | -5.65 ps (0.47) |
+| fine code offset that this predicts | -9.1 LSB | -5.9 LSB | -18.1 LSB |
 | locked (model's settling run) | 0 | 0 | 0 |
-| phase error in the frozen run's cycles at the null (not locked) | 0.29 ps | 0.19 ps | 1.00 ps |
-| peak-to-peak deterministic jitter there (not locked) | 2.78 ps | 2.34 ps | 3.52 ps |
+| phase error in the frozen run's cycles at the null (not locked) | 0.29 ps | 0.19 ps | 0.14 ps |
+| peak-to-peak deterministic jitter there (not locked) | 2.78 ps | 2.34 ps | 2.81 ps |
 | core power with eight buffers, frozen run | 0.78 mW | 0.53 mW | 1.16 mW |
-| relock after wake, worst over -170..+170 degrees (model) | 32 ns | 44 ns | 32 ns |
+| relock after wake, worst over -170..+170 degrees (model) | 36 ns | 80 ns | 60 ns |
+| unstable root inside that span (model) | none | +167.8 degrees | -168.2 degrees |
 | tracking bandwidth (model) | 0.22 MHz | 0.25 MHz | 0.018 MHz |
-| model against the frozen run, phase step | 7.1 % | 9.5 % | 7.1 % |
-| model against the frozen run, +4 LSB frequency step | 2.1 % | 2.6 % | 2.5 % |
-| first wake edge's error (blocks bench, standby and wake) | 7.7 degrees | 20.2 degrees | 1.05 degrees |
-| core power in standby / running (same run) | 1.01 / 0.76 mW | 0.66 / 0.51 mW | 1.58 / 1.14 mW |
+| model against the frozen run, phase step | 7.1 % | 9.5 % | 5.1 % |
+| model against the frozen run, +4 LSB frequency step | 2.1 % | 2.6 % | 3.0 % |
+| first wake edge's error (blocks bench, standby and wake) | 7.9 degrees | 20.0 degrees | 1.09 degrees |
+| core power in standby / running (same run, the reference running through standby) | 1.01 / 0.76 mW | 0.67 / 0.51 mW | 1.57 / 1.14 mW |
+| free periods of the frozen run against the null | -73 ppm | -47 ppm | -35 ppm |
+| CPU time, blocks / loop bench | 24 / 38 min | 21 / 35 min | 42 / 66 min |
 
 The model's settling run parks the fine code below the null with every vote late at each corner, as
 the sampler's early balance predicts. The frozen run compares each side's response from its own phase
@@ -62,14 +65,17 @@ at the step, and the null is the code whose own free run sits on 4 GHz (design n
 search and on the frequency step). The standby hold still fights stage 0, so standby draws more than
 the running core. The relock sweep finds the phase response's unstable root near the span's ends,
 and inside it where the ring runs fast after wake (design note on the relock and the unstable root).
+At ff every run takes a 4/3 ps step, so the null and the frozen run are taken at the same step (design
+note on the loop bench's time step). The loop bench at ff, CI's longest job, took 42 minutes of wall
+time and the whole sign-off run 44.
 
 ## Capacitor area
 
 Every ideal capacitor of the core is given an area as if it were built from the kit's thin-oxide
-SLVT gate. The gate_cap bench measures the gate capacitance at every corner (a 100-fin NMOS and PMOS
+SLVT gate. The gate_cap bench measures the gate capacitance (a 100-fin NMOS and PMOS
 at l = 20 nm with source, drain and bulk on one rail and the gate ramped across the supply in 1 ns,
 C = i / (dV/dt)). At tt it gives 0.067 fF a fin 20 mV short of full inversion and 0.023 fF with the
-gate off, for both types (`signoff sim signoff/jewil.toml gate_cap --corner tt`, schematic). One fin
+gate off, for both types (`make gate-cap` on a working copy of commit 5dff33e with the bench, schematic). One fin
 under one gate takes 27 nm x 54 nm (fin pitch by gate pitch), so the density is 46 fF/um2 at the
 running bias. Wire loads (0.15 fF on every net) stand for routing and are not counted.
 

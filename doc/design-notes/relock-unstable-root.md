@@ -47,6 +47,12 @@ mid nodes started at their running level instead (as the free runs start them), 
 1200 ppm fast over the first 2 ns and then within 100 to 130 ppm of the null, and the model's
 relock at ss came out at 36 ns with no root inside the span (hand runs at ss, schematic; model).
 
+**Both causes at every corner.** The sign-off run of commit 03c10a1 gave 36 ns (tt, no root inside
+the span), 80 ns (ss, root at +167.8 degrees) and 60 ns (ff, root at -168.2 degrees). On the same
+tables with no error after wake, the model gives 60 ns (tt, root at -169.2 degrees), 32 ns (ss) and
+60 ns (ff, root at -167.1 degrees). So the response's own lean fails tt and ff whatever the wake
+does, and the wake's error fails ss (model on that run's block tables).
+
 **Not fixed (design).** Relock from +-170 degrees within 40 ns needs the unstable root outside the
 span at every corner, with a margin that also covers the wake's frequency error. The first step is a
 defined level for every off bit's mid node (a weak device that holds it while the bit is off), so

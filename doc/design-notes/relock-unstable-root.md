@@ -53,6 +53,18 @@ tables with no error after wake, the model gives 60 ns (tt, root at -169.2 degre
 60 ns (ff, root at -167.1 degrees). So the response's own lean fails tt and ff whatever the wake
 does, and the wake's error fails ss (model on that run's block tables).
 
+**Attempt 1, the band bank's off mid nodes (hand runs, not kept).** Started at their running level
+one bank at a time in the ss wake deck, the band bank's mid nodes alone took the error after release
+to -81, 225, 169, 143 and 129 ppm in the five groups (the fine bank's alone left 791 ppm at 3 ns), so
+at ss (band 0, every band bit off) the band bank carries it. We then put a 1-fin RVT PMOS from each
+band bit's mid node to its bank node, gated by the bit, so that an off bit's mid node follows its node
+in standby as it does while running. The ss wake deck then ran -47, 208, 150, 119 and 108 ppm off its
+own free run, and the model on the ss tables gave 36 ns with no root inside the span. The keeper
+slowed the ring by 0.87 % at the same codes at ss, and its bulk sat on the bank node, since jw_cband
+has no supply pin. It is not kept: a real keeper needs that pin, the tuning rows must be run again,
+and tt and ff would still miss on the response's lean. Runs: the ss wake and null decks of the
+sign-off run of commit 03c10a1 with the changed jw_cband, schematic; model on that run's ss tables.
+
 **Not fixed (design).** Relock from +-170 degrees within 40 ns needs the unstable root outside the
 span at every corner, with a margin that also covers the wake's frequency error. The first step is a
 defined level for every off bit's mid node (a weak device that holds it while the bit is off), so

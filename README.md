@@ -40,7 +40,7 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | lock_tt, lock | not met at any corner after three recorded attempts: the sampler balances 5.08 ps (tt), 5.73 ps (ss) and 5.65 ps (ff) before the injection's zero-work point, against budgets of 0.83, 1.45 and 0.47 ps, so the fine code parks 6 to 18 LSB below its null | sign-off run of commit 03c10a1 (loop and blocks), schematic and model |
 | static_phase_error, ref_spur | not measured: printed only from a locked run | loop |
 | power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | sign-off run of commit 03c10a1 (loop), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 80 ns (ss, not met), 60 ns (ff, not met), where the ring's error after wake puts the phase response's unstable root inside the span (+167.8 degrees at ss, -168.2 at ff); bandwidth 0.22, 0.25, 0.018 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 03c10a1 (blocks), model |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 80 ns (ss, not met), 60 ns (ff, not met), with the phase response's unstable root inside the span at +167.8 degrees (ss, moved there by the ring's error after wake) and -168.2 degrees (ff, where the response's own lean puts it); bandwidth 0.22, 0.25, 0.018 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 03c10a1 (blocks), model |
 | model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.5 % (ss), 5.1 % (ff); frequency 2.1 % (tt), 2.6 % (ss), 3.0 % (ff); from the frozen run at the null, not a locked run | sign-off run of commit 03c10a1 (loop), model against schematic |
 
 Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (sign-off

@@ -64,8 +64,9 @@ the sampler's early balance predicts. The frozen run compares each side's respon
 at the step, and the null is the code whose own free run sits on 4 GHz (design notes on the null
 search and on the frequency step). The standby hold still fights stage 0, so standby draws more than
 the running core. The relock sweep finds the phase response's unstable root near the span's ends.
-The response's own lean puts it inside the span at tt and ff, and at ss the ring's error after wake
-moves it inside (design note on the relock and the unstable root).
+With no error after wake the response's own lean puts it inside the span at tt and ff. In this run
+the ring's error after wake moved it out at tt and in at ss (design note on the relock and the
+unstable root).
 At ff every run takes a 4/3 ps step, so the null and the frozen run are taken at the same step (design
 note on the loop bench's time step). The loop bench at ff, CI's longest job, took 42 minutes of wall
 time and the whole sign-off run 44.

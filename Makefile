@@ -8,11 +8,12 @@ BUILD := build
 
 all: rtl lint
 
-# The logic: compiled by Icarus and linted by Verilator (both must be clean).
+# The logic: compiled by Icarus, linted by Verilator and synthesised by Yosys (all must be clean).
 rtl: $(BUILD)/rtl/jw_track.vvp
 $(BUILD)/rtl/jw_track.vvp: $(RTL) benches/tb/jw_loop_top.sv
 	mkdir -p $(BUILD)/rtl
 	verilator --lint-only -Wall $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top jw_track; check -assert"
 	iverilog -g2012 -o $@ $(RTL)
 
 # The analog netlists: wire loads, delvtrand, nothing ideal inside or between the blocks.

@@ -203,3 +203,72 @@ class Track:
     def codes(self):
         """The codes leaving the logic: (band, fine, trim, inj_en)."""
         return self.band, self.fine, self.trim, self.inj_en
+
+
+class LoopTop:
+    """benches/tb/jw_loop_top.sv: reset until the second rising edge, then one decision a falling
+    edge; the offset loop runs from the release and the tracking loop joins when its search ends,
+    in the acquisition gear for its first acq_s class S decisions. cycle() is one reference cycle."""
+
+    def __init__(self, preset_band, preset_fine, acq_s, shift_acq=0, shift_trk=4, dec_m=1,
+                 preset_trim=128, skip_phase=0, k=8, ofs_acq=7):
+        self.k = _int("k", k, 3, 2**16)
+        self.preset_band = _int("preset_band", preset_band, 0, 31)
+        self.preset_fine = _int("preset_fine", preset_fine, 0, 2047)
+        self.preset_trim = _int("preset_trim", preset_trim, 0, 255)
+        self.skip_phase = _int("skip_phase", skip_phase, 0, self.k - 1)
+        self.ofs_acq = _int("ofs_acq", ofs_acq, 0, 7)
+        self.acq_s = _int("acq_s", acq_s, 0, 2**16 - 1)
+        self.shift_acq = _int("shift_acq", shift_acq, 0, 7)
+        self.shift_trk = _int("shift_trk", shift_trk, 0, 7)
+        self.dec = _int("dec_m", dec_m, 1, 16) - 1
+        self.track = Track(k=self.k, reset_band=self.preset_band, reset_fine=self.preset_fine,
+                           reset_trim=self.preset_trim, reset_skip=self.skip_phase,
+                           reset_ofs_acq=self.ofs_acq, reset_inj=1)
+        self.n_rise = 0
+        self.rst_n = 0
+        self.n_s = 0
+        self.trk_used = 0
+
+    def cycle(self, bb_late):
+        """Rising edge, then the falling edge with the sampler's bb_late. Returns the JWTRACE row
+        of the edge (vote, cls, band, fine, trim, inj, gear) or None while reset holds."""
+        # rising edge: both assignments are non-blocking, so each reads the old n_rise
+        release = self.n_rise == 1
+        if self.n_rise != 2:
+            self.n_rise += 1
+        if release:
+            self.rst_n = 1
+        if not self.rst_n:
+            return None
+
+        # falling edge: every non-blocking assignment reads the values before it
+        trk_en = 1 - self.track.ofs_search
+        gear = int(self.n_s >= self.acq_s)
+        count = self.trk_used and self.track.last_s and self.n_s != 2**16 - 1
+        self.track.negedge(bb_late, inj_on=1, trk_en=trk_en, ofs_en=1, gear=gear, load=0,
+                           preset_band=self.preset_band, preset_fine=self.preset_fine,
+                           preset_trim=self.preset_trim, preset_skip=self.skip_phase,
+                           cfg_shift_acq=self.shift_acq, cfg_shift_trk=self.shift_trk,
+                           cfg_dec=self.dec, cfg_ofs_acq=self.ofs_acq)
+        self.trk_used = trk_en
+        if count:
+            self.n_s += 1
+        return dict(vote=self.track.last_late, cls=self.track.cls or "-", band=self.band,
+                    fine=self.fine, trim=self.trim, inj=self.inj_en, gear=gear)
+
+    @property
+    def band(self):
+        return self.track.band if self.rst_n else self.preset_band
+
+    @property
+    def fine(self):
+        return self.track.fine if self.rst_n else self.preset_fine
+
+    @property
+    def trim(self):
+        return self.track.trim if self.rst_n else self.preset_trim
+
+    @property
+    def inj_en(self):
+        return self.track.inj_en if self.rst_n else 1

@@ -5,42 +5,53 @@
 // one kit inverter (analog -> INVx1 -> adc_bridge -> here), so they arrive complemented; the outputs
 // pass two (here -> dac_bridge -> INVx1 -> INVx2 -> analog) and carry the true code:
 //     dig_in_n = ~{bb_late, clk_ref}
-//     dig_out  =  {inj_en, band[4:0], fine[10:0]}
+//     dig_out  =  {inj_en, trim[7:0], band[4:0], fine[10:0]}
 // The outputs are true because d_cosim holds every output at 0 until Icarus's time-zero values
 // arrive (about 11 ps): an all-zero code only opens bank switches for that moment, while an
 // all-ones code would ground every off bit's mid node and shift its DC level for tens of ns.
 // ivlng maps the vectors MSB first: the first d_cosim input node is dig_in_n[1] (bb_late), the
-// first output node dig_out[16] (inj_en), then band[4] .. band[0], fine[10] .. fine[0].
+// first output node dig_out[24] (inj_en), then trim[7] .. trim[0], band[4] .. band[0],
+// fine[10] .. fine[0].
 //
 // Configuration comes from a generated include (benches/cosim.py writes it) that defines
-// JW_PRESET_BAND, JW_PRESET_FINE, JW_ACQ_CYCLES, JW_SHIFT_ACQ, JW_SHIFT_TRK and JW_DEC (M - 1);
-// a missing define is a compile error.
+// JW_PRESET_BAND, JW_PRESET_FINE, JW_PRESET_TRIM, JW_SKIP_PHASE, JW_K, JW_OFS_ACQ, JW_ACQ_S,
+// JW_SHIFT_ACQ, JW_SHIFT_TRK and JW_DEC (M - 1); a missing define is a compile error.
 //
 // Reset is held until the second rising edge of clk_ref after time 0 (the first reference cycle
-// and its vote are skipped); the codes sit at the presets from time 0. The first ACQ_CYCLES votes
-// run in the acquisition gear, the rest in the tracking gear. inj_en = 1 throughout.
+// and its decision are skipped); the codes sit at the presets and inj_en at 1 from time 0. From
+// the release the offset loop runs, with JW_OFS_ACQ binary-search periods; the tracking loop joins
+// when the search ends, and its first JW_ACQ_S class S decisions run in the acquisition gear.
+// The first decision edge sees the skip count at JW_SKIP_PHASE, so the window after decision edge
+// e (from 0) is skipped when JW_SKIP_PHASE + e = K - 1 (mod K).
 //
-// Trace, one line per reference cycle at the falling edge that takes the vote (the codes printed
-// are those that leave the logic at that edge; gear is the one that the update used):
-//     JWTRACE t=<ns> vote=<0|1> band=<n> fine=<n> gear=<0|1>
+// Trace, one line per reference cycle at the falling edge that takes a decision (the codes are
+// those that leave the logic at that edge; cls is the decision's class, - when unused; gear is
+// the one the tracking loop used):
+//     JWTRACE t=<ns> vote=<0|1> cls=<S|I|-> band=<n> fine=<n> trim=<n> inj=<0|1> gear=<0|1>
 // and one line whenever a code changes:
-//     JWCODE t=<ns> band=<n> fine=<n>
+//     JWCODE t=<ns> band=<n> fine=<n> trim=<n> inj=<0|1>
 
 module jw_loop_top #(
     parameter int BAND_W      = 5,
     parameter int FINE_W      = 11,
+    parameter int TRIM_W      = 8,
     parameter int PRESET_BAND = `JW_PRESET_BAND,
     parameter int PRESET_FINE = `JW_PRESET_FINE,
-    parameter int ACQ_CYCLES  = `JW_ACQ_CYCLES,
+    parameter int PRESET_TRIM = `JW_PRESET_TRIM,
+    parameter int SKIP_PHASE  = `JW_SKIP_PHASE,
+    parameter int K           = `JW_K,
+    parameter int OFS_ACQ     = `JW_OFS_ACQ,
+    parameter int ACQ_S       = `JW_ACQ_S,
     parameter int SHIFT_ACQ   = `JW_SHIFT_ACQ,
     parameter int SHIFT_TRK   = `JW_SHIFT_TRK,
     parameter int DEC         = `JW_DEC
 ) (
-    input  logic [1:0]               dig_in_n,
-    output logic [BAND_W+FINE_W:0]   dig_out
+    input  logic [1:0]                      dig_in_n,
+    output logic [TRIM_W+BAND_W+FINE_W:0]   dig_out
 );
 
-    localparam int CYC_W = 16;
+    localparam int CNT_W  = 16;
+    localparam int SKIP_W = $clog2(K);
 
     // adc_bridge gives x while its input lies between in_low and in_high (0.3 and 0.7 of vdd).
     // An edge read through x would be two edges (1 -> x -> 0), so x holds the last known level:
@@ -52,7 +63,7 @@ module jw_loop_top #(
         if (dig_in_n[1] === 1'b0 || dig_in_n[1] === 1'b1) bb_late = ~dig_in_n[1];
     end
 
-    // ---- reset for the first reference cycle ----
+    // reset for the first reference cycle
     logic [1:0] n_rise = 2'd0;
     logic       rst_n  = 1'b0;
     always @(posedge clk_ref) begin
@@ -60,76 +71,111 @@ module jw_loop_top #(
         if ($time > 0 && n_rise == 2'd1) rst_n <= 1'b1;
     end
 
-    // ---- gear schedule: vote n (from 0) runs in the tracking gear when n >= ACQ_CYCLES ----
-    logic [CYC_W-1:0] n_vote    = '0;
-    logic             gear_used = 1'b0;
+    logic [BAND_W-1:0]  band;
+    logic [FINE_W-1:0]  fine;
+    logic [TRIM_W-1:0]  trim;
+    logic               inj_en;
+    logic               fine_rail;
+    logic               last_late;
+    logic               last_s;
+    logic               last_i;
+    logic               upd;
+    logic               ofs_search;
+    logic signed [7:0]  bal_s;
+    logic signed [7:0]  bal_i;
+
+    // Gear schedule, counted in the tracking loop's class S decisions. The count reads the class
+    // one edge late, which is exact because class S decisions are at least K edges apart.
+    logic             trk_en;
+    logic             trk_used = 1'b0;
+    logic [CNT_W-1:0] n_s      = '0;
     logic             gear;
-    assign gear = (32'(n_vote) >= ACQ_CYCLES);
+    logic             gear_used = 1'b0;
+    assign trk_en = !ofs_search;
+    assign gear   = (32'(n_s) >= ACQ_S);
     always @(negedge clk_ref) begin
         if (rst_n) begin
+            trk_used  <= trk_en;
             gear_used <= gear;
-            if (n_vote != '1) n_vote <= n_vote + 1'b1;
+            if (trk_used && last_s && n_s != '1) n_s <= n_s + 1'b1;
         end
     end
 
-    logic [BAND_W-1:0] band;
-    logic [FINE_W-1:0] fine;
-    logic              fine_rail;
-    logic              last_vote;
-    logic              upd;
-    logic signed [7:0] vote_bal;
-
     jw_track #(
-        .BAND_W     (BAND_W),
-        .FINE_W     (FINE_W),
-        .RESET_BAND (BAND_W'(PRESET_BAND)),
-        .RESET_FINE (FINE_W'(PRESET_FINE))
+        .BAND_W        (BAND_W),
+        .FINE_W        (FINE_W),
+        .TRIM_W        (TRIM_W),
+        .K             (K),
+        .RESET_BAND    (BAND_W'(PRESET_BAND)),
+        .RESET_FINE    (FINE_W'(PRESET_FINE)),
+        .RESET_TRIM    (TRIM_W'(PRESET_TRIM)),
+        .RESET_SKIP    (SKIP_W'(SKIP_PHASE)),
+        .RESET_OFS_ACQ (3'(OFS_ACQ)),
+        .RESET_INJ     (1'b1)
     ) u_track (
         .clk           (clk_ref),
         .rst_n         (rst_n),
-        .en            (1'b1),
+        .inj_on        (1'b1),
+        .trk_en        (trk_en),
+        .ofs_en        (1'b1),
         .gear          (gear),
         .bb_late       (bb_late),
         .load          (1'b0),
         .preset_band   (BAND_W'(PRESET_BAND)),
         .preset_fine   (FINE_W'(PRESET_FINE)),
+        .preset_trim   (TRIM_W'(PRESET_TRIM)),
+        .preset_skip   (SKIP_W'(SKIP_PHASE)),
         .cfg_shift_acq (3'(SHIFT_ACQ)),
         .cfg_shift_trk (3'(SHIFT_TRK)),
         .cfg_dec       (4'(DEC)),
+        .cfg_ofs_acq   (3'(OFS_ACQ)),
         .band          (band),
         .fine          (fine),
+        .trim          (trim),
+        .inj_en        (inj_en),
         .fine_rail     (fine_rail),
-        .last_vote     (last_vote),
+        .last_late     (last_late),
+        .last_s        (last_s),
+        .last_i        (last_i),
         .upd           (upd),
-        .vote_bal      (vote_bal)
+        .ofs_search    (ofs_search),
+        .bal_s         (bal_s),
+        .bal_i         (bal_i)
     );
 
     // In reset the flops may not have seen an edge yet: show the presets, which are also the
     // filter's reset values, so nothing moves at the release.
     logic [BAND_W-1:0] band_o;
     logic [FINE_W-1:0] fine_o;
-    assign band_o    = rst_n ? band : BAND_W'(PRESET_BAND);
-    assign fine_o    = rst_n ? fine : FINE_W'(PRESET_FINE);
-    assign dig_out   = {1'b1, band_o, fine_o};
+    logic [TRIM_W-1:0] trim_o;
+    logic              inj_o;
+    assign band_o  = rst_n ? band : BAND_W'(PRESET_BAND);
+    assign fine_o  = rst_n ? fine : FINE_W'(PRESET_FINE);
+    assign trim_o  = rst_n ? trim : TRIM_W'(PRESET_TRIM);
+    assign inj_o   = rst_n ? inj_en : 1'b1;
+    assign dig_out = {inj_o, trim_o, band_o, fine_o};
 
-    // $strobe takes plain variables only: the times are kept in reals.
-    real t_vote_ns;
-    real t_code_ns;
+    // $strobe takes plain variables only: the time and class are kept in variables.
+    real      t_vote_ns;
+    real      t_code_ns;
+    reg [7:0] cls;
     always @(negedge clk_ref) begin
         if (rst_n) begin
             t_vote_ns = $realtime / 1000.0;
-            $strobe("JWTRACE t=%0.3f vote=%0d band=%0d fine=%0d gear=%0d",
-                    t_vote_ns, last_vote, band_o, fine_o, gear_used);
+            $strobe("JWTRACE t=%0.3f vote=%0d cls=%s band=%0d fine=%0d trim=%0d inj=%0d gear=%0d",
+                    t_vote_ns, last_late, cls, band_o, fine_o, trim_o, inj_o, gear_used);
         end
     end
+    always @(last_s or last_i) cls = last_s ? "S" : (last_i ? "I" : "-");
 
-    always @(band_o or fine_o) begin
+    always @(band_o or fine_o or trim_o or inj_o) begin
         t_code_ns = $realtime / 1000.0;
-        $strobe("JWCODE t=%0.3f band=%0d fine=%0d", t_code_ns, band_o, fine_o);
+        $strobe("JWCODE t=%0.3f band=%0d fine=%0d trim=%0d inj=%0d", t_code_ns, band_o, fine_o,
+                trim_o, inj_o);
     end
 
     // Observation outputs that the trace does not print.
     logic unused;
-    assign unused = ^{fine_rail, upd, vote_bal};
+    assign unused = ^{fine_rail, upd, bal_s, bal_i};
 
 endmodule

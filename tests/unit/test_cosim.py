@@ -1,24 +1,28 @@
 """benches/cosim.py, benches/tb/jw_loop_top.sv and rtl/jw_track.sv.
 
 Icarus cases drive jw_loop_top as the bridges do (complemented vectors) and hold the parsed trace
-to exact answers; one short ngspice case checks the analog nodes through the kit inverters.
+to exact answers and to the top's twin; one short ngspice case checks the analog nodes through the
+kit inverters.
 """
 
 import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parents[2]
 from benches import cosim
 from benches import kit
+from model.track import LoopTop
 
 BAND = [f"nb{i}" for i in range(5)]
 FINE = [f"nf{i}" for i in range(11)]
+TRIM = [f"nt{i}" for i in range(8)]
+OUT_BITS = 1 + 8 + 5 + 11
 
 
 # ---------------------------------------------------------------- helpers
@@ -52,13 +56,13 @@ TB = """`timescale 1ps / 1ps
 module tb;
     // Bridge view: dig_in_n = ~{{bb_late, clk_ref}}, analog code = dig_out.
     logic [1:0]  din_n = 2'b11;
-    logic [16:0] dout;
+    logic [24:0] dout;
     jw_loop_top dut (.dig_in_n(din_n), .dig_out(dout));
     localparam int N = {n};
     localparam logic [N-1:0] LATE = {late};
     always @(dout)
-        $display("TBOUT t=%0t inj=%b band=%b fine=%b", $time, dout[16], dout[15:11],
-                 dout[10:0]);
+        $display("TBOUT t=%0t inj=%b trim=%b band=%b fine=%b", $time, dout[24], dout[23:16],
+                 dout[15:11], dout[10:0]);
     initial begin
         for (int i = 0; i < N; i++) begin
             #1000 din_n[0] = 1'b0;                       // clk_ref rises at 1 ns + 4 ns * i
@@ -72,12 +76,13 @@ module tb;
 endmodule
 """
 
+TOP = dict(preset_band=22, preset_fine=1024, acq_s=100, shift_acq=0, shift_trk=4, dec_m=1,
+           preset_trim=128, skip_phase=0, k=4, ofs_acq=0)
 
-def _run_top(tmp_path, votes, preset_band=22, preset_fine=1024, acq_cycles=100, shift_acq=0,
-             shift_trk=4, dec_m=1, xfall=False):
-    """Run jw_loop_top in Icarus; votes[j] is bb_late at vote j (cycle 0 is the reset cycle)."""
-    cfg = cosim.write_config(tmp_path, preset_band, preset_fine, acq_cycles, shift_acq,
-                             shift_trk, dec_m)
+
+def _run_top(tmp_path, votes, xfall=False, **kw):
+    """Run jw_loop_top in Icarus; votes[j] is bb_late at decision j (cycle 0 is the reset cycle)."""
+    cfg = cosim.write_config(tmp_path, **(TOP | kw))
     late = [0] + list(votes)
     bits = "".join(str(b) for b in reversed(late))          # bit i = cycle i
     tb = tmp_path / "tb.sv"
@@ -87,28 +92,34 @@ def _run_top(tmp_path, votes, preset_band=22, preset_fine=1024, acq_cycles=100, 
                           *map(str, cosim.RTL_FILES), str(tb)],
                          capture_output=True, text=True, timeout=60)
     assert res.returncode == 0 and not res.stderr.strip(), res.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     trace = cosim.read_trace(run.stdout)
     outs = []
-    for m in re.finditer(r"^TBOUT t=(\d+) inj=(\S+) band=(\S+) fine=(\S+)$", run.stdout, re.M):
-        outs.append((int(m[1]), m[2], m[3], m[4]))
+    for m in re.finditer(r"^TBOUT t=(\d+) inj=(\S+) trim=(\S+) band=(\S+) fine=(\S+)$",
+                         run.stdout, re.M):
+        outs.append((int(m[1]), m[2], m[3], m[4], m[5]))
     return trace, outs, run.stdout
 
 
 def _code_at(outs, t_ps):
-    """The analog-side code (inj, band, fine) holding just after t_ps."""
+    """The analog-side code (inj, trim, band, fine) holding just after t_ps."""
     cur = None
-    for t, inj, band, fine in outs:
+    for t, inj, trim, band, fine in outs:
         if t <= t_ps:
-            cur = (int(inj, 2), int(band, 2), int(fine, 2))
+            cur = (int(inj, 2), int(trim, 2), int(band, 2), int(fine, 2))
     return cur
 
 
 # ---------------------------------------------------------------- lines()
 
+def _lines(tmp_path, vss="0", **kw):
+    return cosim.lines(_fake_vvp(tmp_path), "clk", "bb", BAND, FINE, "injen", "vdd", vss,
+                       **({"trim_nodes": TRIM} | kw))
+
+
 def test_lines_set_every_delay(tmp_path):
-    ln = cosim.lines(_fake_vvp(tmp_path), "clk", "bb", BAND, FINE, "injen", "vdd", "0")
+    ln = _lines(tmp_path)
     models = _models(ln)
     kinds = sorted(kind for kind, _ in models.values())
     assert kinds == ["adc_bridge", "d_cosim", "dac_bridge"]
@@ -126,14 +137,13 @@ def test_lines_set_every_delay(tmp_path):
     cs = next(p for k, p in models.values() if k == "d_cosim")
     assert cs["simulation"] == '"ivlng"'
     assert str((tmp_path / "jw_loop.vvp").resolve()) in cs["sim_args"]
-    # every A element uses one of these models
     for a in _elements(ln, "A"):
         assert a.split()[-1] in models
 
 
 def test_lines_polarity_and_bit_order(tmp_path):
     """One kit inverter into the logic and two out of it, and the vectors' order is MSB first."""
-    ln = cosim.lines(_fake_vvp(tmp_path), "clk", "bb", BAND, FINE, "injen", "vdd", "0")
+    ln = _lines(tmp_path)
     by_out, by_in = {}, {}      # Y net -> (cell, A net); A net -> (cell, Y net)
     for x in _elements(ln, "X"):
         tok = x.split("$")[0].split()
@@ -144,33 +154,42 @@ def test_lines_polarity_and_bit_order(tmp_path):
     # inputs: analog -> INVx1 -> adc_bridge -> d_cosim, in the order {bb_late, clk_ref}
     assert [by_out[n] for n in adc[0]] == [(cosim.INV_IN, "bb"), (cosim.INV_IN, "clk")]
     assert dut[0] == adc[1]
-    # outputs: d_cosim -> dac_bridge -> INVx1 -> INVx2 -> analog, {inj_en, band[4:0], fine[10:0]}
+    # outputs: d_cosim -> dac_bridge -> INVx1 -> INVx2 -> analog,
+    # {inj_en, trim[7:0], band[4:0], fine[10:0]}
     assert dac[0] == dut[1]
-    assert len(by_in) == len(by_out) == 2 + 2 * 17  # one inverter in, two out, no more
-    want = ["injen"] + BAND[::-1] + FINE[::-1]
+    assert len(by_in) == len(by_out) == 2 + 2 * OUT_BITS
+    want = ["injen"] + TRIM[::-1] + BAND[::-1] + FINE[::-1]
     first = [by_in[n] for n in dac[1]]
-    assert [cell for cell, _ in first] == [cosim.INV_IN] * 17
+    assert [cell for cell, _ in first] == [cosim.INV_IN] * OUT_BITS
     assert [by_in[net] for _, net in first] == [(cosim.INV_OUT, w) for w in want]
     # the top inverts the inputs and drives the true code, so that time zero reads all zeros
     top = cosim.RTL_FILES[1].read_text()
     assert "clk_ref = ~dig_in_n[0]" in top and "bb_late = ~dig_in_n[1]" in top
-    assert "assign dig_out   = {1'b1, band_o, fine_o};" in top
+    assert "assign dig_out = {inj_o, trim_o, band_o, fine_o};" in top
+
+
+def test_lines_trim_on_own_nodes_when_not_given(tmp_path):
+    ln = _lines(tmp_path, trim_nodes=None)
+    outs = [x.split("$")[0].split()[4] for x in _elements(ln, "X") if "_o" in x.split()[0]]
+    assert outs[1:9] == [f"cs_t{i}" for i in reversed(range(8))]
 
 
 def test_lines_differential_vss(tmp_path):
-    ln = cosim.lines(_fake_vvp(tmp_path), "clk", "bb", BAND, FINE, "injen", "vdd", "vss")
+    ln = _lines(tmp_path, vss="vss")
     adc, _, dac = (" ".join(g[0 if i == 0 else 1]) for i, g in
                    enumerate(_brackets(a) for a in _elements(ln, "A")))
     assert adc == "%vd(cs_bb_b vss) %vd(cs_clk_b vss)"
-    assert dac.count("%vd(") == 17 and dac.count(" vss)") == 17
+    assert dac.count("%vd(") == OUT_BITS and dac.count(" vss)") == OUT_BITS
 
 
 def test_lines_refuse_bad_input(tmp_path):
     vvp = _fake_vvp(tmp_path)
     with pytest.raises(cosim.CosimError):
-        cosim.lines(vvp, "clk", "bb", BAND[:4], FINE, "injen", "vdd", "0")
+        cosim.lines(vvp, "clk", "bb", BAND[:4], FINE, "injen", "vdd", "0", trim_nodes=TRIM)
     with pytest.raises(cosim.CosimError):
-        cosim.lines(vvp, "clk", "bb", BAND, FINE + ["x"], "injen", "vdd", "0")
+        cosim.lines(vvp, "clk", "bb", BAND, FINE + ["x"], "injen", "vdd", "0", trim_nodes=TRIM)
+    with pytest.raises(cosim.CosimError, match="trim"):
+        cosim.lines(vvp, "clk", "bb", BAND, FINE, "injen", "vdd", "0", trim_nodes=TRIM[:7])
     with pytest.raises(cosim.CosimError):
         cosim.lines(tmp_path / "missing.vvp", "clk", "bb", BAND, FINE, "injen", "vdd", "0")
     upper = tmp_path / "Run"
@@ -183,10 +202,12 @@ def test_lines_refuse_bad_input(tmp_path):
 # ---------------------------------------------------------------- compile()
 
 def test_compile_builds(tmp_path):
-    vvp = cosim.compile(tmp_path, 3, 100, 8)
+    vvp = cosim.compile(tmp_path, 3, 100, 8, preset_trim=77, skip_phase=5, k=6, ofs_acq=3)
     assert vvp == tmp_path / cosim.VVP_NAME and vvp.stat().st_size > 0
     cfg = (tmp_path / cosim.CFG_NAME).read_text()
-    assert "`define JW_PRESET_FINE 100" in cfg and "`define JW_DEC 0" in cfg
+    for line in ("JW_PRESET_FINE 100", "JW_DEC 0", "JW_PRESET_TRIM 77", "JW_SKIP_PHASE 5",
+                 "JW_K 6", "JW_OFS_ACQ 3", "JW_ACQ_S 8"):
+        assert f"`define {line}\n" in cfg
 
 
 def test_compile_fails_on_broken_source(tmp_path):
@@ -205,153 +226,137 @@ def test_compile_fails_on_missing_source_and_tool(tmp_path):
 
 
 @pytest.mark.parametrize("kw", [dict(preset_band=32), dict(preset_fine=-1), dict(preset_fine=2048),
-                                dict(dec_m=0), dict(shift_trk=8), dict(preset_fine=1.5)])
+                                dict(dec_m=0), dict(shift_trk=8), dict(preset_fine=1.5),
+                                dict(k=2), dict(k=8, skip_phase=8), dict(ofs_acq=8),
+                                dict(preset_trim=256)])
 def test_compile_refuses_out_of_range(tmp_path, kw):
-    args = dict(preset_band=3, preset_fine=100, acq_cycles=8) | kw
+    args = dict(preset_band=3, preset_fine=100, acq_s=8) | kw
     with pytest.raises(cosim.CosimError):
         cosim.compile(tmp_path, **args)
 
 
 # ---------------------------------------------------------------- the filter through the top
 
-def test_acquisition_late_down_early_up(tmp_path):
-    trace, outs, _ = _run_top(tmp_path, [1, 1, 1, 0, 0, 0, 0, 0])
-    assert [r["fine"] for r in trace] == [1023, 1022, 1021, 1022, 1023, 1024, 1025, 1026]
-    assert [r["vote"] for r in trace] == [1, 1, 1, 0, 0, 0, 0, 0]
-    assert {r["gear"] for r in trace} == {0} and {r["band"] for r in trace} == {22}
-    # votes on the falling edges: 7, 11, 15 ... ns
-    assert [r["t"] for r in trace] == [7.0 + 4 * j for j in range(8)]
-    # the analog side (the vector itself) carries the true code after each vote
+def test_classes_skips_fine_and_trim_known_answer(tmp_path):
+    """K = 4 from count 0, every decision late, no search: window e + 1 is skipped for edges
+    e = 3, 7, 11; the unused decision's edge moves the trim by the period's class I sum (+4 from
+    the first four, +2 after), each class S decision moves fine down one LSB."""
+    trace, outs, _ = _run_top(tmp_path, [1] * 12)
+    assert "".join(r["cls"] for r in trace) == "IIII-SII-SII"
+    assert [r["inj"] for r in trace] == [1, 1, 1, 0] * 3
+    assert [r["trim"] for r in trace] == [128] * 4 + [129] * 4 + [130] * 4
+    assert [r["fine"] for r in trace] == [1024] * 5 + [1023] * 4 + [1022] * 3
+    assert [r["t"] for r in trace] == [7.0 + 4 * j for j in range(12)]
+    assert {r["band"] for r in trace} == {22} and {r["gear"] for r in trace} == {0}
     for r in trace:
-        assert _code_at(outs, int(r["t"] * 1000)) == (1, 22, r["fine"])
+        assert _code_at(outs, int(r["t"] * 1000)) == (r["inj"], r["trim"], 22, r["fine"])
+
+
+def test_early_decisions_move_the_other_way(tmp_path):
+    trace, _, _ = _run_top(tmp_path, [0] * 12)
+    assert trace[-1]["trim"] == 128 - 2 and trace[-1]["fine"] == 1026
+
+
+def test_skip_phase_places_the_first_skip(tmp_path):
+    trace, _, _ = _run_top(tmp_path, [0] * 8, skip_phase=2)
+    assert [r["inj"] for r in trace] == [1, 0, 1, 1, 1, 0, 1, 1]
+    assert "".join(r["cls"] for r in trace) == "II-SII-S"
 
 
 def test_codes_move_only_on_falling_edges_and_never_x(tmp_path):
-    _, outs, _ = _run_top(tmp_path, [1, 0, 1, 1, 0, 0])
-    assert outs[0][0] == 0 and _code_at(outs, 0) == (1, 22, 1024)   # presets from time 0
-    for t, inj, band, fine in outs:
-        assert not re.search(r"[xz]", inj + band + fine)
+    _, outs, _ = _run_top(tmp_path, [1, 0, 1, 1, 0, 0, 1, 1, 1, 0])
+    assert outs[0][0] == 0 and _code_at(outs, 0) == (1, 128, 22, 1024)   # presets from time 0
+    for t, *code in outs:
+        assert not re.search(r"[xz]", "".join(code))
         if t > 0:
             assert t % 4000 == 3000, f"code changed at {t} ps, not on a falling edge"
 
 
 def test_x_from_the_bridge_is_one_edge(tmp_path):
-    """adc_bridge passes x between its thresholds: one falling edge must still be one vote."""
-    trace, _, _ = _run_top(tmp_path, [1, 1, 0], xfall=True)
-    assert [r["fine"] for r in trace] == [1023, 1022, 1023]
+    """adc_bridge passes x between its thresholds: one falling edge must still be one decision."""
+    trace, _, _ = _run_top(tmp_path, [1] * 12, xfall=True)
+    assert "".join(r["cls"] for r in trace) == "IIII-SII-SII"
+    assert trace[-1]["fine"] == 1022
 
 
-def test_tracking_gear_sixteenth_lsb(tmp_path):
-    # From the preset's half LSB: up after 8 early votes (0.5 + 8/16), down after 9 late ones.
-    up, _, _ = _run_top(tmp_path, [0] * 20, acq_cycles=0, shift_trk=4)
-    assert {r["gear"] for r in up} == {1}
-    assert [j for j, r in enumerate(up, 1) if r["fine"] == 1025][0] == 8
-    assert [r["fine"] for r in up][-1] == 1025
-    dn, _, _ = _run_top(tmp_path, [1] * 20, acq_cycles=0, shift_trk=4)
-    assert [j for j, r in enumerate(dn, 1) if r["fine"] == 1023][0] == 9
-    assert [r["fine"] for r in dn][-1] == 1023
+def test_gear_switch_after_acq_s_class_s_decisions(tmp_path):
+    # K = 3: class S at edges 4, 7, 10 ..; two whole LSB from 1024.5, then quarters from 1022.5
+    trace, _, _ = _run_top(tmp_path, [1] * 17, k=3, acq_s=2, shift_trk=2)
+    assert "".join(r["cls"] for r in trace) == "III-SI-SI-SI-SI-S"
+    s_rows = [r for r in trace if r["cls"] == "S"]
+    assert [r["gear"] for r in s_rows] == [0, 0, 1, 1, 1]
+    assert [r["fine"] for r in s_rows] == [1023, 1022, 1022, 1022, 1021]
 
 
-def test_shift_beyond_frac_bits_is_clamped(tmp_path):
-    # k = 7 is clamped to FRAC_W = 6: 1/64 LSB a vote, up after 32 early votes from x.5.
-    up, _, _ = _run_top(tmp_path, [0] * 33, acq_cycles=0, shift_trk=7)
-    assert [j for j, r in enumerate(up, 1) if r["fine"] == 1025][0] == 32
+def test_offset_search_runs_before_tracking(tmp_path):
+    # two search periods (steps 2, 1) on late class I decisions, then the tracking loop joins
+    trace, _, _ = _run_top(tmp_path, [1] * 16, ofs_acq=2)
+    assert [r["trim"] for r in trace[3:6]] == [128, 130, 130]
+    assert [r["trim"] for r in trace[7:10]] == [130, 131, 131]
+    # class S at edges 5, 9, 13: the first comes during the search and is not used
+    assert [r["fine"] for r in trace[:9]] == [1024] * 9
+    assert [(trace[e]["cls"], trace[e]["fine"]) for e in (5, 9, 13)] == [
+        ("S", 1024), ("S", 1023), ("S", 1022)]
 
 
-def test_gear_switch_after_acq_cycles(tmp_path):
-    trace, _, _ = _run_top(tmp_path, [1] * 6, acq_cycles=3, shift_trk=2)
-    assert [r["gear"] for r in trace] == [0, 0, 0, 1, 1, 1]
-    # 3 LSB down, then quarter steps from x.5: x.25, x.0, (x-1).75
-    assert [r["fine"] for r in trace] == [1023, 1022, 1021, 1021, 1021, 1020]
-
-
-@pytest.mark.parametrize("preset,votes,want", [
-    (2047, [0, 0, 0, 1], [2047, 2047, 2047, 2046]),
-    (0, [1, 1, 1, 0], [0, 0, 0, 1]),
+@pytest.mark.parametrize("seed, kw", [
+    (11, dict(k=8, ofs_acq=7, acq_s=6, shift_trk=3, dec_m=2, preset_trim=40, skip_phase=5)),
+    (12, dict(k=5, ofs_acq=1, acq_s=3, shift_acq=1, shift_trk=7, dec_m=4, preset_fine=2045)),
 ])
-def test_rails_saturate(tmp_path, preset, votes, want):
-    trace, _, _ = _run_top(tmp_path, votes, preset_fine=preset)
-    assert [r["fine"] for r in trace] == want
-
-
-def test_decimation_sign_of_sum_and_tie(tmp_path):
-    votes = [1, 1, 1, 0] + [0, 1, 0, 0] + [1, 0, 0, 1]
-    trace, _, _ = _run_top(tmp_path, votes, acq_cycles=0, shift_trk=0, dec_m=4)
-    fine = [r["fine"] for r in trace]
-    assert fine == [1024] * 3 + [1023] + [1023] * 3 + [1024] + [1024] * 4
-
-
-def test_acquisition_gear_takes_every_vote(tmp_path):
-    trace, _, _ = _run_top(tmp_path, [1, 1, 1, 0, 0], acq_cycles=5, dec_m=4)
-    assert [r["fine"] for r in trace] == [1023, 1022, 1021, 1022, 1023]
-
-
-LOAD_TB = """`timescale 1ps / 1ps
-module tbl;
-    logic clk = 1'b1, rst_n = 1'b1, en = 1'b1, load = 1'b0, late = 1'b0;
-    logic [4:0] band; logic [10:0] fine; logic rail, lv, upd; logic signed [7:0] bal;
-    jw_track #(.RESET_BAND(5'd7), .RESET_FINE(11'd500)) u (
-        .clk(clk), .rst_n(rst_n), .en(en), .gear(1'b0), .bb_late(late), .load(load),
-        .preset_band(5'd9), .preset_fine(11'd2047), .cfg_shift_acq(3'd0), .cfg_shift_trk(3'd4),
-        .cfg_dec(4'd0), .band(band), .fine(fine), .fine_rail(rail), .last_vote(lv), .upd(upd),
-        .vote_bal(bal));
-    always #2000 clk = ~clk;
-    task show; $display("TBL band=%0d fine=%0d rail=%0d bal=%0d", band, fine, rail, bal); endtask
-    initial begin
-        #100 rst_n = 1'b0;                            // asynchronous reset
-        #900 show;                                    // in reset
-        rst_n = 1'b1; late = 1'b1;
-        #4000 show;                                   // one late vote: 499
-        load = 1'b1; #4000 show; load = 1'b0;         // presets: 9, 2047, at the rail
-        en = 1'b0; #8000 show;                        // held
-        en = 1'b1; #4000 show;                        // 2046
-        $finish;
-    end
-endmodule
-"""
-
-
-def test_reset_load_and_hold(tmp_path):
-    tb = tmp_path / "tbl.sv"
-    tb.write_text(LOAD_TB)
-    vvp = tmp_path / "tbl.vvp"
-    res = subprocess.run(["iverilog", "-g2012", "-s", "tbl", "-o", str(vvp),
-                          str(cosim.RTL_FILES[0]), str(tb)], capture_output=True, text=True)
-    assert res.returncode == 0 and not res.stderr.strip(), res.stderr
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True).stdout
-    rows = re.findall(r"TBL band=(\d+) fine=(\d+) rail=(\d) bal=(-?\d+)", out)
-    assert rows == [("7", "500", "0", "0"), ("7", "499", "0", "1"), ("9", "2047", "1", "0"),
-                    ("9", "2047", "1", "0"), ("9", "2046", "0", "1")]
+def test_twin_matches_loop_top(tmp_path, seed, kw):
+    """Seeded random decisions through jw_loop_top in Icarus give the twin's trace, row by row,
+    and the analog side holds the twin's codes through every window."""
+    rng = np.random.default_rng(seed)
+    votes = [int(v) for v in (rng.random(300) < np.repeat(rng.random(10), 30))]
+    trace, outs, _ = _run_top(tmp_path, votes, **kw)
+    cfg = TOP | kw
+    twin = LoopTop(cfg["preset_band"], cfg["preset_fine"], cfg["acq_s"], cfg["shift_acq"],
+                   cfg["shift_trk"], cfg["dec_m"], cfg["preset_trim"], cfg["skip_phase"],
+                   cfg["k"], cfg["ofs_acq"])
+    rows = [twin.cycle(b) for b in [0] + votes]
+    assert rows[0] is None and len(trace) == len(votes)
+    for j, (got, want) in enumerate(zip(trace, rows[1:])):
+        assert {key: got[key] for key in want} == want, j
+        t_window = int(got["t"] * 1000) + 2100                 # the next window's UP edge
+        assert _code_at(outs, t_window) == (want["inj"], want["trim"], want["band"], want["fine"])
+    assert len({r["trim"] for r in trace}) > 3 and {r["cls"] for r in trace} == {"S", "I", "-"}
 
 
 # ---------------------------------------------------------------- read_trace
 
 def test_read_trace_known_and_garbled():
-    rows = cosim.read_trace("x\nJWTRACE t=7.023 vote=1 band=16 fine=1023 gear=0\n"
-                            "JWCODE t=7.023 band=16 fine=1023\n"
-                            "JWTRACE t=11.023 vote=0 band=3 fine=2047 gear=1\n")
-    assert rows == [dict(t=7.023, vote=1, band=16, fine=1023, gear=0),
-                    dict(t=11.023, vote=0, band=3, fine=2047, gear=1)]
-    with pytest.raises(cosim.CosimError):
-        cosim.read_trace("JWTRACE t=7.0 vote=2 band=16 fine=1023 gear=0\n")
-    with pytest.raises(cosim.CosimError):
-        cosim.read_trace("JWTRACE t=7.0 vote=1 band=16 gear=0\n")
+    rows = cosim.read_trace(
+        "x\nJWTRACE t=7.023 vote=1 cls=I band=16 fine=1023 trim=128 inj=1 gear=0\n"
+        "JWCODE t=7.023 band=16 fine=1023 trim=128 inj=1\n"
+        "JWTRACE t=11.023 vote=0 cls=- band=3 fine=2047 trim=0 inj=0 gear=1\n")
+    assert rows == [dict(t=7.023, vote=1, cls="I", band=16, fine=1023, trim=128, inj=1, gear=0),
+                    dict(t=11.023, vote=0, cls="-", band=3, fine=2047, trim=0, inj=0, gear=1)]
+    for bad in ("JWTRACE t=7.0 vote=2 cls=I band=16 fine=1023 trim=1 inj=1 gear=0\n",
+                "JWTRACE t=7.0 vote=1 cls=I band=16 trim=1 inj=1 gear=0\n",
+                "JWTRACE t=7.0 vote=1 cls=X band=16 fine=1023 trim=1 inj=1 gear=0\n",
+                "JWTRACE t=7.0 vote=1 band=16 fine=1023 gear=0\n"):
+        with pytest.raises(cosim.CosimError):
+            cosim.read_trace(bad)
 
 
 # ---------------------------------------------------------------- the bridge in ngspice
 
 def test_ngspice_nodes_carry_the_true_code(tmp_path):
-    """14 ns on transistors (tt): two late votes take fine 1024 -> 1022, band 22 is held."""
+    """18 ns on transistors (tt), K = 3 from count 2, no search: the first decision (late, class I)
+    sets a skip for the next window, whose edge moves the trim 128 -> 129; the class S decision
+    after it takes fine 1024 -> 1023; band 22 is held."""
     pdk = os.environ.get("PDK_ROOT", "")
     assert shutil.which("ngspice"), "ngspice not installed"
     run = tmp_path
     assert str(run) == str(run).lower()
-    vvp = cosim.compile(run, 22, 1024, 100)
+    vvp = cosim.compile(run, 22, 1024, 100, k=3, skip_phase=2, ofs_acq=0)
     (run / "kit.sp").write_text(kit.cells_text([cosim.INV_IN, cosim.INV_OUT]))
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                     f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
-    body = "\n".join(cosim.lines(vvp, "clk", "bb", BAND, FINE, "injen", "vdd", "0"))
-    probes = " ".join(f"v({n})" for n in ["injen"] + BAND + FINE)
+    body = "\n".join(cosim.lines(vvp, "clk", "bb", BAND, FINE, "injen", "vdd", "0",
+                                 trim_nodes=TRIM))
+    names = ["injen"] + TRIM + BAND + FINE
+    probes = " ".join(f"v({n})" for n in names)
     (run / "t.cir").write_text(f"""* cosim bridge check
 .include {pdk}/asap7/models/ngspice/7nm_TT.pm
 .include {run}/kit.sp
@@ -365,7 +370,7 @@ Xb1 0 vdd bbs bbb INVx2_ASAP7_75t_SL
 Xb2 0 vdd bbb bb INVx2_ASAP7_75t_SL
 {body}
 .control
-tran 1p 14n 0 5p
+tran 1p 18n 0 5p
 wrdata {run}/v.txt {probes}
 quit
 .endc
@@ -376,16 +381,19 @@ quit
     log = res.stdout + res.stderr
     assert res.returncode == 0 and "error" not in log.lower(), log[-2000:]
     trace = cosim.read_trace(log)
-    assert [r["fine"] for r in trace] == [1023, 1022]
+    assert [(r["cls"], r["fine"], r["trim"], r["inj"]) for r in trace] == [
+        ("I", 1024, 128, 0), ("-", 1024, 129, 1), ("S", 1023, 129, 1)]
     rows = [list(map(float, ln.split())) for ln in (run / "v.txt").read_text().splitlines()]
-    names = ["injen"] + BAND + FINE
 
     def code_at(t):
         row = min(rows, key=lambda r: abs(r[0] - t))
         vals = {n: row[2 * i + 1] > 0.35 for i, n in enumerate(names)}
+        trim = sum(vals[f"nt{i}"] << i for i in range(8))
         band = sum(vals[f"nb{i}"] << i for i in range(5))
         fine = sum(vals[f"nf{i}"] << i for i in range(11))
-        return vals["injen"], band, fine
+        return vals["injen"], trim, band, fine
 
-    assert code_at(6e-9) == (True, 22, 1024)
-    assert code_at(13.5e-9) == (True, 22, 1022)
+    assert code_at(6e-9) == (True, 128, 22, 1024)
+    assert code_at(9.5e-9) == (False, 128, 22, 1024)
+    assert code_at(13.5e-9) == (True, 129, 22, 1024)
+    assert code_at(17.5e-9) == (True, 129, 22, 1023)

@@ -1,77 +1,19 @@
-"""model/jw_loop.py: the jw_track twin against Icarus, Adler's locking time, the loop's sign.
+"""model/jw_loop.py: the first filter's twin, Adler's locking time, the loop's sign.
 
-The twin cases compile small test tops with iverilog in pytest's tmp folder; a missing iverilog or
-vvp fails these tests.
+The skip-referenced filter's twin is checked against its RTL in test_track.py.
 """
 
 import math
 import random
-import re
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-REPO = Path(__file__).resolve().parents[2]
 from model import jw_loop as m
-from benches import cosim
 from benches import measure
 
 NULL = 1024
 
-
-def _tools():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed: the twin cannot be checked against the RTL")
-
-
-def _iverilog(tmp_path, top, sources):
-    vvp = tmp_path / f"{top}.vvp"
-    res = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(vvp), *map(str, sources)],
-                         capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0 and not (res.stdout + res.stderr).strip(), res.stderr
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    return run.stdout
-
-
-# ---------------------------------------------------------------- jw_track alone
-
-TRACK_TB = """`timescale 1ps / 1ps
-module tb_track;
-    logic clk = 1'b0, rst_n = 1'b0, en = 1'b0, gear = 1'b0, bb_late = 1'b0, load = 1'b0;
-    logic [4:0] pband = '0;
-    logic [10:0] pfine = '0;
-    logic [2:0] sa = '0, st = '0;
-    logic [3:0] dec = '0;
-    logic [4:0] band;
-    logic [10:0] fine;
-    logic rail, last, upd;
-    logic signed [7:0] bal;
-    jw_track #(.RESET_BAND(5'd{rb}), .RESET_FINE(11'd{rf})) dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .gear(gear), .bb_late(bb_late), .load(load),
-        .preset_band(pband), .preset_fine(pfine), .cfg_shift_acq(sa), .cfg_shift_trk(st),
-        .cfg_dec(dec), .band(band), .fine(fine), .fine_rail(rail), .last_vote(last), .upd(upd),
-        .vote_bal(bal));
-    task automatic cyc(input logic r, e, g, b, l, input logic [4:0] pb, input logic [10:0] pf,
-                       input logic [2:0] a, t, input logic [3:0] d);
-        {{rst_n, en, gear, bb_late, load, pband, pfine, sa, st, dec}} = {{r, e, g, b, l, pb, pf, a, t, d}};
-        #1000 clk = 1'b1;
-        #2000 clk = 1'b0;
-        #500 $display("TRK band=%0d fine=%0d rail=%0d last=%0d upd=%0d bal=%0d",
-                      band, fine, rail, last, upd, bal);
-        #500;
-    endtask
-    initial begin
-{body}
-        $finish;
-    end
-endmodule
-"""
 
 FIELDS = ("rst_n", "en", "gear", "bb", "load", "pband", "pfine", "sa", "st", "dec")
 
@@ -99,17 +41,6 @@ def _twin_track(rows, rb, rf):
         o = tw.outputs()
         got.append((o["band"], o["fine"], o["fine_rail"], o["last_vote"], o["upd"],
                     o["vote_bal"]))
-    return got
-
-
-def _rtl_track(tmp_path, rows, rb, rf):
-    body = "\n".join("        cyc(" + ", ".join(str(s[f]) for f in FIELDS) + ");" for s in rows)
-    tb = tmp_path / "tb_track.sv"
-    tb.write_text(TRACK_TB.format(rb=rb, rf=rf, body=body))
-    text = _iverilog(tmp_path, "tb_track", [cosim.RTL_FILES[0], tb])
-    rx = re.compile(r"^TRK band=(\d+) fine=(\d+) rail=(\d) last=(\d) upd=(\d) bal=(-?\d+)$", re.M)
-    got = [tuple(int(x) for x in mm.groups()) for mm in rx.finditer(text)]
-    assert len(got) == len(rows), text
     return got
 
 
@@ -146,16 +77,6 @@ def _cases():
     return cases
 
 
-@pytest.mark.parametrize("name", list(_cases()))
-def test_twin_matches_jw_track(tmp_path, name):
-    _tools()
-    rows, rb, rf = _cases()[name]
-    rtl = _rtl_track(tmp_path, rows, rb, rf)
-    twin = _twin_track(rows, rb, rf)
-    for i, (a, b) in enumerate(zip(rtl, twin)):
-        assert a == b, f"{name}: edge {i}: RTL {a} twin {b} (band fine rail last upd bal)"
-
-
 def test_twin_known_answers():
     """Hand-worked sequences, so that a twin and RTL that agree on a wrong rule are still caught."""
     rows, rb, rf = _cases()["acq_down"]
@@ -177,62 +98,6 @@ def test_twin_known_answers():
     tw = m.JwTrack(reset_fine=1024)
     accs = [tw.negedge(1, gear=1, shift_trk=2, dec=3) and tw.acc for _ in rows]
     assert accs == [1024 * 64 + 32] * 3 + [1024 * 64 + 16] * 4 + [1024 * 64]
-
-
-# ---------------------------------------------------------------- jw_loop_top: the timing convention
-
-TOP_TB = """`timescale 1ps / 1ps
-module tb_top;
-    logic [1:0]  din_n = 2'b11;                 // ~{{bb_late, clk_ref}}
-    logic [16:0] dout;
-    jw_loop_top dut (.dig_in_n(din_n), .dig_out(dout));
-    localparam int N = {n};
-    localparam logic [N-1:0] LATE = {late};
-    always @(dout) $display("TBOUT t=%0t fine=%0d", $time, dout[10:0]);
-    initial begin
-        for (int i = 0; i < N; i++) begin
-            #1000 din_n[0] = 1'b0;              // clk_ref rises at 1 ns + 4 ns i (cycle i)
-            #1000 din_n[1] = ~LATE[i];          // bb_late of cycle i
-            #1000 din_n[0] = 1'b1;              // clk_ref falls at 3 ns + 4 ns i
-            #1000;
-        end
-        $finish;
-    end
-endmodule
-"""
-
-
-def _rtl_top(tmp_path, bb, preset_fine, acq, shift_acq, shift_trk, dec_m):
-    cfg = cosim.write_config(tmp_path, 16, preset_fine, acq, shift_acq, shift_trk, dec_m)
-    bits = "".join(str(int(b)) for b in reversed(bb))
-    tb = tmp_path / "tb_top.sv"
-    tb.write_text(TOP_TB.format(n=len(bb), late=f"{len(bb)}'b{bits}"))
-    text = _iverilog(tmp_path, "tb_top", [cfg, *cosim.RTL_FILES, tb])
-    codes = [(int(a), int(b)) for a, b in re.findall(r"^TBOUT t=(\d+) fine=(\d+)$", text, re.M)]
-    return cosim.read_trace(text), codes
-
-
-@pytest.mark.parametrize("beta,acq,trk,sa,st,dec_m,phi0", [
-    (0.7, 12, 8, 0, 3, 1, 0.25),
-    (0.5, 8, 16, 1, 4, 2, -0.25),
-])
-def test_twin_matches_loop_top(tmp_path, beta, acq, trk, sa, st, dec_m, phi0):
-    """A closed-loop run's votes through jw_loop_top in Icarus give the model's codes, gears and
-    window codes cycle by cycle (reset until the second rising edge, codes on the falling edge)."""
-    _tools()
-    r = m.run(NULL + 8, NULL, phi0, acq, trk, shift_acq=sa, shift_trk=st, dec_m=dec_m, beta=beta)
-    trace, codes = _rtl_top(tmp_path, r.bb, NULL + 8, acq, sa, st, dec_m)
-    k_vote = np.flatnonzero(r.voted)
-    assert k_vote[0] == 1 and len(trace) == len(k_vote) == r.phi.size - 1
-    for row, k in zip(trace, k_vote):
-        assert abs(row["t"] - (3.0 + 4.0 * k)) < 1e-6                    # falling edge of cycle k
-        assert (row["vote"], row["fine"], row["gear"]) == (r.bb[k], r.fine[k], r.gear[k]), k
-    assert [t["gear"] for t in trace] == [0] * acq + [1] * (len(trace) - acq)
-    for k in range(r.phi.size):                                          # code in window k
-        t_win = 1000 + 4000 * k + 100
-        held = [f for t, f in codes if t <= t_win][-1]
-        assert held == r.fine_win[k], k
-    assert len({f for _, f in codes}) > 3                                # the codes did move
 
 
 # ---------------------------------------------------------------- Adler

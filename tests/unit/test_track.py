@@ -274,3 +274,20 @@ def test_twin_refuses_bad_inputs():
         twin.negedge(True)
     with pytest.raises(TrackError):
         Track(k=8, reset_skip=8)
+
+
+@pytest.mark.parametrize("target", [100.0, 100.3, 100.5, 100.8])
+def test_trim_limit_cycle_does_not_bias_class_s(target):
+    """A fixed sampler offset (the class I balance at a trim of target, white noise of half a
+    step): the trim that the class S decisions meet averages within a quarter step of target."""
+    rng = np.random.default_rng(5)
+    twin = Track(k=8, reset_trim=90, reset_ofs_acq=0, reset_inj=1)
+    met = []
+    for _ in range(8 * 2000):
+        late = int(twin.trim + rng.normal(0.0, 0.5) < target)
+        trim = twin.trim
+        twin.negedge(late, trk_en=0)
+        if twin.cls == "S":
+            met.append(trim)
+    met = np.array(met[100:])
+    assert abs(met.mean() - target) < 0.25, met.mean()

@@ -4,7 +4,9 @@ import sys
 
 import numpy as np
 
-from model import jw_loop
+from model.bandwidth import track_bw_mhz
+from model.fit import WAKE_KEYS, Model, ModelError
+from model.relock import relock_ns, relock_sweep
 
 from . import measure
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
@@ -715,7 +717,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         "prc_ui": [float(v) for v in detector["table"]], "beta": detector["beta"], "lsb_ppm": lsb * 1e6,
         "band_step_lsb": abs(step["freq"] - null["f_null_hz"]) / abs(null["slope_hz_per_code"]),
         "sampler_offset_ui": detector["delta"] / t_out,
-        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in jw_loop.WAKE_KEYS}}
+        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in WAKE_KEYS}}
     near = [row for row in rows if abs(row["phi"] - detector["zero"]) <= BALANCE_SPAN_UI]
     figures = {
         "band": band, "fine_null": fine, "f_null_ghz": null["f_null_hz"] / 1e9, "fine_lsb_ppm": lsb * 1e6,
@@ -754,11 +756,11 @@ def blocks_mode():
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
-        model = jw_loop.Model.fit(params)
-        sweep = jw_loop.relock_sweep(model)
-        relock = jw_loop.relock_ns(model, sweep)
-        bandwidth = jw_loop.track_bw_mhz(model)
-    except (jw_loop.ModelError, measure.NotSettled) as error:
+        model = Model.fit(params)
+        sweep = relock_sweep(model)
+        relock = relock_ns(model, sweep)
+        bandwidth = track_bw_mhz(model)
+    except (ModelError, measure.NotSettled) as error:
         raise BenchError(f"model: {error}") from None
     measure.print_figure("relock_ns", relock)
     measure.print_figure("relock_worst_error_deg", sweep.worst[1])

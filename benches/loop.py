@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import jw_loop
+from model import fit, step, window
 
 from . import blocks, cosim, measure
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, NULL_AGREEMENT_LSB, PHASE_NODES,
@@ -314,11 +314,11 @@ def settling_run(model, preset):
     """The two-run form's behavioural settling: the loop fitted at this corner (phase response,
     tuning, sampler balance) with the filter's twin, from the preset code and a 90 degree error
     against the zero-work point, through the lock run's gears and cycles."""
-    r = jw_loop.run(preset, model.null, model.prc.zero + PHASE_ERROR_DEG / 360, ACQ_CYCLES, TRACK_CYCLES,
-                    shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK, dec_m=DEC_TRK, prc=model.prc, lsb=model.lsb,
-                    offset=-model.balance_ui, n=model.n, fref=model.fref, band=model.band,
-                    extra_cycles=MEAS_CYCLES, f0=model.f_null)
-    locked, reasons = jw_loop.lock(r, ACQ_CYCLES + TRACK_CYCLES)
+    r = window.run(preset, model.null, model.prc.zero + PHASE_ERROR_DEG / 360, ACQ_CYCLES, TRACK_CYCLES,
+                   shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK, dec_m=DEC_TRK, prc=model.prc, lsb=model.lsb,
+                   offset=-model.balance_ui, n=model.n, fref=model.fref, band=model.band,
+                   extra_cycles=MEAS_CYCLES, f0=model.f_null)
+    locked, reasons = window.lock(r, ACQ_CYCLES + TRACK_CYCLES)
     fines = r.fine[-MEAS_CYCLES:]
     return locked, reasons, {"model_fine_min": int(fines.min()), "model_fine_max": int(fines.max()),
                              "model_votes_late": int(r.bb[-MEAS_CYCLES:].sum())}
@@ -330,7 +330,7 @@ def in_lock_checks(frozen, model, n):
     phase the way the model does, towards a settled shift (the injection's correction)."""
     phis, counts = frozen["phis"], np.asarray(frozen["counts"])[IN_LOCK_FROM:]
     shift = np.array(phis[STEP_PHASE_CYCLES:]) - phis[STEP_PHASE_CYCLES]
-    want = jw_loop.freq_step_shift_ui(model, STEP_LSB)
+    want = step.freq_step_shift_ui(model, STEP_LSB)
     reasons = []
     if len(counts) < 10 or np.any(counts != n):
         reasons.append(f"transistor cycles in lock hold {sorted(set(int(c) for c in counts))} phase-0 periods, "
@@ -389,8 +389,8 @@ def loop_mode():
         for name in ("beta", "delta_ps", "code_offset_lsb"):
             measure.print_figure(f"blocks_{name}", block_figures[name])
         try:
-            model = jw_loop.Model.fit(params)
-        except jw_loop.ModelError as error:
+            model = fit.Model.fit(params)
+        except fit.ModelError as error:
             raise BenchError(f"model: {error}") from None
     else:
         print(f"note: the model comparison runs at N = {N_DIV} only")
@@ -402,9 +402,9 @@ def loop_mode():
         frozen = runs[1]
         phis = frozen["phis"]
         fig.update({"phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
-                    "phase_step_err_pct": jw_loop.phase_step_err_pct(model, phis[0], phis[:STEP_PHASE_CYCLES]),
-                    "freq_step_err_pct": jw_loop.freq_step_err_pct(model, phis[STEP_PHASE_CYCLES], STEP_LSB,
-                                                                   phis[STEP_PHASE_CYCLES:]),
+                    "phase_step_err_pct": step.phase_step_err_pct(model, phis[0], phis[:STEP_PHASE_CYCLES]),
+                    "freq_step_err_pct": step.freq_step_err_pct(model, phis[STEP_PHASE_CYCLES], STEP_LSB,
+                                                                phis[STEP_PHASE_CYCLES:]),
                     "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12})
     if form == "two-run":
         model_locked, reasons, settled = settling_run(model, preset)

@@ -1,4 +1,4 @@
-"""model/jw_loop.py: the jw_track twin against Icarus, Adler's locking time, the loop's sign.
+"""The loop model: the jw_track twin against Icarus, Adler's locking time, the loop's sign.
 
 The twin cases compile small test tops with iverilog in pytest's tmp folder; a missing iverilog or
 vvp fails these tests.

@@ -6,6 +6,8 @@ from collections.abc import Mapping
 import numpy as np
 
 from .common import ModelError, _int, _keys, _real
+from .detector import KEYS as DETECTOR_KEYS
+from .detector import Detector
 from .prc import FittedPrc
 from .tuning import Tuning
 
@@ -80,11 +82,17 @@ class Model:
     wake: WakeCourse
     divider: Mapping
     edges: Mapping
+    sampler: Detector | None = None
 
     @classmethod
     def fit(cls, params):
-        """The model from the blocks bench's parameters (keys PARAM_KEYS, wake's WAKE_KEYS)."""
-        _keys("params", params, PARAM_KEYS)
+        """The model from the blocks bench's parameters (keys PARAM_KEYS, wake's WAKE_KEYS, and the
+        detector's DETECTOR_KEYS, all three or none)."""
+        given = [key for key in DETECTOR_KEYS if isinstance(params, Mapping) and key in params]
+        _keys("params", params, PARAM_KEYS + tuple(given))
+        if given and len(given) < len(DETECTOR_KEYS):
+            missing = [key for key in DETECTOR_KEYS if key not in given]
+            raise ModelError(f"params: missing {', '.join(missing)} (the skip-referenced detector)")
         n = _int("n_div", params["n_div"], 12, 16)
         fref = _real("fref_hz", params["fref_hz"], 1e6, 1e10)
         # a null more than 1 % off N fref is beyond any hold range: not a null
@@ -95,17 +103,20 @@ class Model:
         for key in ("divider", "edges"):
             if not isinstance(params[key], Mapping):
                 raise ModelError(f"{key} must be a dict, got {type(params[key]).__name__}")
+        prc = FittedPrc(params["prc_ui"], params["beta"])
+        offset = _real("sampler_offset_ui", params["sampler_offset_ui"], -0.25, 0.25)
+        sampler = Detector.fit(params, prc.zero + offset, 1.0 / (n * fref)) if given else None
         return cls(n=n, fref=fref,
                    band=_int("band", params["band"], 0, 31),
                    null=_int("null_fine", params["null_fine"], 0, 2047),
                    f_null=f_null,
-                   prc=FittedPrc(params["prc_ui"], params["beta"]),
+                   prc=prc,
                    lsb=_real("lsb_ppm", params["lsb_ppm"], 0.1, 1e4) * 1e-6,
                    band_step_lsb=band_step,
-                   sampler_offset_ui=_real("sampler_offset_ui", params["sampler_offset_ui"],
-                                           -0.25, 0.25),
+                   sampler_offset_ui=offset,
                    wake=WakeCourse.fit(params["wake"]),
-                   divider=params["divider"], edges=params["edges"])
+                   divider=params["divider"], edges=params["edges"],
+                   sampler=sampler)
 
     @property
     def beta(self):
@@ -131,6 +142,14 @@ class Model:
     def balance_ui(self):
         """The sampler's balance on the phase axis: bb_late = 1 above it."""
         return self.prc.zero + self.sampler_offset_ui
+
+    @property
+    def detector(self):
+        """The skip-referenced sampler; ModelError when the parameters did not give it."""
+        if self.sampler is None:
+            raise ModelError(f"params: missing {', '.join(DETECTOR_KEYS)} (the skip-referenced "
+                             f"detector)")
+        return self.sampler
 
     def step(self, phi, slip):
         """phi[k+1] = phi[k] + slip - PRC(phi[k])"""

@@ -1,6 +1,7 @@
 """Relock after wake: the phase map from each start error with the codes held."""
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -8,6 +9,7 @@ import numpy as np
 from benches import measure
 
 from .common import LOCK_CYCLES, ModelError, _wrap
+from .window import SKIP_PERIOD
 
 SETTLE_TOL_S = 5e-12
 RELOCK_SPAN_DEG = 170.0
@@ -15,19 +17,39 @@ RELOCK_STEP_DEG = 0.05  # 0.035 ps at 4 GHz
 RELOCK_TAIL_CYCLES = 2000
 
 
-def relock_cycles(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
+@functools.lru_cache(maxsize=8)
+def wake_injections(cycles, blanking_cycles=None, k=SKIP_PERIOD):
+    """The injection enable of windows 0 .. cycles-1 after wake, from the logic's twin: both loops
+    are off for the blanking (None: the whole run), so no window is skipped then, and the tracking
+    loop runs after it."""
+    from .track import Track
+
+    blanking = cycles if blanking_cycles is None else blanking_cycles
+    track = Track(k=k, reset_inj=1)
+    out = np.empty(cycles, bool)
+    for index in range(cycles):
+        out[index] = track.inj_en
+        running = int(index >= blanking)
+        track.negedge(0, inj_on=1, trk_en=running, ofs_en=running)
+    out.flags.writeable = False
+    return out
+
+
+def relock_cycles(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES, blanking_cycles=None):
     """Reference cycles from release until phase 0 stays within 5 ps of its settled phase, for each
     wake error (UI against the settled phase); inf where it is still outside near the run's end.
 
     Tracking is blanked after wake, so the codes hold at the null and the ring runs at the held
     code's frequency times (1 + e(t)), e the supply's recovery. Window 0 is the first after release.
+    The windows inject as the logic sets them (wake_injections): every window during the blanking,
+    which covers the whole run unless blanking_cycles is given.
     Phase 0 is checked before each window (phi[k]) and after it (phi[k] - PRC(phi[k])); in between,
     the ring drifts from one to the other.
     """
-    return _relock(model, errors_ui, tail_cycles)[0]
+    return _relock(model, errors_ui, tail_cycles, blanking_cycles)[0]
 
 
-def _relock(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
+def _relock(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES, blanking_cycles=None):
     """relock_cycles, and the whole cycles each start gains or loses on its way to the settled phase."""
     errors = np.atleast_1d(np.asarray(errors_ui, dtype=float))
     t_ref_ns = model.t_ref_ns
@@ -41,12 +63,14 @@ def _relock(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES):
     after = before - final_slip
     tol = SETTLE_TOL_S / model.ui_s
 
+    injected = wake_injections(cycles, blanking_cycles)
     phi = before + errors
     last_out = np.full(errors.shape, -1)
     for k in range(cycles):
-        corrected = model.step(phi, 0.0)
+        corrected = model.step(phi, 0.0) if injected[k] else phi
         last_out = np.where(np.abs(_wrap(phi - before)) > tol, 2 * k, last_out)
-        last_out = np.where(np.abs(_wrap(corrected - after)) > tol, 2 * k + 1, last_out)
+        if injected[k]:
+            last_out = np.where(np.abs(_wrap(corrected - after)) > tol, 2 * k + 1, last_out)
         phi = corrected + slip[k]
     # outside before window k: settled from just after it; outside after it: from window k + 1
     settled = -(-last_out // 2)

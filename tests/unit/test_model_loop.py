@@ -1,4 +1,4 @@
-"""model/jw_loop.py: the first filter's twin, Adler's locking time, the loop's sign.
+"""The loop model: the first filter's twin, Adler's locking time, the loop's sign.
 
 The skip-referenced filter's twin is checked against its RTL in test_track.py.
 """

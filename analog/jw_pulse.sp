@@ -14,14 +14,17 @@
 *          jw_inj load), then a jw_tap, the copy of the tap through which the sampler sees stage 3.
 *          The sampler's own input buffers cancel its aperture, so it balances where the ring's
 *          stage 3 crosses one gate chain after d0, with stage 0 falling at the window's boundary.
+*          The copy misses that point by a few ps, so T0..T7 trim SCLK later by about 0.07 ps a
+*          code through gate loads on SXB. The copy's two always-on stack devices are wider than
+*          DNB's, which takes out the delay the trim adds at code 0: code 0 gives the copy's delay.
 *   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
 * On REF's falling edge the taps fall in the same order, so no window opens. The NAND3 and
 * NOR3 inputs are 12 fins each and dummies even out the tap loads, so that the taps keep
 * equal delays. F0..F2 are not used: on the ring they act on stage 0 alone, so on a
 * two-stage replica they would be worth 1/4 of an LSB.
-*.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O
+*.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I T0:I T1:I T2:I T3:I T4:I T5:I T6:I T7:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O
 .subckt jw_pulse VDD VSS VDDP REF EN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
-+ UP DN UPB DNB SCLK REL
++ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL
 * --- input split: RB = !REF (one inverter), RT = REF (two), into the shaping stage (crossed, so
 * SHP rises and R0P falls on REF's rising edge)
 Nrbn  RB   REF  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: RB = !REF drives the shaper's INN (3.4 fF) alone
@@ -180,8 +183,8 @@ Nebn3 DNB  EXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: as DN's
 Nebp3 DNB  EXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
 * --- SCLK: d0 through the same NOR3, inverters, driver and load as DNB's fall at d1
 Nsap1 SX   D0B  SX1  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ as Neap1: D0B takes D1B's place in the stack
-Nsap2 SX1  VSS  SX2  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ as Neap2: D2 is low while the boundary passes
-Nsap3 SX2  VSS  VDD  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ as Neap3: ENB is low while injection is on
+Nsap2 SX1  VSS  SX2  VDD  pmos_slvt l=20n nfin=72 delvtrand=0 $ Neap2's place, always on: 72 fins take out the trim's base delay
+Nsap3 SX2  VSS  VDD  VDD  pmos_slvt l=20n nfin=72 delvtrand=0 $ Neap3's place, always on: as Nsap2
 Nsan1 SX   D0B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean1
 Nsan2 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean2: off, its drain load kept
 Nsan3 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean3: off, its drain load kept
@@ -195,6 +198,132 @@ Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ as Nebp3
 * pins tied off as on stages 1-3. Its outputs sit at VSS, so the copy drives no injection current.
 Xsl VSS VSS VSS VSS VDD SY VSS jw_inj
 Xts VDD VSS SY SCLK jw_tap
+* --- SCLK trim: PMOS gate loads on SXB, each with source and drain on a line that sits at VDD
+* while its bit is on (the gate's channel then inverts as SXB rises) and at VSS while it is off.
+* T0..T4 are binary; T5..T7 switch seven equal 32-fin segments through a thermometer decode, so
+* that a carry at a multiple of 32 never trades one large device for many small ones.
+Ntb0n TB0 T0 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T0 inverted, 1 fin
+Ntb0p TB0 T0 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntl0n TL0 TB0 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ line TL0: 1 fin, the smallest, for 1 load fin
+Ntl0p TL0 TB0 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntb1n TB1 T1 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T1 inverted, 1 fin
+Ntb1p TB1 T1 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntl1n TL1 TB1 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ line TL1: 1 fin(s) for 2 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl1p TL1 TB1 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntb2n TB2 T2 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T2 inverted, 1 fin
+Ntb2p TB2 T2 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntl2n TL2 TB2 VSS VSS nmos_slvt l=20n nfin=2 delvtrand=0 $ line TL2: 2 fin(s) for 4 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl2p TL2 TB2 VDD VDD pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to the NMOS
+Ntb3n TB3 T3 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T3 inverted, 1 fin
+Ntb3p TB3 T3 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntl3n TL3 TB3 VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ line TL3: 4 fin(s) for 8 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl3p TL3 TB3 VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
+Ntb4n TB4 T4 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T4 inverted, 1 fin
+Ntb4p TB4 T4 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
+Ntl4n TL4 TB4 VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ line TL4: 8 fin(s) for 16 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl4p TL4 TB4 VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to the NMOS
+* segment 0 (NOR3): Q0B low from code 32
+Nq0a Q0B T5 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq0b Q0B T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq0c Q0B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq0d Q0B T5 Q0X1 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq0e Q0X1 T6 Q0X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq0f Q0X2 T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts0n TS0 Q0B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts0p TS0 Q0B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 1 (NOR2): Q1B low from code 64
+Nq1a Q1B T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq1b Q1B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq1c Q1B T6 Q1X1 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq1d Q1X1 T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts1n TS1 Q1B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts1p TS1 Q1B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 2 (AOI21): Q2B low from code 96
+Nq2a Q2B T5 Q2X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq2b Q2X1 T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq2c Q2B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq2d Q2B T7 Q2X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq2e Q2X2 T5 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq2f Q2X2 T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts2n TS2 Q2B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts2p TS2 Q2B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 3: Q3B low from code 128
+Nq3n Q3B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq3p Q3B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts3n TS3 Q3B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts3p TS3 Q3B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 4 (OAI21): Q4B low from code 160
+Nq4a Q4B T7 Q4X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq4b Q4X1 T5 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq4c Q4X1 T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq4d Q4B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq4e Q4B T5 Q4X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq4f Q4X2 T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts4n TS4 Q4B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts4p TS4 Q4B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 5 (NAND2): Q5B low from code 192
+Nq5a Q5B T6 Q5X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq5b Q5X1 T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq5c Q5B T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq5d Q5B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts5n TS5 Q5B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts5p TS5 Q5B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* segment 6 (NAND3): Q6B low from code 224
+Nq6a Q6B T5 Q6X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq6b Q6X1 T6 Q6X2 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq6c Q6X2 T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq6d Q6B T5 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq6e Q6B T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nq6f Q6B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
+Nts6n TS6 Q6B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts6p TS6 Q6B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
+* loads: only SCLK's copy drives SXB
+Nlt0 TL0 SXB TL0 VDD pmos_slvt l=80n nfin=1 delvtrand=0 $ bit 0: 1 fin at 4x L (0.07 ps at tt); 4x L quadruples the on load while the off load, the bank's base delay, grows far less
+Nlt1 TL1 SXB TL1 VDD pmos_slvt l=80n nfin=2 delvtrand=0 $ bit 1: 2 fin(s) at 4x L, one fin a code
+Nlt2 TL2 SXB TL2 VDD pmos_slvt l=80n nfin=4 delvtrand=0 $ bit 2: 4 fin(s) at 4x L, one fin a code
+Nlt3 TL3 SXB TL3 VDD pmos_slvt l=80n nfin=8 delvtrand=0 $ bit 3: 8 fin(s) at 4x L, one fin a code
+Nlt4 TL4 SXB TL4 VDD pmos_slvt l=80n nfin=16 delvtrand=0 $ bit 4: 16 fin(s) at 4x L, one fin a code
+Nls0 TS0 SXB TS0 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls1 TS1 SXB TS1 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls2 TS2 SXB TS2 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls3 TS3 SXB TS3 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls4 TS4 SXB TS4 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls5 TS5 SXB TS5 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Nls6 TS6 SXB TS6 VDD pmos_slvt l=80n nfin=32 delvtrand=0 $ segment: 32 fins at 4x L, one device a segment so every segment matches
+Cw_tb0 TB0 VSS {0.15f*wire*cscale}
+Cw_tl0 TL0 VSS {0.15f*wire*cscale}
+Cw_tb1 TB1 VSS {0.15f*wire*cscale}
+Cw_tl1 TL1 VSS {0.15f*wire*cscale}
+Cw_tb2 TB2 VSS {0.15f*wire*cscale}
+Cw_tl2 TL2 VSS {0.15f*wire*cscale}
+Cw_tb3 TB3 VSS {0.15f*wire*cscale}
+Cw_tl3 TL3 VSS {0.15f*wire*cscale}
+Cw_tb4 TB4 VSS {0.15f*wire*cscale}
+Cw_tl4 TL4 VSS {0.15f*wire*cscale}
+Cw_q0b Q0B VSS {0.15f*wire*cscale}
+Cw_q0x1 Q0X1 VSS {0.15f*wire*cscale}
+Cw_q0x2 Q0X2 VSS {0.15f*wire*cscale}
+Cw_ts0 TS0 VSS {0.15f*wire*cscale}
+Cw_q1b Q1B VSS {0.15f*wire*cscale}
+Cw_q1x1 Q1X1 VSS {0.15f*wire*cscale}
+Cw_ts1 TS1 VSS {0.15f*wire*cscale}
+Cw_q2b Q2B VSS {0.15f*wire*cscale}
+Cw_q2x1 Q2X1 VSS {0.15f*wire*cscale}
+Cw_q2x2 Q2X2 VSS {0.15f*wire*cscale}
+Cw_ts2 TS2 VSS {0.15f*wire*cscale}
+Cw_q3b Q3B VSS {0.15f*wire*cscale}
+Cw_ts3 TS3 VSS {0.15f*wire*cscale}
+Cw_q4b Q4B VSS {0.15f*wire*cscale}
+Cw_q4x1 Q4X1 VSS {0.15f*wire*cscale}
+Cw_q4x2 Q4X2 VSS {0.15f*wire*cscale}
+Cw_ts4 TS4 VSS {0.15f*wire*cscale}
+Cw_q5b Q5B VSS {0.15f*wire*cscale}
+Cw_q5x1 Q5X1 VSS {0.15f*wire*cscale}
+Cw_ts5 TS5 VSS {0.15f*wire*cscale}
+Cw_q6b Q6B VSS {0.15f*wire*cscale}
+Cw_q6x1 Q6X1 VSS {0.15f*wire*cscale}
+Cw_q6x2 Q6X2 VSS {0.15f*wire*cscale}
+Cw_ts6 TS6 VSS {0.15f*wire*cscale}
 * --- REL latch
 Nrl1  RL   D0   RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL at d0 once ARM is high
 Nrl2  RL1  D1B  RL2  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack

@@ -8,8 +8,8 @@ from model import jw_loop
 
 from . import measure
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   REF_START_FREE, T_REF, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run, main,
-                   parallel)
+                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run,
+                   main, parallel)
 
 
 # ---- phase response and detector ----
@@ -41,11 +41,12 @@ SAMPLER_STOP = 2.0e-9
 DETECTOR_CORE = """* the core's detector path: every leaf that times or feels the window, with the phase buffers'
 * cross-coupled first stages (and the ~16 fins they drive) and the divider's clock gates as loads in
 * place of those blocks
-.subckt jw_detector_core VDD VSS REF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 CLKREF BBLATE
+.subckt jw_detector_core VDD VSS REF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
++ T0 T1 T2 T3 T4 T5 T6 T7 CLKREF BBLATE
 xbias VDD VSS VDDR VDDP jw_bias
 xrefbuf VDD VSS REF CLKREF jw_refbuf
 xpulse VDD VSS VDDP CLKREF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
-+ UP DN UPB DNB SCLK REL jw_pulse
++ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL jw_pulse
 xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL
 + RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
@@ -211,7 +212,8 @@ def _detector_lines(deck, title, band, fine, vddr, rises, injen_on):
     for r in rises:
         pwl += [f"{r:.6e} 0", f"{r + REF_RISE:.6e} {c.vdd}", f"{r + REF_HIGH:.6e} {c.vdd}",
                 f"{r + REF_HIGH + REF_RISE:.6e} 0"]
-    codes = ["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)]
+    codes = ["tie_hi" if b else "tie_lo"
+             for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS) + bits(deck.trim, TRIM_BITS)]
     inj = f"pwl(0 {c.vdd} {INJ_ON:.4e} {c.vdd} {INJ_ON + REF_RISE:.4e} 0)" if injen_on else f"dc {c.vdd}"
     return (deck.common(title) + [DETECTOR_CORE.format(loads=loads),
             "Vref refgen 0 pwl(" + " ".join(pwl) + ")",

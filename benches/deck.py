@@ -18,6 +18,8 @@ FREF = 250e6
 T_REF = 1 / FREF
 N_DIV = 16
 FINE_BITS, BAND_BITS = 11, 5
+TRIM_BITS = 8
+TRIM_MID = 2**(TRIM_BITS - 1)  # SCLK's trim code in every run whose codes are static
 FINE_MAX = 2**FINE_BITS - 1
 BAND_MAX = 2**BAND_BITS - 1
 # trap's maximum step: 83 steps a 4 GHz cycle at tt and ss. At ff trap stops with "timestep too small"
@@ -74,6 +76,7 @@ class Deck:
         if corner.name not in TSTEPS:
             raise BenchError(f"no time step is set for corner {corner.name}")
         self.tstep = TSTEPS[corner.name]
+        self.trim = TRIM_MID
         self.cpu_seconds = {}  # each run's ngspice CPU time, by run name
         self.kit = corner.folder / "kit_cells.sp"
         # the kit's extracted cells: its schematic ones (no parasitic capacitance on their nodes)
@@ -102,13 +105,17 @@ class Deck:
                 "xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
                 "xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
 
-    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV, arm="tie_hi"):
+    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV, arm="tie_hi", trim=None):
         """The core with its loads. Static codes (band, fine, injen given) come from one kit tie-high
-        and one tie-low cell; otherwise the nodes b0.., f0.., injen are the logic's, through its bridge."""
+        and one tie-low cell, with the trim code `trim` (the deck's own when None); otherwise the nodes
+        b0.., f0.., t0.., injen are the logic's, through its bridge."""
         if band is None:
-            codes = ([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)], "injen")
+            codes = ([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
+                     + [f"t{k}" for k in range(TRIM_BITS)], "injen")
         else:
-            codes = (["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)],
+            trim = self.trim if trim is None else trim
+            codes = (["tie_hi" if b else "tie_lo"
+                      for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS) + bits(trim, TRIM_BITS)],
                      "tie_hi" if injen else "tie_lo")
         ports = ["vdd", "0", "ref", codes[1], arm, "tie_hi", "tie_hi", *codes[0],
                  *["tie_hi" if b else "tie_lo" for b in bits(n_div, 5)], *PHASE_NODES,

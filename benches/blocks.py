@@ -6,7 +6,7 @@ import numpy as np
 
 from model import jw_loop
 
-from . import measure
+from . import measure, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run,
                    main, parallel)
@@ -702,14 +702,15 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     if not lsb > 0:
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
-    rows, late_first, early_first, step, edges, divider, wake = parallel([
+    rows, late_first, early_first, step, edges, divider, wake, trim_delays = parallel([
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
         (sampler_offset, deck, band, fine, vddr, 0),
         (free_run, deck, f"band{neighbour}_fine{fine}", neighbour, fine, vddr),
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
-        (standby_wake, deck, band, fine, null["f_null_hz"], vddr)], workers)
+        (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
+        (trim.trim_runs, deck, band, fine, null["vddp"])], workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)
     params = {
@@ -725,7 +726,8 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         "beta": detector["beta"], "beta_late": detector["beta_late"], "beta_early": detector["beta_early"],
         "prc_zero_ps": detector["zero"] * t_out * 1e12,
         "sampler_balance_ps": detector["balance"] * t_out * 1e12,
-        "delta_ps": detector["delta"] * 1e12, "delta_budget_ps": detector["budget_ps"],
+        "delta_ps": detector["delta"] * 1e12, "detector_delta_ps": detector["delta"] * 1e12,
+        "delta_budget_ps": detector["budget_ps"],
         "code_offset_lsb": detector["code_offset_lsb"],
         "sampler_own_offset_ps": own * 1e12, "sampler_hysteresis_ps": (late_first - early_first) * 1e12,
         "sampler_balance_spread_ps": detector["spread"] * t_out * 1e12,
@@ -733,6 +735,10 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         "sclk_after_d0_ps": float(np.mean([row["sclk_after_d0"] for row in near])) * 1e12}
     for name in ("up", "upb", "dn", "dnb"):
         figures[f"{name}_after_d1_ps"] = float(np.mean([row[f"{name}_after_d1"] for row in near])) * 1e12
+    try:
+        figures.update(trim.figures(trim_delays, deck.trim, detector["delta"]))
+    except ValueError as error:
+        raise BenchError(f"trim: {error}") from None
     for j, value in enumerate(detector["table"]):
         figures[f"prc_ui_{j:02d}"] = value
     for key, value in sorted(divider.items()):
@@ -771,7 +777,7 @@ def blocks_mode():
 
     # CPU time by group (the neighbour band's run counts with the null's)
     cpu = deck.cpu_seconds
-    groups = {"null": "band", "prc": "prc", "sampler": "sampler"}
+    groups = {"null": "band", "prc": "prc", "sampler": "sampler", "trim": "trim_"}
     for group, prefix in groups.items():
         measure.print_figure(f"core_minutes_{group}", sum(cpu[run] for run in cpu if run.startswith(prefix)) / 60)
     rest = [run for run in cpu if not run.startswith(tuple(groups.values()))]

@@ -201,26 +201,28 @@ Xts VDD VSS SY SCLK jw_tap
 * --- SCLK trim: PMOS gate loads on SXB, each with source and drain on a line that sits at VDD
 * while its bit is on (the gate's channel then inverts as SXB rises) and at VSS while it is off.
 * T0..T4 are binary; T5..T7 switch seven equal 32-fin segments through a thermometer decode, so
-* that a carry at a multiple of 32 never trades one large device for many small ones.
+* that a carry at a multiple of 32 never trades one large device for many small ones. Each line's
+* driver has one fin for two load fins, so that every on line sags by the same share while SXB
+* switches and each bit weighs what its fins say.
 Ntb0n TB0 T0 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T0 inverted, 1 fin
 Ntb0p TB0 T0 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
 Ntl0n TL0 TB0 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ line TL0: 1 fin, the smallest, for 1 load fin
 Ntl0p TL0 TB0 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
 Ntb1n TB1 T1 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T1 inverted, 1 fin
 Ntb1p TB1 T1 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
-Ntl1n TL1 TB1 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ line TL1: 1 fin(s) for 2 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl1n TL1 TB1 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ line TL1: 1 fin for 2 load fins
 Ntl1p TL1 TB1 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
 Ntb2n TB2 T2 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T2 inverted, 1 fin
 Ntb2p TB2 T2 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
-Ntl2n TL2 TB2 VSS VSS nmos_slvt l=20n nfin=2 delvtrand=0 $ line TL2: 2 fin(s) for 4 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl2n TL2 TB2 VSS VSS nmos_slvt l=20n nfin=2 delvtrand=0 $ line TL2: 2 fins for 4 load fins
 Ntl2p TL2 TB2 VDD VDD pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to the NMOS
 Ntb3n TB3 T3 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T3 inverted, 1 fin
 Ntb3p TB3 T3 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
-Ntl3n TL3 TB3 VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ line TL3: 4 fin(s) for 8 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl3n TL3 TB3 VSS VSS nmos_slvt l=20n nfin=4 delvtrand=0 $ line TL3: 4 fins for 8 load fins
 Ntl3p TL3 TB3 VDD VDD pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to the NMOS
 Ntb4n TB4 T4 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ static: T4 inverted, 1 fin
 Ntb4p TB4 T4 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ matched to the NMOS
-Ntl4n TL4 TB4 VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ line TL4: 8 fin(s) for 16 load fin(s), 1:2 as every line, so an on bit's line moves by the same share
+Ntl4n TL4 TB4 VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ line TL4: 8 fins for 16 load fins
 Ntl4p TL4 TB4 VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to the NMOS
 * segment 0 (NOR3): Q0B low from code 32
 Nq0a Q0B T5 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
@@ -229,14 +231,14 @@ Nq0c Q0B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq0d Q0B T5 Q0X1 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq0e Q0X1 T6 Q0X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq0f Q0X2 T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts0n TS0 Q0B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts0n TS0 Q0B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts0p TS0 Q0B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 1 (NOR2): Q1B low from code 64
 Nq1a Q1B T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq1b Q1B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq1c Q1B T6 Q1X1 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq1d Q1X1 T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts1n TS1 Q1B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts1n TS1 Q1B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts1p TS1 Q1B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 2 (AOI21): Q2B low from code 96
 Nq2a Q2B T5 Q2X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
@@ -245,12 +247,12 @@ Nq2c Q2B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq2d Q2B T7 Q2X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq2e Q2X2 T5 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq2f Q2X2 T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts2n TS2 Q2B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts2n TS2 Q2B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts2p TS2 Q2B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 3: Q3B low from code 128
 Nq3n Q3B T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq3p Q3B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts3n TS3 Q3B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts3n TS3 Q3B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts3p TS3 Q3B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 4 (OAI21): Q4B low from code 160
 Nq4a Q4B T7 Q4X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
@@ -259,14 +261,14 @@ Nq4c Q4X1 T6 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq4d Q4B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq4e Q4B T5 Q4X2 VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq4f Q4X2 T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts4n TS4 Q4B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts4n TS4 Q4B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts4p TS4 Q4B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 5 (NAND2): Q5B low from code 192
 Nq5a Q5B T6 Q5X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq5b Q5X1 T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq5c Q5B T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq5d Q5B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts5n TS5 Q5B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts5n TS5 Q5B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts5p TS5 Q5B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * segment 6 (NAND3): Q6B low from code 224
 Nq6a Q6B T5 Q6X1 VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
@@ -275,7 +277,7 @@ Nq6c Q6X2 T7 VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq6d Q6B T5 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq6e Q6B T6 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
 Nq6f Q6B T7 VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ decode, static: 1 fin
-Nts6n TS6 Q6B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the 32-fin segment: 1:2 as the lower bits' lines
+Nts6n TS6 Q6B VSS VSS nmos_slvt l=20n nfin=16 delvtrand=0 $ line: 16 fins for 32 load fins
 Nts6p TS6 Q6B VDD VDD pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 * loads: only SCLK's copy drives SXB
 Nlt0 TL0 SXB TL0 VDD pmos_slvt l=80n nfin=1 delvtrand=0 $ bit 0: 1 fin at 4x L (0.07 ps at tt); 4x L quadruples the on load while the off load, the bank's base delay, grows far less

@@ -6,8 +6,9 @@ from .deck import (BAND_BITS, FINE_BITS, REF_RISE, TRIM_BITS, VDDP_DROP, VDDR_ST
                    replica_rest)
 
 TRIM_MAX = 2**TRIM_BITS - 1
-# two reference edges a run; the second is measured, once the replica and the trim's lines have settled
-TRIM_EDGES = (0.15e-9, 0.55e-9)
+# One reference edge a run: the deck starts from the replica's and the banks' rest state, and a second
+# edge 0.4 ns later gave the same delay within 2 fs (ff, codes 0, 128, 255) at twice the cost.
+TRIM_EDGES = (0.15e-9,)
 TRIM_HIGH = 0.2e-9
 TRIM_STOP = TRIM_EDGES[-1] + REF_RISE + 0.15e-9
 # a fine fixed step: one LSB is 0.05-0.1 ps, and every code must see the same grid
@@ -150,7 +151,7 @@ def _trim_lines(deck, code, band, fine, vddp):
 
 
 def sclk_delay(deck, code, band, fine, vddp):
-    """SCLK's rise after d0's at the second reference edge, at one trim code (s)."""
+    """SCLK's rise after d0's at the last reference edge, at one trim code (s)."""
     name = f"trim_{code:03d}"
     w = deck.run(name, _trim_lines(deck, code, band, fine, vddp), TRIM_STOP, TRIM_STEP, TRIM_VECTORS)
     t, half = w["time"], deck.c.vdd / 2
@@ -158,7 +159,7 @@ def sclk_delay(deck, code, band, fine, vddp):
     sclk = measure.edges(t, w["v(sclk)"], half, rising=True)
     d0 = d0[d0 > TRIM_EDGES[-1]]
     if len(d0) != 1:
-        raise BenchError(f"{name}: {len(d0)} rising d0 edges after the second reference edge")
+        raise BenchError(f"{name}: {len(d0)} rising d0 edges after the last reference edge")
     after = sclk[(sclk > d0[0]) & (sclk < d0[0] + 100e-12)]
     if len(after) != 1:
         raise BenchError(f"{name}: {len(after)} rising SCLK edges within 100 ps of d0")

@@ -3,8 +3,9 @@
 SCLK still comes from D0B through the copy of DNB's gate chain and a jw_tap, but the node between
 the copy's 20-fin inverter and its 64-fin driver (SXB, which only SCLK's path drives) now carries a
 bank of switched PMOS gate loads set by T0..T7. A higher code clocks the sampler later, by about
-0.07 ps a code. The offset loop in the logic sets the code; every bench with static codes runs at
-mid-code 128 (`Deck.trim`).
+0.07 ps a code. The code is meant to come from the offset loop in the logic, which the RTL
+does not have yet; every bench with static codes runs at mid-code 128 (`Deck.trim`), and decks
+whose codes come from the logic take the nodes t0..t7.
 
 ## How the bank works
 
@@ -51,13 +52,34 @@ itself measures the 16 carry codes only.
 | ss | 19.23 | 0.084 (127-128) | yes | 0.075 |
 | ff | 17.72 | 0.077 (127-128) | yes | 0.069 |
 
+The trim bench as it stands (one reference edge a code, the 16 carry codes, commit 5012ab9) gave
+19.22 ps, 0.085 ps (127-128) and monotonic at ss in 1.4 core minutes, and 17.72 ps, 0.078 ps
+(127-128) and monotonic at ff in 1.2 core minutes (hand runs, same settings).
+
 The needed code is the one that moves SCLK by -delta from code 128, where delta is the first form's
 offset (`detector_delta_ps`, the sampler's balance minus the zero-work point) measured in the
 phase-response run at code 128. With the offsets of the sign-off run of commit 03c10a1 (-5.08,
 -5.73 and -5.65 ps, measured with SCLK where code 0 now puts it), the needed code comes to about
 72 (tt), 73 (ss) and 83 (ff), 4.8, 5.4 and 5.5 ps above code 0 and 12.8, 13.9 and 12.2 ps below code
 255. The lower end sets the margin, and the 3 ps required leaves 1.8-2.5 ps for mismatch on that
-side.
+side. These ss and ff margins are estimates from the pulse block and the earlier offsets.
+
+The blocks bench at tt (`signoff sim signoff/jewil.toml blocks --corner tt` on commit 82382cd,
+schematic, band 6, fine null 1098) measured the trim and the first form's offset together:
+
+| Figure | tt |
+|---|---|
+| detector_delta_ps (at code 128) | +3.65 |
+| trim_range_ps | 17.56 |
+| trim_step_ps (127-128) | 0.076 |
+| trim_monotonic | 1 |
+| trim_needed_code | 75.6 |
+| trim_margin_ps | 5.05 |
+| core_minutes_trim (two reference edges a code then) | 2.33 |
+
+At code 128 the sampler now balances 3.65 ps late, where it balanced 5.08 ps early with the copy
+alone, so code 128 moved SCLK 8.73 ps, and the pulse block alone gave 8.69 ps from code 0 to code
+128. The whole bench took 31.0 core minutes.
 
 ## What failed first
 

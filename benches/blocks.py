@@ -6,7 +6,7 @@ import numpy as np
 
 from model import jw_loop
 
-from . import measure
+from . import measure, residual
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run, main,
                    parallel)
@@ -700,14 +700,15 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     if not lsb > 0:
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
-    rows, late_first, early_first, step, edges, divider, wake = parallel([
+    rows, late_first, early_first, step, edges, divider, wake, (skips, _) = parallel([
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
         (sampler_offset, deck, band, fine, vddr, 0),
         (free_run, deck, f"band{neighbour}_fine{fine}", neighbour, fine, vddr),
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
-        (standby_wake, deck, band, fine, null["f_null_hz"], vddr)], workers)
+        (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
+        (residual.residual_run, deck, null)], workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)
     params = {
@@ -715,7 +716,8 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         "prc_ui": [float(v) for v in detector["table"]], "beta": detector["beta"], "lsb_ppm": lsb * 1e6,
         "band_step_lsb": abs(step["freq"] - null["f_null_hz"]) / abs(null["slope_hz_per_code"]),
         "sampler_offset_ui": detector["delta"] / t_out,
-        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in jw_loop.WAKE_KEYS}}
+        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in jw_loop.WAKE_KEYS},
+        "residual_ps": skips["residual_ps"]}
     near = [row for row in rows if abs(row["phi"] - detector["zero"]) <= BALANCE_SPAN_UI]
     figures = {
         "band": band, "fine_null": fine, "f_null_ghz": null["f_null_hz"] / 1e9, "fine_lsb_ppm": lsb * 1e6,
@@ -740,6 +742,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     for key, value in sorted(wake.items()):
         if key != "freq_error_ppm":
             figures[f"wake_{key}"] = value
+    figures.update(skips)
     return params, figures
 
 
@@ -769,7 +772,7 @@ def blocks_mode():
 
     # CPU time by group (the neighbour band's run counts with the null's)
     cpu = deck.cpu_seconds
-    groups = {"null": "band", "prc": "prc", "sampler": "sampler"}
+    groups = {"null": "band", "prc": "prc", "sampler": "sampler", "residual": "residual"}
     for group, prefix in groups.items():
         measure.print_figure(f"core_minutes_{group}", sum(cpu[run] for run in cpu if run.startswith(prefix)) / 60)
     rest = [run for run in cpu if not run.startswith(tuple(groups.values()))]

@@ -75,6 +75,7 @@ class Deck:
             raise BenchError(f"no time step is set for corner {corner.name}")
         self.tstep = TSTEPS[corner.name]
         self.cpu_seconds = {}  # each run's ngspice CPU time, by run name
+        self.steps = {}  # each run's time step, by run name (a retry's finer one)
         self.kit = corner.folder / "kit_cells.sp"
         # the kit's extracted cells: its schematic ones (no parasitic capacitance on their nodes)
         # stopped trap with "timestep too small" on the reference driver's nodes in the first ns
@@ -163,8 +164,10 @@ class Deck:
         ngspice names the reference source's node), and the same deck runs through at a finer step.
         Every such retry is listed in RETRIED, which main() prints."""
         log = self._simulate(name, lines, stop, step, vectors)
+        self.steps[name] = step
         if TOO_SMALL.search(log):
             RETRIED.append(name)
+            self.steps[name] = step * 2 / 3
             log = self._simulate(name, lines, stop, step * 2 / 3, vectors)
         try:
             measure.check_log(log)

@@ -1,0 +1,110 @@
+"""Tests of the residual's measurement: the crossing, the drift it stands for, and the skip's charge."""
+
+import numpy as np
+import pytest
+
+from benches import residual
+
+N, FREF = 16, 250e6
+T_OUT = 1 / (N * FREF)
+LSB = 120e-6  # a fine code's share of the frequency
+SLOPE_HZ = -LSB * N * FREF
+BUDGET_PS = N * LSB * T_OUT * 1e12  # 0.48 ps
+
+
+def table(codes, offset_lsb):
+    """phi_S - phi_I at each code: the drift a code, zero at null + offset_lsb."""
+    return [(code - 1000 - offset_lsb) * BUDGET_PS for code in codes]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_known_code_and_slope(order):
+    codes = list(range(997, 1004))[::order]
+    code, slope = residual.crossing(codes, table(codes, 1.4))
+    assert code == pytest.approx(1001.4, abs=1e-9)
+    assert slope == pytest.approx(BUDGET_PS, rel=1e-9)
+
+
+def test_crossing_catches_a_factor_of_two():
+    codes = list(range(997, 1004))
+    _, slope = residual.crossing(codes, [2 * v for v in table(codes, -0.7)])
+    assert slope == pytest.approx(2 * BUDGET_PS, rel=1e-9)
+    code, _ = residual.crossing(codes, table(codes, -0.7))
+    assert code == pytest.approx(999.3, abs=1e-9)
+
+
+def test_swapped_sign_fails():
+    codes = list(range(997, 1004))
+    with pytest.raises(ValueError, match="sign"):
+        residual.crossing(codes, [-v for v in table(codes, 0.5)])
+
+
+@pytest.mark.parametrize("offset", [3.6, -4.0])
+def test_no_crossing_inside_the_codes_fails(offset):
+    codes = list(range(997, 1004))
+    with pytest.raises(ValueError, match="outside"):
+        residual.crossing(codes, table(codes, offset))
+
+
+@pytest.mark.parametrize("codes, diffs", [
+    ([997, 998], [0.1, 0.2]),
+    ([997, 998, 999], [0.1, 0.2]),
+    ([997, 998, 999], [0.1, float("nan"), 0.3]),
+    ([997, 997, 999], [0.1, 0.2, 0.3]),
+    ([[997, 998, 999]], [[0.1, 0.2, 0.3]]),
+    ([997, 998, 999], ["a", 0.2, 0.3]),
+])
+def test_garbled_tables_fail(codes, diffs):
+    with pytest.raises(ValueError):
+        residual.crossing(codes, diffs)
+
+
+def test_drift_sign_and_size():
+    # one LSB above the null the ring is slow and drifts late by N LSB T each reference cycle
+    late = residual.drift_ps(1001, 1000, N * FREF, SLOPE_HZ, N, FREF)
+    early = residual.drift_ps(999, 1000, N * FREF, SLOPE_HZ, N, FREF)
+    assert late == pytest.approx(BUDGET_PS, rel=2e-4)
+    assert early == pytest.approx(-BUDGET_PS, rel=2e-4)
+    assert residual.drift_ps(1000, 1000, N * FREF, SLOPE_HZ, N, FREF) == 0
+    with pytest.raises(ValueError):
+        residual.drift_ps(1001, 1000, N * FREF, -SLOPE_HZ, N, FREF)
+
+
+def test_charge_of_a_known_pulse():
+    t = np.linspace(0, 4e-9, 4001)
+    i = np.where((t >= 1e-9) & (t < 1.1e-9), 2e-3, 0.0)  # 200 fC
+    assert residual.charge(t, i, 0.5e-9, 2e-9) == pytest.approx(200e-15, rel=0.02)
+    assert residual.charge(t, i, 1.05e-9, 2e-9) == pytest.approx(100e-15, rel=0.03)
+    with pytest.raises(ValueError):
+        residual.charge(t, i, 3e-9, 5e-9)
+    with pytest.raises(ValueError):
+        residual.charge(t[::-1], i, 0.5e-9, 2e-9)
+    with pytest.raises(ValueError):
+        residual.charge(t, i[:-1], 0.5e-9, 2e-9)
+
+
+def test_skip_charge_is_skipped_less_injected():
+    # 300 fC a window at each reference edge, 120 fC less in windows 2 and 4
+    refs = np.arange(6) * 4e-9 + 1e-9
+    t = np.linspace(0, 25e-9, 25001)
+    i = np.zeros_like(t)
+    for k, ref in enumerate(refs):
+        pulse = (t >= ref + 0.1e-9) & (t < ref + 0.2e-9)
+        i[pulse] = (180e-15 if k in (2, 4) else 300e-15) / 0.1e-9
+    assert residual.skip_charge(t, i, refs, [2, 4]) == pytest.approx(-120e-15, rel=0.02)
+    with pytest.raises(ValueError):
+        residual.skip_charge(t, i, refs, [5])
+    with pytest.raises(ValueError):
+        residual.skip_charge(t, i, refs, [])
+
+
+def test_schedule_runs_each_code_over_its_skip():
+    codes, skips = residual.schedule(1000)
+    assert codes == list(range(997, 1004))
+    assert skips == [2, 4, 6, 8, 10, 12, 14]
+    changes = residual.code_changes(10e-9, skips)
+    for skip, change in zip(skips[1:], changes):
+        # the code moves between the window before the skip and the skip itself
+        assert 10e-9 + (skip - 1) * residual.T_REF < change < 10e-9 + skip * residual.T_REF
+    with pytest.raises(residual.BenchError):
+        residual.schedule(2)

@@ -177,6 +177,25 @@ def supply_loads(w):
             "vddp": feed - w[f"@c.{BIAS}.cdp[i]"] - w[f"@c.{BIAS}.cw_vddp[i]"]}
 
 
+def window_times(ref, d1, skips):
+    """Each window's reference point: its reference edge plus the injected windows' median lag to d1,
+    and the skipped windows' d1 against that lag (s). The replica's d1 comes about 2 ps early in a
+    skipped window (tt), where the stopped gate chains load its tap less; no decision is taken there,
+    so the ring's phase is referred to the injected windows' timing instead."""
+    ref = np.asarray(ref, float)
+    d1 = np.asarray(d1, float)
+    if ref.ndim != 1 or ref.shape != d1.shape or ref.size < 3:
+        raise ValueError("each window needs one reference edge and one d1 edge")
+    lags = d1 - ref
+    injected = np.ones(ref.size, bool)
+    injected[list(skips)] = False
+    injected[0] = False  # the first window follows no window
+    if not injected.any() or not np.all(np.isfinite(lags)) or np.any(lags <= 0):
+        raise ValueError("d1 must follow each reference edge, with an injected window to refer to")
+    lag = float(np.median(lags[injected]))
+    return ref + lag, float(np.mean(lags[list(skips)]) - lag)
+
+
 def window_phases(w, t0, skips, half, t_out):
     """phi (UI, > 0 late) at every window, from stage 0's falls fitted either side of it; a window's
     fit never reaches across a code change."""
@@ -190,24 +209,28 @@ def window_phases(w, t0, skips, half, t_out):
     windows = skips[-1] + 2
     if len(d1) < windows or len(ref) < windows:
         raise BenchError(f"residual run: {len(d1)} windows and {len(ref)} reference edges, fewer than {windows}")
+    try:
+        marks, d1_shift = window_times(ref[:windows], d1[:windows], skips)
+    except ValueError as error:
+        raise BenchError(f"residual run: {error}") from None
     changes = np.array(code_changes(t0, skips))
     phis, removed = [], []
     for k in range(windows):
-        lo = d1[k - 1] + 4.5 * t_out if k else t0 - 2e-9
-        hi = d1[k + 1] - 0.6 * t_out if k + 1 < len(d1) else t[-1]
-        before = changes[changes < d1[k]]
-        after = changes[changes > d1[k]]
+        lo = marks[k - 1] + 4.5 * t_out if k else t0 - 2e-9
+        hi = marks[k + 1] - 0.6 * t_out if k + 1 < windows else t[-1]
+        before = changes[changes < marks[k]]
+        after = changes[changes > marks[k]]
         if before.size:
             lo = max(lo, before[-1] + CHANGE_SETTLE)
         if after.size:
             hi = min(hi, after[0])
         try:
-            phi, gone = blocks.window_response(falls, d1[k], lo, hi, t_out)
+            phi, gone = blocks.window_response(falls, marks[k], lo, hi, t_out)
         except ValueError as error:
             raise BenchError(f"residual run, window {k}: {error}") from None
         phis.append(phi)
         removed.append(gone)
-    return np.array(phis), np.array(removed), ref[:windows]
+    return np.array(phis), np.array(removed), ref[:windows], d1_shift
 
 
 def _measure(deck, null, n_div):
@@ -218,7 +241,7 @@ def _measure(deck, null, n_div):
     t0 = aim(deck, band, fine, vddr, vddp, null["lag"], n_div)
     stop = t0 + (skips[-1] + 1) * T_REF + TAIL
     w = deck.run("residual", residual_deck(deck, band, fine, vddr, vddp, t0, n_div), stop, deck.tstep, VECTORS)
-    phis, removed, refs = window_phases(w, t0, skips, deck.c.vdd / 2, t_out)
+    phis, removed, refs, d1_shift = window_phases(w, t0, skips, deck.c.vdd / 2, t_out)
     diffs = [(phis[skip + 1] - phis[skip]) * t_out * 1e12 for skip in skips]
     slope_hz = null["slope_hz_per_code"]
     try:
@@ -232,7 +255,8 @@ def _measure(deck, null, n_div):
         raise BenchError(f"residual run: {error}") from None
     figures = {"residual_code_lsb": code - fine, "residual_ps": r, "residual_budget_ps": budget,
                "residual_slope_ratio": slope_ps / budget,
-               "residual_skip_removed_ui": float(np.max(np.abs(removed[skips])))}
+               "residual_skip_removed_ui": float(np.max(np.abs(removed[skips]))),
+               "residual_skip_d1_shift_ps": d1_shift * 1e12, "residual_lsb_ppm": lsb * 1e6}
     for name, value in charges.items():
         figures[f"skip_charge_fc_{name}"] = value * 1e15
     for code_run, diff in zip(codes, diffs):

@@ -108,3 +108,22 @@ def test_schedule_runs_each_code_over_its_skip():
         assert 10e-9 + (skip - 1) * residual.T_REF < change < 10e-9 + skip * residual.T_REF
     with pytest.raises(residual.BenchError):
         residual.schedule(2)
+
+
+@pytest.mark.parametrize("skips", [[2, 4], [4, 2]])
+def test_window_times_refer_skips_to_the_injected_lag(skips):
+    ref = np.arange(6) * 4e-9 + 1e-9
+    lag = np.array([124, 124, 122, 124, 122, 124]) * 1e-12
+    marks, shift = residual.window_times(ref, ref + lag, skips)
+    assert np.allclose(marks, ref + 124e-12)
+    assert shift == pytest.approx(-2e-12)
+
+
+def test_window_times_refuse_garbled_edges():
+    ref = np.arange(6) * 4e-9 + 1e-9
+    with pytest.raises(ValueError):
+        residual.window_times(ref, ref[:-1] + 1e-10, [2])
+    with pytest.raises(ValueError):
+        residual.window_times(ref, ref - 1e-10, [2])
+    with pytest.raises(ValueError):
+        residual.window_times(ref, ref + 1e-10, [1, 2, 3, 4, 5])

@@ -236,12 +236,19 @@ def window_phases(w, t0, skips, half, t_out):
 def _measure(deck, null, n_div):
     band, fine = null["band"], null["null"]
     vddr, vddp = null["vddr"], null["vddp"]
-    t_out = 1 / (n_div * FREF)
-    codes, skips = schedule(fine)
+    _, skips = schedule(fine)
     t0 = aim(deck, band, fine, vddr, vddp, null["lag"], n_div)
     stop = t0 + (skips[-1] + 1) * T_REF + TAIL
     w = deck.run("residual", residual_deck(deck, band, fine, vddr, vddp, t0, n_div), stop, deck.tstep, VECTORS)
-    phis, removed, refs, d1_shift = window_phases(w, t0, skips, deck.c.vdd / 2, t_out)
+    return residual_figures(w, t0, null, deck.c.vdd, n_div)
+
+
+def residual_figures(w, t0, null, vdd, n_div=N_DIV):
+    """The residual's figures from the run's waveforms; (figures, lsb)."""
+    fine = null["null"]
+    t_out = 1 / (n_div * FREF)
+    codes, skips = schedule(fine)
+    phis, removed, refs, d1_shift = window_phases(w, t0, skips, vdd / 2, t_out)
     diffs = [(phis[skip + 1] - phis[skip]) * t_out * 1e12 for skip in skips]
     slope_hz = null["slope_hz_per_code"]
     try:
@@ -260,7 +267,8 @@ def _measure(deck, null, n_div):
     for name, value in charges.items():
         figures[f"skip_charge_fc_{name}"] = value * 1e15
     for code_run, diff in zip(codes, diffs):
-        figures[f"residual_diff_ps_{code_run - fine:+d}"] = diff
+        offset = code_run - fine
+        figures[f"residual_diff_ps_{'m' if offset < 0 else 'p'}{abs(offset)}"] = diff
     return figures, lsb
 
 

@@ -127,3 +127,58 @@ def test_window_times_refuse_garbled_edges():
         residual.window_times(ref, ref - 1e-10, [2])
     with pytest.raises(ValueError):
         residual.window_times(ref, ref + 1e-10, [1, 2, 3, 4, 5])
+
+
+class FakeDeck:
+    """A deck whose runs only record the step each would take (and the retries asked for)."""
+    retry = set()
+
+    def __init__(self, corner, tstep=3e-12):
+        self.c, self.tstep, self.steps, self.cpu_seconds = corner, tstep, {}, {}
+
+    def record(self, name):
+        self.steps[name] = self.tstep * (2 / 3 if (name, self.tstep) in FakeDeck.retry else 1)
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    import dataclasses as dc
+
+    @dc.dataclass
+    class Corner:
+        folder: object
+
+    def measure(deck, null, n_div):
+        deck.record("residual")
+        return {"residual_ps": 0.1}, 1e-4
+
+    def find_null(deck, n_div):
+        deck.record("band6_fine1000")
+        return {"band": 6, "null": 1001, "freqs": {(6, 1000): 4e9}}
+
+    FakeDeck.retry = set()
+    monkeypatch.setattr(residual, "_measure", measure)
+    monkeypatch.setattr(residual, "find_null", find_null)
+    monkeypatch.setattr(residual, "Deck", lambda corner: FakeDeck(corner))
+    deck = FakeDeck(Corner(tmp_path))
+    deck.record("band6_fine1000")
+    return deck
+
+
+def test_same_step_needs_no_rerun(fake):
+    figures, _ = residual.residual_run(fake, {"band": 6, "null": 1000, "freqs": {(6, 1000): 4e9}})
+    assert figures["residual_tstep_ps"] == figures["null_tstep_ps"] == pytest.approx(3)
+    assert "residual_null_fine" not in figures
+
+
+def test_retried_residual_reruns_its_null_at_that_step(fake):
+    FakeDeck.retry = {("residual", 3e-12)}
+    figures, _ = residual.residual_run(fake, {"band": 6, "null": 1000, "freqs": {(6, 1000): 4e9}})
+    assert figures["residual_tstep_ps"] == figures["null_tstep_ps"] == pytest.approx(2)
+    assert figures["residual_null_fine"] == 1001
+
+
+def test_retry_at_the_finer_step_fails(fake):
+    FakeDeck.retry = {("residual", 3e-12), ("residual", 2e-12)}
+    with pytest.raises(residual.BenchError, match="after a rerun"):
+        residual.residual_run(fake, {"band": 6, "null": 1000, "freqs": {(6, 1000): 4e9}})

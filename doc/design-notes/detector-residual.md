@@ -85,10 +85,19 @@ step on a deck of their own, and a retry there fails the bench. Both steps are p
 
 ## Results
 
-Schematic, from hand runs of the residual module with the bench's own null search at each corner
-(commit of this note, working copy; the runs aimed stage 0's fall at d1 and used the figures' code
-as committed here).
+Schematic. Each corner's null comes from the bench's own null search (`find_null`) run by hand on
+the corner's deck, and the residual run from `residual_run` on that null, both through `signoff sim`
+of a private configuration on a working copy of this branch. The ss and ff runs ended on code older
+than the commit of this note (a figure name with a sign at ss, the skipped window's d1 as reference at
+ff), so their figures were taken from those runs' waveforms by `residual_figures` as committed. The
+machine was shared with other runs, so the core minutes are high.
 
-| Corner | r (ps) | Code offset (LSB) | Budget N·LSB·T (ps) | Slope ratio | d1 shift (ps) | VDD (fC) | VDDR (fC) | VDDP (fC) | Step (ps) | Core minutes, residual / null |
+| Corner | r (ps) | Code offset (LSB) | Budget N·LSB·T (ps) | Slope ratio | d1 shift (ps) | VDD (fC) | VDDR (fC) | VDDP (fC) | Step, residual / null (ps) | Core minutes, residual / null |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | +0.23 | +0.12 | 0.50 | 1.03 | −2.00 | −81.7 | +4.1 | 0.01 | 3 / 3 | 12.8 / 15.1 |
+| tt | +0.23 | +0.12 | 0.50 | 1.03 | −2.00 | −81.7 | +4.1 | 0.007 | 3 / 3 | 12.8 / 15.1 |
+| ss | +0.45 | +0.51 | 0.87 | 1.05 | −1.46 | −70.1 | +3.0 | 0.005 | 3 / 3 | 10.1 / 9.6 |
+| ff | +0.12 | +0.20 | 0.28 | 1.00 | −2.19 | −102.4 | +5.3 | 0.004 | 4/3 / 4/3 | 22.6 / 25.5 |
+
+No run was retried. Every corner is inside its budget, ss with the least margin (half of it). At ss
+the first code's difference sits 0.3 ps off the line through the others, since its skip follows only
+two injected windows; the fit takes it in as it is.

@@ -700,15 +700,16 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     if not lsb > 0:
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
-    rows, late_first, early_first, step, edges, divider, wake, (skips, _) = parallel([
+    # the residual run is the longest, so it starts first
+    (skips, _), rows, late_first, early_first, step, edges, divider, wake = parallel([
+        (residual.residual_run, deck, null),
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
         (sampler_offset, deck, band, fine, vddr, 0),
         (free_run, deck, f"band{neighbour}_fine{fine}", neighbour, fine, vddr),
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
-        (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
-        (residual.residual_run, deck, null)], workers)
+        (standby_wake, deck, band, fine, null["f_null_hz"], vddr)], workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)
     params = {

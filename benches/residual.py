@@ -88,8 +88,9 @@ def residual_deck(deck, band, null, vddr, vddp, t0, n_div=N_DIV):
 
 
 def aim(deck, band, null, vddr, vddp, lag, n_div=N_DIV):
-    """The first reference edge that puts stage 0's fall on d1 (the zero-work point) at the first
-    window, from the residual deck itself with the reference held low."""
+    """The first reference edge that puts stage 0's fall near the zero-work point (the phase
+    response's guessed zero, late of d1) at the first window, from the residual deck itself with the
+    reference held low."""
     if not 10e-12 < lag < 0.5e-9:
         raise BenchError(f"d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
     lines = residual_deck(deck, band, null, vddr, vddp, 1.0, n_div)
@@ -99,7 +100,8 @@ def aim(deck, band, null, vddr, vddp, lag, n_div=N_DIV):
     falls = falls[falls > FREE_SETTLE]
     if len(falls) < 3:
         raise BenchError(f"residual aim run: {len(falls)} falls of stage 0 after {FREE_SETTLE * 1e9:.1f} ns")
-    return float(falls[-1]) - lag - REF_RISE / 2
+    period = float(np.mean(np.diff(falls)))
+    return float(falls[-1]) - blocks.PRC_GUESS_ZERO * period - lag - REF_RISE / 2
 
 
 # ---- measurement ----

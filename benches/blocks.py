@@ -8,7 +8,7 @@ from model.bandwidth import track_bw_mhz
 from model.fit import WAKE_KEYS, Model, ModelError
 from model.relock import relock_ns, relock_sweep
 
-from . import measure, trim
+from . import measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run,
                    main, parallel)
@@ -704,7 +704,9 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     if not lsb > 0:
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
-    rows, late_first, early_first, step, edges, divider, wake, trim_delays = parallel([
+    # the residual run is the longest, so it starts first
+    (skips, _), rows, late_first, early_first, step, edges, divider, wake, trim_delays = parallel([
+        (residual.residual_run, deck, null),
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
         (sampler_offset, deck, band, fine, vddr, 0),
@@ -720,7 +722,8 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         "prc_ui": [float(v) for v in detector["table"]], "beta": detector["beta"], "lsb_ppm": lsb * 1e6,
         "band_step_lsb": abs(step["freq"] - null["f_null_hz"]) / abs(null["slope_hz_per_code"]),
         "sampler_offset_ui": detector["delta"] / t_out,
-        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in WAKE_KEYS}}
+        "divider": divider, "edges": edges, "wake": {key: wake[key] for key in WAKE_KEYS},
+        "residual_ps": skips["residual_ps"]}
     near = [row for row in rows if abs(row["phi"] - detector["zero"]) <= BALANCE_SPAN_UI]
     figures = {
         "band": band, "fine_null": fine, "f_null_ghz": null["f_null_hz"] / 1e9, "fine_lsb_ppm": lsb * 1e6,
@@ -750,6 +753,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
     for key, value in sorted(wake.items()):
         if key != "freq_error_ppm":
             figures[f"wake_{key}"] = value
+    figures.update(skips)
     return params, figures
 
 
@@ -779,7 +783,7 @@ def blocks_mode():
 
     # CPU time by group (the neighbour band's run counts with the null's)
     cpu = deck.cpu_seconds
-    groups = {"null": "band", "prc": "prc", "sampler": "sampler", "trim": "trim_"}
+    groups = {"null": "band", "prc": "prc", "sampler": "sampler", "trim": "trim_", "residual": "residual"}
     for group, prefix in groups.items():
         measure.print_figure(f"core_minutes_{group}", sum(cpu[run] for run in cpu if run.startswith(prefix)) / 60)
     rest = [run for run in cpu if not run.startswith(tuple(groups.values()))]

@@ -242,7 +242,7 @@ def _measure(deck, null, n_div):
     t0 = aim(deck, band, fine, vddr, vddp, null["lag"], n_div)
     stop = t0 + (skips[-1] + 1) * T_REF + TAIL
     w = deck.run("residual", residual_deck(deck, band, fine, vddr, vddp, t0, n_div), stop, deck.tstep, VECTORS)
-    return residual_figures(w, t0, null, deck.c.vdd, n_div)
+    return w, t0
 
 
 def residual_figures(w, t0, null, vdd, n_div=N_DIV):
@@ -285,9 +285,12 @@ def residual_run(deck, null, n_div=N_DIV):
     """The residual run at the step of the free runs that gave its null. When either was retried at
     a finer step, the null and the residual run both again at that step on a deck of their own; a
     retry there fails the bench. Returns (figures, lsb), lsb the fractional fine step of that null."""
-    figures, lsb = _measure(deck, null, n_div)
+    # the steps are compared before anything is measured: a residual taken against a null from
+    # another step can sit several LSB off and leave the codes run
+    w, t0 = _measure(deck, null, n_div)
     step, null_step = deck.steps["residual"], _null_step(deck, null)
     if step == null_step:
+        figures, lsb = residual_figures(w, t0, null, deck.c.vdd, n_div)
         figures.update(residual_tstep_ps=step * 1e12, null_tstep_ps=null_step * 1e12)
         return figures, lsb
 
@@ -297,12 +300,13 @@ def residual_run(deck, null, n_div=N_DIV):
     again.tstep = deck.tstep * 2 / 3
     try:
         null = find_null(again, n_div)
-        figures, lsb = _measure(again, null, n_div)
+        w, t0 = _measure(again, null, n_div)
     finally:
         deck.cpu_seconds.update({f"residual_finer_{name}": cpu for name, cpu in again.cpu_seconds.items()})
     step, null_step = again.steps["residual"], _null_step(again, null)
     if step != null_step or step != again.tstep:
         raise BenchError(f"the residual ran at {step * 1e12:.3f} ps and its null at "
                          f"{(null_step or float('nan')) * 1e12:.3f} ps after a rerun at one step")
+    figures, lsb = residual_figures(w, t0, null, again.c.vdd, n_div)
     figures.update(residual_tstep_ps=step * 1e12, null_tstep_ps=null_step * 1e12, residual_null_fine=null["null"])
     return figures, lsb

@@ -147,17 +147,23 @@ def fake(monkeypatch, tmp_path):
     @dc.dataclass
     class Corner:
         folder: object
+        vdd: float = 0.7
 
     def measure(deck, null, n_div):
         deck.record("residual")
+        return None, 10e-9
+
+    def figures(w, t0, null, vdd, n_div):
+        FakeDeck.measured.append(null["null"])
         return {"residual_ps": 0.1}, 1e-4
 
     def find_null(deck, n_div):
         deck.record("band6_fine1000")
         return {"band": 6, "null": 1001, "freqs": {(6, 1000): 4e9}}
 
-    FakeDeck.retry = set()
+    FakeDeck.retry, FakeDeck.measured = set(), []
     monkeypatch.setattr(residual, "_measure", measure)
+    monkeypatch.setattr(residual, "residual_figures", figures)
     monkeypatch.setattr(residual, "find_null", find_null)
     monkeypatch.setattr(residual, "Deck", lambda corner: FakeDeck(corner))
     deck = FakeDeck(Corner(tmp_path))
@@ -176,6 +182,7 @@ def test_retried_residual_reruns_its_null_at_that_step(fake):
     figures, _ = residual.residual_run(fake, {"band": 6, "null": 1000, "freqs": {(6, 1000): 4e9}})
     assert figures["residual_tstep_ps"] == figures["null_tstep_ps"] == pytest.approx(2)
     assert figures["residual_null_fine"] == 1001
+    assert FakeDeck.measured == [1001]  # nothing measured against the coarser step's null
 
 
 def test_retry_at_the_finer_step_fails(fake):

@@ -83,21 +83,32 @@ is retried at two thirds of its step, the null search and the residual run both 
 step on a deck of their own, and a retry there fails the bench. Both steps are printed
 (`residual_tstep_ps`, `null_tstep_ps`).
 
+**What was seen at tt.** A second tt run (the first window aimed at the guessed zero) stopped with
+"timestep too small" at 3 ps and was retried at 2 ps against a null taken at 3 ps. Its phi_S - phi_I
+sat 1.8 ps below the first run's at every code (about 450 ppm, 3.6 LSB), so the crossing fell at
+null + 3.6, outside the codes run, and the bench failed on the crossing before it reached the step
+check. This is the mismatch the shared step guards against, and it is as large at tt as at ff.
+
+**Fix.** The steps are now compared before anything is measured, so that such a run goes straight
+to the rerun of the null and the residual at 2 ps. That path has only its unit tests so far.
+
 ## Results
 
 Schematic. Each corner's null comes from the bench's own null search (`find_null`) run by hand on
 the corner's deck, and the residual run from `residual_run` on that null, both through `signoff sim`
-of a private configuration on a working copy of this branch. The ss and ff runs ended on code older
-than the commit of this note (a figure name with a sign at ss, the skipped window's d1 as reference at
-ff), so their figures were taken from those runs' waveforms by `residual_figures` as committed. The
-machine was shared with other runs, so the core minutes are high.
+of a private configuration on a working copy of this branch. The ss row is from a run of the code as
+committed with this note. The ff run (and the first tt run) aimed the first window at d1 rather than
+at the guessed zero and ended on the skipped window's d1 as reference, so the ff figures were taken
+from that run's waveforms by `residual_figures` as committed. At ss the two aims gave r within
+0.001 ps of each other. The machine was shared with other runs, so the core minutes are high.
 
 | Corner | r (ps) | Code offset (LSB) | Budget N·LSB·T (ps) | Slope ratio | d1 shift (ps) | VDD (fC) | VDDR (fC) | VDDP (fC) | Step, residual / null (ps) | Core minutes, residual / null |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | +0.23 | +0.12 | 0.50 | 1.03 | −2.00 | −81.7 | +4.1 | 0.007 | 3 / 3 | 12.8 / 15.1 |
-| ss | +0.45 | +0.51 | 0.87 | 1.05 | −1.46 | −70.1 | +3.0 | 0.005 | 3 / 3 | 10.1 / 9.6 |
+| ss | +0.45 | +0.51 | 0.87 | 1.05 | −1.46 | −70.1 | +3.0 | 0.005 | 3 / 3 | 11.2 / 9.6 |
 | ff | +0.12 | +0.20 | 0.28 | 1.00 | −2.19 | −102.4 | +5.3 | 0.004 | 4/3 / 4/3 | 22.6 / 25.5 |
 
-No run was retried. Every corner is inside its budget, ss with the least margin (half of it). At ss
-the first code's difference sits 0.3 ps off the line through the others, since its skip follows only
-two injected windows; the fit takes it in as it is.
+No run was retried. Every corner is inside its budget, ss with the least margin (half of it). At tt
+and ss the step from null - 3 to null - 2 crosses a carry of the fine bank's four lowest bits (1095 to
+1096 at tt, 471 to 472 at ss) and is 1.2 to 1.4 times the others. The fit takes it in as it is, since
+the loop meets the same bank.

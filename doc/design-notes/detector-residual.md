@@ -98,8 +98,8 @@ Schematic. Each corner's null comes from the bench's own null search (`find_null
 the corner's deck, and the residual run from `residual_run` on that null, both through `signoff sim`
 of a private configuration on a working copy of this branch. The ss row is from a run of the code as
 committed with this note. The ff run (and the first tt run) aimed the first window at d1 rather than
-at the guessed zero and ended on the skipped window's d1 as reference, so the ff figures were taken
-from that run's waveforms by `residual_figures` as committed. At ss the two aims gave r within
+at the guessed zero and ended on the skipped window's d1 as reference, so the tt and ff figures were taken
+from those runs' waveforms by `residual_figures` as committed. At ss the two aims gave r within
 0.001 ps of each other. The machine was shared with other runs, so the core minutes are high.
 
 | Corner | r (ps) | Code offset (LSB) | Budget N·LSB·T (ps) | Slope ratio | d1 shift (ps) | VDD (fC) | VDDR (fC) | VDDP (fC) | Step, residual / null (ps) | Core minutes, residual / null |

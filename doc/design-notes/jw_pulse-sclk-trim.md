@@ -64,22 +64,24 @@ phase-response run at code 128. With the offsets of the sign-off run of commit 0
 255. The lower end sets the margin, and the 3 ps required leaves 1.8-2.5 ps for mismatch on that
 side. These ss and ff margins are estimates from the pulse block and the earlier offsets.
 
-The blocks bench at tt (`signoff sim signoff/jewil.toml blocks --corner tt` on commit 82382cd,
-schematic, band 6, fine null 1098) measured the trim and the first form's offset together:
+The blocks bench (`signoff sim signoff/jewil.toml blocks`, schematic) measured the trim and the
+first form's offset together at tt on commit 82382cd (band 6, fine null 1098, two reference edges a
+trim code) and at ff on commit 610e0d0 (band 19, fine null 1196, one edge a code). It was not run
+at ss.
 
-| Figure | tt |
-|---|---|
-| detector_delta_ps (at code 128) | +3.65 |
-| trim_range_ps | 17.56 |
-| trim_step_ps (127-128) | 0.076 |
-| trim_monotonic | 1 |
-| trim_needed_code | 75.6 |
-| trim_margin_ps | 5.05 |
-| core_minutes_trim (two reference edges a code then) | 2.33 |
+| Figure | tt | ff |
+|---|---|---|
+| detector_delta_ps (at code 128) | +3.65 | +3.06 |
+| trim_range_ps | 17.56 | 17.72 |
+| trim_step_ps (127-128) | 0.076 | 0.077 |
+| trim_monotonic | 1 | 1 |
+| trim_needed_code | 75.6 | 84.8 |
+| trim_margin_ps | 5.05 | 5.66 |
+| core_minutes_trim | 2.33 | 1.17 |
 
 At code 128 the sampler now balances 3.65 ps late, where it balanced 5.08 ps early with the copy
 alone, so code 128 moved SCLK 8.73 ps, and the pulse block alone gave 8.69 ps from code 0 to code
-128. The whole bench took 31.0 core minutes.
+128. The whole bench took 31.0 core minutes at tt and 48.2 at ff.
 
 ## What failed first
 

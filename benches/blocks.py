@@ -742,6 +742,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         figures[f"{name}_after_d1_ps"] = float(np.mean([row[f"{name}_after_d1"] for row in near])) * 1e12
     try:
         figures.update(trim.figures(trim_delays, deck.trim, detector["delta"]))
+        params.update(trim.model_params(trim_delays, deck.trim, detector["delta"]))
     except ValueError as error:
         raise BenchError(f"trim: {error}") from None
     for j, value in enumerate(detector["table"]):

@@ -171,3 +171,22 @@ def trim_runs(deck, band, fine, vddp=None, codes=None):
     if vddp is None:
         vddp = VDDR_START.get(deck.c.name, 0.6) - VDDP_DROP
     return {code: sclk_delay(deck, code, band, fine, vddp) for code in (codes or carry_codes())}
+
+
+# ---- the model's detector parameters ----
+
+CHORD_CODES = 8  # a needed code nearer the run's own than this gives no slope of its own
+
+
+def model_params(delays, at_code, delta):
+    """The trim's step (ps a code) and reference code for the model: the chord of SCLK's delay from
+    the phase-response run's code to the needed code, where the offset loop must settle, or over the
+    whole range when the two lie within CHORD_CODES."""
+    needed = needed_code(delays, at_code, -delta)
+    if abs(needed - at_code) >= CHORD_CODES:
+        step = -delta / (needed - at_code)
+    else:
+        step = trim_range(delays) / TRIM_MAX
+    if not step > 0:
+        raise ValueError(f"the trim's step {step * 1e12:.4g} ps a code is not positive")
+    return {"trim_step_ps": step * 1e12, "trim_ref_code": at_code}

@@ -159,3 +159,23 @@ def test_logic_driven_core_takes_trim_nodes():
     names = core_ports(cosim_inputs=True)
     assert names[13:24] == [f"f{k}" for k in range(11)]
     assert names[24:32] == [f"t{k}" for k in range(8)]
+
+
+def test_model_step_is_the_chord_to_the_needed_code():
+    # an early balance of 3.5 ps on a 0.07 ps bank: the needed code is 50 above 128
+    out = trim.model_params(linear(), 128, -3.5 * PS)
+    assert out == {"trim_step_ps": pytest.approx(0.07), "trim_ref_code": 128}
+    # a bank with half the step there gives half the step, not the range's mean
+    table = linear()
+    table.update({code: table[128] + (code - 128) * 0.035 * PS for code in table if code > 128})
+    assert trim.model_params(table, 128, -1.75 * PS)["trim_step_ps"] == pytest.approx(0.035)
+
+
+def test_model_step_near_the_run_code_is_the_range_chord():
+    out = trim.model_params(linear(), 128, 0.1 * PS)
+    assert out["trim_step_ps"] == pytest.approx(0.07)
+
+
+def test_model_step_needs_the_run_code():
+    with pytest.raises(ValueError):
+        trim.model_params(linear(), 100, -3.5 * PS)

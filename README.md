@@ -9,10 +9,16 @@ injection does no work when stage 0 falls at the middle of the window. A digital
 bang-bang sampler on stage 3, keeps the ring's free-running frequency at N * fref by its 11-bit fine
 capacitor bank, so that in steady state the injection hardly corrects at all.
 
+The sampler's own offset is cancelled by comparing the ring with itself. The logic drops the injection
+of one window in eight. A decision taken after a skipped window (class S) has seen two reference cycles
+of free drift, every other one (class I) one cycle. An offset loop moves an 8-bit trim on SCLK until the
+class I decisions balance, and the tracking loop moves the fine code until the class S decisions
+balance, which puts the free drift at zero whatever the sampler's and SCLK's offsets are.
+
 ```
  ref ─► jw_refbuf ─┬──────────────────────────────────────────────► clk_ref (logic)
                    └► jw_pulse: 2 replica stages (same codes), d0 d1 d2
-                        ├─ UP = d0·!d1 ─┐  ├─ DN = d1·!d2 ─┐  └─ SCLK (matched to the gates and a tap)
+                        ├─ UP = d0·!d1 ─┐  ├─ DN = d1·!d2 ─┐  └─ SCLK (gate copy, 8-bit trim, tap)
  jw_bias ─ VDDR ─►┌─────────────────────▼───────────────────▼──────── jw_ring ───────────────┐
                   │ 4 × jw_stage on one header; jw_inj on every stage (live on stage 0);     │
                   │ jw_cband (5 b) and jw_cfine (11 b) on the nodes; jw_tap on all 8 nodes    │
@@ -21,7 +27,8 @@ capacitor bank, so that in steady state the injection hardly corrects at all.
                   jw_sampler ◄─ SCLK       jw_div ÷N                   jw_buf ×4 pairs ─► ph[7:0], FO4
                       │ bb_late                │ div_out
                       ▼                        ▼
-  rtl/jw_track (tracking filter on clk_ref; codes leave on its falling edge) ─► band[4:0], fine[10:0]
+  rtl/jw_track (skip pattern, offset and tracking loops on clk_ref; codes leave on its falling edge)
+      ─► band[4:0], fine[10:0], trim[7:0], inj_en (one window in 8 skipped)
 ```
 
 ## Results
@@ -80,9 +87,14 @@ then calls `make test`.
 - `analog/` the leaf blocks, one SPICE subcircuit a file (conventions in `analog/README.md`);
   `analog/top/` the parents `jw_ring` and `jw_core`, which only place leaves.
 - `rtl/` the logic (SystemVerilog): the tracking filter `jw_track`.
-- `model/` the loop's behavioural model, fitted per corner from the blocks bench.
+- `model/` the loop's behavioural model, fitted per corner from the blocks bench, one module for each
+  thing it models: the phase response (`prc.py`), tuning, the detector, the filter's twin (`track.py`),
+  the per-window map (`window.py`), the settling run, relock, the tracking bandwidth and the step
+  comparison.
 - `benches/` a Python package: one module a bench (`tuning.py`, `blocks.py`, `loop.py`) over the shared
-  deck (`deck.py`), the measurements (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
+  deck (`deck.py`), the block runs that the blocks bench calls (`trim.py` for SCLK's trim on the pulse
+  block, `residual.py` for the detector's residual and the skip's charge), the measurements
+  (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
   kit cells that benches place (`kit.py`) and the netlist lint; `gate_cap.sp`, a plain deck for the
   kit's gate capacitance a fin.
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.

@@ -6,6 +6,7 @@ import numpy as np
 
 from model.bandwidth import track_bw_mhz
 from model.fit import WAKE_KEYS, Model, ModelError
+from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 
 from . import measure, residual, trim
@@ -769,14 +770,28 @@ def blocks_mode():
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
+        shape = harmonic_fit(params["prc_ui"])
         model = Model.fit(params)
         sweep = relock_sweep(model)
         relock = relock_ns(model, sweep)
         bandwidth = track_bw_mhz(model)
     except (ModelError, measure.NotSettled) as error:
         raise BenchError(f"model: {error}") from None
+    if not (np.isfinite(sweep.root_side_ns) and np.isfinite(sweep.unstable_root_deg)):
+        raise BenchError("model: no unstable root, or a start beside it that does not settle")
+
+    # response shape: roots on the table's axis, the unstable one in [0, 360)
+    measure.print_figure("prc_kick_ratio", shape.kick_ratio)
+    measure.print_figure("prc_h2_ratio", shape.h2_ratio)
+    measure.print_figure("prc_fit_rms_ui", shape.rms_ui)
+    measure.print_figure("prc_stable_root_deg", shape.stable_root * 360.0)
+    measure.print_figure("prc_unstable_root_deg", shape.unstable_root * 360.0)
+    measure.print_figure("prc_unstable_root_wake_deg", sweep.unstable_root_deg)
+
     measure.print_figure("relock_ns", relock)
     measure.print_figure("relock_worst_error_deg", sweep.worst[1])
+    measure.print_figure("relock_root_side_ns", sweep.root_side_ns)
+    measure.print_figure("relock_blanking_cycles", sweep.blanking_cycles)
     measure.print_figure("relock_roots_in_span", len(sweep.roots_deg))
     for k, root in enumerate(sweep.roots_deg):
         measure.print_figure(f"relock_root_{k}_deg", root)

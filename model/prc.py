@@ -143,3 +143,85 @@ def phase_map_cycles(prc, phi0, tol, drift_ui=0.0, max_cycles=100000):
             return k
         phi = phi + drift_ui - prc(phi)
     raise ModelError(f"phase not within {tol} UI after {max_cycles} cycles")
+
+
+FIT_HARMONICS = 4
+
+
+class HarmonicFit:
+    """The table fitted by least squares over its 24 phases with a constant and harmonics 1..4:
+
+        PRC(phi) ~ c0 + sum_k a_k cos(2 pi k phi) + b_k sin(2 pi k phi)
+
+    kick_ratio is c0 over the first harmonic's amplitude, signed, and h2_ratio the second
+    harmonic's amplitude over the first's. The stable root is the rising zero nearest phi = 0, in
+    [-0.5, 0.5) UI, and the unstable root the falling zero nearest half a UI from it, in [0, 1) UI.
+    """
+
+    def __init__(self, values, harmonics=FIT_HARMONICS):
+        table = TablePrc(values)
+        if not 1 <= harmonics < PRC_POINTS // 2:
+            raise ModelError(f"{harmonics} harmonics do not fit {PRC_POINTS} points")
+        phases = np.arange(PRC_POINTS) / PRC_POINTS
+        solution = np.linalg.lstsq(_basis(phases, harmonics), table.values, rcond=None)[0]
+        self.harmonics = harmonics
+        self.constant = float(solution[0])
+        self.cos = solution[1::2].copy()
+        self.sin = solution[2::2].copy()
+        self.amplitudes = np.hypot(self.cos, self.sin)
+        self.rms_ui = float(np.sqrt(np.mean((table.values - self(phases)) ** 2)))
+        if not self.amplitudes[0] > 0:
+            raise ModelError("the phase response has no first harmonic")
+        self.kick_ratio = self.constant / float(self.amplitudes[0])
+        self.h2_ratio = float(self.amplitudes[1] / self.amplitudes[0]) if harmonics >= 2 else 0.0
+        self.zeros = self._zeros()
+        rising = [z for z in self.zeros if self.slope(z) > 0]
+        falling = [z for z in self.zeros if self.slope(z) < 0]
+        if not rising or not falling:
+            raise ModelError("the fitted phase response has no stable and unstable root")
+        self.stable_root = float(_wrap(min(rising, key=lambda z: abs(_wrap(z)))))
+        self.unstable_root = min(falling, key=lambda z: abs(_wrap(z - self.stable_root - 0.5)))
+
+    def __call__(self, phi):
+        phi = np.asarray(phi, dtype=float)
+        out = _basis(np.atleast_1d(phi), self.harmonics) @ self._coefficients()
+        return float(out[0]) if phi.ndim == 0 else out
+
+    def slope(self, phi):
+        k = np.arange(1, self.harmonics + 1)
+        angle = 2 * np.pi * k * phi
+        return float(np.sum(2 * np.pi * k * (self.sin * np.cos(angle) - self.cos * np.sin(angle))))
+
+    def _coefficients(self):
+        out = np.empty(2 * self.harmonics + 1)
+        out[0], out[1::2], out[2::2] = self.constant, self.cos, self.sin
+        return out
+
+    def _zeros(self, samples=2880):
+        # sign changes on a fine grid around the circle, then bisection; a double root is no crossing
+        grid = np.arange(samples) / samples
+        values = self(grid)
+        zeros = []
+        for i in np.nonzero(np.signbit(values) != np.signbit(np.roll(values, -1)))[0]:
+            lo, hi = grid[i], grid[i] + 1.0 / samples
+            sign_lo = np.signbit(values[i])
+            for _ in range(60):
+                mid = (lo + hi) / 2
+                if np.signbit(self(mid)) == sign_lo:
+                    lo = mid
+                else:
+                    hi = mid
+            zeros.append(float((lo + hi) / 2) % 1.0)
+        return zeros
+
+
+def _basis(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * k * phases), np.sin(2 * np.pi * k * phases)]
+    return np.stack(columns, axis=1)
+
+
+def harmonic_fit(values, harmonics=FIT_HARMONICS):
+    """The measured table's constant and harmonics (HarmonicFit)."""
+    return HarmonicFit(values, harmonics)

@@ -1,0 +1,114 @@
+"""The phase response's harmonic fit: kick and second-harmonic ratios and both roots."""
+
+import math
+
+import numpy as np
+import pytest
+
+from model.common import ModelError
+from model.prc import PRC_POINTS, harmonic_fit
+
+AMPLITUDE = 0.1
+
+
+def table(constant=0.0, h2=0.0, h2_phase=0.0, h3=0.0):
+    phases = np.arange(PRC_POINTS) / PRC_POINTS
+    return list(AMPLITUDE * np.sin(2 * np.pi * phases) + constant
+                + h2 * np.sin(4 * np.pi * phases + h2_phase) + h3 * np.cos(6 * np.pi * phases))
+
+
+def test_constant_and_second_harmonic_known_answer():
+    fit = harmonic_fit(table(constant=0.0135, h2=0.029, h2_phase=0.7, h3=0.004))
+    assert fit.kick_ratio == pytest.approx(0.135, rel=0.01)
+    assert fit.h2_ratio == pytest.approx(0.29, rel=0.01)
+    assert fit.amplitudes[0] == pytest.approx(AMPLITUDE, rel=0.01)
+    assert fit.amplitudes[2] == pytest.approx(0.004, rel=0.01)
+    assert fit.rms_ui < 1e-12
+
+
+def test_sine_has_no_kick_and_roots_half_a_cycle_apart():
+    fit = harmonic_fit(table())
+    assert abs(fit.kick_ratio) < 1e-6 and fit.h2_ratio < 1e-6
+    assert fit.stable_root == pytest.approx(0.0, abs=1e-9)
+    assert (fit.unstable_root - fit.stable_root) * 360 == pytest.approx(180.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kick_sign_and_roots_known_answer(sign):
+    """PRC = A sin(2 pi phi) + c: the stable root at asin(-c/A)/(2 pi), the unstable one half a UI
+    on less twice that. A constant of the other sign gives the other sign of ratio and of shift."""
+    constant = sign * 0.012
+    fit = harmonic_fit(table(constant=constant))
+    assert fit.kick_ratio == pytest.approx(sign * 0.12, rel=1e-6)
+    shift = math.asin(-constant / AMPLITUDE) / (2 * math.pi)
+    assert fit.stable_root == pytest.approx(shift, abs=1e-9)
+    assert fit.unstable_root == pytest.approx(0.5 - shift, abs=1e-9)
+    assert (fit.unstable_root - fit.stable_root) * 360 == pytest.approx(180 - 2 * shift * 360, abs=1e-6)
+
+
+def test_shape_evaluates_the_fitted_series():
+    values = table(constant=0.01, h2=0.02)
+    fit = harmonic_fit(values)
+    assert fit(np.arange(PRC_POINTS) / PRC_POINTS) == pytest.approx(values, abs=1e-12)
+    assert fit.slope(0.0) == pytest.approx(2 * np.pi * (AMPLITUDE + 2 * 0.02), rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [table()[:-1], table()[:5] + [math.nan] + table()[6:],
+                                 table()[:3] + [math.inf] + table()[4:], ["x"] * PRC_POINTS])
+def test_bad_table_fails(bad):
+    with pytest.raises(ModelError):
+        harmonic_fit(bad)
+
+
+def test_response_with_no_unstable_root_fails():
+    with pytest.raises(ModelError):
+        harmonic_fit(table(constant=0.2))
+
+
+# ---- the blocks bench's lines
+
+class FakeDeck:
+    def __init__(self, corner):
+        self.c = corner
+        self.cpu_seconds = {}
+
+
+def blocks_lines(monkeypatch, capsys, values):
+    from benches import blocks
+
+    params = {
+        "n_div": 16, "fref_hz": 250e6, "band": 5, "null_fine": 1024, "f_null_hz": 4e9,
+        "prc_ui": values, "beta": (values[1] - values[-1]) * 12, "lsb_ppm": 103.0,
+        "band_step_lsb": 180.0, "sampler_offset_ui": 0.0, "divider": {}, "edges": {},
+        "wake": {"first_edge_error_ui": 0.08, "freq_error_ppm": [(0.0, 0.0)],
+                 "vddr_after_release_v": 0.63, "standby_power_mw": 0.1}}
+    monkeypatch.setattr(blocks, "Deck", FakeDeck)
+    monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: "tt"))
+    monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
+    blocks.blocks_mode()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return {name: float(value) for name, value in lines.items()}
+
+
+def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
+    values = table(constant=-0.0135, h2=0.029)
+    fit = harmonic_fit(values)
+    lines = blocks_lines(monkeypatch, capsys, values)
+    assert lines["prc_kick_ratio"] == pytest.approx(-0.135, rel=0.01)
+    assert lines["prc_h2_ratio"] == pytest.approx(0.29, rel=0.01)
+    assert 0 < lines["prc_stable_root_deg"] == pytest.approx(fit.stable_root * 360, abs=1e-3)
+    unstable = fit.unstable_root * 360
+    assert lines["prc_unstable_root_deg"] == pytest.approx(unstable, abs=1e-3)
+    # no error after wake: the model's root is the table's, linear between its points
+    assert lines["prc_unstable_root_wake_deg"] == pytest.approx(unstable, abs=2.0)
+    assert lines["relock_blanking_cycles"] * 4.0 >= lines["relock_ns"] > 0
+    # the lean puts the root inside the span, so its sides count in the worst
+    assert lines["relock_roots_in_span"] == 1
+    assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
+
+
+def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):
+    from benches.deck import BenchError
+
+    with pytest.raises(BenchError):
+        blocks_lines(monkeypatch, capsys, table()[:5] + [math.nan] + table()[6:])

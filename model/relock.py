@@ -203,6 +203,9 @@ def relock_sweep(model):
             break
         blanking = need
         errors, ns, side_errors, side_ns = _sweep(model, grid, roots, blanking)
+    else:
+        raise measure.NotSettled(f"relock: a blanking of {blanking} reference cycles still ends "
+                                 f"before the worst relock after {BLANKING_PASSES} passes")
     return Relock(errors_deg=errors, ns=ns, roots_deg=roots[np.abs(roots) <= RELOCK_SPAN_DEG],
                   all_roots_deg=roots, side_errors_deg=side_errors, side_ns=side_ns,
                   blanking_cycles=blanking, settled_ui=float(settled))

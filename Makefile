@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/jw_track.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop loop-closed loop-n12 blocks tuning gate-cap signoff pending clean
+.PHONY: all rtl lint unit test loop loop-ss blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
@@ -23,17 +23,12 @@ lint:
 unit:
 	$(PYTHON) -m pytest -q tests/unit
 
-# The main job: the loop bench at the typical corner (the two-run form, as CI runs it).
+# The main job: the loop bench at the typical corner (the two-run form, as CI runs it), and at ss.
 loop: rtl
 	signoff sim signoff/jewil.toml loop --corner tt
 
-# The whole closed loop on transistors beside the frozen run (about 40 CPU minutes more a corner).
-loop-closed: rtl
-	JEWIL_LOOP_FORM=closed signoff sim signoff/jewil.toml loop --corner tt
-
-# The closed loop at N = 12, 3 GHz (CI runs N = 16 alone): the replica's supply drop against N.
-loop-n12: rtl
-	JEWIL_LOOP_FORM=closed JEWIL_N_DIV=12 signoff sim signoff/jewil.toml loop --corner tt
+loop-ss: rtl
+	signoff sim signoff/jewil.toml loop --corner ss
 
 # The block runs and the model fitted from them, and the tuning bench, at the typical corner.
 blocks:

@@ -1,5 +1,5 @@
-"""Bench loop: the closed loop on transistors, the tracking filter's RTL in the loop through d_cosim."""
-import os
+"""Bench loop: the two-run form, the model's settling run and two short transistor runs at its codes."""
+import dataclasses
 import sys
 
 import numpy as np
@@ -7,332 +7,245 @@ import numpy as np
 from model import jw_loop
 
 from . import blocks, cosim, measure
-from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, NULL_AGREEMENT_LSB, PHASE_NODES,
-                   REF_RISE, T_REF, BenchError, Corner, Deck, bits, find_null, main, parallel)
+from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
+                   T_REF, BenchError, Corner, Deck, bits, find_null, main, parallel)
 
-PRESET_OFFSET_LSB = 8  # the loop starts this far above the null code
+TRIM_BITS = 8
+TRIM_MAX = 2**TRIM_BITS - 1
+TRIM_MID = 2**(TRIM_BITS - 1)
+SKIP_K = 8  # one window in K skipped
+PRESET_OFFSET_LSB = 8  # the settling run starts this far above the null
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
 START_TOLERANCE_DEG = 10.0
-# 8 LSB at 1 LSB a vote and the phase's pull-in, a few cycles in the tracking gear, then the
-# cycles the lock rule reads
-ACQ_CYCLES, TRACK_CYCLES, MEAS_CYCLES = 12, 6, 16
-# tracking frozen: windows from a 90 degree start at the null, then after a +4 LSB code step
-STEP_PHASE_CYCLES, STEP_FREQ_CYCLES, STEP_LSB = 12, 8, 4
-SHIFT_ACQ, SHIFT_TRK, DEC_TRK = 0, 6, 4  # acquisition gear: 1 LSB a vote; tracking: 1/64 LSB a group of 4 votes
-LOCK_SETTLE = FREE_SETTLE  # the first window comes no earlier: the supplies have settled
-PRESET_STOP = LOCK_SETTLE + 3.0e-9
-LOCK_VECTORS = (["v(refsrc)", "v(clkref)", "v(xcore.up)", "v(xcore.dn)", "v(xcore.vddr)", "v(xcore.vddp)",
-                 "v(bblate)", "i(vdd)", "v(xcore.rp0)", f"v({D1_NODE})"] + [f"v({ph})" for ph in PHASE_NODES]
-                + [f"v(f{k})" for k in range(FINE_BITS)])
+WORKERS = 2
+
+# check run: the logic through d_cosim, started off the settled fine code with skips at its third and
+# seventh windows, so that two class S decisions fall inside ten reference cycles
+CHECK_CYCLES = 10
+CHECK_OFFSET_LSB = 4
+CHECK_K, CHECK_FIRST_SKIP = 4, 2
+
+# frozen run: windows from a 90 degree start at the settled codes, then after a +4 LSB code step.
+# The cycles from IN_LOCK_FROM to the step are one whole skip period, so the spur at fref/K is coherent.
+STEP_PHASE_CYCLES, STEP_FREQ_CYCLES, STEP_LSB = 16, 8, 4
+IN_LOCK_FROM = STEP_PHASE_CYCLES - SKIP_K
+FROZEN_FIRST_SKIP = 3
+LEAD_PERIODS = 16  # skip periods the model runs at the settled code before its code step
+
+PRESET_STOP = FREE_SETTLE + 3.0e-9
+CHECK_VECTORS = (["v(refsrc)", "v(clkref)", "v(injen)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)",
+                  "v(ph0)"])
 STEP_VECTORS = (["v(refsrc)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)", "v(xcore.vddp)", "v(xcore.up)",
-                 "v(xcore.dn)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES])
-IN_LOCK_FROM = 8  # the frozen run's cycles from here on count as in lock: the phase step has settled
+                 "v(xcore.dn)", "v(injen)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES])
 
 
-def division_ratio():
-    """N from JEWIL_N_DIV (the make target loop-n12 sets 12); 16 when unset."""
-    text = os.environ.get("JEWIL_N_DIV", str(N_DIV))
-    try:
-        n_div = int(text)
-    except ValueError:
-        raise BenchError(f"JEWIL_N_DIV = {text!r} is not a whole number") from None
-    if not 12 <= n_div <= 16:
-        raise BenchError(f"JEWIL_N_DIV = {n_div} is outside 12..16")
-    return n_div
+# ---- skip pattern
+
+@dataclasses.dataclass(frozen=True)
+class Skips:
+    """Window w is skipped when w = first (mod k); windows count from a run's first reference edge."""
+    k: int
+    first: int
+
+    def __post_init__(self):
+        if not isinstance(self.k, int) or isinstance(self.k, bool) or self.k < 3:
+            raise ValueError(f"a skip period of {self.k!r}: never two skips in a row needs k >= 3")
+        if not isinstance(self.first, int) or isinstance(self.first, bool) or not 0 <= self.first < self.k:
+            raise ValueError(f"the first skip {self.first!r} is not a window of the period 0..{self.k - 1}")
+
+    def __contains__(self, window):
+        return (window - self.first) % self.k == 0
+
+    def windows(self, count):
+        return [w for w in range(count) if w in self]
 
 
-class Loop(Deck):
-    """The lock deck: the core with the logic through its bridge, and the loop's figures."""
+def injen_lines(t0, skips, windows, vdd):
+    """INJEN from the bench's own source through a kit inverter: low for each skipped window of the
+    run, switching in the middle of REF's low half before and after it."""
+    if windows < 1:
+        raise ValueError(f"{windows} windows")
+    points = [(0.0, 0.0)]  # the inverter's input: high while INJEN is low
+    for w in skips.windows(windows):
+        down, up = t0 + w * T_REF - T_REF / 4, t0 + w * T_REF + 3 * T_REF / 4
+        if down <= points[-1][0]:
+            raise ValueError(f"skipped window {w} starts at {down * 1e9:.2f} ns, before the run's first reference edge")
+        points += [(down, 0.0), (down + 20e-12, vdd), (up, vdd), (up + 20e-12, 0.0)]
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return [f"Vinj injgen 0 pwl({pwl})", "xinj 0 vddd injgen injen INVx2_ASAP7_75t_SL"]
 
-    def __init__(self, corner, n_div):
-        super().__init__(corner)
-        self.n_div = n_div
-        self.t_out = T_REF / n_div
 
-    def lock_deck(self, folder, band, preset, vddr, vddp, t0):
-        folder.mkdir(exist_ok=True)
-        try:
-            vvp = cosim.compile(folder, band, preset, ACQ_CYCLES, shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK,
-                                dec_m=DEC_TRK)
-            logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
-                                [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0", relative=True)
-        except cosim.CosimError as error:
-            raise BenchError(f"{folder.name} run: {error}") from None
-        return (self.common(f"closed loop, band {band}, preset fine {preset}") + self.reference(t0)
-                + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, preset)])
+def skipped_windows(t, injen, ref, vdd):
+    """The windows whose reference edge meets INJEN low: indices into ref."""
+    return [k for k, r in enumerate(ref) if np.interp(r + REF_RISE, t, injen) < vdd / 2]
 
-    def aim(self, band, preset, vddr, vddp, lag, frozen=False):
-        """The first reference edge's time that puts stage 0's fall PHASE_ERROR_DEG late of d1 at the
-        first window, from a run of the lock deck (or the frozen deck) itself with the reference held low."""
-        if not 10e-12 < lag < 0.5e-9:
-            raise BenchError(f"d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
-        name = "aim_frozen" if frozen else "preset"
-        if frozen:
-            lines = self.frozen_deck(band, preset, vddr, vddp, 1.0, 1.0)
+
+# ---- the model's windows with skips
+
+def skip_trace(model, phi0, first, last, fine, skips, step_lsb=0, step_at=None, code_share=0.5):
+    """phi at windows first..last with tracking frozen at `fine`; a skipped window removes nothing.
+    The code steps by step_lsb on the falling edge of cycle step_at, so code_share of that interval
+    runs on the new code."""
+    before = model.tuning.slip_ui(fine)
+    after = model.tuning.slip_ui(fine + step_lsb)
+    phi = np.empty(last - first + 1)
+    phi[0] = phi0
+    for j, w in enumerate(range(first, last)):
+        if step_at is None or w < step_at:
+            slip = before
+        elif w == step_at:
+            slip = (1 - code_share) * before + code_share * after
         else:
-            lines = self.lock_deck(self.c.folder / name, band, preset, vddr, vddp, 1.0)
-        w = self.run(name, lines, PRESET_STOP, self.tstep, ["v(xcore.rp0)", "v(xcore.vddr)"])
-        level = float(np.mean(w["v(xcore.vddr)"])) / 2
-        falls = measure.edges(w["time"], w["v(xcore.rp0)"], level, rising=False)
-        falls = falls[falls > LOCK_SETTLE]
-        if len(falls) < 3:
-            raise BenchError(f"preset run: {len(falls)} falls of stage 0 after {LOCK_SETTLE * 1e9:.1f} ns")
-        t_d1 = falls[-1] - PHASE_ERROR_DEG / 360 * float(np.mean(np.diff(falls)))
-        return t_d1 - lag - REF_RISE / 2
-
-    def lock_run(self, band, preset, vddr, vddp, t0):
-        cycles = 1 + ACQ_CYCLES + TRACK_CYCLES + MEAS_CYCLES
-        lines = self.lock_deck(self.c.folder / "lock", band, preset, vddr, vddp, t0)
-        wave = self.run("lock", lines, t0 + cycles * T_REF + 0.3e-9, self.tstep, LOCK_VECTORS)
-        try:
-            trace = cosim.read_trace((self.c.folder / "lock" / "run.log").read_text())
-        except cosim.CosimError as error:
-            raise BenchError(f"lock run: {error}") from None
-        if len(trace) < cycles - 2:
-            raise BenchError(f"lock run: the logic traced {len(trace)} reference cycles of {cycles}")
-        return {"wave": wave, "trace": trace}
-
-    def frozen_deck(self, band, null, vddr, vddp, t0, t_step):
-        """Tracking frozen: injection on, the null code from tie cells, and the bits that differ at
-        null + STEP_LSB driven from the bench's own sources through kit inverters (real edges), which
-        step on clk_ref's falling edge at t_step."""
-        stepped = null + STEP_LSB
-        if stepped > FINE_MAX:
-            raise BenchError(f"the stepped fine code {stepped} is off the bank")
-        core = self.core(False, band, null, 1, self.n_div)
-        ports = core[0].split()
-        before, after = bits(null, FINE_BITS), bits(stepped, FINE_BITS)
-        drivers, starts = [], []
-        for k in range(FINE_BITS):
-            if before[k] == after[k]:
-                continue
-            low, high = ("{vdd}", 0) if after[k] else (0, "{vdd}")  # the kit inverter turns it over
-            drivers += [f"Vstep{k} stepgen{k} 0 pwl(0 {low} {t_step:.6e} {low} {t_step + 20e-12:.6e} {high})",
-                        f"xstep{k} 0 vddd stepgen{k} fstep{k} INVx2_ASAP7_75t_SL"]
-            ports[13 + k] = f"fstep{k}"  # xcore's ports: supplies, REF, INJEN, ARM, OE, DIVRSTB, B0..B4, F0..
-            starts.append(f"v(fstep{k})={self.c.vdd * before[k]:.4f}")
-        core[0] = " ".join(ports)
-        return (self.common(f"tracking frozen, band {band}, fine {null} then {stepped}") + self.reference(t0)
-                + core + drivers + [self.initial(vddr, vddp, band, null) + " " + " ".join(starts)])
-
-    def step_run(self, band, null, vddr, vddp, t0):
-        """The frozen deck: phi at every window, STEP_PHASE_CYCLES from the 90 degree start, then
-        STEP_FREQ_CYCLES from the window whose falling edge steps the code; the phase-0 count of every
-        reference cycle; and the in-lock figures of the cycles from IN_LOCK_FROM to the step."""
-        windows = STEP_PHASE_CYCLES + STEP_FREQ_CYCLES
-        t_step = t0 + STEP_PHASE_CYCLES * T_REF + T_REF / 2
-        lines = self.frozen_deck(band, null, vddr, vddp, t0, t_step)
-        w = self.run("frozen", lines, t0 + windows * T_REF + 0.3e-9, self.tstep, STEP_VECTORS)
-        t, half = w["time"], self.c.vdd / 2
-        level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
-        falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
-        d1 = measure.edges(t, w[f"v({D1_NODE})"], half, rising=True)
-        d1 = d1[d1 > t0]
-        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
-        ref = ref[ref > t0 - REF_RISE]
-        if len(d1) < windows + 1 or len(ref) < windows + 1:
-            raise BenchError(f"frozen run: {len(d1)} windows and {len(ref)} reference edges, fewer than "
-                             f"{windows + 1}")
-        phis = []
-        for k in range(windows):
-            lo = d1[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
-            hi = d1[k + 1] - 0.6 * self.t_out
-            if k == STEP_PHASE_CYCLES:
-                hi = min(hi, t_step)  # one period before and after this window, so stop at the step
-            try:
-                phi, _ = blocks.window_response(falls, d1[k], lo, hi, self.t_out)
-            except ValueError as error:
-                raise BenchError(f"frozen run, window {k}: {error}") from None
-            phis.append(phi)
-        ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
-        cycles = measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)
-
-        # in lock at the null, before the step
-        span = ref[IN_LOCK_FROM:STEP_PHASE_CYCLES + 1]
-        t0_lock, t1_lock = span[0], span[-1]
-        up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
-        dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
-        a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
-        b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
-        rises = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
-        falls_ph = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
-        rises = [r[(r >= t0_lock) & (r < t1_lock)] for r in rises]
-        falls_ph = [f[(f >= t0_lock) & (f < t1_lock)] for f in falls_ph]
-        sel = (t >= t0_lock) & (t < t1_lock)
-        try:
-            locked_figures = {
-                "spe_ps": measure.spe_ps(span, ph0, self.n_div, a, b)[0],
-                "spe_signed_ps": measure.spe_signed_ps(span, ph0, self.n_div, a, b),
-                "spur_dbc": measure.spur_worst_dbc(t, [w[f"v({ph})"] for ph in PHASE_NODES], t0_lock, t1_lock,
-                                                   FREF, self.n_div)[0],
-                "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0]}
-            figures = {
-                "free_period_error_ppm": measure.free_period_error_ppm(span, ph0, self.n_div, a, b),
-                "power_mw": measure.power_mw(t, w["i(vdd)"], np.full_like(t, self.c.vdd), t0_lock, t1_lock),
-                "spacing_err_ps_nominal": measure.spacing_static_ps(rises, self.t_out)[0],
-                "duty_err_pct_nominal": measure.duty_static_pct(rises, falls_ph, self.t_out)[0],
-                "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3}
-        except ValueError as error:
-            raise BenchError(f"frozen run: {error}") from None
-        return {"phis": phis, "counts": np.asarray(cycles["count"]), "locked_figures": locked_figures,
-                "figures": figures}
-
-    def start_error_deg(self, w, ref):
-        """Stage 0's fall against d1 at the run's first window, in output degrees (late positive). The
-        fall is the free ring's, extrapolated from its falls before the first reference edge: the
-        window itself already pulls the fall that follows it."""
-        t = w["time"]
-        level = float(np.mean(w["v(xcore.vddr)"])) / 2
-        d1 = measure.edges(t, w[f"v({D1_NODE})"], self.c.vdd / 2, rising=True)
-        d1 = d1[(d1 > ref[0]) & (d1 < ref[0] + 0.5e-9)]
-        falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
-        falls = falls[falls < ref[0]][-5:]
-        if not len(d1) or len(falls) < 3:
-            raise BenchError("lock run: no d1 edge at the first window, or too few stage 0 falls before it")
-        period = float(np.mean(np.diff(falls)))
-        fall = falls[-1] + round((d1[0] - falls[-1]) / period) * period
-        return (fall - d1[0]) / self.t_out * 360
-
-    def figures(self, run, null, lsb_ppm):
-        """The loop's figures over the last MEAS_CYCLES reference cycles of the lock run."""
-        w, vdd, half, n = run["wave"], self.c.vdd, self.c.vdd / 2, self.n_div
-        t = w["time"]
-        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
-        clk = measure.edges(t, w["v(clkref)"], half, rising=True)
-        ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
-        cyc = measure.ref_cycles(ref, ph0, n)
-        k_end = len(ref) - 1  # cycles [ref[k], ref[k+1]) for k < k_end
-        k0 = k_end - MEAS_CYCLES
-        if k0 < 1:
-            raise BenchError(f"lock run: {k_end} whole reference cycles, fewer than {MEAS_CYCLES + 1}")
-        start_err = self.start_error_deg(w, ref)
-
-        # votes and codes: the logic takes cycle k's vote, and sets its codes, on the falling edge inside it
-        votes, fines = [], []
-        for k in range(k_end):
-            inside = [row for row in run["trace"] if ref[k] < row["t"] * 1e-9 < ref[k + 1]]
-            if len(inside) != 1 and k >= k0:
-                raise BenchError(f"lock run: cycle {k} holds {len(inside)} trace lines, not one")
-            votes.append(inside[0]["vote"] if inside else -1)
-            fines.append(inside[0]["fine"] if inside else -1)
-        sl = slice(k0, k_end)
-        locked, reasons = measure.lock(cyc["count"][sl], cyc["delay_ps"][sl], fines[k0:k_end],
-                                       votes[k0:k_end], null, n)
-
-        # the injection window against each reference edge, from the run's own UP and DN pulses
-        up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
-        dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
-        if len(up) < MEAS_CYCLES or len(dn) < MEAS_CYCLES:
-            raise BenchError(f"lock run: {len(up)} UP and {len(dn)} DN pulses, fewer than the measured cycles")
-        a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
-        b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
-        span = ref[k0:k_end + 1]
-        t0, t1 = ref[k0], ref[k_end]
-        rises = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
-        falls = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
-        rises = [r[(r >= t0) & (r < t1)] for r in rises]
-        falls = [f[(f >= t0) & (f < t1)] for f in falls]
-        # an unlocked ring may slip a cycle, which these measures refuse: its figures are then left out
-        locked_figures, agreement = {}, {}
-        try:
-            spe, _ = measure.spe_ps(span, ph0, n, a, b)
-            free_ppm = measure.free_period_error_ppm(span, ph0, n, a, b)
-            # the code that would run the ring free at N * fref here; a higher code is slower
-            null_in_lock = float(np.mean(fines[k0:k_end])) - free_ppm / lsb_ppm
-            agreement = {"free_period_error_ppm": free_ppm, "null_error_lsb": null - null_in_lock}
-            locked_figures = {
-                "spe_ps": spe,
-                "spe_signed_ps": measure.spe_signed_ps(span, ph0, n, a, b),
-                "spur_dbc": measure.spur_worst_dbc(t, [w[f"v({ph})"] for ph in PHASE_NODES], t0, t1, FREF, n)[0],
-                "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0],
-            }
-        except ValueError as error:
-            if locked:
-                raise BenchError(f"lock run: {error}") from None
-            reasons.append(f"the locked run's figures cannot be measured: {error}")
-        null_error = agreement.get("null_error_lsb", float("nan"))
-        if locked and abs(null_error) > NULL_AGREEMENT_LSB:
-            locked = 0
-            reasons.append(f"the null {null} is {null_error:+.1f} LSB from the code the in-lock free "
-                           f"periods give")
-        spacing, _ = measure.spacing_static_ps(rises, self.t_out)
-        duty, _ = measure.duty_static_pct(rises, falls, self.t_out)
-        power = measure.power_mw(t, w["i(vdd)"], np.full_like(t, vdd), t0, t1)
-        sel = (t >= t0) & (t < t1)
-
-        # settling: the reference-to-phase-0 delay against its mean over the measured cycles
-        final = float(np.mean(cyc["delay_ps"][sl]))
-        try:
-            settle = measure.settle_time(cyc["start"], cyc["delay_ps"], final, 2.5) - ref[0]
-        except measure.NotSettled:
-            settle = float("nan")
-
-        # when the fine code lines move, against the last clk_ref rising edge before them
-        moves = []
-        for k in range(FINE_BITS):
-            for rising in (True, False):
-                moves += list(measure.edges(t, w[f"v(f{k})"], half, rising=rising))
-        after = [m - clk[np.searchsorted(clk, m) - 1] for m in moves if m > ref[0]]
-
-        for reason in reasons:
-            print(f"not locked: {reason}", file=sys.stderr)
-        # an unlocked run's phase error and spur are not the loop's: they print under other names
-        fig = {"locked": locked}
-        fig.update({name if locked else f"{name}_unlocked": value for name, value in locked_figures.items()})
-        fig.update(agreement)
-        fig.update({
-            "power_mw": power,
-            "phase_error_start_deg": start_err,
-            "fine_start": fines[1] if fines[1] >= 0 else fines[2],
-            "fine_end": fines[k_end - 1],
-            "fine_min_measured": min(fines[k0:k_end]),
-            "fine_max_measured": max(fines[k0:k_end]),
-            "votes_late_measured": sum(votes[k0:k_end]),
-            "delay_span_ps": float(np.ptp(cyc["delay_ps"][sl])),
-            "ref_to_ph0_ps": final,
-            "spacing_err_ps_nominal": spacing,
-            "duty_err_pct_nominal": duty,
-            "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3,
-        })
-        if np.isfinite(settle):
-            fig["settle_ns"] = settle * 1e9
-        if after:
-            fig["fine_move_after_d0_ns_min"] = min(after) * 1e9
-            fig["fine_move_after_d0_ns_max"] = max(after) * 1e9
-        return fig
+            slip = after
+        removed = 0.0 if w in skips else model.prc(phi[j])
+        phi[j + 1] = phi[j] + slip - removed
+    return phi
 
 
-def loop_form():
-    """JEWIL_LOOP_FORM: "two-run" (the default, CI) or "closed" (make loop-closed)."""
-    form = os.environ.get("JEWIL_LOOP_FORM", "two-run")
-    if form not in ("two-run", "closed"):
-        raise BenchError(f"JEWIL_LOOP_FORM = {form!r} is neither two-run nor closed")
-    return form
+def _wrap(phi):
+    return (np.asarray(phi, float) + 0.5) % 1.0 - 0.5
 
 
-def settling_run(model, preset):
-    """The two-run form's behavioural settling: the loop fitted at this corner (phase response,
-    tuning, sampler balance) with the filter's twin, from the preset code and a 90 degree error
-    against the zero-work point, through the lock run's gears and cycles."""
-    r = jw_loop.run(preset, model.null, model.prc.zero + PHASE_ERROR_DEG / 360, ACQ_CYCLES, TRACK_CYCLES,
-                    shift_acq=SHIFT_ACQ, shift_trk=SHIFT_TRK, dec_m=DEC_TRK, prc=model.prc, lsb=model.lsb,
-                    offset=-model.balance_ui, n=model.n, fref=model.fref, band=model.band,
-                    extra_cycles=MEAS_CYCLES, f0=model.f_null)
-    locked, reasons = jw_loop.lock(r, ACQ_CYCLES + TRACK_CYCLES)
-    fines = r.fine[-MEAS_CYCLES:]
-    return locked, reasons, {"model_fine_min": int(fines.min()), "model_fine_max": int(fines.max()),
-                             "model_votes_late": int(r.bb[-MEAS_CYCLES:].sum())}
+def _trace(name, values, least):
+    v = np.asarray(values, float)
+    if v.ndim != 1 or v.size < least or not np.all(np.isfinite(v)):
+        raise ValueError(f"{name}: {least} or more finite phases needed")
+    return v
 
 
-def in_lock_checks(frozen, model, n):
-    """The two-run form's transistor cycles: the frozen run's cycles from IN_LOCK_FROM on, settled at
-    the null, through the +4 LSB step. Each must hold n phase-0 periods, and the step must move the
-    phase the way the model does, towards a settled shift (the injection's correction)."""
+def phase_step_err_pct(model, fine, phis, skips):
+    """100 max|phi_tr - phi_model| / |phi_0| over the windows from a phase step at a frozen code, the
+    model started at the transistors' first phase and skipping the same windows. phi_0 is that
+    start's distance from the model's settled phase at the code."""
+    measured = _trace("phase step", phis, jw_loop.PHASE_STEP_CYCLES)
+    settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
+    size = abs(float(_wrap(measured[0] - settled)))
+    if size < 1.0 / jw_loop.PRC_POINTS:
+        raise ValueError(f"a phase step of {size:.4f} UI is too small to judge the response by")
+    modelled = skip_trace(model, measured[0], 0, measured.size - 1, fine, skips)
+    return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / size
+
+
+def freq_step_model(model, fine, step_at, windows, step_lsb, skips):
+    """The model's phase at windows step_at.. after a code step at step_at, against its phase there;
+    before the step it has run LEAD_PERIODS skip periods at `fine` from its settled phase."""
+    first = step_at - LEAD_PERIODS * skips.k
+    settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
+    phi = skip_trace(model, settled, first, step_at + windows - 1, fine, skips, step_lsb, step_at)
+    return phi[step_at - first:] - phi[step_at - first]
+
+
+def freq_step_err_pct(model, fine, phis, step_at, step_lsb, skips):
+    """100 max|dphi_tr - dphi_model| / |step N lsb / beta| over the windows from the code step on,
+    each side's phase against its own at the step."""
+    measured = _trace("frequency step", phis, jw_loop.FREQ_STEP_CYCLES)
+    if step_lsb == 0:
+        raise ValueError("no frequency step")
+    modelled = freq_step_model(model, fine, step_at, measured.size, step_lsb, skips)
+    shift = abs(jw_loop.freq_step_shift_ui(model, step_lsb))
+    return 100.0 * float(np.max(np.abs(_wrap((measured - measured[0]) - modelled)))) / shift
+
+
+# ---- spectrum
+
+def spur_fref_k_dbc(t, waves, t0, t1, fref, n, k):
+    """The skip pattern's spur: each phase's worse sideband at +-fref/k against its carrier, over a
+    whole number of skip periods; returns (worst dBc, its phase, [each phase's])."""
+    if not len(waves):
+        raise ValueError("no phase to measure")
+    spurs = [max(measure.spur_sidebands(t, v, t0, t1, fref / k, n * k, min_cycles=1)[:2]) for v in waves]
+    worst = int(np.argmax(spurs))
+    return spurs[worst], worst, spurs
+
+
+# ---- the check run's judgement
+
+def check_rows(trace, ref, cycles):
+    """The logic's trace line of each reference cycle (at the falling edge inside it), or None."""
+    rows = []
+    for k in range(cycles):
+        inside = [row for row in trace if ref[k] < row["t"] * 1e-9 < ref[k + 1]]
+        if len(inside) > 1:
+            raise ValueError(f"cycle {k} holds {len(inside)} trace lines, not one")
+        rows.append(inside[0] if inside else None)
+    return rows
+
+
+def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, model, n, code_share=0.5):
+    """The check run: every cycle holds n phase-0 periods, the planned windows were skipped, each
+    class S decision moved fine toward the settled code, and the phase jumped over each skip and
+    was pulled back by the window after it as the model says (the same sign, at least half as far).
+    phis: phase at each window; rows: the logic's trace line of each cycle (vote, fine, cls).
+    Returns (reasons, figures)."""
+    phis = _trace("check run phases", phis, 3)
+    counts = np.asarray(counts)
+    windows = len(phis)
+    if len(rows) < windows or len(counts) < windows:
+        raise ValueError(f"{len(rows)} trace lines and {len(counts)} counts for {windows} windows")
+    reasons = []
+    if np.any(counts[:windows] != n):
+        reasons.append(f"the cycles hold {[int(c) for c in counts[:windows]]} phase-0 periods, not {n} each")
+    planned = skips.windows(windows)
+    if list(skipped) != planned:
+        reasons.append(f"windows {list(skipped)} were skipped, not {planned}")
+
+    # codes: the one leaving the logic at each cycle's falling edge
+    fines = []
+    for k, row in enumerate(rows[:windows]):
+        if row is None:
+            raise ValueError(f"cycle {k} has no trace line")
+        fines.append(int(row["fine"]))
+    class_s = [k for k, row in enumerate(rows[:windows]) if row["cls"] == "S"]
+    if class_s != [w + 1 for w in planned if w + 1 < windows]:
+        reasons.append(f"class S decisions at windows {class_s}, not after the skips {planned}")
+    toward = 0
+    for k in class_s:
+        before = fines[k - 1] if k else start_fine
+        if abs(fines[k] - settled_fine) < abs(before - settled_fine):
+            toward += 1
+        else:
+            reasons.append(f"the class S decision at window {k} (late = {rows[k]['vote']}) took fine from "
+                           f"{before} to {fines[k]}, not toward {settled_fine}")
+    if len(class_s) < 2:
+        reasons.append(f"{len(class_s)} class S decisions, fewer than 2")
+
+    # the phase over each skip and the window after it, against the model from the same phase
+    def slip(k):
+        before = fines[k - 1] if k else start_fine
+        return ((1 - code_share) * model.tuning.slip_ui(before) + code_share * model.tuning.slip_ui(fines[k]))
+
+    jumps, pulls = [], []
+    for w in planned:
+        if w + 2 >= windows:
+            continue
+        jump, want_jump = phis[w + 1] - phis[w], slip(w)
+        pull, want_pull = phis[w + 2] - phis[w + 1], slip(w + 1) - model.prc(phis[w + 1])
+        jumps.append((jump, want_jump))
+        pulls.append((pull, want_pull))
+        for name, got, want in (("skip", jump, want_jump), ("window after it", pull, want_pull)):
+            if np.sign(got) != np.sign(want) or abs(got) < abs(want) / 2:
+                reasons.append(f"window {w}'s {name} moved the phase {got:+.5f} UI, the model {want:+.5f} UI")
+    if not jumps:
+        reasons.append("no skip with two windows after it: no correction to judge")
+    ui_ps = model.ui_s * 1e12
+    figures = {"check_class_s_decisions": len(class_s), "check_class_s_toward": toward,
+               "check_fine_start": start_fine, "check_fine_end": fines[-1],
+               "check_counts_min": int(np.min(counts[:windows])), "check_counts_max": int(np.max(counts[:windows]))}
+    for j, ((jump, want_jump), (pull, want_pull)) in enumerate(zip(jumps, pulls)):
+        figures.update({f"check_skip{j}_jump_ps": jump * ui_ps, f"check_skip{j}_jump_model_ps": want_jump * ui_ps,
+                        f"check_skip{j}_pull_ps": pull * ui_ps, f"check_skip{j}_pull_model_ps": want_pull * ui_ps})
+    return reasons, figures
+
+
+def in_lock_checks(frozen, model, fine, n):
+    """The frozen run's cycles from IN_LOCK_FROM on hold n phase-0 periods each, and the code step
+    moves the phase the way the model with the same skips does, towards a settled shift."""
     phis, counts = frozen["phis"], np.asarray(frozen["counts"])[IN_LOCK_FROM:]
     shift = np.array(phis[STEP_PHASE_CYCLES:]) - phis[STEP_PHASE_CYCLES]
-    want = jw_loop.freq_step_shift_ui(model, STEP_LSB)
+    skips = Skips(SKIP_K, FROZEN_FIRST_SKIP)
+    want = freq_step_model(model, fine, STEP_PHASE_CYCLES, len(shift), STEP_LSB, skips)[-1]
     reasons = []
-    if len(counts) < 10 or np.any(counts != n):
+    if len(counts) < SKIP_K or np.any(counts != n):
         reasons.append(f"transistor cycles in lock hold {sorted(set(int(c) for c in counts))} phase-0 periods, "
                        f"not {n} in each of {len(counts)}")
     if np.sign(shift[-1]) != np.sign(want) or abs(shift[-1]) < abs(want) / 2:
@@ -342,94 +255,272 @@ def in_lock_checks(frozen, model, n):
     return reasons
 
 
+# ---- the decks
+
+class Loop(Deck):
+    """The loop deck's two transistor runs at the model's settled codes."""
+
+    def __init__(self, corner, n_div=N_DIV):
+        super().__init__(corner)
+        self.n_div = n_div
+        self.t_out = T_REF / n_div
+
+    def aim(self, name, lines, lag, phase_deg):
+        """The first reference edge's time that puts stage 0's fall phase_deg late of d1 at the first
+        window, from a run of the same deck with the reference held off."""
+        if not 10e-12 < lag < 0.5e-9:
+            raise BenchError(f"d1 follows the reference by {lag * 1e12:.1f} ps, not a stage or two")
+        w = self.run(name, lines, PRESET_STOP, self.tstep, ["v(xcore.rp0)", "v(xcore.vddr)"])
+        level = float(np.mean(w["v(xcore.vddr)"])) / 2
+        falls = measure.edges(w["time"], w["v(xcore.rp0)"], level, rising=False)
+        falls = falls[falls > FREE_SETTLE]
+        if len(falls) < 3:
+            raise BenchError(f"{name} run: {len(falls)} falls of stage 0 after {FREE_SETTLE * 1e9:.1f} ns")
+        t_d1 = falls[-1] - phase_deg / 360 * float(np.mean(np.diff(falls)))
+        return t_d1 - lag - REF_RISE / 2
+
+    def check_deck(self, band, fine, trim, vddr, vddp, t0):
+        folder = self.c.folder / ("check" if t0 < 1 else "aim_check")
+        folder.mkdir(exist_ok=True)
+        skips = Skips(CHECK_K, CHECK_FIRST_SKIP)
+        try:
+            vvp = cosim.compile(folder, band, fine, trim=trim, k=skips.k, first_skip=skips.first)
+            logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
+                                [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0",
+                                trim_nodes=[f"t{k}" for k in range(TRIM_BITS)], relative=True)
+        except cosim.CosimError as error:
+            raise BenchError(f"{folder.name} run: {error}") from None
+        return (self.common(f"check run, band {band}, fine {fine}, trim {trim}") + self.reference(t0)
+                + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, fine)])
+
+    def run_check(self, band, fine, trim, vddr, vddp, lag, phase_deg):
+        """CHECK_CYCLES reference cycles of the core with the logic, started at phase_deg."""
+        t0 = self.aim("aim_check", self.check_deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
+        lines = self.check_deck(band, fine, trim, vddr, vddp, t0)
+        w = self.run("check", lines, t0 + CHECK_CYCLES * T_REF + 0.3e-9, self.tstep, CHECK_VECTORS)
+        try:
+            trace = cosim.read_trace((self.c.folder / "check" / "run.log").read_text())
+        except cosim.CosimError as error:
+            raise BenchError(f"check run: {error}") from None
+        t, half = w["time"], self.c.vdd / 2
+        level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
+        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
+        ref = ref[ref > t0 - REF_RISE]
+        if len(ref) < CHECK_CYCLES:
+            raise BenchError(f"check run: {len(ref)} reference edges, fewer than {CHECK_CYCLES}")
+        try:
+            phis, counts = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level)
+            rows = check_rows(trace, np.append(ref, np.inf), CHECK_CYCLES - 1)
+        except ValueError as error:
+            raise BenchError(f"check run: {error}") from None
+        return {"phis": phis, "counts": counts, "rows": rows, "t0": t0,
+                "skipped": skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)}
+
+    def window_phases(self, w, t0, ref, windows, level, step_at=None, t_step=None):
+        """phi at each window (stage 0's fall against d1) and the phase-0 count of each cycle."""
+        t, half = w["time"], self.c.vdd / 2
+        falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
+        d1 = measure.edges(t, w[f"v({D1_NODE})"], half, rising=True)
+        d1 = d1[d1 > t0]
+        if len(d1) < windows + 1 or len(ref) < windows + 1:
+            raise ValueError(f"{len(d1)} windows and {len(ref)} reference edges, fewer than {windows + 1}")
+        phis = []
+        for k in range(windows):
+            lo = d1[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
+            hi = d1[k + 1] - 0.6 * self.t_out
+            if k == step_at:
+                hi = min(hi, t_step)  # one period before and after this window, so stop at the step
+            phis.append(blocks.window_response(falls, d1[k], lo, hi, self.t_out)[0])
+        ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
+        return phis, np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"])
+
+    def frozen_deck(self, band, fine, trim, vddr, vddp, t0, t_step):
+        """Tracking frozen at the settled codes: fine and trim from tie cells, INJEN low one window
+        in SKIP_K, and the fine bits that differ at fine + STEP_LSB driven through kit inverters,
+        which step on clk_ref's falling edge at t_step."""
+        stepped = fine + STEP_LSB
+        if stepped > FINE_MAX:
+            raise BenchError(f"the stepped fine code {stepped} is off the bank")
+        core = self.core(False, band, fine, 1, self.n_div, trim=trim)
+        ports = core[0].split()
+        ports[4] = "injen"  # xcore's ports: supplies, REF, INJEN, ARM, OE, DIVRSTB, B0..B4, F0..
+        before, after = bits(fine, FINE_BITS), bits(stepped, FINE_BITS)
+        drivers, starts = [], []
+        for k in range(FINE_BITS):
+            if before[k] == after[k]:
+                continue
+            low, high = ("{vdd}", 0) if after[k] else (0, "{vdd}")  # the kit inverter turns it over
+            drivers += [f"Vstep{k} stepgen{k} 0 pwl(0 {low} {t_step:.6e} {low} {t_step + 20e-12:.6e} {high})",
+                        f"xstep{k} 0 vddd stepgen{k} fstep{k} INVx2_ASAP7_75t_SL"]
+            ports[13 + k] = f"fstep{k}"
+            starts.append(f"v(fstep{k})={self.c.vdd * before[k]:.4f}")
+        core[0] = " ".join(ports)
+        windows = STEP_PHASE_CYCLES + STEP_FREQ_CYCLES
+        skips = injen_lines(t0, Skips(SKIP_K, FROZEN_FIRST_SKIP), windows, self.c.vdd)
+        starts.append(f"v(injen)={self.c.vdd:.4f}")
+        return (self.common(f"tracking frozen, band {band}, fine {fine} then {stepped}, trim {trim}")
+                + self.reference(t0) + core + drivers + skips
+                + [self.initial(vddr, vddp, band, fine) + " " + " ".join(starts)])
+
+    def run_frozen(self, band, fine, trim, vddr, vddp, lag):
+        """The frozen deck: phi at every window, STEP_PHASE_CYCLES from the 90 degree start, then
+        STEP_FREQ_CYCLES from the window whose falling edge steps the code; the phase-0 count of every
+        reference cycle; and the in-lock figures of the skip period before the step."""
+        t0 = self.aim("aim_frozen", self.frozen_deck(band, fine, trim, vddr, vddp, 1.0, 1.0), lag, PHASE_ERROR_DEG)
+        windows = STEP_PHASE_CYCLES + STEP_FREQ_CYCLES
+        t_step = t0 + STEP_PHASE_CYCLES * T_REF + T_REF / 2
+        w = self.run("frozen", self.frozen_deck(band, fine, trim, vddr, vddp, t0, t_step),
+                     t0 + windows * T_REF + 0.3e-9, self.tstep, STEP_VECTORS)
+        t, half = w["time"], self.c.vdd / 2
+        level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
+        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
+        ref = ref[ref > t0 - REF_RISE]
+        try:
+            phis, counts = self.window_phases(w, t0, ref, windows, level, STEP_PHASE_CYCLES, t_step)
+        except ValueError as error:
+            raise BenchError(f"frozen run: {error}") from None
+        skipped = skipped_windows(t, w["v(injen)"], ref[:windows], self.c.vdd)
+        if skipped != Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows):
+            raise BenchError(f"frozen run: windows {skipped} were skipped, not "
+                             f"{Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows)}")
+
+        # in lock at the settled codes, one skip period before the step
+        span = ref[IN_LOCK_FROM:STEP_PHASE_CYCLES + 1]
+        t0_lock, t1_lock = span[0], span[-1]
+        up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
+        dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
+        a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
+        b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
+        ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
+        rises = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
+        falls_ph = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
+        rises = [r[(r >= t0_lock) & (r < t1_lock)] for r in rises]
+        falls_ph = [f[(f >= t0_lock) & (f < t1_lock)] for f in falls_ph]
+        waves = [w[f"v({ph})"] for ph in PHASE_NODES]
+        sel = (t >= t0_lock) & (t < t1_lock)
+        try:
+            locked_figures = {
+                "spe_ps": measure.spe_ps(span, ph0, self.n_div, a, b)[0],
+                "spe_signed_ps": measure.spe_signed_ps(span, ph0, self.n_div, a, b),
+                "spur_dbc": measure.spur_worst_dbc(t, waves, t0_lock, t1_lock, FREF, self.n_div)[0],
+                "spur_fref_k_dbc": spur_fref_k_dbc(t, waves, t0_lock, t1_lock, FREF, self.n_div, SKIP_K)[0],
+                "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0]}
+            figures = {
+                "free_period_error_ppm": measure.free_period_error_ppm(span, ph0, self.n_div, a, b),
+                "power_mw": measure.power_mw(t, w["i(vdd)"], np.full_like(t, self.c.vdd), t0_lock, t1_lock),
+                "spacing_err_ps_nominal": measure.spacing_static_ps(rises, self.t_out)[0],
+                "duty_err_pct_nominal": measure.duty_static_pct(rises, falls_ph, self.t_out)[0],
+                "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3}
+        except ValueError as error:
+            raise BenchError(f"frozen run: {error}") from None
+        return {"phis": phis, "counts": counts, "locked_figures": locked_figures, "figures": figures}
+
+
+# ---- the settling run on the model
+
+def settling_run(model):
+    """The model fitted at this corner with the filter's twin, from the null + PRESET_OFFSET_LSB, the
+    trim at mid-code and a 90 degree error: (locked, reasons, figures, settled fine, settled trim)."""
+    start = model.prc.zero + PHASE_ERROR_DEG / 360
+    try:
+        run = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start)
+        held = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start, offset_loop=False)
+    except jw_loop.ModelError as error:
+        raise BenchError(f"settling run (model): {error}") from None
+    figures = {"settled_fine": run.settled_fine, "settled_trim": run.settled_trim,
+               "settling_cycles": run.cycles, "model_spe_ps": run.spe_ps, "model_spe_trim_mid_ps": held.spe_ps}
+    figures.update({f"model_{name}": value for name, value in run.counts.items()})
+    return run.locked, list(run.reasons), figures, run.settled_fine, run.settled_trim
+
+
+# ---- the bench
+
+def core_minutes(cpu):
+    """CPU minutes by group: the null's runs, the check run, the frozen run, and the block runs."""
+    groups = {"null": lambda name: name.startswith("band"),
+              "check": lambda name: name in ("aim_check", "check"),
+              "frozen": lambda name: name in ("aim_frozen", "frozen")}
+    out = {group: sum(s for name, s in cpu.items() if test(name)) / 60 for group, test in groups.items()}
+    out["blocks"] = sum(s for name, s in cpu.items() if not any(test(name) for test in groups.values())) / 60
+    out["total"] = sum(cpu.values()) / 60
+    return out
+
+
 def loop_mode():
-    n_div = division_ratio()
-    form = loop_form()
-    bench = Loop(Corner.from_env(), n_div)
-    target = n_div * FREF
+    bench = Loop(Corner.from_env())
+    n_div = bench.n_div
     null_search = find_null(bench, n_div)
-    band, null, slope = null_search["band"], null_search["null"], null_search["slope_hz_per_code"]
-    vddr, vddp = null_search["vddr"], null_search["vddp"]
-    lsb_ppm = -slope / target * 1e6
-    preset = null + PRESET_OFFSET_LSB
-    if not 0 <= preset <= FINE_MAX:
-        raise BenchError(f"the preset fine code {preset} is off the bank (null {null})")
-    print(f"note: loop form {form}, N = {n_div}")
+    band, null = null_search["band"], null_search["null"]
+    vddr, vddp, lag = null_search["vddr"], null_search["vddp"], null_search["lag"]
+    print(f"note: loop form two-run, N = {n_div}")
     print(f"n_div = {n_div}")
     print(f"band = {band}")
     print(f"fine_null = {null}")
-    print(f"fine_preset = {preset}")
-    measure.print_figure("fine_lsb_ppm", lsb_ppm)
+    measure.print_figure("fine_lsb_ppm", -null_search["slope_hz_per_code"] / (n_div * FREF) * 1e6)
     measure.print_figure("free_run_null_ghz", null_search["f_null_hz"] / 1e9)
     measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
     measure.print_figure("vddr_v", vddr)
 
-    # the transistor runs need the null alone, so they go side by side with the block runs
-    compare = n_div == N_DIV
-    if not compare and form == "two-run":
-        raise BenchError(f"the two-run form needs the model, fitted at N = {N_DIV}; run N = {n_div} closed")
-
-    def frozen_run():
-        start = bench.aim(band, null, vddr, vddp, null_search["lag"], True)
-        return bench.step_run(band, null, vddr, vddp, start)
-
-    def closed_run():
-        start = bench.aim(band, preset, vddr, vddp, null_search["lag"])
-        return bench.lock_run(band, preset, vddr, vddp, start)
-
-    jobs = []
-    if compare:
-        jobs += [(blocks.block_runs, bench.c, blocks.WORKERS, bench, null_search), (frozen_run,)]
-    if form == "closed":
-        jobs.append((closed_run,))
-    runs = parallel(jobs)
-
-    if compare:
-        params, block_figures = runs[0]
-        for name in ("beta", "delta_ps", "code_offset_lsb"):
+    # the block runs, then the model's settling run, then both transistor runs at its codes
+    params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
+    for name in ("beta", "delta_ps", "code_offset_lsb", "residual_ps", "trim_step_ps", "trim_range_ps"):
+        if name in block_figures:
             measure.print_figure(f"blocks_{name}", block_figures[name])
-        try:
-            model = jw_loop.Model.fit(params)
-        except jw_loop.ModelError as error:
-            raise BenchError(f"model: {error}") from None
-    else:
-        print(f"note: the model comparison runs at N = {N_DIV} only")
+    try:
+        model = jw_loop.Model.fit(params)
+    except jw_loop.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    model_locked, settle_reasons, settled, fine, trim = settling_run(model)
+    for name, value in settled.items():
+        measure.print_figure(name, value)
+    check_fine = fine + CHECK_OFFSET_LSB
+    if not (0 <= fine and check_fine + STEP_LSB <= FINE_MAX and 0 <= trim <= TRIM_MAX):
+        raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the transistor runs")
+    check_start = model.prc.fixed_point(model.tuning.slip_ui(check_fine)) * 360
+    check, frozen = parallel([(bench.run_check, band, check_fine, trim, vddr, vddp, lag, check_start),
+                              (bench.run_frozen, band, fine, trim, vddr, vddp, lag)], WORKERS)
 
-    fig = {}
-    if form == "closed":
-        fig = bench.figures(runs[-1], null, lsb_ppm)
-    if compare:
-        frozen = runs[1]
-        phis = frozen["phis"]
-        fig.update({"phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
-                    "phase_step_err_pct": jw_loop.phase_step_err_pct(model, phis[0], phis[:STEP_PHASE_CYCLES]),
-                    "freq_step_err_pct": jw_loop.freq_step_err_pct(model, phis[STEP_PHASE_CYCLES], STEP_LSB,
-                                                                   phis[STEP_PHASE_CYCLES:]),
-                    "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12})
-    if form == "two-run":
-        model_locked, reasons, settled = settling_run(model, preset)
-        reasons = [f"settling run (model): {reason}" for reason in reasons]
-        reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, n_div)]
-        locked = int(not reasons)
-        for reason in reasons:
-            print(f"not locked: {reason}", file=sys.stderr)
-        fig["locked"] = locked
-        fig["model_locked"] = model_locked
-        fig.update(settled)
-        in_lock = {name if locked else f"{name}_unlocked": value for name, value in frozen["locked_figures"].items()}
-        fig.update(in_lock)
-        fig.update(frozen["figures"])
+    # the check run's judgement
+    try:
+        check_reasons, check_figures = judge_check(check["phis"], check["counts"], check["rows"], check["skipped"],
+                                                 Skips(CHECK_K, CHECK_FIRST_SKIP), check_fine, fine, model, n_div)
+    except ValueError as error:
+        raise BenchError(f"check run: {error}") from None
+    check_figures["check_start_deg"] = (check["phis"][0] - model.prc.zero) * 360
+    check_figures["check_start_model_deg"] = check_start - model.prc.zero * 360
+
+    # the frozen run against the model with the same skips
+    phis, skips = frozen["phis"], Skips(SKIP_K, FROZEN_FIRST_SKIP)
+    try:
+        step_figures = {
+            "phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
+            "phase_step_err_pct": phase_step_err_pct(model, fine, phis[:STEP_PHASE_CYCLES], skips),
+            "freq_step_err_pct": freq_step_err_pct(model, fine, phis[STEP_PHASE_CYCLES:], STEP_PHASE_CYCLES,
+                                                   STEP_LSB, skips),
+            "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12}
+    except (ValueError, jw_loop.ModelError) as error:
+        raise BenchError(f"step comparison: {error}") from None
+    if abs(phis[0] * 360 - PHASE_ERROR_DEG) > START_TOLERANCE_DEG:
+        raise BenchError(f"the frozen run's first window found stage 0 {phis[0] * 360:.1f} degrees late of d1, "
+                         f"not {PHASE_ERROR_DEG:.0f} +- {START_TOLERANCE_DEG:.0f}")
+
+    reasons = [f"settling run (model): {reason}" for reason in settle_reasons]
+    reasons += [f"check run (schematic): {reason}" for reason in check_reasons]
+    reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, fine, n_div)]
+    locked = int(model_locked and not reasons)
+    for reason in reasons:
+        print(f"not locked: {reason}", file=sys.stderr)
+
+    fig = {"locked": locked, "model_locked": int(model_locked), "check_locked": int(not check_reasons)}
+    fig.update(check_figures)
+    fig.update(step_figures)
+    # an unlocked run's phase error and spur are not the loop's: they print under other names
+    fig.update({name if locked else f"{name}_unlocked": value for name, value in frozen["locked_figures"].items()})
+    fig.update(frozen["figures"])
     for name, value in fig.items():
         measure.print_figure(name, value)
-    cpu = bench.cpu_seconds
-    measure.print_figure("core_minutes_null", sum(cpu[run] for run in cpu if run.startswith("band")) / 60)
-    if compare:
-        measure.print_figure("core_minutes_frozen", (cpu["aim_frozen"] + cpu["frozen"]) / 60)
-    if form == "closed":
-        measure.print_figure("core_minutes_lock", (cpu["preset"] + cpu["lock"]) / 60)
-        if abs(fig["phase_error_start_deg"] - PHASE_ERROR_DEG) > START_TOLERANCE_DEG:
-            raise BenchError(f"the lock run's first window found stage 0 {fig['phase_error_start_deg']:.1f} "
-                             f"degrees late, not {PHASE_ERROR_DEG:.0f} +- {START_TOLERANCE_DEG:.0f}")
+    for group, minutes in core_minutes(bench.cpu_seconds).items():
+        measure.print_figure(f"core_minutes_{group}", minutes)
 
 
 if __name__ == "__main__":

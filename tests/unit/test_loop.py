@@ -1,80 +1,256 @@
-"""Tests of the loop bench's division ratio from the environment."""
+"""Tests of the loop bench's measurements: skips, the model with skips, the check run's judgement, the spur at fref/K."""
 
+import math
+import re
+
+import numpy as np
 import pytest
 
 from benches import loop
-from benches.deck import BenchError
+from benches.deck import T_REF
+from model import jw_loop
+from tests.unit.test_model_fit import NULL, params
+
+UI = 250e-12
 
 
-@pytest.mark.parametrize("text,n_div", [(None, 16), ("12", 12), ("16", 16)])
-def test_division_ratio(monkeypatch, text, n_div):
-    if text is None:
-        monkeypatch.delenv("JEWIL_N_DIV", raising=False)
-    else:
-        monkeypatch.setenv("JEWIL_N_DIV", text)
-    assert loop.division_ratio() == n_div
+def _model(beta=0.95, lsb_ppm=103.0, offset_ui=0.0):
+    return jw_loop.Model.fit(params(beta=beta, lsb_ppm=lsb_ppm, offset=offset_ui))
 
 
-@pytest.mark.parametrize("text", ["11", "17", "twelve", ""])
-def test_division_ratio_refuses_what_it_cannot_run(monkeypatch, text):
-    monkeypatch.setenv("JEWIL_N_DIV", text)
-    with pytest.raises(BenchError):
-        loop.division_ratio()
+# ---------------------------------------------------------------- skip pattern
+
+def test_skips_known_windows():
+    assert loop.Skips(4, 2).windows(10) == [2, 6]
+    assert loop.Skips(8, 3).windows(24) == [3, 11, 19]
+    assert -5 in loop.Skips(8, 3) and -4 not in loop.Skips(8, 3)
 
 
-# ---------------------------------------------------------------- the two-run form
-
-def _model(offset_ui=0.0):
-    from tests.unit.test_model_fit import params
-    from model import jw_loop
-    return jw_loop.Model.fit(params(offset=offset_ui))
+@pytest.mark.parametrize("k,first", [(2, 0), (8, 8), (8, -1), (True, 0), (8.0, 3), (8, "3")])
+def test_skips_refuse_a_garbled_pattern(k, first):
+    with pytest.raises(ValueError):
+        loop.Skips(k, first)
 
 
-def test_settling_run_locks_a_balanced_detector():
+def _pwl(lines):
+    text = re.search(r"pwl\(([^)]*)\)", lines[0]).group(1).split()
+    values = np.array(text, float).reshape(-1, 2)
+    return values[:, 0], values[:, 1]
+
+
+def test_injen_low_in_the_skipped_windows_only():
+    t0 = 10e-9
+    lines = loop.injen_lines(t0, loop.Skips(8, 3), 24, 0.7)
+    times, source = _pwl(lines)
+    assert "INVx2_ASAP7_75t_SL" in lines[1] and lines[1].split()[4] == "injen"
+    # the kit inverter turns the source over: INJEN is low where the source is high
+    high = [k for k in range(24) if np.interp(t0 + k * T_REF + 50e-12, times, source) > 0.35]
+    assert high == [3, 11, 19]
+    # every edge lies in REF's low half (REF is high for the first half of each cycle)
+    for t in times[1:]:
+        assert T_REF / 2 < (t - t0) % T_REF < T_REF
+
+
+def test_injen_refuses_what_it_cannot_drive():
+    with pytest.raises(ValueError):
+        loop.injen_lines(10e-9, loop.Skips(8, 3), 0, 0.7)
+    with pytest.raises(ValueError):
+        loop.injen_lines(0.0, loop.Skips(8, 0), 8, 0.7)  # a skip before the first reference edge
+
+
+def test_skipped_windows_read_from_the_wave():
+    t = np.linspace(0, 40e-9, 40001)
+    ref = 1e-9 + np.arange(8) * T_REF
+    injen = np.full_like(t, 0.7)
+    for k in (2, 6):
+        injen[(t > ref[k] - 1e-9) & (t < ref[k] + 3e-9)] = 0.0
+    assert loop.skipped_windows(t, injen, ref, 0.7) == [2, 6]
+
+
+# ---------------------------------------------------------------- the model with skips
+
+def test_skip_trace_drifts_freely_over_a_skip():
     model = _model()
-    locked, reasons, settled = loop.settling_run(model, model.null + loop.PRESET_OFFSET_LSB)
-    assert locked == 1 and not reasons
-    assert model.null - 2 <= settled["model_fine_min"] <= settled["model_fine_max"] <= model.null + 2
+    fine = NULL + 3
+    slip = model.tuning.slip_ui(fine)
+    settled = model.prc.fixed_point(slip)
+    phi = loop.skip_trace(model, settled, 0, 12, fine, loop.Skips(8, 3))
+    steps = np.diff(phi)
+    assert steps[3] == pytest.approx(slip, rel=1e-9)          # window 3 skipped: the whole slip
+    assert np.allclose(steps[:3], 0.0, atol=1e-12)            # in lock before it
+    assert steps[4] < 0 and abs(steps[4]) < slip              # the window after pulls it back
+    # a slow ring (code above the null) drifts late
+    assert slip > 0
 
 
-@pytest.mark.parametrize("offset_ui", [-0.02, +0.02])
-def test_settling_run_refuses_an_offset_detector(offset_ui):
-    # 5 ps of detector offset parks the code on the offset's side of the null, either way
-    model = _model(offset_ui)
-    locked, reasons, settled = loop.settling_run(model, model.null + loop.PRESET_OFFSET_LSB)
-    assert locked == 0 and any("LSB from null" in reason for reason in reasons)
-    middle = (settled["model_fine_min"] + settled["model_fine_max"]) / 2
-    assert (middle - model.null) * offset_ui > 0
+def _phase_step_trace(model, fine, skips, cycles=loop.STEP_PHASE_CYCLES):
+    return loop.skip_trace(model, 0.25, 0, cycles - 1, fine, skips)
 
 
-def _frozen(shift_ps, counts=16, settle=0.3):
-    """A frozen run whose phase steps by shift_ps after the code step and settles by settle a cycle."""
-    ui = 250e-12
-    phis = [0.07] * loop.STEP_PHASE_CYCLES
-    total = shift_ps * 1e-12 / ui
-    phis += [0.07 + total * (1 - settle**k) for k in range(loop.STEP_FREQ_CYCLES)]
-    n = loop.STEP_PHASE_CYCLES + loop.STEP_FREQ_CYCLES
-    return {"phis": phis, "counts": [counts] * n}
+def test_phase_step_matches_its_own_model_and_catches_beta_and_sign():
+    model, skips, fine = _model(), loop.Skips(8, 3), NULL + 2
+    own = _phase_step_trace(model, fine, skips)
+    assert loop.phase_step_err_pct(model, fine, own, skips) == pytest.approx(0.0, abs=1e-9)
+    half_beta = _phase_step_trace(_model(beta=0.475), fine, skips)
+    assert loop.phase_step_err_pct(model, fine, half_beta, skips) > 20
+    mirrored = 2 * own[0] - own                                # the response of the wrong sign
+    assert loop.phase_step_err_pct(model, fine, mirrored, skips) > 20
+    # the same trace read without its skips is off too
+    assert loop.phase_step_err_pct(model, fine, _phase_step_trace(model, fine, loop.Skips(8, 5)), skips) > 1
+
+
+def test_freq_step_matches_its_own_model_and_catches_the_lsb_and_sign():
+    model, skips, fine = _model(), loop.Skips(8, 3), NULL + 1
+    at, n = loop.STEP_PHASE_CYCLES, loop.STEP_FREQ_CYCLES
+    own = 0.01 + loop.freq_step_model(model, fine, at, n, loop.STEP_LSB, skips)
+    assert loop.freq_step_err_pct(model, fine, own, at, loop.STEP_LSB, skips) == pytest.approx(0.0, abs=1e-9)
+    double_lsb = loop.freq_step_model(_model(lsb_ppm=206.0), fine, at, n, loop.STEP_LSB, skips)
+    assert loop.freq_step_err_pct(model, fine, double_lsb, at, loop.STEP_LSB, skips) > 20
+    assert loop.freq_step_err_pct(model, fine, -own, at, loop.STEP_LSB, skips) > 100
+    # the settled shift with skips is near the no-skip figure 4 N lsb / beta
+    assert own[-1] - own[0] == pytest.approx(jw_loop.freq_step_shift_ui(model, loop.STEP_LSB), rel=0.25)
+
+
+@pytest.mark.parametrize("phis", [[0.1] * 3, [0.1] * 11 + [float("nan")] * 5, "0.1 0.2"])
+def test_step_comparisons_refuse_garbled_phases(phis):
+    model, skips = _model(), loop.Skips(8, 3)
+    with pytest.raises((ValueError, jw_loop.ModelError)):
+        loop.phase_step_err_pct(model, NULL, phis, skips)
+    with pytest.raises((ValueError, jw_loop.ModelError)):
+        loop.freq_step_err_pct(model, NULL, phis, 16, 4, skips)
+
+
+# ---------------------------------------------------------------- spur at fref/K
+
+def _pm_waves(amplitudes, fref=250e6, n=16, k=8, cycles=8):
+    t = np.arange(0, cycles * T_REF + 1e-12, 0.25e-12)
+    return t, [np.sin(2 * math.pi * n * fref * t + a * np.sin(2 * math.pi * fref / k * t)) for a in amplitudes]
+
+
+def test_spur_fref_k_known_answer_and_worst_in_both_orders():
+    want = 20 * math.log10(0.02 / 2)                           # J1(a)/J0(a) = a/2 for a small a
+    t, waves = _pm_waves([0.02, 0.005])
+    worst, index, each = loop.spur_fref_k_dbc(t, waves, 0.0, 8 * T_REF, 250e6, 16, 8)
+    assert worst == pytest.approx(want, abs=0.2) and index == 0
+    assert each[1] == pytest.approx(want - 12.04, abs=0.3)
+    t, waves = _pm_waves([0.005, 0.02])
+    worst, index, _ = loop.spur_fref_k_dbc(t, waves, 0.0, 8 * T_REF, 250e6, 16, 8)
+    assert worst == pytest.approx(want, abs=0.2) and index == 1
+
+
+def test_spur_fref_k_refuses_a_partial_period_or_no_phase():
+    t, waves = _pm_waves([0.02])
+    with pytest.raises(ValueError):
+        loop.spur_fref_k_dbc(t, waves, 0.0, 6 * T_REF, 250e6, 16, 8)
+    with pytest.raises(ValueError):
+        loop.spur_fref_k_dbc(t, [], 0.0, 8 * T_REF, 250e6, 16, 8)
+
+
+# ---------------------------------------------------------------- the check run's judgement
+
+def _check_case(model, settled, start, windows=9, skips=loop.Skips(4, 2)):
+    """What the check run sees when the transistors act as the model: codes from class S decisions
+    at the windows after the skips, 1 LSB toward the settled code each."""
+    fines, code = [], start
+    for k in range(windows):
+        if k - 1 in skips and k >= 1:
+            code += -1 if code > settled else 1
+        fines.append(code)
+    rows = [{"vote": int(fines[k] < (fines[k - 1] if k else start)), "fine": fines[k],
+             "cls": "S" if k >= 1 and k - 1 in skips else None if k in skips else "I"} for k in range(windows)]
+    phi = [model.prc.fixed_point(model.tuning.slip_ui(start))]
+    for k in range(windows - 1):
+        before = fines[k - 1] if k else start
+        slip = 0.5 * model.tuning.slip_ui(before) + 0.5 * model.tuning.slip_ui(fines[k])
+        phi.append(phi[-1] + slip - (0.0 if k in skips else model.prc(phi[-1])))
+    return np.array(phi), np.full(windows, 16), rows, skips.windows(windows)
+
+
+def _judge(model, phis, counts, rows, skipped, start=NULL + 4, settled=NULL):
+    return loop.judge_check(phis, counts, rows, skipped, loop.Skips(4, 2), start, settled, model, 16)
+
+
+def test_check_run_passes_the_model_s_own_behaviour():
+    model = _model()
+    reasons, figures = _judge(model, *_check_case(model, NULL, NULL + 4))
+    assert reasons == []
+    assert figures["check_class_s_decisions"] == 2 and figures["check_fine_end"] == NULL + 2
+    assert figures["check_skip0_jump_ps"] == pytest.approx(figures["check_skip0_jump_model_ps"])
+    assert figures["check_skip0_jump_ps"] > 0 and figures["check_skip0_pull_ps"] < 0
+
+
+def test_check_run_from_below_the_settled_code():
+    model = _model()
+    reasons, figures = _judge(model, *_check_case(model, NULL, NULL - 4), start=NULL - 4)
+    assert reasons == [] and figures["check_skip0_jump_ps"] < 0
+
+
+@pytest.mark.parametrize("garble,words", [
+    (lambda p, c, r, s: (2 * p[0] - p, c, r, s), "moved the phase"),          # swapped sign
+    (lambda p, c, r, s: (p[0] + (p - p[0]) / 3, c, r, s), "moved the phase"),  # a third as far
+    (lambda p, c, r, s: (p, np.where(np.arange(9) == 5, 15, c), r, s), "phase-0 periods"),
+    (lambda p, c, r, s: (p, c, r, [2]), "were skipped"),
+    (lambda p, c, r, s: (p, c, [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r], s),
+     "not toward"),
+    (lambda p, c, r, s: (p, c, [dict(row, cls="I") for row in r], s), "class S decisions"),
+])
+def test_check_run_catches(garble, words):
+    model = _model()
+    reasons, _ = _judge(model, *garble(*_check_case(model, NULL, NULL + 4)))
+    assert any(words in reason for reason in reasons), reasons
+
+
+def test_check_run_refuses_garbled_input():
+    model = _model()
+    phis, counts, rows, skipped = _check_case(model, NULL, NULL + 4)
+    with pytest.raises(ValueError):
+        _judge(model, phis, counts, rows[:-1] + [None], skipped)
+    with pytest.raises(ValueError):
+        _judge(model, np.where(np.arange(9) == 3, np.nan, phis), counts, rows, skipped)
+    with pytest.raises(ValueError):
+        _judge(model, phis, counts[:4], rows, skipped)
+
+
+def test_check_rows_one_line_a_cycle():
+    ref = np.array([0, 4, 8, 12]) * 1e-9
+    trace = [{"t": 2.0}, {"t": 6.0}]
+    rows = loop.check_rows(trace, ref, 3)
+    assert rows[0]["t"] == 2.0 and rows[1]["t"] == 6.0 and rows[2] is None
+    with pytest.raises(ValueError):
+        loop.check_rows(trace + [{"t": 6.5}], ref, 3)
+
+
+# ---------------------------------------------------------------- the frozen run's cycles in lock
+
+def _frozen(model, fine, scale=1.0, counts=16):
+    skips = loop.Skips(loop.SKIP_K, loop.FROZEN_FIRST_SKIP)
+    phis = list(_phase_step_trace(model, fine, skips))
+    step = loop.freq_step_model(model, fine, loop.STEP_PHASE_CYCLES, loop.STEP_FREQ_CYCLES, loop.STEP_LSB, skips)
+    phis += list(phis[-1] + scale * step)
+    return {"phis": phis[:loop.STEP_PHASE_CYCLES] + phis[loop.STEP_PHASE_CYCLES:],
+            "counts": [counts] * (loop.STEP_PHASE_CYCLES + loop.STEP_FREQ_CYCLES)}
 
 
 def test_in_lock_checks_pass_the_model_s_own_step():
     model = _model()
-    shift_ps = m_shift(model)
-    assert loop.in_lock_checks(_frozen(shift_ps), model, 16) == []
+    assert loop.in_lock_checks(_frozen(model, NULL), model, NULL, 16) == []
 
 
-def m_shift(model):
-    from model import jw_loop
-    return jw_loop.freq_step_shift_ui(model, loop.STEP_LSB) * model.ui_s * 1e12
-
-
-@pytest.mark.parametrize("frozen,words", [
-    (lambda s: _frozen(-s), "moved the phase"),          # correction of the wrong sign
-    (lambda s: _frozen(s / 3), "moved the phase"),       # a third of the shift: a wrong slope
-    (lambda s: _frozen(s, counts=15), "phase-0 periods"),
-    (lambda s: _frozen(s, settle=1.0), "moved the phase"),  # no correction at all: nothing moves
+@pytest.mark.parametrize("scale,counts,words", [
+    (-1.0, 16, "moved the phase"),      # correction of the wrong sign
+    (1 / 3, 16, "moved the phase"),     # a third of the shift: a wrong slope
+    (1.0, 15, "phase-0 periods"),
 ])
-def test_in_lock_checks_catch(frozen, words):
+def test_in_lock_checks_catch(scale, counts, words):
     model = _model()
-    reasons = loop.in_lock_checks(frozen(m_shift(model)), model, 16)
+    reasons = loop.in_lock_checks(_frozen(model, NULL, scale, counts), model, NULL, 16)
     assert any(words in reason for reason in reasons)
+
+
+# ---------------------------------------------------------------- cost
+
+def test_core_minutes_by_group():
+    cpu = {"band5_fine1024": 60, "band6_fine1024": 120, "prc": 300, "trim_c3": 30, "aim_check": 6,
+           "check": 114, "aim_frozen": 12, "frozen": 228}
+    got = loop.core_minutes(cpu)
+    assert got == {"null": 3.0, "check": 2.0, "frozen": 4.0, "blocks": 5.5, "total": 14.5}

@@ -4,7 +4,10 @@ import sys
 
 import numpy as np
 
-from model import jw_loop
+from model.common import ModelError
+from model.fit import Model
+from model.prc import PRC_POINTS
+from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
 
 from . import blocks, cosim, measure
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
@@ -117,10 +120,10 @@ def phase_step_err_pct(model, fine, phis, skips):
     """100 max|phi_tr - phi_model| / |phi_0| over the windows from a phase step at a frozen code, the
     model started at the transistors' first phase and skipping the same windows. phi_0 is that
     start's distance from the model's settled phase at the code."""
-    measured = _trace("phase step", phis, jw_loop.PHASE_STEP_CYCLES)
+    measured = _trace("phase step", phis, PHASE_STEP_CYCLES)
     settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
     size = abs(float(_wrap(measured[0] - settled)))
-    if size < 1.0 / jw_loop.PRC_POINTS:
+    if size < 1.0 / PRC_POINTS:
         raise ValueError(f"a phase step of {size:.4f} UI is too small to judge the response by")
     modelled = skip_trace(model, measured[0], 0, measured.size - 1, fine, skips)
     return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / size
@@ -138,11 +141,11 @@ def freq_step_model(model, fine, step_at, windows, step_lsb, skips):
 def freq_step_err_pct(model, fine, phis, step_at, step_lsb, skips):
     """100 max|dphi_tr - dphi_model| / |step N lsb / beta| over the windows from the code step on,
     each side's phase against its own at the step."""
-    measured = _trace("frequency step", phis, jw_loop.FREQ_STEP_CYCLES)
+    measured = _trace("frequency step", phis, FREQ_STEP_CYCLES)
     if step_lsb == 0:
         raise ValueError("no frequency step")
     modelled = freq_step_model(model, fine, step_at, measured.size, step_lsb, skips)
-    shift = abs(jw_loop.freq_step_shift_ui(model, step_lsb))
+    shift = abs(freq_step_shift_ui(model, step_lsb))
     return 100.0 * float(np.max(np.abs(_wrap((measured - measured[0]) - modelled)))) / shift
 
 
@@ -425,7 +428,7 @@ def settling_run(model):
     try:
         run = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start)
         held = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start, offset_loop=False)
-    except jw_loop.ModelError as error:
+    except ModelError as error:
         raise BenchError(f"settling run (model): {error}") from None
     figures = {"settled_fine": run.settled_fine, "settled_trim": run.settled_trim,
                "settling_cycles": run.cycles, "model_spe_ps": run.spe_ps, "model_spe_trim_mid_ps": held.spe_ps}
@@ -467,8 +470,8 @@ def loop_mode():
         if name in block_figures:
             measure.print_figure(f"blocks_{name}", block_figures[name])
     try:
-        model = jw_loop.Model.fit(params)
-    except jw_loop.ModelError as error:
+        model = Model.fit(params)
+    except ModelError as error:
         raise BenchError(f"model: {error}") from None
     model_locked, settle_reasons, settled, fine, trim = settling_run(model)
     for name, value in settled.items():
@@ -498,7 +501,7 @@ def loop_mode():
             "freq_step_err_pct": freq_step_err_pct(model, fine, phis[STEP_PHASE_CYCLES:], STEP_PHASE_CYCLES,
                                                    STEP_LSB, skips),
             "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12}
-    except (ValueError, jw_loop.ModelError) as error:
+    except (ValueError, ModelError) as error:
         raise BenchError(f"step comparison: {error}") from None
     if abs(phis[0] * 360 - PHASE_ERROR_DEG) > START_TOLERANCE_DEG:
         raise BenchError(f"the frozen run's first window found stage 0 {phis[0] * 360:.1f} degrees late of d1, "

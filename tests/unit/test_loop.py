@@ -8,14 +8,16 @@ import pytest
 
 from benches import loop
 from benches.deck import T_REF
-from model import jw_loop
+from model.common import ModelError
+from model.fit import Model
+from model.step import freq_step_shift_ui
 from tests.unit.test_model_fit import NULL, params
 
 UI = 250e-12
 
 
 def _model(beta=0.95, lsb_ppm=103.0, offset_ui=0.0):
-    return jw_loop.Model.fit(params(beta=beta, lsb_ppm=lsb_ppm, offset=offset_ui))
+    return Model.fit(params(beta=beta, lsb_ppm=lsb_ppm, offset=offset_ui))
 
 
 # ---------------------------------------------------------------- skip pattern
@@ -108,15 +110,15 @@ def test_freq_step_matches_its_own_model_and_catches_the_lsb_and_sign():
     assert loop.freq_step_err_pct(model, fine, double_lsb, at, loop.STEP_LSB, skips) > 20
     assert loop.freq_step_err_pct(model, fine, -own, at, loop.STEP_LSB, skips) > 100
     # the settled shift with skips is near the no-skip figure 4 N lsb / beta
-    assert own[-1] - own[0] == pytest.approx(jw_loop.freq_step_shift_ui(model, loop.STEP_LSB), rel=0.25)
+    assert own[-1] - own[0] == pytest.approx(freq_step_shift_ui(model, loop.STEP_LSB), rel=0.25)
 
 
 @pytest.mark.parametrize("phis", [[0.1] * 3, [0.1] * 11 + [float("nan")] * 5, "0.1 0.2"])
 def test_step_comparisons_refuse_garbled_phases(phis):
     model, skips = _model(), loop.Skips(8, 3)
-    with pytest.raises((ValueError, jw_loop.ModelError)):
+    with pytest.raises((ValueError, ModelError)):
         loop.phase_step_err_pct(model, NULL, phis, skips)
-    with pytest.raises((ValueError, jw_loop.ModelError)):
+    with pytest.raises((ValueError, ModelError)):
         loop.freq_step_err_pct(model, NULL, phis, 16, 4, skips)
 
 

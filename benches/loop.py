@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from model.common import ModelError
+from model import settle
 from model.fit import Model
 from model.prc import PRC_POINTS
 from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
@@ -26,7 +27,6 @@ WORKERS = 2
 # seventh windows, so that two class S decisions fall inside ten reference cycles
 CHECK_CYCLES = 10
 CHECK_OFFSET_LSB = 4
-CHECK_K, CHECK_FIRST_SKIP = 4, 2
 
 # frozen run: windows from a 90 degree start at the settled codes, then after a +4 LSB code step.
 # The cycles from IN_LOCK_FROM to the step are one whole skip period, so the spur at fref/K is coherent.
@@ -63,9 +63,20 @@ class Skips:
         return [w for w in range(count) if w in self]
 
 
+CHECK_SKIPS = Skips(4, 2)
+RESET_CYCLES = 2  # the bench top holds the logic in reset until clk_ref's second rising edge
+
+
+def skip_phase(skips):
+    """The logic's skip phase preset that skips skips' windows: its first decision edge falls in
+    window RESET_CYCLES - 1, and the window after decision edge e is skipped when preset + e is
+    k - 1 (mod k)."""
+    return (skips.k - 1 - (skips.first - RESET_CYCLES)) % skips.k
+
+
 def injen_lines(t0, skips, windows, vdd):
-    """INJEN from the bench's own source through a kit inverter: low for each skipped window of the
-    run, switching in the middle of REF's low half before and after it."""
+    """INJEN from the bench's own source through a kit inverter, as in the residual run: low for each
+    skipped window of the run, switching in the middle of REF's low half before and after it."""
     if windows < 1:
         raise ValueError(f"{windows} windows")
     points = [(0.0, 0.0)]  # the inverter's input: high while INJEN is low
@@ -75,7 +86,7 @@ def injen_lines(t0, skips, windows, vdd):
             raise ValueError(f"skipped window {w} starts at {down * 1e9:.2f} ns, before the run's first reference edge")
         points += [(down, 0.0), (down + 20e-12, vdd), (up, vdd), (up + 20e-12, 0.0)]
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return [f"Vinj injgen 0 pwl({pwl})", "xinj 0 vddd injgen injen INVx2_ASAP7_75t_SL"]
+    return [f"Vinj injgen 0 pwl({pwl})", "xinj 0 vddd injgen injen INVx1_ASAP7_75t_SL"]
 
 
 def skipped_windows(t, injen, ref, vdd):
@@ -178,7 +189,8 @@ def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, mo
     """The check run: every cycle holds n phase-0 periods, the planned windows were skipped, each
     class S decision moved fine toward the settled code, and the phase jumped over each skip and
     was pulled back by the window after it as the model says (the same sign, at least half as far).
-    phis: phase at each window; rows: the logic's trace line of each cycle (vote, fine, cls).
+    phis: phase at each window; rows: the logic's trace line of each cycle (vote, fine, cls), None
+    in the reset cycle.
     Returns (reasons, figures)."""
     phis = _trace("check run phases", phis, 3)
     counts = np.asarray(counts)
@@ -192,13 +204,15 @@ def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, mo
     if list(skipped) != planned:
         reasons.append(f"windows {list(skipped)} were skipped, not {planned}")
 
-    # codes: the one leaving the logic at each cycle's falling edge
-    fines = []
+    # codes: the one leaving the logic at each cycle's falling edge; the logic's reset cycles
+    # take no decision and hold the preset
+    fines, code = [], start_fine
     for k, row in enumerate(rows[:windows]):
-        if row is None:
+        if row is None and k >= RESET_CYCLES - 1:
             raise ValueError(f"cycle {k} has no trace line")
-        fines.append(int(row["fine"]))
-    class_s = [k for k, row in enumerate(rows[:windows]) if row["cls"] == "S"]
+        code = code if row is None else int(row["fine"])
+        fines.append(code)
+    class_s = [k for k, row in enumerate(rows[:windows]) if row is not None and row["cls"] == "S"]
     if class_s != [w + 1 for w in planned if w + 1 < windows]:
         reasons.append(f"class S decisions at windows {class_s}, not after the skips {planned}")
     toward = 0
@@ -285,9 +299,11 @@ class Loop(Deck):
     def check_deck(self, band, fine, trim, vddr, vddp, t0):
         folder = self.c.folder / ("check" if t0 < 1 else "aim_check")
         folder.mkdir(exist_ok=True)
-        skips = Skips(CHECK_K, CHECK_FIRST_SKIP)
         try:
-            vvp = cosim.compile(folder, band, fine, trim=trim, k=skips.k, first_skip=skips.first)
+            # the acquisition gear throughout (1 LSB a class S decision) and no offset search, so the
+            # trim starts where the model settled it
+            vvp = cosim.compile(folder, band, fine, CHECK_CYCLES, shift_acq=0, preset_trim=trim,
+                                skip_phase=skip_phase(CHECK_SKIPS), k=CHECK_SKIPS.k, ofs_acq=0)
             logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
                                 [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0",
                                 trim_nodes=[f"t{k}" for k in range(TRIM_BITS)], relative=True)
@@ -422,18 +438,22 @@ class Loop(Deck):
 # ---- the settling run on the model
 
 def settling_run(model):
-    """The model fitted at this corner with the filter's twin, from the null + PRESET_OFFSET_LSB, the
-    trim at mid-code and a 90 degree error: (locked, reasons, figures, settled fine, settled trim)."""
-    start = model.prc.zero + PHASE_ERROR_DEG / 360
+    """The model fitted at this corner with the filter's twin, from the null + 8 LSB, the trim at
+    mid-code and a 90 degree error, to the lock rule over its last 16 class S decisions; and the same
+    run with the offset loop held at mid-code, whose SPE is printed and not judged."""
     try:
-        run = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start)
-        held = jw_loop.settle(model, model.null + PRESET_OFFSET_LSB, TRIM_MID, start, offset_loop=False)
+        judged = settle.settle(model, start_trim=TRIM_MID, preset_lsb=PRESET_OFFSET_LSB,
+                               phase_error_deg=PHASE_ERROR_DEG)
+        held = settle.settle(model, offset=False, start_trim=TRIM_MID, preset_lsb=PRESET_OFFSET_LSB,
+                             phase_error_deg=PHASE_ERROR_DEG)
     except ModelError as error:
         raise BenchError(f"settling run (model): {error}") from None
-    figures = {"settled_fine": run.settled_fine, "settled_trim": run.settled_trim,
-               "settling_cycles": run.cycles, "model_spe_ps": run.spe_ps, "model_spe_trim_mid_ps": held.spe_ps}
-    figures.update({f"model_{name}": value for name, value in run.counts.items()})
-    return run.locked, list(run.reasons), figures, run.settled_fine, run.settled_trim
+    figures = {"model_locked": judged.locked, "settled_fine": judged.fine, "settled_trim": judged.trim,
+               "settling_cycles": judged.cycles, "model_fine_settle_cycle": judged.fine_settle_cycle,
+               "model_spe_ps": judged.spe_ps, "model_spe_signed_ps": judged.spe_signed_ps,
+               "model_spe_trim_mid_ps": held.spe_ps, "model_spe_trim_mid_signed_ps": held.spe_signed_ps}
+    figures.update({f"model_lock_{key}": value for key, value in judged.counts.items()})
+    return judged, figures
 
 
 # ---- the bench
@@ -473,9 +493,10 @@ def loop_mode():
         model = Model.fit(params)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
-    model_locked, settle_reasons, settled, fine, trim = settling_run(model)
-    for name, value in settled.items():
+    settled, settled_figures = settling_run(model)
+    for name, value in settled_figures.items():
         measure.print_figure(name, value)
+    model_locked, fine, trim = settled.locked, settled.fine, settled.trim
     check_fine = fine + CHECK_OFFSET_LSB
     if not (0 <= fine and check_fine + STEP_LSB <= FINE_MAX and 0 <= trim <= TRIM_MAX):
         raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the transistor runs")
@@ -486,7 +507,7 @@ def loop_mode():
     # the check run's judgement
     try:
         check_reasons, check_figures = judge_check(check["phis"], check["counts"], check["rows"], check["skipped"],
-                                                 Skips(CHECK_K, CHECK_FIRST_SKIP), check_fine, fine, model, n_div)
+                                                 CHECK_SKIPS, check_fine, fine, model, n_div)
     except ValueError as error:
         raise BenchError(f"check run: {error}") from None
     check_figures["check_start_deg"] = (check["phis"][0] - model.prc.zero) * 360
@@ -507,14 +528,14 @@ def loop_mode():
         raise BenchError(f"the frozen run's first window found stage 0 {phis[0] * 360:.1f} degrees late of d1, "
                          f"not {PHASE_ERROR_DEG:.0f} +- {START_TOLERANCE_DEG:.0f}")
 
-    reasons = [f"settling run (model): {reason}" for reason in settle_reasons]
+    reasons = [f"settling run (model): {reason}" for reason in settled.reasons]
     reasons += [f"check run (schematic): {reason}" for reason in check_reasons]
     reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, fine, n_div)]
     locked = int(model_locked and not reasons)
     for reason in reasons:
         print(f"not locked: {reason}", file=sys.stderr)
 
-    fig = {"locked": locked, "model_locked": int(model_locked), "check_locked": int(not check_reasons)}
+    fig = {"locked": locked, "check_locked": int(not check_reasons)}
     fig.update(check_figures)
     fig.update(step_figures)
     # an unlocked run's phase error and spur are not the loop's: they print under other names

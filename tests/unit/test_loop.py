@@ -44,7 +44,7 @@ def test_injen_low_in_the_skipped_windows_only():
     t0 = 10e-9
     lines = loop.injen_lines(t0, loop.Skips(8, 3), 24, 0.7)
     times, source = _pwl(lines)
-    assert "INVx2_ASAP7_75t_SL" in lines[1] and lines[1].split()[4] == "injen"
+    assert "INVx1_ASAP7_75t_SL" in lines[1] and lines[1].split()[4] == "injen"
     # the kit inverter turns the source over: INJEN is low where the source is high
     high = [k for k in range(24) if np.interp(t0 + k * T_REF + 50e-12, times, source) > 0.35]
     assert high == [3, 11, 19]
@@ -158,8 +158,8 @@ def _check_case(model, settled, start, windows=9, skips=loop.Skips(4, 2)):
         if k - 1 in skips and k >= 1:
             code += -1 if code > settled else 1
         fines.append(code)
-    rows = [{"vote": int(fines[k] < (fines[k - 1] if k else start)), "fine": fines[k],
-             "cls": "S" if k >= 1 and k - 1 in skips else None if k in skips else "I"} for k in range(windows)]
+    rows = [None] + [{"vote": int(fines[k] < fines[k - 1]), "fine": fines[k],
+                      "cls": "S" if k - 1 in skips else "-" if k in skips else "I"} for k in range(1, windows)]
     phi = [model.prc.fixed_point(model.tuning.slip_ui(start))]
     for k in range(windows - 1):
         before = fines[k - 1] if k else start
@@ -192,9 +192,9 @@ def test_check_run_from_below_the_settled_code():
     (lambda p, c, r, s: (p[0] + (p - p[0]) / 3, c, r, s), "moved the phase"),  # a third as far
     (lambda p, c, r, s: (p, np.where(np.arange(9) == 5, 15, c), r, s), "phase-0 periods"),
     (lambda p, c, r, s: (p, c, r, [2]), "were skipped"),
-    (lambda p, c, r, s: (p, c, [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r], s),
+    (lambda p, c, r, s: (p, c, r[:1] + [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r[1:]], s),
      "not toward"),
-    (lambda p, c, r, s: (p, c, [dict(row, cls="I") for row in r], s), "class S decisions"),
+    (lambda p, c, r, s: (p, c, r[:1] + [dict(row, cls="I") for row in r[1:]], s), "class S decisions"),
 ])
 def test_check_run_catches(garble, words):
     model = _model()
@@ -202,11 +202,23 @@ def test_check_run_catches(garble, words):
     assert any(words in reason for reason in reasons), reasons
 
 
+def test_skip_phase_of_the_bench_top():
+    # the window after decision edge e (in window e + 1) is skipped when preset + e = k - 1 (mod k)
+    assert loop.skip_phase(loop.Skips(4, 2)) == 3
+    assert loop.skip_phase(loop.Skips(8, 3)) == 6
+    for skips in (loop.Skips(4, 2), loop.Skips(8, 3), loop.Skips(8, 0)):
+        preset = loop.skip_phase(skips)
+        skipped = [e + 2 for e in range(20) if (preset + e) % skips.k == skips.k - 1]
+        assert skipped == [w for w in skips.windows(22) if w >= 2]
+
+
 def test_check_run_refuses_garbled_input():
     model = _model()
     phis, counts, rows, skipped = _check_case(model, NULL, NULL + 4)
     with pytest.raises(ValueError):
         _judge(model, phis, counts, rows[:-1] + [None], skipped)
+    with pytest.raises(ValueError):
+        _judge(model, phis, counts, rows[:1] + [None] + rows[2:], skipped)
     with pytest.raises(ValueError):
         _judge(model, np.where(np.arange(9) == 3, np.nan, phis), counts, rows, skipped)
     with pytest.raises(ValueError):

@@ -1,0 +1,58 @@
+# Loop bench: the two-run form with the skip-referenced detector
+
+The loop bench judges lock in two runs, because a closed transistor run long enough for the lock
+rule (16 class S decisions at K = 8 is 128 reference cycles, after the offset search and both gears)
+would cost hours a corner. Both runs use what the same bench measured at the corner: the null search,
+then every block run of the blocks bench (phase response, sampler, trim, residual, wake and the rest),
+then the model fitted from them.
+
+## Settling run (model)
+
+The model (phase response, tuning line, trim step and residual r from this bench's block runs) runs
+with the filter's bit-exact twin from the null + 8 LSB, the trim at mid-code (128) and stage 0 90
+degrees late of the zero-work point, through the offset search and both gears, whose lengths are
+counted in class S decisions. It is judged by the lock rule over the last 16 class S decisions and
+the class I decisions of the same span, and it prints the counts it judged (`model_lock_*`), the
+codes it settled at (`settled_fine`, `settled_trim`) and the cycles it ran (`settling_cycles`). The
+same run with the offset loop held at mid-code prints `model_spe_trim_mid_ps`, which is not judged.
+
+## Check run (schematic with the logic)
+
+The whole core with jw_track through d_cosim runs ten reference cycles from the settled trim and
+4 LSB above the settled fine code, started at the model's locked phase for that code. The logic is
+built with K = 4 and its skip phase preset, so that its third and seventh windows are skipped and
+two class S decisions fall inside the ten cycles (at K = 8 the run would hold one). The bench judges:
+
+| Check | Pass |
+|---|---|
+| Phase-0 periods | exactly N in every cycle |
+| Skipped windows | INJEN low at windows 2 and 6 (counted from 0), no others |
+| Class S decisions | at windows 3 and 7, each moving fine toward the settled code |
+| Jump over each skip | the model's sign, at least half its size |
+| Pull of the window after it | the model's sign, at least half its size |
+
+The model's figures for the last two come from the measured phase and the codes the logic put out,
+so a wrong sign anywhere in the chain (the ring's drift, the injection's pull, the sampler, the
+filter) fails the run. `locked` is 1 only when the settling run and the check run both hold.
+
+## Frozen run (schematic, tracking frozen)
+
+The step comparison's run now starts at the settled fine and trim codes, with INJEN low one window
+in eight (windows 3, 11 and 19), driven through a kit inverter in the middle of REF's low half. It
+holds 16 windows from a 90 degree start, then 8 after a +4 LSB step. The model it is compared with
+skips the same windows (a skipped window removes nothing), and for the frequency step it first runs
+16 skip periods at the settled code so that it starts from its own periodic state. The windows 8 to
+15 are one whole skip period in lock, over which `spe_ps`, `spur_dbc`, `dj_pp_ps`, `power_mw` and
+the spur at fref/8 (`spur_fref_k_dbc`, each phase's worse sideband at 31.25 MHz, the worst phase)
+are taken. The SPE averages every cycle of the period, the skipped one included, since that is the
+correction the output sees once a reference cycle. The phase step gained four windows for this
+(from 12), so that no run was added.
+
+## Cost
+
+Both transistor runs need the settled codes, which need the model, which needs every block run, so
+they run side by side after the block runs rather than beside them. The bench prints
+`core_minutes_null`, `_blocks`, `_check`, `_frozen` and `_total`.
+
+The closed form (`make loop-closed`, `make loop-n12`) was removed: its lock rule read the last 16
+reference cycles, which at K = 8 hold two class S decisions.

@@ -12,11 +12,9 @@ from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
 
 from . import blocks, cosim, measure
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   T_REF, BenchError, Corner, Deck, bits, find_null, main, parallel)
+                   T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, bits, find_null, main, parallel)
 
-TRIM_BITS = 8
 TRIM_MAX = 2**TRIM_BITS - 1
-TRIM_MID = 2**(TRIM_BITS - 1)
 SKIP_K = 8  # one window in K skipped
 PRESET_OFFSET_LSB = 8  # the settling run starts this far above the null
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window

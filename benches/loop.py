@@ -435,6 +435,31 @@ class Loop(Deck):
 
 # ---- the settling run on the model
 
+TRIM_CHORD_CODES = 8  # a needed code nearer the run's own than this gives no slope of its own
+
+
+def detector_params(figures):
+    """The trim's step and reference code for the model, from the block figures: the chord of the
+    trim's delay from the code of the phase-response run to the code whose SCLK meets the zero-work
+    point (where the offset loop must settle), or over the whole range when those two codes lie
+    within TRIM_CHORD_CODES. Returns (params, how)."""
+    try:
+        run_code = int(figures["trim_run_code"])
+        needed, delta = float(figures["trim_needed_code"]), float(figures["delta_ps"])
+        span = float(figures["trim_range_ps"])
+    except KeyError as missing:
+        raise ValueError(f"the block figures hold no {missing}") from None
+    if not (np.isfinite(needed) and np.isfinite(delta) and np.isfinite(span) and span > 0):
+        raise ValueError(f"the trim's figures (range {span} ps, needed code {needed}, delta {delta} ps) give no step")
+    if abs(needed - run_code) >= TRIM_CHORD_CODES:
+        step, how = -delta / (needed - run_code), "chord to the needed code"
+    else:
+        step, how = span / TRIM_MAX, "chord over the range"
+    if not step > 0:
+        raise ValueError(f"the trim's step {step:.4g} ps is not positive")
+    return {"trim_step_ps": step, "trim_ref_code": run_code}, how
+
+
 def settling_run(model):
     """The model fitted at this corner with the filter's twin, from the null + 8 LSB, the trim at
     mid-code and a 90 degree error, to the lock rule over its last 16 class S decisions; and the same
@@ -487,10 +512,14 @@ def loop_mode():
     for name in ("beta", "delta_ps", "code_offset_lsb", "residual_ps", "trim_step_ps", "trim_range_ps"):
         if name in block_figures:
             measure.print_figure(f"blocks_{name}", block_figures[name])
+    # the blocks bench gives the residual but not the trim's step for the model: taken here
     try:
-        model = Model.fit(params)
-    except ModelError as error:
+        trim_params, how = detector_params(block_figures)
+        model = Model.fit({**trim_params, **params})
+    except (ValueError, ModelError) as error:
         raise BenchError(f"model: {error}") from None
+    print(f"note: the model's trim step is the {how}")
+    measure.print_figure("model_trim_step_ps", trim_params["trim_step_ps"])
     settled, settled_figures = settling_run(model)
     for name, value in settled_figures.items():
         measure.print_figure(name, value)

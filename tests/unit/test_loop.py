@@ -268,3 +268,33 @@ def test_core_minutes_by_group():
            "check": 114, "aim_frozen": 12, "frozen": 228}
     got = loop.core_minutes(cpu)
     assert got == {"null": 3.0, "check": 2.0, "frozen": 4.0, "blocks": 5.5, "total": 14.5}
+
+
+# ---------------------------------------------------------------- the model's trim step
+
+def _trim_figures(**kw):
+    return {"trim_run_code": 128, "trim_needed_code": 178.0, "delta_ps": -5.0, "trim_range_ps": 25.5} | kw
+
+
+def test_trim_step_is_the_chord_to_the_needed_code():
+    params, how = loop.detector_params(_trim_figures())
+    assert params == {"trim_step_ps": pytest.approx(0.1), "trim_ref_code": 128} and "needed" in how
+    # an early balance needs a later SCLK: a higher code, and a positive step either way round
+    params, _ = loop.detector_params(_trim_figures(trim_needed_code=103.0, delta_ps=2.5))
+    assert params["trim_step_ps"] == pytest.approx(0.1)
+
+
+def test_trim_step_over_the_range_near_the_run_s_code():
+    params, how = loop.detector_params(_trim_figures(trim_needed_code=131.0, delta_ps=-0.3))
+    assert params["trim_step_ps"] == pytest.approx(0.1) and "range" in how
+
+
+@pytest.mark.parametrize("figures", [
+    _trim_figures(trim_needed_code=float("nan")),
+    _trim_figures(trim_needed_code=178.0, delta_ps=5.0),         # the bank runs backwards
+    _trim_figures(trim_range_ps=0.0, trim_needed_code=130.0),
+    {key: value for key, value in _trim_figures().items() if key != "delta_ps"},
+])
+def test_trim_step_refuses_garbled_figures(figures):
+    with pytest.raises(ValueError):
+        loop.detector_params(figures)

@@ -472,9 +472,13 @@ def settling_run(model):
     except ModelError as error:
         raise BenchError(f"settling run (model): {error}") from None
     figures = {"model_locked": judged.locked, "settled_fine": judged.fine, "settled_trim": judged.trim,
-               "settling_cycles": judged.cycles, "model_fine_settle_cycle": judged.fine_settle_cycle,
-               "model_spe_ps": judged.spe_ps, "model_spe_signed_ps": judged.spe_signed_ps,
-               "model_spe_trim_mid_ps": held.spe_ps, "model_spe_trim_mid_signed_ps": held.spe_signed_ps}
+               "settling_cycles": judged.cycles, "model_spe_ps": judged.spe_ps,
+               "model_spe_signed_ps": judged.spe_signed_ps, "model_spe_trim_mid_ps": held.spe_ps,
+               "model_spe_trim_mid_signed_ps": held.spe_signed_ps}
+    if np.isfinite(judged.fine_settle_cycle):
+        figures["model_fine_settle_cycle"] = judged.fine_settle_cycle
+    else:
+        print("note: the settling run's fine code never stays within 2 LSB of the null")
     figures.update({f"model_lock_{key}": value for key, value in judged.counts.items()})
     return judged, figures
 

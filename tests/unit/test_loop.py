@@ -298,3 +298,29 @@ def test_trim_step_over_the_range_near_the_run_s_code():
 def test_trim_step_refuses_garbled_figures(figures):
     with pytest.raises(ValueError):
         loop.detector_params(figures)
+
+
+# ---------------------------------------------------------------- the settling run's figures
+
+def _skip_model(residual_ps=0.0, offset_ui=0.0):
+    given = params(offset=offset_ui) | {"trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": residual_ps}
+    return Model.fit(given)
+
+
+def test_settling_run_prints_its_codes_and_counts():
+    from benches.measure import figure_line
+    settled, figures = loop.settling_run(_skip_model())
+    assert figures["settled_fine"] == settled.fine and figures["settled_trim"] == settled.trim
+    assert figures["model_lock_s_decisions"] == 16 and figures["settling_cycles"] > 16 * 8
+    assert abs(settled.fine - NULL) <= 2
+    for name, value in figures.items():
+        figure_line(name, value)                 # every figure prints
+
+
+def test_settling_run_with_a_residual_parks_off_the_null_and_still_prints():
+    from benches.measure import figure_line
+    # a residual of many LSB leaves the code off the null: unlocked, with every figure finite
+    settled, figures = loop.settling_run(_skip_model(residual_ps=-10.0))
+    assert settled.locked == 0 and figures["model_locked"] == 0
+    for name, value in figures.items():
+        figure_line(name, value)

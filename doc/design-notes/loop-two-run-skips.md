@@ -16,6 +16,12 @@ the class I decisions of the same span, and it prints the counts it judged (`mod
 codes it settled at (`settled_fine`, `settled_trim`) and the cycles it ran (`settling_cycles`). The
 same run with the offset loop held at mid-code prints `model_spe_trim_mid_ps`, which is not judged.
 
+The blocks bench hands the model the residual r but not the trim's step, so the loop bench takes
+it from the trim's figures: the chord of SCLK's delay from the code of the phase-response run (128)
+to the code whose SCLK meets the zero-work point (`trim_needed_code`), which is the stretch the
+offset loop walks. Where those two codes lie within 8 of each other the chord over the whole range
+serves instead. The bench prints the step it used (`model_trim_step_ps`).
+
 ## Check run (schematic with the logic)
 
 The whole core with jw_track through d_cosim runs ten reference cycles from the settled trim and

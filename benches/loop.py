@@ -10,7 +10,7 @@ from model.fit import Model
 from model.prc import PRC_POINTS
 from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
 
-from . import blocks, cosim, measure
+from . import blocks, cosim, measure, residual
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, bits, find_null, main, parallel)
 
@@ -325,31 +325,35 @@ class Loop(Deck):
         ref = ref[ref > t0 - REF_RISE]
         if len(ref) < CHECK_CYCLES:
             raise BenchError(f"check run: {len(ref)} reference edges, fewer than {CHECK_CYCLES}")
+        skipped = skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)
         try:
-            phis, counts = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level)
+            phis, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped)
             rows = check_rows(trace, np.append(ref, np.inf), CHECK_CYCLES - 1)
         except ValueError as error:
             raise BenchError(f"check run: {error}") from None
-        return {"phis": phis, "counts": counts, "rows": rows, "t0": t0,
-                "skipped": skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)}
+        return {"phis": phis, "counts": counts, "rows": rows, "t0": t0, "skipped": skipped, "d1_shift": d1_shift}
 
-    def window_phases(self, w, t0, ref, windows, level, step_at=None, t_step=None):
-        """phi at each window (stage 0's fall against d1) and the phase-0 count of each cycle."""
+    def window_phases(self, w, t0, ref, windows, level, skipped, step_at=None, t_step=None):
+        """phi at each window (stage 0's fall against d1), the phase-0 count of each cycle, and the
+        skipped windows' d1 against the injected ones' (s). Every window is referred to its reference
+        edge plus the injected windows' median lag to d1, because d1 comes early in a skipped window
+        (its stopped gate chains load the tap less) while the ring does not move with it."""
         t, half = w["time"], self.c.vdd / 2
         falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
         d1 = measure.edges(t, w[f"v({D1_NODE})"], half, rising=True)
         d1 = d1[d1 > t0]
         if len(d1) < windows + 1 or len(ref) < windows + 1:
             raise ValueError(f"{len(d1)} windows and {len(ref)} reference edges, fewer than {windows + 1}")
+        marks, d1_shift = residual.window_times(ref[:windows + 1], d1[:windows + 1], skipped)
         phis = []
         for k in range(windows):
-            lo = d1[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
-            hi = d1[k + 1] - 0.6 * self.t_out
+            lo = marks[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
+            hi = marks[k + 1] - 0.6 * self.t_out
             if k == step_at:
                 hi = min(hi, t_step)  # one period before and after this window, so stop at the step
-            phis.append(blocks.window_response(falls, d1[k], lo, hi, self.t_out)[0])
+            phis.append(blocks.window_response(falls, marks[k], lo, hi, self.t_out)[0])
         ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
-        return phis, np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"])
+        return phis, np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"]), d1_shift
 
     def frozen_deck(self, band, fine, trim, vddr, vddp, t0, t_step):
         """Tracking frozen at the settled codes: fine and trim from tie cells, INJEN low one window
@@ -392,14 +396,15 @@ class Loop(Deck):
         level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
         ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
         ref = ref[ref > t0 - REF_RISE]
-        try:
-            phis, counts = self.window_phases(w, t0, ref, windows, level, STEP_PHASE_CYCLES, t_step)
-        except ValueError as error:
-            raise BenchError(f"frozen run: {error}") from None
         skipped = skipped_windows(t, w["v(injen)"], ref[:windows], self.c.vdd)
         if skipped != Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows):
             raise BenchError(f"frozen run: windows {skipped} were skipped, not "
                              f"{Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows)}")
+        try:
+            phis, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, STEP_PHASE_CYCLES,
+                                                        t_step)
+        except ValueError as error:
+            raise BenchError(f"frozen run: {error}") from None
 
         # in lock at the settled codes, one skip period before the step
         span = ref[IN_LOCK_FROM:STEP_PHASE_CYCLES + 1]
@@ -430,6 +435,7 @@ class Loop(Deck):
                 "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3}
         except ValueError as error:
             raise BenchError(f"frozen run: {error}") from None
+        figures["frozen_skip_d1_shift_ps"] = d1_shift * 1e12
         return {"phis": phis, "counts": counts, "locked_figures": locked_figures, "figures": figures}
 
 
@@ -542,6 +548,7 @@ def loop_mode():
     except ValueError as error:
         raise BenchError(f"check run: {error}") from None
     check_figures["check_start_deg"] = (check["phis"][0] - model.prc.zero) * 360
+    check_figures["check_skip_d1_shift_ps"] = check["d1_shift"] * 1e12
     check_figures["check_start_model_deg"] = check_start - model.prc.zero * 360
 
     # the frozen run against the model with the same skips

@@ -54,6 +54,16 @@ are taken. The SPE averages every cycle of the period, the skipped one included,
 correction the output sees once a reference cycle. The phase step gained four windows for this
 (from 12), so that no run was added.
 
+## Windows referred to the reference edge
+
+The replica's d1 comes about 2 ps early in a skipped window at tt, because the stopped gate chains
+load its tap less (found in the residual run; see the note on the detector's residual). The ring
+does not move with it, so a phase read against that window's own d1 would shorten the jump over
+every skip by 2 ps, about the whole drift at 4 LSB off the null at tt, and the check run's sign
+would be left to chance. Both transistor runs therefore refer every window to its reference edge
+plus the injected windows' median lag to d1, as the residual run does, and print the skipped
+windows' shift (`check_skip_d1_shift_ps`, `frozen_skip_d1_shift_ps`).
+
 ## Cost
 
 Both transistor runs need the settled codes, which need the model, which needs every block run, so

@@ -62,7 +62,10 @@ class Skips:
 
 
 CHECK_SKIPS = Skips(4, 2)
-RESET_CYCLES = 2  # the bench top holds the logic in reset until clk_ref's second rising edge
+# The bench top holds the logic in reset until clk_ref's second rising edge, and in the deck the
+# bridge's start gives clk_ref one rising edge at time zero, so the first decision edge falls in
+# window 0 (sign-off sim of the loop bench at tt, the check run's trace).
+RESET_CYCLES = 1
 
 
 def skip_phase(skips):
@@ -183,14 +186,15 @@ def check_rows(trace, ref, cycles):
     return rows
 
 
-def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, model, n, code_share=0.5):
+def judge_check(phis, removed, counts, rows, skipped, skips, start_fine, settled_fine, model, n, code_share=0.5):
     """The check run: every cycle holds n phase-0 periods, the planned windows were skipped, each
-    class S decision moved fine toward the settled code, and the phase jumped over each skip and
-    was pulled back by the window after it as the model says (the same sign, at least half as far).
-    phis: phase at each window; rows: the logic's trace line of each cycle (vote, fine, cls), None
-    in the reset cycle.
+    class S decision moved fine toward the settled code, the phase jumped over each skip and the
+    window after it corrected the phase as the model says (the same sign, at least half as far).
+    phis: phase at each window; removed: the phase each window removed; rows: the logic's trace line
+    of each cycle (vote, fine, cls), None in a reset cycle.
     Returns (reasons, figures)."""
     phis = _trace("check run phases", phis, 3)
+    removed = _trace("check run corrections", removed, len(phis))
     counts = np.asarray(counts)
     windows = len(phis)
     if len(rows) < windows or len(counts) < windows:
@@ -234,12 +238,13 @@ def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, mo
         if w + 2 >= windows:
             continue
         jump, want_jump = phis[w + 1] - phis[w], slip(w)
-        pull, want_pull = phis[w + 2] - phis[w + 1], slip(w + 1) - model.prc(phis[w + 1])
+        pull, want_pull = removed[w + 1], model.prc(phis[w + 1])
         jumps.append((jump, want_jump))
         pulls.append((pull, want_pull))
-        for name, got, want in (("skip", jump, want_jump), ("window after it", pull, want_pull)):
+        for name, got, want in (("skip moved the phase", jump, want_jump),
+                                ("next window removed", pull, want_pull)):
             if np.sign(got) != np.sign(want) or abs(got) < abs(want) / 2:
-                reasons.append(f"window {w}'s {name} moved the phase {got:+.5f} UI, the model {want:+.5f} UI")
+                reasons.append(f"window {w}'s {name} {got:+.5f} UI, the model {want:+.5f} UI")
     if not jumps:
         reasons.append("no skip with two windows after it: no correction to judge")
     ui_ps = model.ui_s * 1e12
@@ -248,7 +253,8 @@ def judge_check(phis, counts, rows, skipped, skips, start_fine, settled_fine, mo
                "check_counts_min": int(np.min(counts[:windows])), "check_counts_max": int(np.max(counts[:windows]))}
     for j, ((jump, want_jump), (pull, want_pull)) in enumerate(zip(jumps, pulls)):
         figures.update({f"check_skip{j}_jump_ps": jump * ui_ps, f"check_skip{j}_jump_model_ps": want_jump * ui_ps,
-                        f"check_skip{j}_pull_ps": pull * ui_ps, f"check_skip{j}_pull_model_ps": want_pull * ui_ps})
+                        f"check_skip{j}_removed_ps": pull * ui_ps,
+                        f"check_skip{j}_removed_model_ps": want_pull * ui_ps})
     return reasons, figures
 
 
@@ -327,11 +333,12 @@ class Loop(Deck):
             raise BenchError(f"check run: {len(ref)} reference edges, fewer than {CHECK_CYCLES}")
         skipped = skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)
         try:
-            phis, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped)
+            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped)
             rows = check_rows(trace, np.append(ref, np.inf), CHECK_CYCLES - 1)
         except ValueError as error:
             raise BenchError(f"check run: {error}") from None
-        return {"phis": phis, "counts": counts, "rows": rows, "t0": t0, "skipped": skipped, "d1_shift": d1_shift}
+        return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "t0": t0, "skipped": skipped,
+                "d1_shift": d1_shift}
 
     def window_phases(self, w, t0, ref, windows, level, skipped, step_at=None, t_step=None):
         """phi at each window (stage 0's fall against d1), the phase-0 count of each cycle, and the
@@ -345,15 +352,18 @@ class Loop(Deck):
         if len(d1) < windows + 1 or len(ref) < windows + 1:
             raise ValueError(f"{len(d1)} windows and {len(ref)} reference edges, fewer than {windows + 1}")
         marks, d1_shift = residual.window_times(ref[:windows + 1], d1[:windows + 1], skipped)
-        phis = []
+        phis, removed = [], []
         for k in range(windows):
             lo = marks[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
             hi = marks[k + 1] - 0.6 * self.t_out
             if k == step_at:
                 hi = min(hi, t_step)  # one period before and after this window, so stop at the step
-            phis.append(blocks.window_response(falls, marks[k], lo, hi, self.t_out)[0])
+            phi, gone = blocks.window_response(falls, marks[k], lo, hi, self.t_out)
+            phis.append(phi)
+            removed.append(gone)
         ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
-        return phis, np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"]), d1_shift
+        counts = np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"])
+        return phis, removed, counts, d1_shift
 
     def frozen_deck(self, band, fine, trim, vddr, vddp, t0, t_step):
         """Tracking frozen at the settled codes: fine and trim from tie cells, INJEN low one window
@@ -401,8 +411,8 @@ class Loop(Deck):
             raise BenchError(f"frozen run: windows {skipped} were skipped, not "
                              f"{Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows)}")
         try:
-            phis, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, STEP_PHASE_CYCLES,
-                                                        t_step)
+            phis, _, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, STEP_PHASE_CYCLES,
+                                                           t_step)
         except ValueError as error:
             raise BenchError(f"frozen run: {error}") from None
 
@@ -543,7 +553,8 @@ def loop_mode():
 
     # the check run's judgement
     try:
-        check_reasons, check_figures = judge_check(check["phis"], check["counts"], check["rows"], check["skipped"],
+        check_reasons, check_figures = judge_check(check["phis"], check["removed"], check["counts"], check["rows"],
+                                                   check["skipped"],
                                                  CHECK_SKIPS, check_fine, fine, model, n_div)
     except ValueError as error:
         raise BenchError(f"check run: {error}") from None

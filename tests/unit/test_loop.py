@@ -151,25 +151,27 @@ def test_spur_fref_k_refuses_a_partial_period_or_no_phase():
 # ---------------------------------------------------------------- the check run's judgement
 
 def _check_case(model, settled, start, windows=9, skips=loop.Skips(4, 2)):
-    """What the check run sees when the transistors act as the model: codes from class S decisions
-    at the windows after the skips, 1 LSB toward the settled code each."""
+    """What the check run sees when the transistors act as the model: the logic's first decision in
+    window 0, codes from class S decisions at the windows after the skips, 1 LSB toward the settled
+    code each."""
     fines, code = [], start
     for k in range(windows):
-        if k - 1 in skips and k >= 1:
+        if k >= 1 and k - 1 in skips:
             code += -1 if code > settled else 1
         fines.append(code)
-    rows = [None] + [{"vote": int(fines[k] < fines[k - 1]), "fine": fines[k],
-                      "cls": "S" if k - 1 in skips else "-" if k in skips else "I"} for k in range(1, windows)]
-    phi = [model.prc.fixed_point(model.tuning.slip_ui(start))]
-    for k in range(windows - 1):
+    rows = [{"vote": int(fines[k] < (fines[k - 1] if k else start)), "fine": fines[k],
+             "cls": "S" if k >= 1 and k - 1 in skips else "-" if k in skips else "I"} for k in range(windows)]
+    phi, removed = [model.prc.fixed_point(model.tuning.slip_ui(start))], []
+    for k in range(windows):
         before = fines[k - 1] if k else start
         slip = 0.5 * model.tuning.slip_ui(before) + 0.5 * model.tuning.slip_ui(fines[k])
-        phi.append(phi[-1] + slip - (0.0 if k in skips else model.prc(phi[-1])))
-    return np.array(phi), np.full(windows, 16), rows, skips.windows(windows)
+        removed.append(0.0 if k in skips else model.prc(phi[-1]))
+        phi.append(phi[-1] + slip - removed[-1])
+    return np.array(phi[:-1]), np.array(removed), np.full(windows, 16), rows, skips.windows(windows)
 
 
-def _judge(model, phis, counts, rows, skipped, start=NULL + 4, settled=NULL):
-    return loop.judge_check(phis, counts, rows, skipped, loop.Skips(4, 2), start, settled, model, 16)
+def _judge(model, phis, removed, counts, rows, skipped, start=NULL + 4, settled=NULL):
+    return loop.judge_check(phis, removed, counts, rows, skipped, loop.Skips(4, 2), start, settled, model, 16)
 
 
 def test_check_run_passes_the_model_s_own_behaviour():
@@ -178,23 +180,25 @@ def test_check_run_passes_the_model_s_own_behaviour():
     assert reasons == []
     assert figures["check_class_s_decisions"] == 2 and figures["check_fine_end"] == NULL + 2
     assert figures["check_skip0_jump_ps"] == pytest.approx(figures["check_skip0_jump_model_ps"])
-    assert figures["check_skip0_jump_ps"] > 0 and figures["check_skip0_pull_ps"] < 0
+    assert figures["check_skip0_jump_ps"] > 0 and figures["check_skip0_removed_ps"] > 0
 
 
 def test_check_run_from_below_the_settled_code():
     model = _model()
     reasons, figures = _judge(model, *_check_case(model, NULL, NULL - 4), start=NULL - 4)
-    assert reasons == [] and figures["check_skip0_jump_ps"] < 0
+    assert reasons == [] and figures["check_skip0_jump_ps"] < 0 and figures["check_skip0_removed_ps"] < 0
 
 
 @pytest.mark.parametrize("garble,words", [
-    (lambda p, c, r, s: (2 * p[0] - p, c, r, s), "moved the phase"),          # swapped sign
-    (lambda p, c, r, s: (p[0] + (p - p[0]) / 3, c, r, s), "moved the phase"),  # a third as far
-    (lambda p, c, r, s: (p, np.where(np.arange(9) == 5, 15, c), r, s), "phase-0 periods"),
-    (lambda p, c, r, s: (p, c, r, [2]), "were skipped"),
-    (lambda p, c, r, s: (p, c, r[:1] + [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r[1:]], s),
+    (lambda p, g, c, r, s: (2 * p[0] - p, g, c, r, s), "skip moved the phase"),          # swapped sign
+    (lambda p, g, c, r, s: (p[0] + (p - p[0]) / 3, g, c, r, s), "skip moved the phase"),  # a third as far
+    (lambda p, g, c, r, s: (p, -g, c, r, s), "next window removed"),                      # wrong correction
+    (lambda p, g, c, r, s: (p, g / 3, c, r, s), "next window removed"),
+    (lambda p, g, c, r, s: (p, g, np.where(np.arange(9) == 5, 15, c), r, s), "phase-0 periods"),
+    (lambda p, g, c, r, s: (p, g, c, r, [2]), "were skipped"),
+    (lambda p, g, c, r, s: (p, g, c, [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r], s),
      "not toward"),
-    (lambda p, c, r, s: (p, c, r[:1] + [dict(row, cls="I") for row in r[1:]], s), "class S decisions"),
+    (lambda p, g, c, r, s: (p, g, c, [dict(row, cls="I") for row in r], s), "class S decisions"),
 ])
 def test_check_run_catches(garble, words):
     model = _model()
@@ -203,26 +207,28 @@ def test_check_run_catches(garble, words):
 
 
 def test_skip_phase_of_the_bench_top():
-    # the window after decision edge e (in window e + 1) is skipped when preset + e = k - 1 (mod k)
-    assert loop.skip_phase(loop.Skips(4, 2)) == 3
-    assert loop.skip_phase(loop.Skips(8, 3)) == 6
+    # decision edge e falls in window e + RESET_CYCLES - 1, and the window after it is skipped when
+    # preset + e = k - 1 (mod k); the check run's skips at windows 2 and 6 need preset 2
+    assert loop.skip_phase(loop.Skips(4, 2)) == 2
     for skips in (loop.Skips(4, 2), loop.Skips(8, 3), loop.Skips(8, 0)):
         preset = loop.skip_phase(skips)
-        skipped = [e + 2 for e in range(20) if (preset + e) % skips.k == skips.k - 1]
-        assert skipped == [w for w in skips.windows(22) if w >= 2]
+        skipped = [e + loop.RESET_CYCLES for e in range(20) if (preset + e) % skips.k == skips.k - 1]
+        assert skipped == [w for w in skips.windows(22) if w >= loop.RESET_CYCLES]
 
 
 def test_check_run_refuses_garbled_input():
     model = _model()
-    phis, counts, rows, skipped = _check_case(model, NULL, NULL + 4)
+    phis, removed, counts, rows, skipped = _check_case(model, NULL, NULL + 4)
     with pytest.raises(ValueError):
-        _judge(model, phis, counts, rows[:-1] + [None], skipped)
+        _judge(model, phis, removed, counts, rows[:-1] + [None], skipped)
     with pytest.raises(ValueError):
-        _judge(model, phis, counts, rows[:1] + [None] + rows[2:], skipped)
+        _judge(model, phis, removed, counts, [None] + rows[1:], skipped)
     with pytest.raises(ValueError):
-        _judge(model, np.where(np.arange(9) == 3, np.nan, phis), counts, rows, skipped)
+        _judge(model, np.where(np.arange(9) == 3, np.nan, phis), removed, counts, rows, skipped)
     with pytest.raises(ValueError):
-        _judge(model, phis, counts[:4], rows, skipped)
+        _judge(model, phis, removed[:4], counts, rows, skipped)
+    with pytest.raises(ValueError):
+        _judge(model, phis, removed, counts[:4], rows, skipped)
 
 
 def test_check_rows_one_line_a_cycle():

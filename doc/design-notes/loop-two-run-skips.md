@@ -35,11 +35,12 @@ two class S decisions fall inside the ten cycles (at K = 8 the run would hold on
 | Skipped windows | INJEN low at windows 2 and 6 (counted from 0), no others |
 | Class S decisions | at windows 3 and 7, each moving fine toward the settled code |
 | Jump over each skip | the model's sign, at least half its size |
-| Pull of the window after it | the model's sign, at least half its size |
+| Phase removed by the window after it | the model's sign, at least half its size |
 
-The model's figures for the last two come from the measured phase and the codes the logic put out,
-so a wrong sign anywhere in the chain (the ring's drift, the injection's pull, the sampler, the
-filter) fails the run. `locked` is 1 only when the settling run and the check run both hold.
+The model's jump comes from the codes the logic put out, and its correction is the phase response at
+the measured phase, against the phase the window removed on transistors (the same fit that gives
+the phase response's table). A wrong sign anywhere in the chain (the ring's drift, the injection's
+pull, the sampler, the filter) fails the run. `locked` is 1 only when the settling run and the check run both hold.
 
 ## Frozen run (schematic, tracking frozen)
 
@@ -63,6 +64,21 @@ every skip by 2 ps, about the whole drift at 4 LSB off the null at tt, and the c
 would be left to chance. Both transistor runs therefore refer every window to its reference edge
 plus the injected windows' median lag to d1, as the residual run does, and print the skipped
 windows' shift (`check_skip_d1_shift_ps`, `frozen_skip_d1_shift_ps`).
+
+## The logic's first decision in the deck
+
+**What was seen.** The first check run at tt skipped windows 1 and 5 instead of 2 and 6, and its
+class S decisions fell at windows 2 and 6. The bench top releases its reset on clk_ref's second
+rising edge, and the skip preset had been set for a first decision in window 1.
+
+**Cause.** In the deck the bridge gives clk_ref one rising edge at time zero, before the first
+reference edge, so the logic's first decision falls in window 0.
+
+**Fix.** The skip preset is set for a first decision in window 0, and the check run fails when a
+window 0 decision is missing from the trace or the skipped windows read from INJEN differ from the
+planned ones. Read again by hand with the skips where they fell, the same waveforms gave the phase
+jumping +2.41 ps (later) over both skips, as a ring 2 to 4 LSB slow must, and the windows after
+them moving it back by 0.41 and 2.43 ps.
 
 ## Cost
 

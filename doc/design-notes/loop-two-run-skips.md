@@ -84,7 +84,12 @@ them moving it back by 0.41 and 2.43 ps.
 
 Both transistor runs need the settled codes, which need the model, which needs every block run, so
 they run side by side after the block runs rather than beside them. The bench prints
-`core_minutes_null`, `_blocks`, `_check`, `_frozen` and `_total`.
+`core_minutes_null`, `_blocks`, `_check`, `_frozen` and `_total`. The sign-off sim of the loop
+bench at tt on commit fee8ba9 (schematic and model) took 74.6 core minutes: null 14.0, block runs
+26.2, check run 13.8 and frozen run 20.6, against a budget of 25. Its check run held (both class S
+decisions moved fine toward the settled code, jumps of +2.83 and +2.41 ps against the model's +3.19
+and +2.68, corrections of 4.92 and 4.62 ps against 4.84 and 4.45), while the settling run on the
+model did not lock (16 late of 16 class S decisions at fine null + 2), so `locked` read 0.
 
 The closed form (`make loop-closed`, `make loop-n12`) was removed: its lock rule read the last 16
 reference cycles, which at K = 8 hold two class S decisions.

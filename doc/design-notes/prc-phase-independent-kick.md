@@ -1,4 +1,4 @@
-# Phase response: the phase-independent kick comes from the injection's strength
+# Phase response: the phase-independent kick, and what moves it
 
 The window pulls stage 0's pair with two halves of equal length on either side of d1: UP pulls P0 up
 and N0 down, DN pulls P0 down and N0 up. For a weak injection that is purely differential, the
@@ -33,15 +33,18 @@ from the stable one (fit, then table).
 | tt | no STOP devices in jw_inj | +0.127 | 0.308 | 0.065 | 0.581 | 185.7 / 185.6 | 0.907 | 17.5 |
 | tt | jw_inj PMOS 39 fins | +0.114 | 0.283 | 0.063 | 0.569 | 182.4 / 182.0 | 0.913 | 8.4 |
 | tt | PMOS 39 fins, DN end 13 ps later | +0.072 | 0.343 | 0.073 | 0.532 | 165.4 / 164.0 | 0.914 | 8.3 |
+| tt | jw_inj 24 N and 29 P fins | +0.171 | 0.330 | 0.065 | 0.623 | 200.9 / 198.5 | 0.887 | 13.0 |
 | ff | jw_inj PMOS 39 fins | +0.131 | 0.283 | 0.062 | 0.582 | 187.5 / 186.9 | 0.911 | 14.0 |
+| ss | none | +0.101 | 0.321 | 0.088 | 0.583 | 178.1 / 176.1 | 0.900 | 9.3 |
 | ss | jw_inj PMOS 39 fins | +0.077 | 0.331 | 0.088 | 0.558 | 169.2 / 165.3 | 0.912 | 7.2 |
 
-The run without the STOP devices was retried at 2 ps, the others ran at 3 ps. The run with the DN end
+The runs without the STOP devices and with 24-fin injectors were retried at 2 ps, the other tt and ss
+runs ran at 3 ps and the ff run at 4/3 ps. The run with the DN end
 later (tt) and the ss run failed the bench's check of stage 3's crossing near SCLK at one window
 (windows 22 and 20), which the phase response does not use, so their waveforms were read again with
-that check left out. The ss run's unchanged counterpart was not run here. The design review's fit of
-the sign-off tables of commit c91958b gives a kick of 0.108 at ss, and the relock note's tables of
-commit 03c10a1 put the ss unstable root at +179.7 degrees.
+that check left out. The unchanged ff run was not made here. The design review's fit of the sign-off
+tables of commit c91958b gives a kick of 0.144 at ff, and the relock note puts the ff unstable root
+at -167.1 degrees on the tables of commit 03c10a1.
 
 ## What each suspect gives
 
@@ -69,18 +72,34 @@ phase but adds nothing on average, and it is the same in both halves.
 
 **The window's edges on VDD.** The decks hold VDD ideal, so there is nothing to couple.
 
+**Injection strength.** With the injectors at 24 N and 29 P fins (the 39-fin run's ratio, three
+quarters of its size) the kick rose to 0.171 and the unstable root to 198.5 degrees (table), while
+the first harmonic fell from 0.125 to 0.104 UI. The constant itself grew, from 0.0142 to 0.0177 UI a
+window, so it does not scale with the injectors' drive.
+
 ## Cause
 
-The injectors overpower stage 0's drivers (32 fins at 1x L against 16 and 20 fins at 2x L, chosen so
-that the response stays strong outside the window), so the response is far from the weak-injection
-limit. A half that pulls a node against its driver shortly before the node's own edge makes the edge
-early, and the ring keeps it. The same pull shortly after the edge only reverses the node for a
-while, and the stages behind it have already moved on. At a quarter cycle either side of lock the
-table reads +0.112 UI (late, DN pulls P0 down 27 to 62 ps before its fall) against -0.02 to -0.05 UI
-(early, UP pulls P0 up 28 to 62 ps after its fall). That asymmetry is the constant and most of the
-second harmonic. The P and N imbalance adds a common-mode push that shifts both by about 0.02.
+The ring is easier to advance than to hold back. A half that pulls a node against its driver shortly
+before the node's own edge starts the edge early, and the next stage regenerates it. The same pull
+shortly after the edge must hold the node against a driver that is fully on for the rest of the half,
+and the stages behind it have already moved on. At a quarter cycle either side of lock the unchanged
+table reads +0.112 UI (late: DN pulls P0 down 27 to 62 ps before its fall) against -0.02 to -0.05 UI
+(early: UP pulls P0 up 28 to 62 ps after its fall). That asymmetry is the constant and most of the
+second harmonic. The advancing side saturates at a modest drive while the holding side grows with
+it, so stronger injectors shrink the kick (24/29 fins 0.171, 32/32 fins 0.132, 32/39 fins 0.114 at
+tt), and weaker ones make it worse. The P and N imbalance adds a common-mode push of about 0.02, and
+the STOP devices about 0.005.
 
-Both knobs tried (P against N, and the DN half's length) move the kick and the unstable root together,
-by about 400 degrees per unit of kick ratio. A kick below 0.026 reached this way would put the root
-near 145 degrees. Meeting both needs a change that moves the even part at the stable point without
-the constant, or a weaker injection.
+Both knobs tried at the same strength (P against N, and the DN half's length) move the kick and the
+unstable root together, by about 400 degrees per unit of kick ratio, so a kick below 0.026 reached
+that way would put the root near 145 degrees. The 39-fin PMOS also moves the root the same way at
+every corner, which helps tt and ff but takes ss, whose root already sat near 180 degrees, out of
+its window. None of these changes is kept in jw_inj or jw_pulse.
+
+## Open
+
+The kick ratio (below 0.026 at every corner) and the unstable root (within 3 degrees of 180) are not
+met. Meeting both needs a change that moves the even part of the response at the stable point
+without moving the constant the same way, for example a holding side made stronger than the
+advancing side by more than the drive alone, and it must hold over the corners, where the
+unchanged root already spreads from 176 degrees (ss, table) to about 193 degrees (ff).

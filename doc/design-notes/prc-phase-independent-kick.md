@@ -34,14 +34,15 @@ from the stable one (fit, then table).
 | tt | jw_inj PMOS 39 fins | +0.114 | 0.283 | 0.063 | 0.569 | 182.4 / 182.0 | 0.913 | 8.4 |
 | tt | PMOS 39 fins, DN end 13 ps later | +0.072 | 0.343 | 0.073 | 0.532 | 165.4 / 164.0 | 0.914 | 8.3 |
 | tt | jw_inj 24 N and 29 P fins | +0.171 | 0.330 | 0.065 | 0.623 | 200.9 / 198.5 | 0.887 | 13.0 |
+| tt | jw_inj 40 N and 49 P fins | +0.024 | 0.351 | 0.065 | 0.504 | 158.1 / 153.0 | 0.938 | 14.4 |
 | ff | jw_inj PMOS 39 fins | +0.131 | 0.283 | 0.062 | 0.582 | 187.5 / 186.9 | 0.911 | 14.0 |
 | ss | none | +0.101 | 0.321 | 0.088 | 0.583 | 178.1 / 176.1 | 0.900 | 9.3 |
 | ss | jw_inj PMOS 39 fins | +0.077 | 0.331 | 0.088 | 0.558 | 169.2 / 165.3 | 0.912 | 7.2 |
 
-The runs without the STOP devices and with 24-fin injectors were retried at 2 ps, the other tt and ss
-runs ran at 3 ps and the ff run at 4/3 ps. The run with the DN end
-later (tt) and the ss run failed the bench's check of stage 3's crossing near SCLK at one window
-(windows 22 and 20), which the phase response does not use, so their waveforms were read again with
+The runs without the STOP devices and with 24-fin and 40-fin injectors were retried at 2 ps, the other tt and ss
+runs ran at 3 ps and the ff run at 4/3 ps. The runs with the DN end
+later and with 40-fin injectors (tt) and the ss run failed the bench's check of stage 3's crossing
+near SCLK at one window (windows 22, 20 and 20), which the phase response does not use, so their waveforms were read again with
 that check left out. The unchanged ff run was not made here. The design review's fit of the sign-off
 tables of commit c91958b gives a kick of 0.144 at ff, and the relock note puts the ff unstable root
 at -167.1 degrees on the tables of commit 03c10a1.
@@ -75,7 +76,9 @@ phase but adds nothing on average, and it is the same in both halves.
 **Injection strength.** With the injectors at 24 N and 29 P fins (the 39-fin run's ratio, three
 quarters of its size) the kick rose to 0.171 and the unstable root to 198.5 degrees (table), while
 the first harmonic fell from 0.125 to 0.104 UI. The constant itself grew, from 0.0142 to 0.0177 UI a
-window, so it does not scale with the injectors' drive.
+window, so it does not scale with the injectors' drive. With 40 N and 49 P fins the kick fell to
+0.024, below its limit, but the unstable root moved to 153.0 degrees (table) and the second harmonic
+rose to 0.35.
 
 ## Cause
 
@@ -86,15 +89,15 @@ and the stages behind it have already moved on. At a quarter cycle either side o
 table reads +0.112 UI (late: DN pulls P0 down 27 to 62 ps before its fall) against -0.02 to -0.05 UI
 (early: UP pulls P0 up 28 to 62 ps after its fall). That asymmetry is the constant and most of the
 second harmonic. The advancing side saturates at a modest drive while the holding side grows with
-it, so stronger injectors shrink the kick (24/29 fins 0.171, 32/32 fins 0.132, 32/39 fins 0.114 at
-tt), and weaker ones make it worse. The P and N imbalance adds a common-mode push of about 0.02, and
-the STOP devices about 0.005.
+it, so stronger injectors shrink the kick (24/29 fins 0.171, 32/32 fins 0.132, 32/39 fins 0.114,
+40/49 fins 0.024 at tt), and weaker ones make it worse. The P and N imbalance adds a common-mode
+push of about 0.02, and the STOP devices about 0.005.
 
-Both knobs tried at the same strength (P against N, and the DN half's length) move the kick and the
-unstable root together, by about 400 degrees per unit of kick ratio, so a kick below 0.026 reached
-that way would put the root near 145 degrees. The 39-fin PMOS also moves the root the same way at
-every corner, which helps tt and ff but takes ss, whose root already sat near 180 degrees, out of
-its window. None of these changes is kept in jw_inj or jw_pulse.
+Every knob tried (P against N, the DN half's length and the injectors' size) moves the kick and the
+unstable root together, by about 300 to 430 degrees per unit of kick ratio, so a kick below 0.026
+reached that way puts the root 25 to 30 degrees short of 180 (153.0 degrees with
+40-fin injectors). The 39-fin PMOS also moves the root the same way at every corner, which helps tt
+and ff but takes ss, whose root already sat near 180 degrees, out of its window. None of these changes is kept in jw_inj or jw_pulse.
 
 ## Open
 

@@ -416,7 +416,7 @@ class Loop(Deck):
         except ValueError as error:
             raise BenchError(f"frozen run: {error}") from None
 
-        # in lock at the settled codes, one skip period before the step
+        # in lock at the null, one skip period before the step
         span = ref[IN_LOCK_FROM:STEP_PHASE_CYCLES + 1]
         t0_lock, t1_lock = span[0], span[-1]
         up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
@@ -450,31 +450,6 @@ class Loop(Deck):
 
 
 # ---- the settling run on the model
-
-TRIM_CHORD_CODES = 8  # a needed code nearer the run's own than this gives no slope of its own
-
-
-def detector_params(figures):
-    """The trim's step and reference code for the model, from the block figures: the chord of the
-    trim's delay from the code of the phase-response run to the code whose SCLK meets the zero-work
-    point (where the offset loop must settle), or over the whole range when those two codes lie
-    within TRIM_CHORD_CODES. Returns (params, how)."""
-    try:
-        run_code = int(figures["trim_run_code"])
-        needed, delta = float(figures["trim_needed_code"]), float(figures["delta_ps"])
-        span = float(figures["trim_range_ps"])
-    except KeyError as missing:
-        raise ValueError(f"the block figures hold no {missing}") from None
-    if not (np.isfinite(needed) and np.isfinite(delta) and np.isfinite(span) and span > 0):
-        raise ValueError(f"the trim's figures (range {span} ps, needed code {needed}, delta {delta} ps) give no step")
-    if abs(needed - run_code) >= TRIM_CHORD_CODES:
-        step, how = -delta / (needed - run_code), "chord to the needed code"
-    else:
-        step, how = span / TRIM_MAX, "chord over the range"
-    if not step > 0:
-        raise ValueError(f"the trim's step {step:.4g} ps is not positive")
-    return {"trim_step_ps": step, "trim_ref_code": run_code}, how
-
 
 def settling_run(model):
     """The model fitted at this corner with the filter's twin, from the null + 8 LSB, the trim at
@@ -527,29 +502,35 @@ def loop_mode():
     measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
     measure.print_figure("vddr_v", vddr)
 
-    # the block runs, then the model's settling run, then both transistor runs at its codes
-    params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
+    # The frozen run needs only the null, so it runs beside the block runs, the settling run and the
+    # check run: after the settling run, at the settled codes, it would add its whole length to the ff
+    # corner's wall time. The trim does not reach the ring, so only the fine code differs from the
+    # settled one.
+    def settle_and_check():
+        params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
+        try:
+            model = Model.fit(params)
+        except (ValueError, ModelError) as error:
+            raise BenchError(f"model: {error}") from None
+        settled, settled_figures = settling_run(model)
+        check_fine = settled.fine + CHECK_OFFSET_LSB
+        if not (0 <= settled.fine and check_fine <= FINE_MAX and 0 <= settled.trim <= TRIM_MAX):
+            raise BenchError(f"the settled codes (fine {settled.fine}, trim {settled.trim}) leave no room for "
+                             f"the check run")
+        check_start = model.prc.fixed_point(model.tuning.slip_ui(check_fine)) * 360
+        check = bench.run_check(band, check_fine, settled.trim, vddr, vddp, lag, check_start)
+        return params, block_figures, model, settled, settled_figures, check_fine, check_start, check
+
+    settled_run, frozen = parallel([(settle_and_check,),
+                                    (bench.run_frozen, band, null, TRIM_MID, vddr, vddp, lag)], 2)
+    params, block_figures, model, settled, settled_figures, check_fine, check_start, check = settled_run
     for name in ("beta", "delta_ps", "code_offset_lsb", "residual_ps", "trim_step_ps", "trim_range_ps"):
         if name in block_figures:
             measure.print_figure(f"blocks_{name}", block_figures[name])
-    # the blocks bench gives the residual but not the trim's step for the model: taken here
-    try:
-        trim_params, how = detector_params(block_figures)
-        model = Model.fit({**trim_params, **params})
-    except (ValueError, ModelError) as error:
-        raise BenchError(f"model: {error}") from None
-    print(f"note: the model's trim step is the {how}")
-    measure.print_figure("model_trim_step_ps", trim_params["trim_step_ps"])
-    settled, settled_figures = settling_run(model)
+    measure.print_figure("model_trim_step_ps", params["trim_step_ps"])
     for name, value in settled_figures.items():
         measure.print_figure(name, value)
-    model_locked, fine, trim = settled.locked, settled.fine, settled.trim
-    check_fine = fine + CHECK_OFFSET_LSB
-    if not (0 <= fine and check_fine + STEP_LSB <= FINE_MAX and 0 <= trim <= TRIM_MAX):
-        raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the transistor runs")
-    check_start = model.prc.fixed_point(model.tuning.slip_ui(check_fine)) * 360
-    check, frozen = parallel([(bench.run_check, band, check_fine, trim, vddr, vddp, lag, check_start),
-                              (bench.run_frozen, band, fine, trim, vddr, vddp, lag)], WORKERS)
+    model_locked, fine = settled.locked, settled.fine
 
     # the check run's judgement
     try:
@@ -567,8 +548,8 @@ def loop_mode():
     try:
         step_figures = {
             "phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
-            "phase_step_err_pct": phase_step_err_pct(model, fine, phis[:STEP_PHASE_CYCLES], skips),
-            "freq_step_err_pct": freq_step_err_pct(model, fine, phis[STEP_PHASE_CYCLES:], STEP_PHASE_CYCLES,
+            "phase_step_err_pct": phase_step_err_pct(model, null, phis[:STEP_PHASE_CYCLES], skips),
+            "freq_step_err_pct": freq_step_err_pct(model, null, phis[STEP_PHASE_CYCLES:], STEP_PHASE_CYCLES,
                                                    STEP_LSB, skips),
             "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12}
     except (ValueError, ModelError) as error:
@@ -579,7 +560,7 @@ def loop_mode():
 
     reasons = [f"settling run (model): {reason}" for reason in settled.reasons]
     reasons += [f"check run (schematic): {reason}" for reason in check_reasons]
-    reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, fine, n_div)]
+    reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, null, n_div)]
     locked = int(model_locked and not reasons)
     for reason in reasons:
         print(f"not locked: {reason}", file=sys.stderr)

@@ -276,36 +276,6 @@ def test_core_minutes_by_group():
     assert got == {"null": 3.0, "check": 2.0, "frozen": 4.0, "blocks": 5.5, "total": 14.5}
 
 
-# ---------------------------------------------------------------- the model's trim step
-
-def _trim_figures(**kw):
-    return {"trim_run_code": 128, "trim_needed_code": 178.0, "delta_ps": -5.0, "trim_range_ps": 25.5} | kw
-
-
-def test_trim_step_is_the_chord_to_the_needed_code():
-    params, how = loop.detector_params(_trim_figures())
-    assert params == {"trim_step_ps": pytest.approx(0.1), "trim_ref_code": 128} and "needed" in how
-    # an early balance needs a later SCLK: a higher code, and a positive step either way round
-    params, _ = loop.detector_params(_trim_figures(trim_needed_code=103.0, delta_ps=2.5))
-    assert params["trim_step_ps"] == pytest.approx(0.1)
-
-
-def test_trim_step_over_the_range_near_the_run_s_code():
-    params, how = loop.detector_params(_trim_figures(trim_needed_code=131.0, delta_ps=-0.3))
-    assert params["trim_step_ps"] == pytest.approx(0.1) and "range" in how
-
-
-@pytest.mark.parametrize("figures", [
-    _trim_figures(trim_needed_code=float("nan")),
-    _trim_figures(trim_needed_code=178.0, delta_ps=5.0),         # the bank runs backwards
-    _trim_figures(trim_range_ps=0.0, trim_needed_code=130.0),
-    {key: value for key, value in _trim_figures().items() if key != "delta_ps"},
-])
-def test_trim_step_refuses_garbled_figures(figures):
-    with pytest.raises(ValueError):
-        loop.detector_params(figures)
-
-
 # ---------------------------------------------------------------- the settling run's figures
 
 def _skip_model(residual_ps=0.0, offset_ui=0.0):
@@ -330,3 +300,43 @@ def test_settling_run_with_a_residual_parks_off_the_null_and_still_prints():
     assert settled.locked == 0 and figures["model_locked"] == 0
     for name, value in figures.items():
         figure_line(name, value)
+
+
+# ---------------------------------------------------------------- the bench's flow, runs stubbed
+
+def test_loop_mode_runs_frozen_beside_the_settling_and_check_runs(monkeypatch, capsys):
+    given = params() | {"trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
+    model = Model.fit(given)
+    calls = []
+
+    class FakeLoop:
+        n_div, t_out, cpu_seconds = 16, UI, {"frozen": 60.0, "check": 60.0}
+        c = None
+
+        def __init__(self, corner):
+            pass
+
+        def run_frozen(self, band, fine, trim, vddr, vddp, lag):
+            calls.append(("frozen", fine, trim))
+            frozen = _frozen(model, fine)
+            frozen.update(locked_figures={"spe_ps": 0.5}, figures={"power_mw": 0.8})
+            return frozen
+
+        def run_check(self, band, fine, trim, vddr, vddp, lag, start):
+            calls.append(("check", fine, trim))
+            phis, removed, counts, rows, skipped = _check_case(model, fine - loop.CHECK_OFFSET_LSB, fine)
+            return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "skipped": skipped,
+                    "d1_shift": 0.0}
+
+    null = {"band": 16, "null": NULL, "vddr": 0.68, "vddp": 0.676, "lag": 0.1e-9, "slope_hz_per_code": -400e3,
+            "f_null_hz": 4e9, "drift_ppm": 0.0}
+    monkeypatch.setattr(loop, "Loop", FakeLoop)
+    monkeypatch.setattr(loop.Corner, "from_env", classmethod(lambda cls: None))
+    monkeypatch.setattr(loop, "find_null", lambda bench, n: null)
+    monkeypatch.setattr(loop.blocks, "block_runs", lambda *args: (given, {"beta": model.beta}))
+    loop.loop_mode()
+    out = capsys.readouterr().out
+    assert ("frozen", NULL, loop.TRIM_MID) in calls
+    assert [call[0] for call in calls].count("check") == 1
+    for name in ("settled_fine", "check_locked", "phase_step_err_pct", "power_mw", "core_minutes_total"):
+        assert re.search(rf"^{name} = ", out, re.M), name

@@ -19,7 +19,7 @@ SKIP_K = 8  # one window in K skipped
 PRESET_OFFSET_LSB = 8  # the settling run starts this far above the null
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
 START_TOLERANCE_DEG = 10.0
-WORKERS = 2
+WORKERS = 3  # block runs side by side; the frozen run takes one more core
 
 # check run: the logic through d_cosim, started off the settled fine code with skips at its third and
 # seventh windows, so that two class S decisions fall inside ten reference cycles

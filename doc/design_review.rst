@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Three rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
-reading of the plan (S1-S4), L1-L9 on the first closed loop and P1-P5 on the revised plan. Each
+Four rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
+reading of the plan (S1-S4), L1-L9 on the first closed loop, P1-P5 on the revised plan and C1-C10 on the corners and the skip-referenced detector. Each
 row gives the failing case in short, its severity, what the design does about it, the test or run
 that covers it and its latest result. "Schematic" figures are transistor runs (nothing analog is
 drawn on ASAP7); "model" figures come from the behavioural loop fitted to the blocks bench. A row
@@ -255,3 +255,95 @@ Findings on the revised plan
      - Unit tests pass; ``dj_pp_ps`` 2.78 (tt), 2.34 (ss), 2.81 ps (ff) in the frozen run's cycles
        at the null, not locked (loop bench of the sign-off run of commit 03c10a1, schematic;
        pending ``loop_dj_pp``)
+
+Findings on the corners and the skip-referenced detector
+--------------------------------------------------------
+
+The skip-referenced detector replaced the first form's alignment of SCLK to the window's boundary.
+Figures below come from the blocks and loop benches run one corner at a time on the commits named
+(``signoff sim``), not from a whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
+
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - C1 a skip that stops the chains moves VDDR by picoseconds
+     - high
+     - The skip is EN as it stands: only the four gate chains (on VDD) stop, while the replica,
+       SCLK, the taps and the divider switch as in any window
+     - blocks: residual run, ``skip_charge_fc_vdd``, ``_vddr``, ``_vddp``
+     - A skip changes the charge on VDD by -82 (tt), -70 (ss) and -102 fC (ff), on VDDR by +4.1,
+       +3.0 and +5.3 fC and on VDDP by under 0.01 fC (residual runs, schematic). The replica's d1
+       comes 1.5-2.2 ps early in a skipped window, so every window is referred to the injected
+       windows' d1 lag. The VDD decoupling in the datasheet is an estimate (pending
+       ``skip_vdd_decoupling``)
+   * - C2 a 6-bit trim cannot hold its range and its step over the corners
+     - high
+     - 8-bit trim of PMOS gate loads at 4x L on a node only SCLK's path drives, upper three bits as
+       seven thermometer segments; the copy's fixed path shortened by the bank's base delay
+     - blocks: ``trim_range_ps``, ``trim_step_ps``, ``trim_monotonic``, ``trim_margin_ps``;
+       ``tests/unit/test_trim.py``
+     - Range 17.6 (tt), 19.2 (ss), 17.7 ps (ff); largest step 0.076, 0.085, 0.077 ps; monotonic at
+       every corner; the needed code 5.05 (tt) and 5.66 ps (ff) inside the range (blocks bench on
+       commits 82382cd and 610e0d0, ss from the trim's runs alone on 5012ab9, schematic). The
+       margin over mismatch seeds comes with the mismatch bench (pending
+       ``trim_mismatch_margin``)
+   * - C3 the phase response's unstable root lies inside the wake span
+     - high
+     - Not fixed. The kick is traced to the injection's strength; every injector change tried
+       moved the kick and the root together
+     - blocks: ``prc_kick_ratio``, ``prc_h2_ratio``, ``prc_unstable_root_deg``, relock sweep with
+       the starts 0.5 degrees either side of the root
+     - Kick 0.132 (tt) and 0.101 (ss) of the first harmonic against 0.026; unstable root 189.3 and
+       176.1 degrees from the stable one (phase-response runs on commit 0b3d6fd, schematic). Held
+       mid nodes in both banks were built on a branch and not merged (pending ``relock``)
+   * - C4 the benches as planned could not show the new detector working
+     - high
+     - The residual from one run of 16 windows at the null -3..+3 LSB with a skip a code; the
+       check run starts 4 LSB off the settled code with two skips
+     - blocks: ``residual_ps``, ``residual_code_lsb``, ``residual_budget_ps``; loop: check run
+     - Residual +0.23 (tt), +0.45 (ss), +0.12 ps (ff) against 0.50, 0.87 and 0.28 ps (residual
+       runs, schematic). Check run at tt held: 16 periods every cycle, both class S decisions
+       moved fine toward the settled code (loop bench on commit fee8ba9)
+   * - C5 the trim's limit cycle can lock to the skip pattern
+     - medium
+     - The trim moves once a skip period by the sign of that period's class I sum
+     - ``tests/unit/test_track.py`` and ``tests/unit/test_model_skips.py``
+     - Unit tests pass: the class S threshold's bias stays below a quarter step over 1200 and
+       2000 skip periods (twin and model)
+   * - C6 skips during a wake slow the relock
+     - medium
+     - Skips run only while a loop uses their decisions; the model's relock holds them off for a
+       blanking at least as long as the worst relock
+     - model: ``relock_blanking_cycles``; ``tests/unit/test_track.py`` (no skip with both loops
+       off), ``tests/unit/test_relock_root.py``
+     - Unit tests pass; the blanking is printed by the blocks bench
+   * - C7 the standby hold draws more than the running core
+     - high
+     - Not built yet (the fight-free hold comes with the logic's standby control)
+     - blocks: standby-and-wake run
+     - Pending ``standby_hold``
+   * - C8 CI passes its time limit as the benches arrive
+     - high
+     - Each bench prints its core minutes; the loop bench's frozen run goes beside its block,
+       settling and check runs
+     - CI's wall time, ``core_minutes_*``
+     - Loop 74.6 core minutes at tt (commit fee8ba9) against 25; blocks over 10 at every corner
+       (pending ``loop_bench_cost``, ``blocks_bench_cost``)
+   * - C9 the lock rule's class balance cannot be judged over 16 reference cycles
+     - medium
+     - Balance judged over the last 16 class S decisions and the class I decisions of the same
+       span, in the model's settling run; gears counted in class S decisions
+     - loop: ``model_lock_s_decisions``, ``model_lock_s_late``, ``model_lock_i_late``
+     - The settling run at tt judged 16 class S decisions, 16 late, and 90 class I, 48 late: not
+       locked (loop bench on commit fee8ba9, model; pending ``lock_tt``)
+   * - C10 the residual and its null can come from different time steps
+     - medium
+     - The residual run and its null use the same step, and a retried run reruns both
+     - blocks: ``residual_tstep_ps``, ``null_tstep_ps``; ``tests/unit/test_residual.py``
+     - 3/3 ps at tt and ss, 4/3 and 4/3 ps at ff (residual runs); unit tests of the rerun pass

@@ -68,9 +68,9 @@ ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, a tool the proj
 ship (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is on `signoff/pending`.
 
-The main job, the loop bench at the typical corner with its figures printed (`make loop-closed` adds
-the whole closed loop on transistors, `make blocks` and `make tuning` run those benches, `make gate-cap`
-the kit's gate capacitance behind the datasheet's capacitor areas):
+The main job, the loop bench at the typical corner with its figures printed (`make loop-ss` runs it at
+the slow corner, `make blocks` and `make tuning` run those benches, `make gate-cap` the kit's gate
+capacitance behind the datasheet's capacitor areas):
 
     make loop
 

@@ -16,21 +16,52 @@ model. Each figure names the run that made it.
 | OE | in | phase-buffer enable, glitch-free in each buffer (taken only while its input is low) |
 | DIVRSTB | in | divider reset, active low |
 | B0..B4, F0..F10 | in | band and fine capacitor codes; code 0 is the fastest band, a higher fine code is slower |
+| T0..T7 | in | SCLK's trim (logic: trim), about 0.07 ps a code, a higher code clocks the sampler later |
 | N0..N4 | in | division ratio, 12..16 |
 | PH0..PH7 | out | the eight phases, T/8 apart in that order, each into a fanout-of-four load |
 | CLKREF | out | the buffered reference, to the logic |
 | BBLATE | out | the bang-bang sampler's decision, 1 = ring late |
 | DIVOUT | out | the divided clock, to the logic |
 
-The logic (rtl/jw_track.sv) takes one vote a reference cycle on clk_ref's falling edge and moves the
-fine code by 1 LSB a vote in the acquisition gear, and by 1/64 LSB a group of four votes in the
-tracking gear, whose bandwidth is then 0.22 MHz at tt (model fitted to the blocks bench of the
-sign-off run of commit 03c10a1; every corner in the loop table below). The codes
-leave the logic on that falling edge, 2 ns after the injection window.
+The logic (rtl/jw_track.sv) drops the injection of one window in eight (INJEN low for that window)
+and sorts the sampler's decisions into two classes. A decision taken after a skipped window (class S)
+has seen two reference cycles of free drift, every other one (class I) one cycle. The offset loop
+moves the trim once a skip period by the sign of that period's class I decisions, after a binary
+search, and the tracking loop moves the fine code on class S decisions, by 1 LSB a decision in the
+acquisition gear and by 1/64 LSB a group of four in the tracking gear. The codes and INJEN leave the
+logic on clk_ref's falling edge, 2 ns after the injection window.
+
+The trim is a background calibration that the loop runs by itself. No code is set by hand or chosen
+from a simulation result, and the static phase error's limit must hold after the tracking loop has
+settled, whatever the trim's code.
+
+## Detector (bench blocks, schematic)
+
+The skip-referenced detector needs the trim to reach the code that puts the sampler's balance on
+the injection's zero-work point, and a residual (whatever makes the two classes differ besides the
+free drift) within N·LSB·T. Figures come from the blocks bench and its runs, one corner at a time
+(`signoff sim`), on the commits named, at tt 25 C, ss 100 C and ff 0 C.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| trim range | 17.56 ps | 19.22 ps | 17.72 ps | blocks bench, commits 82382cd (tt) and 610e0d0 (ff); ss from the trim's runs alone, commit 5012ab9 |
+| largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps | same |
+| monotonic | yes | yes | yes | same |
+| first form's offset at code 128 (`detector_delta_ps`) | +3.65 ps | not run | +3.06 ps | same |
+| needed code, and its distance to the nearer end (at least 3 ps) | 75.6, 5.05 ps | about 73, 5.4 ps (estimate) | 84.8, 5.66 ps | same |
+| residual r (budget N·LSB·T) | +0.23 ps (0.50) | +0.45 ps (0.87) | +0.12 ps (0.28) | residual runs (design note on the residual) |
+| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.1 / 0.007 fC | -70 / +3.0 / 0.005 fC | -102 / +5.3 / 0.004 fC | same |
+
+The decks hold VDD ideal, so the charge a skip changes on VDD never shows as supply noise there. If
+the ring's supply follows VDD one to one (about 1500 ppm a mV) and a VDD step is held for one
+reference cycle, about 10 nF of VDD decoupling keeps the effect of 82 fC below a tenth of the
+residual's budget at tt. That is an estimate under those assumptions, not a figure of a run
+(`signoff/pending`, skip_vdd_decoupling).
 
 ## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
 
-The loop does not lock yet at any corner, so this table gives the runs that stand in for a locked
+The table below is the first detector's (SCLK aligned by a copy of the boundary, before the trim and
+the skips). The loop does not lock yet at any corner, so this table gives the runs that stand in for a locked
 run. The blocks bench measures the detector and fits the model. The loop bench settles the fine code
 on that model and then runs the whole core on transistors, tracking frozen at the null code, from a
 90 degree error and after a +4 LSB code step. Its cycles at the null are the nearest thing to lock,
@@ -128,8 +159,9 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-The loop does not lock yet at any corner, because the sampler balances about 5 ps before the
-injection's zero-work point (design note on SCLK as a copy of the boundary), so the static phase
-error and the reference spur have no locked figure. Mismatch (phase spacing, duty, SPE), the jitter
+The loop does not lock yet. With the skip-referenced detector at tt the check run on transistors
+holds, but the model's settling run ends with every class S decision late (loop bench at tt on
+commit fee8ba9, design note on the model's settling with skips), so the static phase error and the
+reference spur have no locked figure (0.94 ps and -47.5 dBc unlocked in that run). Mismatch (phase spacing, duty, SPE), the jitter
 estimate and the cold start are not built yet. `signoff/pending` lists each with its reason, and the
 sign-off run's tables give the blocks bench's relock and tracking bandwidth at every corner (model).

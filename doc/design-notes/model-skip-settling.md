@@ -14,3 +14,29 @@ starts; the run then takes 634 reference cycles and locks (unit test at β = 0.9
 tracking gear alone moves too little over a lock window to bring d onto r, so a residual is tracked
 within the acquisition gear's dither only. A search taken after the acquisition gear, or a second
 search when the gears change, would shorten the run; that is the logic's choice.
+
+## At tt with the measured detector
+
+The loop bench at tt (`signoff sim` on commit fee8ba9) fitted the model to its block runs (beta
+0.903, the first form's offset +3.65 ps at trim code 128, r = +0.23 ps, trim step 0.070 ps) and the
+settling run did not lock: fine ended at the null + 2 and the trim at 96, with 16 of 16 class S
+decisions late in the judged span. The trim's search at +8 LSB lands about 60 codes from the null's
+balance, and 48 class S decisions of the acquisition gear are about 380 reference cycles, fewer
+than the 60 skip periods the trim needs to walk back.
+
+We ran the settling run again with that run's figures and a sine response of the same beta (model
+only, `model.settle.settle`, seed 1), changing only the schedule:
+
+| Acquisition gear (class S decisions) | Tracking gear | Locked | Fine, trim | Cycles |
+|---|---|---|---|---|
+| 48 | 1/64 LSB a group of 4, 24 decisions | no, 16 of 16 late | null + 2, 93 | 634 |
+| 48 | 1/64 LSB a group of 4, 256 decisions | no, 14 of 16 late | null + 1, 83 | 2490 |
+| 300 | 1/64 LSB a group of 4, 24 decisions | yes, 5 of 16 late | null, 75 | 2650 |
+| 48 | 1/8 LSB a decision, 128 decisions | yes, 8 of 16 late | null + 1, 78 | 1466 |
+| 48 | 1/16 LSB a decision, 512 decisions | yes, 8 of 16 late | null + 1, 80 | 4538 |
+
+So the detector's parts allow lock at tt, and what is missing is a schedule in which the trim has
+come back before the fine code is judged. The choice belongs with the sequencer (a second offset
+search after the acquisition gear would save most of the walk), and it must be carried into the RTL
+and its twin together, so it was not changed here; the sign-off run of commit 6470a64 runs the
+schedule in the first row.

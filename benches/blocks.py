@@ -178,10 +178,15 @@ def sampler_balance(phis, lags, own_offset, t_out, zero, span_ui=BALANCE_SPAN_UI
     flips where that lag equals own_offset (from its own deck), and the lag follows the ring's phase
     one to one, so each window near the zero gives phi + (own_offset - lag)/t_out. Returns the mean
     and the spread of those windows."""
-    phis, lags = _periodic(phis, lags)
+    lags = np.asarray(lags, float)
+    known = ~np.isnan(lags)  # a window far from the zero may have no lag; infinity is garbage
+    _, known = _periodic(phis, known.astype(float))
+    phis, lags = _periodic(phis, np.where(np.isnan(lags), 0.0, lags))
     near = np.abs((phis - zero + 0.5) % 1.0 - 0.5) <= span_ui
     if near.sum() < 2:
         raise ValueError(f"{near.sum()} window(s) near the zero: the sampler's balance needs 2")
+    if not np.all(known[near] == 1.0):
+        raise ValueError("a window near the zero has no stage 3 crossing within half a UI of SCLK")
     each = phis[near] + (own_offset - lags[near]) / t_out
     return float(np.mean(each)), float(np.ptp(each))
 
@@ -295,12 +300,14 @@ def _windows(w, rises, lag, t_out, half):
         except ValueError as error:
             raise BenchError(f"phase response: {error}") from None
         clock = _crossing_after(sclk, d0 - 5e-12, 80e-12)
+        # Near the unstable root stage 3 can cross just over half a UI from SCLK (ss, SCLK at trim code
+        # 128). Such a window gets no lag: only windows near the zero map the sampler's balance, and
+        # sampler_balance() fails if one of those has none.
         near = cross[np.abs(cross - clock) <= t_out / 2]
-        if not len(near):
-            raise BenchError(f"window {j}: no stage 3 crossing within half a UI of SCLK")
         near = near[np.argsort(np.abs(near - clock))]  # two only where the window sits half a UI off
+        sample_lag = float(near[0] - clock) if len(near) else float("nan")
         late = bool(np.interp(clock + 60e-12, t, w["v(bblate)"]) > half)
-        row = {"phi": phi, "removed": removed, "lag": float(near[0] - clock), "late": late,
+        row = {"phi": phi, "removed": removed, "lag": sample_lag, "late": late,
                "sclk_after_d0": clock - d0}
         for name, edge in times.items():
             row[f"{name}_after_d1"] = _crossing_after(edge, d1 - 20e-12, 80e-12) - d1

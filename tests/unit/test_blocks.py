@@ -135,6 +135,26 @@ def test_balance_follows_the_sampler_offset(offset_ps):
     assert spread == pytest.approx(0.0, abs=1e-12)
 
 
+def test_balance_ignores_a_missing_lag_far_from_the_zero_only():
+    phis = np.array(blocks.window_targets())
+    lags = phis * T + 3e-12
+    far = int(np.argmax(np.abs(phis)))
+    lags[far] = np.nan
+    balance, _ = blocks.sampler_balance(phis, lags, 0.7e-12, T, 0.0)
+    assert balance * T == pytest.approx(0.7e-12 - 3e-12, abs=1e-15)
+    lags[int(np.argmin(np.abs(phis)))] = np.nan
+    with pytest.raises(ValueError, match="near the zero"):
+        blocks.sampler_balance(phis, lags, 0.7e-12, T, 0.0)
+
+
+def test_balance_refuses_an_infinite_lag():
+    phis = np.array(blocks.window_targets())
+    lags = phis * T + 3e-12
+    lags[int(np.argmax(np.abs(phis)))] = np.inf
+    with pytest.raises(ValueError):
+        blocks.sampler_balance(phis, lags, 0.0, T, 0.0)
+
+
 def test_balance_needs_windows_near_the_zero():
     phis = np.array([0.3, 0.4, -0.3, -0.4])
     with pytest.raises(ValueError):

@@ -41,14 +41,23 @@ built; the full figures of every bench at every corner are in the sign-off run's
 
 | Row (limit) | Figure | Run |
 |---|---|---|
-| range_low (<= 3.0 GHz) | fmin 1.78 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
-| range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 4.45 (ss, 100 C), 9.87 (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
-| band_overlap (>= 5 %) | 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 26.8 % (ss, 100 C), 9.5 % (ff, 0 C) | sign-off run of commit 055771a (tuning), schematic |
-| lock_tt, lock | not met at any corner after three recorded attempts: the sampler balances 5.08 ps (tt), 5.73 ps (ss) and 5.65 ps (ff) before the injection's zero-work point, against budgets of 0.83, 1.45 and 0.47 ps, so the fine code parks 6 to 18 LSB below its null | sign-off run of commit 03c10a1 (loop and blocks), schematic and model |
-| static_phase_error, ref_spur | not measured: printed only from a locked run | loop |
-| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null, not a locked run) | sign-off run of commit 03c10a1 (loop), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 80 ns (ss, not met), 60 ns (ff, not met), with the phase response's unstable root inside the span at +167.8 degrees (ss, moved there by the ring's error after wake) and -168.2 degrees (ff, where the response's own lean puts it); bandwidth 0.22, 0.25, 0.018 MHz; fitted to block runs of a loop that does not lock | sign-off run of commit 03c10a1 (blocks), model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.5 % (ss), 5.1 % (ff); frequency 2.1 % (tt), 2.6 % (ss), 3.0 % (ff); from the frozen run at the null, not a locked run | sign-off run of commit 03c10a1 (loop), model against schematic |
+| range_low (<= 3.0 GHz) | fmin 1.77 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.12 (ss, 0 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C), 2.56 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
+| range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 5.01 (ss, 0 C), 4.45 (ss, 100 C), 9.88 (ff, 0 C), 8.75 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
+| band_overlap (>= 5 %) | 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 24.0 % (ss, 0 C), 26.8 % (ss, 100 C), 9.5 % (ff, 0 C), 9.9 % (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
+| lock_tt, lock | not met at tt: the check run on transistors holds (16 phase-0 periods every cycle, both class S decisions move fine toward the settled code), but the model's settling run ends at fine null + 2, trim 96, with 16 of 16 class S decisions late, because the trim's walk back from its search outlasts the acquisition gear (design note on the model's settling with skips) | CI run of commit 6470a64 (loop, tt), schematic and model |
+| static_phase_error, ref_spur | not measured: printed only from a locked run; the frozen run at the null gives 0.30 ps and -54.2 dBc (fref/8: -68.5 dBc) unlocked at tt | CI run of commit 6470a64 (loop, tt), schematic |
+| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null with skips, not a locked run) | CI run of commit 6470a64 (loop, tt), schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 60 ns (ff, not met, root at -169.5 degrees inside the span); the response's kick 0.132 (tt) and 0.142 (ff) of its first harmonic; bandwidth 0.25 (tt) and 0.21 MHz (ff), computed with the first filter's twin (pending track_bw_filter) | CI run of commit 6470a64 (blocks, tt and ff), model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 %, frequency 10.6 % at tt, against the frozen run at the null with skips, not a locked run | CI run of commit 6470a64 (loop, tt), model against schematic |
+
+The CI run of commit 6470a64 stopped the blocks and loop benches at ss on a phase-response window
+with no stage 3 crossing near SCLK (design note on that window), which commit ec8389e mends.
+
+Detector figures (schematic, blocks bench of that CI run): the SCLK trim spans 17.6 ps (tt) and
+17.7 ps (ff) with its largest step 0.076 and 0.077 ps, monotonic, and the code that puts the
+sampler's balance on the zero-work point lies 5.05 and 5.66 ps inside its range; the residual is
++0.23 ps (tt) and +0.12 ps (ff) against budgets of 0.50 and 0.28 ps; a skip changes the charge on
+VDD by -82 and -102 fC.
 
 Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (sign-off
 run of commit 03c10a1, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner

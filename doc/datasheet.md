@@ -39,18 +39,25 @@ settled, whatever the trim's code.
 
 The skip-referenced detector needs the trim to reach the code that puts the sampler's balance on
 the injection's zero-work point, and a residual (whatever makes the two classes differ besides the
-free drift) within N·LSB·T. Figures come from the blocks bench and its runs, one corner at a time
-(`signoff sim`), on the commits named, at tt 25 C, ss 100 C and ff 0 C.
+free drift) within N·LSB·T. Figures come from the blocks bench (schematic, the relock from the model)
+at tt 25 C, ss 100 C and ff 0 C.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| trim range | 17.56 ps | 19.22 ps | 17.72 ps | blocks bench, commits 82382cd (tt) and 610e0d0 (ff); ss from the trim's runs alone, commit 5012ab9 |
-| largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps | same |
-| monotonic | yes | yes | yes | same |
-| first form's offset at code 128 (`detector_delta_ps`) | +3.65 ps | not run | +3.06 ps | same |
-| needed code, and its distance to the nearer end (at least 3 ps) | 75.6, 5.05 ps | about 73, 5.4 ps (estimate) | 84.8, 5.66 ps | same |
-| residual r (budget N·LSB·T) | +0.23 ps (0.50) | +0.45 ps (0.87) | +0.12 ps (0.28) | residual runs (design note on the residual) |
-| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.1 / 0.007 fC | -70 / +3.0 / 0.005 fC | -102 / +5.3 / 0.004 fC | same |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim range | 17.56 ps | 19.22 ps | 17.72 ps |
+| largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps |
+| monotonic | yes | yes | yes |
+| first form's offset at code 128 (`detector_delta_ps`) | +3.65 ps | +3.89 ps | +3.06 ps |
+| needed code, and its distance to the nearer end (at least 3 ps) | 75.6, 5.05 ps | 76.8, 5.65 ps | 84.8, 5.66 ps |
+| residual r (budget N·LSB·T) | +0.23 ps (0.50) | +0.45 ps (0.87) | +0.12 ps (0.28) |
+| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.2 / 0.007 fC | -71 / +3.1 / 0.005 fC | -102 / +5.4 / 0.004 fC |
+| phase response: kick over first harmonic (target below 0.026) | 0.132 | 0.103 | 0.142 |
+| relock, worst start (model, limit 40 ns) | 36 ns | 84 ns | 60 ns |
+| blocks bench CPU time | 46.5 min | 30.9 min | 76.1 min |
+
+Runs: the blocks bench of the CI run of commit 6470a64 at tt and ff, and the blocks bench at ss on
+commit ec8389e (`signoff sim`), since that CI run stopped at ss (design note on the phase response's
+window with no stage 3 crossing near SCLK).
 
 The decks hold VDD ideal, so the charge a skip changes on VDD never shows as supply noise there. If
 the ring's supply follows VDD one to one (about 1500 ppm a mV) and a VDD step is held for one

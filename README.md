@@ -44,14 +44,15 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | range_low (<= 3.0 GHz) | fmin 1.77 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.12 (ss, 0 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C), 2.56 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
 | range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 5.01 (ss, 0 C), 4.45 (ss, 100 C), 9.88 (ff, 0 C), 8.75 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
 | band_overlap (>= 5 %) | 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 24.0 % (ss, 0 C), 26.8 % (ss, 100 C), 9.5 % (ff, 0 C), 9.9 % (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
-| lock_tt, lock | not met at tt: the check run on transistors holds (16 phase-0 periods every cycle, both class S decisions move fine toward the settled code), but the model's settling run ends at fine null + 2, trim 96, with 16 of 16 class S decisions late, because the trim's walk back from its search outlasts the acquisition gear (design note on the model's settling with skips) | CI run of commit 6470a64 (loop, tt), schematic and model |
-| static_phase_error, ref_spur | not measured: printed only from a locked run; the frozen run at the null gives 0.30 ps and -54.2 dBc (fref/8: -68.5 dBc) unlocked at tt | CI run of commit 6470a64 (loop, tt), schematic |
+| lock_tt, lock | met at ff (the model's settling run locks on the null with 8 of 16 class S decisions late, the check run and the frozen run's cycles hold); not met at tt, where the settling run ends at fine null + 2 with 16 of 16 class S decisions late, or at ss, where 6 of 90 class I decisions are late: the trim's walk back from its search outlasts the acquisition gear (design note on the model's settling with skips); the check run holds at every corner | CI run of commit 6470a64 (loop, tt and ff) and loop bench at ss on commit ec8389e, schematic and model |
+| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.14 ps and -54.0 dBc at ff, locked (fref/8: -68.4 dBc); no value at tt and ss, which do not lock (0.30 ps, -54.2 dBc at tt and 0.23 ps, -52.2 dBc at ss, unlocked) | same runs, frozen run at the null with skips, schematic |
 | power (<= 12 mW, tt) | 0.78 mW (frozen run at the null with skips, not a locked run) | CI run of commit 6470a64 (loop, tt), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 60 ns (ff, not met, root at -169.5 degrees inside the span); the response's kick 0.132 (tt) and 0.142 (ff) of its first harmonic; bandwidth 0.25 (tt) and 0.21 MHz (ff), computed with the first filter's twin (pending track_bw_filter) | CI run of commit 6470a64 (blocks, tt and ff), model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 %, frequency 10.6 % at tt, against the frozen run at the null with skips, not a locked run | CI run of commit 6470a64 (loop, tt), model against schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 84 ns (ss, not met, root at +164.0 degrees inside the span), 60 ns (ff, not met, root at -169.5 degrees); the response's kick 0.132, 0.103 and 0.142 of its first harmonic; bandwidth 0.25, 0.24 and 0.21 MHz, computed with the first filter's twin (pending track_bw_filter) | CI run of commit 6470a64 (blocks, tt and ff) and blocks bench at ss on commit ec8389e, model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.6 % (ss), 5.1 % (ff); frequency 10.6 %, 13.1 %, 4.2 %; against the frozen run at the null with skips | same runs, model against schematic |
 
 The CI run of commit 6470a64 stopped the blocks and loop benches at ss on a phase-response window
-with no stage 3 crossing near SCLK (design note on that window), which commit ec8389e mends.
+with no stage 3 crossing near SCLK (design note on that window). Commit ec8389e mends it, and the ss
+figures come from those two benches run at ss on that commit.
 
 Detector figures (schematic, blocks bench of that CI run): the SCLK trim spans 17.6 ps (tt) and
 17.7 ps (ff) with its largest step 0.076 and 0.077 ps, monotonic, and the code that puts the

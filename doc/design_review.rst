@@ -340,8 +340,9 @@ Figures below come from the blocks and loop benches run one corner at a time on 
      - Balance judged over the last 16 class S decisions and the class I decisions of the same
        span, in the model's settling run; gears counted in class S decisions
      - loop: ``model_lock_s_decisions``, ``model_lock_s_late``, ``model_lock_i_late``
-     - The settling run at tt judged 16 class S decisions, 16 late, and 90 class I, 48 late: not
-       locked (loop bench on commit fee8ba9, model; pending ``lock_tt``)
+     - At ff the settling run judged 16 class S decisions, 8 late, and locked (CI run of commit
+       6470a64, model). At tt 16 of 16 class S decisions were late (same run) and at ss 6 of 90
+       class I (loop bench at ss on commit ec8389e): not locked (pending ``lock_tt``, ``lock``)
    * - C10 the residual and its null can come from different time steps
      - medium
      - The residual run and its null use the same step, and a retried run reruns both

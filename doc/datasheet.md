@@ -166,9 +166,10 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-The loop does not lock yet. With the skip-referenced detector at tt the check run on transistors
-holds, but the model's settling run ends with every class S decision late (loop bench at tt on
-commit fee8ba9, design note on the model's settling with skips), so the static phase error and the
-reference spur have no locked figure (0.94 ps and -47.5 dBc unlocked in that run). Mismatch (phase spacing, duty, SPE), the jitter
+With the skip-referenced detector the loop locks at ff, with a static phase error of 0.14 ps and a
+reference spur of -54.0 dBc (CI run of commit 6470a64, schematic and model). At tt and ss the check
+run on transistors holds, but the model's settling run ends with one class of decisions one-sided
+while the trim still walks back from its search (design note on the model's settling with skips),
+so those corners have no locked figure. Mismatch (phase spacing, duty, SPE), the jitter
 estimate and the cold start are not built yet. `signoff/pending` lists each with its reason, and the
 sign-off run's tables give the blocks bench's relock and tracking bandwidth at every corner (model).

@@ -15,10 +15,10 @@ PRESET_OFFSET_LSB = 8
 PHASE_ERROR_DEG = 90.0
 # the offset loop's binary search takes one skip period a step, 7 steps for 8 bits
 OFFSET_SEARCH_SKIPS = 8
-# the trim walks one step a period after the search, which it did at the preset's drift, so the
-# acquisition gear runs until the trim has come back to the null's balance
-ACQ_DECISIONS, TRACK_DECISIONS = 48, 24
-SHIFT_ACQ, SHIFT_TRK, DEC_TRK = 0, 6, 4
+# The trim walks back one step a skip period from where the search left it at the preset's drift,
+# 60 codes and more at tt and ss, so the tracking gear must still follow it: 1/8 LSB a decision.
+ACQ_DECISIONS, TRACK_DECISIONS = 48, 128
+SHIFT_ACQ, SHIFT_TRK, DEC_TRK = 0, 3, 1
 NOISE_PS = 0.3
 
 

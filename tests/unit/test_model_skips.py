@@ -129,6 +129,18 @@ def test_sampler_six_ps_early_settles_at_the_null():
     assert result.spe_ps < 0.5
 
 
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_long_trim_walk_still_locks(seed):
+    """A sampler 3.65 ps late with a 0.07 ps trim step: the search at the preset's drift leaves the
+    trim some 50 codes from the null's balance, which the tracking gear must follow back."""
+    model = Model.fit(params(beta=0.90, offset_ps=3.65, step_ps=0.07, residual_ps=0.23))
+    result = settle.settle(model, seed=seed)
+    assert result.locked == 1, result.reasons
+    walk = result.run.trim_win[np.flatnonzero(result.run.stage == 1)[0]] - result.trim
+    assert walk >= 30
+    assert abs(result.fine - NULL) <= 1
+
+
 @pytest.mark.parametrize("offset_ps,residual_ps", [(-6.0, 0.4), (4.0, -0.4)])
 def test_residual_settles_the_drift_at_r(offset_ps, residual_ps):
     """At equilibrium class S balances r above class I, so the drift d settles at r."""

@@ -4,10 +4,11 @@ import sys
 
 import numpy as np
 
-from model.bandwidth import track_bw_mhz
+from model.bandwidth import skip_track_bw_mhz
 from model.fit import WAKE_KEYS, Model, ModelError
 from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
+from model.settle import DEC_TRK, SHIFT_TRK
 
 from . import measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
@@ -781,7 +782,7 @@ def blocks_mode():
         model = Model.fit(params)
         sweep = relock_sweep(model)
         relock = relock_ns(model, sweep)
-        bandwidth = track_bw_mhz(model)
+        bandwidth = skip_track_bw_mhz(model, SHIFT_TRK, DEC_TRK)
     except (ModelError, measure.NotSettled) as error:
         raise BenchError(f"model: {error}") from None
     if not (np.isfinite(sweep.root_side_ns) and np.isfinite(sweep.unstable_root_deg)):

@@ -9,7 +9,7 @@ from .common import ModelError, _int, _real
 from .jw_track import FRAC_BITS, JwTrack
 from .prc import PRC_POINTS
 from .tuning import sampler
-from .window import run
+from .window import SKIP_PERIOD, run
 
 DITHER_CYCLES = 4096
 TRACK_SHIFT, TRACK_DEC = 6, 4          # tracking gear: 1/64 LSB a group of 4 votes
@@ -252,3 +252,88 @@ def track_bw_direct_mhz(model, shift_trk, dec_m, amplitude_lsb, cycles, white_ps
             hi, g_hi = mid, g
     share = math.log(g_lo) / math.log(g_lo / g_hi)
     return math.exp(math.log(lo) + share * math.log(hi / lo))
+
+
+# ----------------------------------------------------------------- the skip-referenced filter
+
+SKIP_DITHER_PERIODS = 1024
+
+
+def skip_loop_gain(model, gain, shift_trk, dec_m, w, k=None):
+    """The skip-referenced tracking gear's open-loop gain at w radians a reference cycle.
+
+    Fine moves once a group of dec_m class S decisions, one a skip period of k windows (k None:
+    no window is skipped and every window votes, which is loop_gain). Lifted to the group rate,
+    z = exp(j w L) with L = dec_m k windows, and indexed from the window whose decision moves the
+    code: that window's interval runs half on the old code, and a skipped window (the one before
+    each class S decision) lets its slip through in full,
+        phi[i+1] = a[i] phi[i] + N lsb c,    a = 1 - beta, or 1 where window i is skipped.
+    The next group's decisions see phi at i = k, 2k, .. L, and
+        L(z) = step gain mean(P) / (z - 1).
+    """
+    period = 1 if k is None else _int("k", k, 3, 64)
+    step = 2.0 ** -min(shift_trk, FRAC_BITS)
+    a_inj = 1.0 - model.beta
+    b = model.n * model.lsb
+    length = dec_m * period
+    z = complex(math.cos(w * length), math.sin(w * length))
+
+    # phi[i] = coef[i] phi[0] + rest[i] for a code c[j] = 1
+    coef, rest = [1.0 + 0j], [0j]
+    for i in range(length):
+        skipped = k is not None and i % period == period - 1
+        a = 1.0 if skipped else a_inj
+        drive = b * (0.5 / z + 0.5) if i == 0 else b
+        coef.append(a * coef[-1])
+        rest.append(a * rest[-1] + drive)
+    p0 = rest[length] / (z - coef[length])
+    votes = [coef[m * period] * p0 + rest[m * period] for m in range(1, dec_m + 1)]
+    return step * gain * (sum(votes) / dec_m) / (z - 1)
+
+
+def skip_dither_ui(model, shift_trk, dec_m=1, k=SKIP_PERIOD):
+    """rms of the class S decisions' phase about their threshold in the model's own noiseless loop,
+    both loops running from the null and the trim code that balances class I there."""
+    from .window import CLASS_S, Stage, skip_run
+
+    trim = min(max(int(round(model.detector.trim_for(model.prc.zero))), 0), 255)
+    stage = Stage("tracking", True, True, gear=1, shift_trk=shift_trk, dec_m=dec_m,
+                  skips=SKIP_DITHER_PERIODS)
+    r = skip_run(model, model.prc.zero, model.null, trim, [stage], k=k)
+    s = np.flatnonzero(r.kind == CLASS_S)
+    s = s[s.size // 2:]
+    return float(np.sqrt(np.mean((r.phi[s] - r.threshold[s]) ** 2)))
+
+
+def skip_track_bw_mhz(model, shift_trk, dec_m, noise_ps=None, k=SKIP_PERIOD):
+    """blocks.track_bw_mhz for the skip-referenced filter: where |skip_loop_gain| falls through 1,
+    the sampler linearised by group_gain on the class S decisions' dither (skip_dither_ui) and
+    what noise_ps holds beyond it, as in track_bw_mhz. The offset loop moves SCLK's trim one step
+    a skip period on class I decisions and is left out."""
+    shift_trk = _int("shift_trk", shift_trk, 0, 7)
+    dec_m = _int("dec_m", dec_m, 1, 16)
+    k = _int("k", k, 3, 64)
+    noise_ps = 0.0 if noise_ps is None else _real("noise_ps", noise_ps, 0.0, 100.0)
+    if not 0.0 < model.beta < 2.0:
+        raise ModelError(f"beta = {model.beta:.3g}: the injection does not hold a phase to track")
+    dither = skip_dither_ui(model, shift_trk, dec_m, k)
+    noise = noise_ps * 1e-12 / model.ui_s
+    white = math.sqrt(noise ** 2 - dither ** 2) if noise > dither else 0.0
+    if dither == 0.0 and white == 0.0:
+        raise ModelError("the class S decisions sit on their threshold with no noise: the "
+                         "bang-bang gain is not finite")
+    gain = group_gain(dec_m, dither, white)
+
+    def magnitude(w):
+        return abs(skip_loop_gain(model, gain, shift_trk, dec_m, w, k))
+
+    lo, hi = 1e-9, math.pi / (dec_m * k)
+    if magnitude(hi) >= 1.0:
+        raise ModelError("the tracking gear's gain is above 1 up to half the group rate")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if magnitude(mid) > 1.0:
+            lo = mid
+        else:
+            hi = mid
+    return hi / (2 * math.pi) * model.fref / 1e6

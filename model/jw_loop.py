@@ -1,8 +1,8 @@
 """The loop model's public names in one place, for benches and tests that read them from here."""
 
 from .bandwidth import (DITHER_CYCLES, TRACK_DEC, TRACK_SETTLE_CYCLES, TRACK_SHIFT, Drift, dither_ui,
-                        group_gain, loop_gain, track_bw_direct_mhz, track_bw_mhz, track_drift,
-                        track_response)
+                        group_gain, loop_gain, skip_dither_ui, skip_loop_gain, skip_track_bw_mhz,
+                        track_bw_direct_mhz, track_bw_mhz, track_drift, track_response)
 from .common import FREF, LOCK_CYCLES, N_DIV, ModelError
 from .detector import TRIM_MID, Detector
 from .fit import DETECTOR_KEYS, PARAM_KEYS, WAKE_KEYS, Model, WakeCourse

@@ -484,3 +484,57 @@ def test_params_are_not_changed_by_the_fit():
     kept = copy.deepcopy(given)
     m.Model.fit(given)
     assert given == kept
+
+
+# ---------------------------------------------------------------- the skip-referenced filter's bandwidth
+
+def skip_model(beta=0.95, **changes):
+    p = params(beta, **changes)
+    p.update(trim_step_ps=0.1, trim_ref_code=128, residual_ps=0.0)
+    return m.Model.fit(p)
+
+def test_skip_loop_gain_without_skips_is_loop_gain():
+    model = skip_model()
+    for dec_m in (1, 4):
+        for w in (1e-3, 1e-2, 0.1):
+            assert m.skip_loop_gain(model, 1.0, 2, dec_m, w) == pytest.approx(
+                m.loop_gain(model, 1.0, 2, dec_m, w), rel=1e-9)
+
+
+def test_skip_track_bw_known_answer():
+    """With noise far above the dither, at low frequency the code moves step g phi_S a skip period,
+    and a code held still puts the class S phase at N lsb c (1/beta + 1/(1 - (1 - beta)^(K-1))),
+    so f = step g N lsb fref (1/beta + 1/(1 - (1 - beta)^(K-1))) / (2 pi K). At 5 ps (0.02 UI),
+    shift 2, 103 ppm, beta 0.95 and K = 8 that is 0.168 MHz, a seventh of a vote every cycle."""
+    model = skip_model()
+    static = 1 / 0.95 + 1 / (1 - 0.05 ** 7)
+    expect = 0.25 * math.sqrt(2 / math.pi) / 0.02 * 16 * 103e-6 * 250.0 * static / (2 * math.pi * 8)
+    assert expect == pytest.approx(0.168, abs=0.001)
+    bw = m.skip_track_bw_mhz(model, 2, 1, noise_ps=5.0)
+    assert bw == pytest.approx(expect, rel=0.03)
+    half = pytest.approx(bw / 2, rel=0.03)
+    assert m.skip_track_bw_mhz(model, 2, 1, noise_ps=10.0) == half
+    assert m.skip_track_bw_mhz(model, 3, 1, noise_ps=5.0) == half
+    assert m.skip_track_bw_mhz(model, 2, 1, noise_ps=5.0, k=16) == half
+
+
+def test_skip_track_bw_floor_is_the_dither():
+    model = skip_model()
+    dither = m.skip_dither_ui(model, 3)
+    per_lsb = 16 * 103e-6 / 0.95
+    assert 0.05 * per_lsb < dither < 2 * per_lsb
+    floor = m.skip_track_bw_mhz(model, 3, 1)
+    assert floor == m.skip_track_bw_mhz(model, 3, 1, noise_ps=0.0)
+    assert floor > m.skip_track_bw_mhz(model, 3, 1, noise_ps=2.0)
+
+
+def test_skip_track_bw_refuses():
+    inverted = skip_model(-0.95, table=[-v for v in sine(0.95)])
+    with pytest.raises(m.ModelError):
+        m.skip_track_bw_mhz(inverted, 3, 1, noise_ps=2.0)
+    model = skip_model()
+    for args, kwargs in (((8, 1), {}), ((3, 0), {}), ((3, 17), {}), ((3.0, 1), {}),
+                         ((3, 1), {"k": 2}), ((3, 1), {"noise_ps": float("nan")}),
+                         ((3, 1), {"noise_ps": "2"})):
+        with pytest.raises(m.ModelError):
+            m.skip_track_bw_mhz(model, *args, **kwargs)

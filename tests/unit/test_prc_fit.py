@@ -81,7 +81,8 @@ def blocks_lines(monkeypatch, capsys, values):
         "prc_ui": values, "beta": (values[1] - values[-1]) * 12, "lsb_ppm": 103.0,
         "band_step_lsb": 180.0, "sampler_offset_ui": 0.0, "divider": {}, "edges": {},
         "wake": {"first_edge_error_ui": 0.08, "freq_error_ppm": [(0.0, 0.0)],
-                 "vddr_after_release_v": 0.63, "standby_power_mw": 0.1}}
+                 "vddr_after_release_v": 0.63, "standby_power_mw": 0.1},
+        "trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: "tt"))
     monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
@@ -105,6 +106,8 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     # the lean puts the root inside the span, so its sides count in the worst
     assert lines["relock_roots_in_span"] == 1
     assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
+    # the skip-referenced filter's tracking gear, one vote a skip period
+    assert 0.1 < lines["track_bw_mhz"] < 2.0
 
 
 def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):

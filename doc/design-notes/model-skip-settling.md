@@ -40,3 +40,31 @@ come back before the fine code is judged. The choice belongs with the sequencer 
 search after the acquisition gear would save most of the walk), and it must be carried into the RTL
 and its twin together, so it was not changed here; the sign-off run of commit 6470a64 runs the
 schedule in the first row.
+
+## Second attempt: a tracking gear that follows the trim
+
+The settling run now keeps the 48-decision acquisition gear and runs the tracking gear at 1/8 LSB a
+class S decision (cfg_shift_trk 3, M = 1) for 128 decisions, so fine follows the trim while it walks
+back from its search, and the lock rule judges the last 16 of them. The filter already takes both
+settings as inputs, so the RTL and its twin are unchanged. A run takes 1466 reference cycles.
+
+We ran the settling run (model only, `model.settle.settle`) on the block figures of three sign-off
+runs: tt and ff from the CI run of commit 6470a64 (loop bench's beta, fine LSB, first-form offset,
+trim step, residual and null, with the blocks bench's 24-point phase response), and ss from the loop
+and blocks benches at ss on commit ec8389e. Seeds 1, 2 and 3 each:
+
+| Corner | Old schedule (tracking 1/64 LSB a group of 4, 24 decisions) | New schedule | Fine, trim (new) |
+|---|---|---|---|
+| tt | not locked at seeds 1, 2, 3 (16, 1 and 16 of 16 class S late) | locked at 1, 2, 3 | null + 1, 78-79 |
+| ss | not locked at seeds 1, 2, 3 (6, 1 and 0 of 90 class I late) | locked at 1, 2, 3 | null + 1, 83 |
+| ff | locked at 1, 2, 3 | locked at 1, 2, 3 | null or null + 1, 85-88 |
+
+Longer tracking stretches (192 and 256 decisions) and a 64-decision acquisition gear locked at
+every corner and seed as well. Fine sits one code above the null at tt and ss because the loop
+settles the drift at the residual r, which is about half an LSB's slip there. The unit test
+`test_long_trim_walk_still_locks` holds the case of a trim that walks back about 50 codes.
+
+The tracking gear's bandwidth rises with its step. The blocks bench now prints it for the
+skip-referenced filter (one vote a skip period, `model.bandwidth.skip_track_bw_mhz`): on the same
+figures it is 0.82 (tt), 0.94 (ss) and 0.91 MHz (ff) for this gear, against 0.03 MHz for the old
+one, and within the 2 MHz limit. These are model figures, not a sign-off run.

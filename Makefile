@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/jw_track.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop loop-ss blocks tuning gate-cap signoff pending clean
+.PHONY: all rtl lint unit test loop loop-ss loop-closed blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
@@ -30,6 +30,12 @@ loop: rtl
 
 loop-ss: rtl
 	signoff sim signoff/jewil.toml loop --corner ss
+
+# Both loops on transistors from the settling run's start, CLOSED_CYCLES reference cycles at tt
+# (outside CI: about a CPU minute a cycle).
+CLOSED_CYCLES ?= 40
+loop-closed: rtl
+	JEWIL_LOOP_FORM=closed JEWIL_CLOSED_CYCLES=$(CLOSED_CYCLES) signoff sim signoff/jewil.toml loop --corner tt
 
 # The block runs and the model fitted from them, and the tuning bench, at the typical corner.
 blocks:

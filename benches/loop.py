@@ -1,5 +1,6 @@
 """Bench loop: the two-run form, the model's settling run and two short transistor runs at its codes."""
 import dataclasses
+import os
 import sys
 
 import numpy as np
@@ -316,6 +317,38 @@ class Loop(Deck):
         return (self.common(f"check run, band {band}, fine {fine}, trim {trim}") + self.reference(t0)
                 + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, fine)])
 
+    def closed_deck(self, band, fine, trim, vddr, vddp, t0, cycles):
+        folder = self.c.folder / ("closed" if t0 < 1 else "aim_closed")
+        folder.mkdir(exist_ok=True)
+        try:
+            # the settling run's schedule: the offset search, then both loops in the two gears
+            vvp = cosim.compile(folder, band, fine, settle.ACQ_DECISIONS, shift_acq=settle.SHIFT_ACQ,
+                                shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, preset_trim=trim,
+                                skip_phase=0, k=SKIP_K, ofs_acq=cosim.OFS_ACQ_MAX)
+            logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
+                                [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0",
+                                trim_nodes=[f"t{k}" for k in range(TRIM_BITS)], relative=True)
+        except cosim.CosimError as error:
+            raise BenchError(f"{folder.name} run: {error}") from None
+        return (self.common(f"closed loop, band {band}, fine {fine}, trim {trim}, {cycles} cycles")
+                + self.reference(t0) + self.core(True, n_div=self.n_div) + logic
+                + [self.initial(vddr, vddp, band, fine)])
+
+    def run_closed(self, band, fine, trim, vddr, vddp, lag, cycles):
+        """Both loops on transistors for `cycles` reference cycles from the settling run's start; the
+        logic's trace, one row a decision edge."""
+        t0 = self.aim("aim_closed", self.closed_deck(band, fine, trim, vddr, vddp, 1.0, cycles), lag,
+                      PHASE_ERROR_DEG)
+        self.run("closed", self.closed_deck(band, fine, trim, vddr, vddp, t0, cycles),
+                 t0 + cycles * T_REF + 0.3e-9, self.tstep, CHECK_VECTORS)
+        try:
+            rows = cosim.read_trace((self.c.folder / "closed" / "run.log").read_text())
+        except cosim.CosimError as error:
+            raise BenchError(f"closed run: {error}") from None
+        if len(rows) < cycles - 1:
+            raise BenchError(f"closed run: {len(rows)} decision edges in {cycles} reference cycles")
+        return rows
+
     def run_check(self, band, fine, trim, vddr, vddp, lag, phase_deg):
         """CHECK_CYCLES reference cycles of the core with the logic, started at phase_deg."""
         t0 = self.aim("aim_check", self.check_deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
@@ -577,5 +610,34 @@ def loop_mode():
         measure.print_figure(f"core_minutes_{group}", minutes)
 
 
+def closed_mode():
+    """The closed loop on transistors from the settling run's start, for JEWIL_CLOSED_CYCLES reference
+    cycles (outside CI: about a CPU minute a cycle at tt)."""
+    text = os.environ.get("JEWIL_CLOSED_CYCLES", "")
+    if not text.isdigit() or not 16 <= int(text) <= 4096:
+        raise BenchError(f"JEWIL_CLOSED_CYCLES = {text!r}: give the run's length, 16 to 4096 reference cycles")
+    cycles = int(text)
+    bench = Loop(Corner.from_env())
+    null_search = find_null(bench, bench.n_div)
+    band, null = null_search["band"], null_search["null"]
+    print(f"note: loop form closed, N = {bench.n_div}, {cycles} cycles")
+    print(f"band = {band}")
+    print(f"fine_null = {null}")
+    rows = bench.run_closed(band, null + PRESET_OFFSET_LSB, TRIM_MID, null_search["vddr"], null_search["vddp"],
+                            null_search["lag"], cycles)
+    for k, row in enumerate(rows):
+        print(f"closed_row {k} t={row['t']:.3f} vote={row['vote']} cls={row['cls']} fine={row['fine'] - null:+d} "
+              f"trim={row['trim']} inj={row['inj']} gear={row['gear']}")
+    s_rows = [row for row in rows if row["cls"] == "S"]
+    i_rows = [row for row in rows if row["cls"] == "I"]
+    measure.print_figure("closed_decisions", len(rows))
+    measure.print_figure("closed_s_decisions", len(s_rows))
+    measure.print_figure("closed_s_late", sum(row["vote"] for row in s_rows))
+    measure.print_figure("closed_i_decisions", len(i_rows))
+    measure.print_figure("closed_i_late", sum(row["vote"] for row in i_rows))
+    measure.print_figure("closed_final_fine_lsb", rows[-1]["fine"] - null)
+    measure.print_figure("closed_final_trim", rows[-1]["trim"])
+
+
 if __name__ == "__main__":
-    sys.exit(main(loop_mode))
+    sys.exit(main(closed_mode if os.environ.get("JEWIL_LOOP_FORM") == "closed" else loop_mode))

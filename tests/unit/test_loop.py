@@ -340,3 +340,32 @@ def test_loop_mode_runs_frozen_beside_the_settling_and_check_runs(monkeypatch, c
     assert [call[0] for call in calls].count("check") == 1
     for name in ("settled_fine", "check_locked", "phase_step_err_pct", "power_mw", "core_minutes_total"):
         assert re.search(rf"^{name} = ", out, re.M), name
+
+
+@pytest.mark.parametrize("cycles", ["", "8", "5000", "forty", "-48", "48.0"])
+def test_closed_mode_refuses_a_bad_length(monkeypatch, cycles):
+    from benches.deck import BenchError
+
+    monkeypatch.setenv("JEWIL_CLOSED_CYCLES", cycles)
+    monkeypatch.setattr(loop, "Loop", lambda corner: pytest.fail("the bench started"))
+    with pytest.raises(BenchError, match="JEWIL_CLOSED_CYCLES"):
+        loop.closed_mode()
+
+
+def test_closed_run_refuses_a_short_trace(monkeypatch, tmp_path):
+    from benches.deck import BenchError
+
+    bench = loop.Loop.__new__(loop.Loop)
+    bench.c = type("C", (), {"folder": tmp_path})()
+    bench.tstep = 3e-12
+    monkeypatch.setattr(bench, "aim", lambda *args: 1e-9, raising=False)
+    monkeypatch.setattr(bench, "closed_deck", lambda *args: [], raising=False)
+    monkeypatch.setattr(bench, "run", lambda *args: None, raising=False)
+    (tmp_path / "closed").mkdir()
+    row = "JWTRACE t=4.000 vote=1 cls=I band=6 fine=1106 trim=128 inj=1 gear=0"
+    (tmp_path / "closed" / "run.log").write_text("\n".join([row] * 10))
+    with pytest.raises(BenchError, match="10 decision edges in 48"):
+        bench.run_closed(6, 1106, 128, 0.6, 0.6, 1e-10, 48)
+    (tmp_path / "closed" / "run.log").write_text(row.replace("vote=1", "vote=x"))
+    with pytest.raises(BenchError, match="garbled"):
+        bench.run_closed(6, 1106, 128, 0.6, 0.6, 1e-10, 48)

@@ -42,22 +42,22 @@ Xish SHP SHN VSS VSS VDD VDD VSS jw_inj
 Xi0 R0P R0N VSS VSS VDD VDD VSS jw_inj
 Xi1 R1P R1N VSS VSS VDD VDD VSS jw_inj
 Xi2 R2P R2N VSS VSS VDD VDD VSS jw_inj
-Xbshp SHP VSS B0 B1 B2 B3 B4 jw_cband
-Xbshn SHN VSS B0 B1 B2 B3 B4 jw_cband
-Xb0p R0P VSS B0 B1 B2 B3 B4 jw_cband
-Xb0n R0N VSS B0 B1 B2 B3 B4 jw_cband
-Xb1p R1P VSS B0 B1 B2 B3 B4 jw_cband
-Xb1n R1N VSS B0 B1 B2 B3 B4 jw_cband
-Xb2p R2P VSS B0 B1 B2 B3 B4 jw_cband
-Xb2n R2N VSS B0 B1 B2 B3 B4 jw_cband
-Xfshp SHP VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xfshn SHN VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf0p R0P VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf0n R0N VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf1p R1P VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf1n R1N VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf2p R2P VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf2n R2N VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xbshp VDD VSS SHP B0 B1 B2 B3 B4 jw_cband
+Xbshn VDD VSS SHN B0 B1 B2 B3 B4 jw_cband
+Xb0p VDD VSS R0P B0 B1 B2 B3 B4 jw_cband
+Xb0n VDD VSS R0N B0 B1 B2 B3 B4 jw_cband
+Xb1p VDD VSS R1P B0 B1 B2 B3 B4 jw_cband
+Xb1n VDD VSS R1N B0 B1 B2 B3 B4 jw_cband
+Xb2p VDD VSS R2P B0 B1 B2 B3 B4 jw_cband
+Xb2n VDD VSS R2N B0 B1 B2 B3 B4 jw_cband
+Xfshp VDD VSS SHP VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xfshn VDD VSS SHN VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf0p VDD VSS R0P VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf0n VDD VSS R0N VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf1p VDD VSS R1P VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf1n VDD VSS R1N VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf2p VDD VSS R2P VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf2n VDD VSS R2N VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
 Xtshp VDD VSS SHP TSHP jw_tap
 Xtshn VDD VSS SHN TSHN jw_tap
 Xt0p VDD VSS R0P D0 jw_tap

@@ -347,7 +347,7 @@ def _sampler_lines(deck, title, band, fine, vddr, clocks):
         "xq 0 vddd q q_logic INVx1_ASAP7_75t_SL",
         "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL", "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
     for node in ("xap", "xan", "xbp", "xbn"):  # each stage output loaded as a ring node
-        lines += [f"xc_{node} {node} 0 {band_bits} jw_cband", f"xf_{node} {node} 0 0 0 0 {fine_bits} jw_cfine"]
+        lines += [f"xc_{node} vdd 0 {node} {band_bits} jw_cband", f"xf_{node} vdd 0 {node} 0 0 0 {fine_bits} jw_cfine"]
     for pair in (("xap", "xan"), ("xbp", "xbn")):
         lines += BUFFER_LOAD.format(p=pair[0], n=pair[1]).replace("VSS", "0").replace("VDD", "vdd").split("\n")
     for node in ("xbp", "xbn"):  # the next stage's drivers

@@ -136,7 +136,7 @@ class Deck:
     def initial(self, vddr, vddp=None, band=None, fine=None):
         """Ring nodes in one static state of the oscillation, the supplies at their running levels.
         With the codes given, the replica rests as it does between reference edges and every
-        switched-off bank bit's mid node starts where it runs once settled."""
+        switched-off bank bit's mid node starts where its leaker holds it."""
         # the tie cells at their levels, and the pulse block's hold latch released (ARM is high
         # throughout these runs): without these the latch can start set and hold the ring stopped
         vddp = vddr if vddp is None else vddp
@@ -153,8 +153,8 @@ class Deck:
             ic.update({f"xcore.xpulse.{node}": value for node, value in replica.items()})
             codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
                              bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
-            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes))
-            ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes))
+            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes, self.c.vdd))
+            ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes, self.c.vdd))
         return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
 
     def cells(self):
@@ -228,40 +228,39 @@ def subcircuits(text):
     return out
 
 
-def coupling(cells, bank):
-    """A bank cell's mid nodes: {mid: (gate port index, Cs / (Cs + Cp))}. Cs joins NODE to the mid
-    node, Cp the mid node to VSS; wire loads are left out."""
+def bank_mids(cells, bank):
+    """A bank cell's switched mid nodes: {mid: port index of the bit that switches it}. The
+    switch is the device whose gate is a bit; the leaker's gate is on VDD."""
     ports = cells[bank][0].split()[2:]
-    series, shunt, gate = {}, {}, {}
+    mids = {}
     for line in cells[bank][1:]:
         words = line.split()
-        if words[0].startswith("c") and not words[0].startswith("cw"):
-            value = float(words[3].strip("{}").split("f")[0])
-            if words[1] == ports[0] and words[2] != "vss":
-                series[words[2]] = value
-            elif words[2] == "vss":
-                shunt[words[1]] = value
-        elif words[0].startswith("n"):
-            gate[words[1]] = ports.index(words[2])
-    return {mid: (gate[mid], cs / (cs + shunt.get(mid, 0.0))) for mid, cs in series.items()}
+        if words[0].startswith("n") and words[2] in ports and words[2] not in ("vdd", "vss", "node"):
+            mids[words[1]] = ports.index(words[2])
+    if not mids or "node" not in ports:
+        raise BenchError(f"{bank}: no switched mid nodes or no NODE port")
+    return mids
 
 
-def bank_start(cells, parent, path, nodes, codes):
-    """.ic values of the switched-off bits' mid nodes in one parent: the mid node at its coupling
-    ratio times its bank node's start, so that it never dips below ground, where it runs once
-    settled. Started at 0 V instead, the off switch conducts backwards and pumps it up over tens
-    of ns."""
+def bank_start(cells, parent, path, nodes, codes, held):
+    """.ic values of the switched-off bits' mid nodes in one parent: each at `held` (VDD), where
+    its leaker holds it through a long standby. Started at 0 V, the off switch conducts backwards
+    once the node swings, and the ring runs fast while the mid node is pumped up."""
     ic = {}
-    ratios = {bank: coupling(cells, bank) for bank in ("jw_cband", "jw_cfine")}
+    banks = {bank: (bank_mids(cells, bank), cells[bank][0].split()[2:].index("node"))
+             for bank in ("jw_cband", "jw_cfine")}
     for line in cells[parent][1:]:
         words = line.split()
-        if words[-1] not in ratios or words[1] not in nodes:
+        if words[-1] not in banks:
             continue
         pins = words[1:-1]
-        for mid, (port, ratio) in ratios[words[-1]].items():
+        mids, node = banks[words[-1]]
+        if pins[node] not in nodes:
+            continue
+        for mid, port in mids.items():
             pin = pins[port]
             if pin == "vss" or not codes.get(pin, 1):
-                ic[f"{path}.{words[0]}.{mid}"] = ratio * nodes[words[1]]
+                ic[f"{path}.{words[0]}.{mid}"] = held
     return ic
 
 

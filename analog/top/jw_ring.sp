@@ -12,22 +12,22 @@ Xi0 P0 N0 UP DN UPB DNB STOP jw_inj
 Xi1 P1 N1 VSS VSS VDD VDD VSS jw_inj
 Xi2 P2 N2 VSS VSS VDD VDD VSS jw_inj
 Xi3 P3 N3 VSS VSS VDD VDD VSS jw_inj
-Xb0p P0 VSS B0 B1 B2 B3 B4 jw_cband
-Xb0n N0 VSS B0 B1 B2 B3 B4 jw_cband
-Xb1p P1 VSS B0 B1 B2 B3 B4 jw_cband
-Xb1n N1 VSS B0 B1 B2 B3 B4 jw_cband
-Xb2p P2 VSS B0 B1 B2 B3 B4 jw_cband
-Xb2n N2 VSS B0 B1 B2 B3 B4 jw_cband
-Xb3p P3 VSS B0 B1 B2 B3 B4 jw_cband
-Xb3n N3 VSS B0 B1 B2 B3 B4 jw_cband
-Xf0p P0 VSS F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf0n N0 VSS F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf1p P1 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf1n N1 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf2p P2 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf2n N2 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf3p P3 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
-Xf3n N3 VSS VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xb0p VDD VSS P0 B0 B1 B2 B3 B4 jw_cband
+Xb0n VDD VSS N0 B0 B1 B2 B3 B4 jw_cband
+Xb1p VDD VSS P1 B0 B1 B2 B3 B4 jw_cband
+Xb1n VDD VSS N1 B0 B1 B2 B3 B4 jw_cband
+Xb2p VDD VSS P2 B0 B1 B2 B3 B4 jw_cband
+Xb2n VDD VSS N2 B0 B1 B2 B3 B4 jw_cband
+Xb3p VDD VSS P3 B0 B1 B2 B3 B4 jw_cband
+Xb3n VDD VSS N3 B0 B1 B2 B3 B4 jw_cband
+Xf0p VDD VSS P0 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf0n VDD VSS N0 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf1p VDD VSS P1 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf1n VDD VSS N1 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf2p VDD VSS P2 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf2n VDD VSS N2 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf3p VDD VSS P3 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
+Xf3n VDD VSS N3 VSS VSS VSS F3 F4 F5 F6 F7 F8 F9 F10 jw_cfine
 Xt0p VDD VSS P0 TP0 jw_tap
 Xt0n VDD VSS N0 TN0 jw_tap
 Xt1p VDD VSS P1 TP1 jw_tap

@@ -16,25 +16,40 @@ def cells():
     return deck.subcircuits(text + "\n" + (ROOT / "analog/top/jw_ring.sp").read_text())
 
 
-def test_coupling_ratios_of_the_banks(cells):
-    fine = deck.coupling(cells, "jw_cfine")
-    assert fine["m0"] == (2, pytest.approx(0.27770 / (0.27770 + 4.16556)))
-    assert fine["m10"] == (12, pytest.approx(1.0))  # no shunt cap on the top bit
-    band = deck.coupling(cells, "jw_cband")
+def test_bank_mids_are_the_switched_nodes(cells):
+    fine = deck.bank_mids(cells, "jw_cfine")
+    assert sorted(fine) == sorted(f"m{k}" for k in range(11))
+    assert fine["m0"] == 3 and fine["m10"] == 13  # VDD VSS NODE F0..F10
+    band = deck.bank_mids(cells, "jw_cband")
     assert sorted(band) == [f"m{k}" for k in range(5)]
-    assert band["m4"] == (6, pytest.approx(1.0))
+    assert band["m4"] == 7
 
 
-def test_only_switched_off_bits_start_off_ground(cells):
+def test_bank_without_switches_fails():
+    cells = deck.subcircuits(".subckt jw_cband VDD VSS NODE B0\nC0 NODE m0 {1f*cscale}\n.ends jw_cband\n")
+    with pytest.raises(deck.BenchError):
+        deck.bank_mids(cells, "jw_cband")
+
+
+def test_only_switched_off_bits_start_held(cells):
     nodes = {"p0": 0.68, "n0": 0.0}
     codes = {f"b{k}": 0 for k in range(5)} | {f"f{k}": 0 for k in range(11)}
     codes["b3"] = codes["f10"] = 1
-    ic = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes)
+    ic = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes, 0.7)
     assert "xcore.xring.xb0p.m3" not in ic and "xcore.xring.xf0p.m10" not in ic
-    assert ic["xcore.xring.xb0p.m4"] == pytest.approx(0.68)
-    assert ic["xcore.xring.xf0p.m0"] == pytest.approx(0.68 * 0.27770 / (0.27770 + 4.16556))
-    assert ic["xcore.xring.xf0n.m9"] == pytest.approx(0.0)
+    assert ic["xcore.xring.xb0p.m4"] == pytest.approx(0.7)
+    assert ic["xcore.xring.xf0n.m0"] == pytest.approx(0.7)
+    assert ic["xcore.xring.xf0n.m9"] == pytest.approx(0.7)
+    assert len([node for node in ic if node.startswith("xcore.xring.xb0n.")]) == 4
     assert not any(".xf1p." in node for node in ic)  # stage 1 is not in the given nodes
+
+
+def test_replica_banks_start_held(cells):
+    rest = deck.replica_rest(cells["jw_pulse"], 0.67)
+    codes = {f"b{k}": 1 for k in range(5)} | {f"f{k}": 1 for k in range(11)}
+    ic = deck.bank_start(cells, "jw_pulse", "xpulse", rest, codes, 0.7)
+    assert ic["xpulse.xf0p.m0"] == pytest.approx(0.7)  # F0..F2 are tied off in the replica
+    assert not any(".xb" in node for node in ic)
 
 
 def test_replica_rest_alternates_through_its_stages(cells):

@@ -614,6 +614,24 @@ def frequency_course(falls, release, f_settled, group=WAKE_GROUP):
     return course
 
 
+def cycle_errors(falls, release, f_settled, t_ref=T_REF, cycles=3, min_periods=WAKE_GROUP):
+    """The mean frequency against f_settled over each of the first `cycles` reference cycles after
+    the release, in ppm: whole periods between the first and last stage-0 fall inside each cycle.
+    The last cycle may end early with the run."""
+    falls = _finite("stage 0 falls", falls)
+    if not f_settled > 0 or not t_ref > 0:
+        raise ValueError(f"settled frequency {f_settled} or reference period {t_ref} is not positive")
+    errors = []
+    for k in range(cycles):
+        inside = falls[(falls > release + k * t_ref) & (falls <= release + (k + 1) * t_ref)]
+        if len(inside) < min_periods + 1:
+            raise ValueError(f"{len(inside)} stage 0 falls in reference cycle {k + 1} after the release, "
+                             f"needs {min_periods + 1}")
+        periods = len(inside) - 1
+        errors.append(float((periods / (inside[-1] - inside[0]) / f_settled - 1) * 1e6))
+    return errors
+
+
 def shortest_pulse(t, v, level, start):
     """The shortest high or low time of a clock after `start`, in s."""
     rise = measure.edges(t, v, level, rising=True)
@@ -660,6 +678,7 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
         t_out = 1 / f_settled
         phase = wake_phase(release, d1, falls, t_out)
         course = frequency_course(falls, release, f_settled)
+        by_cycle = cycle_errors(falls, release, f_settled)
         held = (t > WAKE_ARM - T_REF) & (t < WAKE_ARM)
         standby = measure.power_mw(t, w["i(vdd)"], c.vdd, WAKE_ARM - T_REF, WAKE_ARM)
         running = measure.power_mw(t, w["i(vdd)"], c.vdd, t[-1] - T_REF, t[-1])
@@ -672,7 +691,8 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
             "vddr_standby_v": float(np.mean(w["v(xcore.vddr)"][held])),
             "vddr_after_release_v": float(np.mean(w["v(xcore.vddr)"][first_after])),
             "vddr_running_v": float(np.mean(w["v(xcore.vddr)"][t > t[-1] - T_REF])),
-            "shortest_pulse_ps": pulse * 1e12, "freq_error_ppm": course}
+            "shortest_pulse_ps": pulse * 1e12, "freq_error_ppm": course,
+            **{f"freq_error_ppm_cycle{k + 1}": error for k, error in enumerate(by_cycle)}}
 
 
 # ---- all block runs at this corner, and the model fitted from them ----

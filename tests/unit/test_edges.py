@@ -131,6 +131,36 @@ def test_frequency_course_known_ppm_and_sign():
         blocks.frequency_course(np.append(falls, np.nan), 1.9e-9, 4e9)
 
 
+def _stepped_falls(release, periods_ps, t_ref=4e-9):
+    falls, t = [], release + 10 * PS
+    for k, period in enumerate(periods_ps):
+        while t <= release + (k + 1) * t_ref:
+            falls.append(t)
+            t += period * PS
+    return np.array(falls)
+
+
+def test_cycle_errors_known_ppm_in_order():
+    release = 1.0e-9
+    errors = blocks.cycle_errors(_stepped_falls(release, [240, 250, 260]), release, 4e9)
+    assert errors == pytest.approx([(250 / 240 - 1) * 1e6, 0.0, (250 / 260 - 1) * 1e6], abs=1.0)
+    swapped = blocks.cycle_errors(_stepped_falls(release, [260, 250, 240]), release, 4e9)
+    assert swapped == pytest.approx(errors[::-1], abs=1.0)
+    half = blocks.cycle_errors(_stepped_falls(release, [240, 250, 260]), release, 2e9)
+    assert half[1] == pytest.approx(1e6, abs=1.0)  # against half the frequency: twice as fast
+
+
+def test_cycle_errors_fails_short_or_garbled_runs():
+    release = 1.0e-9
+    falls = _stepped_falls(release, [250, 250, 250])
+    with pytest.raises(ValueError):
+        blocks.cycle_errors(falls[falls < release + 8.5e-9], release, 4e9)  # third cycle cut short
+    with pytest.raises(ValueError):
+        blocks.cycle_errors(falls, release, 0.0)
+    with pytest.raises(ValueError):
+        blocks.cycle_errors(np.append(falls, np.nan), release, 4e9)
+
+
 def test_shortest_pulse_finds_a_runt():
     t = np.arange(0.0, 2e-9, 0.1 * PS)
     clock = square(t, [0.2e-9, 0.7e-9, 1.2e-9], [0.45e-9, 0.73e-9, 1.45e-9])

@@ -19,7 +19,7 @@
 Cs0 NODE m0 {0.27770f*cscale}            $ F0 step 16.00 aF = 4 all-node LSB
 Cp0 m0 VSS {4.16556f*cscale}             $ rest of the common mid-node total
 Ns0 m0 F0 VSS VSS nmos_rvt l=20n nfin=20 delvtrand=0    $ the common switch
-Nh0 m0 VDD VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0    $ 1 fin: holds the mid node within 35 mV of VDD against the 20-fin switch
+Nh0 m0 VDD VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0    $ 1 fin: holds the mid node within 42 mV of VDD against the 20-fin switch
 Cw_m0 m0 VSS {0.15f*wire*cscale}                  $ wire load
 Cs1 NODE m1 {0.39273f*cscale}            $ F1 step 32.00 aF = 8 all-node LSB
 Cp1 m1 VSS {4.05053f*cscale}             $ rest of the common mid-node total

@@ -153,8 +153,8 @@ class Deck:
             ic.update({f"xcore.xpulse.{node}": value for node, value in replica.items()})
             codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
                              bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
-            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes, self.c.vdd))
-            ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes, self.c.vdd))
+            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes))
+            ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes))
         return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
 
     def cells(self):
@@ -242,10 +242,11 @@ def bank_mids(cells, bank):
     return mids
 
 
-def bank_start(cells, parent, path, nodes, codes, held):
-    """.ic values of the switched-off bits' mid nodes in one parent: each at `held` (VDD), where
-    its leaker holds it through a long standby. Started at 0 V, the off switch conducts backwards
-    once the node swings, and the ring runs fast while the mid node is pumped up."""
+def bank_start(cells, parent, path, nodes, codes):
+    """.ic values of the switched-off bits' mid nodes in one parent: each at its bank node's start,
+    where its leaker holds it through a long standby and where the running ring leaves it at that
+    point of the swing. Started at 0 V under a node that starts high, the off switch conducts
+    backwards once the node falls, and the ring runs fast while the mid node is pumped up."""
     ic = {}
     banks = {bank: (bank_mids(cells, bank), cells[bank][0].split()[2:].index("node"))
              for bank in ("jw_cband", "jw_cfine")}
@@ -260,7 +261,7 @@ def bank_start(cells, parent, path, nodes, codes, held):
         for mid, port in mids.items():
             pin = pins[port]
             if pin == "vss" or not codes.get(pin, 1):
-                ic[f"{path}.{words[0]}.{mid}"] = held
+                ic[f"{path}.{words[0]}.{mid}"] = nodes[pins[node]]
     return ic
 
 

@@ -132,7 +132,7 @@ def _trim_lines(deck, code, band, fine, vddp):
                      bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
     ic = {"vddp": vddp, "tie_hi": c.vdd, "tie_lo": 0.0, "xpulse.rl": 0.0, "xpulse.rlb": c.vdd, "rel": 0.0}
     ic.update({f"xpulse.{node}": value for node, value in replica.items()})
-    ic.update(bank_start(cells, "jw_pulse", "xpulse", replica, named, c.vdd))
+    ic.update(bank_start(cells, "jw_pulse", "xpulse", replica, named))
     return deck.common(f"SCLK trim, code {code}, band {band}, fine {fine}") + [
         # the replica's supply at the corner's settled level; the pulse block alone draws too little
         # from a header to set it

@@ -35,11 +35,11 @@ def test_only_switched_off_bits_start_held(cells):
     nodes = {"p0": 0.68, "n0": 0.0}
     codes = {f"b{k}": 0 for k in range(5)} | {f"f{k}": 0 for k in range(11)}
     codes["b3"] = codes["f10"] = 1
-    ic = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes, 0.7)
+    ic = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes)
     assert "xcore.xring.xb0p.m3" not in ic and "xcore.xring.xf0p.m10" not in ic
-    assert ic["xcore.xring.xb0p.m4"] == pytest.approx(0.7)
-    assert ic["xcore.xring.xf0n.m0"] == pytest.approx(0.7)
-    assert ic["xcore.xring.xf0n.m9"] == pytest.approx(0.7)
+    assert ic["xcore.xring.xb0p.m4"] == pytest.approx(0.68)
+    assert ic["xcore.xring.xf0p.m0"] == pytest.approx(0.68)
+    assert ic["xcore.xring.xf0n.m9"] == pytest.approx(0.0)
     assert len([node for node in ic if node.startswith("xcore.xring.xb0n.")]) == 4
     assert not any(".xf1p." in node for node in ic)  # stage 1 is not in the given nodes
 
@@ -47,8 +47,9 @@ def test_only_switched_off_bits_start_held(cells):
 def test_replica_banks_start_held(cells):
     rest = deck.replica_rest(cells["jw_pulse"], 0.67)
     codes = {f"b{k}": 1 for k in range(5)} | {f"f{k}": 1 for k in range(11)}
-    ic = deck.bank_start(cells, "jw_pulse", "xpulse", rest, codes, 0.7)
-    assert ic["xpulse.xf0p.m0"] == pytest.approx(0.7)  # F0..F2 are tied off in the replica
+    ic = deck.bank_start(cells, "jw_pulse", "xpulse", rest, codes)
+    assert ic["xpulse.xf0p.m0"] == pytest.approx(0.67)  # F0..F2 are tied off in the replica
+    assert ic["xpulse.xf0n.m1"] == pytest.approx(0.0)
     assert not any(".xb" in node for node in ic)
 
 

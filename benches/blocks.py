@@ -11,8 +11,8 @@ from model.relock import relock_ns, relock_sweep
 
 from . import measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run,
-                   main, parallel)
+                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
+                   free_run, main, parallel)
 
 
 # ---- phase response and detector ----
@@ -658,6 +658,11 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
     for k in range(4):
         ic[f"xcore.rp{k}"] = vddr if k % 2 == 0 else 0.0
         ic[f"xcore.rn{k}"] = vddr - ic[f"xcore.rp{k}"]
+    # the off bits' mid nodes where a long standby leaves them; under uic they would start at 0 V
+    ring = {f"{side}{k}": ic[f"xcore.r{side}{k}"] for k in range(4) for side in "pn"}
+    codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
+                     bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
+    ic.update(bank_start(deck.cells(), "jw_ring", "xcore.xring", ring, codes))
     lines = (deck.common(f"standby and wake, band {band}, fine {fine}") + deck.reference(WAKE_REF_START)
              + deck.core(False, band, fine, 0, arm="arm")
              + [f"Varm armgen 0 {arm}", "xarm 0 vddd armgen arm INVx1_ASAP7_75t_SL",

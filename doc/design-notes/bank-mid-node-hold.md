@@ -64,16 +64,16 @@ the leaker on the node held the swing at 0 to 0.62 V from the first cycle, held 
 Tuning bench, schematic, `signoff sim -j 1 signoff/jewil.toml tuning --corner X` on the netlist of
 this note (leakers to the bank node):
 
-| Figure | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
-|---|---|---|---|---|
-| fastest code (band 0, fine 0) | 4.862 GHz | 4.321 GHz | 9.528 GHz | 8.443 GHz |
-| slowest code (band 31, fine 2047) | 1.112 GHz | 0.995 GHz | 2.859 GHz | 2.546 GHz |
-| worst band overlap (slower band) | 24.99 % (7) | 27.89 % (5) | 9.33 % (31) | 9.72 % (29) |
-| band at 3.0 / 4.0 GHz | 4 / 0 | 2 / 0 | 31 / 19 | 26 / 15 |
-| fine range in those bands | 36.6 / 48.7 % | 41.6 / 48.3 % | 11.5 / 15.5 % | 12.8 / 17.5 % |
-| fine LSB at 3.0 / 4.0 GHz | 149 / 196 ppm | 166 / 218 ppm | 53 / 70 ppm | 59 / 79 ppm |
-| least fine carry (ring deck) | 0.95 LSB | 0.97 LSB | 1.00 LSB | 0.99 LSB |
-| CPU time | 3.3 min | 4.1 min | 6.1 min | 6.7 min |
+| Figure | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
+|---|---|---|---|---|---|---|
+| fastest code (band 0, fine 0) | 6.872 GHz | 6.095 GHz | 4.862 GHz | 4.321 GHz | 9.528 GHz | 8.443 GHz |
+| slowest code (band 31, fine 2047) | 1.764 GHz | 1.574 GHz | 1.112 GHz | 0.995 GHz | 2.859 GHz | 2.546 GHz |
+| worst band overlap (slower band) | 14.91 % (17) | 16.50 % (14) | 24.99 % (7) | 27.89 % (5) | 9.33 % (31) | 9.72 % (29) |
+| band at 3.0 / 4.0 GHz | 14 / 6 | 10 / 4 | 4 / 0 | 2 / 0 | 31 / 19 | 26 / 15 |
+| fine range in those bands | 20.4 / 29.1 % | 23.9 / 32.2 % | 36.6 / 48.7 % | 41.6 / 48.3 % | 11.5 / 15.5 % | 12.8 / 17.5 % |
+| fine LSB at 3.0 / 4.0 GHz | 91 / 121 ppm | 102 / 135 ppm | 149 / 196 ppm | 166 / 218 ppm | 53 / 70 ppm | 59 / 79 ppm |
+| least fine carry (ring deck) | 1.00 LSB | 0.99 LSB | 0.95 LSB | 0.97 LSB | 1.00 LSB | 0.99 LSB |
+| CPU time | 3.5 min | 3.9 min | 3.3 min | 4.1 min | 6.1 min | 6.7 min |
 
 Every range, overlap and LSB limit is met with the first sizes, so no weaker leaker was needed. The
 leakers' junctions slow the ring by about 3 % at band 0 (ss, 100 C: 4.466 GHz with the leakers to
@@ -95,3 +95,7 @@ The first cycle also carries the hold's release (its first group of eight period
 before and +1256 ppm after), which is not a bank effect. Runs: `signoff sim -j 1` of a one-off
 script that calls the shared deck's null search (before) or free run (after) and `standby_wake`,
 schematic.
+
+At tt (band 6, fine 1024, against its own free run at 3.963 GHz, which itself drifted 262 ppm over
+its window) the wake after the change gave +639, -13 and -41 ppm over the three cycles, and +34,
++3, 0 and -6 ppm at 3, 5, 7 and 9 ns. The old netlist was not run at tt.

@@ -61,8 +61,9 @@ mid node's top at 0.95 V on the first cycles, 0.79 V at 4 ns and 0.73 V at 14 ns
 the leaker on the node held the swing at 0 to 0.62 V from the first cycle, held high or low.
 
 ## Results
-Tuning bench, schematic, `signoff sim -j 1 signoff/jewil.toml tuning --corner X` on the netlist of
-this note (leakers to the bank node):
+Tuning bench on the schematic, `signoff sim -j 1 signoff/jewil.toml tuning --corner X` on commit
+17bd777 (this note's netlist, with the SCLK trim in the pulse block). Each corner's run gives both
+temperatures.
 
 | Figure | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,13 @@ this note (leakers to the bank node):
 | fine range in those bands | 20.4 / 29.1 % | 23.9 / 32.2 % | 36.6 / 48.7 % | 41.6 / 48.3 % | 11.5 / 15.5 % | 12.8 / 17.5 % |
 | fine LSB at 3.0 / 4.0 GHz | 91 / 121 ppm | 102 / 135 ppm | 149 / 196 ppm | 166 / 218 ppm | 53 / 70 ppm | 59 / 79 ppm |
 | least fine carry (ring deck) | 1.00 LSB | 0.99 LSB | 0.95 LSB | 0.97 LSB | 1.00 LSB | 0.99 LSB |
-| CPU time | 3.5 min | 3.9 min | 3.3 min | 4.1 min | 6.1 min | 6.7 min |
+| drift to the other end of 0-100 C, fine 0 | -11.13 % | -11.19 % | -11.08 % | -11.15 % | -11.10 % | -11.14 % |
+| worst settling drift of a free run | 158 ppm | 192 ppm | 244 ppm | 299 ppm | 148 ppm | 191 ppm |
+| core minutes | 3.3 | 3.5 | 2.4 | 3.3 | 4.2 | 5.7 |
+
+Every figure but the CPU time equals that of the same banks on the earlier base without the trim
+(commit 3666187) to the digits shown, so the trim does not move the free-running ring. The drift is
+the worse of the bands at 3.0 and 4.0 GHz, cold against hot, and is tracked by band hops.
 
 Every range, overlap and LSB limit is met with the first sizes, so no weaker leaker was needed. The
 leakers' junctions slow the ring by about 3 % at band 0 (ss, 100 C: 4.466 GHz with the leakers to

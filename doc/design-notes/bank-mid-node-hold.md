@@ -106,3 +106,26 @@ schematic.
 At tt (band 6, fine 1024, against its own free run at 3.963 GHz, which itself drifted 262 ppm over
 its window) the wake after the change gave +639, -13 and -41 ppm over the three cycles, and +34,
 +3, 0 and -6 ppm at 3, 5, 7 and 9 ns. The old netlist was not run at tt.
+
+## Relock at ss with the held mid nodes
+
+The blocks bench at ss on commit 17bd777 (`signoff sim -j 1 signoff/jewil.toml blocks --corner ss`,
+schematic for the block runs, model for the relock) found the null at band 0, fine 348 (4.0001 GHz,
+LSB 215 ppm). Its standby and wake run starts the off mid nodes as above and is measured against the
+null's own free run.
+
+| Figure, ss | Before (blocks bench, commit ec8389e) | Held mid nodes (commit 17bd777) |
+|---|---|---|
+| wake error, cycles 1, 2, 3 | not printed | +691, +96, +83 ppm |
+| wake's first-edge error | not recorded here | 20.0 degrees (0.056 UI) |
+| unstable root seen from the wake (`prc_unstable_root_wake_deg`) | +164.0 degrees | 215.0 degrees |
+| roots inside the swept span (`relock_roots_in_span`) | the root above, inside | 0 |
+| relock, worst start (limit 40 ns) | 84 ns | 36 ns |
+| relock from beside the root (`relock_root_side_ns`) | not recorded here | 60 ns |
+| standby / running power | not recorded here | 0.670 / 0.518 mW |
+| core minutes | 30.9 | 41.7 |
+
+With the wake's error down to about a hundred ppm after the first cycle, the sweep finds no unstable
+root inside its span, and its worst start (-170 degrees) relocks in 36 ns. The first-edge error and
+the standby power are set by the hold, which still fights stage 0 (0.67 against 0.51 mW at ss in
+the blocks bench of commit 03c10a1, 20 degrees first-edge error).

@@ -12,8 +12,8 @@ from model.settle import DEC_TRK, SHIFT_TRK
 
 from . import measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bits, find_null, free_run,
-                   main, parallel)
+                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
+                   free_run, main, parallel)
 
 
 # ---- phase response and detector ----
@@ -348,7 +348,7 @@ def _sampler_lines(deck, title, band, fine, vddr, clocks):
         "xq 0 vddd q q_logic INVx1_ASAP7_75t_SL",
         "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL", "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
     for node in ("xap", "xan", "xbp", "xbn"):  # each stage output loaded as a ring node
-        lines += [f"xc_{node} {node} 0 {band_bits} jw_cband", f"xf_{node} {node} 0 0 0 0 {fine_bits} jw_cfine"]
+        lines += [f"xc_{node} vdd 0 {node} {band_bits} jw_cband", f"xf_{node} vdd 0 {node} 0 0 0 {fine_bits} jw_cfine"]
     for pair in (("xap", "xan"), ("xbp", "xbn")):
         lines += BUFFER_LOAD.format(p=pair[0], n=pair[1]).replace("VSS", "0").replace("VDD", "vdd").split("\n")
     for node in ("xbp", "xbn"):  # the next stage's drivers
@@ -615,6 +615,24 @@ def frequency_course(falls, release, f_settled, group=WAKE_GROUP):
     return course
 
 
+def cycle_errors(falls, release, f_settled, t_ref=T_REF, cycles=3, min_periods=WAKE_GROUP):
+    """The mean frequency against f_settled over each of the first `cycles` reference cycles after
+    the release, in ppm: whole periods between the first and last stage-0 fall inside each cycle.
+    The last cycle may end early with the run."""
+    falls = _finite("stage 0 falls", falls)
+    if not f_settled > 0 or not t_ref > 0:
+        raise ValueError(f"settled frequency {f_settled} or reference period {t_ref} is not positive")
+    errors = []
+    for k in range(cycles):
+        inside = falls[(falls > release + k * t_ref) & (falls <= release + (k + 1) * t_ref)]
+        if len(inside) < min_periods + 1:
+            raise ValueError(f"{len(inside)} stage 0 falls in reference cycle {k + 1} after the release, "
+                             f"needs {min_periods + 1}")
+        periods = len(inside) - 1
+        errors.append(float((periods / (inside[-1] - inside[0]) / f_settled - 1) * 1e6))
+    return errors
+
+
 def shortest_pulse(t, v, level, start):
     """The shortest high or low time of a clock after `start`, in s."""
     rise = measure.edges(t, v, level, rising=True)
@@ -641,6 +659,11 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
     for k in range(4):
         ic[f"xcore.rp{k}"] = vddr if k % 2 == 0 else 0.0
         ic[f"xcore.rn{k}"] = vddr - ic[f"xcore.rp{k}"]
+    # the off bits' mid nodes where a long standby leaves them; under uic they would start at 0 V
+    ring = {f"{side}{k}": ic[f"xcore.r{side}{k}"] for k in range(4) for side in "pn"}
+    codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
+                     bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
+    ic.update(bank_start(deck.cells(), "jw_ring", "xcore.xring", ring, codes))
     lines = (deck.common(f"standby and wake, band {band}, fine {fine}") + deck.reference(WAKE_REF_START)
              + deck.core(False, band, fine, 0, arm="arm")
              + [f"Varm armgen 0 {arm}", "xarm 0 vddd armgen arm INVx1_ASAP7_75t_SL",
@@ -661,6 +684,7 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
         t_out = 1 / f_settled
         phase = wake_phase(release, d1, falls, t_out)
         course = frequency_course(falls, release, f_settled)
+        by_cycle = cycle_errors(falls, release, f_settled)
         held = (t > WAKE_ARM - T_REF) & (t < WAKE_ARM)
         standby = measure.power_mw(t, w["i(vdd)"], c.vdd, WAKE_ARM - T_REF, WAKE_ARM)
         running = measure.power_mw(t, w["i(vdd)"], c.vdd, t[-1] - T_REF, t[-1])
@@ -673,7 +697,8 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
             "vddr_standby_v": float(np.mean(w["v(xcore.vddr)"][held])),
             "vddr_after_release_v": float(np.mean(w["v(xcore.vddr)"][first_after])),
             "vddr_running_v": float(np.mean(w["v(xcore.vddr)"][t > t[-1] - T_REF])),
-            "shortest_pulse_ps": pulse * 1e12, "freq_error_ppm": course}
+            "shortest_pulse_ps": pulse * 1e12, "freq_error_ppm": course,
+            **{f"freq_error_ppm_cycle{k + 1}": error for k, error in enumerate(by_cycle)}}
 
 
 # ---- all block runs at this corner, and the model fitted from them ----

@@ -348,3 +348,57 @@ Figures below come from the blocks and loop benches run one corner at a time on 
      - The residual run and its null use the same step, and a retried run reruns both
      - blocks: ``residual_tstep_ps``, ``null_tstep_ps``; ``tests/unit/test_residual.py``
      - 3/3 ps at tt and ss, 4/3 and 4/3 ps at ff (residual runs); unit tests of the rerun pass
+
+The closed loop at tt
+---------------------
+
+The whole settling run on transistors would take the model's 1466 reference cycles at about a CPU
+minute a cycle, a day of one core, so it has not been run. What was run is its first 48 reference
+cycles (``make loop-closed``, commit fff7275 with the loop bench's closed form, schematic at tt,
+45.6 CPU minutes): jw_track through d_cosim in the whole core, from the settling run's start (fine
+at the null 1098 + 8, trim 128, stage 0 90 degrees late of d1), with the settling run's schedule
+(the offset loop's seven-step search, then both loops).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Skip period
+     - Class I decisions late
+     - Trim after the period (transistors)
+     - Trim after the period (model)
+   * - 1
+     - 2 of 7
+     - 64
+     - 192
+   * - 2
+     - 6 of 6
+     - 96
+     - 160
+   * - 3
+     - 6 of 6
+     - 112
+     - 144
+   * - 4
+     - 6 of 6
+     - 120
+     - 136
+   * - 5
+     - 6 of 6
+     - 124
+     - 140
+   * - 6
+     - 2 of 6
+     - (search goes on)
+     - 138
+
+The model column is the settling run (``model.settle.settle``, seed 1) fitted to the block figures of
+the CI run of commit 6470a64 at tt. On transistors the search did what the logic should: one step a
+skip period at the skipped window's edge, halving from 64, the decision taken in the skipped window
+left unused, class S decisions (5, all late) left to the tracking loop, and fine held at the preset
+while the search runs. Its first step went the other way from the model's, because at code 128 the
+ring sat on the early side of the class I balance on transistors and 0.75 ps on the late side in the
+model. The search then closed on 124 to 126 against the model's 138, so the model places the class
+I balance at the preset's drift about 0.9 ps later than the transistors do (13 trim steps of
+0.07 ps). This is a model error at the preset's drift, within the trim's walk that the tracking
+gear follows (about 60 codes at tt), and the settling run judges lock after that walk. Whether the
+whole loop on transistors meets the lock rule is not known from this run.

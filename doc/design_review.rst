@@ -354,7 +354,7 @@ The closed loop at tt
 
 The whole settling run on transistors would take the model's 1466 reference cycles at about a CPU
 minute a cycle, a day of one core, so it has not been run. What was run is its first 48 reference
-cycles (``make loop-closed``, commit fff7275 with the loop bench's closed form, schematic at tt,
+cycles (``make loop-closed`` on commit afe174a, schematic at tt,
 45.6 CPU minutes): jw_track through d_cosim in the whole core, from the settling run's start (fine
 at the null 1098 + 8, trim 128, stage 0 90 degrees late of d1), with the settling run's schedule
 (the offset loop's seven-step search, then both loops).

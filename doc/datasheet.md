@@ -28,8 +28,10 @@ and sorts the sampler's decisions into two classes. A decision taken after a ski
 has seen two reference cycles of free drift, every other one (class I) one cycle. The offset loop
 moves the trim once a skip period by the sign of that period's class I decisions, after a binary
 search, and the tracking loop moves the fine code on class S decisions, by 1 LSB a decision in the
-acquisition gear and by 1/64 LSB a group of four in the tracking gear. The codes and INJEN leave the
-logic on clk_ref's falling edge, 2 ns after the injection window.
+acquisition gear (48 decisions from start-up) and by 1/8 LSB a decision in the tracking gear. The
+tracking gear must follow the trim while it walks back from its search, which it made at the
+start-up code's drift, so it is not made finer. The codes and INJEN leave the logic on clk_ref's
+falling edge, 2 ns after the injection window.
 
 The trim is a background calibration that the loop runs by itself. No code is set by hand or chosen
 from a simulation result, and the static phase error's limit must hold after the tracking loop has

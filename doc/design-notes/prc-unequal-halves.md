@@ -41,8 +41,9 @@ given in degrees from the stable one, from the fit and then from the table (line
 | tt | 32 | 40 | +0.067 | 0.393 | 0.062 | 162.4 / 158.7 | 0.912 | 8.2 |
 | tt | 52 | 46 | -0.013 | 0.387 | 0.063 | 152.2 / 148.2 | 0.948 | 7.1 |
 | tt | 60 | 46 | +0.019 | 0.276 | 0.068 | 159.6 / 154.1 | 0.944 | 15.2 |
+| tt | 68 | 44 | +0.040 | 0.219 | 0.070 | 163.7 / 162.4 | 0.942 | 10.4 |
 
-The 32/32 row is the unchanged run of the earlier note (commit 0b3d6fd). The 60/46 run stopped with
+The 32/32 row is the unchanged run of the earlier note (commit 0b3d6fd). The 60/46 and 68/44 runs stopped with
 "timestep too small" and ran again at 2 ps.
 
 ## What the halves do
@@ -56,7 +57,8 @@ combination of the two (about 57 UP and 46 DN fins) would meet both targets at t
 It does not hold at that size. With the DN half at 46 fins the kick is gone (52/46, -0.013), but the
 root sits at 152 degrees, 19 degrees short of the linear estimate, and the second harmonic has grown
 to 0.39 of the first. Eight more UP fins there (60/46) buy only 7 degrees of root and cost 0.032 of
-kick, about 230 degrees per unit, so the UP half has turned into one more knob of the known kind.
+kick, about 230 degrees per unit, so the UP half has turned into one more knob of the known kind. A larger step the same way (68/44)
+gives a kick of 0.040 with the root still at 164 degrees.
 The tables show why: with a strong DN half the response turns negative from 0.5 UI on and stays
 there to about 0.85 UI (52/46: -0.02 to -0.08 UI), where with 32/32 it stayed near zero. The even
 part that the DN half removes from the constant comes back as second harmonic at the stable point.

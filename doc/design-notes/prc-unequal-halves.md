@@ -57,11 +57,12 @@ combination of the two (about 57 UP and 46 DN fins) would meet both targets at t
 It does not hold at that size. With the DN half at 46 fins the kick is gone (52/46, -0.013), but the
 root sits at 152 degrees, 19 degrees short of the linear estimate, and the second harmonic has grown
 to 0.39 of the first. Eight more UP fins there (60/46) buy only 7 degrees of root and cost 0.032 of
-kick, about 230 degrees per unit, so the UP half has turned into one more knob of the known kind. A larger step the same way (68/44)
-gives a kick of 0.040 with the root still at 164 degrees.
-The tables show why: with a strong DN half the response turns negative from 0.5 UI on and stays
-there to about 0.85 UI (52/46: -0.02 to -0.08 UI), where with 32/32 it stayed near zero. The even
-part that the DN half removes from the constant comes back as second harmonic at the stable point.
+kick, about 230 degrees per unit, so the UP half has turned into one more knob of the known kind. A
+larger step the same way (68/44) gives a kick of 0.040 with the root still at 164 degrees. The tables
+show why: with a strong DN half the response turns negative from 0.5 UI on and stays there to about
+0.85 UI (52/46: -0.02 to -0.08 UI), where with the UP half the stronger one (40/32) it stays within
+-0.04 to +0.05 UI. The even part that the DN half removes from the constant comes back as second
+harmonic at the stable point.
 
 ## Result
 

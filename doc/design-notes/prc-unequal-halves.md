@@ -75,3 +75,66 @@ the second harmonic.
 
 Knobs not run here: a different split of the window about d1 (the UP half ending later), a second,
 later and weaker holding pulse, and a common-mode-neutral injector arrangement.
+
+## Third attempt: the window's split and common-mode-neutral injectors
+
+Here we tried two changes of another kind than the injectors' sizes: a later end of the UP half (the
+split about d1 moves, so the window's centre moves later and the halves overlap), and
+common-mode-neutral injectors (each rail pair drives its node through a transmission gate, so a
+half's pull-up and pull-down on the two nodes match through the whole swing). Both were also run
+together with the stronger injectors of the earlier runs.
+
+The runs use the same private configuration as above, on commit 748c895 with only the hand copies
+named in the table swapped in, at tt band 6 fine 1098 and 3 ps unless noted. The halves' conduction
+times were read from the same runs' waveforms (the injectors conduct while both of a half's rails
+are past mid-swing, median over the windows). In the unchanged cell UP conducts from -13.5 to
++22.1 ps after d1 and DN from +19.6 to +56.2 ps, the same as in the earlier note.
+
+UP's end is moved by the D1B input of UP's NAND3 (Nuap2) and the D1 input of UPB's NOR3 (Nvan2),
+both 3 fins in the cell. At 2 fins UP ends 4.5 ps later, at 1 fin 12.5 ps later. DN is not moved.
+
+| Run | jw_inj | UP end | Kick ratio | h2 ratio | h1 (UI) | Stable root (UI) | Unstable from stable | beta | Core min |
+|---|---|---|---|---|---|---|---|---|---|
+| R1 | gates: P 24, N 20, followers N 20, P 24 | d1 + 22.1 ps | +0.125 | 0.368 | 0.108 | 0.062 | 187.3 / 187.6 | 0.885 | 7.4 |
+| R2 | 32/32 | d1 + 34.8 ps | +0.146 | 0.401 | 0.119 | 0.096 | 233.1 / 219.9 | 0.891 | 7.1 |
+| C2 | 52/46 | d1 + 26.6 ps | +0.028 | 0.287 | 0.141 | 0.073 | 161.1 / 157.3 | 0.948 | 6.8 |
+| C1 | 52/46 | d1 + 34.6 ps | +0.107 | 0.306 | 0.149 | 0.107 | 224.4 / 227.6 | 0.929 | 9.5 |
+| D2 | gates: P 39, N 32, followers N 32, P 39 | d1 + 22.4 ps | -0.018 | 0.418 | 0.130 | 0.059 | 149.7 / 146.0 | 0.935 | 10.6 |
+| D3 | as D2 | d1 + 25.9 ps | +0.005 | 0.359 | 0.135 | 0.065 | 154.6 / 150.4 | 0.938 | 7.6 |
+
+"gates" means the transmission-gate cell: the four injectors of the cell plus a follower beside each
+(an NMOS from the UP rail to OUTP gated by UP, a PMOS from OUTN to the UPB rail gated by UPB, and the
+same for the DN half), so a node is pulled up by a PMOS and an NMOS and pulled down by an NMOS and a
+PMOS. The unstable root is given in degrees from the stable one, from the fit and then from the table.
+C1 stopped with "timestep too small" and ran again at 2 ps, D2 likewise.
+
+### What the changes do
+
+The common-mode-neutral cell is a knob of the known kind. R1 drives less than the cell (h1 0.108 UI
+against 0.125) and, against the earlier run at a similar drive (24 N and 29 P fins, h1 0.104, kick
+0.171, root 200.9 degrees), takes 0.046 off the kick and 14 degrees off the root, about 300 degrees
+per unit. At the larger size (D2) the kick is gone (-0.018) and the root sits at 150 degrees, where the
+40 N and 49 P fin run put it at 158 degrees for a kick of 0.024. The second harmonic grows to 0.42.
+
+A later end of the UP half is a root-only knob at equal size, like the UP half's size but stronger.
+With the cell's 32-fin injectors (R2) a 12.7 ps later end moves the root 43 degrees later (fit, 31 from
+the table) for 0.014 of kick. It also moves the stable root 0.034 UI later, which the sampler's balance
+would have to follow. Once the injectors are strong enough to take the kick out, it is one more knob of
+the known kind. At 52/46, 4.5 ps later costs 0.041 of kick for 9 degrees (C2), and 12.5 ps costs 0.120
+for 72 degrees (C1). With the transmission gates, 3.5 ps costs 0.023 for 5 degrees (D3). Between C2
+and C1 the ratio rises to about 800 degrees a unit, but interpolating there puts the root at 180
+degrees with a kick of about 0.05, twice its limit.
+
+With the halves overlapping by 15 ps, the UP and DN injectors of OUTP (and of OUTN) conduct between
+their rails at once for that time every reference cycle. The transmission gates add 44 (R1) or 71 (D2)
+fins of drain to every ring node, on top of the cell's 96, since the same cell sits on every stage.
+
+### Result of the third attempt
+
+No run meets the kick ratio (below 0.026) and the unstable root (within 3 degrees of 180) together at
+tt. The nearest are D3 (kick 0.005, root 155 degrees) and C2 (kick 0.028, root 161 degrees). No change
+is kept in jw_inj or jw_pulse, and ss and ff were not run. Across the three attempts every knob that
+takes the kick below its limit leaves the root 20 to 35 degrees short of 180 at tt, and the knobs that
+move the root alone (the UP half's size and end) do so only while the kick is large. The second,
+later holding pulse was not run, because it needs a new rail pair from jw_pulse to jw_inj and so new
+ports on both cells and on the core.

@@ -126,8 +126,8 @@ and C1 the ratio rises to about 800 degrees a unit, but interpolating there puts
 degrees with a kick of about 0.05, twice its limit.
 
 With the halves overlapping by 15 ps, the UP and DN injectors of OUTP (and of OUTN) conduct between
-their rails at once for that time every reference cycle. The transmission gates add 44 (R1) or 71 (D2)
-fins of drain to every ring node, on top of the cell's 96, since the same cell sits on every stage.
+their rails at once for that time every reference cycle. Since the same cell sits on every stage, the injectors'
+drains load every ring node: 96 fins in the cell, 130 at 52/46, 120 with R1's gates and 174 with D2's.
 
 ### Result of the third attempt
 

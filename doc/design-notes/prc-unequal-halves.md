@@ -101,12 +101,14 @@ both 3 fins in the cell. At 2 fins UP ends 4.5 ps later, at 1 fin 12.5 ps later.
 | C1 | 52/46 | d1 + 34.6 ps | +0.107 | 0.306 | 0.149 | 0.107 | 224.4 / 227.6 | 0.929 | 9.5 |
 | D2 | gates: P 39, N 32, followers N 32, P 39 | d1 + 22.4 ps | -0.018 | 0.418 | 0.130 | 0.059 | 149.7 / 146.0 | 0.935 | 10.6 |
 | D3 | as D2 | d1 + 25.9 ps | +0.005 | 0.359 | 0.135 | 0.065 | 154.6 / 150.4 | 0.938 | 7.6 |
+| E1 | as D2 | d1 + 24.7 ps | -0.007 | 0.390 | 0.134 | 0.062 | 151.7 / 147.2 | 0.941 | 7.4 |
 
 "gates" means the transmission-gate cell: the four injectors of the cell plus a follower beside each
 (an NMOS from the UP rail to OUTP gated by UP, a PMOS from OUTN to the UPB rail gated by UPB, and the
 same for the DN half), so a node is pulled up by a PMOS and an NMOS and pulled down by an NMOS and a
 PMOS. The unstable root is given in degrees from the stable one, from the fit and then from the table.
-C1 stopped with "timestep too small" and ran again at 2 ps, D2 likewise.
+C1 stopped with "timestep too small" and ran again at 2 ps, D2 likewise. In E1, Nuap2 and Nvan2 are 3 fins at 2x L. A run of D2's cell with UP
+ending 12.5 ps later (1-fin inputs) was stopped unfinished after 10 minutes, for lack of time.
 
 ### What the changes do
 
@@ -121,7 +123,8 @@ With the cell's 32-fin injectors (R2) a 12.7 ps later end moves the root 43 degr
 the table) for 0.014 of kick. It also moves the stable root 0.034 UI later, which the sampler's balance
 would have to follow. Once the injectors are strong enough to take the kick out, it is one more knob of
 the known kind. At 52/46, 4.5 ps later costs 0.041 of kick for 9 degrees (C2), and 12.5 ps costs 0.120
-for 72 degrees (C1). With the transmission gates, 3.5 ps costs 0.023 for 5 degrees (D3). Between C2
+for 72 degrees (C1). With the transmission gates, 2.3 ps costs 0.011 for 2 degrees (E1) and 3.5 ps costs 0.023 for 5
+degrees (D3). Between C2
 and C1 the ratio rises to about 800 degrees a unit, but interpolating there puts the root at 180
 degrees with a kick of about 0.05, twice its limit.
 

@@ -67,67 +67,70 @@ Xt1n VDD VSS R1N D1 jw_tap
 Xt2p VDD VSS R2P D2 jw_tap
 Xt2n VDD VSS R2N D2B jw_tap
 * phase-buffer dummies: each ring pair also drives a jw_buf's cross-coupled first stage, whose
-* outputs drive about 16 fins in the real cell (here one 8+8-fin inverter each)
+* outputs drive about 16 fins in the real cell. Here each drives the gates of 9+9 fins with their
+* drains on the rails, because an inverter's output with only its wire load rings under trap at ff
+* and stops it. Without the inverter's Miller charge a gate takes 1/7 to 1/5 less charge, hence 9 for 8.
 NznSp ZSP  SHP  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 NzpSp ZSP  SHP  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 NzkpSp ZSN ZSP VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 NzknSp ZSN ZSP VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-NzlnSp ZLSP ZSP VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-NzlpSp ZLSP ZSP VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+NzlnSp VSS ZSP VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+NzlpSp VDD ZSP VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 NznSn ZSN  SHN  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 NzpSn ZSN  SHN  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 NzkpSn ZSP ZSN VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 NzknSn ZSP ZSN VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-NzlnSn ZLSN ZSN VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-NzlpSn ZLSN ZSN VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+NzlnSn VSS ZSN VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+NzlpSn VDD ZSN VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn0p Z0P  R0P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's Nn1p: 3+3 fins on the node
 Nzp0p Z0P  R0P  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's Np1p
 Nzkp0p Z0N Z0P VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ as jw_buf's keepers, 1 fin
 Nzkn0p Z0N Z0P VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln0p ZL0P Z0P VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ 8+8 fins: the ~16 fins jw_buf's first stage drives
-Nzlp0p ZL0P Z0P VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln0p VSS Z0P VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ 9+9 gates: the ~16 fins jw_buf's first stage drives
+Nzlp0p VDD Z0P VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn0n Z0N  R0N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzp0n Z0N  R0N  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzkp0n Z0P Z0N VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 Nzkn0n Z0P Z0N VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln0n ZL0N Z0N VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-Nzlp0n ZL0N Z0N VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln0n VSS Z0N VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+Nzlp0n VDD Z0N VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn1p Z1P  R1P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzp1p Z1P  R1P  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzkp1p Z1N Z1P VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 Nzkn1p Z1N Z1P VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln1p ZL1P Z1P VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-Nzlp1p ZL1P Z1P VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln1p VSS Z1P VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+Nzlp1p VDD Z1P VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn1n Z1N  R1N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzp1n Z1N  R1N  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzkp1n Z1P Z1N VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 Nzkn1n Z1P Z1N VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln1n ZL1N Z1N VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-Nzlp1n ZL1N Z1N VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln1n VSS Z1N VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+Nzlp1n VDD Z1N VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn2p Z2P  R2P  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzp2p Z2P  R2P  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzkp2p Z2N Z2P VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 Nzkn2p Z2N Z2P VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln2p ZL2P Z2P VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-Nzlp2p ZL2P Z2P VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln2p VSS Z2P VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+Nzlp2p VDD Z2P VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 Nzn2n Z2N  R2N  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzp2n Z2N  R2N  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ as jw_buf's first stage
 Nzkp2n Z2P Z2N VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
 Nzkn2n Z2P Z2N VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0 $ keeper
-Nzln2n ZL2N Z2N VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
-Nzlp2n ZL2N Z2N VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0 $ INB's load
+Nzln2n VSS Z2N VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
+Nzlp2n VDD Z2N VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0 $ INB's load
 * --- the next stage's input on the last pair, as every ring node drives one
 Nxn2p X2P  R2P  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
 Nxp2p X2P  R2P  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
 Nxn2n X2N  R2N  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
 Nxp2n X2N  R2N  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
-* --- tap-load dummies (an inverter, 6 + 6 fins, on its own output): every tap drives ~24-26 fins
-Nyn0  YD0  D0   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
-Nyp0  YD0  D0   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
-Nyn2  YD2  D2   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
-Nyp2  YD2  D2   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
-Nyn2b YD2B D2B  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ load only
-Nyp2b YD2B D2B  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ load only
+* --- tap-load dummies (the gates of 7 + 7 fins, drains on the rails as above, for an inverter of
+* 6 + 6): every tap drives ~24-26 fins
+Nyn0 VSS D0 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyp0 VDD D0 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyn2 VSS D2 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyp2 VDD D2 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyn2b VSS D2B VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyp2b VDD D2B VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 * --- enable
 Nenn  ENB  EN   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ static
 Nenp  ENB  EN   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ static
@@ -344,8 +347,6 @@ Nrop  REL  RLD  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nron
 Cw_rb RB VSS {0.15f*wire*cscale}
 Cw_zsp ZSP VSS {0.15f*wire*cscale}
 Cw_zsn ZSN VSS {0.15f*wire*cscale}
-Cw_zlsp ZLSP VSS {0.15f*wire*cscale}
-Cw_zlsn ZLSN VSS {0.15f*wire*cscale}
 Cw_rx RX VSS {0.15f*wire*cscale}
 Cw_rt RT VSS {0.15f*wire*cscale}
 Cw_enb ENB VSS {0.15f*wire*cscale}
@@ -367,9 +368,6 @@ Cw_sx2 SX2 VSS {0.15f*wire*cscale}
 Cw_sy SY VSS {0.15f*wire*cscale}
 Cw_x2p X2P VSS {0.15f*wire*cscale}
 Cw_x2n X2N VSS {0.15f*wire*cscale}
-Cw_yd0 YD0 VSS {0.15f*wire*cscale}
-Cw_yd2 YD2 VSS {0.15f*wire*cscale}
-Cw_yd2b YD2B VSS {0.15f*wire*cscale}
 Cw_rl RL VSS {0.15f*wire*cscale}
 Cw_rl1 RL1 VSS {0.15f*wire*cscale}
 Cw_rl2 RL2 VSS {0.15f*wire*cscale}
@@ -387,12 +385,6 @@ Cw_z1p Z1P VSS {0.15f*wire*cscale}
 Cw_z1n Z1N VSS {0.15f*wire*cscale}
 Cw_z2p Z2P VSS {0.15f*wire*cscale}
 Cw_z2n Z2N VSS {0.15f*wire*cscale}
-Cw_zl0p ZL0P VSS {0.15f*wire*cscale}
-Cw_zl0n ZL0N VSS {0.15f*wire*cscale}
-Cw_zl1p ZL1P VSS {0.15f*wire*cscale}
-Cw_zl1n ZL1N VSS {0.15f*wire*cscale}
-Cw_zl2p ZL2P VSS {0.15f*wire*cscale}
-Cw_zl2n ZL2N VSS {0.15f*wire*cscale}
 Cw_uxa UXA VSS {0.15f*wire*cscale}
 Cw_uxb UXB VSS {0.15f*wire*cscale}
 Cw_vxa VXA VSS {0.15f*wire*cscale}

@@ -10,6 +10,8 @@
 * sits within about 1.5 ps of CLK's 50 % crossing. They also keep the comparator's kickback off the
 * taps.
 * CLK load: tail 3 fins + four 1-fin precharge gates. INP, INN load: one 3+3-fin inverter each.
+* After a decision the losing X node is held at VDD by a keeper, so it never floats into TAIL when
+* its input rises, which stopped trap at ff.
 *.pininfo VDD:B VSS:B CLK:I INP:I INN:I Q:O
 .subckt jw_sampler VDD VSS CLK INP INN Q
 * input buffers (non-inverting): INP -> BP -> AP, INN -> BN -> AN
@@ -35,6 +37,8 @@ Nrol  OL   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ precharge: 1 fin r
 Nror  OR   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nrol
 Nrxp  XP   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ precharge of XP: no memory of the last decision
 Nrxn  XN   CLK VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nrxp
+Nkxp  XP   OR  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ keeper: 1 fin, on only once OR falls, holds the losing XP at VDD
+Nkxn  XN   OL  VDD  VDD pmos_slvt l=20n nfin=1 delvtrand=0  $ matched to Nkxp
 * output inverters: OL and OR see equal loads whatever the latch holds (no hysteresis)
 Nsln  SL   OL  VSS  VSS nmos_slvt l=20n nfin=1 delvtrand=0  $ 1 fin: only resets SL while CLK is low
 Nslp  SL   OL  VDD  VDD pmos_slvt l=20n nfin=3 delvtrand=0  $ 3 fins: SL rises fast and trips early as OL falls
@@ -49,9 +53,10 @@ Nbn1  QB   SL  VSS  VSS nmos_slvt l=20n nfin=2 delvtrand=0  $ mirror of the Q ga
 Nbn2  QB   Q   VSS  VSS nmos_slvt l=20n nfin=2 delvtrand=0  $ holds QB low
 Nbp1  QBM  Q   VDD  VDD pmos_slvt l=20n nfin=4 delvtrand=0  $ matched to Nqp1
 Nbp2  QB   SL  QBM  VDD pmos_slvt l=20n nfin=4 delvtrand=0  $ matched to Nqp2
-* dummy on QB equal to the logic's kit inverter on Q, so both latch edges are alike
-Ndqn  QBD  QB  VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ dummy: gate load as INVx1 (3 fins)
-Ndqp  QBD  QB  VDD  VDD pmos_slvt l=20n nfin=3 delvtrand=0  $ dummy: gate load as INVx1 (3 fins)
+* dummy on QB equal to the logic's kit inverter on Q, so both latch edges are alike; drains on the
+* rails, because an output node with only its wire load rings under trap at ff
+Ndqn  VSS  QB  VSS  VSS nmos_slvt l=20n nfin=3 delvtrand=0  $ dummy: gate load as INVx1 (3 fins)
+Ndqp  VDD  QB  VDD  VDD pmos_slvt l=20n nfin=3 delvtrand=0  $ dummy: gate load as INVx1 (3 fins)
 * wire loads on every net the block owns
 Cw_bp   BP   VSS {0.15f*wire*cscale}
 Cw_bn   BN   VSS {0.15f*wire*cscale}
@@ -67,6 +72,5 @@ Cw_rl   RL   VSS {0.15f*wire*cscale}
 Cw_qm   QM   VSS {0.15f*wire*cscale}
 Cw_qbm  QBM  VSS {0.15f*wire*cscale}
 Cw_qb   QB   VSS {0.15f*wire*cscale}
-Cw_qbd  QBD  VSS {0.15f*wire*cscale}
 Cw_q    Q    VSS {0.15f*wire*cscale}
 .ends jw_sampler

@@ -54,13 +54,14 @@ xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DN
 + RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
 {loads}
-Nldn DV TP0 VSS VSS nmos_slvt l=20n nfin=12 delvtrand=0
-Nldp DV TP0 VDD VDD pmos_slvt l=20n nfin=12 delvtrand=0
-Cdv DV VSS {{0.15f*wire*cscale}}
+Nldn VSS TP0 VSS VSS nmos_slvt l=20n nfin=14 delvtrand=0
+Nldp VDD TP0 VDD VDD pmos_slvt l=20n nfin=14 delvtrand=0
 .ends jw_detector_core"""
 
 # Every node made here carries a wire load too: an unloaded dummy output stopped trap with "timestep
-# too small" (tt, 3 ps) within the first ns.
+# too small" (tt, 3 ps) within the first ns. The last load has no output node at all (gates of 9 fins
+# for an inverter of 8, drains on the rails), because an output with only its wire load rings under
+# trap at ff and stopped it at 3 ps.
 BUFFER_LOAD = """Nbn_{p} B_{p} {p} VSS VSS nmos_slvt l=20n nfin=3 delvtrand=0
 Nbp_{p} B_{p} {p} VDD VDD pmos_slvt l=20n nfin=3 delvtrand=0
 Nbn_{n} B_{n} {n} VSS VSS nmos_slvt l=20n nfin=3 delvtrand=0
@@ -69,14 +70,12 @@ Nbkp_{p} B_{n} B_{p} VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0
 Nbkn_{p} B_{n} B_{p} VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0
 Nbkp_{n} B_{p} B_{n} VDD VDD pmos_slvt l=20n nfin=1 delvtrand=0
 Nbkn_{n} B_{p} B_{n} VSS VSS nmos_slvt l=20n nfin=1 delvtrand=0
-Nbln_{p} BL_{p} B_{p} VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0
-Nblp_{p} BL_{p} B_{p} VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0
-Nbln_{n} BL_{n} B_{n} VSS VSS nmos_slvt l=20n nfin=8 delvtrand=0
-Nblp_{n} BL_{n} B_{n} VDD VDD pmos_slvt l=20n nfin=8 delvtrand=0
+Nbln_{p} VSS B_{p} VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0
+Nblp_{p} VDD B_{p} VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0
+Nbln_{n} VSS B_{n} VSS VSS nmos_slvt l=20n nfin=9 delvtrand=0
+Nblp_{n} VDD B_{n} VDD VDD pmos_slvt l=20n nfin=9 delvtrand=0
 Cb_{p} B_{p} VSS {{0.15f*wire*cscale}}
-Cb_{n} B_{n} VSS {{0.15f*wire*cscale}}
-Cbl_{p} BL_{p} VSS {{0.15f*wire*cscale}}
-Cbl_{n} BL_{n} VSS {{0.15f*wire*cscale}}"""
+Cb_{n} B_{n} VSS {{0.15f*wire*cscale}}"""
 
 RING_PAIRS = [("RP0", "RN0"), ("RP1", "RN1"), ("RP2", "RN2"), ("RP3", "RN3")]
 PRC_VECTORS = ["v(xcore.xpulse.d0)", f"v({D1_NODE})", "v(xcore.rp0)", "v(xcore.vddr)", "v(xcore.vddp)",

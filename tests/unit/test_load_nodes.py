@@ -72,8 +72,9 @@ def test_bench_loads_have_no_output_that_drives_nothing(text):
     assert load_only_nets(lines, ports) == []
 
 
-def test_every_corner_runs_at_one_step():
-    assert deck.TSTEPS["ff"] == deck.TSTEPS["tt"] == deck.TSTEPS["ss"] == pytest.approx(3e-12)
+def test_steps_by_corner():
+    assert deck.TSTEPS["tt"] == deck.TSTEPS["ss"] == pytest.approx(3e-12)
+    assert deck.TSTEPS["ff"] == pytest.approx(2e-12)
 
 
 def test_a_corner_with_no_step_fails(tmp_path):

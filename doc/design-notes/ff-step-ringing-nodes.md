@@ -1,0 +1,117 @@
+# ff step: keepers in jw_sampler and dummy loads with no output node
+
+Two kinds of node rang under trap at ff and stopped it with "timestep too small": the sampler's
+losing X node and the outputs of dummy inverters that drive only their wire load. Both are gone, as
+listed below. That was not enough for ff to run at the 3 ps step of tt and ss: in the blocks bench
+at ff, 8 runs still stopped at 3 ps on nodes of other blocks, and every one of them went through at
+2 ps. ff now runs at 2 ps, not 4/3 ps (bench figures at the end).
+
+| Node | Before | Now |
+|------|--------|-----|
+| jw_sampler, losing X node after a decision | floats near VDD with its input device and latch NMOS off | held at VDD by a 1-fin PMOS keeper gated by the other side's output (Nkxp by OR, Nkxn by OL) |
+| jw_sampler, QBD | output of a 3+3-fin dummy inverter, wire load only | gone: the dummy's drains sit on its rails, so only its gates load QB |
+| jw_pulse, ZLSP..ZL2N | outputs of 8+8-fin dummy inverters, wire load only | gone: gates of 9+9 fins, drains on the rails |
+| jw_pulse, YD0, YD2, YD2B | outputs of 6+6-fin dummy inverters, wire load only | gone: gates of 7+7 fins, drains on the rails |
+| blocks bench, BL_* (phase-buffer loads) | 8+8-fin dummy inverters | gates of 9+9 fins, drains on the rails |
+| blocks bench, DV (tap load in the detector deck) | 12+12-fin dummy inverter | gates of 14+14 fins, drains on the rails |
+
+The keeper turns on only once the other side's output has fallen, so it plays no part until the
+comparator has decided, and then it helps the regeneration on both sides alike. While CLK stays
+high it holds the losing X node at VDD against that side's input device when its input rises, a
+short static current of one PMOS fin to TAIL. Before, that node was dumped into TAIL in a fraction
+of a ps.
+
+A dummy inverter's input takes more charge than its gates alone, because its output swings against
+the gate-drain capacitance. We measured the charge drawn by a full input swing of 20 ps at tt and ff
+on a hand deck (kit SLVT devices, schematic). A 6+6-fin inverter drew 0.521 and 0.645 fC, its gates
+alone with the drains on the rails 0.426 and 0.539 fC, and to the input's 50 % point the two drew
+0.227 against 0.211 fC and 0.271 against 0.254 fC. The inverter thus takes 7-8 % more charge to
+mid-swing and 20-22 % more to full swing, and 7 fins for 6 (9 for 8, 14 for 12) sits within 8 %
+of the inverter at both points. At twice the length (the bench's nx_* loads, 16+20 fins, ff) the
+two drew the same charge to mid-swing, so those stay inverters. The sampler's QBD dummy stays at
+3 fins, since it only balances the latch's two edges and not the decision.
+
+## Why trap stopped
+
+Trap rings on a node whose time constant is far below the step. At 3 ps a dummy inverter's output
+with 0.15 fF and 8 fins settles a hundred times faster than the step, and its value swings from
+step to step by tens of mV. Once such a run cuts its step (at any edge), the divided differences
+behind the truncation error take in the ringing points and ask for an ever smaller step, down to
+ngspice's minimum. The node ngspice names at the stop (refsrc, or a node of the kit inverter on
+REF or on a data source) only takes the blame. We listed the nodes that swing in sign from step to
+step over the last eight points before each stop (an ASCII raw file of every node).
+
+## What was tried
+
+Every run below is a copy of the blocks bench's ff decks from the CI run of commit 6470a64 (band 19,
+fine 1196, sampler decks at prior 0 and 1, step 5), on the schematic, at 3 ps unless named, one
+thread. The band-19 free run is stopped at 3 ns where the table says so.
+
+| Change | band-19 free run | sampler deck |
+|--------|------------------|--------------|
+| none | stop at 0.304 ns (fo4, zlsp, zlsn, xdiv.wb ring) | stop at 0.398 ns (BL_* ring) |
+| trap with xmu=0.3 | stop at 0.247 ns | stop at 0.496 ns |
+| gear, order 2 | stop at 0.328 ns | through |
+| every node 0.1 fF more (cshunt, a diagnostic) | stop at 0.328 ns | stop at 1.373 ns |
+| every node 1 fF more (cshunt, a diagnostic) | through 3 ns, 27 s CPU | through |
+| 1 fF on the FO4 and logic-input outputs (diagnostic) | stop at 0.376 ns | |
+| 1 fF on jw_pulse's dummy outputs (diagnostic) | stop at 0.376 ns | |
+| both, 1 fF | stop at 0.376 ns, AP and AN swap in the sampler, QBD rings | |
+| both, 1 fF, with the X keepers | through 3 ns | |
+| keepers, QBD and jw_pulse dummies as gates only, no extra capacitance | through 3 ns, 28 s CPU | stop at 0.398 ns |
+| the same, whole run (12.5 ns) | through, 114 s CPU | |
+| the same, band 0 and band 31 (3.5 ns) | through, 40 s and 30 s CPU | |
+| the same, and the bench's BL_*, nx_* and DV as gates only | | through (prior 0 and 1) |
+
+Extra capacitance alone needs about 1 fF on every node, which would change the ring and the
+pulse timing. The earlier attempt (design note on jw_sampler and trap's stop at ff) loaded the X,
+A and B nodes and moved the stops without removing them. The kit inverters that load the phases
+(FO4) and the logic's inputs still drive only their own parasitics, and the runs went through
+with them.
+
+## Effect on the sampler
+
+The sampler's own balance, from the blocks bench's sampler runs (bisection of the clock at prior 0
+and 1, the bench's sampler_offset on hand-made corners with band 19, fine 1196 at ff and band 6,
+fine 1098 at tt):
+
+| Sampler | tt, 3 ps | ff, 4/3 ps | ff, 3 ps |
+|---------|----------|------------|----------|
+| before | -1.139 ps | -1.111 ps | stops |
+| with keepers and gate-only dummies | -1.024 ps | -0.991 ps | -1.245 ps |
+
+The circuit moves the balance by +0.12 ps at both corners, and the hysteresis stays under
+0.001 ps. The step itself moves the ff figure by -0.25 ps. The before figures equal the CI run's
+sampler_own_offset_ps at tt and ff.
+
+## Blocks bench at ff
+
+`signoff sim signoff/jewil.toml blocks --corner ff`, two workers, schematic, on this machine with
+other runs beside it, against the CI run of commit 6470a64 (4/3 ps, old circuit):
+
+| Figure | CI, 4/3 ps | 3 ps, retries at 2 ps |
+|--------|------------|-----------------------|
+| core_minutes | 76.06 | 78.24 |
+| core_minutes_null | 28.77 | 17.45 |
+| core_minutes_prc | 16.05 | 11.44 |
+| core_minutes_sampler | 1.03 | 0.50 |
+| core_minutes_trim | 0.92 | 0.92 |
+| core_minutes_residual | 23.65 | 43.67 |
+| core_minutes_other | 5.64 | 4.25 |
+| runs_retried | 0 | 8 |
+| fine_null | 1196 | 1194 |
+| sampler_own_offset_ps | -1.111 | -1.245 |
+| sampler_balance_ps | 19.21 | 19.16 |
+| detector_delta_ps | 3.060 | 3.187 |
+| trim_margin_ps | 5.656 | 5.529 |
+| residual_ps | 0.124 | 0.146 |
+| beta | 0.9039 | 0.9064 |
+| relock_ns | 60 | 52 |
+
+At 3 ps the band-0, band-31 and three band-19 null runs, the phase response, the residual run and
+the wake run stopped and ran again at 2 ps. Because null runs were retried, the residual run and
+its null were made again on a deck of their own at 2 ps, which is why the residual group doubled.
+A hand copy of the bench's band-0 deck stopped at 0.304 ns at 3 ps, with the tap outputs TN2 and
+TP2 and nodes of a phase buffer (INBP) ringing, none of them load-only. The same deck with the
+jw_pulse dummies at 8 and 6 fins (an earlier candidate) ran through, so whether a run stops at
+3 ps follows the exact timing of its edges, and one run that passes shows little.

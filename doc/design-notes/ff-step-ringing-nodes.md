@@ -89,24 +89,25 @@ sampler_own_offset_ps at tt and ff.
 `signoff sim signoff/jewil.toml blocks --corner ff`, two workers, schematic, on this machine with
 other runs beside it, against the CI run of commit 6470a64 (4/3 ps, old circuit):
 
-| Figure | CI, 4/3 ps | 3 ps, retries at 2 ps |
-|--------|------------|-----------------------|
-| core_minutes | 76.06 | 78.24 |
-| core_minutes_null | 28.77 | 17.45 |
-| core_minutes_prc | 16.05 | 11.44 |
-| core_minutes_sampler | 1.03 | 0.50 |
-| core_minutes_trim | 0.92 | 0.92 |
-| core_minutes_residual | 23.65 | 43.67 |
-| core_minutes_other | 5.64 | 4.25 |
-| runs_retried | 0 | 8 |
-| fine_null | 1196 | 1194 |
-| sampler_own_offset_ps | -1.111 | -1.245 |
-| sampler_balance_ps | 19.21 | 19.16 |
-| detector_delta_ps | 3.060 | 3.187 |
-| trim_margin_ps | 5.656 | 5.529 |
-| residual_ps | 0.124 | 0.146 |
-| beta | 0.9039 | 0.9064 |
-| relock_ns | 60 | 52 |
+| Figure | CI, 4/3 ps | 3 ps, retries at 2 ps | 2 ps |
+|--------|------------|-----------------------|------|
+| core_minutes | 76.06 | 78.24 | 44.11 |
+| core_minutes_null | 28.77 | 17.45 | 14.43 |
+| core_minutes_prc | 16.05 | 11.44 | 8.90 |
+| core_minutes_sampler | 1.03 | 0.50 | 0.73 |
+| core_minutes_trim | 0.92 | 0.92 | 0.95 |
+| core_minutes_residual | 23.65 | 43.67 | 14.92 |
+| core_minutes_other | 5.64 | 4.25 | 4.19 |
+| runs_retried | 0 | 8 | 0 |
+| fine_null | 1196 | 1194 | 1193 |
+| sampler_own_offset_ps | -1.111 | -1.245 | -1.073 |
+| sampler_hysteresis_ps | 0.0003 | 0.0004 | 0.024 |
+| sampler_balance_ps | 19.21 | 19.16 | 19.33 |
+| detector_delta_ps | 3.060 | 3.187 | 3.224 |
+| trim_margin_ps | 5.656 | 5.529 | 5.491 |
+| residual_ps | 0.124 | 0.146 | 0.146 |
+| beta | 0.9039 | 0.9064 | 0.9054 |
+| relock_ns | 60 | 52 | 60 |
 
 At 3 ps the band-0, band-31 and three band-19 null runs, the phase response, the residual run and
 the wake run stopped and ran again at 2 ps. Because null runs were retried, the residual run and
@@ -115,3 +116,8 @@ A hand copy of the bench's band-0 deck stopped at 0.304 ns at 3 ps, with the tap
 TP2 and nodes of a phase buffer (INBP) ringing, none of them load-only. The same deck with the
 jw_pulse dummies at 8 and 6 fins (an earlier candidate) ran through, so whether a run stops at
 3 ps follows the exact timing of its edges, and one run that passes shows little.
+
+With every ff run at 2 ps from the start the bench ran with no retry, at 44.1 core minutes against
+76.1, and the residual run and its null share the 2 ps step (residual_tstep_ps and null_tstep_ps
+both 2). This is still above the 25 core minutes a corner the blocks bench is budgeted, and relock
+stays at 60 ns against 40. The loop and tuning benches take the same 2 ps at ff and were not run here.

@@ -119,5 +119,5 @@ jw_pulse dummies at 8 and 6 fins (an earlier candidate) ran through, so whether 
 
 With every ff run at 2 ps from the start the bench ran with no retry, at 44.1 core minutes against
 76.1, and the residual run and its null share the 2 ps step (residual_tstep_ps and null_tstep_ps
-both 2). This is still above the 25 core minutes a corner the blocks bench is budgeted, and relock
+both 2). This is still above the 10 core minutes a corner the blocks bench is budgeted, and relock
 stays at 60 ns against 40. The loop and tuning benches take the same 2 ps at ff and were not run here.

@@ -295,13 +295,17 @@ Figures below come from the blocks and loop benches run one corner at a time on 
        ``trim_mismatch_margin``)
    * - C3 the phase response's unstable root lies inside the wake span
      - high
-     - Not fixed. The kick is traced to the injection's strength; every injector change tried
-       moved the kick and the root together
-     - blocks: ``prc_kick_ratio``, ``prc_h2_ratio``, ``prc_unstable_root_deg``, relock sweep with
-       the starts 0.5 degrees either side of the root
-     - Kick 0.132 (tt) and 0.101 (ss) of the first harmonic against 0.026; unstable root 189.3 and
-       176.1 degrees from the stable one (phase-response runs on commit 0b3d6fd, schematic). Held
-       mid nodes in both banks were built on a branch and not merged (pending ``relock``)
+     - Held mid nodes in both banks take the wake's error at ss from -4828 to +691 ppm in its first
+       cycle, which moved the ss root out of the span. The response's own lean is not fixed: three
+       attempts (the injectors' size and P against N, UP and DN sized apart, the window's split and
+       common-mode-neutral injectors) found no change that meets the kick and the root together
+     - blocks: ``prc_kick_ratio``, ``prc_h2_ratio``, ``prc_unstable_root_deg``,
+       ``wake_freq_error_ppm_cycle1..3``, relock sweep with the starts 0.5 degrees either side of
+       the root
+     - Relock 36 ns at ss (blocks bench at ss on commit 17bd777, model) and 60 ns at ff, root at
+       -169.5 degrees (blocks bench at ff on commit 05ab5c1); kick 0.132 (tt), 0.103 (ss), 0.142
+       (ff) against 0.026 (pending ``relock``; design notes on the phase-independent kick and on
+       unequal halves)
    * - C4 the benches as planned could not show the new detector working
      - high
      - The residual from one run of 16 windows at the null -3..+3 LSB with a skip a code; the
@@ -325,9 +329,11 @@ Figures below come from the blocks and loop benches run one corner at a time on 
      - Unit tests pass; the blanking is printed by the blocks bench
    * - C7 the standby hold draws more than the running core
      - high
-     - Not built yet (the fight-free hold comes with the logic's standby control)
+     - Not built yet. The relock misses only at ff, where the cause is the response's root and not
+       the wake, so the fight-free hold is left to the logic's standby control
      - blocks: standby-and-wake run
-     - Pending ``standby_hold``
+     - Standby 0.670 mW against 0.518 mW running at ss (blocks bench at ss on commit 17bd777,
+       schematic; pending ``standby_hold``)
    * - C8 CI passes its time limit as the benches arrive
      - high
      - Each bench prints its core minutes; the loop bench's frozen run goes beside its block,

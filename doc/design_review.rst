@@ -260,8 +260,8 @@ Findings on the corners and the skip-referenced detector
 --------------------------------------------------------
 
 The skip-referenced detector replaced the first form's alignment of SCLK to the window's boundary.
-Figures below come from the blocks and loop benches run one corner at a time on the commits named
-(``signoff sim``), not from a whole sign-off run.
+Figures below name their runs: the CI run of commit 5080847, or the blocks and loop benches run one
+corner at a time on the commits named (``signoff sim``).
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,8 @@ Figures below come from the blocks and loop benches run one corner at a time on 
        blanking at least as long as the worst relock
      - model: ``relock_blanking_cycles``; ``tests/unit/test_track.py`` (no skip with both loops
        off), ``tests/unit/test_relock_root.py``
-     - Unit tests pass; the blanking is printed by the blocks bench
+     - Unit tests pass; blanking 17 (tt), 9 (ss) and 15 reference cycles (ff) against relocks of
+       68, 36 and 60 ns (CI run of commit 5080847, blocks, model)
    * - C7 the standby hold draws more than the running core
      - high
      - Not built yet. The relock misses only at ff, where the cause is the response's root and not
@@ -336,19 +337,22 @@ Figures below come from the blocks and loop benches run one corner at a time on 
        schematic; pending ``standby_hold``)
    * - C8 CI passes its time limit as the benches arrive
      - high
-     - Each bench prints its core minutes; the loop bench's frozen run goes beside its block,
-       settling and check runs
+     - Each bench prints its core minutes. The sampler's losing X node is held by a keeper and the
+       load-only dummy outputs are gone, so ff runs at 2 ps instead of 4/3 ps; eight ff runs still
+       stop at 3 ps on tap and buffer nodes
      - CI's wall time, ``core_minutes_*``
-     - Loop 74.6 core minutes at tt (commit fee8ba9) against 25; blocks over 10 at every corner
-       (pending ``loop_bench_cost``, ``blocks_bench_cost``)
+     - Sign-off 68 minutes of wall time; blocks 44.8 / 53.1 / 60.7 and loop 75.9 / 83.8 / 104.0
+       CPU minutes at tt / ss / ff against 10 and 25 (CI run of commit 5080847; pending
+       ``blocks_bench_cost``, ``loop_bench_cost``)
    * - C9 the lock rule's class balance cannot be judged over 16 reference cycles
      - medium
      - Balance judged over the last 16 class S decisions and the class I decisions of the same
-       span, in the model's settling run; gears counted in class S decisions
+       span, in the model's settling run; gears counted in class S decisions, the tracking gear at
+       1/8 LSB a decision so that fine follows the trim's walk back from its search
      - loop: ``model_lock_s_decisions``, ``model_lock_s_late``, ``model_lock_i_late``
-     - At ff the settling run judged 16 class S decisions, 8 late, and locked (CI run of commit
-       6470a64, model). At tt 16 of 16 class S decisions were late (same run) and at ss 6 of 90
-       class I (loop bench at ss on commit ec8389e): not locked (pending ``lock_tt``, ``lock``)
+     - The settling run locks at every corner, 11, 8 and 7 of 16 class S decisions late at tt, ss
+       and ff; the loop locks at tt and ss, and misses at ff on the check run's first skip (CI run
+       of commit 5080847, schematic and model; pending ``lock``)
    * - C10 the residual and its null can come from different time steps
      - medium
      - The residual run and its null use the same step, and a retried run reruns both

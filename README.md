@@ -41,32 +41,32 @@ built; the full figures of every bench at every corner are in the sign-off run's
 
 | Row (limit) | Figure | Run |
 |---|---|---|
-| range_low (<= 3.0 GHz) | fmin 1.77 GHz (tt, 0 C), 1.58 (tt, 100 C), 1.12 (ss, 0 C), 1.00 (ss, 100 C), 2.88 (ff, 0 C), 2.56 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
-| range_high (>= 4.0 GHz) | fmax 7.11 GHz (tt, 0 C), 6.30 (tt, 100 C), 5.01 (ss, 0 C), 4.45 (ss, 100 C), 9.88 (ff, 0 C), 8.75 (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
-| band_overlap (>= 5 %) | 15.2 % (tt, 0 C), 16.8 % (tt, 100 C), 24.0 % (ss, 0 C), 26.8 % (ss, 100 C), 9.5 % (ff, 0 C), 9.9 % (ff, 100 C) | CI run of commit 6470a64 (tuning), schematic |
-| lock_tt, lock | met at ff (the model's settling run locks on the null with 8 of 16 class S decisions late, the check run and the frozen run's cycles hold); not met at tt, where the settling run ends at fine null + 2 with 16 of 16 class S decisions late, or at ss, where 6 of 90 class I decisions are late: the trim's walk back from its search outlasts the acquisition gear (design note on the model's settling with skips); the check run holds at every corner | CI run of commit 6470a64 (loop, tt and ff) and loop bench at ss on commit ec8389e, schematic and model |
-| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.14 ps and -54.0 dBc at ff, locked (fref/8: -68.4 dBc); no value at tt and ss, which do not lock (0.30 ps, -54.2 dBc at tt and 0.23 ps, -52.2 dBc at ss, unlocked) | same runs, frozen run at the null with skips, schematic |
-| power (<= 12 mW, tt) | 0.78 mW (frozen run at the null with skips, not a locked run) | CI run of commit 6470a64 (loop, tt), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 36 ns (tt), 84 ns (ss, not met, root at +164.0 degrees inside the span), 60 ns (ff, not met, root at -169.5 degrees); the response's kick 0.132, 0.103 and 0.142 of its first harmonic; bandwidth 0.25, 0.24 and 0.21 MHz, computed with the first filter's twin (pending track_bw_filter) | CI run of commit 6470a64 (blocks, tt and ff) and blocks bench at ss on commit ec8389e, model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.1 % (tt), 9.6 % (ss), 5.1 % (ff); frequency 10.6 %, 13.1 %, 4.2 %; against the frozen run at the null with skips | same runs, model against schematic |
+| range_low (<= 3.0 GHz) | fmin 1.76 GHz (tt, 0 C), 1.57 (tt, 100 C), 1.11 (ss, 0 C), 0.99 (ss, 100 C), 2.86 (ff, 0 C), 2.55 (ff, 100 C) | CI run of commit 5080847 (tuning), schematic |
+| range_high (>= 4.0 GHz) | fmax 6.87 GHz (tt, 0 C), 6.09 (tt, 100 C), 4.86 (ss, 0 C), 4.32 (ss, 100 C), 9.52 (ff, 0 C), 8.43 (ff, 100 C) | same run (tuning), schematic |
+| band_overlap (>= 5 %) | 14.9 % (tt, 0 C), 16.5 % (tt, 100 C), 25.0 % (ss, 0 C), 27.9 % (ss, 100 C), 9.3 % (ff, 0 C), 9.7 % (ff, 100 C) | same run (tuning), schematic |
+| lock_tt, lock | met at tt and ss: the model's settling run locks (11 and 8 of 16 class S decisions late, fine one code above the null), the check run and the frozen run's cycles hold. Not met at ff, where the settling run locks but the check run's first skip moved the phase 0.11 ps against the model's 1.41 ps (design note on the ff check run's first skip) | same run (loop), schematic and model |
+| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.35 ps and -51.0 dBc (ss); the spur at fref/8 -55.8 and -54.4 dBc; ff gives no value while it misses lock (0.21 ps, -53.6 dBc unlocked) | same run, frozen run at the settled codes with skips, schematic |
+| power (<= 12 mW, tt) | 0.78 mW | same run (loop, tt), schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), the slow starts next to the unstable root inside the span; the response's kick 0.135, 0.097 and 0.140 of its first harmonic; bandwidth of the tracking gear 1.06, 0.99 and 0.89 MHz | same run (blocks), model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.0 % (tt), 8.6 % (ss), 5.6 % (ff); frequency 15.8 %, 26.5 % (ss, not met), 11.9 % | same run, model against schematic |
 
-The CI run of commit 6470a64 stopped the blocks and loop benches at ss on a phase-response window
-with no stage 3 crossing near SCLK (design note on that window). Commit ec8389e mends it, and the ss
-figures come from those two benches run at ss on that commit.
+Detector figures (schematic, blocks bench of that run): the SCLK trim spans 17.6 ps (tt), 19.2 ps
+(ss) and 17.7 ps (ff) with its largest step 0.076, 0.085 and 0.077 ps, and the code that puts the
+sampler's balance on the zero-work point lies 5.0, 5.4 and 5.5 ps inside its range; the residual is
++0.20, +0.50 and +0.13 ps against budgets of 0.50, 0.87 and 0.28 ps.
 
-Detector figures (schematic, blocks bench of that CI run): the SCLK trim spans 17.6 ps (tt) and
-17.7 ps (ff) with its largest step 0.076 and 0.077 ps, monotonic, and the code that puts the
-sampler's balance on the zero-work point lies 5.05 and 5.66 ps inside its range; the residual is
-+0.23 ps (tt) and +0.12 ps (ff) against budgets of 0.50 and 0.28 ps; a skip changes the charge on
-VDD by -82 and -102 fC.
+Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.906 (ss), 0.906 (ff) (CI
+run of commit 5080847, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every
+corner and the divider right at N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the
+blocks bench); the fine code monotonic, LSB at most 218 ppm at ss and 4 GHz (tuning bench at every
+corner on commit 17bd777). The wake runs +672 (tt), +691 (ss) and +616 ppm (ff) fast in its first
+reference cycle with the banks' off mid nodes held (CI run of commit 5080847, blocks). The design
+notes in `doc/design-notes/` give each fault met, its cause and its fix, and `doc/design_review.rst`
+gives every review finding with its latest result.
 
-Block figures (schematic): the phase response's slope beta 0.904 (tt), 0.901 (ss), 0.905 (ff) (sign-off
-run of commit 03c10a1, blocks); taps' and buffers' rise-minus-fall delays within 1.0 ps at every corner
-and the divider right at N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks
-bench); the fine code monotonic, LSB at most 219 ppm at ss and 4 GHz (sign-off run of commit 055771a,
-tuning). The tracking gear's bandwidth is 0.22 MHz (tt), 0.25 (ss) and 0.018 (ff) (model fitted
-to the blocks bench of the sign-off run of commit 03c10a1). The design notes in `doc/design-notes/` give each fault met, its
-cause and its fix, and `doc/design_review.rst` gives every review finding with its latest result.
+The benches' cost in that run (CPU minutes, tt / ss / ff): blocks 44.8 / 53.1 / 60.7, loop 75.9 /
+83.8 / 104.0, tuning 2.5 to 3.6 a corner and temperature. The sign-off took 68 minutes of wall time
+on 8 cores (4055 s). ff runs at a 2 ps step, tt and ss at 3 ps.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

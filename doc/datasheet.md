@@ -49,17 +49,17 @@ at tt 25 C, ss 100 C and ff 0 C.
 | trim range | 17.56 ps | 19.22 ps | 17.72 ps |
 | largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps |
 | monotonic | yes | yes | yes |
-| first form's offset at code 128 (`detector_delta_ps`) | +3.65 ps | +3.89 ps | +3.06 ps |
-| needed code, and its distance to the nearer end (at least 3 ps) | 75.6, 5.05 ps | 76.8, 5.65 ps | 84.8, 5.66 ps |
-| residual r (budget N·LSB·T) | +0.23 ps (0.50) | +0.45 ps (0.87) | +0.12 ps (0.28) |
-| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.2 / 0.007 fC | -71 / +3.1 / 0.005 fC | -102 / +5.4 / 0.004 fC |
-| phase response: kick over first harmonic (target below 0.026) | 0.132 | 0.103 | 0.142 |
-| relock, worst start (model, limit 40 ns) | 36 ns | 84 ns | 60 ns |
-| blocks bench CPU time | 46.5 min | 30.9 min | 76.1 min |
+| first form's offset at code 128 (`detector_delta_ps`) | +3.71 ps | +4.15 ps | +3.21 ps |
+| needed code, and its distance to the nearer end (at least 3 ps) | 74.8, 5.00 ps | 73.4, 5.39 ps | 82.7, 5.51 ps |
+| residual r (budget N·LSB·T) | +0.20 ps (0.50) | +0.50 ps (0.86) | +0.13 ps (0.28) |
+| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.3 / 0.001 fC | -70 / +3.2 / 0.005 fC | -102 / +5.7 / 0.004 fC |
+| phase response: kick over first harmonic (target below 0.026) | 0.135 | 0.097 | 0.140 |
+| relock, worst start (model, limit 40 ns) | 68 ns | 36 ns | 60 ns |
+| tracking gear's bandwidth (model, limit 2 MHz) | 1.06 MHz | 0.99 MHz | 0.89 MHz |
+| blocks bench CPU time | 44.8 min | 53.1 min | 60.7 min |
 
-Runs: the blocks bench of the CI run of commit 6470a64 at tt and ff, and the blocks bench at ss on
-commit ec8389e (`signoff sim`), since that CI run stopped at ss (design note on the phase response's
-window with no stage 3 crossing near SCLK).
+Runs: the blocks bench of the CI run of commit 5080847 (`.ci/run` on a clean clone), tt and ss at a
+3 ps step and ff at 2 ps.
 
 The decks hold VDD ideal, so the charge a skip changes on VDD never shows as supply noise there. If
 the ring's supply follows VDD one to one (about 1500 ppm a mV) and a VDD step is held for one
@@ -69,47 +69,41 @@ residual's budget at tt. That is an estimate under those assumptions, not a figu
 
 ## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
 
-The table below is the first detector's (SCLK aligned by a copy of the boundary, before the trim and
-the skips). The loop does not lock yet at any corner, so this table gives the runs that stand in for a locked
-run. The blocks bench measures the detector and fits the model. The loop bench settles the fine code
-on that model and then runs the whole core on transistors, tracking frozen at the null code, from a
-90 degree error and after a +4 LSB code step. Its cycles at the null are the nearest thing to lock,
-and their phase error and jitter are printed as unlocked figures.
+The loop bench fits the model to its own block runs, settles both loops on it from the null + 8 LSB,
+the trim at mid-code and a 90 degree error (the settling run, 1466 reference cycles), and then runs
+the whole core on transistors twice: the check run with jw_track through d_cosim, started 4 LSB off
+the settled fine code with two skips, and the frozen run at the settled codes with the skip pattern
+running, from a 90 degree error and after a +4 LSB code step. The static phase error, the spurs, the
+jitter and the power come from the frozen run's cycles in lock. The phase error holds after the
+tracking loop settles, whatever code the offset loop leaves on the trim; with the trim held at
+mid-code the model gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff), a figure that is printed and not
+judged.
 
-Runs: the loop and blocks benches of the sign-off run (`.ci/run` on a clean clone of commit 03c10a1),
-at each column's corner (tt 25 C, ss 100 C, ff 0 C).
+Runs: the loop and blocks benches of the CI run of commit 5080847, at each column's corner (tt 25 C,
+ss 100 C, ff 0 C).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code, local fine LSB | 6, 1098, 126 ppm | 0, 474, 217 ppm | 19, 1196, 70 ppm |
-| phase response slope beta | 0.904 | 0.901 | 0.905 |
-| sampler balance against the zero-work point (budget) | -5.08 ps (0.83) | -5.73 ps (1.45) | -5.65 ps (0.47) |
-| fine code offset that this predicts | -9.1 LSB | -5.9 LSB | -18.1 LSB |
-| locked (model's settling run) | 0 | 0 | 0 |
-| phase error in the frozen run's cycles at the null (not locked) | 0.29 ps | 0.19 ps | 0.14 ps |
-| peak-to-peak deterministic jitter there (not locked) | 2.78 ps | 2.34 ps | 2.81 ps |
-| core power with eight buffers, frozen run | 0.78 mW | 0.53 mW | 1.16 mW |
-| relock after wake, worst over -170..+170 degrees (model) | 36 ns | 80 ns | 60 ns |
-| unstable root inside that span (model) | none | +167.8 degrees | -168.2 degrees |
-| tracking bandwidth (model) | 0.22 MHz | 0.25 MHz | 0.018 MHz |
-| model against the frozen run, phase step | 7.1 % | 9.5 % | 5.1 % |
-| model against the frozen run, +4 LSB frequency step | 2.1 % | 2.6 % | 3.0 % |
-| first wake edge's error (blocks bench, standby and wake) | 7.9 degrees | 20.0 degrees | 1.09 degrees |
-| core power in standby / running (same run, the reference running through standby) | 1.01 / 0.76 mW | 0.67 / 0.51 mW | 1.57 / 1.14 mW |
-| free periods of the frozen run against the null | -73 ppm | -47 ppm | -35 ppm |
-| CPU time, blocks / loop bench | 24 / 38 min | 21 / 35 min | 42 / 66 min |
+| band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 215 ppm | 19, 1019, 70 ppm |
+| settled fine and trim codes (model) | 949, 79 | 349, 78 | 1020, 85 |
+| locked | yes | yes | no (check run's first skip) |
+| static phase error, frozen run | 0.78 ps | 0.35 ps | 0.21 ps (not locked) |
+| worst spur at fref over eight phases | -51.3 dBc | -51.0 dBc | -53.6 dBc (not locked) |
+| spur at fref/8 | -55.8 dBc | -54.4 dBc | -64.2 dBc (not locked) |
+| peak-to-peak deterministic jitter | 3.54 ps | 3.04 ps | 3.08 ps (not locked) |
+| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
+| model against the frozen run, phase step | 7.0 % | 8.6 % | 5.6 % |
+| model against the frozen run, +4 LSB frequency step | 15.8 % | 26.5 % | 11.9 % |
+| first wake edge's error (blocks bench, standby and wake) | 7.4 degrees | 19.4 degrees | 1.0 degrees |
+| wake's frequency error in its first reference cycle | +672 ppm | +691 ppm | +616 ppm |
+| core power in standby / running (the reference running through standby) | 1.02 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
+| CPU time, loop bench | 75.9 min | 83.8 min | 104.0 min |
 
-The model's settling run parks the fine code below the null with every vote late at each corner, as
-the sampler's early balance predicts. The frozen run compares each side's response from its own phase
-at the step, and the null is the code whose own free run sits on 4 GHz (design notes on the null
-search and on the frequency step). The standby hold still fights stage 0, so standby draws more than
-the running core. The relock sweep finds the phase response's unstable root near the span's ends.
-With no error after wake the response's own lean puts it inside the span at tt and ff. In this run
-the ring's error after wake moved it out at tt and in at ss (design note on the relock and the
-unstable root).
-At ff every run takes a 4/3 ps step, so the null and the frozen run are taken at the same step (design
-note on the loop bench's time step). The loop bench at ff, CI's longest job, took 42 minutes of wall
-time and the whole sign-off run 44.
+The ff check run's first skip moved the phase a tenth of what the model gives, at fine 1024, the
+bank's largest carry, and its cause is open (design note on the ff check run's first skip). The
+frequency step's error at ss rose with the banks' held mid nodes (design note on the frequency step
+with held mid nodes). The standby hold still fights stage 0, so standby draws more than the running
+core. The sign-off run took 68 minutes of wall time on 8 cores, the ff loop bench the longest job.
 
 ## Capacitor area
 

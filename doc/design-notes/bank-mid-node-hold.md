@@ -129,3 +129,12 @@ With the wake's error down to about a hundred ppm after the first cycle, the swe
 root inside its span, and its worst start (-170 degrees) relocks in 36 ns. The first-edge error and
 the standby power are set by the hold, which still fights stage 0 (0.67 against 0.51 mW at ss in
 the blocks bench of commit 03c10a1, 20 degrees first-edge error).
+
+## In the CI run of commit 5080847
+
+The wake still runs fast in its first reference cycle: +672 (tt), +691 (ss) and +616 ppm (ff),
+then within about 100 ppm (blocks, schematic). That error moves the phase response's unstable root
+with the wake included. At ss it moved the root out of the span and the relock came to 36 ns. At tt
+it moved the root in, to -165.5 degrees, and the relock rose from 36 to 68 ns, where before the
+banks' change tt's root sat outside. So the held mid nodes take most of the error away but not its
+first cycle, and what is left now lands on the wrong side at tt.

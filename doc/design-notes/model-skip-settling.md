@@ -68,3 +68,8 @@ The tracking gear's bandwidth rises with its step. The blocks bench now prints i
 skip-referenced filter (one vote a skip period, `model.bandwidth.skip_track_bw_mhz`): on the same
 figures it is 0.82 (tt), 0.94 (ss) and 0.91 MHz (ff) for this gear, against 0.03 MHz for the old
 one, and within the 2 MHz limit. These are model figures, not a sign-off run.
+
+In the CI run of commit 5080847 the settling run locked at every corner on the loop bench's own
+fitted model (11, 8 and 7 of 16 class S decisions late at tt, ss and ff, fine one code above the
+null), and the whole loop locked at tt and ss. At ff the check run on transistors missed (design
+note on the ff check run's first skip).

@@ -13,6 +13,14 @@ nodes are held by their leakers. The decks start those mid nodes at their bank n
 the leakers are weak, so a start that is not where the running ring leaves them would settle over
 tens of ns, longer than the check run. The tuning bench finds the fine code monotonic with every
 carry at least 0.95 LSB, which argues against the carry alone, since 1023 ran at the model's
-frequency. Neither cause has been run apart yet. The runs to make are the check deck alone at ff
-from 1024 and from 1023, with the off mid nodes' levels printed over the run, beside a free run at
-1024 that settles for 8 ns first.
+frequency.
+
+We ran that run's check deck again by hand (ngspice at ff, the CI run's deck of commit 5080847
+with stage 0's P node's mid nodes m0, m5, m9 and m10 written out, schematic, about 13 CPU minutes).
+From 1 ns on, while fine holds 1024, every mid node repeats the same swing each ring period (m9, off,
+between 0.003 and 0.462 V, m10, on, within 13 mV of VSS), and after the step to 1023 at about 25 ns
+m10 swings between -0.18 and +0.49 V. So the held mid nodes start where they run, and the start is
+not the cause. That leaves the bank's step at the 1023 to 1024 carry at ff, where an off bit's mid
+node follows its node only part of the way and the ten off bits together may load the node more
+than one MSB predicts. The run to make next is a free run at 1024 and at 1023 at ff, which gives the
+carry's true size.

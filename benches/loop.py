@@ -301,38 +301,33 @@ class Loop(Deck):
         t_d1 = falls[-1] - phase_deg / 360 * float(np.mean(np.diff(falls)))
         return t_d1 - lag - REF_RISE / 2
 
-    def check_deck(self, band, fine, trim, vddr, vddp, t0):
-        folder = self.c.folder / ("check" if t0 < 1 else "aim_check")
+    def logic_deck(self, folder_name, title, band, fine, trim, vddr, vddp, t0, **config):
+        """The core with jw_track through d_cosim (configured as cosim.compile's keywords), run in
+        folder_name, or in aim_<folder_name> for the aiming run (t0 >= 1)."""
+        folder = self.c.folder / (folder_name if t0 < 1 else f"aim_{folder_name}")
         folder.mkdir(exist_ok=True)
         try:
-            # the acquisition gear throughout (1 LSB a class S decision) and no offset search, so the
-            # trim starts where the model settled it
-            vvp = cosim.compile(folder, band, fine, CHECK_CYCLES, shift_acq=0, preset_trim=trim,
-                                skip_phase=skip_phase(CHECK_SKIPS), k=CHECK_SKIPS.k, ofs_acq=0)
+            vvp = cosim.compile(folder, band, fine, preset_trim=trim, **config)
             logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
                                 [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0",
                                 trim_nodes=[f"t{k}" for k in range(TRIM_BITS)], relative=True)
         except cosim.CosimError as error:
             raise BenchError(f"{folder.name} run: {error}") from None
-        return (self.common(f"check run, band {band}, fine {fine}, trim {trim}") + self.reference(t0)
+        return (self.common(f"{title}, band {band}, fine {fine}, trim {trim}") + self.reference(t0)
                 + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, fine)])
 
+    def check_deck(self, band, fine, trim, vddr, vddp, t0):
+        # the acquisition gear throughout (1 LSB a class S decision) and no offset search, so the
+        # trim starts where the model settled it
+        return self.logic_deck("check", "check run", band, fine, trim, vddr, vddp, t0, acq_s=CHECK_CYCLES,
+                               shift_acq=0, skip_phase=skip_phase(CHECK_SKIPS), k=CHECK_SKIPS.k, ofs_acq=0)
+
     def closed_deck(self, band, fine, trim, vddr, vddp, t0, cycles):
-        folder = self.c.folder / ("closed" if t0 < 1 else "aim_closed")
-        folder.mkdir(exist_ok=True)
-        try:
-            # the settling run's schedule: the offset search, then both loops in the two gears
-            vvp = cosim.compile(folder, band, fine, settle.ACQ_DECISIONS, shift_acq=settle.SHIFT_ACQ,
-                                shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, preset_trim=trim,
-                                skip_phase=0, k=SKIP_K, ofs_acq=cosim.OFS_ACQ_MAX)
-            logic = cosim.lines(vvp, "clkref", "bblate", [f"b{k}" for k in range(BAND_BITS)],
-                                [f"f{k}" for k in range(FINE_BITS)], "injen", "vddd", "0",
-                                trim_nodes=[f"t{k}" for k in range(TRIM_BITS)], relative=True)
-        except cosim.CosimError as error:
-            raise BenchError(f"{folder.name} run: {error}") from None
-        return (self.common(f"closed loop, band {band}, fine {fine}, trim {trim}, {cycles} cycles")
-                + self.reference(t0) + self.core(True, n_div=self.n_div) + logic
-                + [self.initial(vddr, vddp, band, fine)])
+        # the settling run's schedule: the offset search, then both loops in the two gears
+        return self.logic_deck("closed", f"closed loop, {cycles} cycles", band, fine, trim, vddr, vddp, t0,
+                               acq_s=settle.ACQ_DECISIONS, shift_acq=settle.SHIFT_ACQ,
+                               shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, skip_phase=0, k=SKIP_K,
+                               ofs_acq=cosim.OFS_ACQ_MAX)
 
     def run_closed(self, band, fine, trim, vddr, vddp, lag, cycles):
         """Both loops on transistors for `cycles` reference cycles from the settling run's start; the

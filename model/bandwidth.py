@@ -9,7 +9,7 @@ from .common import ModelError, _int, _real
 from .jw_track import FRAC_BITS, JwTrack
 from .prc import PRC_POINTS
 from .tuning import sampler
-from .window import SKIP_PERIOD, run
+from .window import CLASS_S, SKIP_PERIOD, Stage, run, skip_run
 
 DITHER_CYCLES = 4096
 TRACK_SHIFT, TRACK_DEC = 6, 4          # tracking gear: 1/64 LSB a group of 4 votes
@@ -119,15 +119,24 @@ def track_bw_mhz(model, noise_ps=None, shift_trk=TRACK_SHIFT, dec_m=TRACK_DEC):
     noise_ps = 0.0 if noise_ps is None else _real("noise_ps", noise_ps, 0.0, 100.0)
     if not 0.0 < model.beta < 2.0:
         raise ModelError(f"beta = {model.beta:.3g}: the injection does not hold a phase to track")
-    dither = dither_ui(model, shift_trk, dec_m)
+    gain = _sampler_gain(model, noise_ps, dither_ui(model, shift_trk, dec_m), dec_m)
+    return _unity_mhz(model, lambda w: abs(loop_gain(model, gain, shift_trk, dec_m, w)),
+                      math.pi / dec_m)
+
+
+def _sampler_gain(model, noise_ps, dither, dec_m):
+    """group_gain with the dither and what noise_ps (rms, ps) holds beyond it as white noise."""
     noise = noise_ps * 1e-12 / model.ui_s
     white = math.sqrt(noise ** 2 - dither ** 2) if noise > dither else 0.0
-    gain = group_gain(dec_m, dither, white)
+    if dither == 0.0 and white == 0.0:
+        raise ModelError("the decisions sit on their threshold with no noise: the bang-bang gain "
+                         "is not finite")
+    return group_gain(dec_m, dither, white)
 
-    def magnitude(w):
-        return abs(loop_gain(model, gain, shift_trk, dec_m, w))
 
-    lo, hi = 1e-9, math.pi / dec_m
+def _unity_mhz(model, magnitude, w_max):
+    """Where magnitude(w) falls through 1 below w_max (radians a reference cycle), in MHz."""
+    lo, hi = 1e-9, w_max
     if magnitude(hi) >= 1.0:
         raise ModelError("the tracking gear's gain is above 1 up to half the group rate")
     for _ in range(200):
@@ -294,8 +303,6 @@ def skip_loop_gain(model, gain, shift_trk, dec_m, w, k=None):
 def skip_dither_ui(model, shift_trk, dec_m=1, k=SKIP_PERIOD):
     """rms of the class S decisions' phase about their threshold in the model's own noiseless loop,
     both loops running from the null and the trim code that balances class I there."""
-    from .window import CLASS_S, Stage, skip_run
-
     trim = min(max(int(round(model.detector.trim_for(model.prc.zero))), 0), 255)
     stage = Stage("tracking", True, True, gear=1, shift_trk=shift_trk, dec_m=dec_m,
                   skips=SKIP_DITHER_PERIODS)
@@ -316,24 +323,6 @@ def skip_track_bw_mhz(model, shift_trk, dec_m, noise_ps=None, k=SKIP_PERIOD):
     noise_ps = 0.0 if noise_ps is None else _real("noise_ps", noise_ps, 0.0, 100.0)
     if not 0.0 < model.beta < 2.0:
         raise ModelError(f"beta = {model.beta:.3g}: the injection does not hold a phase to track")
-    dither = skip_dither_ui(model, shift_trk, dec_m, k)
-    noise = noise_ps * 1e-12 / model.ui_s
-    white = math.sqrt(noise ** 2 - dither ** 2) if noise > dither else 0.0
-    if dither == 0.0 and white == 0.0:
-        raise ModelError("the class S decisions sit on their threshold with no noise: the "
-                         "bang-bang gain is not finite")
-    gain = group_gain(dec_m, dither, white)
-
-    def magnitude(w):
-        return abs(skip_loop_gain(model, gain, shift_trk, dec_m, w, k))
-
-    lo, hi = 1e-9, math.pi / (dec_m * k)
-    if magnitude(hi) >= 1.0:
-        raise ModelError("the tracking gear's gain is above 1 up to half the group rate")
-    for _ in range(200):
-        mid = math.sqrt(lo * hi)
-        if magnitude(mid) > 1.0:
-            lo = mid
-        else:
-            hi = mid
-    return hi / (2 * math.pi) * model.fref / 1e6
+    gain = _sampler_gain(model, noise_ps, skip_dither_ui(model, shift_trk, dec_m, k), dec_m)
+    return _unity_mhz(model, lambda w: abs(skip_loop_gain(model, gain, shift_trk, dec_m, w, k)),
+                      math.pi / (dec_m * k))

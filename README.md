@@ -48,7 +48,7 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.35 ps and -51.0 dBc (ss); the spur at fref/8 -55.8 and -54.4 dBc; ff gives no value while it misses lock (0.21 ps, -53.6 dBc unlocked) | same run, frozen run at the settled codes with skips, schematic |
 | power (<= 12 mW, tt) | 0.78 mW | same run (loop, tt), schematic |
 | relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), the slow starts next to the unstable root inside the span; the response's kick 0.135, 0.097 and 0.140 of its first harmonic; bandwidth of the tracking gear 1.06, 0.99 and 0.89 MHz | same run (blocks), model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.0 % (tt), 8.6 % (ss), 5.6 % (ff); frequency 15.8 %, 26.5 % (ss, not met), 11.9 % | same run, model against schematic |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.0 % (tt), 8.6 % (ss), 5.6 % (ff, from a run that did not lock); frequency 15.8 %, 26.5 % (ss, not met), 11.9 % (ff, not locked) | same run, model against schematic |
 
 Detector figures (schematic, blocks bench of that run): the SCLK trim spans 17.6 ps (tt), 19.2 ps
 (ss) and 17.7 ps (ff) with its largest step 0.076, 0.085 and 0.077 ps, and the code that puts the

@@ -91,9 +91,9 @@ ss 100 C, ff 0 C).
 | worst spur at fref over eight phases | -51.3 dBc | -51.0 dBc | -53.6 dBc (not locked) |
 | spur at fref/8 | -55.8 dBc | -54.4 dBc | -64.2 dBc (not locked) |
 | peak-to-peak deterministic jitter | 3.54 ps | 3.04 ps | 3.08 ps (not locked) |
-| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
-| model against the frozen run, phase step | 7.0 % | 8.6 % | 5.6 % |
-| model against the frozen run, +4 LSB frequency step | 15.8 % | 26.5 % | 11.9 % |
+| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW (not locked) |
+| model against the frozen run, phase step | 7.0 % | 8.6 % | 5.6 % (not locked) |
+| model against the frozen run, +4 LSB frequency step | 15.8 % | 26.5 % | 11.9 % (not locked) |
 | first wake edge's error (blocks bench, standby and wake) | 7.4 degrees | 19.4 degrees | 1.0 degrees |
 | wake's frequency error in its first reference cycle | +672 ppm | +691 ppm | +616 ppm |
 | core power in standby / running (the reference running through standby) | 1.02 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |

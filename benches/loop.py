@@ -187,6 +187,18 @@ def check_rows(trace, ref, cycles):
     return rows
 
 
+def ring_code_changes(trace, band, fine):
+    """The times (s) of the logic's trace lines whose band or fine code differs from the line before
+    (from band and fine, the presets, for the first): the edges at which the ring's codes change.
+    The trim and the skips do not reach the ring."""
+    changes, codes = [], (band, fine)
+    for row in trace:
+        if (row["band"], row["fine"]) != codes:
+            changes.append(row["t"] * 1e-9)
+            codes = (row["band"], row["fine"])
+    return changes
+
+
 def judge_check(phis, removed, counts, rows, skipped, skips, start_fine, settled_fine, model, n, code_share=0.5):
     """The check run: every cycle holds n phase-0 periods, the planned windows were skipped, each
     class S decision moved fine toward the settled code, the phase jumped over each skip and the
@@ -361,18 +373,21 @@ class Loop(Deck):
             raise BenchError(f"check run: {len(ref)} reference edges, fewer than {CHECK_CYCLES}")
         skipped = skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)
         try:
-            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped)
+            changes = ring_code_changes(trace, band, fine)
+            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped,
+                                                                 changes)
             rows = check_rows(trace, np.append(ref, np.inf), CHECK_CYCLES - 1)
         except ValueError as error:
             raise BenchError(f"check run: {error}") from None
         return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "t0": t0, "skipped": skipped,
                 "d1_shift": d1_shift}
 
-    def window_phases(self, w, t0, ref, windows, level, skipped, step_at=None, t_step=None):
+    def window_phases(self, w, t0, ref, windows, level, skipped, changes=()):
         """phi at each window (stage 0's fall against d1), the phase-0 count of each cycle, and the
         skipped windows' d1 against the injected ones' (s). Every window is referred to its reference
         edge plus the injected windows' median lag to d1, because d1 comes early in a skipped window
-        (its stopped gate chains load the tap less) while the ring does not move with it."""
+        (its stopped gate chains load the tap less) while the ring does not move with it. No window's
+        fit reaches across one of `changes`, the times at which the ring's codes change."""
         t, half = w["time"], self.c.vdd / 2
         falls = measure.edges(t, w["v(xcore.rp0)"], level, rising=False)
         d1 = measure.edges(t, w[f"v({D1_NODE})"], half, rising=True)
@@ -382,10 +397,7 @@ class Loop(Deck):
         marks, d1_shift = residual.window_times(ref[:windows + 1], d1[:windows + 1], skipped)
         phis, removed = [], []
         for k in range(windows):
-            lo = marks[k - 1] + 4.5 * self.t_out if k else t0 - 2e-9
-            hi = marks[k + 1] - 0.6 * self.t_out
-            if k == step_at:
-                hi = min(hi, t_step)  # one period before and after this window, so stop at the step
+            lo, hi = residual.window_span(marks, k, t0, self.t_out, changes, None)
             phi, gone = blocks.window_response(falls, marks[k], lo, hi, self.t_out)
             phis.append(phi)
             removed.append(gone)
@@ -439,8 +451,7 @@ class Loop(Deck):
             raise BenchError(f"frozen run: windows {skipped} were skipped, not "
                              f"{Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows)}")
         try:
-            phis, _, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, STEP_PHASE_CYCLES,
-                                                           t_step)
+            phis, _, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, [t_step])
         except ValueError as error:
             raise BenchError(f"frozen run: {error}") from None
 

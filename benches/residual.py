@@ -198,6 +198,24 @@ def window_times(ref, d1, skips):
     return ref + lag, float(np.mean(lags[list(skips)]) - lag)
 
 
+def window_span(marks, k, t0, t_out, changes, end):
+    """The span (lo, hi) of stage 0's falls that window k's fit takes: from 4.5 periods after the
+    window before it (from 2 ns before t0 for the first) to 0.6 periods before the next (to `end` for
+    the last), and never across a change of the ring's codes: from CHANGE_SETTLE after the last
+    change before the window to the first change after it. A code change can kick the phase (a carry
+    turns the bank's largest bits over), so a period fitted across it is neither code's."""
+    lo = marks[k - 1] + 4.5 * t_out if k else t0 - 2e-9
+    hi = marks[k + 1] - 0.6 * t_out if k + 1 < len(marks) else end
+    changes = np.asarray(changes, float)
+    before = changes[changes < marks[k]]
+    after = changes[changes > marks[k]]
+    if before.size:
+        lo = max(lo, float(before.max()) + CHANGE_SETTLE)
+    if after.size:
+        hi = min(hi, float(after.min()))
+    return lo, hi
+
+
 def window_phases(w, t0, skips, half, t_out):
     """phi (UI, > 0 late) at every window, from stage 0's falls fitted either side of it; a window's
     fit never reaches across a code change."""
@@ -215,17 +233,10 @@ def window_phases(w, t0, skips, half, t_out):
         marks, d1_shift = window_times(ref[:windows], d1[:windows], skips)
     except ValueError as error:
         raise BenchError(f"residual run: {error}") from None
-    changes = np.array(code_changes(t0, skips))
+    changes = code_changes(t0, skips)
     phis, removed = [], []
     for k in range(windows):
-        lo = marks[k - 1] + 4.5 * t_out if k else t0 - 2e-9
-        hi = marks[k + 1] - 0.6 * t_out if k + 1 < windows else t[-1]
-        before = changes[changes < marks[k]]
-        after = changes[changes > marks[k]]
-        if before.size:
-            lo = max(lo, before[-1] + CHANGE_SETTLE)
-        if after.size:
-            hi = min(hi, after[0])
+        lo, hi = window_span(marks, k, t0, t_out, changes, t[-1])
         try:
             phi, gone = blocks.window_response(falls, marks[k], lo, hi, t_out)
         except ValueError as error:

@@ -231,6 +231,20 @@ def test_check_run_refuses_garbled_input():
         _judge(model, phis, removed, counts[:4], rows, skipped)
 
 
+def test_ring_code_changes_take_band_and_fine_but_not_trim_or_skips():
+    trace = [{"t": 12.0, "band": 6, "fine": 953, "trim": 79, "inj": 1},
+             {"t": 16.0, "band": 6, "fine": 953, "trim": 78, "inj": 0},
+             {"t": 20.0, "band": 6, "fine": 952, "trim": 78, "inj": 1},
+             {"t": 24.0, "band": 7, "fine": 952, "trim": 78, "inj": 1},
+             {"t": 28.0, "band": 7, "fine": 952, "trim": 77, "inj": 1}]
+    assert loop.ring_code_changes(trace, 6, 953) == pytest.approx([20e-9, 24e-9])
+    # a preset that differs from the first line is a change at that line
+    assert loop.ring_code_changes(trace, 6, 954) == pytest.approx([12e-9, 20e-9, 24e-9])
+    assert loop.ring_code_changes([], 6, 953) == []
+    with pytest.raises(KeyError):
+        loop.ring_code_changes([{"t": 12.0, "fine": 953}], 6, 953)
+
+
 def test_check_rows_one_line_a_cycle():
     ref = np.array([0, 4, 8, 12]) * 1e-9
     trace = [{"t": 2.0}, {"t": 6.0}]

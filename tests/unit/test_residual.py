@@ -129,6 +129,36 @@ def test_window_times_refuse_garbled_edges():
         residual.window_times(ref, ref + 1e-10, [1, 2, 3, 4, 5])
 
 
+def test_window_span_stops_at_a_code_change_either_side():
+    marks = np.array([0.0, 4.0, 8.0, 12.0]) * 1e-9
+    t_out = 250e-12
+    changes = [6e-9]
+    assert residual.window_span(marks, 0, 0.0, t_out, changes, None) == pytest.approx((-2e-9, 3.85e-9))
+    assert residual.window_span(marks, 1, 0.0, t_out, changes, None) == pytest.approx((1.125e-9, 6e-9))
+    assert residual.window_span(marks, 2, 0.0, t_out, changes, None) == pytest.approx((6.5e-9, 11.85e-9))
+    assert residual.window_span(marks, 3, 0.0, t_out, changes, 20e-9) == pytest.approx((9.125e-9, 20e-9))
+    # the nearest change either side bounds the span, in whichever order the changes come
+    for order in ([5e-9, 6e-9, 10e-9], [10e-9, 6e-9, 5e-9]):
+        assert residual.window_span(marks, 2, 0.0, t_out, order, None) == pytest.approx((6.5e-9, 10e-9))
+
+
+def test_window_span_keeps_a_kick_at_a_code_change_out_of_the_period():
+    """A free ring 80 fs a period slow with a -3 ps kick at a code change 2 ns after the window:
+    the span that stops at the change gives the ring's true phase at the window; a fit across it
+    takes the kick into the period and misses by more than a picosecond."""
+    from benches import blocks
+    t_out, period, kick, change = 250e-12, 250.08e-12, -3e-12, 10e-9
+    falls = np.arange(0, 64) * period + 20e-12
+    falls[falls > change] += kick
+    mark = 8e-9
+    true_phi = (falls[np.argmin(np.abs(falls - mark))] - mark) / period
+    lo, hi = residual.window_span(np.array([4e-9, mark, 12e-9]), 1, 0.0, t_out, [change], None)
+    phi, _ = blocks.window_response(falls, mark, lo, hi, t_out)
+    assert phi == pytest.approx(true_phi, abs=0.02e-12 / period)
+    across, _ = blocks.window_response(falls, mark, 4e-9 + 4.5 * t_out, 12e-9 - 0.6 * t_out, t_out)
+    assert abs(across - true_phi) * period > 1e-12
+
+
 class FakeDeck:
     """A deck whose runs only record the step each would take (and the retries asked for)."""
     retry = set()

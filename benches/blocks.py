@@ -55,8 +55,8 @@ xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DN
 + RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
 {loads}
-Nldn VSS TP0 VSS VSS nmos_slvt l=20n nfin=14 delvtrand=0
-Nldp VDD TP0 VDD VDD pmos_slvt l=20n nfin=14 delvtrand=0
+Nldn VSS TP0 VSS VSS nmos_slvt l=20n nfin=13 delvtrand=0   $ jw_div's clock gates: 13 NMOS fins
+Nldp VDD TP0 VDD VDD pmos_slvt l=20n nfin=10 delvtrand=0   $ and 10 PMOS fins (a unit test holds them equal)
 .ends jw_detector_core"""
 
 # Every node made here carries a wire load too: an unloaded dummy output stopped trap with "timestep

@@ -74,9 +74,6 @@ def clock_fins(cell, clock):
     return fins
 
 
-@pytest.mark.xfail(reason="the detector deck's divider copy is 14 + 14 fins of gate on TP0, while "
-                          "jw_div's clock gates hold 13 NMOS and 10 PMOS fins; the copy is not mended yet",
-                   strict=True)
 def test_divider_copy_is_jw_div_clock_load():
     leaf = clock_fins(devices(subckt(ANALOG / "jw_div.sp", "jw_div")), "clk")
     copy = clock_fins(devices(subckt_text(blocks.DETECTOR_CORE, "jw_detector_core")), "tp0")

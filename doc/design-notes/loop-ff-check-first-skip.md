@@ -24,3 +24,24 @@ not the cause. That leaves the bank's step at the 1023 to 1024 carry at ff, wher
 node follows its node only part of the way and the ten off bits together may load the node more
 than one MSB predicts. The run to make next is a free run at 1024 and at 1023 at ff, which gives the
 carry's true size.
+
+## Cause and fix
+
+The free run was not needed in the end. We read the ring's periods straight from that run's waves
+(the CI run of commit 5080847, stage 0's falls). Over the skipped cycle after window 2 the ring ran
+250.08 ps a period, which drifts 1.3 ps, as the model says. At the code change from 1024 to 1023 on
+clk_ref's fall at 24.76 ns, one period came out 246.0 ps and the next 251.0 ps, so the change itself
+kicked the phase by about -3 ps. The change from 1023 to 1022 at 40.76 ns moved it by about +0.1 ps.
+
+The bench's fit was at fault. Each window's phase comes from one line fitted through stage 0's
+falls before and after it, and window 3's falls after it ran past the change at 24.76 ns. The kick
+then bent the fitted period, and the phase read at window 3 came out 1.2 ps early, which is the
+shortfall of the first skip's jump. The residual run already stopped its fits at a code change.
+The loop bench now does the same in the check and frozen runs (`residual.window_span`, with the
+ring's code changes read from the logic's trace). On the same waves the first skip then moves the
+phase 1.30 ps against the model's 1.41 ps and the second 1.00 against 1.12, and both corrections
+keep their sign.
+
+The kick is real and is a fault of its own. At a carry the bank turns on a large share of its
+capacitance at once, and the phase jumps by a few ps before the next window pulls it back (design
+note on the kick at a fine code change).

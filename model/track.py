@@ -31,7 +31,7 @@ class Track:
 
     def __init__(self, k=8, band_w=5, fine_w=11, trim_w=8, frac_w=6, sh_w=3, dec_w=4, bal_w=8,
                  reset_band=0, reset_fine=0, reset_trim=None, reset_skip=0, reset_ofs_acq=None,
-                 reset_inj=0):
+                 reset_inj=0, hop_margin=32):
         self.k = _int("k", k, 0, 2**16)
         if self.k < 3:
             raise TrackError(f"k = {k}: the skip pattern needs k >= 3 (never two skips in a row, "
@@ -53,6 +53,7 @@ class Track:
         self.reset_ofs_acq = _int("reset_ofs_acq", trim_w - 1 if reset_ofs_acq is None
                                   else reset_ofs_acq, 0, 2**self.acq_w - 1)
         self.reset_inj = _bit("reset_inj", reset_inj)
+        self.hop_margin = _int("hop_margin", hop_margin, 0, 2**fine_w)
         self.reset()
 
     def reset(self):
@@ -73,6 +74,7 @@ class Track:
         self.upd = 0
         self.bal_s = 0
         self.bal_i = 0
+        self.hopped = 0
 
     @property
     def band(self):
@@ -104,7 +106,7 @@ class Track:
 
     def negedge(self, bb_late, inj_on=1, trk_en=1, ofs_en=1, gear=0, load=0, preset_band=0,
                 preset_fine=0, preset_trim=128, preset_skip=0, cfg_shift_acq=0, cfg_shift_trk=4,
-                cfg_dec=0, cfg_ofs_acq=7):
+                cfg_dec=0, cfg_ofs_acq=7, cfg_skip_end=None, hop_en=0, hop_step=0):
         bb_late = _bit("bb_late", bb_late)
         inj_on = _bit("inj_on", inj_on)
         trk_en = _bit("trk_en", trk_en)
@@ -119,10 +121,14 @@ class Track:
         cfg_shift_trk = _int("cfg_shift_trk", cfg_shift_trk, 0, 2**self.sh_w - 1)
         cfg_dec = _int("cfg_dec", cfg_dec, 0, 2**self.dec_w - 1)
         cfg_ofs_acq = _int("cfg_ofs_acq", cfg_ofs_acq, 0, 2**self.acq_w - 1)
+        skip_end = _int("cfg_skip_end", self.skip_end if cfg_skip_end is None else cfg_skip_end,
+                        0, 2**self.skip_w - 1)
+        hop_en = _bit("hop_en", hop_en)
+        hop_step = _int("hop_step", hop_step, 0, 2**self.fine_w - 1)
 
         # skip pattern and decision class
         active = trk_en or ofs_en
-        skip_next = int(not load and active and self.skip_cnt >= self.skip_end)
+        skip_next = int(not load and active and self.skip_cnt >= skip_end)
         is_s = not self.skip_cur and self.skip_prev
         is_i = not self.skip_cur and not self.skip_prev
 
@@ -153,6 +159,14 @@ class Track:
             trim_next = 0 if self.trim_q < ofs_step else self.trim_q - ofs_step
         ofs_acq_cl = min(cfg_ofs_acq, self.trim_w - 1)
 
+        # band hop near a fine rail (the tracking vote of a hop edge is dropped)
+        fine, top, margin = self.fine, 2**self.fine_w - 1, self.hop_margin
+        near_low = fine < margin and self.band_q != 0 and fine + hop_step + margin <= top
+        near_high = (fine + margin > top and self.band_q != 2**self.band_w - 1
+                     and fine >= hop_step + margin)
+        hop_go = bool(not load and hop_en and trk_en and inj_on and hop_step
+                      and (near_low or near_high))
+
         # class balances
         bal_s_next, bal_i_next = self.bal_s, self.bal_i
         if is_s:
@@ -170,6 +184,7 @@ class Track:
         self.last_late = bb_late
         self.last_s = int(is_s)
         self.last_i = int(is_i)
+        self.hopped = int(hop_go)
 
         if load:
             self.acc = (preset_fine << self.frac_w) | self.half
@@ -182,13 +197,20 @@ class Track:
             return
 
         if active:
-            self.skip_cnt = 0 if self.skip_cnt >= self.skip_end else self.skip_cnt + 1
+            self.skip_cnt = 0 if self.skip_cnt >= skip_end else self.skip_cnt + 1
 
+        acc_old = self.acc
         if trk_take:
             self.acc = acc_next
             self.dec_cnt = 0 if dec_done else self.dec_cnt + 1
             self.dec_sum = 0 if dec_done else sum_now
         self.upd = int(trk_take and dec_done)
+        if hop_go and near_low:
+            self.band_q -= 1
+            self.acc = acc_old + (hop_step << self.frac_w)
+        elif hop_go:
+            self.band_q += 1
+            self.acc = acc_old - (hop_step << self.frac_w)
 
         if ofs_apply:
             self.trim_q = trim_next

@@ -1,8 +1,10 @@
 // jw_track: the tracking filter of the skip-referenced detector, two integral-only bang-bang loops
 // on the sampler's one decision bb_late. While either loop runs, one injection window in K is
 // skipped; the decision after a skip (class S) moves fine and the others (class I) move SCLK's trim,
-// by the sign of their sum once a skip period after a binary search. Every code leaves the logic on
-// clk's falling edge, so inj_en set at edge k decides whether window k+1 injects.
+// by the sign of their sum once a skip period after a binary search. Near a fine rail, with hop_en
+// and injection on, band moves one step and fine the band step hop_step back on one edge, so the
+// frequency barely moves. Every code leaves the logic on clk's falling edge, so inj_en set at edge k
+// decides whether window k+1 injects.
 
 module jw_track #(
     parameter int BAND_W = 5,   // coarse bank bits
@@ -12,7 +14,8 @@ module jw_track #(
     parameter int SH_W   = 3,   // gain shift fields; k is clamped to FRAC_W
     parameter int DEC_W  = 4,   // decimation field: M = cfg_dec + 1 class S decisions
     parameter int BAL_W  = 8,   // observed class balances (late minus early), saturating
-    parameter int K      = 8,   // one window in K is skipped
+    parameter int K      = 8,   // skip period the counter is sized for; cfg_skip_end runs it
+    parameter int HOP_MARGIN = 32,  // band hop when fine is closer than this to a rail
     parameter int SKIP_W = $clog2(K),
     parameter int ACQ_W  = $clog2(TRIM_W),
     parameter logic [BAND_W-1:0] RESET_BAND    = '0,
@@ -38,6 +41,9 @@ module jw_track #(
     input  logic [SH_W-1:0]         cfg_shift_trk,  // k of the tracking gear
     input  logic [DEC_W-1:0]        cfg_dec,        // M - 1
     input  logic [ACQ_W-1:0]        cfg_ofs_acq,    // binary-search steps after load
+    input  logic [SKIP_W-1:0]       cfg_skip_end,   // skip period - 1, at least 2
+    input  logic                    hop_en,         // band hop allowed
+    input  logic [FINE_W-1:0]       hop_step,       // band step in fine LSBs, 0: no hop
     output logic [BAND_W-1:0]       band,
     output logic [FINE_W-1:0]       fine,
     output logic [TRIM_W-1:0]       trim,
@@ -49,7 +55,8 @@ module jw_track #(
     output logic                    upd,            // the last edge moved the fine accumulator's group
     output logic                    ofs_search,     // offset loop still in its binary search
     output logic signed [BAL_W-1:0] bal_s,          // class S late minus early since load
-    output logic signed [BAL_W-1:0] bal_i           // class I late minus early since load
+    output logic signed [BAL_W-1:0] bal_i,          // class I late minus early since load
+    output logic                    hopped          // the last edge hopped band
 );
 
     if (K < 3) begin : g_bad_k
@@ -63,7 +70,9 @@ module jw_track #(
     localparam logic [ACC_W-1:0]  ACC_MAX  = '1;
     localparam logic [TRIM_W-1:0] TRIM_MAX = '1;
     localparam logic [FRAC_W-1:0] HALF     = FRAC_W'(1) << (FRAC_W - 1);
-    localparam logic [SKIP_W-1:0] SKIP_END = SKIP_W'(K - 1);
+    localparam logic [BAND_W-1:0] BAND_MAX = '1;
+    localparam logic [FINE_W+1:0] FINE_TOP = {2'b00, {FINE_W{1'b1}}};
+    localparam logic [FINE_W+1:0] MARGIN   = (FINE_W+2)'(HOP_MARGIN);
     localparam logic signed [BAL_W-1:0] BAL_MAX = {1'b0, {(BAL_W-1){1'b1}}};
     localparam logic signed [BAL_W-1:0] BAL_MIN = {1'b1, {(BAL_W-1){1'b0}}};
 
@@ -86,7 +95,7 @@ module jw_track #(
     logic is_i;
     always_comb begin
         active    = trk_en || ofs_en;
-        skip_next = !load && active && (skip_cnt >= SKIP_END);
+        skip_next = !load && active && (skip_cnt >= cfg_skip_end);
         is_s      = !skip_cur && skip_prev;
         is_i      = !skip_cur && !skip_prev;
     end
@@ -155,6 +164,22 @@ module jw_track #(
             trim_next = (trim_q < ofs_step) ? '0 : trim_q - ofs_step;
     end
 
+    // band hop: the tracking loop's vote on a hop edge is dropped
+    logic [FINE_W+1:0] fine_ext;
+    logic [FINE_W+1:0] step_ext;
+    logic             near_low;
+    logic             near_high;
+    logic             hop_go;
+    logic [ACC_W-1:0] hop_delta;
+    always_comb begin
+        fine_ext  = {2'b00, fine};
+        step_ext  = {2'b00, hop_step};
+        near_low  = (fine_ext < MARGIN) && (band_q != '0) && (fine_ext + step_ext + MARGIN <= FINE_TOP);
+        near_high = (fine_ext + MARGIN > FINE_TOP) && (band_q != BAND_MAX) && (fine_ext >= step_ext + MARGIN);
+        hop_go    = !load && hop_en && trk_en && inj_on && (hop_step != '0) && (near_low || near_high);
+        hop_delta = {hop_step, FRAC_W'(0)};
+    end
+
     logic [ACQ_W-1:0] ofs_acq_cl;
     always_comb ofs_acq_cl = (32'(cfg_ofs_acq) > TRIM_W - 1) ? ACQ_W'(TRIM_W - 1) : cfg_ofs_acq;
 
@@ -189,6 +214,7 @@ module jw_track #(
             upd       <= 1'b0;
             bal_s     <= '0;
             bal_i     <= '0;
+            hopped    <= 1'b0;
         end else begin
             // The skip history runs on every edge, load or not: a class comes from the windows
             // that were actually injected.
@@ -198,6 +224,7 @@ module jw_track #(
             last_late <= bb_late;
             last_s    <= is_s;
             last_i    <= is_i;
+            hopped    <= hop_go;
 
             if (load) begin
                 acc      <= {preset_fine, HALF};
@@ -213,12 +240,19 @@ module jw_track #(
                 bal_i    <= '0;
             end else begin
                 if (active)
-                    skip_cnt <= (skip_cnt >= SKIP_END) ? '0 : skip_cnt + SKIP_W'(1);
+                    skip_cnt <= (skip_cnt >= cfg_skip_end) ? '0 : skip_cnt + SKIP_W'(1);
 
                 if (trk_take) begin
                     acc     <= acc_next;
                     dec_cnt <= dec_done ? '0 : dec_cnt + DEC_W'(1);
                     dec_sum <= dec_done ? '0 : sum_now;
+                end
+                if (hop_go && near_low) begin
+                    band_q <= band_q - BAND_W'(1);      // faster band, more fine C
+                    acc    <= acc + hop_delta;
+                end else if (hop_go) begin
+                    band_q <= band_q + BAND_W'(1);
+                    acc    <= acc - hop_delta;
                 end
                 upd <= trk_take && dec_done;
 

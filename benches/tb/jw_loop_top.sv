@@ -83,6 +83,7 @@ module jw_loop_top #(
     logic               ofs_search;
     logic signed [7:0]  bal_s;
     logic signed [7:0]  bal_i;
+    logic               hopped;
 
     // Gear schedule, counted in the tracking loop's class S decisions. The count reads the class
     // one edge late, which is exact because class S decisions are at least K edges apart.
@@ -129,6 +130,9 @@ module jw_loop_top #(
         .cfg_shift_trk (3'(SHIFT_TRK)),
         .cfg_dec       (4'(DEC)),
         .cfg_ofs_acq   (3'(OFS_ACQ)),
+        .cfg_skip_end  (SKIP_W'(K - 1)),
+        .hop_en        (1'b0),
+        .hop_step      ('0),
         .band          (band),
         .fine          (fine),
         .trim          (trim),
@@ -140,7 +144,8 @@ module jw_loop_top #(
         .upd           (upd),
         .ofs_search    (ofs_search),
         .bal_s         (bal_s),
-        .bal_i         (bal_i)
+        .bal_i         (bal_i),
+        .hopped        (hopped)
     );
 
     // In reset the flops may not have seen an edge yet: show the presets, which are also the
@@ -176,6 +181,6 @@ module jw_loop_top #(
 
     // Observation outputs that the trace does not print.
     logic unused;
-    assign unused = ^{fine_rail, upd, bal_s, bal_i};
+    assign unused = ^{fine_rail, upd, bal_s, bal_i, hopped};
 
 endmodule

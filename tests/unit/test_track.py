@@ -22,12 +22,13 @@ TB = REPO / "tests" / "unit" / "tb" / "tb_track.sv"
 FIELDS = (("bb_late", 0, 1), ("inj_on", 1, 1), ("trk_en", 2, 1), ("ofs_en", 3, 1), ("gear", 4, 1),
           ("load", 5, 1), ("preset_band", 6, 5), ("preset_fine", 11, 11), ("preset_trim", 22, 8),
           ("preset_skip", 30, 8), ("cfg_shift_acq", 38, 3), ("cfg_shift_trk", 41, 3),
-          ("cfg_dec", 44, 4), ("cfg_ofs_acq", 48, 3))
+          ("cfg_dec", 44, 4), ("cfg_ofs_acq", 48, 3), ("hop_en", 51, 1), ("hop_step", 52, 11),
+          ("cfg_skip_end", 64, 8))
 OUTPUTS = ("band", "fine", "trim", "inj_en", "fine_rail", "last_late", "last_s", "last_i", "upd",
-           "ofs_search", "bal_s", "bal_i")
+           "ofs_search", "bal_s", "bal_i", "hopped")
 BASE = dict(bb_late=0, inj_on=1, trk_en=1, ofs_en=1, gear=0, load=0, preset_band=0, preset_fine=0,
             preset_trim=128, preset_skip=0, cfg_shift_acq=0, cfg_shift_trk=4, cfg_dec=0,
-            cfg_ofs_acq=7)
+            cfg_ofs_acq=7, hop_en=0, hop_step=0, cfg_skip_end=None)
 
 
 def _tool(name):
@@ -35,7 +36,11 @@ def _tool(name):
         pytest.fail(f"{name} is not installed: the twin cannot be checked against the RTL")
 
 
-def _word(row):
+def _word(row, k):
+    # cfg_skip_end None is the twin's default, K - 1
+    row = dict(row)
+    if row["cfg_skip_end"] is None:
+        row["cfg_skip_end"] = (k - 1) % 2 ** (k - 1).bit_length()
     word = sum(int(row[name]) << lo for name, lo, _ in FIELDS)
     return word | (1 << 63) if row.get("rst") else word
 
@@ -44,7 +49,7 @@ def _run_rtl(tmp_path, rows, k=8, resets=None):
     _tool("iverilog")
     _tool("vvp")
     resets = resets or {}
-    (tmp_path / "stim.hex").write_text("".join(f"{_word(r):016x}\n" for r in rows))
+    (tmp_path / "stim.hex").write_text("".join(f"{_word(r, k):032x}\n" for r in rows))
     vvp = tmp_path / "tb_track.vvp"
     params = [f"-Ptb_track.K={k}", f"-Ptb_track.EDGES={len(rows)}"]
     params += [f"-Ptb_track.{name.upper()}={value}" for name, value in resets.items()]
@@ -85,7 +90,11 @@ def _random_rows(seed, windows, k):
         seg.update(inj_on=int(rng.random() > 0.05), trk_en=int(rng.random() > 0.3),
                    ofs_en=int(rng.random() > 0.3), gear=int(rng.integers(2)),
                    cfg_shift_acq=int(rng.integers(8)), cfg_shift_trk=int(rng.integers(8)),
-                   cfg_dec=int(rng.integers(16)), cfg_ofs_acq=int(rng.integers(8)))
+                   cfg_dec=int(rng.integers(16)), cfg_ofs_acq=int(rng.integers(8)),
+                   hop_en=int(rng.random() > 0.5),
+                   hop_step=int(rng.choice([0, 40, 700, 1990, rng.integers(2048)])))
+        if rng.random() < 0.3:
+            seg["cfg_skip_end"] = int(rng.integers(2, 2**skip_max))
         late_share = rng.choice([0.1, 0.5, 0.9, 1.0, 0.0])
         length = int(rng.integers(20, 600))
         for j in range(length):
@@ -116,6 +125,43 @@ def test_twin_matches_rtl_on_random_decisions(tmp_path, k, seed, resets):
     trims = {r[2] for r in rtl}
     assert len(trims) > 20 and {r[3] for r in rtl} == {0, 1}
     assert sum(r[6] for r in rtl) > len(rows) // (2 * k)
+    assert sum(r[12] for r in rtl) >= 3
+
+
+# ---------------------------------------------------------------- band hop
+
+@pytest.mark.parametrize("late, band, fine, want_band", [(1, 10, 40, 9), (0, 10, 2000, 11)])
+def test_band_hop_moves_band_and_fine_on_one_edge(tmp_path, late, band, fine, want_band):
+    """Class S votes push fine into the rail's margin: band and fine change on the same edge,
+    fine by the band step the other way, and the codes then sit far from both rails."""
+    step = 600
+    rows = [dict(BASE, rst=1, load=1, preset_band=band, preset_fine=fine, ofs_en=0)]
+    rows += _rows(200, bb_late=late, ofs_en=0, hop_en=1, hop_step=step, cfg_shift_acq=0)
+    rtl = _run_rtl(tmp_path, rows)
+    assert rtl == _run_twin(rows)
+    hops = [e for e, r in enumerate(rtl) if r[12]]
+    assert len(hops) == 1
+    e = hops[0]
+    before, after = rtl[e - 1], rtl[e]
+    assert before[0] == band and after[0] == want_band
+    assert after[1] - before[1] == (step if want_band < band else -step)
+    assert 32 <= after[1] <= 2047 - 32
+    # no hop without hop_en, hop_step or injection
+    for kw in (dict(hop_en=0), dict(hop_step=0), dict(inj_on=0)):
+        rows2 = rows[:1] + [dict(r, **kw) for r in rows[1:]]
+        assert not any(r[-1] for r in _run_twin(rows2))
+
+
+def test_band_hop_stays_off_at_the_band_ends():
+    twin = Track(k=8, reset_inj=1)
+    twin.negedge(0, load=1, preset_band=0, preset_fine=40)
+    for _ in range(200):
+        twin.negedge(1, ofs_en=0, hop_en=1, hop_step=600)
+    assert twin.band == 0 and twin.fine < 32 and not twin.hopped
+    twin.negedge(0, load=1, preset_band=31, preset_fine=2000)
+    for _ in range(200):
+        twin.negedge(0, ofs_en=0, hop_en=1, hop_step=600)
+    assert twin.band == 31 and twin.fine > 2047 - 32 and not twin.hopped
 
 
 # ---------------------------------------------------------------- K below 3 is refused

@@ -10,7 +10,7 @@ module tb_track #(
 );
     localparam int SKIP_W = $clog2(K);
 
-    logic [63:0] stim [EDGES];
+    logic [127:0] stim [EDGES];
 
     logic clk = 1'b1;
     logic rst_n = 1'b1;
@@ -21,11 +21,14 @@ module tb_track #(
     logic [SKIP_W-1:0] preset_skip;
     logic [2:0] cfg_shift_acq, cfg_shift_trk, cfg_ofs_acq;
     logic [3:0] cfg_dec;
+    logic [SKIP_W-1:0] cfg_skip_end;
+    logic hop_en;
+    logic [10:0] hop_step;
 
     logic [4:0] band;
     logic [10:0] fine;
     logic [7:0] trim;
-    logic inj_en, fine_rail, last_late, last_s, last_i, upd, ofs_search;
+    logic inj_en, fine_rail, last_late, last_s, last_i, upd, ofs_search, hopped;
     logic signed [7:0] bal_s, bal_i;
 
     jw_track #(
@@ -52,6 +55,9 @@ module tb_track #(
             cfg_shift_trk = stim[i][43:41];
             cfg_dec       = stim[i][47:44];
             cfg_ofs_acq   = stim[i][50:48];
+            hop_en        = stim[i][51];
+            hop_step      = stim[i][62:52];
+            cfg_skip_end  = SKIP_W'(stim[i][71:64]);
             if (stim[i][63]) begin
                 rst_n = 1'b0;
                 #100 rst_n = 1'b1;
@@ -60,9 +66,9 @@ module tb_track #(
                 #100;
             end
             #1900 clk = 1'b0;
-            #500 $fwrite(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", band, fine,
+            #500 $fwrite(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", band, fine,
                          trim, inj_en, fine_rail, last_late, last_s, last_i, upd, ofs_search,
-                         bal_s, bal_i);
+                         bal_s, bal_i, hopped);
             #1500 clk = 1'b1;
         end
         $fclose(out);

@@ -1,20 +1,23 @@
 # JEWIL: build, lint and sign off. `make test` is what CI runs (see README.md).
 SHELL := /bin/bash
 PYTHON ?= python3
-RTL := rtl/jw_track.sv
+RTL := rtl/jw_track.sv rtl/jw_count.sv rtl/jw_window.sv rtl/jw_lock.sv rtl/jw_regs.sv rtl/jw_seq.sv \
+       rtl/jw_ctrl.sv
 BUILD := build
 
 .PHONY: all rtl lint unit test loop loop-ss loop-closed blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
-# The logic: compiled by Icarus, linted by Verilator and synthesised by Yosys (all must be clean).
-rtl: $(BUILD)/rtl/jw_track.vvp
-$(BUILD)/rtl/jw_track.vvp: $(RTL) benches/tb/jw_loop_top.sv
+# The logic: compiled by Icarus, linted by Verilator and synthesised by Yosys with jw_ctrl on top
+# (all must be clean); the tracking filter is linted on its own too, as the loop bench runs it alone.
+rtl: $(BUILD)/rtl/jw_ctrl.vvp
+$(BUILD)/rtl/jw_ctrl.vvp: $(RTL) benches/tb/jw_loop_top.sv
 	mkdir -p $(BUILD)/rtl
-	verilator --lint-only -Wall $(RTL)
-	yosys -q -p "read_slang $(RTL); synth -top jw_track; check -assert"
-	iverilog -g2012 -o $@ $(RTL)
+	verilator --lint-only -Wall rtl/jw_track.sv
+	verilator --lint-only -Wall --top-module jw_ctrl $(RTL)
+	yosys -q -p "read_slang $(RTL); synth -top jw_ctrl; check -assert"
+	iverilog -g2012 -s jw_ctrl -o $@ $(RTL)
 
 # The analog netlists: wire loads, delvtrand, nothing ideal inside or between the blocks.
 lint:

@@ -566,7 +566,8 @@ module jw_seq #(
         win_len      = track_on ? WIN_W'(cfg_w) : len;
         lock_en      = track_on && phase != 2'd0;
         lock_restart = !lock_en;
-        lock_drop    = !(track_on || state == S_SLEEP || state == S_WAKE) || (state == S_TRACK && phase == 2'd0);
+        lock_drop    = !(track_on || state == S_SLEEP || state == S_WAKE) || (state == S_TRACK && phase == 2'd0)
+                       || ((state == S_SLEEP || state == S_WAKE) && need_cal);
         preset_ok    = !enable || (track_on && !standby);
     end
 

@@ -42,8 +42,12 @@ module tb_ctrl;
         t_ring   = t0 + BAND_PS * band + FINE_PS * fine;
         t_target = T_REF / n_div;
     end
+    // a single skipped window keeps the ring pulled; two in a row let it go
+    int     off_windows = 2;
     always @(posedge clk_ref) begin
-        inj_windows = inj_en ? (inj_windows < 100 ? inj_windows + 1 : inj_windows) : 0;
+        off_windows = inj_en ? 0 : off_windows + 1;
+        if (off_windows >= 2) inj_windows = 0;
+        else if (inj_windows < 100) inj_windows = inj_windows + 1;
         pulled = inj_windows >= 4 && push == 0.0
                  && (t_ring / t_target - 1.0 < PULL) && (1.0 - t_ring / t_target < PULL);
     end
@@ -54,6 +58,9 @@ module tb_ctrl;
         if (div_rst) div_out = 1'b0;
         else if (!stop) div_out = ~div_out;
     end
+
+    realtime t_div_rise = 0;
+    always @(posedge div_out) t_div_rise = $realtime;
 
     // sampler: class S sees the frequency error, class I the trim against its balance at 100
     logic skip_now, skip_before;
@@ -160,6 +167,19 @@ module tb_ctrl;
             check((band == band_last - 1 && fine == fine_last + dut.hop_step) ||
                   (band == band_last + 1 && fine == fine_last - dut.hop_step), "hop on one edge");
         end
+    end
+
+    function automatic bit falling(input realtime t);
+        return $rtoi(t) % $rtoi(T_REF) == 0;
+    endfunction
+
+    // skips (windows without injection) while the wake blanks tracking, and after it
+    int skips_blank = 0;
+    int skips_after = 0;
+    always @(negedge clk_ref) begin
+        #1;
+        if (dut.u_seq.state == dut.u_seq.S_WAKE && !dut.u_seq.need_cal && !inj_en) skips_blank++;
+        if (dut.u_seq.state == dut.u_seq.S_LOCK && !inj_en) skips_after++;
     end
 
     task automatic start(input int n, input int acq_s);
@@ -284,13 +304,17 @@ module tb_ctrl;
                 wait_for("stby_ack", STBY_ACK, 200);
                 check(t_inj > 0 && t_out > 0 && t_stop > 0 && t_rst > 0, "standby edges seen");
                 check(t_inj <= t_stop && t_out <= t_stop && t_stop < t_rst, "standby order");
+                check(t_stop == t_div_rise, "STOP on a div_out edge");
+                check(falling(t_inj) && falling(t_out) && falling(t_rst), "standby on falling edges");
                 check(band == b && fine == f && trim == tr, "codes held");
                 $display("INFO standby inj %0t out %0t stop %0t rst %0t", t_inj, t_out, t_stop, t_rst);
                 cycles(50);
                 check(stop && div_rst && !inj_en && !out_en && band == b && fine == f, "asleep");
                 if (CASE == NDIV) begin
                     wr(CTRL, ctrl_word(1'b1, 1'b1, 1'b0, 12));
+                    cycles(4);
                     check(!cfg_err_s && n_div == 12, "n_div written in standby");
+                    check(!locked_s, "no lock claim at a new n_div");
                 end
                 t_arm = 0; t_stop_off = 0; t_rst_off = 0; t_out_on = 0;
                 fork
@@ -304,11 +328,16 @@ module tb_ctrl;
                 if (CASE == STANDBY) begin
                     wait_for("outputs on after the wake", OUT_EN, 200);
                     check(t_arm > 0 && t_rst_off == t_arm && t_stop_off > t_arm, "wake order");
-                    check(!clk_ref, "wake on the falling edge");
+                    check(falling(t_arm) && falling(t_rst_off), "wake on a falling edge");
                     check(t_out_on - t_arm >= 16 * T_REF, "outputs after the blanking");
+                    check(skips_blank == 0, $sformatf("%0d skips in the blanking", skips_blank));
                     check(locked_s && band == b && fine == f, "codes kept through the sleep");
+                    cycles(40);
+                    check(skips_after > 0, "skips after the blanking");
                     $display("INFO wake arm %0t stop off %0t outputs %0t", t_arm, t_stop_off, t_out_on);
                 end else begin
+                    for (int i = 0; i < 10 && dut.u_seq.state != dut.u_seq.S_BAND; i++) cycles(1);
+                    check(dut.u_seq.state == dut.u_seq.S_BAND, "band search after the wake");
                     fork
                         begin
                             wait_for("lock at the new n_div", LOCKED, 300000);

@@ -136,8 +136,8 @@ class Deck:
 
     def initial(self, vddr, vddp=None, band=None, fine=None):
         """Ring nodes in one static state of the oscillation, the supplies at their running levels.
-        With the codes given, the replica rests as it does between reference edges and every
-        switched-off bank bit's mid node starts where its leaker holds it."""
+        With the codes given, the replica rests as it does between reference edges, its off bank
+        bits' mid nodes where their leakers hold them, and the ring's at their running levels."""
         # the tie cells at their levels, and the pulse block's hold latch released (ARM is high
         # throughout these runs): without these the latch can start set and hold the ring stopped
         vddp = vddr if vddp is None else vddp
@@ -154,7 +154,7 @@ class Deck:
             ic.update({f"xcore.xpulse.{node}": value for node, value in replica.items()})
             codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
                              bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
-            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes))
+            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes, running=True))
             ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes))
         return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
 
@@ -243,14 +243,23 @@ def bank_mids(cells, bank):
     return mids
 
 
-def bank_start(cells, parent, path, nodes, codes):
-    """.ic values of the switched-off bits' mid nodes in one parent: each at its bank node's start,
-    where its leaker holds it through a long standby and where the running ring leaves it at that
-    point of the swing. Started at 0 V under a node that starts high, the off switch conducts
-    backwards once the node falls, and the ring runs fast while the mid node is pumped up."""
+def bank_start(cells, parent, path, nodes, codes, running=False):
+    """.ic values of the switched-off bits' mid nodes in one parent.
+
+    Held (running=False): each at its bank node's start, where its leaker holds it through a long
+    standby. Started at 0 V under a node that starts high, the off switch conducts backwards once
+    the node falls, and the ring runs fast while the mid node is pumped up.
+
+    Running: each at its level in the running ring, whose top the leaker holds at the node's high
+    level (the highest of `nodes`), so a mid node under a node that starts low starts (1 - r) of
+    that level up, r = Cs / (Cs + the mid node's caps to VSS). Started at 0 V there instead, the
+    mid node's swing sits on the off switch, and the leaker takes microseconds to lift it: the
+    banks then differ around the ring and every change of the fine code kicks the ring's phase."""
     ic = {}
     banks = {bank: (bank_mids(cells, bank), cells[bank][0].split()[2:].index("node"))
              for bank in ("jw_cband", "jw_cfine")}
+    ratios = {bank: mid_ratios(cells, bank) for bank in banks} if running else {}
+    top = max(nodes.values()) if nodes else 0.0
     for line in cells[parent][1:]:
         words = line.split()
         if words[-1] not in banks:
@@ -262,8 +271,34 @@ def bank_start(cells, parent, path, nodes, codes):
         for mid, port in mids.items():
             pin = pins[port]
             if pin == "vss" or not codes.get(pin, 1):
-                ic[f"{path}.{words[0]}.{mid}"] = nodes[pins[node]]
+                level = nodes[pins[node]]
+                if running:
+                    level = top - ratios[words[-1]][mid] * (top - level)
+                ic[f"{path}.{words[0]}.{mid}"] = level
     return ic
+
+
+def mid_ratios(cells, bank):
+    """{mid: Cs / (Cs + caps from the mid node to VSS)} of a bank cell, from its capacitors
+    (wire = cscale = 1; the switch's and leaker's junctions are left out)."""
+    series, shunt = {}, {}
+    for line in cells[bank][1:]:
+        words = line.split()
+        if not words[0].startswith("c"):
+            continue
+        value = re.fullmatch(r"\{?([0-9.]+)f(\*wire)?\*cscale\}?", words[3])
+        if not value:
+            raise BenchError(f"{bank}: can't read the capacitor {words[0]} = {words[3]}")
+        ends = {words[1], words[2]}
+        if "node" in ends and "vss" not in ends:
+            series[(ends - {"node"}).pop()] = float(value[1])
+        elif "vss" in ends and "node" not in ends:
+            mid = (ends - {"vss"}).pop()
+            shunt[mid] = shunt.get(mid, 0.0) + float(value[1])
+    mids = bank_mids(cells, bank)
+    if set(mids) - set(series):
+        raise BenchError(f"{bank}: no series capacitor on {sorted(set(mids) - set(series))}")
+    return {mid: series[mid] / (series[mid] + shunt.get(mid, 0.0)) for mid in mids}
 
 
 def replica_rest(pulse, vddp):

@@ -192,7 +192,7 @@ class Tuning(Deck):
         names = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
         start = {"vddr": vddr, "vddp": vddr - VDDP_DROP, "tie_hi": self.c.vdd, "tie_lo": 0.0,
                  **{f"r{node}": v for node, v in ring.items()},
-                 **bank_start(self.cells(), "jw_ring", "xring", ring, dict(zip(names, codes)))}
+                 **bank_start(self.cells(), "jw_ring", "xring", ring, dict(zip(names, codes)), running=True)}
         return [f"* ring with its header, banks and taps, band {band}, fine {fine}",
                 f".include {self.c.header}", f".include {self.c.netlist}",
                 f".include {ROOT}/analog/top/jw_ring.sp", f".include {self.kit}",

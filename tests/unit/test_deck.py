@@ -44,6 +44,42 @@ def test_only_switched_off_bits_start_held(cells):
     assert not any(".xf1p." in node for node in ic)  # stage 1 is not in the given nodes
 
 
+def test_running_start_lifts_the_mid_nodes_under_low_nodes(cells):
+    nodes = {"p0": 0.68, "n0": 0.0}
+    codes = {f"b{k}": 0 for k in range(5)} | {f"f{k}": 0 for k in range(11)}
+    ic = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes, running=True)
+    ratio = deck.mid_ratios(cells, "jw_cfine")
+    assert ic["xcore.xring.xf0p.m5"] == pytest.approx(0.68)  # under a high node: its level
+    assert ic["xcore.xring.xf0n.m5"] == pytest.approx(0.68 * (1 - ratio["m5"]))
+    assert ic["xcore.xring.xf0n.m3"] > ic["xcore.xring.xf0n.m9"] > ic["xcore.xring.xf0n.m10"] > 0.0
+    held = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes)
+    assert held["xcore.xring.xf0n.m5"] == pytest.approx(0.0)
+
+
+def test_mid_ratio_is_the_coupling_divider():
+    text = (".subckt jw_cfine VDD VSS NODE F0 F1\nCs0 NODE m0 {1f*cscale}\nCp0 m0 VSS {2.85f*cscale}\n"
+            "Cw_m0 m0 VSS {0.15f*wire*cscale}\nNs0 m0 F0 VSS VSS nmos_rvt l=20n nfin=20 delvtrand=0\n"
+            "Cs1 NODE m1 {3f*cscale}\nCw_m1 m1 VSS {0.15f*wire*cscale}\n"
+            "Ns1 m1 F1 VSS VSS nmos_rvt l=20n nfin=20 delvtrand=0\n.ends jw_cfine\n")
+    ratio = deck.mid_ratios(deck.subcircuits(text), "jw_cfine")
+    assert ratio["m0"] == pytest.approx(0.25)
+    assert ratio["m1"] == pytest.approx(3 / 3.15)
+
+
+def test_mid_ratio_fails_on_an_unread_capacitor():
+    text = (".subckt jw_cfine VDD VSS NODE F0\nCs0 NODE m0 {1f*cscale*2}\n"
+            "Ns0 m0 F0 VSS VSS nmos_rvt l=20n nfin=20 delvtrand=0\n.ends jw_cfine\n")
+    with pytest.raises(deck.BenchError):
+        deck.mid_ratios(deck.subcircuits(text), "jw_cfine")
+
+
+def test_mid_ratio_fails_without_a_series_capacitor():
+    text = (".subckt jw_cfine VDD VSS NODE F0\nCp0 m0 VSS {1f*cscale}\n"
+            "Ns0 m0 F0 VSS VSS nmos_rvt l=20n nfin=20 delvtrand=0\n.ends jw_cfine\n")
+    with pytest.raises(deck.BenchError):
+        deck.mid_ratios(deck.subcircuits(text), "jw_cfine")
+
+
 def test_replica_banks_start_held(cells):
     rest = deck.replica_rest(cells["jw_pulse"], 0.67)
     codes = {f"b{k}": 1 for k in range(5)} | {f"f{k}": 1 for k in range(11)}

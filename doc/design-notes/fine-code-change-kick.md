@@ -11,7 +11,7 @@ decks started every switched-off fine bit's mid node at its bank node's first le
 long standby leaves it, but not where the running ring keeps it, and under the four nodes that start
 low the wrong level holds for microseconds. The banks then differ around the ring, and a bit that
 turns on pulls unequal charge from the eight nodes. Started at their running levels, the same
-changes kick the ring by 0.1 ps at ss and 0.2-0.3 ps at ff (1024 -> 1023). The one change that still
+changes kick the ring by 0.1 ps at ss, 0.04 ps at tt and 0.2-0.3 ps at ff (1024 -> 1023). The one change that still
 kicks is F10 turning on at ff (1023 -> 1024, -0.9 ps).
 
 ## The hand deck
@@ -19,7 +19,7 @@ kicks is F10 turning on at ff (1023 -> 1024, -0.9 ps).
 The deck is the tuning bench's ring deck: the ring with jw_bias, its banks and taps, codes from kit
 tie cells, no injection. The bits that change are driven by INVx2 kit inverters from sources that step
 in 20 ps, all at one time. Corners and temperatures are those of the loop bench (ss 0.665 V 100 C,
-ff 0.735 V 0 C), trap with a 1 ps maximum step, 9.5 ns in all.
+tt 0.70 V 25 C, ff 0.735 V 0 C), trap with a 1 ps maximum step, 9.5 ns in all.
 
 The change comes at 5 ns plus j/8 of a ring period (j = 0..7), since its effect depends on where in
 the cycle it lands. Every run has a companion that holds the old code throughout, identical up to the
@@ -57,13 +57,14 @@ change's place in the cycle.
 ## Kicks measured
 
 Kick in ps, negative when the ring's falls come early. "Deck start" is the start used until now,
-"running start" the one now in the decks. Phases 1 and 5 use `bank_start(..., running=True)` itself,
-and 0, 2, 4, 6 a first copy of its rule in the hand deck (r taken as Cs / 4.82 fF).
+"running start" the one now in the decks. Phases 1 and 5, and every tt run, use `bank_start(..., running=True)`
+itself, and the other phases a first copy of its rule in the hand deck (r taken as Cs / 4.82 fF).
 
 | Change | Deck start, j = 0..7 | Worst | Running start, j = 0, 1, 2, 4, 5, 6 | Worst | Cut |
 |---|---|---|---|---|---|
 | ss, band 0, 348 -> 352 | -0.16, +0.96, +1.20, +1.06, -0.06, -1.25, -1.37, -1.23 | 1.37 | -0.10, -0.10, -0.06, -0.09, -0.10, -0.03 | 0.10 | 14x |
 | ff, band 19, 1024 -> 1023 | -3.59, -1.11, +2.92, +3.69, +3.39, +1.45, -3.45, -4.03 | 4.03 | -0.07, -0.21, -0.30, -0.34, -0.21, -0.07 | 0.34 | 12x |
+| tt, band 6, 948 -> 952 (25 C; j = 0, 2, 4, 6 only) | -0.35, +0.35, +0.26, -0.41 | 0.41 | -0.03, -0.03, -0.04, -0.02 | 0.04 | 12x |
 | ff, band 19, 1023 -> 1024 | -0.93, -0.89, -0.78, -0.73, -0.75, -0.81, -0.92, -0.92 | 0.93 | -0.73, -0.86, -0.98, -0.99, -0.86, -0.77 | 0.99 | none |
 
 With the inverters, every kick settled within 0.4 ns: after that, no fall is off the fitted line by

@@ -54,6 +54,9 @@ def test_running_start_lifts_the_mid_nodes_under_low_nodes(cells):
     assert ic["xcore.xring.xf0n.m3"] > ic["xcore.xring.xf0n.m9"] > ic["xcore.xring.xf0n.m10"] > 0.0
     held = deck.bank_start(cells, "jw_ring", "xcore.xring", nodes, codes)
     assert held["xcore.xring.xf0n.m5"] == pytest.approx(0.0)
+    swapped = deck.bank_start(cells, "jw_ring", "xcore.xring", {"p0": 0.0, "n0": 0.68}, codes, running=True)
+    assert swapped["xcore.xring.xf0p.m5"] == pytest.approx(ic["xcore.xring.xf0n.m5"])
+    assert swapped["xcore.xring.xf0n.m5"] == pytest.approx(0.68)
 
 
 def test_mid_ratio_is_the_coupling_divider():

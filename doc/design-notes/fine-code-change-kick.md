@@ -4,15 +4,15 @@ A change of the fine code kicked the ring's phase in the loop bench's transistor
 commit 5080847 the ff check run stepped fine 1024 -> 1023 (band 19, 0 C) and one ring period came out
 about 3 ps short (249.95, 246.03, 250.97 ps). The frozen runs' +4 LSB steps kicked -1.0 ps at ss
 (348 -> 352, band 0), -0.35 ps at tt and -0.2 ps at ff. The ss kick is most of the loop bench's
-frequency-step error at ss (26.5 % against 20 %).
+frequency-step error at ss (26.5 % against 20 %), as far as the frozen run's periods show.
 
 Most of this kick comes from the way the decks start the banks, not from the banks themselves. The
 decks started every switched-off fine bit's mid node at its bank node's first level. That is where a
 long standby leaves it, but not where the running ring keeps it, and under the four nodes that start
 low the wrong level holds for microseconds. The banks then differ around the ring, and a bit that
 turns on pulls unequal charge from the eight nodes. Started at their running levels, the same
-changes kick the ring by 0.1 ps at ss, 0.04 ps at tt and 0.2-0.3 ps at ff (1024 -> 1023). The one change that still
-kicks is F10 turning on at ff (1023 -> 1024, -0.9 ps).
+changes kick the ring by 0.1 ps at ss, 0.04 ps at tt and 0.2-0.3 ps at ff (1024 -> 1023). The one
+change that still kicks is F10 turning on at ff (1023 -> 1024, -0.9 ps).
 
 ## The hand deck
 
@@ -57,8 +57,9 @@ change's place in the cycle.
 ## Kicks measured
 
 Kick in ps, negative when the ring's falls come early. "Deck start" is the start used until now,
-"running start" the one now in the decks. Phases 1 and 5, and every tt run, use `bank_start(..., running=True)`
-itself, and the other phases a first copy of its rule in the hand deck (r taken as Cs / 4.82 fF).
+"running start" the one now in the decks. Phases 1 and 5, and every tt run, use
+`bank_start(..., running=True)` itself, and the other phases a first copy of its rule in the hand
+deck (r taken as Cs / 4.82 fF).
 
 | Change | Deck start, j = 0..7 | Worst | Running start, j = 0, 1, 2, 4, 5, 6 | Worst | Cut |
 |---|---|---|---|---|---|
@@ -113,8 +114,9 @@ move. The core deck's `initial` and the tuning bench's ring deck use it for the 
 jw_pulse rests between reference edges, and the standby run starts from a held ring, so both keep
 the held start.
 
-Nothing in the circuit changed. The tuning bench at ss on this change (`signoff sim -j 2 signoff/jewil.toml
-tuning --corner ss`, schematic, 6.7 core minutes) met every row. Its range and overlap rows equal the
+Nothing in the circuit changed. The tuning bench at ss on this change
+(`signoff sim -j 2 signoff/jewil.toml tuning --corner ss`, schematic, 6.7 core minutes) met every
+row. Its range and overlap rows equal the
 CI run of commit 5080847 to within 0.01 %, and the rest equals the last tuning run in the note on the
 banks' held mid nodes:
 
@@ -129,14 +131,14 @@ banks' held mid nodes:
 
 ## What is left
 
-The F10 kick at ff (about -0.9 ps for 1023 -> 1024) stays. A slow edge does not help it, as shown above.
+The F10 kick at ff (about -0.9 ps for 1023 -> 1024) stays. A slow edge does not help it.
 
 A bit that turns off keeps its mid node at 0 V, the same slow state as the old deck start. For the
 first microseconds the new code then runs off its settled frequency. At ff, 1023 -> 1024 stepped
 +47 ppm in the 4 ns after the change against +72 ppm between the two codes' settled free runs, and
-1024 -> 1023 stepped -84 ppm against -72 ppm. At ss, 348 -> 352 stepped +876 ppm. This happens in
+1024 -> 1023 stepped -84 ppm against -72 ppm. This happens in
 the circuit, not only in the decks. It is a slow frequency error of a fraction of an LSB, which the
-tracking loop follows, not a kick.
+tracking loop has to follow, not a kick.
 
 ## Runs
 

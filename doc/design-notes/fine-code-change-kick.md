@@ -129,6 +129,11 @@ banks' held mid nodes:
 | least fine carry | 0.956 LSB | 0.978 LSB |
 | worst settling drift of a free run | 244 ppm | 300 ppm |
 
+In the loop bench's frozen run at ss (band 0, 348 -> 352), stage 0's periods around the step were
+249.93, 249.90, 248.87, 250.28 and 250.26 ps in the CI run of commit 5080847, and are 249.93, 249.90,
+249.85, 250.28 and 250.27 ps with the running start (`signoff sim -j 2 signoff/jewil.toml loop
+--corner ss` on this change, schematic). The short period is gone.
+
 ## What is left
 
 The F10 kick at ff (about -0.9 ps for 1023 -> 1024) stays. A slow edge does not help it.

@@ -39,7 +39,9 @@ def _rtl_copy(tmp_path, patch=None):
         text = (RTL_DIR / each).read_text()
         if each == name:
             assert text.count(old) == 1, f"the planted bug does not apply to {name}"
-            text = text.replace(old, new)
+            text = (f"// Deliberate test bug: this copy of {name} has one planted change, made by a test of\n"
+                    f"// jw_ctrl to show that the testbench catches it. It is not the product.\n"
+                    + text.replace(old, new))
         (src / each).write_text(text)
     return [src / name for name in RTL_NAMES]
 

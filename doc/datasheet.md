@@ -37,6 +37,43 @@ The trim is a background calibration that the loop runs by itself. No code is se
 from a simulation result, and the static phase error's limit must hold after the tracking loop has
 settled, whatever the trim's code.
 
+## Logic (rtl/jw_ctrl.sv)
+
+The control logic runs on clk_ref and counts div_out in Gray code across the two clocks. After reset
+it searches the band by count, then the fine code, turns injection on once the ring is within 0.4 %
+of N times fref, and runs the skip-referenced filter's two loops (jw_track) through their gears to
+lock. Every code and control leaves on clk_ref's falling edge, except STOP, which is set just after a
+div_out rising edge. It is tested in Icarus around a behavioural ring (`make unit`,
+tests/unit/test_ctrl.py). The cocotb bench around the edge-by-edge model is not built yet.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference clock, 250 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| div_out | in | 1 | divider output, counted in Gray code |
+| bb_late | in | 1 | sampler decision, 1 when the ring is late |
+| bus_sel, bus_we | in | 1 each | register select and write, taken on clk_ref's rising edge |
+| bus_addr | in | 3 | word address |
+| bus_wdata, bus_rdata | in, out | 32 each | write and read data |
+| band, fine, trim | out | 5, 11, 8 | bank and SCLK trim codes |
+| inj_en | out | 1 | injection enable, low for a skipped window |
+| stop, arm | out | 1 each | ring stop in standby, release on wake |
+| div_rst | out | 1 | divider reset, released on a falling edge |
+| n_div | out | 5 | divide ratio, 12 to 16 |
+| out_en | out | 1 | output buffer enable |
+
+A write with any field out of range, reserved bits included, changes nothing and sets cfg_err.
+
+| Address | Register | Fields | Range |
+|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] standby, [2] auto_recal, [12:8] n_div | n_div 12 to 16, changed only while disabled or in standby |
+| 1 | CFG0 | [2:0] tracking shift, [6:4] acquisition shift, [12:8] M, [20:16] K, [31:24] class S decisions in the acquisition gear | shifts up to 6, M 1 to 16, K 3 to 16 and not above the blanking |
+| 2 | CFG1 | [9:0] W, [19:12] wake blanking, [26:24] offset search periods | W at least 4 n_div, blanking at least K |
+| 3 | BAND | [4:0] band code, a write presets it | while disabled, or tracking outside standby |
+| 4 | FINE | [10:0] fine code, a write presets it | as BAND |
+| 5 | STATUS | [0] locked, [1] clk_valid, [2] cal_done, [3] cal_fail, [4] lol, [5] stby_ack, [6] fine_rail, [7] cfg_err | write 1 clears lol and cfg_err |
+| 6 | COUNT | last window's count | read only |
+
 ## Detector (bench blocks, schematic)
 
 The skip-referenced detector needs the trim to reach the code that puts the sampler's balance on

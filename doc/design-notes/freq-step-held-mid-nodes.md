@@ -14,3 +14,16 @@ nor any settling of the switched bits' mid nodes. Which of the two moves the res
 found yet. A step that avoids the carry would hide the question rather than answer it, so the bench
 still steps from the null. The next run to make is the same frozen deck from a code with no carry,
 beside a free run at the stepped code, which gives the true size of the carry's step.
+
+## Cause and fix
+
+The carry was not the cause, and neither were the held mid nodes themselves. The frozen run's periods
+at ss showed a kick at the step (249.90, 248.87, 250.28 ps in the CI run of commit 5080847), about
+-1 ps, which the model has no term for. It came from the decks' start. They began every off bit's mid
+node at its bank node's first level, so under the four nodes that start low the mid nodes sat about
+0.5 V below their running level for the whole run, and a bit turning on pulled unequal charge from
+the eight nodes (design note on the kick at a fine code change). The decks now start those mid nodes
+at their running levels. With that start the same run's periods are 249.90, 249.85, 250.28 ps and
+the error is 8.3 % at ss (`signoff sim signoff/jewil.toml loop --corner ss` on the branch of that
+change, schematic). The bench's fits also stop at a code change now (design note on the ff check
+run's first skip).

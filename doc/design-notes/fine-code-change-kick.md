@@ -4,7 +4,7 @@ A change of the fine code kicked the ring's phase in the loop bench's transistor
 commit 5080847 the ff check run stepped fine 1024 -> 1023 (band 19, 0 C) and one ring period came out
 about 3 ps short (249.95, 246.03, 250.97 ps). The frozen runs' +4 LSB steps kicked -1.0 ps at ss
 (348 -> 352, band 0), -0.35 ps at tt and -0.2 ps at ff. The ss kick is most of the loop bench's
-frequency-step error at ss (26.5 % against 20 %), as far as the frozen run's periods show.
+frequency-step error at ss (26.5 % against 20 %).
 
 Most of this kick comes from the way the decks start the banks, not from the banks themselves. The
 decks started every switched-off fine bit's mid node at its bank node's first level. That is where a
@@ -132,7 +132,16 @@ banks' held mid nodes:
 In the loop bench's frozen run at ss (band 0, 348 -> 352), stage 0's periods around the step were
 249.93, 249.90, 248.87, 250.28 and 250.26 ps in the CI run of commit 5080847, and are 249.93, 249.90,
 249.85, 250.28 and 250.27 ps with the running start (`signoff sim -j 2 signoff/jewil.toml loop
---corner ss` on this change, schematic). The short period is gone.
+--corner ss` on commit 166118a, schematic, 78 core minutes). The short period is gone.
+
+| Loop bench, ss | CI run of commit 5080847 | Running start (commit 166118a) |
+|---|---|---|
+| frequency-step error against the model (limit 20 %) | 26.5 % | 8.3 % |
+| frozen run's final shift | 3.98 ps | 3.97 ps |
+| phase-step error against the model (limit 20 %) | 8.6 % | 9.4 % |
+| lock | yes | yes |
+
+Every row of that run was met. The other corners' loop benches were not rerun.
 
 ## What is left
 
@@ -150,4 +159,4 @@ tracking loop has to follow, not a kick.
 Hand decks (transistor schematic of the ring with its bias, banks and taps), run one ngspice thread
 each in a private folder of this worktree, about 100 runs of 50 to 65 s each (about 90 core minutes).
 Four ss ramp runs (0.3 and 1.0 ns at j = 2 and 6) aborted near their end and were not rerun.
-The tuning run above, and the loop bench at ss noted below.
+The tuning and loop benches at ss above, 7 and 78 core minutes.

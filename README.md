@@ -27,7 +27,8 @@ balance, which puts the free drift at zero whatever the sampler's and SCLK's off
                   jw_sampler ◄─ SCLK       jw_div ÷N                   jw_buf ×4 pairs ─► ph[7:0], FO4
                       │ bb_late                │ div_out
                       ▼                        ▼
-  rtl/jw_track (skip pattern, offset and tracking loops on clk_ref; codes leave on its falling edge)
+  rtl/jw_ctrl: sequencer, lock detect, standby, registers; jw_track (skip pattern, offset and
+  tracking loops on clk_ref; codes leave on its falling edge)
       ─► band[4:0], fine[10:0], trim[7:0], inj_en (one window in 8 skipped)
 ```
 
@@ -44,13 +45,13 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | range_low (<= 3.0 GHz) | fmin 1.76 GHz (tt, 0 C), 1.57 (tt, 100 C), 1.11 (ss, 0 C), 0.99 (ss, 100 C), 2.86 (ff, 0 C), 2.55 (ff, 100 C) | CI run of commit 5080847 (tuning), schematic |
 | range_high (>= 4.0 GHz) | fmax 6.87 GHz (tt, 0 C), 6.09 (tt, 100 C), 4.86 (ss, 0 C), 4.32 (ss, 100 C), 9.52 (ff, 0 C), 8.43 (ff, 100 C) | same run (tuning), schematic |
 | band_overlap (>= 5 %) | 14.9 % (tt, 0 C), 16.5 % (tt, 100 C), 25.0 % (ss, 0 C), 27.9 % (ss, 100 C), 9.3 % (ff, 0 C), 9.7 % (ff, 100 C) | same run (tuning), schematic |
-| lock_tt, lock | met at tt and ss: the model's settling run locks (11 and 8 of 16 class S decisions late, fine one code above the null), the check run and the frozen run's cycles hold. Not met at ff, where the settling run locks but the check run's first skip moved the phase 0.11 ps against the model's 1.41 ps (design note on the ff check run's first skip) | same run (loop), schematic and model |
-| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.35 ps and -51.0 dBc (ss); the spur at fref/8 -55.8 and -54.4 dBc; ff gives no value while it misses lock (0.21 ps, -53.6 dBc unlocked) | same run, frozen run at the settled codes with skips, schematic |
-| power (<= 12 mW, tt) | 0.78 mW | same run (loop, tt), schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), the slow starts next to the unstable root inside the span; the response's kick 0.135, 0.097 and 0.140 of its first harmonic; bandwidth of the tracking gear 1.06, 0.99 and 0.89 MHz | same run (blocks), model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 7.0 % (tt), 8.6 % (ss), 5.6 % (ff, from a run that did not lock); frequency 15.8 %, 26.5 % (ss, not met), 11.9 % (ff, not locked) | same run, model against schematic |
+| lock_tt, lock | met at every corner: the model's settling run locks (10, 8 and 7 of 16 class S decisions late at tt, ss and ff, fine one code above the null), and the check run and the frozen run's cycles hold on transistors | loop bench at tt on commit 6d3b603, at ss on commit 166118a and at ff on commit be7b471 (`signoff sim ... loop --corner`), schematic and model |
+| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.30 ps and -51.4 dBc (ss), 0.21 ps and -53.6 dBc (ff); the spur at fref/8 -55.9, -55.1 and -64.2 dBc | same runs, frozen run at the settled codes with skips, schematic |
+| power (<= 12 mW, tt) | 0.78 mW | loop bench at tt on commit 6d3b603, schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), the slow starts next to the unstable root inside the span; the response's kick 0.135, 0.097 and 0.140 of its first harmonic; bandwidth of the tracking gear 1.06, 0.99 and 0.89 MHz | CI run of commit 5080847 (blocks), model; tt again in the blocks bench at tt on commit 6d3b603 (68 ns, 1.06 MHz) |
+| model_phase_step, model_freq_step (<= 20 %) | phase 6.7 % (tt), 9.4 % (ss), 5.6 % (ff); frequency 5.3 %, 8.3 %, 9.8 % | the loop runs above, model against schematic |
 
-Detector figures (schematic, blocks bench of that run): the SCLK trim spans 17.6 ps (tt), 19.2 ps
+Detector figures (schematic, blocks bench of the CI run of commit 5080847): the SCLK trim spans 17.6 ps (tt), 19.2 ps
 (ss) and 17.7 ps (ff) with its largest step 0.076, 0.085 and 0.077 ps, and the code that puts the
 sampler's balance on the zero-work point lies 5.0, 5.4 and 5.5 ps inside its range; the residual is
 +0.20, +0.50 and +0.13 ps against budgets of 0.50, 0.87 and 0.28 ps.
@@ -64,7 +65,7 @@ reference cycle with the banks' off mid nodes held (CI run of commit 5080847, bl
 notes in `doc/design-notes/` give each fault met, its cause and its fix, and `doc/design_review.rst`
 gives every review finding with its latest result.
 
-The benches' cost in that run (CPU minutes, tt / ss / ff): blocks 44.8 / 53.1 / 60.7, loop 75.9 /
+The benches' cost in the CI run of commit 5080847 (CPU minutes, tt / ss / ff): blocks 44.8 / 53.1 / 60.7, loop 75.9 /
 83.8 / 104.0, tuning 2.5 to 3.6 a corner and temperature. The sign-off took 68 minutes of wall time
 on 8 cores (4055 s). ff runs at a 2 ps step, tt and ss at 3 ps.
 
@@ -96,7 +97,10 @@ then calls `make test`.
 
 - `analog/` the leaf blocks, one SPICE subcircuit a file (conventions in `analog/README.md`);
   `analog/top/` the parents `jw_ring` and `jw_core`, which only place leaves.
-- `rtl/` the logic (SystemVerilog): the tracking filter `jw_track`.
+- `rtl/` the logic (SystemVerilog), one module a file under the top `jw_ctrl`: the registers
+  (`jw_regs`), the sequencer with standby and wake (`jw_seq`), the window count with its Gray crossing
+  (`jw_count`, `jw_window`), lock detection (`jw_lock`) and the tracking filter `jw_track`, which the
+  loop bench runs alone through d_cosim. `tests/rtl/` holds its Icarus testbenches.
 - `model/` the loop's behavioural model, fitted per corner from the blocks bench, one module for each
   thing it models: the phase response (`prc.py`), tuning, the detector, the filter's twin (`track.py`),
   the per-window map (`window.py`), the settling run, relock, the tracking bandwidth and the step

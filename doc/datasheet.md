@@ -116,31 +116,36 @@ tracking loop settles, whatever code the offset loop leaves on the trim; with th
 mid-code the model gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff), a figure that is printed and not
 judged.
 
-Runs: the loop and blocks benches of the CI run of commit 5080847, at each column's corner (tt 25 C,
-ss 100 C, ff 0 C).
+Runs: the loop bench at tt on commit 6d3b603, at ss on commit 166118a and at ff on commit be7b471
+(`signoff sim signoff/jewil.toml loop --corner`, one corner each; tt 25 C, ss 100 C, ff 0 C), and
+for the wake and standby rows the blocks bench of the CI run of commit 5080847. The ss run is the
+first with the decks' off mid nodes started at their running levels, and the tt run has it too.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 215 ppm | 19, 1019, 70 ppm |
-| settled fine and trim codes (model) | 949, 79 | 349, 78 | 1020, 85 |
-| locked | yes | yes | no (check run's first skip) |
-| static phase error, frozen run | 0.78 ps | 0.35 ps | 0.21 ps (not locked) |
-| worst spur at fref over eight phases | -51.3 dBc | -51.0 dBc | -53.6 dBc (not locked) |
-| spur at fref/8 | -55.8 dBc | -54.4 dBc | -64.2 dBc (not locked) |
-| peak-to-peak deterministic jitter | 3.54 ps | 3.04 ps | 3.08 ps (not locked) |
-| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW (not locked) |
-| model against the frozen run, phase step | 7.0 % | 8.6 % | 5.6 % (not locked) |
-| model against the frozen run, +4 LSB frequency step | 15.8 % | 26.5 % | 11.9 % (not locked) |
+| settled fine and trim codes (model) | 949, 76 | 349, 80 | 1020, 85 |
+| locked | yes | yes | yes |
+| static phase error, frozen run | 0.78 ps | 0.30 ps | 0.21 ps |
+| worst spur at fref over eight phases | -51.3 dBc | -51.4 dBc | -53.6 dBc |
+| spur at fref/8 | -55.9 dBc | -55.1 dBc | -64.2 dBc |
+| peak-to-peak deterministic jitter | 3.54 ps | 2.94 ps | 3.08 ps |
+| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
+| model against the frozen run, phase step | 6.7 % | 9.4 % | 5.6 % |
+| model against the frozen run, +4 LSB frequency step | 5.3 % | 8.3 % | 9.8 % |
 | first wake edge's error (blocks bench, standby and wake) | 7.4 degrees | 19.4 degrees | 1.0 degrees |
 | wake's frequency error in its first reference cycle | +672 ppm | +691 ppm | +616 ppm |
 | core power in standby / running (the reference running through standby) | 1.02 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
-| CPU time, loop bench | 75.9 min | 83.8 min | 104.0 min |
+| CPU time, loop bench | 79.0 min | 78.1 min | 136.0 min (beside other runs) |
 
-The ff check run's first skip moved the phase a tenth of what the model gives, at fine 1024, the
-bank's largest carry, and its cause is open (design note on the ff check run's first skip). The
-frequency step's error at ss rose with the banks' held mid nodes (design note on the frequency step
-with held mid nodes). The standby hold still fights stage 0, so standby draws more than the running
-core. The sign-off run took 68 minutes of wall time on 8 cores, the ff loop bench the longest job.
+Two faults of the benches hid the ff lock and the ss frequency step until these runs. A window's
+fitted phase reached across a code change, so the kick at fine 1024's carry was read as a shorter
+period (design note on the ff check run's first skip). The decks also started the off fine bits'
+mid nodes under the nodes that start low at 0 V, far from where the running ring keeps them, and a
+bit turning on then kicked the phase by up to 4 ps (design note on the kick at a fine code change).
+Turning F10 on at ff still kicks about -0.9 ps. The standby hold still fights stage 0, so standby
+draws more than the running core. The CI run of commit 5080847 took 68 minutes of wall time on 8
+cores, the ff loop bench the longest job.
 
 ## Capacitor area
 
@@ -199,10 +204,6 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-With the skip-referenced detector the loop locks at ff, with a static phase error of 0.14 ps and a
-reference spur of -54.0 dBc (CI run of commit 6470a64, schematic and model). At tt and ss the check
-run on transistors holds, but the model's settling run ends with one class of decisions one-sided
-while the trim still walks back from its search (design note on the model's settling with skips),
-so those corners have no locked figure. Mismatch (phase spacing, duty, SPE), the jitter
-estimate and the cold start are not built yet. `signoff/pending` lists each with its reason, and the
-sign-off run's tables give the blocks bench's relock and tracking bandwidth at every corner (model).
+Mismatch (phase spacing, duty, SPE), the jitter estimate, the cold starts around the model and the
+logic's cocotb bench are not built yet, and the relock misses at tt and ff. `signoff/pending` lists
+each with its reason.

@@ -154,7 +154,7 @@ class Deck:
             ic.update({f"xcore.xpulse.{node}": value for node, value in replica.items()})
             codes = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
                              bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
-            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes, running=True))
+            ic.update(bank_start(cells, "jw_ring", "xcore.xring", ring, codes, running=RING_RUNNING_START))
             ic.update(bank_start(cells, "jw_pulse", "xcore.xpulse", replica, codes))
         return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())
 
@@ -241,6 +241,13 @@ def bank_mids(cells, bank):
     if not mids or "node" not in ports:
         raise BenchError(f"{bank}: no switched mid nodes or no NODE port")
     return mids
+
+
+# The ring's off mid nodes start held (at their bank node's level). The running start cuts the kick
+# at a fine code change twelvefold, but with it the ff residual run stopped at 2 ps, and the retry at
+# 4/3 ps with its null took the ff blocks and loop benches past their time-outs (CI run of commit
+# 8da4a86), so it stays off until that run is mended.
+RING_RUNNING_START = False
 
 
 def bank_start(cells, parent, path, nodes, codes, running=False):

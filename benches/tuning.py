@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from . import measure
-from .deck import (BAND_BITS, BAND_MAX, FINE_BITS, FINE_MAX, ROOT, VDDP_DROP, BenchError, Corner, Deck,
+from .deck import (BAND_BITS, BAND_MAX, FINE_BITS, FINE_MAX, ROOT, RING_RUNNING_START, VDDP_DROP, BenchError, Corner, Deck,
                    bank_start, bits, main, parallel)
 
 LOW_HZ, HIGH_HZ = 3.0e9, 4.0e9
@@ -192,7 +192,7 @@ class Tuning(Deck):
         names = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
         start = {"vddr": vddr, "vddp": vddr - VDDP_DROP, "tie_hi": self.c.vdd, "tie_lo": 0.0,
                  **{f"r{node}": v for node, v in ring.items()},
-                 **bank_start(self.cells(), "jw_ring", "xring", ring, dict(zip(names, codes)), running=True)}
+                 **bank_start(self.cells(), "jw_ring", "xring", ring, dict(zip(names, codes)), running=RING_RUNNING_START)}
         return [f"* ring with its header, banks and taps, band {band}, fine {fine}",
                 f".include {self.c.header}", f".include {self.c.netlist}",
                 f".include {ROOT}/analog/top/jw_ring.sp", f".include {self.kit}",

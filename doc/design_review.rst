@@ -233,9 +233,11 @@ Findings on the revised plan
        null, then 8 after a +4 LSB step, each against the model from the same start
      - ``loop.phase_step_err_pct``, ``freq_step_err_pct``; unit tests with beta or the LSB off
        by 2x
-     - Unit tests pass (each 2x error misses by more than 20 %). Phase step 6.7 % (tt), 9.4 %
-       (ss), 5.6 % (ff); frequency step 5.3 %, 8.3 %, 9.8 % (loop benches at tt on commit 6d3b603,
-       at ss on commit 166118a and at ff on commit be7b471, model against schematic). The 26.5 % at
+     - Unit tests pass (each 2x error misses by more than 20 %). Phase step 7.0 % (tt), 8.6 %
+       (ss), 5.6 % (ff); frequency step 15.8 %, 26.5 %, 9.8 % (CI run of commit 5080847 at tt and
+       ss, loop bench at ff on commit be7b471, model against schematic); with the running start of
+       the off mid nodes 5.3 % and 8.3 % at tt and ss (commits 6d3b603 and 166118a), a start the
+       decks do not use yet (pending ``model_freq_step``). The 26.5 % at
        ss of the CI run of commit 5080847 came from the decks' start of the off mid nodes (design
        note on the kick at a fine code change)
    * - P3 a pseudo-differential ring has no fight-free held state
@@ -351,9 +353,9 @@ corner at a time on the commits named (``signoff sim``).
        span, in the model's settling run; gears counted in class S decisions, the tracking gear at
        1/8 LSB a decision so that fine follows the trim's walk back from its search
      - loop: ``model_lock_s_decisions``, ``model_lock_s_late``, ``model_lock_i_late``
-     - The settling run locks at every corner, 10, 8 and 7 of 16 class S decisions late at tt, ss
-       and ff, and the loop locks at every corner (loop bench at tt on commit 6d3b603, at ss on
-       commit 166118a and at ff on commit be7b471, schematic and model). The ff miss of the CI run of
+     - The settling run locks at every corner, 11, 8 and 7 of 16 class S decisions late at tt, ss
+       and ff, and the loop locks at every corner (CI run of commit 5080847 at tt and ss, loop bench
+       at ff on commit be7b471, schematic and model). The ff miss of the CI run of
        commit 5080847 was the bench's fit reaching across a code change (design note on the ff
        check run's first skip)
    * - C10 the residual and its null can come from different time steps

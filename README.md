@@ -45,11 +45,11 @@ built; the full figures of every bench at every corner are in the sign-off run's
 | range_low (<= 3.0 GHz) | fmin 1.76 GHz (tt, 0 C), 1.57 (tt, 100 C), 1.11 (ss, 0 C), 0.99 (ss, 100 C), 2.86 (ff, 0 C), 2.55 (ff, 100 C) | CI run of commit 5080847 (tuning), schematic |
 | range_high (>= 4.0 GHz) | fmax 6.87 GHz (tt, 0 C), 6.09 (tt, 100 C), 4.86 (ss, 0 C), 4.32 (ss, 100 C), 9.52 (ff, 0 C), 8.43 (ff, 100 C) | same run (tuning), schematic |
 | band_overlap (>= 5 %) | 14.9 % (tt, 0 C), 16.5 % (tt, 100 C), 25.0 % (ss, 0 C), 27.9 % (ss, 100 C), 9.3 % (ff, 0 C), 9.7 % (ff, 100 C) | same run (tuning), schematic |
-| lock_tt, lock | met at every corner: the model's settling run locks (10, 8 and 7 of 16 class S decisions late at tt, ss and ff, fine one code above the null), and the check run and the frozen run's cycles hold on transistors | loop bench at tt on commit 6d3b603, at ss on commit 166118a and at ff on commit be7b471 (`signoff sim ... loop --corner`), schematic and model |
-| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.30 ps and -51.4 dBc (ss), 0.21 ps and -53.6 dBc (ff); the spur at fref/8 -55.9, -55.1 and -64.2 dBc | same runs, frozen run at the settled codes with skips, schematic |
-| power (<= 12 mW, tt) | 0.78 mW | loop bench at tt on commit 6d3b603, schematic |
+| lock_tt, lock | met at every corner: the model's settling run locks (11, 8 and 7 of 16 class S decisions late at tt, ss and ff, fine one code above the null), and the check run and the frozen run's cycles hold on transistors | CI run of commit 5080847 at tt and ss, loop bench at ff on commit be7b471 (`signoff sim ... loop --corner ff`), schematic and model |
+| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.78 ps and -51.3 dBc (tt), 0.35 ps and -51.0 dBc (ss), 0.21 ps and -53.6 dBc (ff); the spur at fref/8 -55.8, -54.4 and -64.2 dBc | same runs, frozen run at the settled codes with skips, schematic |
+| power (<= 12 mW, tt) | 0.78 mW | CI run of commit 5080847 (loop, tt), schematic |
 | relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), the slow starts next to the unstable root inside the span; the response's kick 0.135, 0.097 and 0.140 of its first harmonic; bandwidth of the tracking gear 1.06, 0.99 and 0.89 MHz | CI run of commit 5080847 (blocks), model; tt again in the blocks bench at tt on commit 6d3b603 (68 ns, 1.06 MHz) |
-| model_phase_step, model_freq_step (<= 20 %) | phase 6.7 % (tt), 9.4 % (ss), 5.6 % (ff); frequency 5.3 %, 8.3 %, 9.8 % | the loop runs above, model against schematic |
+| model_phase_step, model_freq_step (<= 20 %) | phase 7.0 % (tt), 8.6 % (ss), 5.6 % (ff); frequency 15.8 %, 26.5 % (ss, not met), 9.8 % (ff) | same runs, model against schematic; with the decks' running start of the off mid nodes, 5.3 % (tt, commit 6d3b603) and 8.3 % (ss, commit 166118a), a start the decks do not use yet (`signoff/pending`) |
 
 Detector figures (schematic, blocks bench of the CI run of commit 5080847): the SCLK trim spans 17.6 ps (tt), 19.2 ps
 (ss) and 17.7 ps (ff) with its largest step 0.076, 0.085 and 0.077 ps, and the code that puts the

@@ -160,3 +160,11 @@ Hand decks (transistor schematic of the ring with its bias, banks and taps), run
 each in a private folder of this worktree, about 100 runs of 50 to 65 s each (about 90 core minutes).
 Four ss ramp runs (0.3 and 1.0 ns at j = 2 and 6) aborted near their end and were not rerun.
 The tuning and loop benches at ss above, 7 and 78 core minutes.
+
+## Not in use yet
+
+With the running start the residual run at ff stopped at 2 ps and was retried at 4/3 ps, which reruns
+its null at that step too. In the CI run of commit 8da4a86 that took the ff blocks and loop benches
+past their time-outs of 100 and 115 minutes, so that run ended SIGNOFF FAIL. The decks keep the held
+start (`RING_RUNNING_START` in benches/deck.py) until the ff residual run holds 2 ps with the running
+start, and the frequency step at ss stays on pending.

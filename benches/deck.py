@@ -498,9 +498,19 @@ def fine_estimate(freqs, target, span=SLOPE_SPAN):
     return float(estimate), float(slope)
 
 
+def cores(workers):
+    """The runs a bench puts side by side: its own number, capped by JEWIL_CORES where that is set."""
+    text = os.environ.get("JEWIL_CORES", "")
+    if not text:
+        return workers
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"JEWIL_CORES = {text!r}: give a whole number of cores, 1 or more")
+    return min(workers, int(text))
+
+
 def parallel(jobs, workers=4):
     """Run independent simulations side by side (one ngspice thread each)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(cores(workers), len(jobs))) as pool:
         futures = [pool.submit(*job) for job in jobs]
         return [future.result() for future in futures]
 

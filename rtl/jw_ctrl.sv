@@ -68,8 +68,9 @@ module jw_ctrl #(
     // sequencer and filter
     logic               win_done, win_run;
     logic [CNT_W-1:0]   win_count, count_now;
-    logic [WIN_W-1:0]   win_len;
-    logic               locked, lol, lock_en, lock_restart, lock_drop, win_good;
+    logic [WIN_W-1:0]   win_len, win_count_len;
+    logic               locked, claim, lol, lock_en, lock_restart, lock_drop, win_good, votes_ok;
+    logic               lock_valid;
     logic               load, inj_on, trk_en, ofs_en, gear, hop_en;
     logic [BAND_W-1:0]  load_band;
     logic [FINE_W-1:0]  load_fine;
@@ -113,7 +114,7 @@ module jw_ctrl #(
         .fine_wr    (fine_wr),
         .band_val   (band_val),
         .fine_val   (fine_val),
-        .locked     (locked),
+        .locked     (lock_valid),
         .clk_valid  (out_en),
         .cal_done   (cal_done),
         .cal_fail   (cal_fail),
@@ -151,6 +152,7 @@ module jw_ctrl #(
         .win_run      (win_run),
         .win_len      (win_len),
         .locked       (locked),
+        .claim        (claim),
         .lol          (lol),
         .lock_en      (lock_en),
         .lock_restart (lock_restart),
@@ -177,6 +179,7 @@ module jw_ctrl #(
         .stop_force   (stop_force),
         .arm          (arm_req),
         .div_rst      (div_rst_req),
+        .lock_valid   (lock_valid),
         .cal_done     (cal_done),
         .cal_fail     (cal_fail),
         .stby_ack     (stby_ack)
@@ -235,7 +238,8 @@ module jw_ctrl #(
         .len       (win_len),
         .count_now (count_now),
         .done      (win_done),
-        .count     (win_count)
+        .count     (win_count),
+        .count_len (win_count_len)
     );
 
     jw_lock #(.CNT_W (CNT_W), .WIN_W (WIN_W)) u_lock (
@@ -248,10 +252,15 @@ module jw_ctrl #(
         .fine_rail (fine_rail),
         .done      (win_done),
         .count     (win_count),
-        .len       (win_len),
+        .len       (win_count_len),
+        .vote_s    (last_s),
+        .vote_i    (last_i),
+        .late      (last_late),
         .locked    (locked),
+        .claim     (claim),
         .lol       (lol),
-        .win_good  (win_good)
+        .win_good  (win_good),
+        .votes_ok  (votes_ok)
     );
 
     // falling-edge outputs; the divider comes out of reset on this edge too
@@ -305,6 +314,6 @@ module jw_ctrl #(
     end
 
     logic unused;
-    assign unused = ^{last_late, last_i, upd, bal_s, bal_i, hopped, win_good, lol_sticky, cfg_err};
+    assign unused = ^{upd, bal_s, bal_i, hopped, win_good, votes_ok, lol_sticky, cfg_err};
 
 endmodule

@@ -1,9 +1,11 @@
 // jw_seq: the start-up sequencer, acquisition, loss-of-lock recovery and standby/wake control.
-// After the bias settles it bisects the band on the sign of the window count against its length
-// (the ring's count against N W), keeps the nearer of the two bands around the target, bisects fine
-// by count and walks it until a 256-cycle count is exact (within 0.4 %), counts the band step, then
-// hands the codes to the tracking filter with injection on. Standby freezes the filter, stops the
-// ring and resets the divider; wake arms the pulse path and blanks tracking for the CFG time.
+// After the bias settles it bisects the band by the sign of the window count against its length,
+// keeps the nearer of the two bands around the target, and bisects and walks fine until a 256-cycle
+// count is exact (within 0.4 %). It then bisects fine again over DELTA_WIN-cycle windows, which
+// leaves it within the acquisition gear's reach, counts the band step on a neighbour inside the bank
+// and hands the codes to the tracking filter with injection on. Standby is honoured in every state,
+// and the wake arms the pulse path and blanks tracking for the CFG time. The locked state is entered
+// only on the lock detector's claim, and the outputs need the lock and no standby.
 
 module jw_seq #(
     parameter int BAND_W      = 5,
@@ -50,6 +52,7 @@ module jw_seq #(
     output logic               win_run,
     output logic [WIN_W-1:0]   win_len,
     input  logic               locked,
+    input  logic               claim,
     input  logic               lol,
     output logic               lock_en,
     output logic               lock_restart,
@@ -80,6 +83,7 @@ module jw_seq #(
     output logic               stop_force,
     output logic               arm,
     output logic               div_rst,
+    output logic               lock_valid,   // STATUS may show the lock
 
     // status
     output logic               cal_done,
@@ -104,6 +108,7 @@ module jw_seq #(
         S_IDLE, S_SETTLE, S_BAND, S_FINE, S_CHECK, S_TRACK, S_LOCK, S_FAIL, S_SLEEP, S_WAKE
     } state_t;
 
+    // G_DELTA_A: the main band over long windows; G_DELTA_B: its neighbour, for the band step
     typedef enum logic [1:0] {G_MAIN, G_DELTA_A, G_DELTA_B} goal_t;
 
     state_t             state;
@@ -181,17 +186,13 @@ module jw_seq #(
         else                                   band_near = s_band;
     end
 
-    // the neighbour band whose fine code for the target stays inside the bank
-    logic              nb_ok;
+    // the neighbour band whose fine code for the target stays inside the bank; at either end of
+    // the bank the other neighbour is measured, so a hop inwards stays possible
     logic [BAND_W-1:0] nb_band;
+    logic              nb_up;
     always_comb begin
-        if (fine_try >= FINE_MID) begin
-            nb_ok   = band_try != BAND_TOP;
-            nb_band = band_try + BAND_W'(1);
-        end else begin
-            nb_ok   = band_try != '0;
-            nb_band = band_try - BAND_W'(1);
-        end
+        nb_up   = (fine_try >= FINE_MID) ? band_try != BAND_TOP : band_try == '0;
+        nb_band = nb_up ? band_try + BAND_W'(1) : band_try - BAND_W'(1);
     end
 
     logic track_on;
@@ -226,6 +227,7 @@ module jw_seq #(
         step_known    <= 1'b0;
         need_cal      <= 1'b0;
         cal_done      <= 1'b0;
+        cal_fail      <= 1'b0;
         len           <= WIN_W'(SEARCH_WIN);
         measuring     <= 1'b0;
         timer         <= 16'(GAP);
@@ -248,13 +250,17 @@ module jw_seq #(
         else state <= S_FAIL;
     endtask
 
+    // From the wake's blanking the codes are still the ones put to sleep, so the lock and the
+    // calibration state are kept as they were.
     task automatic go_sleep();
-        state      <= S_SLEEP;
-        phase      <= 2'd0;
-        timer      <= 16'd2;
-        was_locked <= state == S_LOCK;
-        if (!track_on) need_cal <= 1'b1;
-        measuring  <= 1'b0;
+        state     <= S_SLEEP;
+        phase     <= 2'd0;
+        timer     <= 16'd2;
+        measuring <= 1'b0;
+        if (state != S_WAKE) begin
+            was_locked <= state == S_LOCK && locked;
+            if (!track_on) need_cal <= 1'b1;
+        end
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -374,9 +380,13 @@ module jw_seq #(
                                     fine_try <= fine_kept | HALF_LSB;
                                     walk     <= '0;
                                 end
+                                // a long search that ends on a rail keeps the check's code
                                 G_DELTA_A: begin
                                     fine_a <= fine_kept;
-                                    start_fine(band_other, G_DELTA_B, WIN_W'(DELTA_WIN), '0);
+                                    if (fine_kept != '0 && fine_kept != FINE_TOP)
+                                        fine_main <= fine_kept;
+                                    if (step_known) start_track();
+                                    else start_fine(band_other, G_DELTA_B, WIN_W'(DELTA_WIN), '0);
                                 end
                                 default: begin
                                     // a search that ended on a rail gives no band step
@@ -404,7 +414,7 @@ module jw_seq #(
                         if (err == '0) begin
                             band_main <= band_try;
                             fine_main <= fine_try;
-                            if (DELTA_WIN > 0 && !step_known && nb_ok) begin
+                            if (DELTA_WIN > 0) begin
                                 band_other <= nb_band;
                                 start_fine(band_try, G_DELTA_A, WIN_W'(DELTA_WIN), '0);
                             end else begin
@@ -459,7 +469,7 @@ module jw_seq #(
                         end else begin
                             state <= S_TRACK;
                         end
-                    end else if (state == S_TRACK && locked) begin
+                    end else if (state == S_TRACK && claim) begin
                         state       <= S_LOCK;
                         acq_failed  <= 1'b0;
                         acq_timeout <= 1'b0;
@@ -475,7 +485,8 @@ module jw_seq #(
                     end
                 end
 
-                S_FAIL: ;
+                // a sleep from here calibrates again at the wake
+                S_FAIL: if (standby) go_sleep();
 
                 // freeze, STOP on a div_out edge, then the divider's reset
                 S_SLEEP: begin
@@ -508,7 +519,9 @@ module jw_seq #(
                 // timer counts the cycles since the wake
                 S_WAKE: begin
                     timer <= timer + 16'd1;
-                    if (need_cal) begin
+                    if (standby) begin
+                        go_sleep();
+                    end else if (need_cal) begin
                         if (32'(timer) + 1 >= ARM_CYC) start_band();
                     end else if (32'(timer) + 1 >= 32'(cfg_blank)) begin
                         if (was_locked) state <= S_LOCK;
@@ -566,14 +579,16 @@ module jw_seq #(
         win_len      = track_on ? WIN_W'(cfg_w) : len;
         lock_en      = track_on && phase != 2'd0;
         lock_restart = !lock_en;
-        lock_drop    = !(track_on || state == S_SLEEP || state == S_WAKE) || (state == S_TRACK && phase == 2'd0)
-                       || ((state == S_SLEEP || state == S_WAKE) && need_cal);
+        lock_drop    = !(track_on || state == S_SLEEP || state == S_WAKE)
+                       || (state == S_TRACK && phase == 2'd0)
+                       || ((state == S_SLEEP || state == S_WAKE) && (need_cal || !was_locked));
         preset_ok    = !enable || (track_on && !standby);
     end
 
     // analog controls
     always_comb begin
-        out_en     = state == S_LOCK;
+        out_en     = state == S_LOCK && locked && !standby;
+        lock_valid = state == S_LOCK && locked;
         stop_req   = (state == S_SLEEP && phase != 2'd0) || (state == S_WAKE && timer == '0);
         stop_force = state == S_SLEEP && forced;
         arm        = state == S_WAKE && 32'(timer) < ARM_CYC;

@@ -2,7 +2,9 @@
 // jw_ctrl around a behavioural ring whose period is linear in band and fine; one case a run.
 module tb_ctrl;
     localparam int CAL = 0, FAIL_LOW = 1, FAIL_HIGH = 2, ACQ_FAIL = 3, HOP = 4, LOL = 5, STANDBY = 6,
-                   NDIV = 7, REGS = 8;
+                   NDIV = 7, REGS = 8, BAND_WRITE = 9, W_WRITE = 10, FINE_OFF = 11, DEAD = 12,
+                   HOP_TOP = 13, HOP_BOTTOM = 14, WAKE_STANDBY = 15, FAIL_STANDBY = 16,
+                   DEAD_PHASE = 17, I_RUNS = 18;
     parameter int  CASE = CAL;
     parameter real   T0_PS = 160.0;      // ring period at band 0, fine 0
     parameter int    DELTA_WIN = 2048;
@@ -10,7 +12,6 @@ module tb_ctrl;
     localparam real BAND_PS = 6.0;       // period step a band
     localparam real FINE_PS = 0.012;     // period step a fine LSB
     localparam real T_REF   = 4000.0;
-    localparam real PULL    = 0.0045;    // injection pulls the ring within this relative error
 
     logic        clk_ref = 1'b0;
     logic        rst_n   = 1'b0;
@@ -34,6 +35,12 @@ module tb_ctrl;
     // ring
     real    t0 = T0_PS;
     real    push = 0.0;                  // broken injection: the ring runs this far off
+    real    pull = 0.0045;               // injection pulls the ring within this relative error
+    logic   dead = 1'b0;                 // dead injector and a sampler giving random decisions
+    logic   sees_phase = 1'b0;           // with dead: the sampler sees the free ring's phase
+    real    phase_ui = 0.0;
+    int     i_block = 0;                 // >0: class I votes in one-sided blocks of this length
+    int     i_votes = 0;
     int     n_err = 0;
     real    t_ring, t_target, t_div;
     logic   pulled = 1'b0;
@@ -48,8 +55,8 @@ module tb_ctrl;
         off_windows = inj_en ? 0 : off_windows + 1;
         if (off_windows >= 2) inj_windows = 0;
         else if (inj_windows < 100) inj_windows = inj_windows + 1;
-        pulled = inj_windows >= 4 && push == 0.0
-                 && (t_ring / t_target - 1.0 < PULL) && (1.0 - t_ring / t_target < PULL);
+        pulled = inj_windows >= 4 && push == 0.0 && !dead
+                 && (t_ring / t_target - 1.0 < pull) && (1.0 - t_ring / t_target < pull);
     end
     always begin
         t_div = n_div * (pulled ? t_target : t_ring * (1.0 + (inj_en ? push : 0.0)));
@@ -68,9 +75,15 @@ module tb_ctrl;
     always @(posedge clk_ref) begin
         skip_before = skip_now;
         skip_now    = !inj_en;
-        if (push != 0.0)                   bb_late = $urandom(n_err) % 2;
+        phase_ui = phase_ui + T_REF / t_ring - n_div;
+        phase_ui = phase_ui - $floor(phase_ui);
+        if (dead && sees_phase)            bb_late = phase_ui < 0.5;
+        else if (push != 0.0 || dead)      bb_late = $urandom(n_err) % 2;
         else if (!skip_now && skip_before) bb_late = t_ring > t_target;
-        else                               bb_late = trim < 8'd100;
+        else if (i_block > 0 && !skip_now) begin
+            bb_late = (i_votes / i_block) % 2;
+            i_votes++;
+        end else                           bb_late = trim < 8'd100;
     end
 
     // bus
@@ -143,6 +156,7 @@ module tb_ctrl;
     // the codes and the ring's error when injection first comes on
     real  err_at_inj = 1.0;
     int   band_at_inj = -1;
+    real  fine_off_at_inj = 1.0e9;       // fine at injection less the null, LSB
     logic inj_seen = 1'b0;
     always @(negedge clk_ref) begin
         #1;
@@ -150,6 +164,7 @@ module tb_ctrl;
             inj_seen    = 1'b1;
             band_at_inj = band;
             err_at_inj  = t_ring / t_target - 1.0;
+            fine_off_at_inj = fine - null_fine();
         end
     end
 
@@ -204,8 +219,49 @@ module tb_ctrl;
         end
     endfunction
 
+    // the fine code at which the free-running ring is exactly at N fref, in the current band
+    function automatic real null_fine();
+        return (t_target - t0 - BAND_PS * band) / FINE_PS;
+    endfunction
+
+    function automatic real distance(input real a, input real b);
+        return a > b ? a - b : b - a;
+    endfunction
+
+    // longest one-sided run of class I votes since injection came on
+    int   i_run = 0, i_run_max = 0;
+    logic i_run_late = 1'b0;
+    always @(posedge clk_ref) begin
+        if (dut.last_i && inj_seen) begin
+            if (i_run > 0 && dut.last_late == i_run_late) i_run++;
+            else i_run = 1;
+            i_run_late = dut.last_late;
+            if (i_run > i_run_max) i_run_max = i_run;
+        end
+    end
+
+    // outputs on only with the ring pulled, over n cycles
+    task automatic outputs_pulled(input int n, input string what);
+        int bad_cycles;
+        bad_cycles = 0;
+        repeat (n) begin
+            @(negedge clk_ref);
+            #1 if (out_en && !pulled) bad_cycles++;
+        end
+        check(bad_cycles == 0, $sformatf("%s: %0d cycles of outputs on with the ring unpulled", what,
+                                         bad_cycles));
+    endtask
+
+    // drift the ring until a hop or a loss of lock, then a little longer
+    task automatic drift(input real step, input int steps);
+        repeat (steps) begin
+            cycles(16);
+            t0 = t0 + step;
+        end
+    endtask
+
     task automatic lock_at(input int n);
-        start(n, 8);
+        start(n, 16);
         wait_for("locked", LOCKED, 200000);
         cycles(2);
         check(out_en === 1'b1, "outputs on in lock");
@@ -216,7 +272,7 @@ module tb_ctrl;
         $timeformat(-12, 0, " ps", 0);
         case (CASE)
             CAL: begin
-                start(16, 8);
+                start(16, 16);
                 wait_for("cal_done", CAL_DONE, 200000);
                 wait_for("locked", LOCKED, 20000);
                 cycles(2);
@@ -224,16 +280,20 @@ module tb_ctrl;
                       band_nearest(16)));
                 check(err_at_inj < 0.004 && err_at_inj > -0.004, $sformatf("error %f at injection",
                       err_at_inj));
+                // the acquisition gear's reach: 16 class S decisions of 1 LSB
+                check(fine_off_at_inj <= 16.0 && fine_off_at_inj >= -16.0,
+                      $sformatf("fine %f LSB off the null at injection", fine_off_at_inj));
                 check(out_en === 1'b1 && inj_en !== 1'bx && !cal_fail_s, "outputs on, no failure");
                 check(dut.hop_step > 450 && dut.hop_step < 550, $sformatf("band step %0d LSB",
                       dut.hop_step));
                 rd(STATUS, d);
                 check(d[3:0] == 4'b0111, $sformatf("STATUS %h", d));
-                $display("INFO band %0d fine %0d step %0d err %f", band, fine, dut.hop_step, err_at_inj);
+                $display("INFO band %0d fine %0d step %0d err %f off %f", band, fine, dut.hop_step,
+                         err_at_inj, fine_off_at_inj);
             end
 
             FAIL_LOW, FAIL_HIGH: begin
-                start(16, 8);
+                start(16, 16);
                 wait_for(CAL_FAIL, CAL_FAIL, 200000);
                 repeat (2000) begin
                     @(negedge clk_ref);
@@ -247,7 +307,7 @@ module tb_ctrl;
 
             ACQ_FAIL: begin
                 push = 0.006;
-                start(16, 8);
+                start(16, 16);
                 wait_for(CAL_FAIL, CAL_FAIL, 400000);
                 check(dut.u_seq.acq_failed, "two acquisitions");
                 repeat (500) begin
@@ -257,9 +317,9 @@ module tb_ctrl;
             end
 
             HOP: begin
-                wr(CFG0, cfg0_word(0, 0, 1, 8, 8));
+                wr(CFG0, cfg0_word(0, 0, 1, 8, 16));
                 lock_at(16);
-                wr(CFG0, cfg0_word(0, 0, 1, 8, 8));
+                wr(CFG0, cfg0_word(0, 0, 1, 8, 16));
                 repeat (1600) begin
                     cycles(16);
                     t0 = t0 + 0.01;
@@ -395,6 +455,159 @@ module tb_ctrl;
                 bad(BAND, 3, "band preset while searching");
                 rd(CTRL, d);
                 check(d == ctrl_word(1, 0, 0, 12), "CTRL kept");
+            end
+
+            // class I votes balanced over the span but in one-sided runs of 48: no new claim
+            I_RUNS: begin
+                lock_at(16);
+                cycles(100);
+                i_block = 48;
+                wr(FINE, fine);
+                cycles(4);
+                check(!locked_s, "lock dropped by the write");
+                repeat (8000) begin
+                    @(negedge clk_ref);
+                    #1 check(!locked_s && out_en === 1'b0, "no claim with one-sided class I runs");
+                    if (errors > 0) break;
+                end
+                i_block = 0;
+                wait_for("lock claimed with short runs", LOCKED, 20000);
+            end
+
+            // a band written while locked: outputs off until a claim with the ring pulled
+            BAND_WRITE: begin
+                lock_at(16);
+                cycles(100);
+                wr(BAND, band + 1);
+                cycles(4);
+                check(!locked_s && out_en === 1'b0, "lock and outputs dropped by the write");
+                check(dut.u_seq.state != dut.u_seq.S_LOCK, "not back in the locked state");
+                outputs_pulled(8000, "band write");
+                check(!lol_s, "no loss-of-lock event for a write");
+                wait_for("lock claimed again", LOCKED, 120000);
+                check(distance(fine, null_fine()) <= 3.0, $sformatf("fine %0d at the claim, null %f",
+                      fine, null_fine()));
+                outputs_pulled(1000, "after the claim");
+                check(out_en === 1'b1, "outputs on again");
+            end
+
+            // W written while locked: the window in flight keeps its length
+            W_WRITE: begin
+                lock_at(16);
+                cycles(100);
+                wr(CFG1, cfg1_word(100, 16, 7));
+                cycles(3000);
+                wr(CFG1, cfg1_word(64, 16, 7));
+                cycles(3000);
+                check(!lol_s && locked_s && out_en === 1'b1, "lock kept through W writes");
+                check(!cfg_err_s, "W writes legal");
+            end
+
+            // fine written 1.2 % fast while locked at N = 12, inside a 1.5 % hold range: the counts
+            // are exact at once, the class S votes are not until fine is back at the null
+            FINE_OFF: begin
+                int counts_only, claim_at;
+                pull = 0.015;
+                lock_at(12);
+                cycles(100);
+                wr(FINE, fine - $rtoi(0.012 * t_target / FINE_PS));
+                cycles(4);
+                check(!locked_s && out_en === 1'b0, "lock and outputs dropped by the write");
+                counts_only = -1;
+                claim_at = -1;
+                for (int i = 0; i < 120000 && !locked_s; i++) begin
+                    @(posedge clk_ref);
+                    if (counts_only < 0 && dut.u_lock.n_good == 16) counts_only = i;
+                    claim_at = i;
+                end
+                check(counts_only >= 0 && counts_only < 8000,
+                      $sformatf("counts exact %0d cycles after the write", counts_only));
+                check(locked_s, "lock claimed again once fine is back");
+                check(distance(fine, null_fine()) <= 3.0, $sformatf("fine %0d at the claim, null %f",
+                      fine, null_fine()));
+                $display("INFO fine_off counts exact after %0d cycles, claim after %0d at fine %0d null %f",
+                         counts_only, claim_at, fine, null_fine());
+            end
+
+            // a dead injector from a cold start, with a random sampler or one that sees the free
+            // ring's phase: no lock claim
+            DEAD, DEAD_PHASE: begin
+                dead = 1'b1;
+                sees_phase = CASE == DEAD_PHASE;
+                start(16, 16);
+                wait_for("injection", CAL_DONE, 400000);
+                repeat (CASE == DEAD ? 100000 : 20000) begin
+                    @(negedge clk_ref);
+                    #1 check(!locked_s && out_en === 1'b0, "no lock claim with a dead injector");
+                    if (errors > 0) break;
+                end
+                $display("INFO dead fine %0d null %f, longest class I run %0d", fine, null_fine(),
+                         i_run_max);
+            end
+
+            // lock at band 31 (N = 12, fine above mid-code) or band 0 (N = 16, below it), then
+            // drift towards the inner band: a hop, not fine onto a rail
+            HOP_TOP, HOP_BOTTOM: begin
+                t0 = CASE == HOP_TOP ? 132.93 : 240.4;
+                wr(CFG0, cfg0_word(0, 0, 1, 8, 16));
+                lock_at(CASE == HOP_TOP ? 12 : 16);
+                wr(CFG0, cfg0_word(0, 0, 1, 8, 16));
+                check(CASE == HOP_TOP ? band == 31 && fine >= 1024 : band == 0 && fine < 1024,
+                      $sformatf("lock at band %0d fine %0d", band, fine));
+                check(dut.hop_step > 450 && dut.hop_step < 550, $sformatf("band step %0d LSB",
+                      dut.hop_step));
+                drift(CASE == HOP_TOP ? 0.01 : -0.01, 1600);
+                check(hops >= 1, $sformatf("%0d hops", hops));
+                check(locked_s && out_en === 1'b1 && !lol_s, "lock kept through the hop");
+                $display("INFO hops %0d band %0d fine %0d", hops, band, fine);
+            end
+
+            // standby written again during the wake's blanking: no burst, asleep again
+            WAKE_STANDBY: begin
+                int on_cycles;
+                lock_at(16);
+                cycles(40);
+                wr(CTRL, ctrl_word(1'b1, 1'b1, 1'b0, 16));
+                wait_for("stby_ack", STBY_ACK, 200);
+                rd(STATUS, d);
+                check(!d[0] && !d[1] && d[5], $sformatf("STATUS %h asleep: not locked, no clock", d));
+                wr(CTRL, ctrl_word(1'b1, 1'b0, 1'b0, 16));
+                cycles(4);
+                check(dut.u_seq.state == dut.u_seq.S_WAKE, "in the blanking");
+                wr(CTRL, ctrl_word(1'b1, 1'b1, 1'b0, 16));
+                cycles(2);
+                check(dut.u_seq.state == dut.u_seq.S_SLEEP && !inj_en,
+                      "injection off and asleep 2 cycles after a standby in the blanking");
+                on_cycles = 0;
+                repeat (400) begin
+                    @(negedge clk_ref);
+                    #1 if (out_en) on_cycles++;
+                end
+                check(on_cycles == 0, $sformatf("%0d output cycles after a standby in the blanking",
+                                                on_cycles));
+                check(stby_s && stop && div_rst && !inj_en, "asleep again");
+                rd(STATUS, d);
+                check(!d[0] && !d[1] && d[5], $sformatf("STATUS %h asleep again", d));
+                wr(CTRL, ctrl_word(1'b1, 1'b0, 1'b0, 16));
+                wait_for("outputs on after the second wake", OUT_EN, 200);
+                check(locked_s && !lol_s, "lock after the second wake");
+            end
+
+            // standby after a failed calibration: asleep and acknowledged, calibrated at the wake
+            FAIL_STANDBY: begin
+                t0 = 400.0;
+                start(16, 16);
+                wait_for("cal_fail", CAL_FAIL, 200000);
+                wr(CTRL, ctrl_word(1'b1, 1'b1, 1'b0, 16));
+                wait_for("stby_ack after cal_fail", STBY_ACK, 200);
+                cycles(10);
+                check(!cfg_err_s && stop && div_rst && !inj_en && !out_en, "asleep");
+                t0 = 160.0;
+                wr(CTRL, ctrl_word(1'b1, 1'b0, 1'b0, 16));
+                for (int i = 0; i < 10 && dut.u_seq.state != dut.u_seq.S_BAND; i++) cycles(1);
+                check(dut.u_seq.state == dut.u_seq.S_BAND, "band search after the wake");
+                check(!cal_fail_s, "cal_fail cleared by the new calibration");
+                wait_for("lock after the wake", LOCKED, 300000);
             end
 
             default: check(1'b0, "unknown case");

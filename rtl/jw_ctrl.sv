@@ -2,6 +2,8 @@
 // It holds the registers, the sequencer, the tracking filter, the window count and lock detection.
 // Every code and control leaves on clk_ref's falling edge, about 2 ns from the injection window,
 // except STOP, which is set on a div_out edge so that stage 0 is already in its stopped state.
+// Reset is asserted at once and released through a synchroniser on each clk_ref edge that clocks
+// flops; the div_out flops are held by the divider's own reset.
 
 module jw_ctrl #(
     parameter int BAND_W      = 5,
@@ -82,13 +84,34 @@ module jw_ctrl #(
     logic               out_en_req, stop_req, stop_force, arm_req, div_rst_req;
     logic               cal_done, cal_fail, stby_ack, stop_seen;
 
+    // reset synchronisers, one for each clk_ref edge
+    logic rst_rise_meta, rst_rise_n, rst_fall_meta, rst_fall_n;
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_rise_meta <= 1'b0;
+            rst_rise_n    <= 1'b0;
+        end else begin
+            rst_rise_meta <= 1'b1;
+            rst_rise_n    <= rst_rise_meta;
+        end
+    end
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_fall_meta <= 1'b0;
+            rst_fall_n    <= 1'b0;
+        end else begin
+            rst_fall_meta <= 1'b1;
+            rst_fall_n    <= rst_fall_meta;
+        end
+    end
+
     jw_regs #(
         .BAND_W (BAND_W), .FINE_W (FINE_W), .CNT_W (CNT_W), .N_W (N_W), .SH_W (SH_W),
         .LW_W (LW_W), .BLANK_W (BLANK_W), .ACQS_W (ACQS_W), .ACQ_W (ACQ_W), .KF_W (KF_W),
         .FRAC_W (FRAC_W), .K_MAX (K_MAX)
     ) u_regs (
         .clk        (clk_ref),
-        .rst_n      (rst_n),
+        .rst_n      (rst_rise_n),
         .sel        (bus_sel),
         .we         (bus_we),
         .addr       (bus_addr),
@@ -133,7 +156,7 @@ module jw_ctrl #(
         .ACQ_WINDOWS (ACQ_WINDOWS)
     ) u_seq (
         .clk          (clk_ref),
-        .rst_n        (rst_n),
+        .rst_n        (rst_rise_n),
         .enable       (enable),
         .standby      (standby),
         .auto_recal   (auto_recal),
@@ -190,7 +213,7 @@ module jw_ctrl #(
         .DEC_W (DEC_W), .K (K_MAX)
     ) u_track (
         .clk           (clk_ref),
-        .rst_n         (rst_n),
+        .rst_n         (rst_fall_n),
         .inj_on        (inj_on),
         .trk_en        (trk_en),
         .ofs_en        (ofs_en),
@@ -225,7 +248,7 @@ module jw_ctrl #(
 
     jw_count #(.CNT_W (CNT_W)) u_count (
         .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
+        .rst_n     (rst_rise_n),
         .div_out   (div_out),
         .div_rst   (div_rst),
         .count_now (count_now)
@@ -233,7 +256,7 @@ module jw_ctrl #(
 
     jw_window #(.CNT_W (CNT_W), .WIN_W (WIN_W)) u_window (
         .clk       (clk_ref),
-        .rst_n     (rst_n),
+        .rst_n     (rst_rise_n),
         .run       (win_run),
         .len       (win_len),
         .count_now (count_now),
@@ -244,7 +267,7 @@ module jw_ctrl #(
 
     jw_lock #(.CNT_W (CNT_W), .WIN_W (WIN_W)) u_lock (
         .clk       (clk_ref),
-        .rst_n     (rst_n),
+        .rst_n     (rst_rise_n),
         .en        (lock_en),
         .restart   (lock_restart),
         .drop      (lock_drop),
@@ -264,51 +287,56 @@ module jw_ctrl #(
     );
 
     // falling-edge outputs; the divider comes out of reset on this edge too
-    logic stop_ref;
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    logic stop_set;
+    always_ff @(negedge clk_ref or negedge rst_fall_n) begin
+        if (!rst_fall_n) begin
             out_en   <= 1'b0;
             arm      <= 1'b0;
             div_rst  <= 1'b1;
             n_div    <= N_W'(16);
-            stop_ref <= 1'b0;
+            stop_set <= 1'b0;
         end else begin
             out_en   <= out_en_req;
             arm      <= arm_req;
             div_rst  <= div_rst_req;
             n_div    <= n_div_reg;
-            stop_ref <= stop_force;
+            stop_set <= stop_force;
         end
     end
 
-    // STOP: the request is taken in on div_out's rising edge (a reset synchroniser), so it lands
-    // just after phase 0 has risen; dropping the request clears it at once.
+    // STOP: the request is taken in on div_out's rising edge through two flops, so it lands just
+    // after phase 0 has risen; dropping the request clears it at once. The second flop drives the
+    // pin alone from a div_out branch of its own, so the path to the injector is one clock to
+    // output (bounded in the SDC). A ring that gives no div_out edge is stopped through its set.
     logic stop_clr;
     logic stop_meta;
-    logic stop_div;
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) stop_clr <= 1'b1;
-        else        stop_clr <= !stop_req;
+    logic stop_q;
+    always_ff @(negedge clk_ref or negedge rst_fall_n) begin
+        if (!rst_fall_n) stop_clr <= 1'b1;
+        else             stop_clr <= !stop_req;
     end
     always_ff @(posedge div_out or posedge stop_clr) begin
-        if (stop_clr) begin
-            stop_meta <= 1'b0;
-            stop_div  <= 1'b0;
-        end else begin
-            stop_meta <= 1'b1;
-            stop_div  <= stop_meta;
-        end
+        if (stop_clr) stop_meta <= 1'b0;
+        else          stop_meta <= 1'b1;
     end
-    assign stop = stop_div || stop_ref;
+    // stop_set is high only while stop_clr is low, so the load gives 1 for a forced stop and 0 for
+    // a clear in whatever order the two change
+    logic stop_load;
+    assign stop_load = stop_clr || stop_set;
+    always_ff @(posedge div_out or posedge stop_load) begin
+        if (stop_load) stop_q <= stop_set;
+        else           stop_q <= stop_meta;
+    end
+    assign stop = stop_q;
 
     // STOP back on clk_ref
     logic stop_sync;
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge rst_rise_n) begin
+        if (!rst_rise_n) begin
             stop_sync <= 1'b0;
             stop_seen <= 1'b0;
         end else begin
-            stop_sync <= stop_div;
+            stop_sync <= stop_q;
             stop_seen <= stop_sync;
         end
     end

@@ -4,7 +4,7 @@ module tb_ctrl;
     localparam int CAL = 0, FAIL_LOW = 1, FAIL_HIGH = 2, ACQ_FAIL = 3, HOP = 4, LOL = 5, STANDBY = 6,
                    NDIV = 7, REGS = 8, BAND_WRITE = 9, W_WRITE = 10, FINE_OFF = 11, DEAD = 12,
                    HOP_TOP = 13, HOP_BOTTOM = 14, WAKE_STANDBY = 15, FAIL_STANDBY = 16,
-                   DEAD_PHASE = 17, I_RUNS = 18;
+                   DEAD_PHASE = 17, I_RUNS = 18, STOP_FORCED = 19;
     parameter int  CASE = CAL;
     parameter real   T0_PS = 160.0;      // ring period at band 0, fine 0
     parameter int    DELTA_WIN = 2048;
@@ -41,6 +41,7 @@ module tb_ctrl;
     real    phase_ui = 0.0;
     int     i_block = 0;                 // >0: class I votes in one-sided blocks of this length
     int     i_votes = 0;
+    logic   div_dead = 1'b0;             // the divider gives no edge
     int     n_err = 0;
     real    t_ring, t_target, t_div;
     logic   pulled = 1'b0;
@@ -63,7 +64,7 @@ module tb_ctrl;
         if (!(t_div > 100.0 && t_div < 100000.0)) t_div = 4000.0;
         #(t_div / 2);
         if (div_rst) div_out = 1'b0;
-        else if (!stop) div_out = ~div_out;
+        else if (!stop && !div_dead) div_out = ~div_out;
     end
 
     realtime t_div_rise = 0;
@@ -608,6 +609,24 @@ module tb_ctrl;
                 check(dut.u_seq.state == dut.u_seq.S_BAND, "band search after the wake");
                 check(!cal_fail_s, "cal_fail cleared by the new calibration");
                 wait_for("lock after the wake", LOCKED, 300000);
+            end
+
+            // standby with a divider that gives no edge: STOP forced from clk_ref, released at the wake
+            STOP_FORCED: begin
+                lock_at(16);
+                cycles(40);
+                div_dead = 1'b1;
+                wr(CTRL, ctrl_word(1'b1, 1'b1, 1'b0, 16));
+                wait_for("stby_ack without a div_out edge", STBY_ACK, 200);
+                cycles(2);
+                check(stop === 1'b1 && div_rst && !inj_en && !out_en, "forced stop, asleep");
+                div_dead = 1'b0;
+                cycles(20);
+                check(stop === 1'b1, "forced stop held in standby");
+                wr(CTRL, ctrl_word(1'b1, 1'b0, 1'b0, 16));
+                cycles(4);
+                check(stop === 1'b0, "forced stop released at the wake");
+                wait_for("outputs on after the wake", OUT_EN, 200);
             end
 
             default: check(1'b0, "unknown case");

@@ -1,5 +1,6 @@
 `timescale 1ps / 1ps
-// Reset of jw_ctrl with every input held at LEVEL: no output may be unknown or floating.
+// Reset of jw_ctrl with every input held at LEVEL: no output unknown or floating, and the core
+// safe (outputs and injection off, no arm, divider in reset) in reset and after it.
 module tb_reset;
     parameter bit LEVEL = 1'b0;
 
@@ -29,6 +30,11 @@ module tb_reset;
             $display("FAIL unknown output %s at %0t: rdata %b band %b fine %b trim %b inj %b stop %b arm %b div_rst %b out_en %b n_div %b",
                      when, $time, bus_rdata, band, fine, trim, inj_en, stop, arm, div_rst, out_en,
                      n_div);
+        end
+        if (out_en !== 1'b0 || inj_en !== 1'b0 || arm !== 1'b0 || div_rst !== 1'b1) begin
+            bad++;
+            $display("FAIL unsafe output %s at %0t: out_en %b inj %b arm %b div_rst %b", when, $time,
+                     out_en, inj_en, arm, div_rst);
         end
     endtask
 

@@ -22,7 +22,7 @@ TB_RESET = REPO / "tests" / "rtl" / "tb_reset.sv"
 
 CASES = dict(cal=0, fail_low=1, fail_high=2, acq_fail=3, hop=4, lol=5, standby=6, ndiv=7, regs=8,
              band_write=9, w_write=10, fine_off=11, dead=12, hop_top=13, hop_bottom=14,
-             wake_standby=15, fail_standby=16, dead_phase=17, i_runs=18)
+             wake_standby=15, fail_standby=16, dead_phase=17, i_runs=18, stop_forced=19)
 
 
 def _tool(name):
@@ -79,7 +79,7 @@ def _case(tmp_path, case, t0=None, patch=None):
 # ---------------------------------------------------------------- reset
 
 @pytest.mark.parametrize("level", [0, 1])
-def test_reset_leaves_no_output_unknown(tmp_path, level):
+def test_reset_leaves_no_output_unknown_and_the_core_safe(tmp_path, level):
     out = _run(tmp_path, "tb_reset", TB_RESET, dict(LEVEL=level), _rtl_copy(tmp_path))
     errors, fails = _verdict(out)
     assert errors == 0 and not fails, "\n".join(fails)
@@ -91,6 +91,13 @@ def test_reset_test_catches_an_output_left_out_of_reset(tmp_path):
     out = _run(tmp_path, "tb_reset", TB_RESET, dict(LEVEL=0), _rtl_copy(tmp_path, patch))
     errors, fails = _verdict(out)
     assert errors > 0 and any("unknown output" in ln for ln in fails)
+
+
+def test_reset_test_catches_an_unsafe_reset_value(tmp_path):
+    patch = ("jw_ctrl.sv", "            div_rst  <= 1'b1;\n", "            div_rst  <= 1'b0;\n")
+    out = _run(tmp_path, "tb_reset", TB_RESET, dict(LEVEL=1), _rtl_copy(tmp_path, patch))
+    errors, fails = _verdict(out)
+    assert errors > 0 and any("unsafe output" in ln for ln in fails)
 
 
 # ---------------------------------------------------------------- calibration on the fake ring
@@ -292,3 +299,15 @@ def test_standby_after_cal_fail_sleeps_and_calibrates_at_the_wake(tmp_path):
     errors, fails = _verdict(_case(tmp_path, "fail_standby"))
     assert errors == 0 and not fails, "\n".join(fails)
 
+
+def test_standby_with_a_dead_divider_forces_stop(tmp_path):
+    """Standby with no div_out edge: STOP set from clk_ref after the wait, held, and released at the
+    wake."""
+    errors, fails = _verdict(_case(tmp_path, "stop_forced"))
+    assert errors == 0 and not fails, "\n".join(fails)
+
+
+def test_forced_stop_left_out_is_caught(tmp_path):
+    patch = ("jw_ctrl.sv", "assign stop_load = stop_clr || stop_set;", "assign stop_load = stop_clr;")
+    errors, fails = _verdict(_case(tmp_path, "stop_forced", patch=patch))
+    assert errors > 0 and any("forced stop" in ln for ln in fails)

@@ -9,7 +9,9 @@
 module jw_lock #(
     parameter int CNT_W     = 14,
     parameter int WIN_W     = 12,
-    parameter int I_RUN_MAX = 32     // longest one-sided run of class I votes in a lock claim
+    // A free ring whose counts stay exact over sixteen windows of 4N drifts at most 1/64 UI a
+    // cycle, so a sampler that sees its phase gives runs of 24 class I votes and more at K = 8.
+    parameter int I_RUN_MAX = 20     // longest one-sided run of class I votes in a lock claim
 ) (
     input  logic             clk,
     input  logic             rst_n,

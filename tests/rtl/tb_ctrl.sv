@@ -276,6 +276,8 @@ module tb_ctrl;
                 start(16, 16);
                 wait_for("cal_done", CAL_DONE, 200000);
                 wait_for("locked", LOCKED, 20000);
+                check(distance(fine, null_fine()) <= 3.0, $sformatf("fine %0d at the claim, null %f",
+                      fine, null_fine()));
                 cycles(2);
                 check(band_at_inj == band_nearest(16), $sformatf("band %0d, nearest %0d", band_at_inj,
                       band_nearest(16)));

@@ -107,7 +107,7 @@ def test_calibration_keeps_the_nearer_band_and_locks(tmp_path, t0, nearer):
     """At 160 ps the slow band of the bracketing pair (13, +0.1 %) is nearer than the fast one
     (12, -2.3 %); at 159.2 ps the fast one (13, -0.2 %) is nearer than the slow one (14, +2.2 %).
     Injection comes on within 0.4 % and within the acquisition gear's 16 LSB of the null, the band
-    step counts 500 LSB within 10 %, and lock follows."""
+    step counts 500 LSB within 10 %, and lock is claimed with fine within 3 LSB of the null."""
     out = _case(tmp_path, "cal", t0)
     errors, fails = _verdict(out)
     assert errors == 0 and not fails, "\n".join(fails)
@@ -190,7 +190,7 @@ def test_binary_crossing_is_caught(tmp_path):
     assert errors > 0 and any("one Gray bit" in ln for ln in fails)
 
 
-# ---------------------------------------------------------------- the review's cases on the logic
+# ---------------------------------------------------------------- writes while locked, lock votes, band ends, standby
 
 def test_band_write_while_locked_drops_outputs_until_a_new_claim(tmp_path):
     """BAND = band + 1 while locked at N = 16 puts the ring 2.4 % off: the outputs go off at once,

@@ -100,7 +100,8 @@ then calls `make test`.
 - `rtl/` the logic (SystemVerilog), one module a file under the top `jw_ctrl`: the registers
   (`jw_regs`), the sequencer with standby and wake (`jw_seq`), the window count with its Gray crossing
   (`jw_count`, `jw_window`), lock detection (`jw_lock`) and the tracking filter `jw_track`, which the
-  loop bench runs alone through d_cosim. `tests/rtl/` holds its Icarus testbenches.
+  loop bench runs alone through d_cosim. `rtl/jw_ctrl.sdc` holds its timing constraints for the
+  flow. `tests/rtl/` holds its Icarus testbenches.
 - `model/` the loop's behavioural model, fitted per corner from the blocks bench, one module for each
   thing it models: the phase response (`prc.py`), tuning, the detector, the filter's twin (`track.py`),
   the per-window map (`window.py`), the settling run, relock, the tracking bandwidth and the step

@@ -43,8 +43,27 @@ The control logic runs on clk_ref and counts div_out in Gray code across the two
 it searches the band by count, then the fine code, turns injection on once the ring is within 0.4 %
 of N times fref, and runs the skip-referenced filter's two loops (jw_track) through their gears to
 lock. Every code and control leaves on clk_ref's falling edge, except STOP, which is set just after a
-div_out rising edge. It is tested in Icarus around a behavioural ring (`make unit`,
-tests/unit/test_ctrl.py). The cocotb bench around the edge-by-edge model is not built yet.
+div_out rising edge by a flop that drives its pin alone. Reset is released through a synchroniser
+for each clk_ref edge. The timing constraints are in rtl/jw_ctrl.sdc (STOP within 118.75 ps of
+div_out, the Gray crossing within 600 ps, bb_late settled 1 ns after the rising edge). The flow
+that checks them on a layout is not built yet.
+
+Lock is claimed in the tracking gear only when all of these hold:
+- sixteen windows in a row, each within one count of the length it ran with, with two exact
+  eight-window sums and fine off its rails
+- the late share of class S decisions, and of the class I decisions in the same span, between a
+  quarter and three quarters over the last 16 class S decisions
+- no one-sided run of more than 20 class I votes in those windows.
+
+Loss of lock follows two bad windows in a row. The outputs need the lock and no standby, a BAND or
+FINE write while locked restarts the lock count, and a W write applies from the next window. Standby
+is honoured in every state, STATUS reads locked = 0 while asleep, and standby after cal_fail sleeps
+and calibrates again at the wake.
+
+The logic is tested in Icarus around a behavioural ring (`make unit`, tests/unit/test_ctrl.py).
+A dead injector with a sampler giving random decisions is still claimed there, since its free ring
+can count exactly and its votes balance. The cocotb bench around the edge-by-edge model is not
+built yet.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|

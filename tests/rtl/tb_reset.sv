@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
-// Reset of jw_ctrl with every input held at LEVEL: no output unknown or floating, and the core
-// safe (outputs and injection off, no arm, divider in reset) in reset and after it.
+// Reset of jw_ctrl with every input held at LEVEL: no output unknown or floating, the core safe
+// (outputs and injection off, no arm, divider in reset) in reset and after it, and the release
+// taken through two flops on each clk_ref edge.
 module tb_reset;
     parameter bit LEVEL = 1'b0;
 
@@ -38,6 +39,13 @@ module tb_reset;
         end
     endtask
 
+    task automatic release_seen(input logic got, input logic want, input string what);
+        if (got !== want) begin
+            bad++;
+            $display("FAIL reset %s at %0t: %b, expected %b", what, $time, got, want);
+        end
+    endtask
+
     initial begin
         #100 rst_n = 1'b0;
         #1 look("at reset");
@@ -46,6 +54,17 @@ module tb_reset;
             @(negedge clk_ref) #1 look("in reset");
         end
         rst_n = 1'b1;
+
+        // release through two flops on each clk_ref edge
+        @(posedge clk_ref) #1 look("after reset");
+        release_seen(dut.u_seq.rst_n, 1'b0, "rising-edge logic after one rising edge");
+        @(negedge clk_ref) #1 look("after reset");
+        release_seen(dut.u_track.rst_n, 1'b0, "falling-edge logic after one falling edge");
+        @(posedge clk_ref) #1 look("after reset");
+        release_seen(dut.u_seq.rst_n, 1'b1, "rising-edge logic after two rising edges");
+        @(negedge clk_ref) #1 look("after reset");
+        release_seen(dut.u_track.rst_n, 1'b1, "falling-edge logic after two falling edges");
+
         repeat (200) begin
             @(posedge clk_ref) #1 look("after reset");
             @(negedge clk_ref) #1 look("after reset");

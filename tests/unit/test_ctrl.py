@@ -100,6 +100,15 @@ def test_reset_test_catches_an_unsafe_reset_value(tmp_path):
     assert errors > 0 and any("unsafe output" in ln for ln in fails)
 
 
+@pytest.mark.parametrize("patch", [
+    ("jw_ctrl.sv", ".rst_n        (rst_rise_n),\n        .enable", ".rst_n        (rst_n),\n        .enable"),
+    ("jw_ctrl.sv", ".rst_n         (rst_fall_n),\n        .inj_on", ".rst_n         (rst_n),\n        .inj_on")])
+def test_reset_test_catches_a_release_without_its_synchroniser(tmp_path, patch):
+    out = _run(tmp_path, "tb_reset", TB_RESET, dict(LEVEL=0), _rtl_copy(tmp_path, patch))
+    errors, fails = _verdict(out)
+    assert errors > 0 and any("FAIL reset" in ln for ln in fails)
+
+
 # ---------------------------------------------------------------- calibration on the fake ring
 
 @pytest.mark.parametrize("t0, nearer", [(160.0, "slow"), (159.2, "fast")])

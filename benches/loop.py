@@ -490,27 +490,43 @@ class Loop(Deck):
 
 # ---- the settling run on the model
 
+# the logic as the closed deck configures it: the offset search, then both loops in the two gears
+SETTLING_LOGIC = {"acq_s": settle.ACQ_DECISIONS, "shift_acq": settle.SHIFT_ACQ, "shift_trk": settle.SHIFT_TRK,
+                  "dec_m": settle.DEC_TRK, "skip_phase": 0, "k": SKIP_K, "ofs_acq": cosim.OFS_ACQ_MAX}
+
+
 def settling_run(model):
-    """The model fitted at this corner with the filter's twin, from the null + 8 LSB, the trim at
-    mid-code and a 90 degree error, to the lock rule over its last 16 class S decisions; and the same
-    run with the offset loop held at mid-code, whose SPE is printed and not judged."""
+    """The model fitted at this corner with the bench top's twin configured as SETTLING_LOGIC, from the
+    null + 8 LSB, the trim at mid-code and a 90 degree error, to the lock rule over its last 16 class S
+    decisions. It runs noiseless and with the sampler's noise, and both must lock; the codes are the
+    noisy run's. The same gears with the offset loop held at mid-code give an SPE that is printed and
+    not judged. Returns the noisy run with the verdict and reasons of both, and the figures."""
+    start = {"start_trim": TRIM_MID, "preset_lsb": PRESET_OFFSET_LSB, "phase_error_deg": PHASE_ERROR_DEG}
     try:
-        judged = settle.settle(model, start_trim=TRIM_MID, preset_lsb=PRESET_OFFSET_LSB,
-                               phase_error_deg=PHASE_ERROR_DEG)
-        held = settle.settle(model, offset=False, start_trim=TRIM_MID, preset_lsb=PRESET_OFFSET_LSB,
-                             phase_error_deg=PHASE_ERROR_DEG)
+        judged = settle.judge(model, SETTLING_LOGIC, **start)
+        held = settle.held(model, SETTLING_LOGIC, **start)
     except ModelError as error:
         raise BenchError(f"settling run (model): {error}") from None
-    figures = {"model_locked": judged.locked, "settled_fine": judged.fine, "settled_trim": judged.trim,
-               "settling_cycles": judged.cycles, "model_spe_ps": judged.spe_ps,
-               "model_spe_signed_ps": judged.spe_signed_ps, "model_spe_trim_mid_ps": held.spe_ps,
+    noisy, noiseless = judged.noisy, judged.noiseless
+    figures = {"model_locked": judged.locked, "model_noiseless_locked": noiseless.locked,
+               "model_noise_locked": noisy.locked, "model_noise_ps": settle.NOISE_PS,
+               "model_margin_lsb": judged.margin_lsb, "model_noiseless_margin_lsb": noiseless.margin_lsb,
+               "model_noise_margin_lsb": noisy.margin_lsb,
+               "model_noiseless_fine_offset_lsb": noiseless.fine_offset_lsb,
+               "model_noise_fine_offset_lsb": noisy.fine_offset_lsb,
+               "settled_fine": noisy.fine, "settled_trim": noisy.trim, "settling_cycles": noisy.cycles,
+               "model_spe_ps": noisy.spe_ps, "model_spe_signed_ps": noisy.spe_signed_ps,
+               "model_noiseless_spe_ps": noiseless.spe_ps, "model_spe_trim_mid_ps": held.spe_ps,
                "model_spe_trim_mid_signed_ps": held.spe_signed_ps}
-    if np.isfinite(judged.fine_settle_cycle):
-        figures["model_fine_settle_cycle"] = judged.fine_settle_cycle
+    if np.isfinite(noisy.fine_settle_cycle):
+        figures["model_fine_settle_cycle"] = noisy.fine_settle_cycle
     else:
         print("note: the settling run's fine code never stays within 2 LSB of the null")
-    figures.update({f"model_lock_{key}": value for key, value in judged.counts.items()})
-    return judged, figures
+    figures.update({f"model_lock_{key}": value for key, value in noisy.counts.items()})
+    figures.update({f"model_noiseless_lock_{key}": value for key, value in noiseless.counts.items()})
+    for name, value in SETTLING_LOGIC.items():
+        print(f"note: settling run's logic {name} = {value}")
+    return dataclasses.replace(noisy, locked=judged.locked, reasons=judged.reasons), figures
 
 
 # ---- the bench

@@ -11,15 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from model.common import LOCK_CYCLES, LOCK_DELAY_SPAN_PS, LOCK_FINE_LSB, NotSettled
+
 PS = 1e-12
-LOCK_CYCLES = 16          # the lock criterion and the loop figures use the last 16 reference cycles
-LOCK_DELAY_SPAN_PS = 5.0  # reference-to-phase-0 delay must move less than this (max - min)
-LOCK_FINE_LSB = 2         # fine code within +-2 LSB of the null code
 LOCK_VOTE_IMBALANCE = 4   # |#late - #early| <= 4 of 16
-
-
-class NotSettled(ValueError):
-    """The trace leaves the tolerance band at its last sample: no settling time exists."""
 
 
 # --------------------------------------------------------------------------------------- input

@@ -1,19 +1,26 @@
-"""Numbers and input checks shared by the loop model's modules."""
+"""Numbers and input checks shared by the loop model's modules, and the lock rule's numbers that
+the benches' measurements use as well."""
 
 import math
 from collections.abc import Mapping
 
 import numpy as np
 
-from benches import measure
-
 N_DIV = 16
 FREF = 250e6
-LOCK_CYCLES = measure.LOCK_CYCLES        # 16
+
+# lock rule
+LOCK_CYCLES = 16          # judged over the last 16 reference cycles
+LOCK_DELAY_SPAN_PS = 5.0  # reference to phase 0 moves less than this (max - min)
+LOCK_FINE_LSB = 2         # fine within +-2 LSB of the null
 
 
 class ModelError(ValueError):
     """A parameter or input the model cannot use."""
+
+
+class NotSettled(ValueError):
+    """The trace leaves the tolerance band at its last sample: no settling time exists."""
 
 
 def _int(name, value, lo, hi):

@@ -6,9 +6,8 @@ import math
 
 import numpy as np
 
-from benches import measure
-
-from .common import LOCK_CYCLES, ModelError, _wrap
+from .common import LOCK_CYCLES, ModelError, NotSettled, _wrap
+from .track import Track
 from .window import SKIP_PERIOD
 
 SETTLE_TOL_S = 5e-12
@@ -26,8 +25,6 @@ def wake_injections(cycles, blanking_cycles=None, k=SKIP_PERIOD):
     """The injection enable of windows 0 .. cycles-1 after wake, from the logic's twin: both loops
     are off for the blanking (None: the whole run), so no window is skipped then, and the tracking
     loop runs after it."""
-    from .track import Track
-
     blanking = cycles if blanking_cycles is None else blanking_cycles
     track = Track(k=k, reset_inj=1)
     out = np.empty(cycles, bool)
@@ -66,7 +63,7 @@ def _relock(model, errors_ui, tail_cycles=RELOCK_TAIL_CYCLES, blanking_cycles=No
     try:
         before = model.prc.fixed_point(final_slip)
     except ModelError as error:
-        raise measure.NotSettled(f"relock: {error}") from None
+        raise NotSettled(f"relock: {error}") from None
     after = before - final_slip
     tol = SETTLE_TOL_S / model.ui_s
 
@@ -142,7 +139,7 @@ def _roots(model, grid, cycles, wraps):
             lo = trial[below[-1]] if below.size else lo
             hi = trial[above[0]] if above.size else hi
             if below.size and above.size and above[0] < below[-1]:
-                raise measure.NotSettled(f"relock: starts near {lo:+.3f} deg settle a cycle apart "
+                raise NotSettled(f"relock: starts near {lo:+.3f} deg settle a cycle apart "
                                          f"more than once")
         roots.append(float(_wrap((lo + hi) / 720.0) * 360.0))
     return np.array(roots)
@@ -204,7 +201,7 @@ def relock_sweep(model):
         blanking = need
         errors, ns, side_errors, side_ns = _sweep(model, grid, roots, blanking)
     else:
-        raise measure.NotSettled(f"relock: a blanking of {blanking} reference cycles still ends "
+        raise NotSettled(f"relock: a blanking of {blanking} reference cycles still ends "
                                  f"before the worst relock after {BLANKING_PASSES} passes")
     return Relock(errors_deg=errors, ns=ns, roots_deg=roots[np.abs(roots) <= RELOCK_SPAN_DEG],
                   all_roots_deg=roots, side_errors_deg=side_errors, side_ns=side_ns,
@@ -212,13 +209,13 @@ def relock_sweep(model):
 
 
 def relock_ns(model, result=None):
-    """blocks.relock_ns: the worst of relock_sweep. Raises measure.NotSettled when a start does not
+    """blocks.relock_ns: the worst of relock_sweep. Raises NotSettled when a start does not
     settle within the run."""
     result = result or relock_sweep(model)
     worst, _ = result.worst
     if not math.isfinite(worst):
         bad = result.errors_deg[~np.isfinite(result.ns)]
-        raise measure.NotSettled(f"relock: {bad.size} wake errors (e.g. {bad[0]:+.2f} deg) are "
+        raise NotSettled(f"relock: {bad.size} wake errors (e.g. {bad[0]:+.2f} deg) are "
                                  f"not within 5 ps of the settled phase after "
                                  f"{RELOCK_TAIL_CYCLES} cycles")
     return worst
@@ -228,5 +225,5 @@ def relock_from_wake_ns(model):
     """Relock from the wake run's own first-edge error."""
     cycles = relock_cycles(model, [model.wake.first_edge_error_ui])[0]
     if not math.isfinite(cycles):
-        raise measure.NotSettled("relock from the measured wake error does not settle")
+        raise NotSettled("relock from the measured wake error does not settle")
     return float(cycles * model.t_ref_ns)

@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from model.jw_loop import ModelError
+from .common import ModelError
 
 
 class TrackError(ModelError):

@@ -1,13 +1,11 @@
 """The loop model fitted from block parameters: relock, tracking bandwidth, step figures."""
 
-import cmath
 import copy
 import math
 
 import numpy as np
 import pytest
 
-from benches import measure
 from model import jw_loop as m
 
 NULL = 1024
@@ -161,7 +159,7 @@ def test_relock_wrong_sign_never_locks():
     """The response inverted (beta and table): the ring runs to the other zero, half a UI away."""
     model = m.Model.fit(params(-0.95, table=[-v for v in sine(0.95)]))
     assert np.all(np.isinf(m.relock_cycles(model, [0.0, 0.1, -0.3, 0.45])))
-    with pytest.raises(measure.NotSettled):
+    with pytest.raises(m.NotSettled):
         m.relock_ns(model)
 
 
@@ -218,49 +216,6 @@ def test_relock_from_wake():
 
 # ---------------------------------------------------------------- tracking bandwidth
 
-def test_track_bw_known_answer():
-    """With noise far above the dither: G ~ step K N lsb / (beta w) at low frequency, so
-    f = step sqrt(2/pi)/sigma N lsb fref / (2 pi beta); at 5 ps (0.02 UI), shift 2, 103 ppm and
-    beta 0.95 that is 0.69 MHz. The loop's own delay and the injection's pole move it by < 3 %."""
-    model = m.Model.fit(params(0.95))
-    expect = 0.25 * math.sqrt(2 / math.pi) / 0.02 * 16 * 103e-6 * 250.0 / (2 * math.pi * 0.95)
-    assert expect == pytest.approx(0.689, abs=0.001)
-    bw = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=1)
-    assert bw == pytest.approx(expect, rel=0.03)
-    half = pytest.approx(bw / 2, rel=0.03)
-    assert m.track_bw_mhz(model, noise_ps=10.0, shift_trk=2, dec_m=1) == half
-    assert m.track_bw_mhz(model, noise_ps=5.0, shift_trk=3, dec_m=1) == half
-    lsb2 = m.Model.fit(params(0.95, lsb_ppm=206.0))
-    assert m.track_bw_mhz(lsb2, noise_ps=5.0, shift_trk=2, dec_m=1) == pytest.approx(2 * bw,
-                                                                                      rel=0.03)
-
-
-def test_track_bw_floor_is_the_dither():
-    model = m.Model.fit(params(0.95))
-    dither = m.dither_ui(model, 2)
-    per_lsb = 16 * 103e-6 / 0.95                                         # phase of one whole LSB
-    assert 0.1 * per_lsb < dither < per_lsb
-    floor = m.track_bw_mhz(model, shift_trk=2, dec_m=1)
-    assert floor == m.track_bw_mhz(model, noise_ps=0.0, shift_trk=2, dec_m=1)
-    assert floor > m.track_bw_mhz(model, noise_ps=2.0, shift_trk=2, dec_m=1)
-    # noise below the dither does not raise the gain further
-    assert m.track_bw_mhz(model, noise_ps=0.5 * dither * 250, shift_trk=2, dec_m=1) == floor
-    assert m.track_bw_mhz(model) == m.track_bw_mhz(model, shift_trk=6, dec_m=4)  # the chosen gear
-    # a group of four holds the code four times as long, so the dither grows
-    assert m.dither_ui(model, 6, 4) > 1.5 * m.dither_ui(model, 6, 1)
-
-
-def test_track_bw_refuses():
-    inverted = m.Model.fit(params(-0.95, table=[-v for v in sine(0.95)]))
-    with pytest.raises(m.ModelError):
-        m.track_bw_mhz(inverted, noise_ps=2.0)
-    model = m.Model.fit(params(0.95))
-    for args in ((float("nan"), 2), (-1.0, 2), ("2", 2), (2.0, 8), (2.0, 1.5), (2.0, 2, 0),
-                 (2.0, 2, 17), (2.0, 2, 4.0)):
-        with pytest.raises(m.ModelError):
-            m.track_bw_mhz(model, *args)
-
-
 def test_group_gain_known_answers():
     sigma = 0.01
     one = math.sqrt(2 / math.pi) / sigma
@@ -282,113 +237,6 @@ def test_group_gain_known_answers():
                  (4, -0.01, sigma), (4, float("nan"), sigma), (4, 0.0, "0.01")):
         with pytest.raises(m.ModelError):
             m.group_gain(*args)
-
-
-def test_loop_gain_known_answers():
-    model = m.Model.fit(params(0.95))
-    step, gain, per_lsb = 0.25, 50.0, 16 * 103e-6
-    for w in (1e-3, 0.05, 1.0):
-        z = cmath.exp(1j * w)
-        one = step * gain * per_lsb * (0.5 + 0.5 / z) / ((1 - 1 / z) * (z - 1 + 0.95))
-        assert m.loop_gain(model, gain, 2, 1, w) == pytest.approx(one, rel=1e-9)
-    # slow, every group length is an integrator of step gain N lsb / (beta M) a cycle
-    w = 1e-4
-    for dec_m in (1, 2, 4, 16):
-        slow = step * gain * per_lsb / (0.95 * w * dec_m)
-        assert abs(m.loop_gain(model, gain, 2, dec_m, w)) == pytest.approx(slow, rel=0.01)
-    # beta 1, M = 2: phi is the slip of the interval before, (c[j-2] + c[j-1]) / 2, then c[j-1]
-    model = m.Model.fit(params(1.0))
-    for w in (0.01, 0.3, 1.2):
-        z = cmath.exp(2j * w)
-        two = step * gain * per_lsb * (0.75 / z + 0.25 / z**2) / (1 - 1 / z)
-        assert m.loop_gain(model, gain, 2, 2, w) == pytest.approx(two, rel=1e-9)
-
-
-def test_track_bw_decimation_known_answer():
-    """Noise far above the dither: a group of M votes acts once, with g(M) times one vote's gain,
-    so the unity-gain frequency scales by g(M) / M."""
-    model = m.Model.fit(params(0.95))
-    one = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=1)
-    for dec_m, g in ((2, 1.0), (3, 1.5), (4, 1.5), (16, 3.1421)):
-        bw = m.track_bw_mhz(model, noise_ps=5.0, shift_trk=2, dec_m=dec_m)
-        assert bw == pytest.approx(one * g / dec_m, rel=0.03), dec_m
-
-
-def test_track_bw_matches_the_bang_bang_loop():
-    """The linearised figure against the twin's own loop, 2 ps of white timing noise at the sampler,
-    a 2 LSB disturbance, gear 2 in groups of 4. Measured 0.618 MHz against 0.642. The two agree
-    within 15 %, and a model with twice or half the gain is outside it."""
-    model = m.Model.fit(params(0.95))
-    direct = m.track_bw_direct_mhz(model, 2, 4, 2.0, 20000, white_ps=2.0, seed=1)
-    total_ps = math.hypot(2.0, m.dither_ui(model, 2, 4) * 250)
-    assert m.track_bw_mhz(model, total_ps, 2, 4) == pytest.approx(direct, rel=0.15)
-    for lsb_ppm in (206.0, 51.5):
-        wrong = m.Model.fit(params(0.95, lsb_ppm=lsb_ppm))
-        assert m.track_bw_mhz(wrong, total_ps, 2, 4) != pytest.approx(direct, rel=0.15)
-
-
-def test_track_gear_matches_the_bang_bang_loop():
-    """The chosen gear with 2 ps of white noise at the sampler: the measured gain at the linearised
-    crossing (0.040 MHz) is 1.05. A model whose gain is off by 2 would see 2 or 1/2 there."""
-    model = m.Model.fit(params(0.95))
-    total_ps = math.hypot(2.0, m.dither_ui(model, 6, 4) * 250)
-    crossing = m.track_bw_mhz(model, total_ps)
-    assert crossing == pytest.approx(0.040, abs=0.002)
-    measured = m.track_response(model, crossing, 6, 4, 1.0, 150000, white_ps=2.0, seed=2)
-    assert abs(measured) == pytest.approx(1.0, abs=0.15)
-
-
-FLOOR_MISS = pytest.mark.xfail(strict=True, reason="with no noise the sampler is not linear: the "
-                               "measured response depends on beta and on where the null falls in "
-                               "its LSB")
-
-
-@pytest.mark.parametrize("beta,fraction", [(0.95, 0.0), pytest.param(0.7, 0.0, marks=FLOOR_MISS),
-                                           pytest.param(1.0, 0.0, marks=FLOOR_MISS),
-                                           pytest.param(0.7, 0.25, marks=FLOOR_MISS),
-                                           pytest.param(0.7, 0.5, marks=FLOOR_MISS)])
-def test_track_bw_floor_matches_the_bang_bang_loop(beta, fraction):
-    """The chosen gear at its dither floor, no other noise, a 0.2 LSB disturbance. The null code
-    runs `fraction` LSB fast. Measured 0.363 MHz against 0.378 at beta 0.95, 0.332 against
-    0.553 at beta 0.7 and 0.362 against 0.210 at 1.0. A quarter LSB off, the dither's own lines
-    give 11 MHz, and half an LSB off the code does not answer 0.2 LSB at all."""
-    given = params(beta)
-    given["f_null_hz"] = 4e9 * (1 + fraction * 103e-6)
-    model = m.Model.fit(given)
-    direct = m.track_bw_direct_mhz(model, 6, 4, 0.2, 20000)
-    assert m.track_bw_mhz(model) == pytest.approx(direct, rel=0.15)
-
-
-def test_track_response_refuses():
-    model = m.Model.fit(params(0.95))
-    for args in ((0.0, 2, 4, 1.0, 1000), (1.0, 2, 4, 0.0, 1000), (1.0, 2, 0, 1.0, 1000),
-                 (1.0, 2, 4, 1.0, 8), (float("nan"), 2, 4, 1.0, 1000), (200.0, 2, 4, 1.0, 1000)):
-        with pytest.raises(m.ModelError):
-            m.track_response(model, *args)
-    # a range the gain does not cross 1 in
-    with pytest.raises(m.ModelError):
-        m.track_bw_direct_mhz(model, 2, 1, 0.5, 2000, lo_mhz=50.0, hi_mhz=100.0, halvings=1)
-
-
-@pytest.mark.parametrize("beta,lsb_ppm", [(0.7, 80.0), (0.7, 150.0), (1.0, 80.0), (1.0, 150.0),
-                                          (0.7, 103.0), (1.0, 103.0)])
-def test_track_gear_floor_within_target(beta, lsb_ppm):
-    model = m.Model.fit(params(beta, lsb_ppm=lsb_ppm))
-    assert (m.TRACK_SHIFT, m.TRACK_DEC) == (6, 4)
-    assert m.track_bw_mhz(model) <= 1.0
-    assert m.dither_ui(model, 6, 4) * 250 < 0.5
-
-
-def test_track_drift_is_followed():
-    """0.1 % in 1 ms at an ff-like 80 ppm LSB is 12.5 LSB. The code stays within its quantum of
-    the one that cancels the drift and the phase within a picosecond, where frozen codes would
-    leave 5.7 ps. The same drift in 1 us outruns the gear's 1/256 LSB a cycle."""
-    model = m.Model.fit(params(0.7, lsb_ppm=80.0))
-    for ppm in (1000.0, -1000.0):
-        drift = m.track_drift(model, ppm, 1.0)
-        assert drift.slips == 0 and drift.worst_lag_lsb <= 1.01 and drift.worst_phase_ps < 1.0
-    fast = m.track_drift(model, 1000.0, 0.001)
-    assert fast.worst_lag_lsb > 10.0 and fast.worst_phase_ps > 4.0
 
 
 # ---------------------------------------------------------------- phase and frequency steps
@@ -493,14 +341,6 @@ def skip_model(beta=0.95, **changes):
     p.update(trim_step_ps=0.1, trim_ref_code=128, residual_ps=0.0)
     return m.Model.fit(p)
 
-def test_skip_loop_gain_without_skips_is_loop_gain():
-    model = skip_model()
-    for dec_m in (1, 4):
-        for w in (1e-3, 1e-2, 0.1):
-            assert m.skip_loop_gain(model, 1.0, 2, dec_m, w) == pytest.approx(
-                m.loop_gain(model, 1.0, 2, dec_m, w), rel=1e-9)
-
-
 def test_skip_track_bw_known_answer():
     """With noise far above the dither, at low frequency the code moves step g phi_S a skip period,
     and a code held still puts the class S phase at N lsb c (1/beta + 1/(1 - (1 - beta)^(K-1))),
@@ -516,6 +356,25 @@ def test_skip_track_bw_known_answer():
     assert m.skip_track_bw_mhz(model, 2, 1, noise_ps=10.0) == half
     assert m.skip_track_bw_mhz(model, 3, 1, noise_ps=5.0) == half
     assert m.skip_track_bw_mhz(model, 2, 1, noise_ps=5.0, k=16) == half
+
+
+def test_skip_track_bw_unchanged_on_fixed_models():
+    """The tracking gear's floor (shift 3, M = 1) on three fixed models, as the figure stood before
+    the first filter's twin was taken out: 103 ppm at beta 0.95, a tt-like detector (beta 0.9,
+    3.65 ps late, 0.07 ps trim step, r = 0.23 ps), and 150 ppm at beta 0.7."""
+    cases = (({}, 1.1066852423675941, 0.0015193598192095514),
+             ({"beta": 0.9, "offset": 3.65 / 250, "trim_step_ps": 0.07, "residual_ps": 0.23},
+              0.8747746910659217, 0.001975387357179507),
+             ({"beta": 0.7, "lsb_ppm": 150.0}, 1.0328989771625339, 0.002804406171963382))
+    for change, bw, dither in cases:
+        detector = {key: change.pop(key) for key in ("trim_step_ps", "residual_ps") if key in change}
+        beta = change.pop("beta", 0.95)
+        p = params(beta, **change)
+        p.update(trim_step_ps=0.1, trim_ref_code=128, residual_ps=0.0)
+        p.update(detector)
+        model = m.Model.fit(p)
+        assert m.skip_dither_ui(model, 3) == pytest.approx(dither, rel=1e-9)
+        assert m.skip_track_bw_mhz(model, 3, 1) == pytest.approx(bw, rel=1e-9)
 
 
 def test_skip_track_bw_floor_is_the_dither():

@@ -1,110 +1,22 @@
-"""The loop model: the first filter's twin, Adler's locking time, the loop's sign.
-
-The skip-referenced filter's twin is checked against its RTL in test_track.py.
-"""
+"""The loop model: Adler's locking time, the phase response, the loop with the logic's twin and its
+sign. The filter's twin is checked against its RTL in test_track.py."""
 
 import math
-import random
 
 import numpy as np
 import pytest
 
 from model import jw_loop as m
-from benches import measure
 
 NULL = 1024
-
-
-FIELDS = ("rst_n", "en", "gear", "bb", "load", "pband", "pfine", "sa", "st", "dec")
-
-
-def _stim(n, **kw):
-    base = dict(rst_n=1, en=1, gear=0, bb=0, load=0, pband=0, pfine=0, sa=0, st=4, dec=0)
-    base.update(kw)
-    out = []
-    for i in range(n):
-        row = {k: (v[i] if isinstance(v, (list, tuple)) else v) for k, v in base.items()}
-        out.append(row)
-    return out
-
-
-def _twin_track(rows, rb, rf):
-    tw = m.JwTrack(reset_band=rb, reset_fine=rf)
-    got = []
-    for s in rows:
-        if not s["rst_n"]:
-            tw.reset()
-        else:
-            tw.negedge(s["bb"], gear=s["gear"], en=s["en"], load=s["load"],
-                       preset_band=s["pband"], preset_fine=s["pfine"], shift_acq=s["sa"],
-                       shift_trk=s["st"], dec=s["dec"])
-        o = tw.outputs()
-        got.append((o["band"], o["fine"], o["fine_rail"], o["last_vote"], o["upd"],
-                    o["vote_bal"]))
-    return got
-
-
-def _cases():
-    reset2 = _stim(2, rst_n=0)
-    cases = {}
-    # acquisition, 1 LSB a vote, both ways
-    cases["acq_down"] = (reset2 + _stim(12, bb=1), 16, 1032)
-    cases["acq_up"] = (reset2 + _stim(12, bb=0), 16, 1016)
-    # tracking gear 1/16 LSB: 40 early votes then 40 late (the half-LSB load makes 8 and 9 steps)
-    cases["trk_16th"] = (reset2 + _stim(80, gear=1, st=4, bb=[0] * 40 + [1] * 40), 3, 500)
-    # decimation M = 4: a tie (2-2), a late group (3-1), an early group (1-3), shift 2
-    pat = [1, 0, 1, 0] + [1, 1, 0, 1] + [0, 0, 1, 0] + [1, 1, 1, 1] * 4
-    cases["dec_tie"] = (reset2 + _stim(len(pat), gear=1, st=2, dec=3, bb=pat), 7, 1024)
-    # rails: down into 0 in both gears, then a load to 2047 and up into the top rail
-    rails = (_stim(5, bb=1) + _stim(70, bb=1, gear=1, st=6)
-             + _stim(1, load=1, pfine=2047, pband=31) + _stim(4, bb=0)
-             + _stim(70, bb=0, gear=1, st=7))
-    cases["rails"] = (reset2 + rails, 0, 2)
-    # hold (en = 0), load over en, and a reset in mid-run
-    hold = (_stim(3, bb=1) + _stim(3, bb=0, en=0) + _stim(1, load=1, en=0, pfine=77, pband=5)
-            + _stim(3, bb=0) + _stim(1, rst_n=0) + _stim(3, bb=1))
-    cases["hold_load_reset"] = (reset2 + hold, 9, 300)
-    # every input at random (fixed seed)
-    rnd = random.Random(7)
-    rows = reset2[:]
-    for _ in range(300):
-        rows.append(dict(rst_n=int(rnd.random() > 0.01), en=int(rnd.random() > 0.1),
-                         gear=rnd.randint(0, 1), bb=rnd.randint(0, 1),
-                         load=int(rnd.random() < 0.03), pband=rnd.randint(0, 31),
-                         pfine=rnd.choice([0, 1, 2046, 2047, rnd.randint(0, 2047)]),
-                         sa=rnd.randint(0, 7), st=rnd.randint(0, 7), dec=rnd.randint(0, 15)))
-    cases["random"] = (rows, 11, 2040)
-    return cases
-
-
-def test_twin_known_answers():
-    """Hand-worked sequences, so that a twin and RTL that agree on a wrong rule are still caught."""
-    rows, rb, rf = _cases()["acq_down"]
-    fines = [t[1] for t in _twin_track(rows, rb, rf)]
-    assert fines == [1032, 1032] + list(range(1031, 1019, -1))
-    rows, rb, rf = _cases()["trk_16th"]
-    fines = [t[1] for t in _twin_track(rows, rb, rf)]
-    # fraction loaded at 1/2 (500 + 32/64): the 8th early vote of 4/64 reaches 501, the 40th
-    # reaches exactly 503, and the first late vote takes it back to 502 + 60/64
-    assert fines[2 + 6] == 500 and fines[2 + 7] == 501
-    assert fines[2 + 38] == 502 and fines[2 + 39] == 503 and fines[2 + 40] == 502
-    assert fines[2 + 40 + 15] == 502 and fines[2 + 40 + 16] == 501
-    rows, rb, rf = _cases()["dec_tie"]
-    fines = [t[1] for t in _twin_track(rows, rb, rf)]
-    # from 1024.5: tie (stays), late (1024.25), early (1024.5), then four late groups of 1/4
-    # LSB: 1024.25, 1024.0, 1023.75 at the group that closes on edge 2 + 23, 1023.5
-    assert fines == [1024] * 25 + [1023] * 5
-    rows = _stim(8, bb=1, gear=1, st=2, dec=3)
-    tw = m.JwTrack(reset_fine=1024)
-    accs = [tw.negedge(1, gear=1, shift_trk=2, dec=3) and tw.acc for _ in rows]
-    assert accs == [1024 * 64 + 32] * 3 + [1024 * 64 + 16] * 4 + [1024 * 64]
+PHASE_TOL_UI = 0.02                      # 5 ps at 4 GHz
 
 
 # ---------------------------------------------------------------- Adler
 
 def test_adler_locking_time():
     prc = m.SinePrc(0.05)
-    tol = m.PHASE_TOL_UI
+    tol = PHASE_TOL_UI
     for phi0 in (0.25, 0.45, -0.25, -0.45):
         k = m.phase_map_cycles(prc, phi0, tol)
         ref = m.adler_cycles(0.05, phi0, tol)
@@ -159,55 +71,87 @@ def test_tuning_and_sampler_signs():
         m.Tuning(null=NULL, lsb=0.0)
 
 
-# ---------------------------------------------------------------- the closed loop
+# ---------------------------------------------------------------- the loop with the logic's twin
 
-def test_loop_locks_and_sign_inversion_runs_away():
-    good = m.run(NULL + 8, NULL, 0.25, 12, 8, shift_trk=3, beta=0.7, extra_cycles=64)
-    assert m.lock(good, 20) == (1, [])
-    bad = m.run(NULL + 8, NULL, 0.25, 12, 8, shift_trk=3, beta=0.7, extra_cycles=64,
-                sampler_sign=-1)
-    locked, reasons = m.lock(bad, 20)
-    assert locked == 0 and any("LSB from null" in x for x in reasons)
-    assert bad.fine[-1] > NULL + 8 + 10                                 # away from null, upward
-    assert np.all(np.diff(bad.fine[bad.voted][:12]) >= 0)
-
-
-def test_loop_timing_of_first_votes():
-    """Cycle 0 takes no vote; vote 0 moves the code at cycle 1's falling edge, seen in window 2."""
-    r = m.run(NULL + 8, NULL, 0.25, 12, 0, extra_cycles=4)
-    assert not r.voted[0] and r.voted[1] and r.gear[0] == -1
-    assert r.fine[0] == NULL + 8 and r.fine[1] == NULL + 7                # late: one LSB down
-    assert list(r.fine_win[:3]) == [NULL + 8, NULL + 8, NULL + 7]
-    # the phase: cycle 0 on the preset code, half of cycle 1 on the next
-    t = m.Tuning(null=NULL)
-    s = m.SinePrc(0.7)
-    phi1 = 0.25 + t.slip_ui(NULL + 8) - s(0.25)
-    phi2 = phi1 + 0.5 * (t.slip_ui(NULL + 8) + t.slip_ui(NULL + 7)) - s(phi1)
-    assert r.phi[1] == pytest.approx(phi1) and r.phi[2] == pytest.approx(phi2)
-    assert list(r.count[:4]) == [16] * 4
-    assert r.delay_ps[0] == pytest.approx((0.5 + 0.25) * 250.0)
+def _model(beta=0.7, offset_ps=0.0, residual_ps=0.0):
+    return m.Model.fit({
+        "n_div": 16, "fref_hz": 250e6, "band": 5, "null_fine": NULL, "f_null_hz": 4e9,
+        "prc_ui": [beta / (2 * math.pi) * math.sin(2 * math.pi * j / 24) for j in range(24)],
+        "beta": beta, "lsb_ppm": 300.0, "band_step_lsb": 180.0, "sampler_offset_ui": offset_ps / 250.0,
+        "divider": {}, "edges": {},
+        "wake": {"first_edge_error_ui": 0.08, "freq_error_ppm": [(0.0, 0.0)],
+                 "vddr_after_release_v": 0.63, "standby_power_mw": 0.1},
+        "trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": residual_ps})
 
 
-def test_loop_counts_a_slip():
+def test_logic_run_timing_of_reset_and_first_decisions():
+    """Cycle 0 is reset: no decision, codes at the presets. The search's first skip follows the
+    decision edge that reaches the skip phase's end, and tracking waits for the search."""
+    model = _model()
+    top = m.LoopTop(model.band, NULL + 8, 4, preset_trim=128, skip_phase=0, k=8, ofs_acq=2)
+    r = m.logic_run(model, 0.25, top, 4)
+    assert r.kind[0] == m.RESET and r.stage[0] == -1
+    assert r.fine[0] == NULL + 8 and r.trim_win[0] == 128 and r.injected[0]
+    assert r.kind[1] == m.CLASS_I and r.stage[1] == 0
+    # the window after decision edge 7 (cycle 8) is the first skipped
+    assert list(np.flatnonzero(~r.injected)[:2]) == [9, 17]
+    assert r.kind[10] == m.CLASS_S
+    # two search steps, at the edges of skipped windows 9 and 17; tracking joins on the next edge,
+    # a class S decision, and fine holds its preset until then
+    assert np.all(r.fine[r.stage <= 0] == NULL + 8)
+    first = np.flatnonzero(r.stage == 1)[0]
+    assert first == 18 and r.kind[first] == m.CLASS_S
+    assert r.trim_win[10] != 128 and r.trim_win[18] != r.trim_win[10]
+    # the phase: window 0 on the preset code, then each window's pull where it injected
+    t = model.tuning
+    phi1 = 0.25 + t.slip_ui(NULL + 8) - model.prc(0.25)
+    assert r.phi[1] == pytest.approx(phi1)
+    assert r.pull[9] == 0.0 and r.phi[10] == pytest.approx(r.phi[9] + t.slip_ui(NULL + 8))
+
+
+def test_logic_run_locks_and_an_inverted_sampler_runs_away():
+    model = _model(beta=0.7)
+    good = m.settle(model, noise_ps=0.0)
+    assert good.locked == 1, good.reasons
+    bad = m.settle(_model(beta=0.7, offset_ps=0.0), noise_ps=0.0,
+                   track_class=_inverted_track())
+    assert bad.locked == 0 and any("LSB from null" in x for x in bad.reasons)
+    assert bad.fine > NULL + 8 + 10                                     # away from null, upward
+
+
+def _inverted_track():
+    """The filter's twin fed the inverted decision (a planted fault: the sampler's sign)."""
+    class Inverted(m.Track):
+        def negedge(self, bb_late, *args, **kwargs):
+            return super().negedge(1 - bb_late, *args, **kwargs)
+    return Inverted
+
+
+def test_logic_run_counts_a_slip():
     """Far outside the hold range the phase slips whole UIs: counts leave N, lock fails."""
-    r = m.run(NULL + 200, NULL, 0.0, 0, 0, beta=0.3, extra_cycles=20)
-    assert np.any(r.count[1:] == 15) and m.lock(r, 4)[0] == 0
+    model = _model(beta=0.3)
+    result = m.settle(model, preset_lsb=60, noise_ps=0.0, logic={"acq_s": 1, "shift_acq": 7,
+                                                                   "shift_trk": 7, "dec_m": 16},
+                      track_decisions=16)
+    assert np.any(result.run.count[1:] == 15)
+    assert result.locked == 0 and any("cycle count" in x for x in result.reasons)
 
 
-def test_loop_refuses_bad_input():
+def test_logic_run_refuses_bad_input():
+    model = _model()
     with pytest.raises(m.ModelError):
-        m.run(1032.5, NULL, 0.25, 12, 8)
+        m.settle(model, phase_error_deg=float("nan"))
     with pytest.raises(m.ModelError):
-        m.run(NULL + 8, NULL, float("nan"), 12, 8)
+        m.settle(model, logic={"acq_s": 48, "shift_trk": 8})
     with pytest.raises(m.ModelError):
-        m.run(NULL + 8, NULL, 0.25, 12, 8, shift_trk=8)
+        m.settle(model, logic={"acq_s": 48, "gear_speed": 1})
     with pytest.raises(m.ModelError):
-        m.run(NULL + 8, NULL, 0.25, 12, 8, sampler_sign=0)
-    r = m.run(NULL + 8, NULL, 0.25, 4, 4, extra_cycles=8)
+        m.settle(model, track_decisions=15)                          # fewer than the lock rule reads
+    top = m.LoopTop(model.band, NULL, 4)
     with pytest.raises(m.ModelError):
-        m.lock(r, 8)                                                     # window past the run
+        m.logic_run(model, 0.0, top, 0)
     with pytest.raises(m.ModelError):
-        m.JwTrack().negedge(2)
+        m.Track().negedge(2)
 
 
 # ---------------------------------------------------------------- settle_vote
@@ -221,7 +165,7 @@ def test_settle_vote_known_answer_both_orders():
     assert m.settle_vote([0.0, 3.0, 0.0, 0.0, 0.0], 0.0, 0.5) == 1
     assert m.settle_vote([0.0, -3.0, 0.2, 0.0], 0.0, 0.5) == 1   # a negative excursion counts too
     assert m.settle_vote([0.1] * 4, 0.0, 0.5) == -1
-    with pytest.raises(measure.NotSettled):
+    with pytest.raises(m.NotSettled):
         m.settle_vote([0.0, 0.0, 1.0], 0.0, 0.5)
     for bad in ([], [0.0, float("nan")], "abc", [[0.0, 1.0]]):
         with pytest.raises(m.ModelError):

@@ -37,9 +37,11 @@ def patched_track(old, new):
     """A copy of the filter's twin with one line changed (a planted fault)."""
     text = TRACK_SOURCE.read_text()
     assert text.count(old) == 1, f"the fault's line is not in the twin: {old!r}"
-    spec = importlib.util.spec_from_loader("planted_track", loader=None)
+    text = f"# A deliberate test bug: {old!r} is replaced by {new!r}.\n" + text.replace(old, new)
+    spec = importlib.util.spec_from_loader("model.planted_track", loader=None)
     module = importlib.util.module_from_spec(spec)
-    exec(compile(text.replace(old, new), "planted_track", "exec"), module.__dict__)
+    module.__package__ = "model"
+    exec(compile(text, "planted_track", "exec"), module.__dict__)
     return module.Track
 
 
@@ -143,12 +145,14 @@ def test_long_trim_walk_still_locks(seed):
 
 @pytest.mark.parametrize("offset_ps,residual_ps", [(-6.0, 0.4), (4.0, -0.4)])
 def test_residual_settles_the_drift_at_r(offset_ps, residual_ps):
-    """At equilibrium class S balances r above class I, so the drift d settles at r."""
+    """At equilibrium class S balances r above class I, so the drift d settles at r. The trim
+    wanders a step or two with the sampler's noise, so the mean is taken over 192 class S
+    decisions of a long acquisition gear (over 32 it scattered by 0.1 ps)."""
     model = Model.fit(params(offset_ps=offset_ps, residual_ps=residual_ps))
-    result = settle.settle(model, acq_decisions=96)
+    result = settle.settle(model, logic=dict(settle.GEARS, acq_s=256))
     r = result.run
-    # the acquisition gear's last 256 cycles: its code dithers about the fractional code of d = r
-    acquisition = np.flatnonzero(r.stage == 1)[-256:]
+    # the acquisition gear's last 1536 cycles: its code dithers about the fractional code of d = r
+    acquisition = np.flatnonzero(r.stage == 1)[-1536:]
     slip_ps = np.mean([model.tuning.slip_ui(code) for code in r.fine_win[acquisition]]) * UI_PS
     assert slip_ps == pytest.approx(residual_ps, abs=0.1)
 
@@ -159,7 +163,7 @@ def test_saturated_trim_leaves_the_gap_and_never_locks():
     model = Model.fit(params(beta=beta, offset_ps=-(12.7 + 10.0)))
     want_ps = gap_ps * beta / (1 + beta)
     for seed in (1, 2, 3):
-        result = settle.settle(model, seed=seed, acq_decisions=96)
+        result = settle.settle(model, logic=dict(settle.GEARS, acq_s=96), seed=seed)
         r = result.run
         assert result.trim == 255 and result.locked == 0
         slip_ps = np.mean([model.tuning.slip_ui(code) for code in r.fine_win[-256:]]) * UI_PS
@@ -173,11 +177,9 @@ def test_either_loop_reversed_never_locks(old, new):
     planted = patched_track(old, new)
     model = Model.fit(params(offset_ps=-6.0))
     for seed in (1, 2, 3, 4):
-        track = planted(k=8, reset_band=model.band, reset_fine=NULL + 8, reset_trim=128, reset_inj=1)
-        r = skip_run(model, 0.25, NULL + 8, 128, settle.schedule(), noise_ps=settle.NOISE_PS,
-                     seed=seed, track=track)
-        locked, reasons, _ = class_lock(r)
-        assert locked == 0 and reasons
+        for noise_ps in (0.0, settle.NOISE_PS):
+            result = settle.settle(model, noise_ps=noise_ps, seed=seed, track_class=planted)
+            assert result.locked == 0 and result.reasons
 
 
 def test_class_s_threshold_has_no_bias_over_many_periods():
@@ -209,7 +211,7 @@ def test_lock_rule_counts_and_refuses_a_short_run():
 
 def test_offset_loop_held_shows_the_first_form_error():
     model = Model.fit(params(beta=0.95, offset_ps=-6.0))
-    held = settle.settle(model, offset=False)
+    held = settle.held(model)
     # tracking balances class S on the untrimmed balance: d = b beta / (1 + beta), about 2.9 ps
     assert held.trim == 128 and held.locked == 0
     assert 2.0 < held.spe_ps < 5.0 and held.spe_signed_ps < 0

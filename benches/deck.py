@@ -1,12 +1,16 @@
 """The core's deck, shared by every bench: corner, kit cells, supplies, reference, loads and runs."""
 import concurrent.futures
+import contextlib
 import dataclasses
+import io
 import os
 import pathlib
 import re
 import resource
+import signal
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -38,11 +42,44 @@ D1_NODE = "xcore.xpulse.d1"  # the replica's middle tap: the boundary between th
 
 
 TOO_SMALL = re.compile(r"timestep too small", re.I)
-RETRIED = []  # runs made again at a finer step
+FINER = 2 / 3  # every step of a bench's second pass, against its own
+RETRIED = []  # the runs that stopped with "timestep too small", as (name, step)
 
 
 class BenchError(RuntimeError):
     """A simulation failed, aborted or gave nothing to measure: the bench fails."""
+
+
+class Retry(RuntimeError):
+    """A run stopped with "timestep too small": the pass ends and the bench starts again."""
+
+
+class Pass:
+    """One pass of a bench: the scale on every run's step, the steps taken, and the runs still
+    going, which a run that stops the pass ends."""
+
+    def __init__(self, scale=1.0):
+        self.scale = scale
+        self.steps = []  # (name, step) of every run started
+        self.stopped = None  # why the pass ended
+        self.live = set()
+        self.lock = threading.Lock()
+
+    def stop(self, reason):
+        with self.lock:
+            self.stopped = self.stopped or reason
+            live = list(self.live)
+        for process in live:
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(process.pid, signal.SIGTERM)
+        return Retry(self.stopped)
+
+    def check(self):
+        if self.stopped:
+            raise Retry(self.stopped)
+
+
+PASS = Pass()
 
 
 @dataclasses.dataclass
@@ -164,19 +201,23 @@ class Deck:
         return subcircuits(text)
 
     def run(self, name, lines, stop, step, vectors):
-        """Write and run one deck in a folder of its own; return its waveforms. A failed or aborted
-        run raises.
+        """Write and run one deck in a folder of its own at `step` times the pass's scale; return its
+        waveforms. A failed or aborted run raises.
 
-        A run that stops with "timestep too small" is run once more at two thirds of the step. Trap
-        at 3 ps loses the sampler's regeneration now and then (the stop comes at a decision, where
-        ngspice names the reference source's node), and the same deck runs through at a finer step.
-        Every such retry is listed in RETRIED, which main() prints."""
-        log = self._simulate(name, lines, stop, step, vectors)
+        Trap at 3 ps loses the sampler's regeneration now and then (the stop comes at a decision,
+        where ngspice names the reference source's node), and the same deck runs through at a finer
+        step. A run that stops with "timestep too small" ends the pass (Retry), and main() runs the
+        whole bench again with every step at FINER of its own, so no figure mixes runs of two steps."""
+        PASS.check()
+        step = step * PASS.scale
         self.steps[name] = step
+        with PASS.lock:
+            PASS.steps.append((name, step))
+        log = self._simulate(name, lines, stop, step, vectors)
+        PASS.check()
         if TOO_SMALL.search(log):
-            RETRIED.append(name)
-            self.steps[name] = step * 2 / 3
-            log = self._simulate(name, lines, stop, step * 2 / 3, vectors)
+            RETRIED.append((name, step))
+            raise PASS.stop(f"run {name} stopped with timestep too small at {step * 1e12:.3f} ps")
         try:
             measure.check_log(log)
             return measure.read_wrdata(self.c.folder / name / "wave.txt", list(vectors))
@@ -197,13 +238,21 @@ class Deck:
             ".endc", ".end"]) + "\n")
         # signoff's start-up file (SPICE_USERINIT_DIR) loads the kit's OSDI device and sets one thread
         with open(folder / "run.log", "w") as log_file:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
+            with PASS.lock:
+                PASS.check()
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
+                                           stderr=subprocess.STDOUT)
+                PASS.live.add(process)
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                with PASS.lock:
+                    PASS.live.discard(process)
         self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
         if code != 0 and not TOO_SMALL.search(log):
+            PASS.check()
             raise BenchError(f"ngspice exit code {code} in {folder}")
         return log
 
@@ -516,17 +565,40 @@ def parallel(jobs, workers=4):
 
 
 def main(bench):
-    """Run one bench function; print its cost and its retried runs; exit 1 when a simulation failed."""
-    code = 0
+    """Run one bench function, and once more from the top with every step at FINER when a run of
+    the first pass stops with "timestep too small"; print the last pass's output, its steps and the
+    bench's cost. Exit 1 when a simulation failed or a run of the finer pass stopped too."""
+    global PASS
+    code, attempt, out, err = 0, 0, io.StringIO(), io.StringIO()
     try:
-        bench()
+        for attempt in range(2):
+            PASS = Pass(FINER ** attempt)
+            out, err = io.StringIO(), io.StringIO()
+            try:
+                with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                    bench()
+                break
+            except Retry as stop:
+                if attempt:
+                    raise BenchError(f"{stop}, in the pass at {PASS.scale:.3g} of every step") from None
+                print(f"note: {stop}; the bench starts again from the top with every step at "
+                      f"{FINER:.3g} of its own")
     except BenchError as error:
-        print(f"bench failed: {error}", file=sys.stderr)
+        err.write(f"bench failed: {error}\n")
         code = 1
     finally:
-        for name in RETRIED:
-            print(f"note: run {name} stopped with timestep too small and was run again at 2/3 of the step")
+        sys.stdout.write(out.getvalue())
+        sys.stderr.write(err.getvalue())
+        for name, step in RETRIED:
+            print(f"note: run {name} stopped with timestep too small at {step * 1e12:.3f} ps")
+        by_step = {}
+        for name, step in PASS.steps:
+            by_step.setdefault(round(step * 1e12, 4), []).append(name)
+        for step, names in sorted(by_step.items()):
+            print(f"note: {len(names)} runs at a {step:.3f} ps step: {', '.join(names)}")
         print(f"runs_retried = {len(RETRIED)}")
+        print(f"bench_passes = {attempt + 1}")
+        print(f"tstep_scale = {PASS.scale:.4f}")
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return code

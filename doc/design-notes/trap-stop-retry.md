@@ -12,11 +12,22 @@ message, also with a 2 fF load added on refsrc. Trap's xmu at 0.49 moved the tt 
 singular, and the message names a node that only takes the blame. ff already runs at a 2 ps step for
 the same kind of stop.
 
-**Fix.** A workaround, not a cure: Deck.run makes a run that stops this way once more at two thirds
-of its step, and every bench prints `runs_retried` with a note naming each run made again. A run
-that stops again fails the bench. The step of a retried run is then finer than the bench's other
-runs, which moves a free-running frequency by at most about 0.1 % (a 2 ps against a 3 ps step on
-the ring deck), so a null and its lock deck should not be compared across a retry.
+**Fix.** A workaround, not a cure. At first Deck.run made a run that stopped this way once more
+alone at two thirds of its step. That mixed steps inside one bench: a residual run retried at the
+finer step found its own null and r, while the model's null, LSB, phase response and the check and
+frozen runs stayed at the coarser step, and at ff the step alone moves the ring's frequency by about
+200 ppm between 2 and 4/3 ps.
+
+Now a run that stops with "timestep too small" ends the bench's pass. The runs still going beside it
+are ended, and main() starts the whole bench again from the top with every run's step at two thirds
+of its own, so every figure and everything the model takes come from one step. A run that stops in
+that second pass fails the bench. Only the last pass's output is printed. After it the bench prints
+a note for each run that stopped, a note for each step with the runs taken at it, `runs_retried`,
+`bench_passes` and `tstep_scale`. A retried bench costs its first pass up to the stop on top of the
+whole second pass. tests/unit/test_deck_retry.py runs a bench of four runs on a fake ngspice that
+stops one of them. It checks that every run of the second pass is at the finer step, that a stop in
+the second pass fails the bench, and that a run still going beside the stop is ended.
 
 Runs: the blocks bench's dev run at tt, hand copies of its phase-response deck at tt (xmu) and ff
-(3 ps, with and without the 2 fF load), schematic.
+(3 ps, with and without the 2 fF load), schematic. The rerun of the whole bench has been run only on
+the fake simulator of the unit tests, not on a sign-off run that stopped.

@@ -106,60 +106,27 @@ residual's budget at tt. That is an estimate under those assumptions, not a figu
 
 ## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
 
-The loop bench fits the model to its own block runs, settles both loops on it from the null + 8 LSB,
-the trim at mid-code and a 90 degree error (the settling run, 1466 reference cycles), and then runs
-the whole core on transistors twice: the check run with jw_track through d_cosim, started 4 LSB off
-the settled fine code with two skips, and the frozen run at the settled codes with the skip pattern
-running, from a 90 degree error and after a +4 LSB code step. The static phase error, the spurs, the
-jitter and the power come from the frozen run's cycles in lock. The phase error holds after the
-tracking loop settles, whatever code the offset loop leaves on the trim; with the trim held at
-mid-code the model gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff), a figure that is printed and not
-judged.
+The loop bench fits the model to its own block runs and settles both loops on it from the null + 8
+LSB, the trim at mid-code and a 90 degree error (the settling run). The logic in the settling run is
+the bench top's twin, configured with the same gears, search length and skip period that the bench
+writes into the logic for its closed deck. The settling run is judged twice, noiseless and with
+0.3 ps rms of sampler noise (an assumed figure until the jitter estimate measures it), and both must
+meet the lock rule. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
+null over the judged cycles, and the bench prints it for each run. The bench then runs the whole core
+on transistors twice: the check run with jw_track through d_cosim, started 4 LSB off the settled fine
+code with two skips, and the frozen run at the settled codes with the skip pattern running, from a
+90 degree error and after a +4 LSB code step. The static phase error, the spurs, the jitter and the
+power come from the frozen run's cycles in lock. The phase error holds after the tracking loop
+settles, whatever code the offset loop leaves on the trim. With the trim held at mid-code the model
+gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff) in the CI run of commit 5080847, a figure that is printed
+and not judged.
 
 Runs: the CI run of commit 5080847 at tt and ss, and the loop bench at ff on commit be7b471
 (`signoff sim signoff/jewil.toml loop --corner ff`), tt 25 C, ss 100 C, ff 0 C; the wake and
 standby rows come from the blocks bench of the CI run of commit 5080847. The decks start the off
-fine bits' mid nodes held, at their bank node's level.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| trim range | 17.56 ps | 19.22 ps | 17.72 ps |
-| largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps |
-| monotonic | yes | yes | yes |
-| first form's offset at code 128 (`detector_delta_ps`) | +3.71 ps | +4.15 ps | +3.21 ps |
-| needed code, and its distance to the nearer end (at least 3 ps) | 74.8, 5.00 ps | 73.4, 5.39 ps | 82.7, 5.51 ps |
-| residual r (budget N·LSB·T) | +0.20 ps (0.50) | +0.50 ps (0.86) | +0.13 ps (0.28) |
-| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.3 / 0.001 fC | -70 / +3.2 / 0.005 fC | -102 / +5.7 / 0.004 fC |
-| phase response: kick over first harmonic (target below 0.026) | 0.135 | 0.097 | 0.140 |
-| relock, worst start (model, limit 40 ns) | 68 ns | 36 ns | 60 ns |
-| tracking gear's bandwidth (model, limit 2 MHz) | 1.06 MHz | 0.99 MHz | 0.89 MHz |
-| blocks bench CPU time | 44.8 min | 53.1 min | 60.7 min |
-
-Runs: the blocks bench of the CI run of commit 5080847 (`.ci/run` on a clean clone), tt and ss at a
-3 ps step and ff at 2 ps.
-
-The decks hold VDD ideal, so the charge a skip changes on VDD never shows as supply noise there. If
-the ring's supply follows VDD one to one (about 1500 ppm a mV) and a VDD step is held for one
-reference cycle, about 10 nF of VDD decoupling keeps the effect of 82 fC below a tenth of the
-residual's budget at tt. That is an estimate under those assumptions, not a figure of a run
-(`signoff/pending`, skip_vdd_decoupling).
-
-## Loop at N = 16, 4 GHz (benches loop and blocks, schematic and model)
-
-The loop bench fits the model to its own block runs, settles both loops on it from the null + 8 LSB,
-the trim at mid-code and a 90 degree error (the settling run, 1466 reference cycles), and then runs
-the whole core on transistors twice: the check run with jw_track through d_cosim, started 4 LSB off
-the settled fine code with two skips, and the frozen run at the settled codes with the skip pattern
-running, from a 90 degree error and after a +4 LSB code step. The static phase error, the spurs, the
-jitter and the power come from the frozen run's cycles in lock. The phase error holds after the
-tracking loop settles, whatever code the offset loop leaves on the trim; with the trim held at
-mid-code the model gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff), a figure that is printed and not
-judged.
-
-Runs: the loop bench at tt on commit 6d3b603, at ss on commit 166118a and at ff on commit be7b471
-(`signoff sim signoff/jewil.toml loop --corner`, one corner each; tt 25 C, ss 100 C, ff 0 C), and
-for the wake and standby rows the blocks bench of the CI run of commit 5080847. The ss run is the
-first with the decks' off mid nodes started at their running levels, and the tt run has it too.
+fine bits' mid nodes held, at their bank node's level. These runs judged the settling run once,
+with the sampler's noise, and its schedule had an eight-period search, so they give no noiseless
+verdict and no margin.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -178,18 +145,17 @@ first with the decks' off mid nodes started at their running levels, and the tt 
 | core power in standby / running (the reference running through standby) | 1.02 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
 | CPU time, loop bench | 75.9 min | 83.8 min | 136.0 min (beside other runs) |
 
-Two faults of the benches hid the ff lock and the ss frequency step until these runs. A window's
-fitted phase reached across a code change, so the kick at fine 1024's carry was read as a shorter
-period (design note on the ff check run's first skip). The decks also started the off fine bits'
-mid nodes under the nodes that start low at 0 V, far from where the running ring keeps them, and a
-bit turning on then kicked the phase by up to 4 ps (design note on the kick at a fine code change).
+A fault of the benches hid the ff lock until these runs. A window's fitted phase reached across a
+code change, so the kick at fine 1024's carry was read as a shorter period (design note on the ff
+check run's first skip). A second fault is still in the decks. They start the off fine bits' mid
+nodes under the nodes that start low at 0 V, far from where the running ring keeps them, and a bit
+turning on then kicks the phase by up to 4 ps (design note on the kick at a fine code change).
 Started at their running levels, the frequency step's error is 5.3 % at tt and 8.3 % at ss (loop
 bench on commits 6d3b603 and 166118a), but with that start the ff residual run retried at a finer
 step and the ff benches ran past their time-outs (CI run of commit 8da4a86), so the decks keep the
-held start for now and ss misses the frequency step.
-Turning F10 on at ff still kicks about -0.9 ps. The standby hold still fights stage 0, so standby
-draws more than the running core. The CI run of commit 5080847 took 68 minutes of wall time on 8
-cores, the ff loop bench the longest job.
+held start for now and ss misses the frequency step. Turning F10 on at ff still kicks about -0.9 ps.
+The standby hold still fights stage 0, so standby draws more than the running core. The CI run of
+commit 5080847 took 68 minutes of wall time on 8 cores, the ff loop bench the longest job.
 
 ## Capacitor area
 

@@ -73,3 +73,41 @@ In the CI run of commit 5080847 the settling run locked at every corner on the l
 fitted model (11, 8 and 7 of 16 class S decisions late at tt, ss and ff, fine one code above the
 null), and the whole loop locked at tt and ss. At ff the check run on transistors missed (design
 note on the ff check run's first skip).
+
+## The lock rested on an assumed sampler noise
+
+The settling run added 0.3 ps rms of sampler noise that no bench measures, and it was judged with
+that noise only. On a made-up corner (beta 0.9, LSB 150 ppm, 103 ppm elsewhere unchanged) the
+noiseless run misses the lock rule that the noisy run meets at r = +1.0 ps, and the other way round
+at r = -1.5 ps. Fine parks 3 LSB from the null in the run that misses. The model's schedule was also
+its own list of stages, with an eight-period offset search, while the logic's bench top searches for
+ofs_acq = 7 periods after a reset cycle and counts its gears in class S decisions as jw_loop_top.sv
+does.
+
+The settling run now drives the bench top's twin (model/track.py's LoopTop) configured with the
+keywords that the loop bench's closed deck writes into the logic (SETTLING_LOGIC in
+benches/loop.py, built from the gear constants in model/settle.py, SKIP_K and cosim.OFS_ACQ_MAX),
+and a unit test holds the two equal. It runs noiseless and with 0.3 ps (seed 1), and both must
+lock for model_locked. With the offset loop held there is no logic setting, so that unjudged SPE
+figure still comes from the filter's twin driven stage by stage with the same gears. A run now
+takes 1459 reference cycles.
+
+We print the margin in whole LSB for each run: the lock rule's 2 LSB less the largest distance of
+fine from the null over the 16 judged cycles. A margin of 0 means one more code of offset fails the
+rule, and a negative margin is a miss. The bench also prints each run's mean fine offset over those
+cycles, in fractional LSB, and model_margin_lsb, the smaller of the two margins.
+
+Without noise the tracking gear's limit cycle is one whole LSB wide (fine alternates at every class
+S decision), so the noiseless run's code sits between two codes, and a residual of about half an
+LSB's slip moves it to null + 1 and null + 2. We ran the settling run on the detector figures of the
+CI run of commit 5080847 (fine LSB, first form's offset, trim step as range/255, r) with a sine
+response of assumed beta 0.7 and 0.9, seeds 1 to 3 (model only, not a bench run):
+
+| Corner | Noiseless | 0.3 ps noise | Fine, trim (noisy) |
+|---|---|---|---|
+| tt (125 ppm, +3.71 ps, r +0.20 ps) | locked, margin 0 | locked, margin 1 | null + 1, 77-80 |
+| ss (215 ppm, +4.15 ps, r +0.50 ps) | locked, margin 0 | locked, margin 1 | null + 1, 80-89 |
+| ff (70 ppm, +3.21 ps, r +0.13 ps) | locked, margin 0 | locked, margin 1 or 2 | null or null + 1, 83-85 |
+
+So every corner would still lock, but the noiseless run has no code of margin: one LSB more of
+residual slip fails it. The loop bench has not yet been run with this judgement.

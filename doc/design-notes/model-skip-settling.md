@@ -77,7 +77,7 @@ note on the ff check run's first skip).
 ## The lock rested on an assumed sampler noise
 
 The settling run added 0.3 ps rms of sampler noise that no bench measures, and it was judged with
-that noise only. On a made-up corner (beta 0.9, LSB 150 ppm, 103 ppm elsewhere unchanged) the
+that noise only. On a made-up corner (beta 0.9, LSB 150 ppm, sampler 6 ps early, 0.1 ps trim step) the
 noiseless run misses the lock rule that the noisy run meets at r = +1.0 ps, and the other way round
 at r = -1.5 ps. Fine parks 3 LSB from the null in the run that misses. The model's schedule was also
 its own list of stages, with an eight-period offset search, while the logic's bench top searches for

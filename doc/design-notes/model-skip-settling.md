@@ -77,12 +77,12 @@ note on the ff check run's first skip).
 ## The lock rested on an assumed sampler noise
 
 The settling run added 0.3 ps rms of sampler noise that no bench measures, and it was judged with
-that noise only. On a made-up corner (beta 0.9, LSB 150 ppm, sampler 6 ps early, 0.1 ps trim step) the
-noiseless run misses the lock rule that the noisy run meets at r = +1.0 ps, and the other way round
-at r = -1.5 ps. Fine parks 3 LSB from the null in the run that misses. The model's schedule was also
-its own list of stages, with an eight-period offset search, while the logic's bench top searches for
-ofs_acq = 7 periods after a reset cycle and counts its gears in class S decisions as jw_loop_top.sv
-does.
+that noise only. On a made-up corner (beta 0.9, LSB 150 ppm, sampler 6 ps early, 0.1 ps trim step)
+the noiseless run misses the lock rule that the noisy run meets at r = +1.0 ps, and the other way
+round at r = -1.5 ps. Fine parks 3 LSB from the null in the run that misses. The model's schedule
+was also its own list of stages, with an eight-period offset search, while the logic's bench top
+searches for ofs_acq = 7 periods after a reset cycle and counts its gears in class S decisions as
+jw_loop_top.sv does.
 
 The settling run now drives the bench top's twin (model/track.py's LoopTop) configured with the
 keywords that the loop bench's closed deck writes into the logic (SETTLING_LOGIC in

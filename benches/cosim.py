@@ -60,11 +60,13 @@ def _check_int(name: str, value: int, lo: int, hi: int) -> int:
 
 def write_config(run_dir, preset_band: int, preset_fine: int, acq_s: int,
                  shift_acq: int = 0, shift_trk: int = 4, dec_m: int = 1, preset_trim: int = 128,
-                 skip_phase: int = 0, k: int = 8, ofs_acq: int = OFS_ACQ_MAX) -> Path:
+                 skip_phase: int = 0, k: int = 8, ofs_acq: int = OFS_ACQ_MAX, load_edge: int = -1,
+                 load_fine: int = 0, load_skip: int = 0) -> Path:
     """Write the include that configures jw_loop_top; returns its path.
 
     acq_s counts the tracking loop's class S decisions in the acquisition gear; ofs_acq is the
     offset loop's binary-search length in skip periods, after which the tracking loop joins.
+    load_edge >= 0 writes fine = load_fine and the skip count load_skip at that decision edge.
     """
     _check_int("preset_band", preset_band, 0, 2**BAND_W - 1)
     _check_int("preset_fine", preset_fine, 0, 2**FINE_W - 1)
@@ -76,6 +78,9 @@ def write_config(run_dir, preset_band: int, preset_fine: int, acq_s: int,
     _check_int("k", k, 3, K_MAX)
     _check_int("skip_phase", skip_phase, 0, k - 1)
     _check_int("ofs_acq", ofs_acq, 0, OFS_ACQ_MAX)
+    _check_int("load_edge", load_edge, -1, 2**16 - 2)
+    _check_int("load_fine", load_fine, 0, 2**FINE_W - 1)
+    _check_int("load_skip", load_skip, 0, k - 1)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     cfg = run_dir / CFG_NAME
@@ -90,18 +95,21 @@ def write_config(run_dir, preset_band: int, preset_fine: int, acq_s: int,
         f"`define JW_ACQ_S {acq_s}\n"
         f"`define JW_SHIFT_ACQ {shift_acq}\n"
         f"`define JW_SHIFT_TRK {shift_trk}\n"
-        f"`define JW_DEC {dec_m - 1}\n")
+        f"`define JW_DEC {dec_m - 1}\n"
+        f"`define JW_LOAD_EDGE {load_edge}\n"
+        f"`define JW_LOAD_FINE {load_fine}\n"
+        f"`define JW_LOAD_SKIP {load_skip}\n")
     return cfg
 
 
 def compile(run_dir, preset_band: int, preset_fine: int, acq_s: int,
             shift_acq: int = 0, shift_trk: int = 4, dec_m: int = 1, preset_trim: int = 128,
-            skip_phase: int = 0, k: int = 8, ofs_acq: int = OFS_ACQ_MAX,
-            sources=RTL_FILES, iverilog: str = "iverilog") -> Path:
+            skip_phase: int = 0, k: int = 8, ofs_acq: int = OFS_ACQ_MAX, load_edge: int = -1,
+            load_fine: int = 0, load_skip: int = 0, sources=RTL_FILES, iverilog: str = "iverilog") -> Path:
     """Build run_dir/jw_loop.vvp with Icarus (configuration as write_config). Any diagnostic from
     iverilog is a failure."""
     cfg = write_config(run_dir, preset_band, preset_fine, acq_s, shift_acq, shift_trk, dec_m,
-                       preset_trim, skip_phase, k, ofs_acq)
+                       preset_trim, skip_phase, k, ofs_acq, load_edge, load_fine, load_skip)
     vvp = Path(run_dir) / VVP_NAME
     if vvp.exists():
         vvp.unlink()
@@ -196,10 +204,13 @@ TRACE_RE = re.compile(r"^JWTRACE t=([0-9.]+) vote=([01]) cls=([SI-]) band=(\d+) 
 
 
 def read_trace(text: str) -> list[dict]:
-    """The JWTRACE lines of a run's output, as dicts (t in ns; cls 'S', 'I' or '-' when unused)."""
+    """The JWTRACE lines of a run's output, as dicts (t in ns; cls 'S', 'I' or '-' when unused). A
+    JWERROR line from the logic fails."""
     rows = []
     for ln in text.splitlines():
         ln = ln.strip()
+        if ln.startswith("JWERROR"):
+            raise CosimError(f"the logic reports: {ln[len('JWERROR'):].strip()}")
         if not ln.startswith("JWTRACE"):
             continue
         m = TRACE_RE.match(ln)

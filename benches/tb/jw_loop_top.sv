@@ -15,7 +15,10 @@
 //
 // Configuration comes from a generated include (benches/cosim.py writes it) that defines
 // JW_PRESET_BAND, JW_PRESET_FINE, JW_PRESET_TRIM, JW_SKIP_PHASE, JW_K, JW_OFS_ACQ, JW_ACQ_S,
-// JW_SHIFT_ACQ, JW_SHIFT_TRK and JW_DEC (M - 1); a missing define is a compile error.
+// JW_SHIFT_ACQ, JW_SHIFT_TRK, JW_DEC (M - 1), JW_LOAD_EDGE, JW_LOAD_FINE and JW_LOAD_SKIP; a
+// missing define is a compile error. With JW_LOAD_EDGE >= 0 the decision edge of that index loads
+// the fine code JW_LOAD_FINE and the skip count JW_LOAD_SKIP, as a register write of FINE does; band
+// and trim keep their values.
 //
 // Reset is held until the second rising edge of clk_ref after time 0 (the first reference cycle
 // and its decision are skipped); the codes sit at the presets and inj_en at 1 from time 0. From
@@ -23,6 +26,9 @@
 // when the search ends, and its first JW_ACQ_S class S decisions run in the acquisition gear.
 // The first decision edge sees the skip count at JW_SKIP_PHASE, so the window after decision edge
 // e (from 0) is skipped when JW_SKIP_PHASE + e = K - 1 (mod K).
+//
+// An unknown level of bb_late at a decision edge is an error (JWERROR line): the sampler's output
+// must have settled long before the falling edge.
 //
 // Trace, one line per reference cycle at the falling edge that takes a decision (the codes are
 // those that leave the logic at that edge; cls is the decision's class, - when unused; gear is
@@ -44,7 +50,10 @@ module jw_loop_top #(
     parameter int ACQ_S       = `JW_ACQ_S,
     parameter int SHIFT_ACQ   = `JW_SHIFT_ACQ,
     parameter int SHIFT_TRK   = `JW_SHIFT_TRK,
-    parameter int DEC         = `JW_DEC
+    parameter int DEC         = `JW_DEC,
+    parameter int LOAD_EDGE   = `JW_LOAD_EDGE,
+    parameter int LOAD_FINE   = `JW_LOAD_FINE,
+    parameter int LOAD_SKIP   = `JW_LOAD_SKIP
 ) (
     input  logic [1:0]                      dig_in_n,
     output logic [TRIM_W+BAND_W+FINE_W:0]   dig_out
@@ -54,13 +63,14 @@ module jw_loop_top #(
     localparam int SKIP_W = $clog2(K);
 
     // adc_bridge gives x while its input lies between in_low and in_high (0.3 and 0.7 of vdd).
-    // An edge read through x would be two edges (1 -> x -> 0), so x holds the last known level:
-    // the bridge then acts as a Schmitt trigger, rising at 0.7 vdd and falling at 0.3 vdd.
+    // An edge read through x would be two edges (1 -> x -> 0), so on clk_ref x holds the last
+    // known level: the bridge then acts as a Schmitt trigger, rising at 0.7 vdd and falling at
+    // 0.3 vdd. bb_late passes x on, and the decision edge reports it.
     logic clk_ref;
     logic bb_late;
     always @(dig_in_n) begin
+        bb_late = ~dig_in_n[1];
         if (dig_in_n[0] === 1'b0 || dig_in_n[0] === 1'b1) clk_ref = ~dig_in_n[0];
-        if (dig_in_n[1] === 1'b0 || dig_in_n[1] === 1'b1) bb_late = ~dig_in_n[1];
     end
 
     // reset for the first reference cycle
@@ -84,6 +94,14 @@ module jw_loop_top #(
     logic signed [7:0]  bal_s;
     logic signed [7:0]  bal_i;
     logic               hopped;
+
+    // decision edges since the release, for the scheduled write
+    logic [CNT_W-1:0] n_edge = '0;
+    logic             load_now;
+    always @(negedge clk_ref) begin
+        if (rst_n && n_edge != '1) n_edge <= n_edge + 1'b1;
+    end
+    assign load_now = rst_n && (LOAD_EDGE >= 0) && (32'(n_edge) == LOAD_EDGE);
 
     // Gear schedule, counted in the tracking loop's class S decisions. The count reads the class
     // one edge late, which is exact because class S decisions are at least K edges apart.
@@ -121,11 +139,11 @@ module jw_loop_top #(
         .ofs_en        (1'b1),
         .gear          (gear),
         .bb_late       (bb_late),
-        .load          (1'b0),
-        .preset_band   (BAND_W'(PRESET_BAND)),
-        .preset_fine   (FINE_W'(PRESET_FINE)),
-        .preset_trim   (TRIM_W'(PRESET_TRIM)),
-        .preset_skip   (SKIP_W'(SKIP_PHASE)),
+        .load          (load_now),
+        .preset_band   (band),
+        .preset_fine   (FINE_W'(LOAD_FINE)),
+        .preset_trim   (trim),
+        .preset_skip   (SKIP_W'(LOAD_SKIP)),
         .cfg_shift_acq (3'(SHIFT_ACQ)),
         .cfg_shift_trk (3'(SHIFT_TRK)),
         .cfg_dec       (4'(DEC)),
@@ -165,6 +183,8 @@ module jw_loop_top #(
     real      t_code_ns;
     reg [7:0] cls;
     always @(negedge clk_ref) begin
+        if (rst_n && bb_late !== 1'b0 && bb_late !== 1'b1)
+            $display("JWERROR t=%0.3f bb_late unknown at a decision edge", $realtime / 1000.0);
         if (rst_n) begin
             t_vote_ns = $realtime / 1000.0;
             $strobe("JWTRACE t=%0.3f vote=%0d cls=%s band=%0d fine=%0d trim=%0d inj=%0d gear=%0d",

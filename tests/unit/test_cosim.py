@@ -66,7 +66,7 @@ module tb;
     initial begin
         for (int i = 0; i < N; i++) begin
             #1000 din_n[0] = 1'b0;                       // clk_ref rises at 1 ns + 4 ns * i
-            #1000 din_n[1] = ~LATE[i];                   // bb_late settles 1 ns later
+            #1000 din_n[1] = (i == {bbx}) ? 1'bx : ~LATE[i];  // bb_late settles 1 ns later
             #1000 if ({xfall}) begin din_n[0] = 1'bx; #1; end
             din_n[0] = 1'b1;                             // clk_ref falls at 3 ns + 4 ns * i
             #1000;
@@ -80,13 +80,13 @@ TOP = dict(preset_band=22, preset_fine=1024, acq_s=100, shift_acq=0, shift_trk=4
            preset_trim=128, skip_phase=0, k=4, ofs_acq=0)
 
 
-def _run_top(tmp_path, votes, xfall=False, **kw):
+def _run_top(tmp_path, votes, xfall=False, bbx=-1, **kw):
     """Run jw_loop_top in Icarus; votes[j] is bb_late at decision j (cycle 0 is the reset cycle)."""
     cfg = cosim.write_config(tmp_path, **(TOP | kw))
     late = [0] + list(votes)
     bits = "".join(str(b) for b in reversed(late))          # bit i = cycle i
     tb = tmp_path / "tb.sv"
-    tb.write_text(TB.format(n=len(late), late=f"{len(late)}'b{bits}", xfall=int(xfall)))
+    tb.write_text(TB.format(n=len(late), late=f"{len(late)}'b{bits}", xfall=int(xfall), bbx=bbx))
     vvp = tmp_path / "tb.vvp"
     res = subprocess.run(["iverilog", "-g2012", "-s", "tb", "-o", str(vvp), str(cfg),
                           *map(str, cosim.RTL_FILES), str(tb)],
@@ -94,7 +94,7 @@ def _run_top(tmp_path, votes, xfall=False, **kw):
     assert res.returncode == 0 and not res.stderr.strip(), res.stderr
     run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
-    trace = cosim.read_trace(run.stdout)
+    trace = cosim.read_trace(run.stdout) if bbx < 0 else []
     outs = []
     for m in re.finditer(r"^TBOUT t=(\d+) inj=(\S+) trim=(\S+) band=(\S+) fine=(\S+)$",
                          run.stdout, re.M):
@@ -277,6 +277,24 @@ def test_x_from_the_bridge_is_one_edge(tmp_path):
     trace, _, _ = _run_top(tmp_path, [1] * 12, xfall=True)
     assert "".join(r["cls"] for r in trace) == "IIII-SII-SII"
     assert trace[-1]["fine"] == 1022
+
+
+def test_unknown_decision_from_the_bridge_fails(tmp_path):
+    _, _, stdout = _run_top(tmp_path, [1] * 6, bbx=4)
+    assert re.search(r"^JWERROR t=19\.000 ", stdout, re.M)
+    with pytest.raises(cosim.CosimError, match="unknown"):
+        cosim.read_trace(stdout)
+    _, _, stdout = _run_top(tmp_path, [1] * 6, bbx=-1)
+    assert "JWERROR" not in stdout
+
+
+def test_fine_write_keeps_trim_band_and_skips(tmp_path):
+    # K = 4 from count 0, skips after edges 3, 7, 11, 15; edge 9 writes fine 1000 and count 2
+    trace, _, _ = _run_top(tmp_path, [1] * 16, k=4, ofs_acq=0, load_edge=9, load_fine=1000, load_skip=2)
+    assert "".join(r["cls"] for r in trace) == "IIII-SII-SII-SII"
+    assert [r["fine"] for r in trace[8:11]] == [1023, 1000, 1000]
+    assert trace[9]["trim"] == trace[8]["trim"] == 130 and {r["band"] for r in trace} == {22}
+    assert trace[13]["fine"] == 999
 
 
 def test_gear_switch_after_acq_s_class_s_decisions(tmp_path):

@@ -5,7 +5,7 @@ RTL := rtl/jw_track.sv rtl/jw_count.sv rtl/jw_window.sv rtl/jw_lock.sv rtl/jw_re
        rtl/jw_ctrl.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop loop-ss loop-closed blocks tuning gate-cap signoff pending clean
+.PHONY: all rtl lint unit test loop loop-ss loop-ff loop-closed blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
@@ -27,12 +27,15 @@ lint:
 unit:
 	$(PYTHON) -m pytest -q tests/unit
 
-# The main job: the loop bench at the typical corner (the two-run form, as CI runs it), and at ss.
+# The main job: the loop bench at the typical corner (the two-run form, as CI runs it), and at ss and ff.
 loop: rtl
 	signoff sim signoff/jewil.toml loop --corner tt
 
 loop-ss: rtl
 	signoff sim signoff/jewil.toml loop --corner ss
+
+loop-ff: rtl
+	signoff sim signoff/jewil.toml loop --corner ff
 
 # Both loops on transistors from the settling run's start, CLOSED_CYCLES reference cycles at tt
 # (outside CI: about a CPU minute a cycle). signoff sim reports the loop rows as not measured, since

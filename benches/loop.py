@@ -1,4 +1,4 @@
-"""Bench loop: the two-run form, the model's settling run and two short transistor runs at its codes."""
+"""Bench loop: the two-run form, the model's settling run and one transistor run at its codes."""
 import dataclasses
 import os
 import sys
@@ -13,32 +13,34 @@ from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
 
 from . import blocks, cosim, measure, residual
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, bits, find_null, main, parallel)
+                   T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, find_null, main)
 
 TRIM_MAX = 2**TRIM_BITS - 1
 SKIP_K = 8  # one window in K skipped
 PRESET_OFFSET_LSB = 8  # the settling run starts this far above the null
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
 START_TOLERANCE_DEG = 10.0
-WORKERS = 3  # block runs side by side; the frozen run takes one more core
+WORKERS = 3  # block runs side by side
 
-# check run: the logic through d_cosim, started off the settled fine code with skips at its third and
-# seventh windows, so that two class S decisions fall inside ten reference cycles
-CHECK_CYCLES = 10
-CHECK_OFFSET_LSB = 4
-
-# frozen run: windows from a 90 degree start at the settled codes, then after a +4 LSB code step.
-# The cycles from IN_LOCK_FROM to the step are one whole skip period, so the spur at fref/K is coherent.
-STEP_PHASE_CYCLES, STEP_FREQ_CYCLES, STEP_LSB = 16, 8, 4
-IN_LOCK_FROM = STEP_PHASE_CYCLES - SKIP_K
-FROZEN_FIRST_SKIP = 3
-LEAD_PERIODS = 16  # skip periods the model runs at the settled code before its code step
+# Tracking run: the logic at the settled codes in its tracking gear. It starts 90 degrees late of
+# the model's locked phase (the phase step), holds 16 injected windows in lock, then the logic
+# writes fine STEP_LSB off on a falling edge (the frequency step). The write goes below the
+# settled code so that its decisions come out early, against the late ones of the start.
+STEP_LSB = -4
+STEP_PHASE_CYCLES = PHASE_STEP_CYCLES
+LOCK_FROM, LOCK_WINDOWS = 8, 18  # 16 injected windows
+SPUR_K_WINDOWS = 16  # two whole skip periods from LOCK_FROM, for the spur at fref/K
+STEP_AT = LOCK_FROM + LOCK_WINDOWS  # the falling edge of this window's cycle writes fine
+STEP_FREQ_CYCLES = FREQ_STEP_CYCLES
+RUN_WINDOWS = STEP_AT + STEP_FREQ_CYCLES
+LEAD_PERIODS = 16  # skip periods the model runs at the code before its frequency step
+DECISION_MARGIN_PS = 2.0  # a decision is judged where the phase lies this far from its threshold
+SKIP_JUDGED_PS = 1.0  # a skip's jump and correction are judged where the model's exceed this
 
 PRESET_STOP = FREE_SETTLE + 3.0e-9
-CHECK_VECTORS = (["v(refsrc)", "v(clkref)", "v(injen)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)",
-                  "v(ph0)"])
-STEP_VECTORS = (["v(refsrc)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)", "v(xcore.vddp)", "v(xcore.up)",
-                 "v(xcore.dn)", "v(injen)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES])
+RUN_VECTORS = (["v(refsrc)", "v(clkref)", "v(injen)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)",
+                "v(xcore.vddp)", "v(xcore.up)", "v(xcore.dn)", "i(vdd)"] + [f"v({ph})" for ph in PHASE_NODES])
+CLOSED_VECTORS = ["v(refsrc)", "v(clkref)", "v(injen)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)", "v(ph0)"]
 
 
 # ---- skip pattern
@@ -62,7 +64,9 @@ class Skips:
         return [w for w in range(count) if w in self]
 
 
-CHECK_SKIPS = Skips(4, 2)
+# Skips at windows 5, 13, 21 and 29: two inside the lock span, one in the phase step and one after
+# the write with two windows after it.
+RUN_SKIPS = Skips(SKIP_K, 5)
 # The bench top holds the logic in reset until clk_ref's second rising edge, and in the deck the
 # bridge's start gives clk_ref one rising edge at time zero, so the first decision edge falls in
 # window 0 (sign-off sim of the loop bench at tt, the check run's trace).
@@ -76,19 +80,10 @@ def skip_phase(skips):
     return (skips.k - 1 - (skips.first - RESET_CYCLES)) % skips.k
 
 
-def injen_lines(t0, skips, windows, vdd):
-    """INJEN from the bench's own source through a kit inverter, as in the residual run: low for each
-    skipped window of the run, switching in the middle of REF's low half before and after it."""
-    if windows < 1:
-        raise ValueError(f"{windows} windows")
-    points = [(0.0, 0.0)]  # the inverter's input: high while INJEN is low
-    for w in skips.windows(windows):
-        down, up = t0 + w * T_REF - T_REF / 4, t0 + w * T_REF + 3 * T_REF / 4
-        if down <= points[-1][0]:
-            raise ValueError(f"skipped window {w} starts at {down * 1e9:.2f} ns, before the run's first reference edge")
-        points += [(down, 0.0), (down + 20e-12, vdd), (up, vdd), (up + 20e-12, 0.0)]
-    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return [f"Vinj injgen 0 pwl({pwl})", "xinj 0 vddd injgen injen INVx1_ASAP7_75t_SL"]
+def load_skip(skips, edge):
+    """The skip count that a write at decision edge `edge` loads so that the pattern runs on: the
+    count the edge after it would have held."""
+    return (skip_phase(skips) + edge + 1 - (RESET_CYCLES - 1)) % skips.k
 
 
 def skipped_windows(t, injen, ref, vdd):
@@ -96,25 +91,23 @@ def skipped_windows(t, injen, ref, vdd):
     return [k for k, r in enumerate(ref) if np.interp(r + REF_RISE, t, injen) < vdd / 2]
 
 
-# ---- the model's windows with skips
+# ---- the model's windows at the logic's codes
 
-def skip_trace(model, phi0, first, last, fine, skips, step_lsb=0, step_at=None, code_share=0.5):
-    """phi at windows first..last with tracking frozen at `fine`; a skipped window removes nothing.
-    The code steps by step_lsb on the falling edge of cycle step_at, so code_share of that interval
-    runs on the new code."""
-    before = model.tuning.slip_ui(fine)
-    after = model.tuning.slip_ui(fine + step_lsb)
-    phi = np.empty(last - first + 1)
+def code_trace(model, phi0, codes_in, codes_out, injected, code_share=0.5):
+    """phi at each window from phi0 at the first. Window k's interval runs on codes_in[k] until its
+    falling edge and on codes_out[k] after it (code_share of the interval); a skipped window removes
+    nothing. Returns len(codes_in) + 1 phases."""
+    codes_in, codes_out = np.asarray(codes_in), np.asarray(codes_out)
+    injected = np.asarray(injected, bool)
+    if not codes_in.shape == codes_out.shape == injected.shape or codes_in.ndim != 1:
+        raise ValueError("one code in, one code out and one injection flag a window")
+    phi = np.empty(codes_in.size + 1)
     phi[0] = phi0
-    for j, w in enumerate(range(first, last)):
-        if step_at is None or w < step_at:
-            slip = before
-        elif w == step_at:
-            slip = (1 - code_share) * before + code_share * after
-        else:
-            slip = after
-        removed = 0.0 if w in skips else model.prc(phi[j])
-        phi[j + 1] = phi[j] + slip - removed
+    for k in range(codes_in.size):
+        slip = ((1 - code_share) * model.tuning.slip_ui(int(codes_in[k]))
+                + code_share * model.tuning.slip_ui(int(codes_out[k])))
+        removed = model.prc(phi[k]) if injected[k] else 0.0
+        phi[k + 1] = phi[k] + slip - removed
     return phi
 
 
@@ -129,35 +122,41 @@ def _trace(name, values, least):
     return v
 
 
-def phase_step_err_pct(model, fine, phis, skips):
-    """100 max|phi_tr - phi_model| / |phi_0| over the windows from a phase step at a frozen code, the
-    model started at the transistors' first phase and skipping the same windows. phi_0 is that
-    start's distance from the model's settled phase at the code."""
+def phase_step_err_pct(model, phis, codes_in, codes_out, injected):
+    """100 max|phi_tr - phi_model| / |phi_0| over the windows from a phase step, the model started at
+    the transistors' first phase and run on the logic's codes and skips. phi_0 is that start's
+    distance from the model's settled phase at the first code."""
     measured = _trace("phase step", phis, PHASE_STEP_CYCLES)
-    settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
+    settled = model.prc.fixed_point(model.tuning.slip_ui(int(codes_in[0])))
     size = abs(float(_wrap(measured[0] - settled)))
     if size < 1.0 / PRC_POINTS:
         raise ValueError(f"a phase step of {size:.4f} UI is too small to judge the response by")
-    modelled = skip_trace(model, measured[0], 0, measured.size - 1, fine, skips)
+    n = measured.size
+    modelled = code_trace(model, measured[0], codes_in[:n - 1], codes_out[:n - 1], injected[:n - 1])
     return 100.0 * float(np.max(np.abs(_wrap(measured - modelled)))) / size
 
 
-def freq_step_model(model, fine, step_at, windows, step_lsb, skips):
-    """The model's phase at windows step_at.. after a code step at step_at, against its phase there;
-    before the step it has run LEAD_PERIODS skip periods at `fine` from its settled phase."""
-    first = step_at - LEAD_PERIODS * skips.k
-    settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
-    phi = skip_trace(model, settled, first, step_at + windows - 1, fine, skips, step_lsb, step_at)
-    return phi[step_at - first:] - phi[step_at - first]
+def freq_step_model(model, codes_in, codes_out, injected, skips, step_at):
+    """The model's phase at each window from step_at on, against its phase there: it first runs
+    LEAD_PERIODS skip periods from its settled phase on the code that holds at step_at, then the
+    logic's codes and skips from step_at. codes_* and injected are per window from step_at."""
+    lead = LEAD_PERIODS * skips.k
+    code = int(codes_in[0])
+    lead_inj = [w not in skips for w in range(step_at - lead, step_at)]
+    settled = model.prc.fixed_point(model.tuning.slip_ui(code))
+    phi = code_trace(model, settled, [code] * lead + list(codes_in[:-1]), [code] * lead + list(codes_out[:-1]),
+                     lead_inj + list(injected[:-1]))
+    return phi[lead:] - phi[lead]
 
 
-def freq_step_err_pct(model, fine, phis, step_at, step_lsb, skips):
-    """100 max|dphi_tr - dphi_model| / |step N lsb / beta| over the windows from the code step on,
-    each side's phase against its own at the step."""
+def freq_step_err_pct(model, phis, codes_in, codes_out, injected, skips, step_at, step_lsb):
+    """100 max|dphi_tr - dphi_model| / |step N lsb / beta| over the windows from the fine write on,
+    each side's phase against its own at the write."""
     measured = _trace("frequency step", phis, FREQ_STEP_CYCLES)
     if step_lsb == 0:
         raise ValueError("no frequency step")
-    modelled = freq_step_model(model, fine, step_at, measured.size, step_lsb, skips)
+    n = measured.size
+    modelled = freq_step_model(model, codes_in[:n], codes_out[:n], injected[:n], skips, step_at)
     shift = abs(freq_step_shift_ui(model, step_lsb))
     return 100.0 * float(np.max(np.abs(_wrap((measured - measured[0]) - modelled)))) / shift
 
@@ -174,7 +173,7 @@ def spur_fref_k_dbc(t, waves, t0, t1, fref, n, k):
     return spurs[worst], worst, spurs
 
 
-# ---- the check run's judgement
+# ---- the tracking run's judgement
 
 def check_rows(trace, ref, cycles):
     """The logic's trace line of each reference cycle (at the falling edge inside it), or None."""
@@ -199,100 +198,140 @@ def ring_code_changes(trace, band, fine):
     return changes
 
 
-def judge_check(phis, removed, counts, rows, skipped, skips, start_fine, settled_fine, model, n, code_share=0.5):
-    """The check run: every cycle holds n phase-0 periods, the planned windows were skipped, each
-    class S decision moved fine toward the settled code, the phase jumped over each skip and the
-    window after it corrected the phase as the model says (the same sign, at least half as far).
-    phis: phase at each window; removed: the phase each window removed; rows: the logic's trace line
-    of each cycle (vote, fine, cls), None in a reset cycle.
+def window_codes(rows, fine, trim):
+    """Per window from the trace lines (one a cycle, every one present): the fine code holding during
+    the window, the one leaving the logic at its falling edge, and the trim that set its sampler."""
+    fines_in, fines_out, trims = [], [], []
+    for k, row in enumerate(rows):
+        if row is None:
+            raise ValueError(f"cycle {k} has no trace line")
+        fines_in.append(fine)
+        trims.append(trim)
+        fine, trim = int(row["fine"]), int(row["trim"])
+        fines_out.append(fine)
+    return np.array(fines_in), np.array(fines_out), np.array(trims)
+
+
+def judge_votes(phis, thresholds, rows, margin):
+    """Each decision's vote against the sign the measured phase gives against the sampler's measured
+    threshold, where the two lie more than margin apart (UI). The run must hold such decisions on
+    both sides, so a sampler stuck at either level or inverted fails. Returns (reasons, figures)."""
+    phis = _trace("decision phases", phis, 1)
+    thresholds = _trace("thresholds", thresholds, phis.size)
+    if len(rows) < phis.size:
+        raise ValueError(f"{len(rows)} trace lines for {phis.size} windows")
+    reasons, late, early, wrong = [], 0, 0, 0
+    for k, (phi, threshold) in enumerate(zip(phis, thresholds)):
+        row = rows[k]
+        if row is None:
+            raise ValueError(f"window {k} has no trace line")
+        if row["cls"] not in ("S", "I") or abs(phi - threshold) <= margin:
+            continue
+        want = int(phi > threshold)
+        late += want
+        early += 1 - want
+        if row["vote"] != want:
+            wrong += 1
+            reasons.append(f"window {k}'s class {row['cls']} decision voted {'late' if row['vote'] else 'early'} "
+                           f"with the phase {phi - threshold:+.5f} UI from its threshold")
+    if not late:
+        reasons.append("no decision clearly late: a sampler stuck at late would pass")
+    if not early:
+        reasons.append("no decision clearly early: a sampler stuck at early would pass")
+    return reasons, {"votes_late_clear": late, "votes_early_clear": early, "votes_wrong": wrong}
+
+
+def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine, start_trim, start_deg,
+              step_at, step_lsb, code_share=0.5):
+    """The tracking run: every cycle holds n phase-0 periods, the planned windows were skipped, the
+    class S decisions follow the skips, the first window lies within START_TOLERANCE_DEG of
+    start_deg, every clear decision has the sign of its measured phase against its threshold, the
+    phase jumped over each skip and the window after it corrected the phase as the model says (the
+    same sign, at least half as far), and the fine write at step_at took and moved the phase the
+    model's way, towards a settled shift.
+    phis and removed: each window's phase and pull (UI); rows: the logic's trace line of each cycle.
     Returns (reasons, figures)."""
-    phis = _trace("check run phases", phis, 3)
-    removed = _trace("check run corrections", removed, len(phis))
+    phis = _trace("run phases", phis, 3)
+    removed = _trace("run corrections", removed, len(phis))
     counts = np.asarray(counts)
     windows = len(phis)
     if len(rows) < windows or len(counts) < windows:
         raise ValueError(f"{len(rows)} trace lines and {len(counts)} counts for {windows} windows")
+    if not 0 < step_at < windows - 2:
+        raise ValueError(f"a fine write at window {step_at} of {windows}")
+    rows = list(rows[:windows])
+    fines_in, fines_out, trims = window_codes(rows, start_fine, start_trim)
     reasons = []
     if np.any(counts[:windows] != n):
         reasons.append(f"the cycles hold {[int(c) for c in counts[:windows]]} phase-0 periods, not {n} each")
     planned = skips.windows(windows)
     if list(skipped) != planned:
         reasons.append(f"windows {list(skipped)} were skipped, not {planned}")
-
-    # codes: the one leaving the logic at each cycle's falling edge; the logic's reset cycles
-    # take no decision and hold the preset
-    fines, code = [], start_fine
-    for k, row in enumerate(rows[:windows]):
-        if row is None and k >= RESET_CYCLES - 1:
-            raise ValueError(f"cycle {k} has no trace line")
-        code = code if row is None else int(row["fine"])
-        fines.append(code)
-    class_s = [k for k, row in enumerate(rows[:windows]) if row is not None and row["cls"] == "S"]
+    class_s = [k for k, row in enumerate(rows) if row["cls"] == "S"]
     if class_s != [w + 1 for w in planned if w + 1 < windows]:
         reasons.append(f"class S decisions at windows {class_s}, not after the skips {planned}")
-    toward = 0
-    for k in class_s:
-        before = fines[k - 1] if k else start_fine
-        if abs(fines[k] - settled_fine) < abs(before - settled_fine):
-            toward += 1
-        else:
-            reasons.append(f"the class S decision at window {k} (late = {rows[k]['vote']}) took fine from "
-                           f"{before} to {fines[k]}, not toward {settled_fine}")
-    if len(class_s) < 2:
-        reasons.append(f"{len(class_s)} class S decisions, fewer than 2")
+    start_error = float(_wrap(phis[0] - start_deg / 360)) * 360
+    if abs(start_error) > START_TOLERANCE_DEG:
+        reasons.append(f"the first window found stage 0 {start_error:+.1f} degrees from the aim, "
+                       f"not within +-{START_TOLERANCE_DEG:.0f}")
+    if fines_out[step_at] != start_fine + step_lsb:
+        reasons.append(f"the write at window {step_at} left fine at {fines_out[step_at]}, not "
+                       f"{start_fine + step_lsb}")
+
+    # every decision against its measured phase
+    thresholds = [model.detector.threshold(int(trims[k]), rows[k]["cls"] == "S") for k in range(windows)]
+    ui_ps = model.ui_s * 1e12
+    vote_reasons, figures = judge_votes(phis, thresholds, rows, DECISION_MARGIN_PS / ui_ps)
+    reasons += vote_reasons
 
     # the phase over each skip and the window after it, against the model from the same phase
-    def slip(k):
-        before = fines[k - 1] if k else start_fine
-        return ((1 - code_share) * model.tuning.slip_ui(before) + code_share * model.tuning.slip_ui(fines[k]))
-
-    jumps, pulls = [], []
+    # (in lock the model's jump and correction are a fraction of a ps, too small to judge)
+    jumps, pulls, judged = [], [], 0
     for w in planned:
         if w + 2 >= windows:
             continue
-        jump, want_jump = phis[w + 1] - phis[w], slip(w)
+        want_jump = ((1 - code_share) * model.tuning.slip_ui(int(fines_in[w]))
+                     + code_share * model.tuning.slip_ui(int(fines_out[w])))
+        jump = phis[w + 1] - phis[w]
         pull, want_pull = removed[w + 1], model.prc(phis[w + 1])
         jumps.append((jump, want_jump))
         pulls.append((pull, want_pull))
         for name, got, want in (("skip moved the phase", jump, want_jump),
                                 ("next window removed", pull, want_pull)):
+            if abs(want) * ui_ps < SKIP_JUDGED_PS:
+                continue
+            judged += 1
             if np.sign(got) != np.sign(want) or abs(got) < abs(want) / 2:
                 reasons.append(f"window {w}'s {name} {got:+.5f} UI, the model {want:+.5f} UI")
-    if not jumps:
-        reasons.append("no skip with two windows after it: no correction to judge")
-    ui_ps = model.ui_s * 1e12
-    figures = {"check_class_s_decisions": len(class_s), "check_class_s_toward": toward,
-               "check_fine_start": start_fine, "check_fine_end": fines[-1],
-               "check_counts_min": int(np.min(counts[:windows])), "check_counts_max": int(np.max(counts[:windows]))}
+    if not judged:
+        reasons.append(f"no skip whose jump or correction exceeds {SKIP_JUDGED_PS} ps in the model: none judged")
+
+    # the fine write
+    shift = phis[step_at:] - phis[step_at]
+    injected = [w not in skips for w in range(windows)]
+    want = freq_step_model(model, fines_in[step_at:], fines_out[step_at:], injected[step_at:], skips,
+                           step_at)[-1]
+    if np.sign(shift[-1]) != np.sign(want) or abs(shift[-1]) < abs(want) / 2:
+        reasons.append(f"the fine write moved the phase {shift[-1]:+.4f} UI, the model {want:+.4f} UI")
+    if abs(shift[-1] - shift[-2]) > abs(shift[1] - shift[0]):
+        reasons.append("after the fine write the phase still moves as fast as at first: no correction")
+
+    figures.update({"run_class_s_decisions": len(class_s), "run_skip_checks_judged": judged, "run_start_error_deg": start_error,
+                    "run_fine_start": start_fine, "run_fine_end": int(fines_out[-1]),
+                    "run_fine_min": int(np.min(fines_out)), "run_fine_max": int(np.max(fines_out)),
+                    "run_trim_min": int(np.min(trims)), "run_trim_max": int(np.max(trims)),
+                    "run_counts_min": int(np.min(counts[:windows])), "run_counts_max": int(np.max(counts[:windows])),
+                    "freq_step_shift_ps": shift[-1] * ui_ps, "freq_step_shift_model_ps": want * ui_ps})
     for j, ((jump, want_jump), (pull, want_pull)) in enumerate(zip(jumps, pulls)):
-        figures.update({f"check_skip{j}_jump_ps": jump * ui_ps, f"check_skip{j}_jump_model_ps": want_jump * ui_ps,
-                        f"check_skip{j}_removed_ps": pull * ui_ps,
-                        f"check_skip{j}_removed_model_ps": want_pull * ui_ps})
+        figures.update({f"run_skip{j}_jump_ps": jump * ui_ps, f"run_skip{j}_jump_model_ps": want_jump * ui_ps,
+                        f"run_skip{j}_removed_ps": pull * ui_ps,
+                        f"run_skip{j}_removed_model_ps": want_pull * ui_ps})
     return reasons, figures
 
-
-def in_lock_checks(frozen, model, fine, n):
-    """The frozen run's cycles from IN_LOCK_FROM on hold n phase-0 periods each, and the code step
-    moves the phase the way the model with the same skips does, towards a settled shift."""
-    phis, counts = frozen["phis"], np.asarray(frozen["counts"])[IN_LOCK_FROM:]
-    shift = np.array(phis[STEP_PHASE_CYCLES:]) - phis[STEP_PHASE_CYCLES]
-    skips = Skips(SKIP_K, FROZEN_FIRST_SKIP)
-    want = freq_step_model(model, fine, STEP_PHASE_CYCLES, len(shift), STEP_LSB, skips)[-1]
-    reasons = []
-    if len(counts) < SKIP_K or np.any(counts != n):
-        reasons.append(f"transistor cycles in lock hold {sorted(set(int(c) for c in counts))} phase-0 periods, "
-                       f"not {n} in each of {len(counts)}")
-    if np.sign(shift[-1]) != np.sign(want) or abs(shift[-1]) < abs(want) / 2:
-        reasons.append(f"the code step moved the phase {shift[-1]:+.4f} UI, the model {want:+.4f} UI")
-    if abs(shift[-1] - shift[-2]) > abs(shift[1] - shift[0]):
-        reasons.append("after the code step the phase still moves as fast as at first: no correction")
-    return reasons
-
-
-# ---- the decks
+# ---- the deck
 
 class Loop(Deck):
-    """The loop deck's two transistor runs at the model's settled codes."""
+    """The loop deck's transistor run at the model's settled codes."""
 
     def __init__(self, corner, n_div=N_DIV):
         super().__init__(corner)
@@ -328,11 +367,13 @@ class Loop(Deck):
         return (self.common(f"{title}, band {band}, fine {fine}, trim {trim}") + self.reference(t0)
                 + self.core(True, n_div=self.n_div) + logic + [self.initial(vddr, vddp, band, fine)])
 
-    def check_deck(self, band, fine, trim, vddr, vddp, t0):
-        # the acquisition gear throughout (1 LSB a class S decision) and no offset search, so the
-        # trim starts where the model settled it
-        return self.logic_deck("check", "check run", band, fine, trim, vddr, vddp, t0, acq_s=CHECK_CYCLES,
-                               shift_acq=0, skip_phase=skip_phase(CHECK_SKIPS), k=CHECK_SKIPS.k, ofs_acq=0)
+    def track_deck(self, band, fine, trim, vddr, vddp, t0):
+        # the tracking gear throughout and no offset search: the loop as it runs in lock, from the
+        # model's settled codes, with the fine write at STEP_AT
+        return self.logic_deck("track", "tracking run", band, fine, trim, vddr, vddp, t0, acq_s=0,
+                               shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, skip_phase=skip_phase(RUN_SKIPS),
+                               k=RUN_SKIPS.k, ofs_acq=0, load_edge=STEP_AT - (RESET_CYCLES - 1),
+                               load_fine=fine + STEP_LSB, load_skip=load_skip(RUN_SKIPS, STEP_AT - (RESET_CYCLES - 1)))
 
     def closed_deck(self, band, fine, trim, vddr, vddp, t0, cycles):
         # the settling run's schedule: the offset search, then both loops in the two gears
@@ -347,7 +388,7 @@ class Loop(Deck):
         t0 = self.aim("aim_closed", self.closed_deck(band, fine, trim, vddr, vddp, 1.0, cycles), lag,
                       PHASE_ERROR_DEG)
         self.run("closed", self.closed_deck(band, fine, trim, vddr, vddp, t0, cycles),
-                 t0 + cycles * T_REF + 0.3e-9, self.tstep, CHECK_VECTORS)
+                 t0 + cycles * T_REF + 0.3e-9, self.tstep, CLOSED_VECTORS)
         try:
             rows = cosim.read_trace((self.c.folder / "closed" / "run.log").read_text())
         except cosim.CosimError as error:
@@ -356,31 +397,37 @@ class Loop(Deck):
             raise BenchError(f"closed run: {len(rows)} decision edges in {cycles} reference cycles")
         return rows
 
-    def run_check(self, band, fine, trim, vddr, vddp, lag, phase_deg):
-        """CHECK_CYCLES reference cycles of the core with the logic, started at phase_deg."""
-        t0 = self.aim("aim_check", self.check_deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
-        lines = self.check_deck(band, fine, trim, vddr, vddp, t0)
-        w = self.run("check", lines, t0 + CHECK_CYCLES * T_REF + 0.3e-9, self.tstep, CHECK_VECTORS)
+
+    def run_track(self, band, fine, trim, vddr, vddp, lag, phase_deg):
+        """RUN_WINDOWS reference cycles of the core with the logic, started at phase_deg: each
+        window's phase and pull, the cycles' phase-0 counts, the logic's trace line of each cycle, the
+        skipped windows, and the in-lock figures over LOCK_WINDOWS from LOCK_FROM."""
+        if not (0 <= fine + STEP_LSB <= FINE_MAX and 0 <= fine <= FINE_MAX and 0 <= trim <= TRIM_MAX):
+            raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the tracking run")
+        t0 = self.aim("aim_track", self.track_deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
+        w = self.run("track", self.track_deck(band, fine, trim, vddr, vddp, t0),
+                     t0 + RUN_WINDOWS * T_REF + 0.3e-9, self.tstep, RUN_VECTORS)
         try:
-            trace = cosim.read_trace((self.c.folder / "check" / "run.log").read_text())
+            trace = cosim.read_trace((self.c.folder / "track" / "run.log").read_text())
         except cosim.CosimError as error:
-            raise BenchError(f"check run: {error}") from None
+            raise BenchError(f"tracking run: {error}") from None
         t, half = w["time"], self.c.vdd / 2
         level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
         ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
         ref = ref[ref > t0 - REF_RISE]
-        if len(ref) < CHECK_CYCLES:
-            raise BenchError(f"check run: {len(ref)} reference edges, fewer than {CHECK_CYCLES}")
-        skipped = skipped_windows(t, w["v(injen)"], ref[:CHECK_CYCLES - 1], self.c.vdd)
+        if len(ref) < RUN_WINDOWS + 1:
+            raise BenchError(f"tracking run: {len(ref)} reference edges, fewer than {RUN_WINDOWS + 1}")
+        skipped = skipped_windows(t, w["v(injen)"], ref[:RUN_WINDOWS], self.c.vdd)
         try:
             changes = ring_code_changes(trace, band, fine)
-            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, CHECK_CYCLES - 1, level, skipped,
-                                                                 changes)
-            rows = check_rows(trace, np.append(ref, np.inf), CHECK_CYCLES - 1)
+            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, RUN_WINDOWS, level, skipped, changes)
+            rows = check_rows(trace, np.append(ref, np.inf), RUN_WINDOWS)
+            locked_figures, figures = self.lock_figures(w, ref)
         except ValueError as error:
-            raise BenchError(f"check run: {error}") from None
-        return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "t0": t0, "skipped": skipped,
-                "d1_shift": d1_shift}
+            raise BenchError(f"tracking run: {error}") from None
+        figures["run_skip_d1_shift_ps"] = d1_shift * 1e12
+        return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "skipped": skipped,
+                "locked_figures": locked_figures, "figures": figures}
 
     def window_phases(self, w, t0, ref, windows, level, skipped, changes=()):
         """phi at each window (stage 0's fall against d1), the phase-0 count of each cycle, and the
@@ -405,87 +452,38 @@ class Loop(Deck):
         counts = np.asarray(measure.ref_cycles(ref[:windows + 1], ph0, self.n_div)["count"])
         return phis, removed, counts, d1_shift
 
-    def frozen_deck(self, band, fine, trim, vddr, vddp, t0, t_step):
-        """Tracking frozen at the settled codes: fine and trim from tie cells, INJEN low one window
-        in SKIP_K, and the fine bits that differ at fine + STEP_LSB driven through kit inverters,
-        which step on clk_ref's falling edge at t_step."""
-        stepped = fine + STEP_LSB
-        if stepped > FINE_MAX:
-            raise BenchError(f"the stepped fine code {stepped} is off the bank")
-        core = self.core(False, band, fine, 1, self.n_div, trim=trim)
-        ports = core[0].split()
-        ports[4] = "injen"  # xcore's ports: supplies, REF, INJEN, ARM, OE, DIVRSTB, B0..B4, F0..
-        before, after = bits(fine, FINE_BITS), bits(stepped, FINE_BITS)
-        drivers, starts = [], []
-        for k in range(FINE_BITS):
-            if before[k] == after[k]:
-                continue
-            low, high = ("{vdd}", 0) if after[k] else (0, "{vdd}")  # the kit inverter turns it over
-            drivers += [f"Vstep{k} stepgen{k} 0 pwl(0 {low} {t_step:.6e} {low} {t_step + 20e-12:.6e} {high})",
-                        f"xstep{k} 0 vddd stepgen{k} fstep{k} INVx2_ASAP7_75t_SL"]
-            ports[13 + k] = f"fstep{k}"
-            starts.append(f"v(fstep{k})={self.c.vdd * before[k]:.4f}")
-        core[0] = " ".join(ports)
-        windows = STEP_PHASE_CYCLES + STEP_FREQ_CYCLES
-        skips = injen_lines(t0, Skips(SKIP_K, FROZEN_FIRST_SKIP), windows, self.c.vdd)
-        starts.append(f"v(injen)={self.c.vdd:.4f}")
-        return (self.common(f"tracking frozen, band {band}, fine {fine} then {stepped}, trim {trim}")
-                + self.reference(t0) + core + drivers + skips
-                + [self.initial(vddr, vddp, band, fine) + " " + " ".join(starts)])
 
-    def run_frozen(self, band, fine, trim, vddr, vddp, lag):
-        """The frozen deck: phi at every window, STEP_PHASE_CYCLES from the 90 degree start, then
-        STEP_FREQ_CYCLES from the window whose falling edge steps the code; the phase-0 count of every
-        reference cycle; and the in-lock figures of the skip period before the step."""
-        t0 = self.aim("aim_frozen", self.frozen_deck(band, fine, trim, vddr, vddp, 1.0, 1.0), lag, PHASE_ERROR_DEG)
-        windows = STEP_PHASE_CYCLES + STEP_FREQ_CYCLES
-        t_step = t0 + STEP_PHASE_CYCLES * T_REF + T_REF / 2
-        w = self.run("frozen", self.frozen_deck(band, fine, trim, vddr, vddp, t0, t_step),
-                     t0 + windows * T_REF + 0.3e-9, self.tstep, STEP_VECTORS)
+    def lock_figures(self, w, ref):
+        """The figures in lock over LOCK_WINDOWS from LOCK_FROM, the spur at fref/K over the first
+        SPUR_K_WINDOWS of them (whole skip periods)."""
         t, half = w["time"], self.c.vdd / 2
-        level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
-        ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
-        ref = ref[ref > t0 - REF_RISE]
-        skipped = skipped_windows(t, w["v(injen)"], ref[:windows], self.c.vdd)
-        if skipped != Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows):
-            raise BenchError(f"frozen run: windows {skipped} were skipped, not "
-                             f"{Skips(SKIP_K, FROZEN_FIRST_SKIP).windows(windows)}")
-        try:
-            phis, _, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, [t_step])
-        except ValueError as error:
-            raise BenchError(f"frozen run: {error}") from None
-
-        # in lock at the null, one skip period before the step
-        span = ref[IN_LOCK_FROM:STEP_PHASE_CYCLES + 1]
+        span = ref[LOCK_FROM:LOCK_FROM + LOCK_WINDOWS + 1]
         t0_lock, t1_lock = span[0], span[-1]
+        t1_k = ref[LOCK_FROM + SPUR_K_WINDOWS]
         up = measure.edges(t, w["v(xcore.up)"], half, rising=True)
         dn = measure.edges(t, w["v(xcore.dn)"], half, rising=False)
         a = float(np.median([u - ref[np.searchsorted(ref, u) - 1] for u in up if u > ref[0]]))
         b = float(np.median([d - ref[np.searchsorted(ref, d) - 1] for d in dn if d > ref[0]]))
         ph0 = measure.edges(t, w["v(ph0)"], half, rising=True)
         rises = [measure.edges(t, w[f"v({ph})"], half, rising=True) for ph in PHASE_NODES]
-        falls_ph = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
+        falls = [measure.edges(t, w[f"v({ph})"], half, rising=False) for ph in PHASE_NODES]
         rises = [r[(r >= t0_lock) & (r < t1_lock)] for r in rises]
-        falls_ph = [f[(f >= t0_lock) & (f < t1_lock)] for f in falls_ph]
+        falls = [f[(f >= t0_lock) & (f < t1_lock)] for f in falls]
         waves = [w[f"v({ph})"] for ph in PHASE_NODES]
         sel = (t >= t0_lock) & (t < t1_lock)
-        try:
-            locked_figures = {
-                "spe_ps": measure.spe_ps(span, ph0, self.n_div, a, b)[0],
-                "spe_signed_ps": measure.spe_signed_ps(span, ph0, self.n_div, a, b),
-                "spur_dbc": measure.spur_worst_dbc(t, waves, t0_lock, t1_lock, FREF, self.n_div)[0],
-                "spur_fref_k_dbc": spur_fref_k_dbc(t, waves, t0_lock, t1_lock, FREF, self.n_div, SKIP_K)[0],
-                "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0]}
-            figures = {
-                "free_period_error_ppm": measure.free_period_error_ppm(span, ph0, self.n_div, a, b),
-                "power_mw": measure.power_mw(t, w["i(vdd)"], np.full_like(t, self.c.vdd), t0_lock, t1_lock),
-                "spacing_err_ps_nominal": measure.spacing_static_ps(rises, self.t_out)[0],
-                "duty_err_pct_nominal": measure.duty_static_pct(rises, falls_ph, self.t_out)[0],
-                "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3}
-        except ValueError as error:
-            raise BenchError(f"frozen run: {error}") from None
-        figures["frozen_skip_d1_shift_ps"] = d1_shift * 1e12
-        return {"phis": phis, "counts": counts, "locked_figures": locked_figures, "figures": figures}
+        locked_figures = {
+            "spe_ps": measure.spe_ps(span, ph0, self.n_div, a, b)[0],
+            "spe_signed_ps": measure.spe_signed_ps(span, ph0, self.n_div, a, b),
+            "spur_dbc": measure.spur_worst_dbc(t, waves, t0_lock, t1_lock, FREF, self.n_div)[0],
+            "spur_fref_k_dbc": spur_fref_k_dbc(t, waves, t0_lock, t1_k, FREF, self.n_div, SKIP_K)[0],
+            "dj_pp_ps": measure.dj_pp_ps(rises, self.t_out)[0]}
+        figures = {
+            "free_period_error_ppm": measure.free_period_error_ppm(span, ph0, self.n_div, a, b),
+            "power_mw": measure.power_mw(t, w["i(vdd)"], np.full_like(t, self.c.vdd), t0_lock, t1_lock),
+            "spacing_err_ps_nominal": measure.spacing_static_ps(rises, self.t_out)[0],
+            "duty_err_pct_nominal": measure.duty_static_pct(rises, falls, self.t_out)[0],
+            "vddp_drop_mv": float(np.mean(w["v(xcore.vddr)"][sel] - w["v(xcore.vddp)"][sel])) * 1e3}
+        return locked_figures, figures
 
 
 # ---- the settling run on the model
@@ -529,15 +527,20 @@ def settling_run(model):
     return dataclasses.replace(noisy, locked=judged.locked, reasons=judged.reasons), figures
 
 
+
 # ---- the bench
 
 def core_minutes(cpu):
-    """CPU minutes by group: the null's runs, the check run, the frozen run, and the block runs."""
+    """CPU minutes by group, the block runs' as the blocks bench groups them (the neighbour band's
+    run counts with the null's)."""
     groups = {"null": lambda name: name.startswith("band"),
-              "check": lambda name: name in ("aim_check", "check"),
-              "frozen": lambda name: name in ("aim_frozen", "frozen")}
+              "prc": lambda name: name.startswith("prc"),
+              "sampler": lambda name: name.startswith("sampler"),
+              "trim": lambda name: name.startswith("trim_"),
+              "residual": lambda name: name.startswith("residual"),
+              "track": lambda name: name in ("aim_track", "track")}
     out = {group: sum(s for name, s in cpu.items() if test(name)) / 60 for group, test in groups.items()}
-    out["blocks"] = sum(s for name, s in cpu.items() if not any(test(name) for test in groups.values())) / 60
+    out["other"] = sum(s for name, s in cpu.items() if not any(test(name) for test in groups.values())) / 60
     out["total"] = sum(cpu.values()) / 60
     return out
 
@@ -557,75 +560,53 @@ def loop_mode():
     measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
     measure.print_figure("vddr_v", vddr)
 
-    # The frozen run needs only the null, so it runs beside the block runs, the settling run and the
-    # check run: after the settling run, at the settled codes, it would add its whole length to the ff
-    # corner's wall time. The trim does not reach the ring, so only the fine code differs from the
-    # settled one.
-    def settle_and_check():
-        params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
-        try:
-            model = Model.fit(params)
-        except (ValueError, ModelError) as error:
-            raise BenchError(f"model: {error}") from None
-        settled, settled_figures = settling_run(model)
-        check_fine = settled.fine + CHECK_OFFSET_LSB
-        if not (0 <= settled.fine and check_fine <= FINE_MAX and 0 <= settled.trim <= TRIM_MAX):
-            raise BenchError(f"the settled codes (fine {settled.fine}, trim {settled.trim}) leave no room for "
-                             f"the check run")
-        check_start = model.prc.fixed_point(model.tuning.slip_ui(check_fine)) * 360
-        check = bench.run_check(band, check_fine, settled.trim, vddr, vddp, lag, check_start)
-        return params, block_figures, model, settled, settled_figures, check_fine, check_start, check
-
-    settled_run, frozen = parallel([(settle_and_check,),
-                                    (bench.run_frozen, band, null, TRIM_MID, vddr, vddp, lag)], 2)
-    params, block_figures, model, settled, settled_figures, check_fine, check_start, check = settled_run
+    params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
+    try:
+        model = Model.fit(params)
+    except (ValueError, ModelError) as error:
+        raise BenchError(f"model: {error}") from None
     for name in ("beta", "delta_ps", "code_offset_lsb", "residual_ps", "trim_step_ps", "trim_range_ps"):
         if name in block_figures:
             measure.print_figure(f"blocks_{name}", block_figures[name])
     measure.print_figure("model_trim_step_ps", params["trim_step_ps"])
+    settled, settled_figures = settling_run(model)
     for name, value in settled_figures.items():
         measure.print_figure(name, value)
-    model_locked, fine = settled.locked, settled.fine
 
-    # the check run's judgement
+    # the tracking run, 90 degrees late of the model's locked phase at the settled code
     try:
-        check_reasons, check_figures = judge_check(check["phis"], check["removed"], check["counts"], check["rows"],
-                                                   check["skipped"],
-                                                 CHECK_SKIPS, check_fine, fine, model, n_div)
-    except ValueError as error:
-        raise BenchError(f"check run: {error}") from None
-    check_figures["check_start_deg"] = (check["phis"][0] - model.prc.zero) * 360
-    check_figures["check_skip_d1_shift_ps"] = check["d1_shift"] * 1e12
-    check_figures["check_start_model_deg"] = check_start - model.prc.zero * 360
-
-    # the frozen run against the model with the same skips
-    phis, skips = frozen["phis"], Skips(SKIP_K, FROZEN_FIRST_SKIP)
+        start_deg = (model.prc.fixed_point(model.tuning.slip_ui(settled.fine)) * 360 + PHASE_ERROR_DEG)
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    run = bench.run_track(band, settled.fine, settled.trim, vddr, vddp, lag, start_deg)
     try:
+        reasons, run_figures = judge_run(run["phis"], run["removed"], run["counts"], run["rows"], run["skipped"],
+                                         RUN_SKIPS, model, n_div, settled.fine, settled.trim, start_deg, STEP_AT,
+                                         STEP_LSB)
+        fines_in, fines_out, _ = window_codes(run["rows"], settled.fine, settled.trim)
+        injected = [w not in RUN_SKIPS for w in range(RUN_WINDOWS)]
+        phis = run["phis"]
         step_figures = {
             "phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
-            "phase_step_err_pct": phase_step_err_pct(model, null, phis[:STEP_PHASE_CYCLES], skips),
-            "freq_step_err_pct": freq_step_err_pct(model, null, phis[STEP_PHASE_CYCLES:], STEP_PHASE_CYCLES,
-                                                   STEP_LSB, skips),
-            "freq_step_shift_ps": (phis[-1] - phis[STEP_PHASE_CYCLES]) * bench.t_out * 1e12}
+            "phase_step_err_pct": phase_step_err_pct(model, phis[:STEP_PHASE_CYCLES], fines_in, fines_out,
+                                                     injected),
+            "freq_step_err_pct": freq_step_err_pct(model, phis[STEP_AT:], fines_in[STEP_AT:], fines_out[STEP_AT:],
+                                                   injected[STEP_AT:], RUN_SKIPS, STEP_AT, STEP_LSB)}
     except (ValueError, ModelError) as error:
-        raise BenchError(f"step comparison: {error}") from None
-    if abs(phis[0] * 360 - PHASE_ERROR_DEG) > START_TOLERANCE_DEG:
-        raise BenchError(f"the frozen run's first window found stage 0 {phis[0] * 360:.1f} degrees late of d1, "
-                         f"not {PHASE_ERROR_DEG:.0f} +- {START_TOLERANCE_DEG:.0f}")
+        raise BenchError(f"tracking run: {error}") from None
 
-    reasons = [f"settling run (model): {reason}" for reason in settled.reasons]
-    reasons += [f"check run (schematic): {reason}" for reason in check_reasons]
-    reasons += [f"frozen run (schematic): {reason}" for reason in in_lock_checks(frozen, model, null, n_div)]
-    locked = int(model_locked and not reasons)
+    reasons = ([f"settling run (model): {reason}" for reason in settled.reasons]
+               + [f"tracking run (schematic): {reason}" for reason in reasons])
+    locked = int(settled.locked and not reasons)
     for reason in reasons:
         print(f"not locked: {reason}", file=sys.stderr)
 
-    fig = {"locked": locked, "check_locked": int(not check_reasons)}
-    fig.update(check_figures)
+    fig = {"locked": locked, "run_locked": int(not any(r.startswith("tracking") for r in reasons))}
+    fig.update(run_figures)
     fig.update(step_figures)
     # an unlocked run's phase error and spur are not the loop's: they print under other names
-    fig.update({name if locked else f"{name}_unlocked": value for name, value in frozen["locked_figures"].items()})
-    fig.update(frozen["figures"])
+    fig.update({name if locked else f"{name}_unlocked": value for name, value in run["locked_figures"].items()})
+    fig.update(run["figures"])
     for name, value in fig.items():
         measure.print_figure(name, value)
     for group, minutes in core_minutes(bench.cpu_seconds).items():

@@ -1,4 +1,4 @@
-"""Tests of the loop bench's measurements: skips, the model with skips, the check run's judgement, the spur at fref/K."""
+"""Tests of the loop bench's measurements: skips, the model at the logic's codes, the tracking run's judgement, the spur at fref/K."""
 
 import math
 import re
@@ -10,7 +10,9 @@ from benches import loop
 from benches.deck import T_REF
 from model.common import ModelError
 from model.fit import Model
+from model import settle
 from model.step import freq_step_shift_ui
+from model.track import Track
 from tests.unit.test_model_fit import NULL, params
 
 UI = 250e-12
@@ -34,32 +36,6 @@ def test_skips_refuse_a_garbled_pattern(k, first):
         loop.Skips(k, first)
 
 
-def _pwl(lines):
-    text = re.search(r"pwl\(([^)]*)\)", lines[0]).group(1).split()
-    values = np.array(text, float).reshape(-1, 2)
-    return values[:, 0], values[:, 1]
-
-
-def test_injen_low_in_the_skipped_windows_only():
-    t0 = 10e-9
-    lines = loop.injen_lines(t0, loop.Skips(8, 3), 24, 0.7)
-    times, source = _pwl(lines)
-    assert "INVx1_ASAP7_75t_SL" in lines[1] and lines[1].split()[4] == "injen"
-    # the kit inverter turns the source over: INJEN is low where the source is high
-    high = [k for k in range(24) if np.interp(t0 + k * T_REF + 50e-12, times, source) > 0.35]
-    assert high == [3, 11, 19]
-    # every edge lies in REF's low half (REF is high for the first half of each cycle)
-    for t in times[1:]:
-        assert T_REF / 2 < (t - t0) % T_REF < T_REF
-
-
-def test_injen_refuses_what_it_cannot_drive():
-    with pytest.raises(ValueError):
-        loop.injen_lines(10e-9, loop.Skips(8, 3), 0, 0.7)
-    with pytest.raises(ValueError):
-        loop.injen_lines(0.0, loop.Skips(8, 0), 8, 0.7)  # a skip before the first reference edge
-
-
 def test_skipped_windows_read_from_the_wave():
     t = np.linspace(0, 40e-9, 40001)
     ref = 1e-9 + np.arange(8) * T_REF
@@ -69,57 +45,125 @@ def test_skipped_windows_read_from_the_wave():
     assert loop.skipped_windows(t, injen, ref, 0.7) == [2, 6]
 
 
-# ---------------------------------------------------------------- the model with skips
+# ---------------------------------------------------------------- the model at the logic's codes
 
-def test_skip_trace_drifts_freely_over_a_skip():
+def _skip_model(residual_ps=0.0, offset_ui=0.0, lsb_ppm=103.0, beta=0.95):
+    given = params(beta=beta, lsb_ppm=lsb_ppm, offset=offset_ui) | {"trim_step_ps": 0.1, "trim_ref_code": 128,
+                                                                     "residual_ps": residual_ps}
+    return Model.fit(given)
+
+
+def _working(phi, threshold):
+    return int(phi > threshold)
+
+
+def _run_case(model, fine=NULL, sampler=_working, start_deg=None, windows=loop.RUN_WINDOWS):
+    """What the tracking run sees when the transistors act as the model and the logic as its twin:
+    (phis, removed, counts, rows, skipped), the trim and the aimed start."""
+    settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
+    trim = int(round(model.detector.trim_for(settled)))
+    start_deg = settled * 360 + loop.PHASE_ERROR_DEG if start_deg is None else start_deg
+    skips = loop.RUN_SKIPS
+    track = Track(k=skips.k, reset_band=model.band, reset_fine=fine, reset_trim=trim,
+                  reset_skip=loop.skip_phase(skips), reset_ofs_acq=0, reset_inj=1)
+    edge = loop.STEP_AT - (loop.RESET_CYCLES - 1)
+    phi, code, inj, last_inj = start_deg / 360, fine, 1, 1
+    phis, removed, rows, skipped = [], [], [], []
+    for k in range(windows):
+        class_s = bool(inj and not last_inj)
+        late = sampler(phi, model.detector.threshold(track.trim, class_s))
+        track.negedge(late, gear=1, load=int(k == edge), preset_band=model.band, preset_fine=fine + loop.STEP_LSB,
+                      preset_trim=track.trim, preset_skip=loop.load_skip(skips, edge),
+                      cfg_shift_trk=settle.SHIFT_TRK, cfg_dec=settle.DEC_TRK - 1, cfg_ofs_acq=0)
+        rows.append({"t": 4.0 * k + 2, "vote": late, "cls": track.cls or "-", "band": track.band,
+                     "fine": track.fine, "trim": track.trim})
+        pull = model.prc(phi) if inj else 0.0
+        if not inj:
+            skipped.append(k)
+        phis.append(phi)
+        removed.append(pull)
+        phi = phi + 0.5 * model.tuning.slip_ui(code) + 0.5 * model.tuning.slip_ui(track.fine) - pull
+        code, last_inj, inj = track.fine, inj, track.inj_en
+    return (np.array(phis), np.array(removed), np.full(windows, model.n), rows, skipped), trim, start_deg
+
+
+def _judge(model, case, trim, start_deg, fine=NULL):
+    return loop.judge_run(*case, loop.RUN_SKIPS, model, model.n, fine, trim, start_deg, loop.STEP_AT,
+                          loop.STEP_LSB)
+
+
+def _codes(case, fine=NULL, trim=128):
+    fines_in, fines_out, _ = loop.window_codes(case[3], fine, trim)
+    return fines_in, fines_out, [w not in loop.RUN_SKIPS for w in range(len(fines_in))]
+
+
+def test_code_trace_drifts_freely_over_a_skip():
     model = _model()
     fine = NULL + 3
     slip = model.tuning.slip_ui(fine)
     settled = model.prc.fixed_point(slip)
-    phi = loop.skip_trace(model, settled, 0, 12, fine, loop.Skips(8, 3))
+    injected = [k != 3 for k in range(12)]
+    phi = loop.code_trace(model, settled, [fine] * 12, [fine] * 12, injected)
     steps = np.diff(phi)
     assert steps[3] == pytest.approx(slip, rel=1e-9)          # window 3 skipped: the whole slip
     assert np.allclose(steps[:3], 0.0, atol=1e-12)            # in lock before it
     assert steps[4] < 0 and abs(steps[4]) < slip              # the window after pulls it back
-    # a slow ring (code above the null) drifts late
-    assert slip > 0
-
-
-def _phase_step_trace(model, fine, skips, cycles=loop.STEP_PHASE_CYCLES):
-    return loop.skip_trace(model, 0.25, 0, cycles - 1, fine, skips)
+    assert slip > 0                                           # a slow ring (code above the null) drifts late
+    # half of a code change's interval runs on the new code
+    phi = loop.code_trace(model, 0.0, [NULL], [NULL + 2], [False])
+    want = 0.5 * (model.tuning.slip_ui(NULL) + model.tuning.slip_ui(NULL + 2))
+    assert phi[1] == pytest.approx(want, rel=1e-9) and want > 0
+    with pytest.raises(ValueError):
+        loop.code_trace(model, 0.0, [NULL] * 3, [NULL] * 2, [True] * 3)
 
 
 def test_phase_step_matches_its_own_model_and_catches_beta_and_sign():
-    model, skips, fine = _model(), loop.Skips(8, 3), NULL + 2
-    own = _phase_step_trace(model, fine, skips)
-    assert loop.phase_step_err_pct(model, fine, own, skips) == pytest.approx(0.0, abs=1e-9)
-    half_beta = _phase_step_trace(_model(beta=0.475), fine, skips)
-    assert loop.phase_step_err_pct(model, fine, half_beta, skips) > 20
+    model = _skip_model()
+    case, _, _ = _run_case(model)
+    codes = _codes(case)
+    own = case[0][:loop.STEP_PHASE_CYCLES]
+    assert loop.phase_step_err_pct(model, own, *codes) == pytest.approx(0.0, abs=1e-9)
+    half_beta = _run_case(_skip_model(beta=0.475))[0][0][:loop.STEP_PHASE_CYCLES]
+    assert loop.phase_step_err_pct(model, half_beta, *codes) > 20
     mirrored = 2 * own[0] - own                                # the response of the wrong sign
-    assert loop.phase_step_err_pct(model, fine, mirrored, skips) > 20
-    # the same trace read without its skips is off too
-    assert loop.phase_step_err_pct(model, fine, _phase_step_trace(model, fine, loop.Skips(8, 5)), skips) > 1
+    assert loop.phase_step_err_pct(model, mirrored, *codes) > 20
+    # off the null the same phases read with no skips are off too
+    case, _, _ = _run_case(model, NULL + 3)
+    codes = _codes(case, NULL + 3)
+    own = case[0][:loop.STEP_PHASE_CYCLES]
+    assert loop.phase_step_err_pct(model, own, *codes) == pytest.approx(0.0, abs=1e-9)
+    assert loop.phase_step_err_pct(model, own, codes[0], codes[1], [True] * len(codes[2])) > 1
 
 
 def test_freq_step_matches_its_own_model_and_catches_the_lsb_and_sign():
-    model, skips, fine = _model(), loop.Skips(8, 3), NULL + 1
-    at, n = loop.STEP_PHASE_CYCLES, loop.STEP_FREQ_CYCLES
-    own = 0.01 + loop.freq_step_model(model, fine, at, n, loop.STEP_LSB, skips)
-    assert loop.freq_step_err_pct(model, fine, own, at, loop.STEP_LSB, skips) == pytest.approx(0.0, abs=1e-9)
-    double_lsb = loop.freq_step_model(_model(lsb_ppm=206.0), fine, at, n, loop.STEP_LSB, skips)
-    assert loop.freq_step_err_pct(model, fine, double_lsb, at, loop.STEP_LSB, skips) > 20
-    assert loop.freq_step_err_pct(model, fine, -own, at, loop.STEP_LSB, skips) > 100
-    # the settled shift with skips is near the no-skip figure 4 N lsb / beta
-    assert own[-1] - own[0] == pytest.approx(freq_step_shift_ui(model, loop.STEP_LSB), rel=0.25)
+    model, at = _skip_model(), loop.STEP_AT
+    case, _, _ = _run_case(model)
+    fines_in, fines_out, injected = _codes(case)
+    args = (fines_in[at:], fines_out[at:], injected[at:], loop.RUN_SKIPS, at)
+    own = 0.01 + loop.freq_step_model(model, *args)
+    assert loop.freq_step_err_pct(model, own, *args, loop.STEP_LSB) == pytest.approx(0.0, abs=1e-9)
+    double_lsb = loop.freq_step_model(_skip_model(lsb_ppm=206.0), *args)
+    assert loop.freq_step_err_pct(model, double_lsb, *args, loop.STEP_LSB) > 20
+    assert loop.freq_step_err_pct(model, -own, *args, loop.STEP_LSB) > 100
+    # the write is below the settled code: the ring runs fast and the phase moves early, about
+    # 4 N lsb / beta with the tracking loop's first steps back
+    assert own[-1] - own[0] < 0
+    assert own[-1] - own[0] == pytest.approx(freq_step_shift_ui(model, loop.STEP_LSB), rel=0.35)
+    # the model runs on the logic's codes: the run's own phases match it
+    measured = case[0][at:]
+    assert loop.freq_step_err_pct(model, measured, *args, loop.STEP_LSB) < 1
 
 
 @pytest.mark.parametrize("phis", [[0.1] * 3, [0.1] * 11 + [float("nan")] * 5, "0.1 0.2"])
 def test_step_comparisons_refuse_garbled_phases(phis):
-    model, skips = _model(), loop.Skips(8, 3)
+    model = _skip_model()
+    codes = [NULL] * 16, [NULL] * 16, [True] * 16
     with pytest.raises((ValueError, ModelError)):
-        loop.phase_step_err_pct(model, NULL, phis, skips)
+        loop.phase_step_err_pct(model, phis, *codes)
     with pytest.raises((ValueError, ModelError)):
-        loop.freq_step_err_pct(model, NULL, phis, 16, 4, skips)
+        loop.freq_step_err_pct(model, phis, *codes, loop.RUN_SKIPS, 16, loop.STEP_LSB)
+    with pytest.raises(ValueError):
+        loop.freq_step_err_pct(model, [0.1] * 8, *codes, loop.RUN_SKIPS, 16, 0)
 
 
 # ---------------------------------------------------------------- spur at fref/K
@@ -148,87 +192,142 @@ def test_spur_fref_k_refuses_a_partial_period_or_no_phase():
         loop.spur_fref_k_dbc(t, [], 0.0, 8 * T_REF, 250e6, 16, 8)
 
 
-# ---------------------------------------------------------------- the check run's judgement
+# ---------------------------------------------------------------- the tracking run's judgement
 
-def _check_case(model, settled, start, windows=9, skips=loop.Skips(4, 2)):
-    """What the check run sees when the transistors act as the model: the logic's first decision in
-    window 0, codes from class S decisions at the windows after the skips, 1 LSB toward the settled
-    code each."""
-    fines, code = [], start
-    for k in range(windows):
-        if k >= 1 and k - 1 in skips:
-            code += -1 if code > settled else 1
-        fines.append(code)
-    rows = [{"vote": int(fines[k] < (fines[k - 1] if k else start)), "fine": fines[k],
-             "cls": "S" if k >= 1 and k - 1 in skips else "-" if k in skips else "I"} for k in range(windows)]
-    phi, removed = [model.prc.fixed_point(model.tuning.slip_ui(start))], []
-    for k in range(windows):
-        before = fines[k - 1] if k else start
-        slip = 0.5 * model.tuning.slip_ui(before) + 0.5 * model.tuning.slip_ui(fines[k])
-        removed.append(0.0 if k in skips else model.prc(phi[-1]))
-        phi.append(phi[-1] + slip - removed[-1])
-    return np.array(phi[:-1]), np.array(removed), np.full(windows, 16), rows, skips.windows(windows)
-
-
-def _judge(model, phis, removed, counts, rows, skipped, start=NULL + 4, settled=NULL):
-    return loop.judge_check(phis, removed, counts, rows, skipped, loop.Skips(4, 2), start, settled, model, 16)
-
-
-def test_check_run_passes_the_model_s_own_behaviour():
-    model = _model()
-    reasons, figures = _judge(model, *_check_case(model, NULL, NULL + 4))
+def test_tracking_run_passes_the_model_s_own_behaviour():
+    model = _skip_model()
+    case, trim, start = _run_case(model)
+    assert case[4] == [5, 13, 21, 29]
+    reasons, figures = _judge(model, case, trim, start)
     assert reasons == []
-    assert figures["check_class_s_decisions"] == 2 and figures["check_fine_end"] == NULL + 2
-    assert figures["check_skip0_jump_ps"] == pytest.approx(figures["check_skip0_jump_model_ps"])
-    assert figures["check_skip0_jump_ps"] > 0 and figures["check_skip0_removed_ps"] > 0
+    assert figures["run_class_s_decisions"] == 4 and figures["votes_wrong"] == 0
+    assert figures["votes_late_clear"] >= 1 and figures["votes_early_clear"] >= 1
+    assert figures["run_skip3_jump_ps"] == pytest.approx(figures["run_skip3_jump_model_ps"])
+    assert figures["run_skip3_jump_ps"] < -1 and figures["run_skip3_removed_ps"] < -1   # fast after the write
+    assert figures["freq_step_shift_ps"] == pytest.approx(figures["freq_step_shift_model_ps"])
 
 
-def test_check_run_from_below_the_settled_code():
-    model = _model()
-    reasons, figures = _judge(model, *_check_case(model, NULL, NULL - 4), start=NULL - 4)
-    assert reasons == [] and figures["check_skip0_jump_ps"] < 0 and figures["check_skip0_removed_ps"] < 0
+@pytest.mark.parametrize("sampler,words", [
+    (lambda phi, threshold: 1, "voted late with the phase -"),                # stuck at late
+    (lambda phi, threshold: 0, "voted early with the phase +"),               # stuck at early
+    (lambda phi, threshold: int(phi <= threshold), "voted"),                  # inverted
+])
+def test_tracking_run_fails_a_dead_detector(sampler, words):
+    model = _skip_model()
+    case, trim, start = _run_case(model, sampler=sampler)
+    reasons, figures = _judge(model, case, trim, start)
+    assert any(words in reason for reason in reasons), reasons
+    assert figures["votes_wrong"] >= 1
+
+
+def test_inverted_detector_fails_on_both_sides():
+    model = _skip_model()
+    case, trim, start = _run_case(model, sampler=lambda phi, threshold: int(phi <= threshold))
+    reasons, _ = _judge(model, case, trim, start)
+    assert any("voted early with the phase +" in reason for reason in reasons)
+    assert any("voted late with the phase -" in reason for reason in reasons)
+
+
+def test_judge_votes_known_answers_and_margin():
+    rows = [{"cls": c, "vote": v} for c, v in (("I", 1), ("S", 0), ("-", 1), ("I", 1), ("I", 0))]
+    phis = [0.03, -0.02, -0.05, 0.001, -0.001]
+    reasons, figures = loop.judge_votes(phis, [0.0] * 5, rows, 0.01)
+    assert reasons == [] and figures == {"votes_late_clear": 1, "votes_early_clear": 1, "votes_wrong": 0}
+    # within the margin a vote is not judged, either way
+    flipped = [dict(row, vote=1 - row["vote"]) if k >= 3 else row for k, row in enumerate(rows)]
+    assert loop.judge_votes(phis, [0.0] * 5, flipped, 0.01)[0] == []
+    # the threshold is the reference, not zero
+    reasons, figures = loop.judge_votes(phis, [0.05] * 5, rows, 0.01)
+    assert figures["votes_late_clear"] == 0 and any("stuck at late" in r for r in reasons)
+    reasons, _ = loop.judge_votes(phis[:1], [0.0], rows[:1], 0.01)
+    assert reasons == ["no decision clearly early: a sampler stuck at early would pass"]
+    reasons, _ = loop.judge_votes(phis[1:2], [0.0], rows[1:2], 0.01)
+    assert reasons == ["no decision clearly late: a sampler stuck at late would pass"]
+
+
+def test_judge_votes_refuses_garbled_input():
+    rows = [{"cls": "I", "vote": 1}, {"cls": "I", "vote": 0}]
+    with pytest.raises(ValueError):
+        loop.judge_votes([0.1, -0.1], [0.0], rows, 0.01)
+    with pytest.raises(ValueError):
+        loop.judge_votes([0.1, -0.1], [0.0, 0.0], rows[:1], 0.01)
+    with pytest.raises(ValueError):
+        loop.judge_votes([0.1, -0.1], [0.0, 0.0], [rows[0], None], 0.01)
+    with pytest.raises(ValueError):
+        loop.judge_votes([0.1, float("nan")], [0.0, 0.0], rows, 0.01)
+
+
+def _garble_rows(case, change):
+    phis, removed, counts, rows, skipped = case
+    return phis, removed, counts, [change(k, row) for k, row in enumerate(rows)], skipped
 
 
 @pytest.mark.parametrize("garble,words", [
-    (lambda p, g, c, r, s: (2 * p[0] - p, g, c, r, s), "skip moved the phase"),          # swapped sign
-    (lambda p, g, c, r, s: (p[0] + (p - p[0]) / 3, g, c, r, s), "skip moved the phase"),  # a third as far
-    (lambda p, g, c, r, s: (p, -g, c, r, s), "next window removed"),                      # wrong correction
-    (lambda p, g, c, r, s: (p, g / 3, c, r, s), "next window removed"),
-    (lambda p, g, c, r, s: (p, g, np.where(np.arange(9) == 5, 15, c), r, s), "phase-0 periods"),
-    (lambda p, g, c, r, s: (p, g, c, r, [2]), "were skipped"),
-    (lambda p, g, c, r, s: (p, g, c, [dict(row, fine=row["fine"] + 2 * (row["cls"] == "S")) for row in r], s),
-     "not toward"),
-    (lambda p, g, c, r, s: (p, g, c, [dict(row, cls="I") for row in r], s), "class S decisions"),
+    (lambda c: (2 * c[0][0] - c[0], *c[1:]), "voted"),                                     # swapped sign
+    (lambda c: (c[0], -c[1], *c[2:]), "next window removed"),                             # wrong correction
+    (lambda c: (c[0], c[1] / 3, *c[2:]), "next window removed"),
+    (lambda c: (c[0], c[1], np.where(np.arange(34) == 30, 15, c[2]), *c[3:]), "phase-0 periods"),
+    (lambda c: (*c[:4], [5, 13, 21]), "were skipped"),
+    (lambda c: _garble_rows(c, lambda k, row: dict(row, cls="I") if row["cls"] == "S" else row),
+     "class S decisions"),
+    (lambda c: _garble_rows(c, lambda k, row: dict(row, fine=NULL) if k == loop.STEP_AT else row),
+     "the write at window"),
+    (lambda c: (c[0] + 15 / 360, *c[1:]), "degrees from the aim"),
 ])
-def test_check_run_catches(garble, words):
-    model = _model()
-    reasons, _ = _judge(model, *garble(*_check_case(model, NULL, NULL + 4)))
+def test_tracking_run_catches(garble, words):
+    model = _skip_model()
+    case, trim, start = _run_case(model)
+    reasons, _ = _judge(model, garble(case), trim, start)
     assert any(words in reason for reason in reasons), reasons
+
+
+def test_tracking_run_catches_a_write_that_moves_nothing():
+    model = _skip_model()
+    case, trim, start = _run_case(model)
+    phis = case[0].copy()
+    phis[loop.STEP_AT:] = phis[loop.STEP_AT]
+    reasons, _ = _judge(model, (phis, *case[1:]), trim, start)
+    assert any("the fine write moved the phase" in reason for reason in reasons), reasons
+
+
+def test_tracking_run_refuses_garbled_input():
+    model = _skip_model()
+    case, trim, start = _run_case(model)
+    phis, removed, counts, rows, skipped = case
+    for bad in ((phis, removed, counts, rows[:-1] + [None], skipped),
+                (phis, removed, counts, [None] + rows[1:], skipped),
+                (np.where(np.arange(34) == 3, np.nan, phis), removed, counts, rows, skipped),
+                (phis, removed[:4], counts, rows, skipped),
+                (phis, removed, counts[:4], rows, skipped),
+                (phis[:20], removed[:20], counts, rows, skipped)):
+        with pytest.raises(ValueError):
+            _judge(model, bad, trim, start)
 
 
 def test_skip_phase_of_the_bench_top():
     # decision edge e falls in window e + RESET_CYCLES - 1, and the window after it is skipped when
-    # preset + e = k - 1 (mod k); the check run's skips at windows 2 and 6 need preset 2
+    # preset + e = k - 1 (mod k); skips at windows 2 and 6 need preset 2
     assert loop.skip_phase(loop.Skips(4, 2)) == 2
-    for skips in (loop.Skips(4, 2), loop.Skips(8, 3), loop.Skips(8, 0)):
+    for skips in (loop.Skips(4, 2), loop.Skips(8, 3), loop.Skips(8, 0), loop.RUN_SKIPS):
         preset = loop.skip_phase(skips)
-        skipped = [e + loop.RESET_CYCLES for e in range(20) if (preset + e) % skips.k == skips.k - 1]
-        assert skipped == [w for w in skips.windows(22) if w >= loop.RESET_CYCLES]
+        skipped = [e + loop.RESET_CYCLES for e in range(30) if (preset + e) % skips.k == skips.k - 1]
+        assert skipped == [w for w in skips.windows(31) if w >= loop.RESET_CYCLES]
 
 
-def test_check_run_refuses_garbled_input():
-    model = _model()
-    phis, removed, counts, rows, skipped = _check_case(model, NULL, NULL + 4)
+def test_load_skip_runs_the_pattern_on():
+    # the count a write loads is the one the edge after it would have held
+    for skips in (loop.Skips(4, 2), loop.RUN_SKIPS):
+        for edge in range(2, 12):
+            assert loop.load_skip(skips, edge) == (loop.skip_phase(skips) + edge + 1) % skips.k
+    assert loop.load_skip(loop.RUN_SKIPS, 26) == 6
+
+
+def test_window_codes_in_out_and_trim():
+    rows = [{"fine": 10, "trim": 3}, {"fine": 11, "trim": 3}, {"fine": 11, "trim": 4}]
+    fines_in, fines_out, trims = loop.window_codes(rows, 10, 2)
+    assert list(fines_in) == [10, 10, 11] and list(fines_out) == [10, 11, 11] and list(trims) == [2, 3, 3]
     with pytest.raises(ValueError):
-        _judge(model, phis, removed, counts, rows[:-1] + [None], skipped)
-    with pytest.raises(ValueError):
-        _judge(model, phis, removed, counts, [None] + rows[1:], skipped)
-    with pytest.raises(ValueError):
-        _judge(model, np.where(np.arange(9) == 3, np.nan, phis), removed, counts, rows, skipped)
-    with pytest.raises(ValueError):
-        _judge(model, phis, removed[:4], counts, rows, skipped)
-    with pytest.raises(ValueError):
-        _judge(model, phis, removed, counts[:4], rows, skipped)
+        loop.window_codes(rows[:1] + [None], 10, 2)
 
 
 def test_ring_code_changes_take_band_and_fine_but_not_trim_or_skips():
@@ -254,48 +353,17 @@ def test_check_rows_one_line_a_cycle():
         loop.check_rows(trace + [{"t": 6.5}], ref, 3)
 
 
-# ---------------------------------------------------------------- the frozen run's cycles in lock
-
-def _frozen(model, fine, scale=1.0, counts=16):
-    skips = loop.Skips(loop.SKIP_K, loop.FROZEN_FIRST_SKIP)
-    phis = list(_phase_step_trace(model, fine, skips))
-    step = loop.freq_step_model(model, fine, loop.STEP_PHASE_CYCLES, loop.STEP_FREQ_CYCLES, loop.STEP_LSB, skips)
-    phis += list(phis[-1] + scale * step)
-    return {"phis": phis[:loop.STEP_PHASE_CYCLES] + phis[loop.STEP_PHASE_CYCLES:],
-            "counts": [counts] * (loop.STEP_PHASE_CYCLES + loop.STEP_FREQ_CYCLES)}
-
-
-def test_in_lock_checks_pass_the_model_s_own_step():
-    model = _model()
-    assert loop.in_lock_checks(_frozen(model, NULL), model, NULL, 16) == []
-
-
-@pytest.mark.parametrize("scale,counts,words", [
-    (-1.0, 16, "moved the phase"),      # correction of the wrong sign
-    (1 / 3, 16, "moved the phase"),     # a third of the shift: a wrong slope
-    (1.0, 15, "phase-0 periods"),
-])
-def test_in_lock_checks_catch(scale, counts, words):
-    model = _model()
-    reasons = loop.in_lock_checks(_frozen(model, NULL, scale, counts), model, NULL, 16)
-    assert any(words in reason for reason in reasons)
-
-
 # ---------------------------------------------------------------- cost
 
 def test_core_minutes_by_group():
-    cpu = {"band5_fine1024": 60, "band6_fine1024": 120, "prc": 300, "trim_c3": 30, "aim_check": 6,
-           "check": 114, "aim_frozen": 12, "frozen": 228}
+    cpu = {"band5_fine1024": 60, "band6_fine1024": 120, "prc_3": 300, "trim_c3": 30, "aim_track": 12,
+           "track": 228, "sampler_p": 6, "residual_a": 54, "free": 18}
     got = loop.core_minutes(cpu)
-    assert got == {"null": 3.0, "check": 2.0, "frozen": 4.0, "blocks": 5.5, "total": 14.5}
+    assert got == {"null": 3.0, "prc": 5.0, "sampler": 0.1, "trim": 0.5, "residual": 0.9, "track": 4.0,
+                   "other": 0.3, "total": 13.8}
 
 
 # ---------------------------------------------------------------- the settling run's figures
-
-def _skip_model(residual_ps=0.0, offset_ui=0.0):
-    given = params(offset=offset_ui) | {"trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": residual_ps}
-    return Model.fit(given)
-
 
 def test_settling_run_prints_its_codes_and_counts():
     from benches.measure import figure_line
@@ -318,29 +386,24 @@ def test_settling_run_with_a_residual_parks_off_the_null_and_still_prints():
 
 # ---------------------------------------------------------------- the bench's flow, runs stubbed
 
-def test_loop_mode_runs_frozen_beside_the_settling_and_check_runs(monkeypatch, capsys):
+def test_loop_mode_runs_the_tracking_run_at_the_settled_codes(monkeypatch, capsys):
     given = params() | {"trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
     model = Model.fit(given)
     calls = []
 
     class FakeLoop:
-        n_div, t_out, cpu_seconds = 16, UI, {"frozen": 60.0, "check": 60.0}
+        n_div, t_out, cpu_seconds = 16, UI, {"track": 60.0, "aim_track": 6.0}
         c = None
 
         def __init__(self, corner):
             pass
 
-        def run_frozen(self, band, fine, trim, vddr, vddp, lag):
-            calls.append(("frozen", fine, trim))
-            frozen = _frozen(model, fine)
-            frozen.update(locked_figures={"spe_ps": 0.5}, figures={"power_mw": 0.8})
-            return frozen
-
-        def run_check(self, band, fine, trim, vddr, vddp, lag, start):
-            calls.append(("check", fine, trim))
-            phis, removed, counts, rows, skipped = _check_case(model, fine - loop.CHECK_OFFSET_LSB, fine)
+        def run_track(self, band, fine, trim, vddr, vddp, lag, start):
+            calls.append(("track", fine, trim, start))
+            case, _, _ = _run_case(model, fine, start_deg=start)
+            phis, removed, counts, rows, skipped = case
             return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "skipped": skipped,
-                    "d1_shift": 0.0}
+                    "locked_figures": {"spe_ps": 0.5, "spur_dbc": -50.0}, "figures": {"power_mw": 0.8}}
 
     null = {"band": 16, "null": NULL, "vddr": 0.68, "vddp": 0.676, "lag": 0.1e-9, "slope_hz_per_code": -400e3,
             "f_null_hz": 4e9, "drift_ppm": 0.0}
@@ -350,10 +413,13 @@ def test_loop_mode_runs_frozen_beside_the_settling_and_check_runs(monkeypatch, c
     monkeypatch.setattr(loop.blocks, "block_runs", lambda *args: (given, {"beta": model.beta}))
     loop.loop_mode()
     out = capsys.readouterr().out
-    assert ("frozen", NULL, loop.TRIM_MID) in calls
-    assert [call[0] for call in calls].count("check") == 1
-    for name in ("settled_fine", "check_locked", "phase_step_err_pct", "power_mw", "core_minutes_total"):
+    settled, _ = loop.settling_run(model)
+    assert [call[:3] for call in calls] == [("track", settled.fine, settled.trim)]
+    for name in ("settled_fine", "run_locked", "votes_early_clear", "phase_step_err_pct", "freq_step_err_pct",
+                 "power_mw", "core_minutes_track", "core_minutes_total"):
         assert re.search(rf"^{name} = ", out, re.M), name
+    locked = re.search(r"^locked = (\d)", out, re.M).group(1)
+    assert re.search(r"^spe_ps = " if locked == "1" else r"^spe_ps_unlocked = ", out, re.M)
 
 
 @pytest.mark.parametrize("cycles", ["", "8", "5000", "forty", "-48", "48.0"])

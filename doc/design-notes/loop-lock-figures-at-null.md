@@ -18,3 +18,21 @@ spur at fref/8 over the first two whole skip periods of that span. The same run 
 step and the frequency step (design note on the loop's two-run form). A corner still simulates 34
 reference cycles on transistors, as the check and frozen runs did together, now in one run with one
 aiming run instead of two.
+
+**Result at tt.** The loop bench at tt on commit cc8d397 (schematic, 2 workers, no retried run)
+locked with every check of the tracking run held. Its first window lay 2.3 degrees from the aim, all
+34 cycles held 16 phase-0 periods, and it judged 2 clear late and 5 clear early decisions, none of
+them wrong. The frozen run's figures at the null are from the CI run of commit 9b55345.
+
+| Figure | Frozen run at the null | Tracking run at the settled codes |
+|---|---|---|
+| `spe_ps` | 0.78 ps | 0.13 ps |
+| `spur_dbc` | -51.3 dBc | -54.1 dBc |
+| `dj_pp_ps` | | 2.85 ps |
+| `power_mw` | 0.78 mW | 0.78 mW |
+| `phase_step_err_pct` | 7.0 % | 6.0 % |
+| `freq_step_err_pct` | 15.8 % (+4 LSB) | 5.9 % (-4 LSB) |
+
+The phase error fell because the trim now sits at the settled code (76) instead of mid-code, so the
+sampler's offset is taken out. The bench took 91.5 core minutes, 39.1 of them in the tracking run and
+its aiming run, against the budget of 25 a corner.

@@ -10,18 +10,18 @@
 *   UP  = d0 & !d1 & EN:  NAND3(D0, D1B, EN) and three inverters (fan-out ~3 each)
 *   UPB = its complement: NOR3(D0B, D1, ENB) and the same three inverters
 *   DN  = d1 & !d2 & EN:  NAND3(D1, D2B, EN) ...;  DNB: NOR3(D1B, D2, ENB) ...
-*   SCLK = d0 through a copy of DNB's gate chain (NOR3, three inverters, 64-fin driver and a
-*          jw_inj load), then a jw_tap, the copy of the tap through which the sampler sees stage 3.
-*          The sampler's own input buffers cancel its aperture, so it balances where the ring's
-*          stage 3 crosses one gate chain after d0, with stage 0 falling at the window's boundary.
-*          The copy misses that point by a few ps, so T0..T7 trim SCLK later by about 0.07 ps a
-*          code through gate loads on SXB. The copy's two always-on stack devices are wider than
-*          DNB's, which takes out the delay the trim adds at code 0: code 0 gives the copy's delay.
+*   SCLK = d0 through DNB's gate chain made lighter (an inverter in the NOR3's place, a 16-fin
+*          driver with no jw_inj load), then a jw_tap, the copy of the tap through which the
+*          sampler sees stage 3. The sampler's own input buffers cancel its aperture, so it
+*          balances where the ring's stage 3 crosses about one gate chain after d0, with stage 0
+*          falling at the window's boundary. T0..T7 trim SCLK later by about 0.07 ps a code
+*          through gate loads on SXB. The chain is short enough that the balance meets the
+*          zero-work point near mid-code at every corner.
 *   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
-* On REF's falling edge the taps fall in the same order, so no window opens. The NAND3 and
-* NOR3 inputs are 12 fins each and dummies even out the tap loads, so that the taps keep
-* equal delays. F0..F2 are not used: on the ring they act on stage 0 alone, so on a
-* two-stage replica they would be worth 1/4 of an LSB.
+* On REF's falling edge the taps fall in the same order, so no window opens. Every tap drives
+* two 12-fin gate inputs (or 7 + 7 gate-only dummies for one) and 2 NMOS fins (REL's stack or a
+* dummy), so that the taps keep equal delays. F0..F2 are not used: on the ring they act on
+* stage 0 alone, so on a two-stage replica they would be worth 1/4 of an LSB.
 *.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I T0:I T1:I T2:I T3:I T4:I T5:I T6:I T7:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O
 .subckt jw_pulse VDD VSS VDDP REF EN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
 + T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL
@@ -123,14 +123,19 @@ Nxn2p X2P  R2P  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage dr
 Nxp2p X2P  R2P  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
 Nxn2n X2N  R2N  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
 Nxp2n X2N  R2N  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
-* --- tap-load dummies (the gates of 7 + 7 fins, drains on the rails as above, for an inverter of
-* 6 + 6): every tap drives ~24-26 fins
+* --- tap-load dummies: 7 + 7 gate fins (drains on the rails as above) stand in for a 12-fin gate
+* input on D0, D2 and D2B, and 2 NMOS fins for REL's stack on every tap but D0 and D1B. Without
+* the 2-fin dummies D0B switched 0.7 ps and D1 0.35 ps early (tt).
 Nyn0 VSS D0 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp0 VDD D0 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyn2 VSS D2 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp2 VDD D2 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyn2b VSS D2B VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp2b VDD D2B VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
+Nyn0b VSS D0B VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl1 on D0
+Nyn1  VSS D1  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2 on D1B
+Nyn2s VSS D2  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl1
+Nyn2r VSS D2B VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2
 * --- enable
 Nenn  ENB  EN   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ static
 Nenp  ENB  EN   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ static
@@ -184,22 +189,16 @@ Nebn2 EXB  EXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ fan-out ~3
 Nebp2 EXB  EXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ matched to the NMOS
 Nebn3 DNB  EXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ 64 fins: as DN's driver
 Nebp3 DNB  EXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ matched to the NMOS
-* --- SCLK: d0 through the same NOR3, inverters, driver and load as DNB's fall at d1
-Nsap1 SX   D0B  SX1  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ as Neap1: D0B takes D1B's place in the stack
-Nsap2 SX1  VSS  SX2  VDD  pmos_slvt l=20n nfin=72 delvtrand=0 $ Neap2's place, always on: 72 fins take out the trim's base delay
-Nsap3 SX2  VSS  VDD  VDD  pmos_slvt l=20n nfin=72 delvtrand=0 $ Neap3's place, always on: as Nsap2
-Nsan1 SX   D0B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean1
-Nsan2 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean2: off, its drain load kept
-Nsan3 SX   VSS  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean3: off, its drain load kept
-Nsbn1 SXA  SX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ as Nebn1
-Nsbp1 SXA  SX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ as Nebp1
-Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ as Nebn2
+* --- SCLK: d0 through DNB's inverters, made lighter so that the needed trim code sits near
+* mid-code. Code 0 comes 3.3 ps sooner after d0 than through the full copy (tt).
+Nsap1 SX   D0B  VDD  VDD  pmos_slvt l=20n nfin=9 delvtrand=0 $ 9 + 3 fins: D0B sees a NOR3 input, as D1B does at Neap1
+Nsan1 SX   D0B  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ as Nean1; no stack, 0.5 ps
+Nsbn1 SXA  SX   VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ 8 fins, not 6: SX has no stack to drive it, 0.5 ps
+Nsbp1 SXA  SX   VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to the NMOS
+Nsbn2 SXB  SXA  VSS  VSS  nmos_slvt l=20n nfin=20 delvtrand=0 $ as Nebn2: its drive sets the trim's step
 Nsbp2 SXB  SXA  VDD  VDD  pmos_slvt l=20n nfin=20 delvtrand=0 $ as Nebp2
-Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=64 delvtrand=0 $ as Nebn3: SY falls as DNB does
-Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=64 delvtrand=0 $ as Nebp3
-* DNB's load: jw_inj's DN-half sources and the STOP device on the DNB rail, with the cell's other
-* pins tied off as on stages 1-3. Its outputs sit at VSS, so the copy drives no injection current.
-Xsl VSS VSS VSS VSS VDD SY VSS jw_inj
+Nsbn3 SY   SXB  VSS  VSS  nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins for the tap alone: 96 fewer on SXB, 2.3 ps
+Nsbp3 SY   SXB  VDD  VDD  pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to the NMOS
 Xts VDD VSS SY SCLK jw_tap
 * --- SCLK trim: PMOS gate loads on SXB, each with source and drain on a line that sits at VDD
 * while its bit is on (the gate's channel then inverts as SXB rises) and at VSS while it is off.
@@ -363,8 +362,6 @@ Cw_ex EX VSS {0.15f*wire*cscale}
 Cw_ex1 EX1 VSS {0.15f*wire*cscale}
 Cw_ex2 EX2 VSS {0.15f*wire*cscale}
 Cw_sx SX VSS {0.15f*wire*cscale}
-Cw_sx1 SX1 VSS {0.15f*wire*cscale}
-Cw_sx2 SX2 VSS {0.15f*wire*cscale}
 Cw_sy SY VSS {0.15f*wire*cscale}
 Cw_x2p X2P VSS {0.15f*wire*cscale}
 Cw_x2n X2N VSS {0.15f*wire*cscale}

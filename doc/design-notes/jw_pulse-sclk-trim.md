@@ -1,11 +1,11 @@
 # jw_pulse: the SCLK trim
 
-SCLK still comes from D0B through the copy of DNB's gate chain and a jw_tap, but the node between
-the copy's 20-fin inverter and its 64-fin driver (SXB, which only SCLK's path drives) now carries a
-bank of switched PMOS gate loads set by T0..T7. A higher code clocks the sampler later, by about
-0.07 ps a code. The code is meant to come from the offset loop in the logic, which the RTL
-does not have yet; every bench with static codes runs at mid-code 128 (`Deck.trim`), and decks
-whose codes come from the logic take the nodes t0..t7.
+SCLK comes from D0B through a light copy of DNB's inverter chain and a jw_tap. The node between the
+chain's 20-fin inverter and its 16-fin driver (SXB, which only SCLK's path drives) carries a bank of
+switched PMOS gate loads set by T0..T7. A higher code clocks the sampler later, by about 0.07 ps a
+code. The code is meant to come from the offset loop in the logic, which settles it where the
+sampler's balance meets the injection's zero-work point. Every bench with static codes runs at
+mid-code 128 (`Deck.trim`), and decks whose codes come from the logic take the nodes t0..t7.
 
 ## How the bank works
 
@@ -23,74 +23,73 @@ The loads are MOS gates without cscale, so the step follows the chain's own gate
 corners. At tt one fin at 4x L is worth about 0.07 ps on SXB, which gives the 0.2 ps step limit a
 factor of about 2.5 at every corner.
 
-## Base delay and the fixed path
+## The fixed path
 
-The bank adds delay even at code 0, and the copy's fixed path was shortened by that much. The two
-PMOS devices of the copy's NOR3 stack whose gates sit at VSS (always on, in the places of DNB's D2
-and ENB inputs) are 72 fins instead of 9, which speeds SX's rise. Code 0 then comes within
-0.1-0.4 ps of the copy as it was (the previous jw_pulse on the trim bench's deck, hand runs, schematic):
+The needed code must keep 3 ps from either end of the range at every corner, and mismatch will move
+it by an amount the mismatch bench has yet to give, so we aim it at mid-code. SCLK's path is DNB's
+chain made lighter in three places:
 
-| Corner | SCLK after d0, copy without the trim (ps) | Code 0 (ps) | Code 255 (ps) |
+- an inverter (9 + 3 fins) in the NOR3's place, so SX rises through one PMOS instead of a stack of
+  three; D0B still sees 12 fins, as D1B does at DNB's NOR3,
+- an 8-fin second inverter instead of 6 fins, since SX has no stack's drive behind it,
+- a 16-fin driver for SY in place of the 64-fin one and its jw_inj load, which takes 96 gate fins
+  off SXB.
+
+Code 0 now comes 3.3 ps (tt), 4.3 ps (ss) and 2.8 ps (ff) sooner after d0 than with the previous
+path, a full copy of DNB's chain whose two always-on stack devices were widened to 72 fins. Both
+columns are SCLK's rise after d0 on the trim runs' deck at the codes of the table below, the
+previous path from the jw_pulse of commit 97d0fac:
+
+| Corner | Previous path, code 0 (ps) | Code 0 (ps) | Code 255 (ps) |
 |---|---|---|---|
-| tt | 20.16 | 20.48 | 38.04 |
-| ss | 26.67 | 27.03 | 46.26 |
-| ff | 16.81 | 16.92 | 34.64 |
+| tt | 20.36 | 17.04 | 34.49 |
+| ss | 26.68 | 22.33 | 41.45 |
+| ff | 16.71 | 13.92 | 31.53 |
+
+At code 128 the new path is 3.5 (tt), 4.5 (ss) and 3.0 ps (ff) sooner. The first form's offset moved
+by as much, within 0.1 ps, from the CI run of commit 5080847 (+3.71, +4.15 and +3.21 ps) to the
+figures below, so the tap loads changed in the same commit hardly move the zero-work point against
+d0.
 
 ## Measured figures
 
-These come from the trim bench's deck (`benches/trim.py`: jw_pulse alone on transistors, the
-schematic, VDDP held at the corner's settled level, REF through two kit inverters, SCLK into a
-jw_sampler), run by hand on commit e439e0f's devices with each corner's model file, supply,
-temperature and scales as signoff's header sets them, at band 8 (tt), 2 (ss) and 14 (ff), fine
-1024. They cover the 16 carry codes and both sides of the segments' carries (95/96, 159/160,
-191/192, 223/224), 24 codes a corner and about 4.7 core minutes each on a loaded machine. The bench
-itself measures the 16 carry codes only.
+The figures below are hand runs of the blocks bench's own functions on commit f05f820 (schematic),
+run one after another in a scratch folder with signoff's tt header and netlist, and the ss and ff
+headers written alike (model file, supply, temperature and scales of the corner). At each corner a
+free run at the null's code (`free_run`, 12.5 ns) gave the supplies, then `trim_runs` (the 16 carry
+codes), `sampler_offset` (both priors), `phase_response` (30 windows) and the bench's own fit
+(`_detector`, `trim.figures`). The codes are band 6, fine 948 (tt, 4.0003 GHz free), band 0, fine
+348 (ss, 3.9999 GHz) and band 19, fine 1019 (ff, 4.0000 GHz), the nulls of the latest loop benches.
 
-| Corner | Range (ps) | Largest step (ps, codes) | Monotonic | Mean step (ps) |
-|---|---|---|---|---|
-| tt | 17.56 | 0.073 (95-96) | yes | 0.069 |
-| ss | 19.23 | 0.084 (127-128) | yes | 0.075 |
-| ff | 17.72 | 0.077 (127-128) | yes | 0.069 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trim_range_ps | 17.45 | 19.12 | 17.61 |
+| trim_step_ps (127-128) | 0.077 | 0.086 | 0.078 |
+| trim_monotonic | 1 | 1 | 1 |
+| detector_delta_ps (at code 128) | +0.13 | -0.48 | +0.17 |
+| trim_needed_code | 126.2 | 134.3 | 125.7 |
+| needed delay above code 0 (ps) | 8.38 | 9.84 | 8.34 |
+| needed delay below code 255 (ps) | 9.07 | 9.28 | 9.27 |
+| trim_margin_ps (at least 3) | 8.38 | 9.28 | 8.34 |
+| sampler_own_offset_ps | -1.03 | -1.01 | -1.10 |
+| wall time, trim runs and phase response, one run at a time (min) | 13.6 | 12.6 | 17.2 |
 
-The trim bench as it stands (one reference edge a code, the 16 carry codes, commit 5012ab9) gave
-19.22 ps, 0.085 ps (127-128) and monotonic at ss in 1.4 core minutes, and 17.72 ps, 0.078 ps
-(127-128) and monotonic at ff in 1.2 core minutes (hand runs, same settings).
-
-The needed code is the one that moves SCLK by -delta from code 128, where delta is the first form's
-offset (`detector_delta_ps`, the sampler's balance minus the zero-work point) measured in the
-phase-response run at code 128. With the offsets of the sign-off run of commit 03c10a1 (-5.08,
--5.73 and -5.65 ps, measured with SCLK where code 0 now puts it), the needed code comes to about
-72 (tt), 73 (ss) and 83 (ff), 4.8, 5.4 and 5.5 ps above code 0 and 12.8, 13.9 and 12.2 ps below code
-255. The lower end sets the margin, and the 3 ps required leaves 1.8-2.5 ps for mismatch on that
-side. These ss and ff margins are estimates from the pulse block and the earlier offsets.
-
-The blocks bench (`signoff sim signoff/jewil.toml blocks`, schematic) measured the trim and the
-first form's offset together at tt on commit 82382cd (band 6, fine null 1098, two reference edges a
-trim code) and at ff on commit 610e0d0 (band 19, fine null 1196, one edge a code). It was not run
-at ss.
-
-| Figure | tt | ff |
-|---|---|---|
-| detector_delta_ps (at code 128) | +3.65 | +3.06 |
-| trim_range_ps | 17.56 | 17.72 |
-| trim_step_ps (127-128) | 0.076 | 0.077 |
-| trim_monotonic | 1 | 1 |
-| trim_needed_code | 75.6 | 84.8 |
-| trim_margin_ps | 5.05 | 5.66 |
-| core_minutes_trim | 2.33 | 1.17 |
-
-At code 128 the sampler now balances 3.65 ps late, where it balanced 5.08 ps early with the copy
-alone, so code 128 moved SCLK 8.73 ps, and the pulse block alone gave 8.69 ps from code 0 to code
-128. The whole bench took 31.0 core minutes at tt and 48.2 at ff.
+The needed code now sits within 7 codes of mid-code at every corner, and the 3 ps rule leaves 5.3 to
+6.3 ps at either end for mismatch and the crossings.
 
 ## What failed first
 
 The first bank put NMOS loads at 1x L on SXA, the copy's 6-fin node. Its range was 15.7 ps at tt and
 16.1 ps at ff, but it added 10.4 ps at code 0 (tt). At 1x L the off load is about a third of the on
 load (0.023 against 0.067 fF a fin, from the gate_cap bench), so the base delay was two thirds of
-the range, and no part of the copy is that slow to give back. Three ways of giving back the base
-delay of the PMOS bank at 4x L on SXB (2.8 ps at tt) were tried on the same deck at code 0 (hand runs, tt and ss). A wider
-SXB driver (24 and 28 fins) took 0.1-0.2 ps off, since SXA slowed by as much. Removing the copy's
-jw_inj load gave 0.5 ps (tt), and a 40-fin driver for SY 1.0 ps. The wider always-on stack
-devices were kept, since they take the delay out of the copy's slowest edge (SX's rise through
-three series PMOS) without touching any tap's load or the copy's other devices.
+the range, and no part of the copy is that slow to give back.
+
+The PMOS bank at 4x L on SXB added 2.8 ps at code 0 (tt). We first gave back only that much, by
+widening the copy's two always-on NOR3 stack devices to 72 fins, which kept code 0 within 0.1-0.4 ps
+of the copy without a trim. The blocks bench of the CI run of commit 5080847 then placed the needed
+code at 74.8 (tt), 73.4 (ss) and 82.7 (ff), only 5.0, 5.4 and 5.5 ps above code 0, while 12 to 14 ps
+at the top went unused. The cause was the copy's own offset: the copy's sampler balance sat 5 ps
+early of the zero-work point (design note on SCLK as a copy of the window's boundary), and the fixed
+path had been set to the copy rather than to the middle of the range. The fix is the lighter path
+above. A wider SXB driver (24 and 28 fins) had taken only 0.1-0.2 ps off, since SXA slowed by as
+much.

@@ -371,10 +371,15 @@ def free_run(deck, name, band, fine, vddr=None, stop=FREE_STOP, settle=FREE_SETT
 
 
 def find_null(deck, n_div=N_DIV):
-    """The band nearest N * fref at mid fine, then the fine code whose free run is on N * fref.
-    Returns band, null, slope_hz_per_code (the bank's slope at the null), f_null_hz, vddr, vddp, lag
-    (reference source to d1), drift_ppm (the worst of the fine runs) and every free run's frequency
-    by (band, fine)."""
+    """The band whose mid fine code runs nearest N * fref, then the fine code whose free run is on
+    N * fref. Returns band, null, slope_hz_per_code (the bank's slope at the null), f_null_hz, vddr,
+    vddp, lag (reference source to d1), drift_ppm (the worst of the fine runs) and every free run's
+    frequency by (band, fine).
+
+    The period is close to linear in both codes, so short runs place everything: the end bands at
+    mid fine give the band's share of the period, the chosen band's end fine codes the fine code's
+    share, and from these the band and a first fine code. Full runs then measure a pair of codes
+    SLOPE_SPAN apart about that code, and the code their line gives, until that code has been run."""
     target = n_div * FREF
     freqs, done = {}, []
 
@@ -387,68 +392,64 @@ def find_null(deck, n_div=N_DIV):
             done.extend(results)
         return results
 
-    # band: the end bands give f(band) ~ 1/(C0 + k*band), then the nearest band is checked
-    # and moved by one until it brackets the target; each run starts from its nearest band's supplies
+    # band's and fine code's share of the period, from short runs
     mid_fine = FINE_MAX // 2 + 1
     vddr0 = VDDR_START.get(deck.c.name, 0.6)
     ends = runs([(b, mid_fine, vddr0, vddr0 - VDDP_DROP) for b in (0, BAND_MAX)], BAND_STOP, BAND_SETTLE, 2)
-    f0, f31 = ends[0]["freq"], ends[1]["freq"]
-    band = int(round((1 / target - 1 / f0) / (1 / f31 - 1 / f0) * BAND_MAX))
+    band_share = (1 / ends[1]["freq"] - 1 / ends[0]["freq"]) / BAND_MAX
+    if not band_share > 0:
+        raise BenchError(f"band {BAND_MAX} runs no slower than band 0 at fine {mid_fine}")
+    band = int(round((1 / target - 1 / ends[0]["freq"]) / band_share))
     band = min(max(band, 0), BAND_MAX)
-    by_band = {0: ends[0], BAND_MAX: ends[1]}
+    # the band runs are too short for VDDP to settle: it starts from VDDR and the usual drop
+    start = (ends[0]["vddr"], ends[0]["vddr"] - VDDP_DROP) if band < BAND_MAX / 2 else \
+        (ends[1]["vddr"], ends[1]["vddr"] - VDDP_DROP)
+    lo, hi = runs([(band, code, *start) for code in (0, FINE_MAX)], BAND_STOP, BAND_SETTLE, 2)
+    try:
+        estimate, band_step = first_estimate(lo["freq"], hi["freq"], band_share, target)
+    except ValueError as error:
+        raise BenchError(f"band {band}: {error}") from None
+    # the band nearest at mid fine: a band step moves the null by band_step codes
+    move = int(round((estimate - mid_fine) / band_step))
+    moved = min(max(band + move, 0), BAND_MAX)
+    estimate -= (moved - band) * band_step
+    band = moved
 
-    def supplies(b):
-        # the band runs are too short for VDDP to settle: it starts from VDDR and the usual drop
-        near = by_band[min(by_band, key=lambda known: abs(known - b))]
-        return near["vddr"], near["vddr"] - VDDP_DROP
-
-    for _ in range(4):
-        if band not in by_band:
-            by_band[band] = runs([(band, mid_fine, *supplies(band))], BAND_STOP, BAND_SETTLE, 4)[0]
-        step = 1 if by_band[band]["freq"] > target else -1  # too fast: one band slower
-        if not 0 <= band + step <= BAND_MAX:
-            break
-        if band + step in by_band and ((by_band[band]["freq"] - target)
-                                       * (by_band[band + step]["freq"] - target) < 0):
-            break
-        band += step
-    near = [b for b in by_band if abs(b - band) <= 1]
-    band = min(near, key=lambda b: abs(by_band[b]["freq"] - target))
-    vddr, vddp = supplies(band)
-
-    # null: a bracket, then steps on a line fitted to the runs near N * fref until the code it
-    # gives has been run. A check with no run SLOPE_SPAN or more codes off runs beside a companion
-    # that far away, so the LSB is the bank's local slope rather than a chord over half of it.
     fine_runs = {}
 
-    def measure_codes(codes, start):
-        for run in runs([(band, code, *start) for code in codes if code not in fine_runs]):
+    def measure_codes(codes, supplies):
+        for run in runs([(band, code, *supplies) for code in codes if code not in fine_runs]):
             fine_runs[run["fine"]] = run
 
     def by_code():
         return {code: run["freq"] for code, run in fine_runs.items()}
 
-    measure_codes((FINE_MAX // 4, 3 * FINE_MAX // 4), (vddr, vddp))
-    if not min(by_code().values()) < target < max(by_code().values()):
-        measure_codes((0 if fine_runs[FINE_MAX // 4]["freq"] <= target else FINE_MAX,), (vddr, vddp))
+    # a pair about the first estimate, then the code their line gives until it has been run. A check
+    # whose neighbours within 2 SLOPE_SPAN span less than SLOPE_SPAN runs beside a companion that far
+    # away, so the LSB is the bank's local slope rather than a chord over half of it.
+    centre = min(max(int(round(estimate)), SLOPE_SPAN // 2), FINE_MAX - SLOPE_SPAN // 2)
+    measure_codes((centre - SLOPE_SPAN // 2, centre + SLOPE_SPAN // 2), start)
     null = None
     for check in range(NULL_CHECKS + 1):
         try:
-            estimate, slope = fine_estimate(by_code(), target)
+            estimate, slope = fine_estimate(by_code(), target, bracket=False)
         except ValueError as error:
             raise BenchError(f"band {band}: {error}") from None
         code = int(round(estimate))
+        if not 0 <= code <= FINE_MAX:
+            raise BenchError(f"band {band}: the null is at fine {estimate:.1f}, off the bank")
         if code in fine_runs:
             null = code
             break
         if check == NULL_CHECKS:
             break
         near = sorted(fine_runs.values(), key=lambda run: abs(run["freq"] - target))[:2]
-        start = (np.mean([run["vddr"] for run in near]), np.mean([run["vddp"] for run in near]))
+        supplies = (np.mean([run["vddr"] for run in near]), np.mean([run["vddp"] for run in near]))
         codes = [code]
-        if not any(SLOPE_SPAN <= abs(other - code) <= 2 * SLOPE_SPAN for other in fine_runs):
+        local = [other for other in fine_runs if abs(other - code) <= 2 * SLOPE_SPAN] + [code]
+        if max(local) - min(local) < SLOPE_SPAN:
             codes.append(code + SLOPE_SPAN if code + SLOPE_SPAN <= FINE_MAX else code - SLOPE_SPAN)
-        measure_codes(codes, start)
+        measure_codes(codes, supplies)
     if null is None:
         raise BenchError(f"band {band}: the null search did not settle on one fine code in {NULL_CHECKS} checks")
     off_lsb = (fine_runs[null]["freq"] - target) / -slope
@@ -461,23 +462,37 @@ def find_null(deck, n_div=N_DIV):
             "lag": check["lag"], "drift_ppm": max((run["drift_ppm"] for run in done), key=abs), "freqs": freqs}
 
 
+def first_estimate(f_low, f_high, band_share, target):
+    """The fine code on target and a band step in fine codes, from one band's runs at fine 0 and
+    FINE_MAX and the period a band adds (s), with the period linear in the code. Raises ValueError
+    when the period does not rise with the code."""
+    values = np.array([f_low, f_high, band_share], float)
+    if not np.all(np.isfinite(values)) or not (f_low > 0 and f_high > 0 and band_share > 0):
+        raise ValueError("the first estimate needs finite, positive frequencies and band share")
+    fine_share = (1 / f_high - 1 / f_low) / FINE_MAX
+    if not fine_share > 0:
+        raise ValueError(f"fine {FINE_MAX} runs no slower than fine 0")
+    return float((1 / target - 1 / f_low) / fine_share), float(band_share / fine_share)
+
+
 NULL_CHECKS = 4
 NULL_AGREEMENT_LSB = 2.0
 SLOPE_SPAN = 24  # codes: a free run's frequency is good to a fraction of an LSB, not to one
 
 
-def fine_estimate(freqs, target, span=SLOPE_SPAN):
+def fine_estimate(freqs, target, span=SLOPE_SPAN, bracket=True):
     """The fine code whose free run sits on target, from {code: Hz} on one band, and the bank's
     slope there (Hz a code). A line is fitted to the runs within 2 span codes of the run nearest
     target, with the nearest run at least span codes off added when they span less. Raises
-    ValueError when the runs do not bracket target or the frequency does not fall with the code."""
+    ValueError when the frequency does not fall with the code, or when the runs do not bracket
+    target and bracket is set (without it the line is extended past the runs)."""
     codes = sorted(freqs)
     values = np.array([freqs[code] for code in codes], float)
     if len(codes) < 2 or not np.all(np.isfinite(values)):
         raise ValueError("the null needs two or more finite free-run frequencies")
     faster = [code for code in codes if freqs[code] > target]
     slower = [code for code in codes if freqs[code] <= target]
-    if not faster or not slower:
+    if bracket and (not faster or not slower):
         raise ValueError(f"fine codes {codes[0]}..{codes[-1]} run {values.max() / 1e9:.4f} to "
                          f"{values.min() / 1e9:.4f} GHz, which do not bracket {target / 1e9:.3f} GHz")
     nearest = min(codes, key=lambda code: abs(freqs[code] - target))
@@ -492,9 +507,10 @@ def fine_estimate(freqs, target, span=SLOPE_SPAN):
     if not slope < 0:
         raise ValueError("the free-run frequency does not fall with a higher fine code")
     estimate = nearest + (target - at_nearest) / slope
-    lo, hi = max(faster), min(slower)
-    if lo < hi:
-        estimate = min(max(estimate, lo), hi)
+    if faster and slower:
+        lo, hi = max(faster), min(slower)
+        if lo < hi:
+            estimate = min(max(estimate, lo), hi)
     return float(estimate), float(slope)
 
 

@@ -26,11 +26,10 @@ TRIM_BITS = 8
 TRIM_MID = 2**(TRIM_BITS - 1)  # SCLK's trim code in every run whose codes are static
 FINE_MAX = 2**FINE_BITS - 1
 BAND_MAX = 2**BAND_BITS - 1
-# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss. At ff trap rings on nodes that settle in
-# far under a step and stops with "timestep too small". With the sampler's X keepers and dummy loads
-# that have no output node, 8 of the blocks bench's ff runs still stopped at 3 ps (on tap and phase
-# buffer nodes) and all went through at 2 ps. Every ff run takes 2 ps, so the null and the lock deck
-# stay comparable and no run pays for a 3 ps attempt.
+# trap's maximum step: 83 steps a 4 GHz cycle at tt and ss. At ff and 3 ps, runs still stop with
+# "timestep too small" at a sampler decision, as SCLK rises, with every step cut after it
+# refused as a singular matrix. Loading the ringing tap outputs did not remove the stop, and every
+# such run went through at 2 ps, so ff takes 2 ps from the start and no run pays for a 3 ps attempt.
 TSTEPS = {"tt": 3e-12, "ss": 3e-12, "ff": 2e-12}
 VDDR_START = {"tt": 0.68, "ss": 0.64, "ff": 0.71}  # the ring supply's first guess; each run measures it
 VDDP_DROP = 4e-3  # the replica's supply under the ring's, first guess

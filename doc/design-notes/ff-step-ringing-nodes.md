@@ -3,8 +3,9 @@
 Two kinds of node rang under trap at ff and stopped it with "timestep too small": the sampler's
 losing X node and the outputs of dummy inverters that drive only their wire load. Both are gone, as
 listed below. That was not enough for ff to run at the 3 ps step of tt and ss: in the blocks bench
-at ff, 8 runs still stopped at 3 ps on nodes of other blocks, and every one of them went through at
-2 ps. ff now runs at 2 ps, not 4/3 ps (bench figures at the end).
+at ff, 8 runs still stopped at 3 ps, and every one of them went through at 2 ps. The stops that
+remain come at a sampler decision, as SCLK rises, and not on the tap or phase-buffer nodes that
+ring (last section). ff runs at 2 ps, not 4/3 ps (bench figures below).
 
 | Node | Before | Now |
 |------|--------|-----|
@@ -89,35 +90,91 @@ sampler_own_offset_ps at tt and ff.
 `signoff sim signoff/jewil.toml blocks --corner ff`, two workers, schematic, on this machine with
 other runs beside it, against the CI run of commit 6470a64 (4/3 ps, old circuit):
 
-| Figure | CI, 4/3 ps | 3 ps, retries at 2 ps | 2 ps |
-|--------|------------|-----------------------|------|
-| core_minutes | 76.06 | 78.24 | 44.11 |
-| core_minutes_null | 28.77 | 17.45 | 14.43 |
-| core_minutes_prc | 16.05 | 11.44 | 8.90 |
-| core_minutes_sampler | 1.03 | 0.50 | 0.73 |
-| core_minutes_trim | 0.92 | 0.92 | 0.95 |
-| core_minutes_residual | 23.65 | 43.67 | 14.92 |
-| core_minutes_other | 5.64 | 4.25 | 4.19 |
-| runs_retried | 0 | 8 | 0 |
-| fine_null | 1196 | 1194 | 1193 |
-| sampler_own_offset_ps | -1.111 | -1.245 | -1.073 |
-| sampler_hysteresis_ps | 0.0003 | 0.0004 | 0.024 |
-| sampler_balance_ps | 19.21 | 19.16 | 19.33 |
-| detector_delta_ps | 3.060 | 3.187 | 3.224 |
-| trim_margin_ps | 5.656 | 5.529 | 5.491 |
-| residual_ps | 0.124 | 0.146 | 0.146 |
-| beta | 0.9039 | 0.9064 | 0.9054 |
-| relock_ns | 60 | 52 | 60 |
+| Figure | CI, 4/3 ps | 3 ps, retries at 2 ps | 2 ps | 2 ps, later |
+|--------|------------|-----------------------|------|-------------|
+| core_minutes | 76.06 | 78.24 | 44.11 | 67.26 |
+| core_minutes_null | 28.77 | 17.45 | 14.43 | 20.05 |
+| core_minutes_prc | 16.05 | 11.44 | 8.90 | 15.10 |
+| core_minutes_sampler | 1.03 | 0.50 | 0.73 | 1.02 |
+| core_minutes_trim | 0.92 | 0.92 | 0.95 | 1.51 |
+| core_minutes_residual | 23.65 | 43.67 | 14.92 | 22.93 |
+| core_minutes_other | 5.64 | 4.25 | 4.19 | 6.65 |
+| runs_retried | 0 | 8 | 0 | 0 |
+| fine_null | 1196 | 1194 | 1193 | 1019 |
+| sampler_own_offset_ps | -1.111 | -1.245 | -1.073 | -1.098 |
+| sampler_hysteresis_ps | 0.0003 | 0.0004 | 0.024 | 0.076 |
+| sampler_balance_ps | 19.21 | 19.16 | 19.33 | 19.32 |
+| detector_delta_ps | 3.060 | 3.187 | 3.224 | 3.210 |
+| trim_margin_ps | 5.656 | 5.529 | 5.491 | 5.505 |
+| residual_ps | 0.124 | 0.146 | 0.146 | 0.134 |
+| beta | 0.9039 | 0.9064 | 0.9054 | 0.9057 |
+| relock_ns | 60 | 52 | 60 | 60 |
 
 At 3 ps the band-0, band-31 and three band-19 null runs, the phase response, the residual run and
 the wake run stopped and ran again at 2 ps. Because null runs were retried, the residual run and
 its null were made again on a deck of their own at 2 ps, which is why the residual group doubled.
 A hand copy of the bench's band-0 deck stopped at 0.304 ns at 3 ps, with the tap outputs TN2 and
-TP2 and nodes of a phase buffer (INBP) ringing, none of them load-only. The same deck with the
-jw_pulse dummies at 8 and 6 fins (an earlier candidate) ran through, so whether a run stops at
-3 ps follows the exact timing of its edges, and one run that passes shows little.
+TP2 and nodes of a phase buffer (INBP) ringing. Note that TN2 and TP2 drive nothing: of the eight
+taps only TP0 (the divider), TP3 and TN3 (the sampler) have a load beyond their wire. The same
+deck with the jw_pulse dummies at 8 and 6 fins (an earlier candidate) ran through, so whether a run
+stops at 3 ps follows the exact timing of its edges, and one run that passes shows little.
 
 With every ff run at 2 ps from the start the bench ran with no retry, at 44.1 core minutes against
 76.1, and the residual run and its null share the 2 ps step (residual_tstep_ps and null_tstep_ps
 both 2). This is still above the 10 core minutes a corner the blocks bench is budgeted, and relock
 stays at 60 ns against 40. The loop and tuning benches take the same 2 ps at ff and were not run here.
+
+The last column is the same bench on the design as it now stands, after the null search was
+reworked and the whole-bench retry came in, at 2 ps with two workers on a machine shared with other
+runs (40 minutes of wall time). Its ff rows hold against the CI run of commit 5080847: relock
+60 ns, track_bw_mhz 0.881 against 0.89, beta 0.906, trim_range_ps 17.72 and residual_ps 0.134
+against its budget of 0.284. Both 2 ps columns share the step, so the fine null's move from 1193
+to 1019 comes from the design's changes between the two runs.
+
+## Where the 3 ps runs stop
+
+We ran the blocks bench at ff with every step at 3 ps twice and stopped each where the bench ended
+its first pass to start again at two thirds of the step. As the design stands, the null run at band
+19, fine 1019 stopped at 4.3275 ns, after the band-0, band-31 and three band-19 runs had gone
+through. With a route load of 0.3 fF (times wire and cscale) on every jw_tap output, the null runs
+went through and the residual run stopped at 10.861 ns. Both stops fall 127 to 131 ps after a REF
+rising edge, with SCLK halfway up and the comparator about to decide, which is where the design
+notes on jw_sampler and trap's stop and on the loop bench's time step found them. Each stop prints
+exactly six "singular matrix" warnings, one for every cut step, on a node that changes from deck to
+deck (a ring node, a replica node, the internal node of a gate-only dummy).
+
+We then ran hand copies of the two decks, on the schematic, one thread, up to just past the stop.
+Most of the load changes, near the sampler or far from it, let the band-19 deck through. The ring's
+crossing at 4276.944 ps stayed the same to the fs in those runs, so they changed only the exact
+timing about this one decision, and a run that goes through shows only that the stop was missed.
+
+| Change, band 19, fine 1019 deck, to 4.4 ns | Result |
+|---------------------------------------------|--------|
+| none | stop at 4.3275 ns |
+| FO4 outputs each into a 3+3-fin gate load | stop at 4.3275 ns |
+| iteration limit itl4 = 50 or 4 | stop at 4.3275 ns |
+| Sparse in place of KLU | stop at 4.3275 ns |
+| rshunt = 1e12 | stop at 4.3275 ns |
+| 1 fF on every FO4 output (diagnostic) | through |
+| 0.12 fF on the five unused tap outputs (diagnostic) | through |
+| 0.15 fF on TAIL, on XP and XN, or on all of TAIL, XP, XN, OL and OR (diagnostic) | through |
+| 0.3 fF on SCLK (diagnostic, SCLK 0.7 ps later) | through |
+| route load on every tap output | through |
+
+| Change, residual deck with the tap route load, to 10.9 ns | Result |
+|------------------------------------------------------------|--------|
+| none | stop at 10.861 ns |
+| 0.3 fF (times wire and cscale) more on OL and OR | stop at 10.861 ns |
+| Sparse in place of KLU | through |
+
+The route load does take the ringing off the taps. Counting the steps over 0 to 4.32 ns of the
+band-19 deck where a node's change exceeds 2 mV and reverses its sign, the tap outputs had 240 such
+steps without it and 32 with it, while the sampler's A and B nodes kept about 400 and 370 and AN
+still swung 480 mV from one step to the next. It also costs timing at tt. On a hand copy of the
+free-running core at tt (band 6, fine 1098, 3 ps, 12.5 ns, schematic), the tap delay from RP3
+falling to TP3 rising went from 5.41 to 7.13 ps, REF to SCLK from 122.77 to 125.51 ps, and the
+ring's period from 254.681 to 254.624 ps (-223 ppm, about 2 fine LSB). With no stop removed, the
+route load was not kept and the taps are as before.
+
+The remaining stops thus belong to the sampler's regeneration at ff, and the remedy belongs in
+jw_sampler, not in loads on the taps or the phase buffers. ff stays at 2 ps.

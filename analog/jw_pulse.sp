@@ -20,7 +20,9 @@
 *   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
 * On REF's falling edge the taps fall in the same order, so no window opens. Every tap drives
 * two 12-fin gate inputs (or 7 + 7 gate-only dummies for one) and 2 NMOS fins (REL's stack or a
-* dummy), so that the taps keep equal delays. F0..F2 are not used: on the ring they act on
+* dummy), so that both halves open on time. D2 and D2B still switch 1.2-1.7 ps after D1 and D1B
+* (tt), so the DN half is that much longer. We keep it: 4 + 4 dummies there even the halves out
+* but raise the response's kick from 0.130 to 0.140 (tt). F0..F2 are not used: on the ring they act on
 * stage 0 alone, so on a two-stage replica they would be worth 1/4 of an LSB.
 *.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I T0:I T1:I T2:I T3:I T4:I T5:I T6:I T7:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O
 .subckt jw_pulse VDD VSS VDDP REF EN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10

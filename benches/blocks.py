@@ -743,7 +743,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
         (sampler_offset, deck, band, fine, vddr, 0),
-        (free_run, deck, f"band{neighbour}_fine{fine}", neighbour, fine, vddr),
+        (free_run, deck, f"neighbour_band{neighbour}_fine{fine}", neighbour, fine, vddr),
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
         (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
@@ -829,13 +829,23 @@ def blocks_mode():
         measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
 
-    # CPU time by group (the neighbour band's run counts with the null's)
-    cpu = deck.cpu_seconds
-    groups = {"null": "band", "prc": "prc", "sampler": "sampler", "trim": "trim_", "residual": "residual"}
-    for group, prefix in groups.items():
-        measure.print_figure(f"core_minutes_{group}", sum(cpu[run] for run in cpu if run.startswith(prefix)) / 60)
-    rest = [run for run in cpu if not run.startswith(tuple(groups.values()))]
-    measure.print_figure("core_minutes_other", sum(cpu[run] for run in rest) / 60)
+    for group, minutes in cost_groups(deck.cpu_seconds).items():
+        measure.print_figure(f"core_minutes_{group}", minutes)
+
+
+# each group's runs, by the start of their names; the rest go to other
+COST_GROUPS = {"null": ("band",), "band_step": ("neighbour",), "residual": ("residual",), "prc": ("prc",),
+               "sampler": ("sampler",), "trim": ("trim_",), "wake": ("wake_",), "edges_divider": ("edges_", "divider")}
+
+
+def cost_groups(cpu):
+    """CPU minutes by group from {run name: CPU seconds}."""
+    out = {group: 0.0 for group in COST_GROUPS}
+    out["other"] = 0.0
+    for name, seconds in cpu.items():
+        group = next((group for group, starts in COST_GROUPS.items() if name.startswith(starts)), "other")
+        out[group] += seconds / 60
+    return out
 
 
 if __name__ == "__main__":

@@ -7,11 +7,12 @@ from . import blocks, measure
 from .deck import (D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, REF_RISE, T_REF, BenchError, Deck,
                    bits, find_null)
 
-SPAN_LSB = 3  # codes null - 3 .. null + 3
+# Every other code from null - 3 to null + 3: the line's ends stay 6 codes apart at 10 windows, not 16.
+SPAN_LSB, CODE_STEP = 3, 2
 LEAD_WINDOWS = 2  # injected windows at the first code before its skip
 EDGE = 20e-12  # the bench's code and enable sources, into kit inverters
 INJEN_PORT, FINE_PORT = 4, 13  # in the core's instance line: xcore, VDD, VSS, REF, INJEN, ARM, OE, DIVRSTB, B0..B4, F0..
-AIM_STOP = FREE_SETTLE + 3.0e-9
+AIM_STOP = FREE_SETTLE + 1.0e-9  # four falls of stage 0 after the supplies have settled
 TAIL = 3.0e-9  # after the last window: its falls for the fit
 CHANGE_SETTLE = 0.5e-9  # a window's falls are fitted from this long after a code change
 # the charge is taken from just before the reference edge to just before clk_ref falls, so that the
@@ -24,11 +25,11 @@ VECTORS = ["v(refsrc)", "v(xcore.rp0)", f"v({D1_NODE})", "v(xcore.vddr)", "v(xco
            "i(vdd)"] + CURRENTS
 
 
-def schedule(null, span=SPAN_LSB):
+def schedule(null, span=SPAN_LSB, step=CODE_STEP):
     """The codes in the order they run, and the window each one skips; the window after it gives
     phi_S. Every code holds from clk_ref's fall before its skipped window to the one after its
     phi_S window."""
-    codes = list(range(null - span, null + span + 1))
+    codes = list(range(null - span, null + span + 1, step))
     if codes[0] < 0 or codes[-1] > FINE_MAX:
         raise BenchError(f"fine codes {codes[0]}..{codes[-1]} run off the bank")
     return codes, [LEAD_WINDOWS + 2 * j for j in range(len(codes))]
@@ -48,10 +49,11 @@ def _pwl(levels, times, vdd):
 
 
 def residual_deck(deck, band, null, vddr, vddp, t0, n_div=N_DIV):
-    """Injection on with one skip for each code, the fine code stepped from null - SPAN_LSB to
-    null + SPAN_LSB. The enable and the fine bits that change come from the bench's own sources
-    through kit inverters: the enable falls a quarter cycle before a skipped window's reference edge
-    and rises a quarter cycle before the next, while REF is low, and the code moves on clk_ref's fall."""
+    """Injection on with one skip for each code, the fine code stepped by CODE_STEP from
+    null - SPAN_LSB to null + SPAN_LSB. The enable and the fine bits that change come from the
+    bench's own sources through kit inverters: the enable falls a quarter cycle before a skipped
+    window's reference edge and rises a quarter cycle before the next, while REF is low, and the
+    code moves on clk_ref's fall."""
     codes, skips = schedule(null)
     vdd = deck.c.vdd
     core = deck.core(False, band, codes[0], 1, n_div)

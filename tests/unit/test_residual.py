@@ -100,8 +100,8 @@ def test_skip_charge_is_skipped_less_injected():
 
 def test_schedule_runs_each_code_over_its_skip():
     codes, skips = residual.schedule(1000)
-    assert codes == list(range(997, 1004))
-    assert skips == [2, 4, 6, 8, 10, 12, 14]
+    assert codes == [997, 999, 1001, 1003]
+    assert skips == [2, 4, 6, 8]
     changes = residual.code_changes(10e-9, skips)
     for skip, change in zip(skips[1:], changes):
         # the code moves between the window before the skip and the skip itself

@@ -21,6 +21,13 @@ with open(os.environ["FAKE_CALLS"], "a") as calls:
 stops = os.environ.get("FAKE_STOPS", "")
 if any(name == run and step * 1e12 > float(above) - 1e-6
        for run, above in (entry.split("@") for entry in stops.split(",") if entry)):
+    # a loaded machine can start the slow run after this one stops: wait for it to start
+    import time
+    slow = os.environ.get("FAKE_SLOW")
+    for _ in range(100):
+        if not slow or slow + " " in pathlib.Path(os.environ["FAKE_CALLS"]).read_text():
+            break
+        time.sleep(0.1)
     print("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-17: trouble with node refsrc")
     print("tran simulation(s) aborted")
     sys.exit(1)

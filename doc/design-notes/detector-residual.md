@@ -9,18 +9,22 @@ transistors in one transient of the whole core deck (`benches/residual.py`, call
 
 The run takes the band, the null fine code and the supplies' settled levels from the bench's null
 search, and starts with stage 0's fall on d1 at its first window (from a short run of the same deck
-with the reference held low). Every window is injected except one skip for each fine code:
+with the reference held low). Every window is injected except one skip for each fine code, and
+the codes are every other one from null - 3 to null + 3 (j = 0 to 3):
 
 | Windows | Code | Enable |
 |---|---|---|
 | 0, 1 | null - 3 | injected |
-| 2 + 2j | null - 3 + j | skipped |
-| 3 + 2j | null - 3 + j | injected |
+| 2 + 2j | null - 3 + 2j | skipped |
+| 3 + 2j | null - 3 + 2j | injected |
 
 The enable and the fine bits that change are driven from the bench's sources through kit inverters.
 The enable switches a quarter cycle before the reference edge, while REF is low, and the code moves
 on clk_ref's falling edge after each odd window, so that a code holds from before its skipped window
-to after the window that follows it. Sixteen windows take about 64 ns after the start.
+to after the window that follows it. Ten windows take about 40 ns after the start. The run first
+took every code from null - 3 to null + 3 in sixteen windows. Every other code keeps the line's
+ends six codes apart and saves six reference cycles of the whole deck (the note on the blocks
+bench's cost has the figures).
 
 At each code we take phi at the skipped window (phi_I, since it follows an injected window) and at
 the next one (phi_S). Their difference is the ring's drift over a reference cycle with no injection,

@@ -1,53 +1,100 @@
-# Blocks bench: where the CPU time goes at tt
+# Blocks bench: where the CPU time goes
 
-The blocks bench at tt spends its time in two places of about equal size: the null search's free
-runs and the phase-response transient. Every other run together costs under two minutes. The bench
-now prints its CPU time by group (`core_minutes_null`, `core_minutes_prc`, `core_minutes_sampler`,
-`core_minutes_other`) beside the total.
+Almost all of the blocks bench's CPU time is simulated nanoseconds of the whole core deck. A
+nanosecond of that deck costs about 0.2 CPU minutes on a shared machine, so one reference cycle
+costs close to a minute, and the detector deck of the phase response costs a little over half of
+that. The bench prints its CPU time by group (`core_minutes_null`, `_band_step`, `_residual`,
+`_prc`, `_sampler`, `_trim`, `_wake`, `_edges_divider` and `_other`) beside the total. The
+plan's budget is 10 CPU minutes a corner.
 
-| Group | Runs | CPU minutes |
-|-------|------|-------------|
-| null | four 3.5 ns band runs, three 12.5 ns fine runs, the 12.5 ns run at the neighbouring band | 9.1 |
-| prc | the 8 ns pre-run and the 92 ns run with 30 windows | 8.1 |
-| sampler | 22 runs of 2 ns on the sampler's own deck | 0.8 |
-| other | tap and buffer edges, divider, standby and wake | 1.7 |
-| total | | 19.7 |
+| Group | Runs now | tt, CI run of commit 9b55345 | tt, this work |
+|-------|----------|-----------------------------:|--------------:|
+| null | four 3.5 ns runs to place the band and a first fine code, then three 12.5 ns runs | 19.4 | 10.4 |
+| residual | a 5 ns aim run and a 40 ns run with ten windows | 19.3 | 11.6 |
+| prc | the 8 ns pre-run and the 92 ns run with 30 windows | 13.7 | 12.0 |
+| band step | one 12.5 ns run at the neighbouring band | | 2.1 |
+| wake | one 21.6 ns run | | 3.5 |
+| trim, sampler, edges and divider | 16 + 22 runs on small decks, two short ring runs | | 2.9 |
+| rest (the last three rows above) | | 9.3 | 8.5 |
+| total | | 61.7 | 42.6 |
 
-These are from `signoff sim signoff/jewil.toml blocks --corner tt` on a machine with other runs on it
-(schematic). The same bench with less load beside it took 16.9 CPU minutes and printed the same
-figures, so the sign-off run's 20 minutes at tt are this work and not a slow run.
+The figures of this work are from `signoff sim signoff/jewil.toml blocks --corner tt` with
+JEWIL_CORES=2 on commit 2390ddd (schematic), on a machine with other benches running. In that run
+the aim run still waited 8 ns (it now waits 4 ns, see below). The figures the bench exists for
+did not move:
 
-## Why nothing was cut
+| Figure | CI run of commit 9b55345 | This work |
+|--------|-------------------------:|----------:|
+| relock_ns | 68 | 68 |
+| track_bw_mhz | 1.06 | 1.061 |
+| beta | 0.904 | 0.9036 |
+| trim_range_ps | 17.6 | 17.56 |
+| residual_ps (budget 0.50) | +0.20 | +0.212 |
 
-ngspice is not struggling at tt. No run stops with "timestep too small", and the steps sit at
-trap's 3 ps maximum (the 92 ns run wrote 31006 points). A hand run of the pre-run's deck with
-`rusage all` took 2703 accepted steps and 1 rejected one in 8 ns, at 4.2 Newton iterations a
-point, and spent 91 % of its analysis time evaluating the transistors. The time is therefore
-simulated nanoseconds times transistors, and it can only come down with fewer of either. We tried
-the cuts that keep the measurement, on the same hand deck:
+The null was band 6, fine 948 (4.00024 GHz, 125.3 ppm a code).
 
-| Cut | Result |
-|-----|--------|
-| Save only the 13 written vectors (`.save`) | memory 64 MB to 22 MB, CPU time unchanged (same 11266 iterations) |
-| `reltol=3e-3`, or `vntol=1e-5` with `abstol=1e-10` | 4 % and 1 % fewer iterations, no CPU time saved |
-| Fewer ring periods between windows | not possible, the ring has not recovered (below) |
-| Shorter settle in the free runs | not possible without moving the null (below) |
+## The null search
 
-The windows are 11 ring periods apart, and a window's upset lasts most of that time. We fitted a
-line to stage 0's falls from 7 to 10 periods after each window and looked at the falls before it.
-They miss the line by 0.4 ps on average from 2 to 5 periods after the window and by 0.08 ps at 6,
-and only from 7 periods on are they within 0.05 ps. This matches VDDP's recovery. Each reference
-edge makes the replica draw about 54 fC from VDDP's decoupling, which returns with its 2 ns time
-constant (8 ring periods) and takes VDDR with it. A shorter spacing would let one window's upset
-into the next window's fit, and the response would change.
+The search used to bracket the target with runs at fine 511 and 1535 and then walk to the null,
+five or six 12.5 ns runs at tt. The period is close to linear in both codes, so short runs now place
+it. Runs of 3.5 ns at bands 0 and 31 (mid fine code) give a band's share of the period, and the
+chosen band's fine 0 and 2047 give a code's share. The supplies have not settled in those four
+runs, and at tt they put the first estimate 4 codes below the null. Two
+full runs 24 codes apart about that estimate then give the bank's local slope, and the code their
+line gives is run and checked as before. At tt these were fine 932, 956 and 948.
 
-The null's fine runs settle for 8 ns and measure one reference cycle. Measured from 4.2 ns instead,
-the same three runs read -30, +9 and -14 ppm (up to 0.23 LSB) off, and this run's null came out
-at 1098.54 before rounding, 0.04 code from 1098. Any shorter settle would move the null code.
+## The residual run
+
+The residual's phi_S - phi_I is a straight line in the code. At tt it read -2.033, -0.949, +0.060
+and +1.061 ps at null - 3, - 1, + 1 and + 3, within 0.031 ps of its fitted line. Four codes
+therefore fix the crossing to about 0.03 code, or 0.02 ps against the budget of 0.50 ps. The run
+now takes those four codes in ten windows, where it took seven codes in sixteen.
+
+The aim run and the residual run started their first window after the free runs' 8 ns of settling.
+Stage 0's phase at the first window is taken from the aim run itself, so the aim needs no settled
+supplies. Only the skips must see a settled ring. Two free runs at tt (band 6, fine 1098, 12.5 ns,
+run by hand on the bench's deck) read, over their three reference cycles:
+
+| Reference cycle | Frequency against the third cycle |
+|---|---:|
+| 0.2 - 4.2 ns | -532 ppm |
+| 4.2 - 8.2 ns | -85 ppm |
+| 8.2 - 12.2 ns | 0 |
+
+This is VDDP recovering with Rp·Cdp = 2 ns from the start, which VDDR follows. Extrapolated, it is
+about 4 ppm (0.03 LSB) in the fourth cycle, where the first skip now falls, since the first window
+comes after 4 ns. That saves 4 ns in each of the two runs.
+
+The start's kick had been put down to the bias mirror's gate. In the second of the two runs that
+gate started at its operating point (0.258 V at tt, from an operating point of jw_bias alone). VDDR
+still fell by 20 mV in the first 50 ps, and the three cycles moved by 88, 27 and 29 ppm against the
+first run, so the settling was no shorter. The kick does not come from that gate alone, and the
+free runs keep their 8 ns of settling.
+
+## The phase response's window spacing
+
+We measured how soon the ring settles after a window, on the 30 windows of the tt run above. Each
+window's falls from 7 periods after it up to the next window give a line, and the earlier falls are
+compared with it:
+
+| Periods after the window | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| Stage 0's fall against the late line (ps) | -0.70 | -0.61 | -0.57 | -0.52 | -0.30 | -0.13 | -0.02 | +0.02 | +0.02 |
+| Swing of RP0 (mV) | 684.0 | 684.2 | 684.2 | 683.7 | 683.8 | 684.0 | 684.2 | 684.3 | 684.4 |
+
+The ring's swing is back within a period. Its phase is not. It keeps moving for six periods, by
+the same amount after every window, and only from the seventh fall does it sit on the line within
+the fit's 0.02 ps. We take this to be VDDP's recovery from the replica's charge, which has the same
+time constant. A window's fit takes its falls before the window from 6 periods after the last one,
+and it needs three. Windows 10 periods apart would leave exactly three settled falls (7 to 9) and
+save about 1 CPU minute, but the shared period would then lean more on the falls 4 to 6 periods
+after the window, which are still moving. The phase response therefore keeps its 30 windows at 11
+periods.
 
 ## What is left
 
-To reach 10 CPU minutes a corner, the bench must simulate about half as many nanoseconds, which
-means changing the measurement itself. The phase-response run repeats the pre-run's first 8 ns,
-and it needs 30 windows, not 24, because the table's largest gap was exceeded at ss with 24. The
-null and the neighbouring band each need 8 ns of supply settling before a 4 ns measurement.
+The bench is still at four times its budget. What is left is mostly simulated time that a
+measurement needs: three full free runs for the null at 8 ns of settling each, the residual's ten
+windows, the phase response's 30 windows of 11 periods each, and the wake run. The next levers are
+a start with VDDP at its settled level, so that a free run needs no 8 ns of settling, and a
+reduced deck for the residual and the free runs whose loads are the leaves' own first stages.

@@ -4,7 +4,7 @@ import dataclasses
 import numpy as np
 
 from . import blocks, measure
-from .deck import (D1_NODE, FINE_BITS, FINE_MAX, FREF, N_DIV, REF_RISE, T_REF, BenchError, Deck,
+from .deck import (D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, REF_RISE, T_REF, BenchError, Deck,
                    bits, find_null)
 
 # Every other code from null - 3 to null + 3: the line's ends stay 6 codes apart at 10 windows, not 16.
@@ -12,11 +12,7 @@ SPAN_LSB, CODE_STEP = 3, 2
 LEAD_WINDOWS = 2  # injected windows at the first code before its skip
 EDGE = 20e-12  # the bench's code and enable sources, into kit inverters
 INJEN_PORT, FINE_PORT = 4, 13  # in the core's instance line: xcore, VDD, VSS, REF, INJEN, ARM, OE, DIVRSTB, B0..B4, F0..
-# The first window comes about 4 ns after the start, not after the free runs' 8 ns. The start's VDDP
-# deficit decays with about 2 ns: a free run at tt ran 532 and 85 ppm off its third reference cycle in
-# the first two, so about 4 ppm is left where the first skip falls, in the fourth.
-AIM_SETTLE = 4.0e-9
-AIM_STOP = AIM_SETTLE + 1.0e-9  # four falls of stage 0
+AIM_STOP = FREE_SETTLE + 1.0e-9  # four falls of stage 0 after the supplies have settled
 TAIL = 3.0e-9  # after the last window: its falls for the fit
 CHANGE_SETTLE = 0.5e-9  # a window's falls are fitted from this long after a code change
 # the charge is taken from just before the reference edge to just before clk_ref falls, so that the
@@ -103,9 +99,9 @@ def aim(deck, band, null, vddr, vddp, lag, n_div=N_DIV):
     w = deck.run("residual_aim", lines, AIM_STOP, deck.tstep, ["v(xcore.rp0)", "v(xcore.vddr)"])
     level = float(np.mean(w["v(xcore.vddr)"])) / 2
     falls = measure.edges(w["time"], w["v(xcore.rp0)"], level, rising=False)
-    falls = falls[falls > AIM_SETTLE]
+    falls = falls[falls > FREE_SETTLE]
     if len(falls) < 3:
-        raise BenchError(f"residual aim run: {len(falls)} falls of stage 0 after {AIM_SETTLE * 1e9:.1f} ns")
+        raise BenchError(f"residual aim run: {len(falls)} falls of stage 0 after {FREE_SETTLE * 1e9:.1f} ns")
     period = float(np.mean(np.diff(falls)))
     return float(falls[-1]) - blocks.PRC_GUESS_ZERO * period - lag - REF_RISE / 2
 

@@ -7,31 +7,32 @@ that. The bench prints its CPU time by group (`core_minutes_null`, `_band_step`,
 `_prc`, `_sampler`, `_trim`, `_wake`, `_edges_divider` and `_other`) beside the total. The
 plan's budget is 10 CPU minutes a corner.
 
-| Group | Runs now | tt, CI 9b55345 | tt, 2390ddd | tt, 6f403f5 | ss, CI 9b55345 | ss, 2390ddd |
-|-------|----------|-----:|-----:|-----:|-----:|-----:|
-| null | four 3.5 ns runs to place the band and a first fine code, then three 12.5 ns runs | 19.4 | 10.4 | 9.6 | 18.8 | 9.2 |
-| residual | a 5 ns aim run and a 44 ns run with ten windows (9 and 48 ns on commit 2390ddd) | 19.3 | 11.6 | 9.6 | 17.6 | 12.9 |
-| prc | the 8 ns pre-run and the 92 ns run with 30 windows | 13.7 | 12.0 | 11.2 | 13.2 | 12.5 |
-| band step | one 12.5 ns run at the neighbouring band | | 2.1 | 2.7 | | 2.3 |
-| wake | one 21.6 ns run | | 3.5 | 4.3 | | 3.3 |
-| trim, sampler, edges and divider | 16 + 22 runs on small decks, two short ring runs | | 2.9 | 3.9 | | 3.8 |
-| band step, wake, trim, sampler, edges and divider | | 9.3 | 8.5 | 10.9 | 9.3 | 9.4 |
-| total | | 61.7 | 42.6 | 41.4 | 58.9 | 43.9 |
+| Group | Runs now | tt, CI 9b55345 | tt, 2390ddd | tt, 6f403f5 | ss, CI 9b55345 | ss, 2390ddd | ss, 6f403f5 |
+|-------|----------|-----:|-----:|-----:|-----:|-----:|-----:|
+| null | four 3.5 ns runs to place the band and a first fine code, then three 12.5 ns runs | 19.4 | 10.4 | 9.6 | 18.8 | 9.2 | 8.8 |
+| residual | a 9 ns aim run and a 48 ns run with ten windows (5 and 44 ns on commit 6f403f5) | 19.3 | 11.6 | 9.6 | 17.6 | 12.9 | 7.2 |
+| prc | the 8 ns pre-run and the 92 ns run with 30 windows | 13.7 | 12.0 | 11.2 | 13.2 | 12.5 | 8.7 |
+| band step | one 12.5 ns run at the neighbouring band | | 2.1 | 2.7 | | 2.3 | 1.9 |
+| wake | one 21.6 ns run | | 3.5 | 4.3 | | 3.3 | 3.5 |
+| trim, sampler, edges and divider | 16 + 22 runs on small decks, two short ring runs | | 2.9 | 3.9 | | 3.8 | 3.3 |
+| band step, wake, trim, sampler, edges and divider | | 9.3 | 8.5 | 10.9 | 9.3 | 9.4 | 8.7 |
+| total | | 61.7 | 42.6 | 41.4 | 58.9 | 43.9 | 33.4 |
 
-The figures of this work are from `signoff sim signoff/jewil.toml blocks --corner tt` (and
-`--corner ss`) with JEWIL_CORES=2 on the commits named (schematic), on a machine with other benches
-running. On commit 2390ddd the residual's first window still came after 8 ns (on 6f403f5 after
-4 ns, see below). The load beside a run moves its CPU time: the band step, wake, trim and sampler
-runs were the same on both tt commits and took 32 % more on the second. The figures the bench
-exists for did not move at tt:
+The figures of this work are from `signoff sim signoff/jewil.toml blocks --corner tt` (and `--corner
+ss`) with JEWIL_CORES=2 on the commits named (schematic), on a machine with other benches running.
+The bench as it stands is that of commit 2390ddd. On commit 6f403f5 the residual's first window came
+after 4 ns, which was undone (see below). The load beside a run moves its CPU time: the band step,
+wake, trim and sampler runs were the same on both tt commits and took 32 % more on the second, and
+at ss the same phase-response run took 8.7 minutes on one commit and 12.5 on the other. The figures
+the bench exists for did not move at tt:
 
-| Figure | tt, CI 9b55345 | tt, 2390ddd | tt, 6f403f5 | ss, 2390ddd |
-|--------|-----:|-----:|-----:|-----:|
-| relock_ns | 68 | 68 | 68 | 40 |
-| track_bw_mhz | 1.06 | 1.061 | 1.060 | 0.975 |
-| beta | 0.904 | 0.9036 | 0.9036 | 0.9005 |
-| trim_range_ps | 17.6 | 17.56 | 17.56 | 19.22 |
-| residual_ps (budget) | +0.20 (0.50) | +0.212 (0.50) | +0.208 (0.50) | +0.516 (0.87) |
+| Figure | tt, CI 9b55345 | tt, 2390ddd | tt, 6f403f5 | ss, 2390ddd | ss, 6f403f5 |
+|--------|-----:|-----:|-----:|-----:|-----:|
+| relock_ns | 68 | 68 | 68 | 40 | 40 |
+| track_bw_mhz | 1.06 | 1.061 | 1.060 | 0.975 | 0.965 |
+| beta | 0.904 | 0.9036 | 0.9036 | 0.9005 | 0.9005 |
+| trim_range_ps | 17.6 | 17.56 | 17.56 | 19.22 | 19.22 |
+| residual_ps (budget) | +0.20 (0.50) | +0.212 (0.50) | +0.208 (0.50) | +0.516 (0.87) | +0.488 (0.87) |
 
 The null was band 6, fine 948 at tt (4.00024 GHz, 125.3 ppm a code) and band 0, fine 348 at ss
 (4.00008 GHz, 217.9 ppm a code). At ss relock_ns reads 40 ns, at its limit, where the datasheet's
@@ -56,10 +57,9 @@ first step is 15 % larger than the other two (-3.454, -1.424, +0.333 and +2.049 
 within 0.11 ps of the line, and the crossing is good to about 0.07 code (0.06 ps against 0.87). The
 run now takes those four codes in ten windows, where it took seven codes in sixteen.
 
-The aim run and the residual run started their first window after the free runs' 8 ns of settling.
-Stage 0's phase at the first window is taken from the aim run itself, so the aim needs no settled
-supplies. Only the skips must see a settled ring. Two free runs at tt (band 6, fine 1098, 12.5 ns,
-run by hand on the bench's deck) read, over their three reference cycles:
+The aim run and the residual run start their first window after the free runs' 8 ns of settling.
+Two free runs at tt (band 6, fine 1098, 12.5 ns, run by hand on the bench's deck) read, over their
+three reference cycles:
 
 | Reference cycle | Frequency against the third cycle |
 |---|---:|
@@ -67,11 +67,10 @@ run by hand on the bench's deck) read, over their three reference cycles:
 | 4.2 - 8.2 ns | -85 ppm |
 | 8.2 - 12.2 ns | 0 |
 
-This is VDDP recovering with Rp·Cdp = 2 ns from the start, which VDDR follows. Extrapolated, it is
-about 4 ppm (0.03 LSB) in the fourth cycle, where the first skip now falls, since the first window
-comes after 4 ns. That saves 4 ns in each of the two runs. On commit 6f403f5 at tt only the first
-code's phi_S - phi_I moved, by +0.030 ps (-2.002 against -2.033 ps), the other three within
-0.002 ps, and the residual by -0.004 ps.
+This is VDDP recovering with Rp·Cdp = 2 ns from the start, which VDDR follows. We moved the first
+window to 4 ns on commit 6f403f5. That held at tt, but at ss the first code's phi_S - phi_I moved by
+0.156 ps and the residual by -0.028 ps, so the start is back at 8 ns (design note on the residual
+run's early start). The aim run now stops 1 ns after the settling, not 3.
 
 The start's kick had been put down to the bias mirror's gate. In the second of the two runs that
 gate started at its operating point (0.258 V at tt, from an operating point of jw_bias alone). VDDR

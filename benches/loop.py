@@ -531,16 +531,10 @@ def settling_run(model):
 # ---- the bench
 
 def core_minutes(cpu):
-    """CPU minutes by group, the block runs' as the blocks bench groups them (the neighbour band's
-    run counts with the null's)."""
-    groups = {"null": lambda name: name.startswith("band"),
-              "prc": lambda name: name.startswith("prc"),
-              "sampler": lambda name: name.startswith("sampler"),
-              "trim": lambda name: name.startswith("trim_"),
-              "residual": lambda name: name.startswith("residual"),
-              "track": lambda name: name in ("aim_track", "track")}
-    out = {group: sum(s for name, s in cpu.items() if test(name)) / 60 for group, test in groups.items()}
-    out["other"] = sum(s for name, s in cpu.items() if not any(test(name) for test in groups.values())) / 60
+    """CPU minutes by group: the block runs' as the blocks bench groups them, then the tracking run."""
+    track = {name: seconds for name, seconds in cpu.items() if name in ("aim_track", "track")}
+    out = blocks.cost_groups({name: seconds for name, seconds in cpu.items() if name not in track})
+    out["track"] = sum(track.values()) / 60
     out["total"] = sum(cpu.values()) / 60
     return out
 

@@ -1,12 +1,13 @@
 Design review table
 ===================
 
-Four rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
-reading of the plan (S1-S4), L1-L9 on the first closed loop, P1-P5 on the revised plan and C1-C10 on the corners and the skip-referenced detector. Each
-row gives the failing case in short, its severity, what the design does about it, the test or run
-that covers it and its latest result. "Schematic" figures are transistor runs (nothing analog is
-drawn on ASAP7); "model" figures come from the behavioural loop fitted to the blocks bench. A row
-whose test or run is not built yet says so and stands on ``signoff/pending``.
+Five rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
+reading of the plan (S1-S4), L1-L9 on the first closed loop, P1-P5 on the revised plan, C1-C10 on
+the corners and the skip-referenced detector, and V1-V17 on the locked loop, the logic and the
+benches' cost. Each row gives the failing case in short, its severity, what the design does about
+it, the test or run that covers it and its latest result. "Schematic" figures are transistor runs
+(nothing analog is drawn on ASAP7); "model" figures come from the behavioural loop fitted to the
+blocks bench. A row whose test or run is not built yet says so and stands on ``signoff/pending``.
 
 The benches named here are run by ``signoff sim signoff/jewil.toml BENCH --corner C``; a "dev run"
 is the same bench run from a private copy of the configuration while the part was being built.
@@ -363,6 +364,136 @@ corner at a time on the commits named (``signoff sim``).
      - The residual run and its null use the same step, and a retried run reruns both
      - blocks: ``residual_tstep_ps``, ``null_tstep_ps``; ``tests/unit/test_residual.py``
      - 3/3 ps at tt and ss, 4/3 and 4/3 ps at ff (residual runs); unit tests of the rerun pass
+
+Findings on the locked loop, the logic and the benches' cost
+------------------------------------------------------------
+
+V1-V6 are on the evidence behind the locked rows, V7-V13 on the logic, V14-V16 on the circuits and
+V17 on the benches' cost. Bench figures below come from the CI run of commit 4882fef (``.ci/run`` on
+a clean clone with an empty HOME) unless another run is named; the logic's cases run in Icarus on a
+behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 30 20 25
+
+   * - Finding
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - V1 the phase error and the spur are taken at the null, not at the settled codes
+     - high
+     - One tracking run on transistors at the settled fine and trim codes, jw_track through d_cosim
+       with its dither and code changes, one window in 8 skipped; spe_ps, spur_dbc, dj_pp_ps and
+       power_mw over its 16 injected cycles in lock (design note on the lock figures at the null)
+     - loop: tracking run at every corner
+     - spe_ps 0.03 (tt), 0.40 (ss), 0.13 ps (ff); spur_dbc -53.9, -53.6, -53.5 dBc; dj_pp_ps 2.80, 2.20, 2.71 ps (pending ``loop_dj_pp``); power 0.78, 0.53, 1.17 mW (tracking run, schematic)
+   * - V2 the check run passes with a dead detector
+     - high
+     - Every clear decision of the tracking run is judged against the sign that its measured phase
+       and the sampler's measured threshold give, and the run must hold clear late and clear early
+       decisions; all 34 cycles counted, the start held to +-10 degrees, an unknown level of bb_late
+       fails the run (design note on the check and a dead detector)
+     - ``tests/unit/test_loop.py`` (stuck late, stuck early, inverted); loop: tracking run
+     - Unit tests pass: each dead sampler fails the judge. Tracking run: 2/5 (tt), 2/6 (ss) and 2/1 (ff) clear late/early decisions, none against its phase; 16 periods in every cycle; start -2.2, -1.0 and -2.3 degrees from the aim
+   * - V3 "locks at every corner" rests on runs of three different commits
+     - high
+     - The locked rows are cited only from one CI run of one commit at all three corners
+     - the CI run the README cites
+     - The README, the datasheet and this table cite lock_tt, lock, static_phase_error and ref_spur from the CI run of commit 6f0064f, which shows them met at tt, ss and ff
+   * - V4 the settling run's lock rests on an assumed sampler noise
+     - medium
+     - The settling run is judged noiseless and with 0.3 ps of sampler noise, prints its margin in
+       LSB, and runs the bench top's twin with the gears the bench writes into the logic (design note
+       on the settling run's margin)
+     - loop: ``model_noiseless_margin_lsb``, ``model_noise_margin_lsb``; ``tests/unit/test_model_settle.py``
+     - Both runs lock at every corner; margins noiseless/with noise 0/1 (tt), 0/1 (ss) and 0/1 LSB (ff), so the noiseless lock has no LSB to spare. The noise figure stays assumed until the jitter estimate measures it (pending
+       ``jewil:spec:jitter``)
+   * - V5 the relock figure next to a root inside the span depends on a chosen distance
+     - medium
+     - While a root lies inside +-170 degrees the relock row stays unmet with the root stated
+     - blocks: ``relock_ns``, ``relock_roots_in_span``, ``prc_unstable_root_wake_deg``
+     - Roots inside the span at -168.4 (tt) and -167.8 degrees (ff), the worst start 0.05 degrees from them (68 and 60 ns), 52 and 48 ns from 0.5 degrees either side; no root in the span at ss, 36 ns (blocks, model). The row stays unmet (pending ``relock``)
+   * - V6 a retry at a finer time step mixes steps inside the model
+     - medium
+     - A run that stops with timestep too small ends the pass, and the whole bench runs again at two
+       thirds of every step; a stop in that pass fails the bench (design note on trap's stop)
+     - ``tests/unit/test_deck_retry.py`` (a forced retry); ``runs_retried`` in every bench
+     - Unit tests pass. No run retried in the CI run (``runs_retried`` 0 in every bench at every corner)
+   * - V7 a band or fine write while locked leaves the outputs on with loss of lock disabled
+     - high
+     - The locked state only on a completed claim; out_en needs locked; a manual load restarts the
+       lock count (design note on a manual load while locked)
+     - directed case ``band_write``
+     - Passes: no output cycle while the ring is unpulled, no loss-of-lock event, the new claim
+       within 3 LSB of the new null
+   * - V8 lock is claimed from counts alone
+     - high
+     - The claim needs each class's late share between a quarter and three quarters over the last
+       16 class S decisions, class I runs of one sign at most 20, and two exact 8-window sums in a
+       row; the fine search ends on 2048-cycle windows (design note on lock by the votes)
+     - directed cases ``fine_off``, ``cal``, ``i_runs``, ``dead_phase``, ``dead``
+     - ``fine_off``, ``cal``, ``i_runs`` and ``dead_phase`` pass. ``dead`` (a dead injector with a
+       random sampler) is still claimed, with fine 11 LSB off: a listed miss (pending ``review_V8``)
+   * - V9 a legal write of the window length while locked raises a sticky loss of lock
+     - medium
+     - The window latches its length at its start and hands it to the judge with its count
+     - directed case ``w_write``
+     - Passes: W 64, 100, 64 while locked, no loss of lock, lock and outputs kept
+   * - V10 no band step is measured at the ends of the bank
+     - medium
+     - At band 0 or 31 the inward neighbour's step is measured (design note on the band ends)
+     - directed cases ``hop_top``, ``hop_bottom``
+     - Pass: one hop each, 31 to 30 and 0 to 1, the step within 10 % of 500 LSB, lock kept
+   * - V11 STOP, the Gray bus and the sampler input have no timing constraint, and reset no
+       synchroniser
+     - medium
+     - The STOP flop drives its pin alone; ``rtl/jw_ctrl.sdc`` bounds div_out to STOP at 118.75 ps
+       and constrains the Gray crossing, bb_late and the bus; reset is released through two flops
+       on each clk_ref edge (design note on STOP's and reset's timing)
+     - the reset test (safe values, two-flop release), ``stop_forced``; the flow's timing report
+     - The reset test and ``stop_forced`` pass. The flow script that checks the SDC is not built
+       (pending ``review_V11``, ``jw_ctrl_stop_timing``)
+   * - V12 standby during the wake's blanking sends a burst, and STATUS reads locked while asleep
+     - medium
+     - Standby is taken in the blanking; out_en is gated by standby; locked reads 0 while asleep
+       (design note on standby in every state)
+     - directed case ``wake_standby``
+     - Passes: injection off 2 cycles after the write, no output cycle, relock at the next wake
+   * - V13 standby after a calibration failure is ignored without an error
+     - low
+     - Standby after cal_fail sleeps with a calibration pending and is acknowledged
+     - directed case ``fail_standby``
+     - Passes: no cfg_err, a full calibration and lock after the wake
+   * - V14 the standby hold still fights stage 0
+     - high
+     - Not built yet: the fight-free hold comes with the ring's hold redesign
+     - blocks: standby-and-wake run
+     - Standby 1.01 against 0.77 mW running at tt, 0.67/0.52 at ss and 1.57/1.15 at ff (blocks, schematic) (pending ``standby_hold``)
+   * - V15 the trim's needed code sits 5.0-5.5 ps above code 0
+     - medium
+     - SCLK's fixed path lightened (an inverter for the NOR3, an 8-fin first inverter, a 16-fin
+       driver, no injector load), so that the needed code sits near mid-range (design note on the
+       SCLK trim)
+     - blocks: ``trim_margin_ps``, ``trim_range_ps``; the mismatch bench's per-seed offsets
+     - Needed code 126.2 (tt), 134.3 (ss) and 125.7 (ff) of 255, 8.38, 9.28 and 8.34 ps from the nearer end; range 17.45, 19.12 and 17.61 ps (blocks, schematic). The margin over mismatch comes with the mismatch bench (pending
+       ``trim_mismatch_margin``)
+   * - V16 the replica's tap loads are unequal
+     - medium
+     - D0 and D0B get a 2-fin dummy for REL's stack, so UP opens level with DN; D2 and D2B stay
+       1.3-1.9 ps late at tt, a stated imbalance, because evening it raised the kick from 0.130 to
+       0.140 (design note on the replica's tap loads)
+     - blocks: ``prc_kick_ratio``, ``prc_unstable_root_deg``
+     - Kick 0.130 (tt), 0.103 (ss), 0.139 (ff) against 0.135, 0.097 and 0.140 before; beta 0.905, 0.901, 0.900 (blocks, schematic)
+   * - V17 the benches cost four to six times their budget
+     - high
+     - The null placed from short runs and the local slope, the residual at every other code in ten
+       windows, CPU time printed by group, runs side by side capped by JEWIL_CORES; the loop's check
+       and frozen runs replaced by one tracking run. ff still needs 2 ps, since its runs stop at
+       3 ps at a sampler decision (design notes on the blocks bench's cost and the ff step)
+     - ``core_minutes_*`` of every bench; CI's wall time
+     - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``)
 
 The closed loop at tt
 ---------------------

@@ -102,19 +102,21 @@ at tt 25 C, ss 100 C and ff 0 C.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| trim range | 17.56 ps | 19.22 ps | 17.72 ps |
-| largest step between adjacent codes (at most 0.2 ps) | 0.076 ps | 0.085 ps | 0.077 ps |
+| trim range | 17.45 ps | 19.12 ps | 17.61 ps |
+| largest step between adjacent codes (at most 0.2 ps) | 0.077 ps | 0.086 ps | 0.078 ps |
 | monotonic | yes | yes | yes |
-| first form's offset at code 128 (`detector_delta_ps`) | +3.71 ps | +4.15 ps | +3.21 ps |
-| needed code, and its distance to the nearer end (at least 3 ps) | 74.8, 5.00 ps | 73.4, 5.39 ps | 82.7, 5.51 ps |
-| residual r (budget N·LSB·T) | +0.20 ps (0.50) | +0.50 ps (0.86) | +0.13 ps (0.28) |
-| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.3 / 0.001 fC | -70 / +3.2 / 0.005 fC | -102 / +5.7 / 0.004 fC |
-| phase response: kick over first harmonic (target below 0.026) | 0.135 | 0.097 | 0.140 |
+| first form's offset at code 128 (`detector_delta_ps`) | +0.13 ps | -0.48 ps | +0.17 ps |
+| needed code, and its distance to the nearer end (at least 3 ps) | 126.2, 8.38 ps | 134.3, 9.28 ps | 125.7, 8.34 ps |
+| residual r (budget N·LSB·T) | +0.21 ps (0.50) | +0.52 ps (0.87) | +0.13 ps (0.28) |
+| charge a skip changes on VDD / VDDR / VDDP | -82 / +4.4 / -0.004 fC | -70 / +3.2 / -0.009 fC | -104 / +5.5 / 0.002 fC |
+| phase response: slope beta | 0.905 | 0.901 | 0.900 |
+| phase response: kick over first harmonic (target below 0.026) | 0.130 | 0.103 | 0.139 |
 | relock, worst start (model, limit 40 ns) | 68 ns | 36 ns | 60 ns |
-| tracking gear's bandwidth (model, limit 2 MHz) | 1.06 MHz | 0.99 MHz | 0.89 MHz |
-| blocks bench CPU time | 44.8 min | 53.1 min | 60.7 min |
+| unstable root inside the wake's span of +-170 degrees (model) | -168.4 degrees | none | -167.8 degrees |
+| tracking gear's bandwidth (model, limit 2 MHz) | 1.06 MHz | 1.00 MHz | 1.12 MHz |
+| blocks bench CPU time | 38.2 min | 36.5 min | 52.5 min |
 
-Runs: the blocks bench of the CI run of commit 5080847 (`.ci/run` on a clean clone), tt and ss at a
+Runs: the blocks bench of the CI run of commit 6f0064f (`.ci/run` on a clean clone), tt and ss at a
 3 ps step and ff at 2 ps.
 
 The decks hold VDD ideal, so the charge a skip changes on VDD never shows as supply noise there. If
@@ -128,53 +130,52 @@ residual's budget at tt. That is an estimate under those assumptions, not a figu
 The loop bench fits the model to its own block runs and settles both loops on it from the null + 8
 LSB, the trim at mid-code and a 90 degree error (the settling run). The logic in the settling run is
 the bench top's twin, configured with the same gears, search length and skip period that the bench
-writes into the logic for its closed deck. The settling run is judged twice, noiseless and with
+writes into the logic for its transistor run. The settling run is judged twice, noiseless and with
 0.3 ps rms of sampler noise (an assumed figure until the jitter estimate measures it), and both must
 meet the lock rule. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
-null over the judged cycles, and the bench prints it for each run. The bench then runs the whole core
-on transistors twice: the check run with jw_track through d_cosim, started 4 LSB off the settled fine
-code with two skips, and the frozen run at the settled codes with the skip pattern running, from a
-90 degree error and after a +4 LSB code step. The static phase error, the spurs, the jitter and the
-power come from the frozen run's cycles in lock. The phase error holds after the tracking loop
-settles, whatever code the offset loop leaves on the trim. With the trim held at mid-code the model
-gives 2.1 (tt), 2.4 (ss) and 1.8 ps (ff) in the CI run of commit 5080847, a figure that is printed
-and not judged.
+null over the judged cycles, and the bench prints it for each run.
 
-Runs: the CI run of commit 5080847 at tt and ss, and the loop bench at ff on commit be7b471
-(`signoff sim signoff/jewil.toml loop --corner ff`), tt 25 C, ss 100 C, ff 0 C; the wake and
-standby rows come from the blocks bench of the CI run of commit 5080847. The decks start the off
-fine bits' mid nodes held, at their bank node's level. These runs judged the settling run once,
-with the sampler's noise, and its schedule had an eight-period search, so they give no noiseless
-verdict and no margin.
+The bench then runs the whole core on transistors once (the tracking run), with jw_track through
+d_cosim in its tracking gear, from the settled fine and trim codes and one window in eight skipped.
+The run starts 90 degrees late of the model's locked phase, which is the phase step. Windows 8 to 25
+are 16 injected cycles in lock, and the static phase error, the spurs, the jitter and the power
+come from them, with the offset loop's and the tracking loop's dither and every code change they
+make. At window 26 the logic writes fine 4 LSB down, which is the frequency step. The model is run
+through the same sequence on the logic's codes, and the two step errors compare it with the run.
+Every decision that lies clear of the sampler's threshold is held against the sign that the ring's
+measured phase and the sampler's measured balance give, and the run must hold clear late and clear
+early decisions, so a sampler stuck at either level or inverted fails it (design note on the check
+and a dead detector). Every cycle must hold 16 phase-0 periods.
+
+Runs: the CI run of commit 6f0064f (`.ci/run` on a clean clone), tt 25 C, ss 100 C, ff 0 C, the
+blocks bench for the wake and standby rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 215 ppm | 19, 1019, 70 ppm |
-| settled fine and trim codes (model) | 949, 79 | 349, 78 | 1020, 85 |
+| band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 218 ppm | 19, 1019, 71 ppm |
+| settled fine and trim codes (model) | 949, 130 | 349, 143 | 1020, 127 |
+| settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 1 LSB | 0 / 1 LSB |
 | locked | yes | yes | yes |
-| static phase error, frozen run | 0.78 ps | 0.35 ps | 0.21 ps |
-| worst spur at fref over eight phases | -51.3 dBc | -51.0 dBc | -53.6 dBc |
-| spur at fref/8 | -55.8 dBc | -54.4 dBc | -64.2 dBc |
-| peak-to-peak deterministic jitter | 3.54 ps | 3.04 ps | 3.08 ps |
+| clear decisions late / early / against the phase | 2 / 5 / 0 | 2 / 6 / 0 | 2 / 1 / 0 |
+| static phase error | 0.03 ps | 0.40 ps | 0.13 ps |
+| worst spur at fref over eight phases | -53.9 dBc | -53.6 dBc | -53.5 dBc |
+| spur at fref/8 | -73.5 dBc | -59.0 dBc | -65.5 dBc |
+| peak-to-peak deterministic jitter | 2.80 ps | 2.20 ps | 2.71 ps |
 | core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
-| model against the frozen run, phase step | 7.0 % | 8.6 % | 5.6 % |
-| model against the frozen run, +4 LSB frequency step | 15.8 % | 26.5 % (not met) | 9.8 % |
-| first wake edge's error (blocks bench, standby and wake) | 7.4 degrees | 19.4 degrees | 1.0 degrees |
-| wake's frequency error in its first reference cycle | +672 ppm | +691 ppm | +616 ppm |
-| core power in standby / running (the reference running through standby) | 1.02 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
-| CPU time, loop bench | 75.9 min | 83.8 min | 136.0 min (beside other runs) |
+| model against the run, phase step | 5.9 % | 8.9 % | 7.6 % |
+| model against the run, -4 LSB frequency step | 6.3 % | 7.4 % | 5.4 % |
+| first wake edge's error (blocks bench, standby and wake) | 6.8 degrees | 18.6 degrees | 0.5 degrees |
+| core power in standby / running (the reference running through standby) | 1.01 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
+| wake's frequency error in its first reference cycle | +673 ppm | +687 ppm | +616 ppm |
+| CPU time, loop bench | 71.4 min | 67.9 min | 99.8 min |
 
-A fault of the benches hid the ff lock until these runs. A window's fitted phase reached across a
-code change, so the kick at fine 1024's carry was read as a shorter period (design note on the ff
-check run's first skip). A second fault is still in the decks. They start the off fine bits' mid
-nodes under the nodes that start low at 0 V, far from where the running ring keeps them, and a bit
-turning on then kicks the phase by up to 4 ps (design note on the kick at a fine code change).
-Started at their running levels, the frequency step's error is 5.3 % at tt and 8.3 % at ss (loop
-bench on commits 6d3b603 and 166118a), but with that start the ff residual run retried at a finer
-step and the ff benches ran past their time-outs (CI run of commit 8da4a86), so the decks keep the
-held start for now and ss misses the frequency step. Turning F10 on at ff still kicks about -0.9 ps.
-The standby hold still fights stage 0, so standby draws more than the running core. The CI run of
-commit 5080847 took 68 minutes of wall time on 8 cores, the ff loop bench the longest job.
+The offset loop leaves the trim where the class I decisions balance, so the phase error in lock
+holds the residual, the loops' dither and the kick of every code change, and no sampler offset. The
+decks start the off fine bits' mid nodes held at their bank node's level. Turning F10 on at ff still
+kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The standby hold
+still fights stage 0, so standby draws more than the running core. The CI run of commit 6f0064f
+took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
+run alone, at the 2 ps step, took 47.5 CPU minutes.
 
 ## Capacitor area
 

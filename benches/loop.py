@@ -93,6 +93,13 @@ def skipped_windows(t, injen, ref, vdd):
 
 # ---- the model's windows at the logic's codes
 
+def window_slip(model, code_in, code_out, code_share=0.5):
+    """The free slip of a window that runs on code_in until its falling edge and on code_out for
+    code_share of its interval after it."""
+    return ((1 - code_share) * model.tuning.slip_ui(int(code_in))
+            + code_share * model.tuning.slip_ui(int(code_out)))
+
+
 def code_trace(model, phi0, codes_in, codes_out, injected, code_share=0.5):
     """phi at each window from phi0 at the first. Window k's interval runs on codes_in[k] until its
     falling edge and on codes_out[k] after it (code_share of the interval); a skipped window removes
@@ -104,8 +111,7 @@ def code_trace(model, phi0, codes_in, codes_out, injected, code_share=0.5):
     phi = np.empty(codes_in.size + 1)
     phi[0] = phi0
     for k in range(codes_in.size):
-        slip = ((1 - code_share) * model.tuning.slip_ui(int(codes_in[k]))
-                + code_share * model.tuning.slip_ui(int(codes_out[k])))
+        slip = window_slip(model, codes_in[k], codes_out[k], code_share)
         removed = model.prc(phi[k]) if injected[k] else 0.0
         phi[k + 1] = phi[k] + slip - removed
     return phi
@@ -290,8 +296,7 @@ def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine,
     for w in planned:
         if w + 2 >= windows:
             continue
-        want_jump = ((1 - code_share) * model.tuning.slip_ui(int(fines_in[w]))
-                     + code_share * model.tuning.slip_ui(int(fines_out[w])))
+        want_jump = window_slip(model, fines_in[w], fines_out[w], code_share)
         jump = phis[w + 1] - phis[w]
         pull, want_pull = removed[w + 1], model.prc(phis[w + 1])
         jumps.append((jump, want_jump))
@@ -396,7 +401,6 @@ class Loop(Deck):
         if len(rows) < cycles - 1:
             raise BenchError(f"closed run: {len(rows)} decision edges in {cycles} reference cycles")
         return rows
-
 
     def run_track(self, band, fine, trim, vddr, vddp, lag, phase_deg):
         """RUN_WINDOWS reference cycles of the core with the logic, started at phase_deg: each
@@ -525,7 +529,6 @@ def settling_run(model):
     for name, value in SETTLING_LOGIC.items():
         print(f"note: settling run's logic {name} = {value}")
     return dataclasses.replace(noisy, locked=judged.locked, reasons=judged.reasons), figures
-
 
 
 # ---- the bench

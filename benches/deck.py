@@ -244,6 +244,8 @@ class Deck:
                 PASS.live.add(process)
             try:
                 _, status, usage = os.wait4(process.pid, 0)
+                # reaped here for its CPU time: Popen is told, or it reports a live child when freed
+                process.returncode = os.waitstatus_to_exitcode(status)
             finally:
                 with PASS.lock:
                     PASS.live.discard(process)

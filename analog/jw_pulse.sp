@@ -18,15 +18,17 @@
 *          through gate loads on SXB. The chain is short enough that the balance meets the
 *          zero-work point near mid-code at every corner.
 *   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
+*   RELB is its complement, taken one inverter earlier than REL: stage 0's first fall after a
+*   wake runs through the footer that RELB closes.
 * On REF's falling edge the taps fall in the same order, so no window opens. Every tap drives
 * two 12-fin gate inputs (or 7 + 7 gate-only dummies for one) and 2 NMOS fins (REL's stack or a
 * dummy), so that both halves open on time. D2 and D2B still switch 1.2-1.7 ps after D1 and D1B
 * (tt), so the DN half is that much longer. We keep it: 4 + 4 dummies there even the halves out
 * but raise the response's kick from 0.130 to 0.140 (tt). F0..F2 are not used: on the ring they act on
 * stage 0 alone, so on a two-stage replica they would be worth 1/4 of an LSB.
-*.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I T0:I T1:I T2:I T3:I T4:I T5:I T6:I T7:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O
+*.pininfo VDD:B VSS:B VDDP:B REF:I EN:I ARM:I B0:I B1:I B2:I B3:I B4:I F0:I F1:I F2:I F3:I F4:I F5:I F6:I F7:I F8:I F9:I F10:I T0:I T1:I T2:I T3:I T4:I T5:I T6:I T7:I UP:O DN:O UPB:O DNB:O SCLK:O REL:O RELB:O
 .subckt jw_pulse VDD VSS VDDP REF EN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
-+ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL
++ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL RELB
 * --- input split: RB = !REF (one inverter), RT = REF (two), into the shaping stage (crossed, so
 * SHP rises and R0P falls on REF's rising edge)
 Nrbn  RB   REF  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: RB = !REF drives the shaper's INN (3.4 fF) alone
@@ -36,10 +38,10 @@ Nrxp  RX   REF  VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to Nrxn
 Nrtn  RT   RX   VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ 6 fins: RT = REF drives the shaper's INP; sized so the shaper's pair crosses with the ring's own P/N skew
 Nrtp  RT   RX   VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to Nrtn
 * --- shaping stage and three replica stages on VDDP, loaded like ring nodes
-Xsh VDDP VSS RB RT SHP SHN jw_stage
-Xs0 VDDP VSS SHP SHN R0P R0N jw_stage
-Xs1 VDDP VSS R0P R0N R1P R1N jw_stage
-Xs2 VDDP VSS R1P R1N R2P R2N jw_stage
+Xsh VDDP VSS RB RT SHP SHN VSS VDD jw_stage
+Xs0 VDDP VSS SHP SHN R0P R0N VSS VDD jw_stage
+Xs1 VDDP VSS R0P R0N R1P R1N VSS VDD jw_stage
+Xs2 VDDP VSS R1P R1N R2P R2N VSS VDD jw_stage
 Xish SHP SHN VSS VSS VDD VDD VSS jw_inj
 Xi0 R0P R0N VSS VSS VDD VDD VSS jw_inj
 Xi1 R1P R1N VSS VSS VDD VDD VSS jw_inj
@@ -339,12 +341,14 @@ Nrkn  RLB  RL   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrkp  RLB  RL   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrfn  RL   RLB  VSS  VSS  nmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback: 1 fin at 4x L loses to the stack and to Nrlp
 Nrfp  RL   RLB  VDD  VDD  pmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback
-Nr1n  RLC  RLB  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ REL delay: two more inverters put the wake's first P0 fall nearer the window centre
-Nr1p  RLC  RLB  VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to Nr1n
-Nr2n  RLD  RLC  VSS  VSS  nmos_slvt l=20n nfin=3 delvtrand=0 $ fan-out ~3 to Nro*
-Nr2p  RLD  RLC  VDD  VDD  pmos_slvt l=20n nfin=3 delvtrand=0 $ matched to Nr2n
-Nron  REL  RLD  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ 8 fins: drives STOP (jw_inj's 2 x 32-fin gates)
-Nrop  REL  RLD  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nron
+Nr1n  RLC  RLB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: drives RLD's inverter and RELB's
+Nr1p  RLC  RLB  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to Nr1n
+Nr2n  RLD  RLC  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3 to Nro*
+Nr2p  RLD  RLC  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to Nr2n
+Nron  REL  RLD  VSS  VSS  nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins: drives STOP (stage 0's 240-fin header and jw_inj's clamps)
+Nrop  REL  RLD  VDD  VDD  pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to Nron
+Nrbn2 RELB RLC  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ RELB: stage 0's footer (192 fins), from RLC so it closes one gate before the header
+Nrbp2 RELB RLC  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nrbn2
 Cw_rb RB VSS {0.15f*wire*cscale}
 Cw_zsp ZSP VSS {0.15f*wire*cscale}
 Cw_zsn ZSN VSS {0.15f*wire*cscale}
@@ -378,6 +382,7 @@ Cw_upb UPB VSS {0.15f*wire*cscale}
 Cw_dn DN VSS {0.15f*wire*cscale}
 Cw_dnb DNB VSS {0.15f*wire*cscale}
 Cw_rel REL VSS {0.15f*wire*cscale}
+Cw_relb RELB VSS {0.15f*wire*cscale}
 Cw_z0p Z0P VSS {0.15f*wire*cscale}
 Cw_z0n Z0N VSS {0.15f*wire*cscale}
 Cw_z1p Z1P VSS {0.15f*wire*cscale}

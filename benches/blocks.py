@@ -50,8 +50,8 @@ DETECTOR_CORE = """* the core's detector path: every leaf that times or feels th
 xbias VDD VSS VDDR VDDP jw_bias
 xrefbuf VDD VSS REF CLKREF jw_refbuf
 xpulse VDD VSS VDDP CLKREF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
-+ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL jw_pulse
-xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL
++ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL RELB jw_pulse
+xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL RELB
 + RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler
 {loads}
@@ -334,8 +334,8 @@ def _sampler_lines(deck, title, band, fine, vddr, clocks):
         f"Vrdr vddrd 0 {vddr:.4f}",  # the data stages' supply, at the ring's own level
         f"Vda dga 0 pwl({rising})", "xda 0 vddrd dga ina INVx1_ASAP7_75t_SL",
         f"Vdb dgb 0 pwl({falling})", "xdb 0 vddrd dgb inb INVx1_ASAP7_75t_SL",
-        "xsa vddrd 0 ina inb xap xan jw_stage",
-        "xsb vddrd 0 xap xan xbp xbn jw_stage",
+        "xsa vddrd 0 ina inb xap xan 0 vdd jw_stage",
+        "xsb vddrd 0 xap xan xbp xbn 0 vdd jw_stage",
         "xia xap xan 0 0 vdd vdd 0 jw_inj",
         "xib xbp xbn 0 0 vdd vdd 0 jw_inj",
         "xtap vdd 0 xap tap_ap jw_tap", "xtan vdd 0 xan tap_an jw_tap",
@@ -421,6 +421,7 @@ DIVIDER_PERIOD = {"tt": 155e-12, "ss": 235e-12, "ff": 106e-12}
 WAKE_REF_START = 1.6e-9
 WAKE_ARM = WAKE_REF_START + 2 * T_REF - 0.4e-9
 WAKE_RELEASE = WAKE_REF_START + 2 * T_REF
+WAKE_RST = WAKE_RELEASE + T_REF / 2
 WAKE_AFTER = 3 * T_REF
 WAKE_GROUP = 8  # output periods a point: the replica's ripple repeats at each of REF's two edges
 
@@ -479,7 +480,7 @@ def _ring_lines(deck, title, band, fine, dividers=None, rstb="tie_hi"):
     nodes = " ".join(node for pair in STAGES for node in pair)
     lines = deck.common(title) + [
         "xbias vdd 0 vddr vddp jw_bias",
-        "xring vdd 0 vddr " + " ".join(codes) + f" tie_lo tie_lo tie_hi tie_hi tie_lo {nodes} {taps} jw_ring",
+        "xring vdd 0 vddr " + " ".join(codes) + f" tie_lo tie_lo tie_hi tie_hi tie_lo tie_hi {nodes} {taps} jw_ring",
         "xsamp vdd 0 tie_lo tn3 tp3 bblate jw_sampler",
         "xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",
         "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
@@ -652,9 +653,13 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
     vddr = vddr or VDDR_START.get(c.name, 0.6)
     stop = WAKE_RELEASE + WAKE_AFTER
     arm = f"pwl(0 {c.vdd} {WAKE_ARM:.5e} {c.vdd} {WAKE_ARM + REF_RISE:.5e} 0)"
+    # the divider stays in reset through standby, as the logic holds it, and is released on the
+    # reference's falling edge after the wake; left running on a held clock it drew 42 uA (tt)
+    rstb = f"pwl(0 {c.vdd} {WAKE_RST:.5e} {c.vdd} {WAKE_RST + REF_RISE:.5e} 0)"
     # the hold's own state: latch set, stage 0's OUTP high and OUTN low, the ring consistent after it
     ic = {"xcore.vddr": vddr, "xcore.vddp": vddr, "tie_hi": c.vdd, "tie_lo": 0.0,
-          "xcore.xpulse.rl": c.vdd, "xcore.xpulse.rlb": 0.0, "xcore.rel": c.vdd}
+          "xcore.xpulse.rl": c.vdd, "xcore.xpulse.rlb": 0.0, "xcore.rel": c.vdd,
+          "xcore.relb": 0.0, "divrstb": 0.0}
     for k in range(4):
         ic[f"xcore.rp{k}"] = vddr if k % 2 == 0 else 0.0
         ic[f"xcore.rn{k}"] = vddr - ic[f"xcore.rp{k}"]
@@ -664,8 +669,9 @@ def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
                      bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
     ic.update(bank_start(deck.cells(), "jw_ring", "xcore.xring", ring, codes))
     lines = (deck.common(f"standby and wake, band {band}, fine {fine}") + deck.reference(WAKE_REF_START)
-             + deck.core(False, band, fine, 0, arm="arm")
+             + deck.core(False, band, fine, 0, arm="arm", rstb="divrstb")
              + [f"Varm armgen 0 {arm}", "xarm 0 vddd armgen arm INVx1_ASAP7_75t_SL",
+                f"Vrstb rstgen 0 {rstb}", "xrstb 0 vddd rstgen divrstb INVx1_ASAP7_75t_SL",
                 ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ic.items())])
     vectors = (["v(xcore.rel)", f"v({D1_NODE})", "v(xcore.rp0)", "v(xcore.rn0)", "v(xcore.vddr)", "i(vdd)"]
                + [f"v({ph})" for ph in PHASE_NODES])

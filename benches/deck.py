@@ -143,7 +143,8 @@ class Deck:
                 "xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
                 "xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL"]
 
-    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV, arm="tie_hi", trim=None):
+    def core(self, cosim_inputs, band=None, fine=None, injen=None, n_div=N_DIV, arm="tie_hi", trim=None,
+             rstb="tie_hi"):
         """The core with its loads. Static codes (band, fine, injen given) come from one kit tie-high
         and one tie-low cell, with the trim code `trim` (the deck's own when None); otherwise the nodes
         b0.., f0.., t0.., injen are the logic's, through its bridge."""
@@ -155,9 +156,9 @@ class Deck:
             codes = (["tie_hi" if b else "tie_lo"
                       for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS) + bits(trim, TRIM_BITS)],
                      "tie_hi" if injen else "tie_lo")
-        ports = ["vdd", "0", "ref", codes[1], arm, "tie_hi", "tie_hi", *codes[0],
+        ports = ["vdd", "0", "ref", codes[1], arm, "tie_hi", rstb, *codes[0],
                  *["tie_hi" if b else "tie_lo" for b in bits(n_div, 5)], *PHASE_NODES,
-                 "clkref", "bblate", "divout"]  # OE and DIVRSTB held high; ARM too unless a node is given
+                 "clkref", "bblate", "divout"]  # OE held high; ARM and DIVRSTB too unless a node is given
         lines = ["xcore " + " ".join(ports) + " jw_core",
                  "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
                  "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
@@ -178,7 +179,8 @@ class Deck:
         # throughout these runs): without these the latch can start set and hold the ring stopped
         vddp = vddr if vddp is None else vddp
         ic = {"xcore.vddr": vddr, "xcore.vddp": vddp, "tie_hi": self.c.vdd, "tie_lo": 0.0,
-              "xcore.xpulse.rl": 0.0, "xcore.xpulse.rlb": self.c.vdd, "xcore.rel": 0.0}
+              "xcore.xpulse.rl": 0.0, "xcore.xpulse.rlb": self.c.vdd, "xcore.rel": 0.0,
+              "xcore.relb": self.c.vdd}
         ring = {}
         for k in range(4):
             p = 0.0 if k % 2 == 0 else vddr

@@ -130,7 +130,7 @@ def _trim_lines(deck, code, band, fine, vddp):
     replica = replica_rest(cells["jw_pulse"], vddp)
     named = dict(zip([f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)],
                      bits(band, BAND_BITS) + bits(fine, FINE_BITS)))
-    ic = {"vddp": vddp, "tie_hi": c.vdd, "tie_lo": 0.0, "xpulse.rl": 0.0, "xpulse.rlb": c.vdd, "rel": 0.0}
+    ic = {"vddp": vddp, "tie_hi": c.vdd, "tie_lo": 0.0, "xpulse.rl": 0.0, "xpulse.rlb": c.vdd, "rel": 0.0, "relb": c.vdd}
     ic.update({f"xpulse.{node}": value for node, value in replica.items()})
     ic.update(bank_start(cells, "jw_pulse", "xpulse", replica, named))
     return deck.common(f"SCLK trim, code {code}, band {band}, fine {fine}") + [
@@ -141,7 +141,7 @@ def _trim_lines(deck, code, band, fine, vddp):
         "Rref refgen refsrc 200",
         "xrd1 0 vddd refsrc refb INVx1_ASAP7_75t_SL",
         "xrd2 0 vddd refb ref INVx2_ASAP7_75t_SL",
-        "xpulse vdd 0 vddp ref tie_hi tie_hi " + " ".join(codes) + " up dn upb dnb sclk rel jw_pulse",
+        "xpulse vdd 0 vddp ref tie_hi tie_hi " + " ".join(codes) + " up dn upb dnb sclk rel relb jw_pulse",
         # SCLK's own load, the sampler, with its data held apart
         "xsamp vdd 0 sclk tie_hi tie_lo bblate jw_sampler",
         "xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",

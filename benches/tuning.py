@@ -185,7 +185,7 @@ class Tuning(Deck):
         """The ring and its header, codes from kit tie cells, started as the core's deck starts it."""
         codes = bits(band, BAND_BITS) + bits(fine, FINE_BITS)
         ports = ["vdd", "0", "vddr", *["tie_hi" if b else "tie_lo" for b in codes],
-                 "tie_lo", "tie_lo", "tie_hi", "tie_hi", "tie_lo",  # UP, DN, UPB, DNB, STOP: injection off
+                 "tie_lo", "tie_lo", "tie_hi", "tie_hi", "tie_lo", "tie_hi",  # UP, DN, UPB, DNB, STOP, STOPB: injection off, running
                  *RING_PORTS, *[f"t{n}" for n in RING_PORTS]]
         ring = {f"p{k}": (0.0 if k % 2 == 0 else vddr) for k in range(4)}
         ring |= {f"n{k}": vddr - ring[f"p{k}"] for k in range(4)}

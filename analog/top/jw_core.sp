@@ -24,8 +24,8 @@
 xbias VDD VSS VDDR VDDP jw_bias
 xrefbuf VDD VSS REF CLKREF jw_refbuf
 xpulse VDD VSS VDDP CLKREF INJEN ARM B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10
-+ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL jw_pulse
-xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL
++ T0 T1 T2 T3 T4 T5 T6 T7 UP DN UPB DNB SCLK REL RELB jw_pulse
+xring VDD VSS VDDR B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 UP DN UPB DNB REL RELB
 + RP0 RN0 RP1 RN1 RP2 RN2 RP3 RN3 TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 jw_ring
 * The sampler sees stage 3 through its taps at SCLK = d0: BBLATE = 1 while stage 3 has not yet crossed.
 xsamp VDD VSS SCLK TN3 TP3 BBLATE jw_sampler

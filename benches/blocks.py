@@ -12,8 +12,8 @@ from model.settle import DEC_TRK, SHIFT_TRK
 
 from . import measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
-                   free_run, main, parallel)
+                   REF_START_FREE, STOP_TIES, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits,
+                   find_null, free_run, main, parallel)
 
 
 # ---- phase response and detector ----
@@ -480,11 +480,11 @@ def _ring_lines(deck, title, band, fine, dividers=None, rstb="tie_hi"):
     nodes = " ".join(node for pair in STAGES for node in pair)
     lines = deck.common(title) + [
         "xbias vdd 0 vddr vddp jw_bias",
-        "xring vdd 0 vddr " + " ".join(codes) + f" tie_lo tie_lo tie_hi tie_hi tie_lo tie_hi {nodes} {taps} jw_ring",
+        "xring vdd 0 vddr " + " ".join(codes) + f" tie_lo tie_lo tie_hi tie_hi stop stopb {nodes} {taps} jw_ring",
         "xsamp vdd 0 tie_lo tn3 tp3 bblate jw_sampler",
         "xlin_bb 0 vddd bblate bb_logic INVx1_ASAP7_75t_SL",
         "xtie_hi 0 vddd tie_hi TIEHIx1_ASAP7_75t_SL",
-        "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL"]
+        "xtie_lo 0 vddd tie_lo TIELOx1_ASAP7_75t_SL", *STOP_TIES]
     for tap, ratio in dividers.items():
         ratio_bits = " ".join("tie_hi" if b else "tie_lo" for b in bits(ratio, 5))
         lines += [f"xdiv_{tap} vdd 0 {tap} {rstb} {ratio_bits} div_{tap} jw_div",
@@ -493,7 +493,7 @@ def _ring_lines(deck, title, band, fine, dividers=None, rstb="tie_hi"):
 
 
 def _ring_initial(deck, vddr):
-    ic = {"vddr": vddr, "vddp": vddr, "tie_hi": deck.c.vdd, "tie_lo": 0.0}
+    ic = {"vddr": vddr, "vddp": vddr, "tie_hi": deck.c.vdd, "tie_lo": 0.0, "stop": 0.0, "stopb": deck.c.vdd}
     for k, (p, n) in enumerate(STAGES):
         ic[p] = 0.0 if k % 2 == 0 else vddr
         ic[n] = vddr - ic[p]

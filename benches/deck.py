@@ -38,6 +38,10 @@ FO4_CELL = "INVx1_ASAP7_75t_SL"  # four of these on each phase: four times the p
 PHASE_NODES = [f"ph{k}" for k in range(8)]
 REF_RISE = 30e-12  # the reference source's edges, before the two kit inverters sharpen them
 D1_NODE = "xcore.xpulse.d1"  # the replica's middle tap: the boundary between the UP and DN halves
+# The ring decks hold stage 0's header and footer on with tie cells of their own. On the code bits'
+# tie cells, the virtual rails' swing coupled through the footer's gate into the fine bits' switch
+# gates, and bit 10's carry read 3.1 LSB at ff, 100 C, against 1.5 LSB with the gates on the rails.
+STOP_TIES = ["xtie_stop 0 vddd stop TIELOx1_ASAP7_75t_SL", "xtie_stopb 0 vddd stopb TIEHIx1_ASAP7_75t_SL"]
 
 
 TOO_SMALL = re.compile(r"timestep too small", re.I)

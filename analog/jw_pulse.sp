@@ -17,9 +17,9 @@
 *          falling at the window's boundary. T0..T7 trim SCLK later by about 0.07 ps a code
 *          through gate loads on SXB. The chain is short enough that the balance meets the
 *          zero-work point near mid-code at every corner.
-*   REL: a static latch; high while ARM is low, cleared by the d0 & !d1 window once ARM is high.
-*   RELB is its complement, taken one inverter earlier than REL: stage 0's first fall after a
-*   wake runs through the footer that RELB closes.
+*   REL: a static latch; high while ARM is low, cleared once ARM is high by the window one stage
+*   before d0 (the shaping stage's tap TSHN & !d0), so that the release tracks the stage delay.
+*   RELB is its complement, one inverter later.
 * On REF's falling edge the taps fall in the same order, so no window opens. Every tap drives
 * two 12-fin gate inputs (or 7 + 7 gate-only dummies for one) and 2 NMOS fins (REL's stack or a
 * dummy), so that both halves open on time. D2 and D2B still switch 1.2-1.7 ps after D1 and D1B
@@ -128,15 +128,18 @@ Nxp2p X2P  R2P  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage dr
 Nxn2n X2N  R2N  VSS  VSS  nmos_slvt l=40n nfin=16 delvtrand=0 $ as a jw_stage driver NMOS (16 fins, 2x L), its own output
 Nxp2n X2N  R2N  VDDP VDDP pmos_slvt l=40n nfin=20 delvtrand=0 $ as a jw_stage driver PMOS (20 fins, 2x L)
 * --- tap-load dummies: 7 + 7 gate fins (drains on the rails as above) stand in for a 12-fin gate
-* input on D0, D2 and D2B, and 2 NMOS fins for REL's stack on every tap but D0 and D1B. Without
-* the 2-fin dummies D0B switched 0.7 ps and D1 0.35 ps early (tt).
+* input on D0, D2 and D2B, and 2 NMOS fins for REL's stack on every tap but D0B (TSHN carries the
+* stack's other gate, TSHP its dummy). Without the 2-fin dummies D0B switched 0.7 ps and D1 0.35 ps
+* early (tt).
 Nyn0 VSS D0 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp0 VDD D0 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyn2 VSS D2 VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp2 VDD D2 VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyn2b VSS D2B VSS  VSS  nmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
 Nyp2b VDD D2B VDD  VDD  pmos_slvt l=20n nfin=7 delvtrand=0 $ gate load only
-Nyn0b VSS D0B VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl1 on D0
+Nyn0s VSS D0  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2 on D0B
+Nyn1b VSS D1B VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2 on D0B
+Nynsh VSS TSHP VSS VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl1 on TSHN
 Nyn1  VSS D1  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2 on D1B
 Nyn2s VSS D2  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl1
 Nyn2r VSS D2B VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ as Nrl2
@@ -333,22 +336,22 @@ Cw_q6x1 Q6X1 VSS {0.15f*wire*cscale}
 Cw_q6x2 Q6X2 VSS {0.15f*wire*cscale}
 Cw_ts6 TS6 VSS {0.15f*wire*cscale}
 * --- REL latch
-Nrl1  RL   D0   RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL at d0 once ARM is high
-Nrl2  RL1  D1B  RL2  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack
+Nrl1  RL   TSHN RL1  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: clears RL one stage before d0 once ARM is high
+Nrl2  RL1  D0B  RL2  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack
 Nrl3  RL2  ARM  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ window stack: off while ARM is low
 Nrlp  RL   ARM  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ sets RL (REL high) at once while ARM is low; beats the keeper
 Nrkn  RLB  RL   VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrkp  RLB  RL   VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ keeper inverter
 Nrfn  RL   RLB  VSS  VSS  nmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback: 1 fin at 4x L loses to the stack and to Nrlp
 Nrfp  RL   RLB  VDD  VDD  pmos_slvt l=80n nfin=1 delvtrand=0 $ weak feedback
-Nr1n  RLC  RLB  VSS  VSS  nmos_slvt l=20n nfin=4 delvtrand=0 $ 4 fins: drives RLD's inverter and RELB's
-Nr1p  RLC  RLB  VDD  VDD  pmos_slvt l=20n nfin=4 delvtrand=0 $ matched to Nr1n
+Nr1n  RLC  RLB  VSS  VSS  nmos_slvt l=20n nfin=2 delvtrand=0 $ REL delay: with the window one stage early, two more inverters put the wake's first fall near d1
+Nr1p  RLC  RLB  VDD  VDD  pmos_slvt l=20n nfin=2 delvtrand=0 $ matched to Nr1n
 Nr2n  RLD  RLC  VSS  VSS  nmos_slvt l=20n nfin=6 delvtrand=0 $ fan-out ~3 to Nro*
 Nr2p  RLD  RLC  VDD  VDD  pmos_slvt l=20n nfin=6 delvtrand=0 $ matched to Nr2n
-Nron  REL  RLD  VSS  VSS  nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins: drives STOP (stage 0's 240-fin header and jw_inj's clamps)
+Nron  REL  RLD  VSS  VSS  nmos_slvt l=20n nfin=16 delvtrand=0 $ 16 fins: drives STOP (stage 0's 240-fin header, jw_inj's clamps, RELB's inverter)
 Nrop  REL  RLD  VDD  VDD  pmos_slvt l=20n nfin=16 delvtrand=0 $ matched to Nron
-Nrbn2 RELB RLC  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ RELB: stage 0's footer (192 fins), from RLC so it closes one gate before the header
-Nrbp2 RELB RLC  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nrbn2
+Nrbn2 RELB REL  VSS  VSS  nmos_slvt l=20n nfin=8 delvtrand=0 $ RELB: stage 0's footer (192 fins) closes one gate after its header
+Nrbp2 RELB REL  VDD  VDD  pmos_slvt l=20n nfin=8 delvtrand=0 $ matched to Nrbn2
 Cw_rb RB VSS {0.15f*wire*cscale}
 Cw_zsp ZSP VSS {0.15f*wire*cscale}
 Cw_zsn ZSN VSS {0.15f*wire*cscale}

@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from . import measure
-from .deck import (BAND_BITS, BAND_MAX, FINE_BITS, FINE_MAX, ROOT, RING_RUNNING_START, STOP_TIES, VDDP_DROP, BenchError,
-                   Corner, Deck, bank_start, bits, main, parallel)
+from .deck import (BAND_BITS, BAND_MAX, FINE_BITS, FINE_MAX, ROOT, RING_RUNNING_START, STOP_TIES, VDDP_DROP,
+                   BenchError, Corner, Deck, bank_start, bits, main, parallel)
 
 LOW_HZ, HIGH_HZ = 3.0e9, 4.0e9
 TEMP_RANGE = (0.0, 100.0)
@@ -185,12 +185,14 @@ class Tuning(Deck):
         """The ring and its header, codes from kit tie cells, started as the core's deck starts it."""
         codes = bits(band, BAND_BITS) + bits(fine, FINE_BITS)
         ports = ["vdd", "0", "vddr", *["tie_hi" if b else "tie_lo" for b in codes],
-                 "tie_lo", "tie_lo", "tie_hi", "tie_hi", "stop", "stopb",  # UP, DN, UPB, DNB, STOP, STOPB: injection off, running
+                 # UP, DN, UPB, DNB: injection off; STOP, STOPB: stage 0 running
+                 "tie_lo", "tie_lo", "tie_hi", "tie_hi", "stop", "stopb",
                  *RING_PORTS, *[f"t{n}" for n in RING_PORTS]]
         ring = {f"p{k}": (0.0 if k % 2 == 0 else vddr) for k in range(4)}
         ring |= {f"n{k}": vddr - ring[f"p{k}"] for k in range(4)}
         names = [f"b{k}" for k in range(BAND_BITS)] + [f"f{k}" for k in range(FINE_BITS)]
-        start = {"vddr": vddr, "vddp": vddr - VDDP_DROP, "tie_hi": self.c.vdd, "tie_lo": 0.0, "stop": 0.0, "stopb": self.c.vdd,
+        start = {"vddr": vddr, "vddp": vddr - VDDP_DROP, "tie_hi": self.c.vdd, "tie_lo": 0.0,
+                 "stop": 0.0, "stopb": self.c.vdd,
                  **{f"r{node}": v for node, v in ring.items()},
                  **bank_start(self.cells(), "jw_ring", "xring", ring, dict(zip(names, codes)), running=RING_RUNNING_START)}
         return [f"* ring with its header, banks and taps, band {band}, fine {fine}",

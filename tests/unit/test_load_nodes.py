@@ -53,7 +53,7 @@ def test_sampler_keepers_hold_the_losing_x_node():
 def test_pulse_dummy_loads_are_gates_only():
     _, body = leaf("jw_pulse")
     dummies = [line.split() for line in body if line.startswith(("nzl", "nyn", "nyp"))]
-    assert len(dummies) == 26
+    assert len(dummies) == 28
     for words in dummies:
         rail = "vss" if words[5].startswith("nmos") else "vdd"
         assert words[1] == words[3] == words[4] == rail, words[0]

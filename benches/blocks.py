@@ -424,6 +424,7 @@ WAKE_RELEASE = WAKE_REF_START + 2 * T_REF
 WAKE_RST = WAKE_RELEASE + T_REF / 2
 WAKE_AFTER = 3 * T_REF
 WAKE_GROUP = 8  # output periods a point: the replica's ripple repeats at each of REF's two edges
+HELD_VDDR_DROP = 2e-3  # VDDR under VDD in standby (measured 1.4, 2.3 and 1.2 mV at tt, ss and ff)
 
 
 def edge_delays(t, first, second, out, level, inverting, start=0.0):
@@ -643,14 +644,16 @@ def shortest_pulse(t, v, level, start):
     return float(np.min(np.diff(marks)))
 
 
-def standby_wake(deck, band, fine, f_settled_hz=None, vddr=None):
+def standby_wake(deck, band, fine, f_settled_hz=None):
     """The core held in standby (ARM low: REL holds the ring through STOP), then ARM raised through
     kit inverters and the ring released by the next window; injection off, so that the free-running
     ring is seen. The wake error is against d1 of the releasing window, where the windows that follow
     pull stage 0's fall."""
     c = deck.c
     f_settled = f_settled_hz or N_DIV * FREF
-    vddr = vddr or VDDR_START.get(c.name, 0.6)
+    # the held ring draws only leakage, so VDDR and VDDP start where standby leaves them; started at
+    # the running level, Cdp was still charging through Rp in the measured cycle (about 14 uA at tt)
+    vddr = c.vdd - HELD_VDDR_DROP
     stop = WAKE_RELEASE + WAKE_AFTER
     arm = f"pwl(0 {c.vdd} {WAKE_ARM:.5e} {c.vdd} {WAKE_ARM + REF_RISE:.5e} 0)"
     # the divider stays in reset through standby, as the logic holds it, and is released on the
@@ -752,7 +755,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         (free_run, deck, f"neighbour_band{neighbour}_fine{fine}", neighbour, fine, vddr),
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
-        (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
+        (standby_wake, deck, band, fine, null["f_null_hz"]),
         (trim.trim_runs, deck, band, fine, null["vddp"])], workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)

@@ -11,6 +11,11 @@ pulls P0 down and the ring starts with the edge the injection aligns to d1. REL 
 window one stage before d0 (the shaping stage's tap TSHN with D0B), because the release has a whole
 transition to make.
 
+Entering standby needs no timing of its own. On the ring with its bias alone at tt (hand deck,
+STOP and STOPB from ideal sources with 20 ps edges), STOP rising at four points of a period, one of
+them with P0 low and N0 high, always left P0 at VDDR and N0 within 1 mV of ground: the 4-fin clamps
+at 1x L overpower the 4-fin keepers at 2x L and turn the latch over where needed.
+
 A pseudo-differential stage has one node falling and one rising in every transition, so a shared
 header and footer each carry exactly one node's current in every transition, and all eight edges
 see the same series resistance. One device for each inverter would have needed twice the fins for

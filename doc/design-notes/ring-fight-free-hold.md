@@ -54,8 +54,8 @@ degrees, and dropping REL's two delay inverters gave +44 degrees.
 **Fix.** The REL latch is cleared by the window one stage earlier, TSHN & D0B in place of D0 & D1B,
 so the release tracks the stage delay over the corners. The taps keep their loads: D0 and D1B get
 2-fin dummies for the stack's gates they lost, D0B drops its dummy, and TSHP gets one to match TSHN.
-With REL's two delay inverters kept and RELB after REL, the first edge lands at -4.8 degrees (tt),
-+9.2 degrees (ss) and -13.0 degrees (ff), against +6.8, +18.6 and +0.5 degrees for the old hold.
+With REL's two delay inverters kept and RELB after REL, the first edge lands at -4.7 degrees (tt),
++9.4 degrees (ss) and -12.9 degrees (ff), against +6.8, +18.6 and +0.5 degrees for the old hold.
 A window that early gave -15.9 degrees at tt with RELB taken from RLC.
 
 ## Tuning after the change
@@ -90,22 +90,22 @@ the switch gates of every fine bit that is on, which moved code 1023 by 130 ppm.
 not affected, since REL and RELB come from jw_pulse there.
 
 **Fix.** The ring decks (tuning and blocks) give stage 0's gates tie cells of their own. The tuning
-bench at ff on commit fd4155a then read bit 10's step as 1.78 LSB at 100 C (band 14) and 1.34 LSB at
-0 C (band 18), with the worst DNL 0.78 LSB; the other range figures did not move. The ss and tt rows
-above were run before this fix, so their carries (1.59 and 1.82 LSB at 100 C) still hold the effect.
+bench then read bit 10's step at 100 C as 1.78 LSB at ff (band 14, commit fd4155a), 1.31 LSB at ss
+and 1.48 LSB at tt (commit 39375b1), against 1.51, 1.24 and 1.37 before the change, with the worst
+DNL 0.78 LSB (ff, 100 C). The range figures in the table did not move in these reruns.
 
 ## Standby power and the wake
 
-The blocks bench's standby-and-wake run, called by hand on the final netlist (outside signoff, one
-run a corner, injection off, schematic), at codes near the new null, with the CI run of commit 6f0064f
+The blocks bench's standby-and-wake run, called by hand on commit 312f25d (outside signoff, one run
+a corner, injection off, schematic), at codes near the new null, with the CI run of commit 6f0064f
 for the old hold. The wake's frequency is given against its own third reference cycle, because these
 runs had no null run beside them:
 
 | Corner, codes | Standby / running (mW) | Share | First wake edge | VDDR standby / first 2 ns / running (V) | Cycles 1, 2 against cycle 3 (ppm) |
 |---|---|---|---|---|---|
-| tt, band 6, fine 730 | 0.085 / 0.743 | 11.5 % | -4.8 degrees | 0.6986 / 0.6839 / 0.6816 | +2500, +370 |
-| ss, band 0, fine 230 | 0.084 / 0.499 | 16.9 % | +9.2 degrees | 0.6627 / 0.6498 / 0.6471 | +3300, +710 |
-| ff, band 19, fine 620 | 0.116 / 1.114 | 10.4 % | -13.0 degrees | 0.7338 / 0.7175 / 0.7156 | +1500, +90 |
+| tt, band 6, fine 730 | 0.079 / 0.743 | 10.6 % | -4.7 degrees | 0.6988 / 0.6839 / 0.6816 | +2550, +370 |
+| ss, band 0, fine 230 | 0.069 / 0.499 | 13.8 % | +9.4 degrees | 0.6635 / 0.6501 / 0.6472 | +3630, +790 |
+| ff, band 19, fine 620 | 0.114 / 1.114 | 10.2 % | -12.9 degrees | 0.7338 / 0.7175 / 0.7156 | +1540, +90 |
 | old hold, tt, band 6, fine 948 | 1.013 / 0.767 | 132 % | +6.8 degrees | 0.6812 / 0.6808 / 0.6808 | +620, +4 |
 | old hold, ss, band 0, fine 348 | 0.666 / 0.518 | 129 % | +18.6 degrees | 0.6465 / 0.6462 / 0.6462 | +610, +10 |
 | old hold, ff, band 19, fine 1019 | 1.566 / 1.150 | 136 % | +0.5 degrees | 0.7153 / 0.7148 / 0.7148 | +630, +3 |
@@ -117,7 +117,9 @@ ground. What is left of the standby power is the blocks that the reference keeps
 jw_bias draws 107 uA (its reference branch about 60 uA, the replica's supply about 30 uA through
 Rp), jw_pulse's gate chains 14 uA, and the divider 42 uA with its reset released but 0.06 uA with it
 held. The logic holds the divider in reset in standby, so the run now does too and releases it on
-the reference's falling edge after the wake. The target of 10 % of running power is therefore
+the reference's falling edge after the wake. The run also starts VDDR and VDDP at their held level
+now: started at the running level, Cdp was still charging through Rp in the measured cycle, which
+read 0.085 mW at tt and 0.084 mW at ss. The target of 10 % of running power is therefore
 missed at every corner by the bias branch and the replica, not by the hold. The next levers are a
 smaller reference current in jw_bias (its noise must be checked with the jitter estimate) and a
 replica that rests while ARM is low.
@@ -125,11 +127,11 @@ replica that rests while ARM is low.
 With no ring current VDDR rises to the header's open-circuit level in standby, 13 to 18 mV above
 running, and VDDP follows it through Rp. After release Cdr recovers within about 100 ps, but Cdp's
 charge returns through Rp over about 2 ns (2.9 ns at ss) and holds VDDR a few mV up, so the ring
-starts 1500 to 3300 ppm fast in its first reference cycle, two and a half to five times the old
+starts 1500 to 3600 ppm fast in its first reference cycle, two and a half to six times the old
 hold's step. A matched dummy current on VDDR would hold it but costs the running current in
 standby, so the wake run measures the step and the relock model takes the frequency course from it.
 
-Runs: the tuning bench at ss, tt and ff (`signoff sim`, 8.0, 7.2 and 10.4 core minutes); hand-run
-copies of the blocks bench's standby-and-wake run (3.9 to 5.7 CPU minutes each) and of the tuning
+Runs: the tuning bench at ss, tt and ff (`signoff sim`, 7.4 to 10.4 core minutes a corner); hand-run
+copies of the blocks bench's standby-and-wake run (3.5 to 5.7 CPU minutes each) and of the tuning
 bench's free runs on the core and ring decks; schematic throughout. The blocks and loop benches have
 not been run on this design.

@@ -6,8 +6,8 @@
 * ring's own supply (DC drop ~4 mV at tt; the replica switches on both REF edges, so its
 * current does not move with N). Each REF edge draws ~54 fC from Cdp; Rp*Cdp = 2 ns spreads
 * its return from VDDR over half a reference cycle while VDDP still settles within ~10 ns of
-* any upset. Stays on in standby: the held ring draws about its running current, so VDDR
-* stays put.
+* any upset. Stays on in standby, where the held ring draws only leakage: VDDR rises to
+* within a few mV of VDD, and a wake starts from there.
 *.pininfo VDD:B VSS:B VDDR:B VDDP:B
 .subckt jw_bias VDD VSS VDDR VDDP
 Rref PG VSS {6k*rscale}                                  $ Iref = (VDD - Vsg)/R, about 60 uA at tt

@@ -28,7 +28,9 @@ at its running level only because of this current.
 
 **Fix.** Not made here: the hold is redesigned in a later step (a series device in every stage's
 drivers, opened on stage 0 by STOP, with small clamps to the rails), and this run measures that
-design as it is. The relock figure takes the run's first edge and its frequency course after release.
+design as it is. The relock figure takes the run's first edge and its frequency course after release. The redesign is
+described in the design note on the ring hold (stage 0 opened by a series pair, held by its own
+keepers).
 
 Runs: blocks bench standby_wake at tt, ss and ff in a development configuration, fine 1024, whole
 core on transistors (schematic); 1.1, 1.1 and 2.1 CPU minutes.

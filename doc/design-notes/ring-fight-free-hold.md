@@ -131,7 +131,16 @@ starts 1500 to 3600 ppm fast in its first reference cycle, two and a half to six
 hold's step. A matched dummy current on VDDR would hold it but costs the running current in
 standby, so the wake run measures the step and the relock model takes the frequency course from it.
 
+The whole blocks bench at tt on commit 312f25d (`signoff sim`, 47.4 core minutes on a loaded
+machine) ran through on the new design. The null moved to band 5, fine 1090 (band 6, fine 948
+before), the phase response's slope is 0.913 (0.905), the response's kick 0.118 of its first harmonic (0.130), and the
+wake's figures agree with the hand run: standby 0.079 mW against 0.743 mW running, first edge -4.5
+degrees, +2650, +480 and +100 ppm against the null in the first three reference cycles. Relock
+still reads 68 ns, because the response's unstable root with the wake's course lies inside the
+span at -166.3 degrees (it was -168.4), so the relock row stays open for that reason and not for
+the hold.
+
 Runs: the tuning bench at ss, tt and ff (`signoff sim`, 7.4 to 10.4 core minutes a corner); hand-run
 copies of the blocks bench's standby-and-wake run (3.5 to 5.7 CPU minutes each) and of the tuning
-bench's free runs on the core and ring decks; schematic throughout. The blocks and loop benches have
-not been run on this design.
+bench's free runs on the core and ring decks; schematic throughout. The loop bench has not been run
+on this design, nor the blocks bench at ss and ff.

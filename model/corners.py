@@ -1,0 +1,164 @@
+"""The ring's parameters at each corner, for the logic's bench: model/corners.toml.
+
+The file is generated from the command.log files of one sign-off run, the tuning bench's at both
+ends of 0-100 C and the blocks bench's at the corner:
+
+    python3 -m model.corners RUN_DIR --run "CI run of commit 6f0064f" > model/corners.toml
+
+where RUN_DIR holds tuning/<corner>_temp_<t>/command.log and blocks/<corner>/command.log.
+"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from .common import ModelError
+
+CORNERS = ("tt", "ss", "ff")
+CORNER_TEMP_C = {"tt": 25.0, "ss": 100.0, "ff": 0.0}
+TEMP_ENDS_C = (0.0, 100.0)
+FILE = Path(__file__).with_name("corners.toml")
+
+BLOCKS_KEYS = ("band", "fine_null", "f_null_ghz", "fine_lsb_ppm", "band_step_lsb", "beta",
+               "delta_ps", "trim_run_code", "trim_needed_code", "trim_range_ps", "residual_ps",
+               "divider_delay_ps", "wake_first_edge_error_ui", "wake_freq_error_ppm_cycle1",
+               "wake_freq_error_ppm_cycle2", "wake_freq_error_ppm_cycle3")
+PRC_KEYS = tuple(f"prc_ui_{j:02d}" for j in range(24))
+TUNING_KEYS = ("drift_pct", "fmin_ghz", "fmax_ghz")
+
+# trim: the chord from the run's code to the needed code, or the whole range over 255 codes when
+# the two lie closer than this (as the blocks bench fits it)
+CHORD_CODES = 8
+TRIM_MAX = 255
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+
+
+def read_figures(path):
+    """name = value lines of one command.log; a repeated name or an unreadable value fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        name, text = m.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: {name} = {text} is not finite")
+        if name in figures and figures[name] != value:
+            raise ModelError(f"{path}: {name} printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def _need(path, figures, keys):
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
+
+
+def corner_params(run_dir, corner):
+    """One corner's parameters from the run's blocks log and its two tuning logs."""
+    run_dir = Path(run_dir)
+    blocks_log = run_dir / "blocks" / corner / "command.log"
+    blocks = read_figures(blocks_log)
+    _need(blocks_log, blocks, BLOCKS_KEYS + PRC_KEYS)
+
+    # drift at fixed codes: f_hot / f_cold - 1 from the tuning run at the corner's temperature
+    here = int(CORNER_TEMP_C[corner] >= sum(TEMP_ENDS_C) / 2) * int(TEMP_ENDS_C[1])
+    tuning = {}
+    for temp in (0, 100):
+        log = run_dir / "tuning" / f"{corner}_temp_{temp}" / "command.log"
+        tuning[temp] = read_figures(log)
+        _need(log, tuning[temp], TUNING_KEYS)
+    drift = tuning[here]["drift_pct"] / 100.0
+    if not -0.5 < drift < 0.5:
+        raise ModelError(f"{corner}: drift {drift:.3g} is not a ring's drift over 0-100 C")
+
+    f_null = blocks["f_null_ghz"] * 1e9
+    lsb = blocks["fine_lsb_ppm"] * 1e-6
+    if not (3e9 < f_null < 5e9 and 1e-6 < lsb < 1e-2 and blocks["band_step_lsb"] > 0):
+        raise ModelError(f"{corner}: null {f_null:.4g} Hz, LSB {lsb:.3g} or band step out of range")
+    delta = blocks["delta_ps"]
+    needed, at = blocks["trim_needed_code"], blocks["trim_run_code"]
+    if abs(needed - at) >= CHORD_CODES:
+        trim_step = -delta / (needed - at)
+    else:
+        trim_step = blocks["trim_range_ps"] / TRIM_MAX
+    if not trim_step > 0:
+        raise ModelError(f"{corner}: the trim's step {trim_step:.4g} ps is not positive")
+    return {
+        "temp_c": CORNER_TEMP_C[corner],
+        "band": int(blocks["band"]), "null_fine": int(blocks["fine_null"]), "f_null_hz": f_null,
+        "lsb_ppm": blocks["fine_lsb_ppm"], "band_step_lsb": blocks["band_step_lsb"],
+        "drift_hot_over_cold": drift,
+        "fmin_ghz_tuning": tuning[here]["fmin_ghz"], "fmax_ghz_tuning": tuning[here]["fmax_ghz"],
+        "prc_ui": [blocks[key] for key in PRC_KEYS], "beta": blocks["beta"],
+        "sampler_offset_ps": delta, "trim_step_ps": trim_step, "trim_ref_code": int(at),
+        "residual_ps": blocks["residual_ps"], "divider_delay_ps": blocks["divider_delay_ps"],
+        "wake_first_edge_error_ui": blocks["wake_first_edge_error_ui"],
+        "wake_freq_error_ppm": [blocks[f"wake_freq_error_ppm_cycle{k}"] for k in (1, 2, 3)],
+    }
+
+
+def _value(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(_value(v) for v in value) + "]"
+    if isinstance(value, int):
+        return str(value)
+    return repr(float(value))
+
+
+def render(params, run):
+    lines = ["# Generated by python3 -m model.corners (model/corners.py) from the command.log files of",
+             f"# the tuning and blocks benches of the {run}. Do not edit: run the generator again.",
+             f'run = "{run}"', ""]
+    for corner in CORNERS:
+        lines.append(f"[{corner}]")
+        lines += [f"{key} = {_value(value)}" for key, value in params[corner].items()]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def load(path=FILE):
+    """The generated file as {corner: params}, with its run."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no corner file; generate it with python3 -m model.corners")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    if not isinstance(data.get("run"), str):
+        raise ModelError(f"{path}: no run named")
+    missing = [corner for corner in CORNERS if corner not in data]
+    if missing:
+        raise ModelError(f"{path}: missing corners {', '.join(missing)}")
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run_dir")
+    parser.add_argument("--run", required=True, help='the run, as the docs cite it')
+    args = parser.parse_args(argv)
+    try:
+        params = {corner: corner_params(args.run_dir, corner) for corner in CORNERS}
+    except ModelError as error:
+        print(f"model.corners: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(render(params, args.run))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

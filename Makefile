@@ -5,7 +5,7 @@ RTL := rtl/jw_track.sv rtl/jw_count.sv rtl/jw_window.sv rtl/jw_lock.sv rtl/jw_re
        rtl/jw_ctrl.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test loop loop-ss loop-ff loop-closed blocks tuning gate-cap signoff pending clean
+.PHONY: all rtl lint unit test logic loop loop-ss loop-ff loop-closed blocks tuning gate-cap signoff pending clean
 
 all: rtl lint
 
@@ -26,6 +26,10 @@ lint:
 # Unit tests of the measurement code, the lint and the co-simulation bridge.
 unit:
 	$(PYTHON) -m pytest -q tests/unit
+
+# The logic's cocotb cases around the model, and the reset test.
+logic: rtl
+	signoff sim signoff/jewil.toml logic
 
 # The main job: the loop bench at the typical corner (the two-run form, as CI runs it), and at ss and ff.
 loop: rtl

@@ -75,19 +75,14 @@ class Ring:
 
     def __init__(self, params, n, fref=FREF, seed=1, noise_ps=SAMPLER_NOISE_PS):
         self.p = params
-        self.n = _int("n", n, 12, 16)
         self.fref = _real("fref", fref, 1e6, 1e10)
         self.t_ref = 1.0 / self.fref
-        self.ui_ps = 1e12 / (self.n * self.fref)
         self.prc = FittedPrc(params.prc_ui, params.beta)
-        self.detector = Detector(balance_ui=self.prc.zero + params.sampler_offset_ps / self.ui_ps,
-                                 trim_ref_code=params.trim_ref_code,
-                                 trim_step_ui=params.trim_step_ps / self.ui_ps,
-                                 residual_ui=params.residual_ps / self.ui_ps)
+        self.noise_ps = _real("noise_ps", noise_ps, 0.0, 100.0)
+        self.set_n(n)
         self.lsb = _real("lsb_ppm", params.lsb_ppm, 0.1, 1e4) * 1e-6
         # period at fixed codes: T(temp) = T(corner) (1 + kt (temp - corner))
         self.kt = (1.0 / (1.0 + params.drift_hot_over_cold) - 1.0) / 100.0
-        self.noise_ui = _real("noise_ps", noise_ps, 0.0, 100.0) / self.ui_ps
         self.rng = np.random.default_rng(seed)
 
         # what a case may change
@@ -106,6 +101,16 @@ class Ring:
         self._emitted = -math.inf    # a kick back must not give an edge twice
         self._kick = 0.0
         self._course = (0.0, 0.0, 0.0, 0.0)   # t_k, theta_k after the kick, rate (cycles/s), t_end
+
+    def set_n(self, n):
+        """A new divide ratio: the output UI, and the sampler on its axis, follow it."""
+        p = self.p
+        self.n = _int("n", n, 12, 16)
+        self.ui_ps = 1e12 / (self.n * self.fref)
+        self.detector = Detector(balance_ui=self.prc.zero + p.sampler_offset_ps / self.ui_ps,
+                                 trim_ref_code=p.trim_ref_code, trim_step_ui=p.trim_step_ps / self.ui_ps,
+                                 residual_ui=p.residual_ps / self.ui_ps)
+        self.noise_ui = self.noise_ps / self.ui_ps
 
     # ---- free-running frequency and slip
 

@@ -1,10 +1,10 @@
 // jw_lock: lock and loss of lock from the window counts and the sampler's votes. A window is good
 // when its count is within one of the length it ran with, the counts of the last eight windows add
-// up exactly and fine is off its rails. Lock is claimed in the tracking gear after sixteen good
-// windows in a row (two exact eight-window sums), with no one-sided run of class I votes longer than
+// up to within one of their lengths and fine is off its rails. Lock is claimed in the tracking gear
+// after sixteen good windows in a row, with no one-sided run of class I votes longer than
 // I_RUN_MAX in them, and with the late share of class S and of class I each between a quarter and
 // three quarters over the span of the last sixteen class S decisions. Lock is lost on the counts
-// alone, after two bad windows in a row, so a cycle slipped anywhere in eight windows is a bad window.
+// alone, after two bad windows in a row, so two cycles slipped in eight windows make a bad window.
 
 module jw_lock #(
     parameter int CNT_W     = 14,
@@ -64,7 +64,10 @@ module jw_lock #(
     logic [4:0] n_good_next;
     logic       good;
     assign n_hist_next = (n_hist == 4'(HIST)) ? n_hist : n_hist + 4'd1;
-    assign good        = near && !fine_rail && (n_hist_next != 4'(HIST) || sum_next == '0);
+    // The eight-window sum is the difference of two sampled counts, so a div_out edge in the
+    // synchroniser's aperture makes it read -1 or +1 with the ring locked; only two slips show.
+    assign good        = near && !fine_rail
+                         && (n_hist_next != 4'(HIST) || (sum_next >= -7'sd1 && sum_next <= 7'sd1));
     assign n_good_next = (n_good == 5'(CLAIM)) ? n_good : n_good + 5'd1;
 
     // votes: entry 0 holds the latest class S vote and the class I votes after it

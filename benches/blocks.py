@@ -1,6 +1,8 @@
 """Bench blocks: the leaf blocks measured at this corner on the core's deck, short runs side by side,
 and the model fitted from them in the same process."""
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -10,7 +12,7 @@ from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 from model.settle import DEC_TRK, SHIFT_TRK
 
-from . import measure, residual, trim
+from . import logic, measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
                    free_run, main, parallel)
@@ -828,6 +830,18 @@ def blocks_mode():
     for k, root in enumerate(sweep.roots_deg):
         measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
+
+    # cold starts of the logic around this corner's model, in Icarus beside the block runs' pool
+    before = os.times()
+    try:
+        locked = logic.cold_starts(params, deck.c.name, deck.c.temp,
+                                   Path(os.environ.get("SIGNOFF_DIR", "build")) / "cold_starts")
+    except logic.LogicError as error:
+        raise BenchError(f"cold starts: {error}") from None
+    after = os.times()
+    measure.print_figure("cal_locked", locked)
+    measure.print_figure("core_minutes_cold_starts", (after.children_user + after.children_system
+                                                      - before.children_user - before.children_system) / 60)
 
     for group, minutes in cost_groups(deck.cpu_seconds).items():
         measure.print_figure(f"core_minutes_{group}", minutes)

@@ -122,6 +122,53 @@ def _cases(build):
     return read_results(results), recorded
 
 
+def ring_file(params, corner, temp_c, path):
+    """The blocks bench's fitted parameters in model/corners.toml's form, for the cold starts."""
+    from model.corners import render
+    from model.fit import WakeCourse
+    t_out_ps = 1e12 / params["f_null_hz"]
+    wake = WakeCourse.fit(params["wake"])
+    entry = {
+        "temp_c": float(temp_c), "band": int(params["band"]), "null_fine": int(params["null_fine"]),
+        "f_null_hz": float(params["f_null_hz"]), "lsb_ppm": float(params["lsb_ppm"]),
+        "band_step_lsb": float(params["band_step_lsb"]),
+        # cold starts run at the corner's own temperature
+        "drift_hot_over_cold": 0.0,
+        "prc_ui": [float(v) for v in params["prc_ui"]], "beta": float(params["beta"]),
+        "sampler_offset_ps": float(params["sampler_offset_ui"]) * t_out_ps,
+        "trim_step_ps": float(params["trim_step_ps"]), "trim_ref_code": int(params["trim_ref_code"]),
+        "residual_ps": float(params["residual_ps"]),
+        "divider_delay_ps": float(params["divider"]["delay_ps"]),
+        "wake_first_edge_error_ui": float(wake.first_edge_error_ui),
+        "wake_freq_error_ppm": [float(e) * 1e6 for e in wake.cycle_errors(3, 4.0)],
+    }
+    header = [f"# Written by the blocks bench at {corner} from its own block runs, for the cold starts."]
+    Path(path).write_text(render({corner: entry}, f"blocks bench at {corner}", corners=(corner,), header=header))
+
+
+def cold_starts(params, corner, temp_c, build):
+    """Cold starts at N = 12..16 of jw_ctrl around the model fitted at this corner: how many
+    calibrate and lock. Raises LogicError when the cases cannot run or be read."""
+    from cocotb_tools.runner import get_runner
+    _tools()
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    ring_file(params, corner, temp_c, build / "ring.toml")
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel="jw_ctrl", build_dir=build, timescale=("1ps", "1ps"),
+                 build_args=["-g2012"], always=True)
+    results = build / "results.xml"
+    results.unlink(missing_ok=True)
+    runner.test(hdl_toplevel="jw_ctrl", test_module=CASES_MODULE, build_dir=build, test_dir=build,
+                test_filter=r"\.cold_start/n=", results_xml=str(results), seed=1,
+                extra_env={"JEWIL_RING_FILE": str(build / "ring.toml"), "JEWIL_RING_CORNER": corner,
+                           "COCOTB_RANDOM_SEED": "1"})
+    found = read_results(results)
+    if len(found) != 5:
+        raise LogicError(f"cold starts: {len(found)} cases ran, not the five of N = 12..16")
+    return sum(found.values())
+
+
 def main():
     start = time.time()
     cpu_start = os.times()

@@ -55,7 +55,13 @@ class Env:
 
     def __init__(self, dut, corner="tt", n=16, seed=1, noise_ps=None):
         self.dut = dut
-        self.params = RingParams.load(corner)
+        # the blocks bench hands its own fitted corner over in a file of the same form
+        ring_file = os.environ.get("JEWIL_RING_FILE")
+        if ring_file:
+            corner = os.environ.get("JEWIL_RING_CORNER", corner)
+            self.params = RingParams.load(corner, ring_file)
+        else:
+            self.params = RingParams.load(corner)
         kwargs = {} if noise_ps is None else {"noise_ps": noise_ps}
         self.seed = seed
         self.ring = Ring(self.params, n, seed=seed, **kwargs)

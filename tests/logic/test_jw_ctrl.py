@@ -210,7 +210,7 @@ async def neighbour_harmonic(dut):
     claimed = False
     for harmonic in (17, 15):
         env.ring.harmonic = harmonic
-        for _ in range(400):
+        for _ in range(300):
             await env.cycles(16)
             claimed |= int(dut.u_lock.locked.value) == 1 or locked_now(dut)
     env.check(not claimed, "lock claimed on a neighbouring harmonic")

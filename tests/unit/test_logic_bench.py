@@ -64,3 +64,19 @@ def test_misses_need_a_reason(tmp_path):
 
 def test_the_committed_misses_read():
     assert all(reason for reason in read_misses().values())
+
+
+def test_blocks_parameters_reach_the_ring_unchanged(tmp_path):
+    from benches.logic import ring_file
+    from model.ring import RingParams
+    params = {"band": 6, "null_fine": 948, "f_null_hz": 4.0e9, "lsb_ppm": 125.0, "band_step_lsb": 360.0,
+              "prc_ui": [0.01 * (j - 12) for j in range(24)], "beta": 0.9, "sampler_offset_ui": 0.002,
+              "trim_step_ps": 0.07, "trim_ref_code": 128, "residual_ps": 0.2, "divider": {"delay_ps": 28.0},
+              "wake": {"first_edge_error_ui": 0.02, "freq_error_ppm": [[0.0, 600.0], [12.0, 600.0]],
+                       "vddr_after_release_v": 0.68, "standby_power_mw": 1.0}}
+    ring_file(params, "ss", 100.0, tmp_path / "ring.toml")
+    p = RingParams.load("ss", tmp_path / "ring.toml")
+    assert (p.band, p.null_fine, p.trim_ref_code, p.temp_c) == (6, 948, 128, 100.0)
+    assert p.sampler_offset_ps == pytest.approx(0.5)           # 0.002 of a 250 ps UI
+    assert p.wake_freq_error_ppm == pytest.approx((600.0, 600.0, 600.0))
+    assert p.drift_hot_over_cold == 0.0

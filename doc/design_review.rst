@@ -57,28 +57,42 @@ Findings on the first plan
    * - R5 temperature drift runs the fine code to a rail
      - medium
      - The tuning bench prints the 0-100 C drift; the logic's glitch-free band hop
-     - ``tuning.drift_pct``; a cocotb ramp through band hops
+     - ``tuning.drift_pct``; logic: ``temperature_ramp``
      - Drift -11.1 % from 0 to 100 C at fixed codes at every corner run (tuning bench); the fine
-       range at 4 GHz is 28-50 %. The ramp through band hops comes with the logic (pending)
+       range at 4 GHz is 28-50 %. Locked at ff, N = 12, 0 C and heated to 100 C over 60,000 reference
+       cycles with the tracking shift at 1: 4 bands in turn, no loss of lock (logic bench on commit
+       bed569c, model at ff)
    * - R6 the band search can leave the ring beyond the hold range or on N +- 1
      - high
      - Search on sign(count - N W), nearer band kept, fine search by count before injection; the
        divider benched at the ring's highest frequency
-     - ``blocks.divider_ok``; ``blocks.cal_locked`` (sequencer)
+     - ``blocks.divider_ok``; ``blocks.cal_locked``; logic: ``cold_start``, ``target_between_bands``
      - Divider right at N = 12..16 up to 7.26 GHz (tt), 4.71 (ss), 10.43 (ff) (blocks bench dev runs).
-       The sequencer is not built yet (pending)
+       Cold starts lock at N = 12..16 in about 50,000 reference cycles, and a target halfway between
+       bands 5 and 6 locks on band 5 (logic bench on commit bed569c, model at tt). The blocks bench's
+       cold starts around the model fitted in the same run lock at all five N (``cal_locked`` 5, blocks
+       bench at tt on commit bed569c). The blocks bench was not run at ss and ff; the same cold
+       starts around the model with the ss and ff parameters of the CI run of commit 6f0064f
+       (model/corners.toml) lock at all five N too (hand runs of the blocks bench's cold-start
+       function, model)
    * - R7 lock detection across clock domains; unchecked configuration
      - medium
-     - Count within 1 a window, cumulative count over 8 windows exact, W >= 4N, range-checked fields
-     - cocotb cases
-     - Not built yet (pending)
+     - Count within 1 a window, the sum over 8 windows within 1, W >= 4N, range-checked fields
+     - logic: ``div_out_at_sampling_edge``, ``neighbour_harmonic``, ``registers_out_of_range``
+     - With div_out on the sampling edge and 3 ps rms of jitter, 19 of 40 windows read W +- 1
+       and the lock held, once the eight-window sum was allowed one count (design note on the
+       aperture). A ring held on N + 1 and on N - 1 is never claimed, and 23 out-of-range writes
+       each set cfg_err with the lock held (logic bench on commit bed569c, model at tt)
    * - R8 runts and too-fast cycles at mode changes
      - medium
      - Glitch-free enable in each buffer; STOP only in stage 0's stopped state; wake released by
        the pulse path
-     - blocks: standby-and-wake run; cocotb checks of the enable
+     - blocks: standby-and-wake run; logic: ``output_enable_sequence`` and the enable monitor of
+       every case
      - Shortest output pulse 123.3 ps against a 124 ps half period with EN toggled at tt (edges dev
-       run). The standby logic is not built yet (pending)
+       run). out_en rises only in lock on a pulled ring, is never high for less than a lock window
+       unless standby takes it down, and falls within two cycles of a fine write and of standby, in
+       every case (logic bench on commit bed569c, model at tt)
    * - R9 fine bank short of codes; SPE and spur at zero margin
      - high
      - 11 fine bits, LSB at most 0.03 % at ss and 4 GHz, range at least the band step + 7 % at ff
@@ -116,13 +130,18 @@ Cases from a second reading of the plan
    * - S1 n_div changed in standby: the ring relocks on the old harmonic
      - high
      - A change of n_div in standby forces a full calibration on wake, outputs low until lock
-     - cocotb case
-     - Not built yet (registers and standby control, pending)
+     - logic: ``n_div_in_standby``
+     - n_div written asleep from 16 to 12: the wake starts a band search, outputs stay low, and the
+       ring locks at N = 12 after about 50,000 reference cycles (logic bench on commit bed569c,
+       model at tt)
    * - S2 an exact cumulative count fails when div_out sits in the synchroniser's aperture
      - medium
-     - div_rst released on clk_ref's falling edge, lock counting after it
-     - cocotb case with div_out at the sampling edge
-     - Not built yet (lock detect, pending)
+     - div_rst released on clk_ref's falling edge; the eight-window sum may be one count off
+     - logic: ``div_out_at_sampling_edge``
+     - The divider's edge in lock is set by the search's history, not by the release, so it can sit
+       at the sampling edge; there the exact eight-window sum lost the lock. Now the sum may be one
+       off, and the case holds the lock with 19 of 40 windows reading W +- 1 (logic bench on
+       commit bed569c, model at tt; design note on the aperture)
    * - S3 the ring's supply recovers after standby, so the wake runs off frequency
      - medium
      - The relock figure takes the free-running frequency after release from the standby-and-wake

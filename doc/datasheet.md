@@ -49,8 +49,8 @@ div_out, the Gray crossing within 600 ps, bb_late settled 1 ns after the rising 
 that checks them on a layout is not built yet.
 
 Lock is claimed in the tracking gear only when all of these hold:
-- sixteen windows in a row, each within one count of the length it ran with, with two exact
-  eight-window sums and fine off its rails
+- sixteen windows in a row, each within one count of the length it ran with, each eight-window sum
+  within one count of its length, and fine off its rails
 - the late share of class S decisions, and of the class I decisions in the same span, between a
   quarter and three quarters over the last 16 class S decisions
 - no one-sided run of more than 20 class I votes in those windows.
@@ -60,10 +60,35 @@ FINE write while locked restarts the lock count, and a W write applies from the 
 is honoured in every state, STATUS reads locked = 0 while asleep, and standby after cal_fail sleeps
 and calibrates again at the wake.
 
-The logic is tested in Icarus around a behavioural ring (`make unit`, tests/unit/test_ctrl.py).
-A dead injector with a sampler giving random decisions is still claimed there, since its free ring
-can count exactly and its votes balance. The cocotb bench around the edge-by-edge model is not
-built yet.
+The eight-window sum is the difference of two sampled counts, so it may read one off when
+div_out's edge sits in the synchroniser's aperture. A ring that slips two cycles in eight windows
+still makes a bad window.
+
+The logic bench (`make logic`) runs jw_ctrl in cocotb on Icarus with every loop closed around the
+ring's model at tt (ff for the temperature ramp): the ring's frequency from band, fine and
+temperature, the divider's edges, the phase map with the measured phase response, and the sampler
+with its offset, trim step, residual and 0.3 ps rms of seeded timing noise. It also runs the Icarus
+reset test. The directed cases around a behavioural ring run in `make unit` (tests/unit/test_ctrl.py),
+where a dead injector with a sampler giving random decisions is still claimed, since its free ring
+can count exactly and its votes balance.
+
+| Case | What it checks |
+|---|---|
+| cold_start (N = 12 to 16) | calibration and lock, outputs on, 512 cycles held |
+| target_between_bands | the target halfway between two bands' mid-fine frequencies locks |
+| target_beyond_bank (slow, fast) | cal_fail, no claim, injection and outputs off |
+| loss_of_lock (auto_recal 1, 0) | a 2 % jump while locked: lol, outputs off, a fine search by count only with auto_recal |
+| standby_and_wake | wakes released -170 to +170 degrees off relock without loss of lock, STATUS not locked asleep |
+| n_div_in_standby | n_div written asleep forces a band search on the wake and a lock at N = 12 |
+| div_out_at_sampling_edge | div_out on clk_ref's rising edge with 3 ps rms of jitter: windows read W +- 1, lock held |
+| neighbour_harmonic | a ring held on N + 1, then N - 1, with balanced votes is never claimed |
+| registers_out_of_range | every field out of range while locked: cfg_err, old value kept, lock held |
+| temperature_ramp | ff, N = 12, 0 to 100 C while locked: band hops, no loss of lock |
+| output_enable_sequence | out_en only in lock on a pulled ring, never a runt, off on a write and on standby |
+
+In the logic bench on commit bed569c all 17 cases pass with no listed miss, the reset test finds no
+unknown output, and the bench takes 3.7 CPU minutes. out_en is back within 17 reference cycles of
+every wake write (the blanking is 16), and the ramp crosses 4 bands (model at tt, ff for the ramp).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -81,7 +106,8 @@ built yet.
 | n_div | out | 5 | divide ratio, 12 to 16 |
 | out_en | out | 1 | output buffer enable |
 
-A write with any field out of range, reserved bits included, changes nothing and sets cfg_err.
+A write with any field out of range, reserved bits included, changes nothing and sets cfg_err. So
+does a write to COUNT, to address 7, or to STATUS with any bit set but 4 and 7.
 
 | Address | Register | Fields | Range |
 |---|---|---|---|
@@ -234,6 +260,8 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-Mismatch (phase spacing, duty, SPE), the jitter estimate, the cold starts around the model and the
-logic's cocotb bench are not built yet, and the relock misses at tt and ff. `signoff/pending` lists
-each with its reason.
+Mismatch (phase spacing, duty, SPE) and the jitter estimate are not built yet, and the relock misses
+at tt and ff. The blocks bench's cold starts at N = 12..16 around the model fitted in the same run
+have run at tt only (all five lock, blocks bench on commit bed569c); around the model with the ss
+and ff parameters of the CI run of commit 6f0064f all five lock too (hand runs, model).
+`signoff/pending` lists each open item with its reason.

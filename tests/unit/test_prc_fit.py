@@ -1,6 +1,7 @@
 """The phase response's harmonic fit: kick and second-harmonic ratios and both roots."""
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -73,7 +74,7 @@ class FakeDeck:
         self.cpu_seconds = {}
 
 
-def blocks_lines(monkeypatch, capsys, values):
+def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
     from benches import blocks
 
     params = {
@@ -84,9 +85,15 @@ def blocks_lines(monkeypatch, capsys, values):
                  "vddr_after_release_v": 0.63, "standby_power_mw": 0.1},
         "trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
-    monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: "tt"))
+    corner = types.SimpleNamespace(name="tt", temp=27.0)
+    monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
     monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
+    # the cold starts' own cases run in the logic bench; here only that their count is printed
+    started = []
+    monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (
+        lambda fitted, name, temp, build: started.append((fitted, name, temp)) or 4))
     blocks.blocks_mode()
+    assert cold_starts or started == [(params, "tt", 27.0)]
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     return {name: float(value) for name, value in lines.items()}
 
@@ -108,6 +115,7 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
     # the skip-referenced filter's tracking gear, one vote a skip period
     assert 0.1 < lines["track_bw_mhz"] < 2.0
+    assert lines["cal_locked"] == 4
 
 
 def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):
@@ -115,3 +123,14 @@ def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):
 
     with pytest.raises(BenchError):
         blocks_lines(monkeypatch, capsys, table()[:5] + [math.nan] + table()[6:])
+
+
+def test_blocks_fails_when_the_cold_starts_cannot_run(monkeypatch, capsys):
+    from benches import blocks
+    from benches.deck import BenchError
+
+    def broken(*args):
+        raise blocks.logic.LogicError("cold starts: 3 cases ran, not the five of N = 12..16")
+
+    with pytest.raises(BenchError, match="cold starts"):
+        blocks_lines(monkeypatch, capsys, table(constant=-0.0135, h2=0.029), cold_starts=broken)

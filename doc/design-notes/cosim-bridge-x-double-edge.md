@@ -12,6 +12,6 @@ voted twice on one edge.
 
 **Fix.** The top holds the last known level of each input while the bridge says `x`; the bridge
 then acts as a Schmitt trigger (rising at 0.7 vdd, falling at 0.3 vdd). The 100 ns run after the fix
-(`/tmp/jw/rtl/proof`) took one vote a cycle: all 24 cycles matched the RTL trace on the analog
+(a scratch folder, not kept) took one vote a cycle: all 24 cycles matched the RTL trace on the analog
 nodes. `tests/unit/test_cosim.py::test_x_from_the_bridge_is_one_edge` drives an `x` on every
 falling clock edge in Icarus and fails without the hold (checked on a copy with the hold removed).

@@ -1,7 +1,7 @@
 # jw_div: the counter could sit in an illegal cycle and divide by 4, 5 or 6 for good
 
 **What failed.** A cycle-level model of the divider's logic (prescaler 2/3 and the four-flop Johnson
-counter, exactly as in `analog/jw_div.sp`; script `selfcorr.py` in the run folder `/tmp/jw/div`),
+counter, exactly as in `analog/jw_div.sp`; script `selfcorr.py` in a scratch folder, not kept),
 started from each of the 64 prescaler and counter states in turn, showed that for N = 12, 13 and 16
 sixteen or more start states never reach period N: N = 12 settles at period 4, N = 13 at 5, N = 16 at
 4 or 6. Reset starts the counter in a legal state, so the transistor runs from reset counted right;

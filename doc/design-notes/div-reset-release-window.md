@@ -3,7 +3,7 @@
 **What failed.** With the reset taken straight from RSTB through an inverter (112-transistor version
 of `analog/jw_div.sp`), a sweep of the RSTB release against the CLK rising edge (tt, 4 GHz, N = 12,
 RSTB and CLK through kit inverters; decks `window.sp` and `window_fine.sp` in the run folder
-`/tmp/jw/div`, 5 ps and then 1 ps steps) gave the first OUT rise 27 ps after the next CLK edge for
+a scratch folder, not kept, 5 ps and then 1 ps steps) gave the first OUT rise 27 ps after the next CLK edge for
 RSTB 20 ps or more before it, and after the edge that follows for RSTB 12 ps or less before it. In
 between the first OUT rise came late (32 ps at -14 ps), and at -13 ps it came 74 ps after the edge
 and the first OUT period was 9.8 CLK periods instead of 12. Later periods were right.

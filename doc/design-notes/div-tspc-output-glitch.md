@@ -2,7 +2,7 @@
 
 **What failed.** The first cut of `analog/jw_div.sp` (100 transistors, plain 9-transistor TSPC flops)
 counted right at tt, 4 GHz, N = 12..16, but a transient of its internal nodes (tt, N = 13, 5 ns,
-run folder `/tmp/jw/div`, deck `dbg.sp`) showed the third-stage output of prescaler flop A (QAb, whose
+scratch folder, not kept, deck `dbg.sp`) showed the third-stage output of prescaler flop A (QAb, whose
 inverse QA clocks the counter) dropping 314 mV below VDD at CLK edges where it should stay high, and
 the same on the counter flop J0 (!Q0, whose inverse is OUT): 317 mV. Through the inverters this left
 a 34 mV bump on QA and 38 mV on OUT at tt; at the other corners the race can only be worse, and both

@@ -11,6 +11,6 @@ FinFET by `nfin` and has no `W` instance parameter.
 **Fix.** Drop `W=` while renaming `M` to `N`; `nfin` and `L` stay, and so do the cells' parasitic
 subcircuits (PM_...). The bridge decks take their inverters from `benches/kit.py:cells_text()`, which
 does this. Checked by the 14 ns ngspice case in `tests/unit/test_cosim.py` and the 100 ns run in
-`/tmp/jw/rtl/proof` (tt), both with the cells from `cells_text()`. Including the whole 145k-line
+a scratch folder, not kept (tt), both with the cells from `cells_text()`. Including the whole 145k-line
 SL netlist instead costs about 0.5 s of parsing a run (three runs of a one-resistor `.op` deck:
 0.51-0.54 s against 0.00 s without it), and its `M` devices would still need the same renaming.

@@ -4,7 +4,7 @@
 
 - Failed: with the drift term written `+ N (f_free - N fref) / f_free` (the form in the plan) and
   the sampler and filter signs of the RTL (late -> fine down -> less C -> faster ring), the loop
-  did not lock. Run in `/tmp/jw/model` (`literal_sign.py`, beta 0.7, lsb 0.0003, start null + 8,
+  did not lock. Run in a scratch folder, not kept (`literal_sign.py`, beta 0.7, lsb 0.0003, start null + 8,
   phi0 +0.25 UI, A = 12, T = 8, shift_trk 3): fine went 1032 -> 1045, 21 LSB from null, no lock.
 - Cause: phi > 0 is a late ring (the sampler's `bb_late = phi + offset > 0`). A fast ring
   (f > N fref) finishes its N cycles early and makes phi smaller, but that term makes it larger:
@@ -30,7 +30,7 @@
 ## Open: a sampler offset becomes a fine-code offset, and the +-2 LSB rule sees it
 
 - Seen: beta 1.0, lsb 0.0003. With a sampler offset of +-0.01 UI the fine code settles 2..3 LSB
-  from null, at every A, T and shift_trk in the grid (`/tmp/jw/model/grid.py`, `robust.py`). It
+  from null, at every A, T and shift_trk in the grid (scratch scripts `grid.py` and `robust.py`, not kept). It
   fails from |offset| >= 0.0075 UI, which is 12 of 54 cases.
 - Cause: the loop balances its votes at phi = -offset. There the injection supplies a correction of
   beta * offset every cycle, and to pay for it the ring runs a fraction beta * offset / N off
@@ -44,7 +44,7 @@
   Adler's closed form within 2 % and one cycle. At beta 0.2 the map gave 12 cycles against 13.8
   from the closed form, and at beta 0.1 it gave 26 against 27.7. From 170 degrees the two agree
   to under one cycle at beta 0.05, 0.1 and 0.2. These are model figures from
-  `/tmp/jw_model/try.py` and the test itself, with a 24-point sine table and no frequency error.
+  a scratch script (`try.py`, not kept) and the test itself, with a 24-point sine table and no frequency error.
 - Cause: the map decays by (1 - beta) a cycle where Adler's flow decays by exp(-beta). Near the
   unstable root it escapes by (1 + beta) where the flow escapes by exp(beta). Each rate differs by
   about beta/2. From 170 degrees the two errors nearly cancel, but from 90 degrees only the decay
@@ -56,7 +56,7 @@
 
 - Seen: `track_bw_mhz` with no noise figure linearises the bang-bang gain at the phase wander of
   the loop's own code dither. We ran the model with a sine table at beta 0.95 (model figures from
-  `/tmp/jw_model/track_gears.py`, not from a blocks run). The unity-gain frequency in MHz was:
+  a scratch script, `track_gears.py`, not kept, not from a blocks run). The unity-gain frequency in MHz was:
 
   | Tracking gear (shift) | Floor, 103 ppm | 1 ps, 103 ppm | 2 ps, 103 ppm | 2 ps, 149 ppm |
   |---|---|---|---|---|
@@ -77,7 +77,7 @@
   the old form at M = 1. Slow, it is an integrator of step K N lsb / (beta M) a cycle.
 - The tracking gear is now shift 6 in groups of 4 (cfg_shift_trk = 6, cfg_dec = 3). Its floor is
   at most 0.57 MHz over beta 0.7-1.0 and LSB 80-150 ppm, wherever the null falls in its LSB, and
-  its dither stays under 0.39 ps. Model figures, sine tables, from `/tmp/jw_model2/grid.py` (null
+  its dither stays under 0.39 ps. Model figures, sine tables, from a scratch script, `grid.py`, not kept (null
   exactly on its code) and, for the chosen gear, the worst over the null's place in its LSB from
   `fracscan.py`:
 
@@ -100,7 +100,7 @@
   fitted response and tuning, the ring's frequency moved by a small sine. The loop gain is
   -C/U at the sine's frequency, with U the slip the injection sees and C the part the code makes,
   and the crossing is found by bisection (`track_bw_direct_mhz`, seed 1, fixed counts). Model
-  figures from the unit tests and `/tmp/jw_model2/direct.py`, `white64.py`, `amp.py`:
+  figures from the unit tests and scratch scripts `direct.py`, `white64.py` and `amp.py` (not kept):
 
   | Case (beta, LSB, gear, noise) | Linearised | Measured |
   |---|---|---|
@@ -129,7 +129,7 @@
 
 - With the chosen gear the model ran a ring that drifts 0.1 % in 1 ms, both ways, at beta 0.7
   and 1.0 and LSB 80 and 150 ppm, with no noise and with 2 ps of white noise
-  (`/tmp/jw_model2/drift.py`). No cycle slipped. The code stayed within 1.2 LSB of the one that
+  (a scratch script, `drift.py`, not kept). No cycle slipped. The code stayed within 1.2 LSB of the one that
   cancels the drift and the phase within 0.95 ps of the balance, where frozen codes would leave
   4.0-5.7 ps. The gear's slew is 1/256 LSB a cycle, about 80 times the 12.5 LSB a millisecond of
   the drift at 80 ppm.

@@ -14,4 +14,4 @@ drop is 2 mV (~20 uA), and VDDR's ripple fell to 0.3 mV; Cdr = 2 pF. The replica
 cross 0.8-1.8 ps apart. Power-up settling is now ~0.2 us (the header charges Cdp); decks that start
 in place set VDDR and VDDP by .ic.
 
-Run: /tmp/jw/ring p2.py (tt, band 5); transistor schematic.
+Run: scratch scripts, not kept, p2.py (tt, band 5); transistor schematic.

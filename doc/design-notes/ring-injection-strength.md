@@ -15,4 +15,4 @@ retuned. Same bench (tt, band 6, fine 900): slope at lock 0.95; -58 ps gives +40
 +48 ps gives -43 ps (0.89), +90 ps gives -26 ps. Zero work sits 4.0 ps before the UP/DN
 boundary; the sampler (jw_sampler on stage 3's taps) flips between -3.9 and -6.5 ps.
 
-Run: /tmp/jw/ring prc.py (tt); transistor schematic. Not yet run at ss or ff.
+Run: scratch scripts, not kept, prc.py (tt); transistor schematic. Not yet run at ss or ff.

@@ -18,4 +18,4 @@ its C is not all device C.
 At tt, 4.0 GHz sits in band 6 near fine 790 (band 6 spans 4.38-3.49 GHz). With 16-fin
 injectors: 4.86 GHz (ss, 0 C), 9.87 GHz (ff, 0 C, band 0), 2.44 GHz (ff, 100 C, band 31).
 
-Run: /tmp/jw/ring t1.py, t2.py, t3.py (first cut), meas2.py, meas4.py, meas5.py (fix); transistor schematic.
+Run: scratch scripts, not kept, t1.py, t2.py, t3.py (first cut), meas2.py, meas4.py, meas5.py (fix); transistor schematic.

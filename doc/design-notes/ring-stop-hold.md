@@ -31,4 +31,4 @@ injectors) and 3.6 ps after it with the final 32-fin injectors (band 6, fine 800
 4 ps before the centre, so the wake starts ~8 ps late); the first period is 241.5 ps, then 250.
 With EN low P0 falls ~15 ps early (the held P0, 0.33 V, sits just above the taps' threshold).
 
-Run: /tmp/jw/ring r0.sp, wake.py (tt); transistor schematic.
+Run: scratch scripts, not kept, r0.sp, wake.py (tt); transistor schematic.

@@ -12,7 +12,7 @@ V), so a rising node crosses the threshold late and a falling one early.
 sweep), VDDR/2 at each corner. Same deck: D0/D0B 36.4/35.9 ps, D1/D1B 63.9/64.4 ps, D2/D2B
 95.0/95.6 ps after REF; UP/UPB skew 0.9 and 1.8 ps, DN/DNB 0.5 and 0.1 ps.
 
-Run: /tmp/jw/ring tapdc.sp, p1.py, p2.py, p3.py; transistor schematic.
+Run: scratch scripts, not kept, tapdc.sp, p1.py, p2.py, p3.py; transistor schematic.
 
 Superseded when the header raised VDDR: the taps are now centred on the crossing of a stage's
 two nodes, not on VDDR/2 (design note "Taps and phase buffers: switch at the stage's crossing").

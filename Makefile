@@ -5,7 +5,7 @@ RTL := rtl/jw_track.sv rtl/jw_count.sv rtl/jw_window.sv rtl/jw_lock.sv rtl/jw_re
        rtl/jw_ctrl.sv
 BUILD := build
 
-.PHONY: all rtl lint unit test logic loop loop-ss loop-ff loop-closed blocks tuning gate-cap signoff pending clean
+.PHONY: all rtl lint unit test logic loop loop-ss loop-ff loop-closed blocks tuning gate-cap flow layout-image signoff pending clean
 
 all: rtl lint
 
@@ -62,6 +62,16 @@ tuning:
 # sign-off run leaves it out).
 gate-cap:
 	signoff sim signoff/jewil.toml gate_cap --corner tt
+
+# The logic's layout through the kit's stock OpenROAD flow, timed at the slow and fast corners.
+flow: rtl
+	signoff sim signoff/jewil.toml flow
+
+# The routed logic's picture in doc/, from the flow bench's last run (openroad's own image, offscreen).
+FLOW_RESULTS := $(BUILD)/signoff/jewil.sim.flow/spec/flow/tt/flow/results/asap7/jw_ctrl/base
+layout-image:
+	RESULTS=$(CURDIR)/$(FLOW_RESULTS) IMAGE=$(CURDIR)/doc/jw_ctrl_layout.png QT_QPA_PLATFORM=offscreen \
+	    openroad -no_init -exit flow/image.tcl
 
 # The whole sign-off run; its last line is the verdict.
 signoff: rtl lint

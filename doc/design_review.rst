@@ -472,8 +472,10 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
        and constrains the Gray crossing, bb_late and the bus; reset is released through two flops
        on each clk_ref edge (design note on STOP's and reset's timing)
      - the reset test (safe values, two-flop release), ``stop_forced``; the flow's timing report
-     - The reset test and ``stop_forced`` pass. The flow script that checks the SDC is not built
-       (pending ``review_V11``, ``jw_ctrl_stop_timing``)
+     - The reset test and ``stop_forced`` pass. The flow bench (commit 02e35e7, routed, slow and
+       fast corners, 5 % derate) meets the Gray crossing (+489 ps), bb_late (+377 ps) and reset
+       recovery (+3309 ps) but misses STOP's bound by 76.5 ps at the slow corner (design note on
+       STOP's bound; pending ``review_V11``, ``jw_ctrl_stop_timing``)
    * - V12 standby during the wake's blanking sends a burst, and STATUS reads locked while asleep
      - medium
      - Standby is taken in the blanking; out_en is gated by standby; locked reads 0 while asleep

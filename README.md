@@ -81,7 +81,8 @@ The rows not met yet, and every part of the specification not built yet, are lis
 ## Set up and run
 
 The machine needs ngspice (with OSDI and d_cosim), Icarus Verilog, Verilator, Python 3 with numpy and
-cocotb, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, a tool the project needs and does not
+cocotb, the ASAP7 kit under `$PDK_ROOT`, Yosys with read_slang, OpenROAD and the OpenROAD flow's
+scripts with their asap7 platform under `$FLOW_HOME`, and the sign-off command `signoff`, a tool the project needs and does not
 ship (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is on `signoff/pending`.
 
@@ -120,6 +121,11 @@ then calls `make test`.
   (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
   kit cells that benches place (`kit.py`) and the netlist lint; `gate_cap.sp`, a plain deck for the
   kit's gate capacitance a fin.
+- `flow/` the logic's layout: `run.sh` takes jw_ctrl through the stock OpenROAD flow on asap7
+  (`config.mk`, the flow's SDC `jw_ctrl.sdc` and a techmap for STOP's flop) in a build folder, and
+  `timing.tcl` times the routed block at the slow and fast corners, one at a time. The flow bench
+  (`benches/flow.py`, `make flow`) runs both. `image.tcl` draws `doc/jw_ctrl_layout.png` from the
+  bench's last run (`make layout-image`, openroad's own viewer offscreen).
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
 - `tests/` unit tests, the logic's cocotb cases (`tests/logic/`, with their listed misses in
   `misses.toml`), Icarus testbenches (`tests/rtl/`) and the planted faults (`tests/faults/`); `doc/` the review table (`doc/design_review.rst`), design notes, the datasheet

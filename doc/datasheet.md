@@ -45,8 +45,25 @@ of N times fref, and runs the skip-referenced filter's two loops (jw_track) thro
 lock. Every code and control leaves on clk_ref's falling edge, except STOP, which is set just after a
 div_out rising edge by a flop that drives its pin alone. Reset is released through a synchroniser
 for each clk_ref edge. The timing constraints are in rtl/jw_ctrl.sdc (STOP within 118.75 ps of
-div_out, the Gray crossing within 600 ps, bb_late settled 1 ns after the rising edge). The flow
-that checks them on a layout is not built yet.
+div_out, the Gray crossing within 600 ps, bb_late settled 1 ns after the rising edge).
+
+The logic is laid out by the kit's stock OpenROAD flow on asap7 (flow/run.sh) and timed from the
+routed parasitics at the slow and fast corners, one at a time, with a 5 % derate. The flow bench on
+commit 02e35e7 (`make flow`) gave these figures:
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | -76.5 ps (STOP) | +23.4 ps |
+| Worst hold slack | +53.0 ps | +23.9 ps |
+| Gray crossing slack (600 ps bound) | +489 ps | |
+| bb_late setup slack | +377 ps | |
+
+The block holds 6348 cells (683 of them tie cells for the flops' unused sets) in 785 um² at 34 %
+utilisation, and the detailed router left no violation. Every path meets its bound except STOP's,
+which takes 195 ps at the slow corner against 118.75 ps (design note on STOP's bound). The bench took
+23.8 CPU minutes and 13.8 minutes of wall time on two cores, 17 of those CPU minutes in detailed
+routing. `doc/jw_ctrl_layout.png` shows the routed block, drawn by `make layout-image` from that run
+with openroad's own viewer, power nets and fill cells hidden.
 
 Lock is claimed in the tracking gear only when all of these hold:
 - sixteen windows in a row, each within one count of the length it ran with, each eight-window sum

@@ -15,7 +15,7 @@ from model.settle import DEC_TRK, SHIFT_TRK
 from . import logic, measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
-                   free_run, main, parallel, yield_to_the_loop)
+                   free_run, main, parallel)
 
 
 # ---- phase response and detector ----
@@ -863,5 +863,4 @@ def cost_groups(cpu):
 
 
 if __name__ == "__main__":
-    yield_to_the_loop()
     sys.exit(main(blocks_mode))

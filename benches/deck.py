@@ -581,16 +581,6 @@ def parallel(jobs, workers=4):
         return [future.result() for future in futures]
 
 
-# The sign-off run starts every bench at once. The loop bench's tracking runs (one ngspice each,
-# 30-50 minutes) set its wall time, so the other benches run at a lower priority and leave the loop
-# bench's block runs whole cores. Priority moves no figure.
-YIELD_NICE = 10
-
-
-def yield_to_the_loop():
-    os.nice(YIELD_NICE)
-
-
 def main(bench):
     """Run one bench function, and once more from the top with every step at FINER when a run of
     the first pass stops with "timestep too small"; print the last pass's output, its steps and the

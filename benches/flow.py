@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import deck, measure
+from . import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
@@ -119,5 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    deck.yield_to_the_loop()
     sys.exit(main())

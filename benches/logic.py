@@ -11,7 +11,7 @@ import tomllib
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from . import deck, measure
+from . import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("jw_track.sv", "jw_count.sv", "jw_window.sv", "jw_lock.sv",
@@ -210,5 +210,4 @@ def main():
 
 
 if __name__ == "__main__":
-    deck.yield_to_the_loop()
     sys.exit(main())

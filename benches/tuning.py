@@ -5,7 +5,7 @@ import numpy as np
 
 from . import measure
 from .deck import (BAND_BITS, BAND_MAX, FINE_BITS, FINE_MAX, ROOT, RING_RUNNING_START, VDDP_DROP, BenchError, Corner, Deck,
-                   bank_start, bits, main, parallel, yield_to_the_loop)
+                   bank_start, bits, main, parallel)
 
 LOW_HZ, HIGH_HZ = 3.0e9, 4.0e9
 TEMP_RANGE = (0.0, 100.0)
@@ -368,5 +368,4 @@ def tuning_mode():
 
 
 if __name__ == "__main__":
-    yield_to_the_loop()
     sys.exit(main(tuning_mode))

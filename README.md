@@ -76,9 +76,7 @@ sign-off took 86 minutes of wall time on 8 cores, the ff loop bench the longest 
 2 ps step, tt and ss at 3 ps. With the logic bench, the flow bench and the cold starts added, the CI
 run of commit fe7cbe8 took 103 minutes in all (the spec check 5776 s, every bench at one priority):
 blocks 48.1 / 46.3 / 65.0 and loop 86.4 / 82.8 / 112.9 CPU minutes on a fully loaded machine, the
-logic bench 4.0 and the flow bench 24.5. Since then the benches other than the loop bench run at a
-lower priority, so that the loop bench's tracking runs, which set the wall time, start sooner (not
-yet timed in a whole run).
+logic bench 4.0 and the flow bench 24.5 (26 minutes of wall time).
 
 The rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

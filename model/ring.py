@@ -21,12 +21,10 @@ from . import corners
 from .common import FREF, ModelError, _int, _real, _wrap
 from .detector import Detector
 from .prc import FittedPrc
+from .settle import NOISE_PS
 
 # OUT is high for this many ring cycles of the N (jw_div's Johnson counter)
 DIVIDER_HIGH = {12: 6, 13: 7, 14: 6, 15: 7, 16: 8}
-
-# sampler timing noise, rms; no bench measures it yet, so the logic's cases run with this value
-SAMPLER_NOISE_PS = 0.3
 
 BAND_MAX = 31
 FINE_MAX = 2047
@@ -73,7 +71,7 @@ class RingParams:
 class Ring:
     """The ring, divider and sampler at one corner, for divide ratio n."""
 
-    def __init__(self, params, n, fref=FREF, seed=1, noise_ps=SAMPLER_NOISE_PS):
+    def __init__(self, params, n, fref=FREF, seed=1, noise_ps=NOISE_PS):
         self.p = params
         self.fref = _real("fref", fref, 1e6, 1e10)
         self.t_ref = 1.0 / self.fref

@@ -55,7 +55,8 @@ def read_results(path):
             raise LogicError("cocotb results: a test case without a name")
         if name in results:
             raise LogicError(f"cocotb results: case {name} reported twice")
-        results[name] = not any(child.tag in ("failure", "error") for child in case)
+        # a skipped case proves nothing, so it counts as failed
+        results[name] = not any(child.tag in ("failure", "error", "skipped") for child in case)
     if not results:
         raise LogicError("cocotb results: no test case")
     return results

@@ -33,6 +33,12 @@ def test_garbled_or_empty_results_fail(tmp_path, text):
         read_results(path)
 
 
+def test_a_skipped_case_counts_as_failed(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<t><testcase name="ramp"><skipped/></testcase><testcase name="reset"/></t>')
+    assert read_results(path) == {"ramp": False, "reset": True}
+
+
 def test_missing_results_fail(tmp_path):
     with pytest.raises(LogicError):
         read_results(tmp_path / "none.xml")

@@ -218,7 +218,9 @@ decks start the off fine bits' mid nodes held at their bank node's level. Turnin
 kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The standby hold
 still fights stage 0, so standby draws more than the running core. The CI run of commit 6f0064f
 took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
-run alone, at the 2 ps step, took 47.5 CPU minutes.
+run alone, at the 2 ps step, took 47.5 CPU minutes. The CI run of commit fe7cbe8, which adds the
+logic bench, the flow bench and the cold starts, took 103 minutes of wall time (the spec check
+5776 s), with the same loop figures at every corner and the ff loop bench again the longest job.
 
 ## Capacitor area
 

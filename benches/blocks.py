@@ -2,7 +2,6 @@
 and the model fitted from them in the same process."""
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -834,8 +833,7 @@ def blocks_mode():
     # cold starts of the logic around this corner's model, in Icarus beside the block runs' pool
     before = os.times()
     try:
-        locked = logic.cold_starts(params, deck.c.name, deck.c.temp,
-                                   Path(os.environ.get("SIGNOFF_DIR", "build")) / "cold_starts")
+        locked = logic.cold_starts(params, deck.c.name, deck.c.temp, deck.c.folder / "cold_starts")
     except logic.LogicError as error:
         raise BenchError(f"cold starts: {error}") from None
     after = os.times()

@@ -22,6 +22,15 @@ def locked_now(dut):
     return int(dut.out_en.value) == 1
 
 
+async def locked(dut, n, seed, corner="tt", auto_recal=1):
+    """Reset, enable and run to the first lock."""
+    env = Env(dut, corner=corner, n=n, seed=seed)
+    await env.start()
+    await env.enable(n, auto_recal)
+    await env.lock(LOCK_LIMIT)
+    return env
+
+
 async def held(env, cycles, what):
     """Lock kept: out_en high and no loss of lock over these cycles."""
     for _ in range(cycles // 16):
@@ -92,10 +101,7 @@ async def target_beyond_bank(dut, side):
 async def loss_of_lock(dut, auto_recal):
     """The ring jumps 2 % fast while locked, beyond the hold range: lol, outputs off; with
     auto_recal a new fine search by count and a new lock, without it tracking and no search."""
-    env = Env(dut, n=16, seed=30 + auto_recal)
-    await env.start()
-    await env.enable(16, auto_recal)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, n=16, seed=30 + auto_recal, auto_recal=auto_recal)
     await env.cycles(256)
     env.ring.scale *= 1.02
     await env.until(lambda: int(dut.u_regs.lol.value) == 1, 2000, "loss of lock")
@@ -119,10 +125,7 @@ async def loss_of_lock(dut, auto_recal):
 async def standby_and_wake(dut):
     """Standby and wake with the ring released -170 to +170 degrees off: relock within the
     blanking and a few windows, STATUS not locked while asleep, no loss of lock."""
-    env = Env(dut, n=16, seed=40)
-    await env.start()
-    await env.enable(16)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, n=16, seed=40)
     worst = 0
     for degrees in (-170, -120, -60, 0, 60, 120, 170):
         await env.write(CTRL, ctrl_word(1, 1, 1, 16))
@@ -143,10 +146,7 @@ async def standby_and_wake(dut):
 @cocotb.test()
 async def n_div_in_standby(dut):
     """n_div written asleep: a full calibration on the wake, outputs low until the new lock."""
-    env = Env(dut, n=16, seed=50)
-    await env.start()
-    await env.enable(16)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, n=16, seed=50)
     await env.write(CTRL, ctrl_word(1, 1, 1, 16))
     await env.until(lambda: int(dut.u_seq.stby_ack.value) == 1, 200, "standby acknowledged")
     await env.write(CTRL, ctrl_word(1, 1, 1, 12))
@@ -220,10 +220,7 @@ async def neighbour_harmonic(dut):
 @cocotb.test()
 async def registers_out_of_range(dut):
     """Every field written out of range while locked: cfg_err, the old value kept, lock held."""
-    env = Env(dut, n=16, seed=80)
-    await env.start()
-    await env.enable(16)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, n=16, seed=80)
     bad = [
         (CTRL, ctrl_word(1, 0, 1, 11)), (CTRL, ctrl_word(1, 0, 1, 17)), (CTRL, ctrl_word(1, 0, 1, 12)),
         (CTRL, ctrl_word(1, 0, 1, 16) | 1 << 3), (CTRL, ctrl_word(1, 0, 1, 16) | 1 << 13),
@@ -250,10 +247,7 @@ async def temperature_ramp(dut):
     """ff, N = 12, locked at 0 C and heated to 100 C while locked: the ring slows by the tuning
     bench's drift and the logic follows it through band hops. The ramp takes 240 us, thousands
     of times faster than a package heats, so the tracking gear runs at shift 1."""
-    env = Env(dut, corner="ff", n=12, seed=90)
-    await env.start()
-    await env.enable(12)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, corner="ff", n=12, seed=90)
     await env.write(CFG0, cfg0_word(shift_trk=1))
     ramp, start, bands = 60000, env.cycle, {int(dut.band.value)}
 
@@ -278,10 +272,7 @@ async def output_enable_sequence(dut):
     """out_en through a cold start, a band write while locked (outputs off until a new claim)
     and a standby: it rises only in lock with the ring pulled, never as a runt (the shared
     monitor checks every cycle), and falls on the write within two cycles."""
-    env = Env(dut, n=16, seed=100)
-    await env.start()
-    await env.enable(16)
-    await env.lock(LOCK_LIMIT)
+    env = await locked(dut, n=16, seed=100)
     await env.cycles(256)
     await env.write(FINE, int(dut.fine.value) + 16)
     await env.cycles(2)

@@ -1,6 +1,7 @@
 """The phase response's harmonic fit: kick and second-harmonic ratios and both roots."""
 
 import math
+import pathlib
 import types
 
 import numpy as np
@@ -85,7 +86,7 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
                  "vddr_after_release_v": 0.63, "standby_power_mw": 0.1},
         "trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
-    corner = types.SimpleNamespace(name="tt", temp=27.0)
+    corner = types.SimpleNamespace(name="tt", temp=27.0, folder=pathlib.Path("build"))
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
     monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
     # the cold starts' own cases run in the logic bench; here only that their count is printed

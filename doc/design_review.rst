@@ -150,8 +150,9 @@ Cases from a second reading of the plan
      - The wake run starts in a settled standby with the reference running and follows the ring for
        three reference cycles after release; the ring runs several hundred ppm fast for over 10 ns
        at ss, from the off bank bits' mid nodes (design note on the relock and the unstable root).
-       Relock 36 (tt), 80 (ss), 60 ns (ff) (blocks bench of the sign-off run of commit 03c10a1,
-       model; pending ``relock``)
+       With the fight-free hold, Cdp recharges through Rp after release and the ring runs 2650
+       (tt), 4130 (ss) and 1570 ppm (ff) fast in the first cycle. Relock 68 (tt), 88 (ss), 68 ns
+       (ff) (blocks bench of the sign-off run of commit 09bf9ed, model; pending ``relock``)
    * - S4 the replica's supply drop moves with N
      - medium
      - VDDP taken from VDDR through an RC (2 ns), so its DC level is the ring's at every N
@@ -207,11 +208,12 @@ Findings on the first closed loop
      - 506 um2 of capacitors in all; VDDP drop as under S4
    * - L6 standby fights the ring and burns its running current
      - high
-     - Measured as it is now; the fight-free hold comes with the standby logic (P3)
+     - The fight-free hold of P3
      - blocks: standby-and-wake run
-     - Standby 1.01 mW against 0.76 running at tt, 0.67/0.51 at ss, 1.57/1.14 at ff, the reference
-       running through standby (blocks bench of the sign-off run of commit 03c10a1, schematic;
-       pending ``standby_hold``)
+     - Standby 0.079 mW against 0.743 running at tt, 0.069/0.499 at ss, 0.114/1.114 at ff, the
+       reference running through standby (blocks bench of the sign-off run of commit 09bf9ed,
+       schematic); 1.01/0.76 mW at tt with the old hold. Above the 10 % target (pending
+       ``standby_power``)
    * - L7 the loop bench's start and its unlocked figures
      - medium
      - Start aimed from a run of the lock deck itself and checked at the first window (90 +- 10
@@ -262,9 +264,14 @@ Findings on the revised plan
        note on the kick at a fine code change)
    * - P3 a pseudo-differential ring has no fight-free held state
      - high
-     - Series device in every stage opened on stage 0, clamps to the rails (with the standby logic)
-     - blocks: standby-and-wake run
-     - Not built yet (pending ``standby_hold``)
+     - A shared header and footer in every stage, opened on stage 0 by REL and RELB, 4-fin clamps
+       to the rails; the wake run measures VDDR's step and the relock figure uses it (design note
+       on the fight-free hold)
+     - blocks: standby-and-wake run at every corner
+     - First wake edge -4.5 (tt), +9.3 (ss), -12.5 degrees (ff); VDDR 13-16 mV above running in
+       standby; the ring 2650, 4130 and 1570 ppm fast in the first cycle after release; held ring
+       1.1 uA at tt (blocks bench of the sign-off run of commit 09bf9ed, schematic; hand deck for
+       the held ring)
    * - P4 the CPU budget was taken from an idle machine
      - medium
      - Budget at CI's rate; each bench prints ``core_minutes``
@@ -353,11 +360,10 @@ corner at a time on the commits named (``signoff sim``).
        68, 36 and 60 ns (CI run of commit 5080847, blocks, model)
    * - C7 the standby hold draws more than the running core
      - high
-     - Not built yet. The relock misses only at ff, where the cause is the response's root and not
-       the wake, so the fight-free hold is left to the logic's standby control
+     - The fight-free hold of P3
      - blocks: standby-and-wake run
-     - Standby 0.670 mW against 0.518 mW running at ss (blocks bench at ss on commit 17bd777,
-       schematic; pending ``standby_hold``)
+     - Standby 0.069 mW against 0.499 mW running at ss (blocks bench of the sign-off run of commit
+       09bf9ed, schematic; pending ``standby_power`` for the 10 % target)
    * - C8 CI passes its time limit as the benches arrive
      - high
      - Each bench prints its core minutes. The sampler's losing X node is held by a keeper and the

@@ -36,30 +36,32 @@ balance, which puts the free drift at zero whatever the sampler's and SCLK's off
 
 Each figure names the run that made it and whether it comes from the model or the schematic
 (transistors). Nothing analog is drawn on ASAP7, so no figure here comes from an extracted layout.
-Every bench figure below comes from one sign-off run, `.ci/run` on a clean clone of commit 6f0064f
-with an empty HOME (the CI run of commit 6f0064f), at all three corners; its full figures are in that
-run's spec tables (`build/signoff/jewil/spec/`).
+Every bench figure below comes from one sign-off run, `signoff run signoff/jewil.toml` on commit
+09bf9ed (the sign-off run of commit 09bf9ed, the first with the ring's fight-free hold), at all three
+corners; its full figures are in that run's spec tables (`build/signoff/jewil/spec/`).
 
 | Row (limit) | Figure | Run |
 |---|---|---|
-| range_low (<= 3.0 GHz) | fmin 1.76 GHz (tt, 0 C), 1.57 (tt, 100 C), 1.11 (ss, 0 C), 0.99 (ss, 100 C), 2.86 (ff, 0 C), 2.55 (ff, 100 C) | tuning, schematic |
-| range_high (>= 4.0 GHz) | fmax 6.87 GHz (tt, 0 C), 6.09 (tt, 100 C), 4.86 (ss, 0 C), 4.32 (ss, 100 C), 9.52 (ff, 0 C), 8.43 (ff, 100 C) | tuning, schematic |
-| band_overlap (>= 5 %) | 14.9 % (tt, 0 C), 16.5 % (tt, 100 C), 25.0 % (ss, 0 C), 27.9 % (ss, 100 C), 9.3 % (ff, 0 C), 9.7 % (ff, 100 C) | tuning, schematic |
-| lock_tt, lock | locked at every corner: the model's settling run meets the lock rule noiseless and with 0.3 ps of sampler noise (margins 0/1, 0/1 and 0/1 LSB at tt, ss and ff), and the tracking run on transistors holds 16 periods in every cycle with no decision against its measured phase | loop, schematic and model |
-| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.03 ps and -53.9 dBc (tt), 0.40 ps and -53.6 dBc (ss), 0.13 ps and -53.5 dBc (ff); the spur at fref/8 -73.5, -59.0 and -65.5 dBc | loop, the tracking run's 16 injected cycles at the settled codes with jw_track through d_cosim, schematic |
-| power (<= 12 mW, tt) | 0.78 mW (0.53 at ss, 1.17 at ff) | loop, same cycles, schematic |
-| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt, not met), 36 ns (ss), 60 ns (ff, not met), pending; bandwidth of the tracking gear 1.06, 1.00 and 1.12 MHz | blocks, model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 5.9 % (tt), 8.9 % (ss), 7.6 % (ff); frequency (fine written 4 LSB down) 6.3 %, 7.4 % and 5.4 % | loop, the tracking run against the model on the logic's codes |
+| range_low (<= 3.0 GHz) | fmin 1.70 GHz (tt, 0 C), 1.52 (tt, 100 C), 1.07 (ss, 0 C), 0.96 (ss, 100 C), 2.75 (ff, 0 C), 2.45 (ff, 100 C) | tuning, schematic |
+| range_high (>= 4.0 GHz) | fmax 6.71 GHz (tt, 0 C), 5.95 (tt, 100 C), 4.74 (ss, 0 C), 4.22 (ss, 100 C), 9.29 (ff, 0 C), 8.24 (ff, 100 C) | tuning, schematic |
+| band_overlap (>= 5 %) | 15.5 % (tt, 0 C), 17.3 % (tt, 100 C), 25.2 % (ss, 0 C), 28.2 % (ss, 100 C), 9.4 % (ff, 0 C), 10.2 % (ff, 100 C) | tuning, schematic |
+| lock_tt, lock | locked at every corner: the model's settling run meets the lock rule noiseless and with 0.3 ps of sampler noise (margins 0/1, 0/0 and 0/1 LSB at tt, ss and ff), and the tracking run on transistors holds 16 periods in every cycle with no decision against its measured phase | loop, schematic and model |
+| static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.28 ps and -52.5 dBc (tt), 0.99 ps and -48.0 dBc (ss), 0.10 ps and -53.5 dBc (ff); the spur at fref/8 -59.3, -50.3 and -68.6 dBc | loop, the tracking run's 16 injected cycles at the settled codes with jw_track through d_cosim, schematic |
+| power (<= 12 mW, tt) | 0.76 mW (0.51 at ss, 1.13 at ff) | loop, same cycles, schematic |
+| relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt), 88 ns (ss), 68 ns (ff), not met, pending; bandwidth of the tracking gear 0.84, 1.03 and 0.93 MHz | blocks, model |
+| model_phase_step, model_freq_step (<= 20 %) | phase 4.8 % (tt), 8.9 % (ss), 7.4 % (ff); frequency (fine written 4 LSB down) 78.5 % (not met, pending), 12.4 % and 19.1 % | loop, the tracking run against the model on the logic's codes |
 
-Detector figures (schematic, blocks bench): the SCLK trim spans 17.5 ps (tt), 19.1 ps
-(ss) and 17.6 ps (ff) with its largest step 0.077, 0.086 and 0.078 ps, and the code that puts the
-sampler's balance on the zero-work point is 126, 134 and 126 of 255, 8.4, 9.3 and 8.3 ps inside its range; the residual is
-+0.21, +0.52 and +0.13 ps against budgets of 0.50, 0.87 and 0.28 ps.
+Detector figures (schematic, blocks bench): the SCLK trim spans 17.4 ps (tt), 19.1 ps
+(ss) and 17.6 ps (ff) with its largest step 0.078, 0.086 and 0.073 ps, and the code that puts the
+sampler's balance on the zero-work point is 123, 134 and 121 of 255, 8.2, 9.3 and 8.0 ps inside its range; the residual is
++0.21, +0.64 and +0.17 ps against budgets of 0.52, 0.90 and 0.30 ps.
 
-Block figures (schematic, blocks bench): the phase response's slope beta 0.905 (tt), 0.901 (ss),
-0.900 (ff), and its kick 0.130, 0.103 and 0.139 of its first harmonic; the unstable root lies
-inside the wake's span at tt and ff (-168.4 and -167.8 degrees), so relock there is set by a start next to it.
-The wake runs +673 (tt), +687 (ss) and +616 ppm (ff) fast in its first reference cycle. The taps'
+Block figures (schematic, blocks bench): the phase response's slope beta 0.913 (tt), 0.908 (ss),
+0.911 (ff), and its kick 0.118, 0.087 and 0.126 of its first harmonic; the unstable root lies
+inside the wake's span at every corner (-166.3, -167.7 and -169.1 degrees), so relock is set by a start next to it.
+The ring's fight-free hold draws 0.079 mW in standby against 0.743 mW running at tt (0.069/0.499 at ss,
+0.114/1.114 at ff), and the wake runs +2650 (tt), +4130 (ss) and +1570 ppm (ff) fast in its first
+reference cycle while Cdp recharges through Rp. The taps'
 and buffers' rise-minus-fall delays are within 1.0 ps at every corner and the divider is right at
 N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks bench); the fine code is
 monotonic, its LSB at most 218 ppm at ss and 4 GHz (tuning bench at every corner on commit 17bd777).

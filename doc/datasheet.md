@@ -190,33 +190,37 @@ measured phase and the sampler's measured balance give, and the run must hold cl
 early decisions, so a sampler stuck at either level or inverted fails it (design note on the check
 and a dead detector). Every cycle must hold 16 phase-0 periods.
 
-Runs: the CI run of commit 6f0064f (`.ci/run` on a clean clone), tt 25 C, ss 100 C, ff 0 C, the
-blocks bench for the wake and standby rows.
+Runs: the sign-off run of commit 09bf9ed (`signoff run signoff/jewil.toml`, the first with the ring's
+fight-free hold), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and standby rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 218 ppm | 19, 1019, 71 ppm |
-| settled fine and trim codes (model) | 949, 130 | 349, 143 | 1020, 127 |
-| settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 1 LSB | 0 / 1 LSB |
+| band, null fine code, local fine LSB | 5, 1090, 130 ppm | 0, 235, 224 ppm | 18, 911, 74 ppm |
+| settled fine and trim codes (model) | 1091, 126 | 237, 146 | 912, 122 |
+| settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 0 LSB | 0 / 1 LSB |
 | locked | yes | yes | yes |
-| clear decisions late / early / against the phase | 2 / 5 / 0 | 2 / 6 / 0 | 2 / 1 / 0 |
-| static phase error | 0.03 ps | 0.40 ps | 0.13 ps |
-| worst spur at fref over eight phases | -53.9 dBc | -53.6 dBc | -53.5 dBc |
-| spur at fref/8 | -73.5 dBc | -59.0 dBc | -65.5 dBc |
-| peak-to-peak deterministic jitter | 2.80 ps | 2.20 ps | 2.71 ps |
-| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
-| model against the run, phase step | 5.9 % | 8.9 % | 7.6 % |
-| model against the run, -4 LSB frequency step | 6.3 % | 7.4 % | 5.4 % |
-| first wake edge's error (blocks bench, standby and wake) | 6.8 degrees | 18.6 degrees | 0.5 degrees |
-| core power in standby / running (the reference running through standby) | 1.01 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
-| wake's frequency error in its first reference cycle | +673 ppm | +687 ppm | +616 ppm |
-| CPU time, loop bench | 71.4 min | 67.9 min | 99.8 min |
+| clear decisions late / early / against the phase | 2 / 6 / 0 | 2 / 5 / 0 | 2 / 1 / 0 |
+| static phase error | 0.28 ps | 0.99 ps | 0.10 ps |
+| worst spur at fref over eight phases | -52.5 dBc | -48.0 dBc | -53.5 dBc |
+| spur at fref/8 | -59.3 dBc | -50.3 dBc | -68.6 dBc |
+| peak-to-peak deterministic jitter | 2.76 ps | 2.17 ps | 2.85 ps |
+| core power with eight buffers | 0.76 mW | 0.51 mW | 1.13 mW |
+| model against the run, phase step | 4.8 % | 8.9 % | 7.4 % |
+| model against the run, -4 LSB frequency step | 78.5 % | 12.4 % | 19.1 % |
+| first wake edge's error (blocks bench, standby and wake) | -4.5 degrees | +9.3 degrees | -12.5 degrees |
+| core power in standby / running (the reference running through standby) | 0.079 / 0.743 mW | 0.069 / 0.499 mW | 0.114 / 1.114 mW |
+| wake's frequency error in its first reference cycle | +2650 ppm | +4130 ppm | +1570 ppm |
+| CPU time, loop bench | 90.5 min | 85.2 min | 119.1 min |
 
 The offset loop leaves the trim where the class I decisions balance, so the phase error in lock
 holds the residual, the loops' dither and the kick of every code change, and no sampler offset. The
 decks start the off fine bits' mid nodes held at their bank node's level. Turning F10 on at ff still
-kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The standby hold
-still fights stage 0, so standby draws more than the running core. The CI run of commit 6f0064f
+kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The -4 LSB write
+changes one fine switch at ss, three at ff and five at tt (1091 to 1087 crosses bit 6), and the
+model's step error grows with them, to 78.5 % at tt, while the settled shift still agrees (-2.35 ps
+in the run against -2.28 ps in the model). The model has no kick at a code change, so this row is
+pending (design note on the frequency step across a carry). Standby draws 10.2 to 13.8 % of the
+running core, against a target of 10 %, from the bias and the replica that stay on. The CI run of commit 6f0064f
 took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
 run alone, at the 2 ps step, took 47.5 CPU minutes. The CI run of commit fe7cbe8, which adds the
 logic bench, the flow bench and the cold starts, took 103 minutes of wall time (the spec check

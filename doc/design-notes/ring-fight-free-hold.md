@@ -142,5 +142,16 @@ the hold.
 
 Runs: the tuning bench at ss, tt and ff (`signoff sim`, 7.4 to 10.4 core minutes a corner); hand-run
 copies of the blocks bench's standby-and-wake run (3.5 to 5.7 CPU minutes each) and of the tuning
-bench's free runs on the core and ring decks; schematic throughout. The loop bench has not been run
-on this design, nor the blocks bench at ss and ff.
+bench's free runs on the core and ring decks; schematic throughout.
+
+## The whole sign-off run
+
+`signoff run signoff/jewil.toml` on commit 09bf9ed (this design merged with the logic bench, the
+cold starts and the flow) ran every bench at every corner. The loop locks at tt, ss and ff, with a
+static phase error of 0.28, 0.99 and 0.10 ps, a worst spur of -52.5, -48.0 and -53.5 dBc and 0.76,
+0.51 and 1.13 mW, and the cold starts lock at N = 12..16 at every corner. The standby figures at ss
+and ff agree with the hand runs above (0.069/0.499 and 0.114/1.114 mW, first edge +9.3 and -12.5
+degrees). Two rows moved the wrong way. The wake's larger first-cycle step brought the response's
+unstable root into the span at ss too (relock 88 ns, it was 36), and the -4 LSB write of the loop
+bench now crosses a fine carry at tt, so the model's frequency step misses there (design note on the
+frequency step across a carry). Both are pending.

@@ -257,29 +257,29 @@ and each of them beats the run pair by more than twice the model's error. The fi
 on the ring with its header, banks and taps alone and are counted in that deck's own LSB. Every other
 figure comes from the whole core.
 
-Runs: the tuning bench of the sign-off run (`.ci/run` on a clean clone of commit 055771a), at each
-column's corner and temperature, schematic.
+Runs: the tuning bench of the sign-off run of commit 09bf9ed (`signoff run`, the first with the ring's
+fight-free hold), at each column's corner and temperature, schematic.
 
 | Figure | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
 |---|---|---|---|---|---|---|
-| fastest code (band 0, fine 0) | 7.108 GHz | 6.302 GHz | 5.013 GHz | 4.453 GHz | 9.870 GHz | 8.745 GHz |
-| slowest code (band 31, fine 2047) | 1.775 GHz | 1.583 GHz | 1.118 GHz | 0.999 GHz | 2.880 GHz | 2.564 GHz |
-| worst band overlap (slower band) | 15.17 % (17) | 16.84 % (14) | 23.99 % (8) | 26.84 % (6) | 9.47 % (31) | 9.88 % (29) |
-| band at 3.0 / 4.0 GHz | 14 / 7 | 11 / 4 | 4 / 0 | 2 / 0 | 31 / 19 | 26 / 15 |
-| fine range in those bands | 20.8 / 28.4 % | 23.4 / 33.2 % | 37.6 / 50.3 % | 42.9 / 49.9 % | 11.7 / 15.9 % | 13.1 / 17.9 % |
-| fine LSB at 3.0 / 4.0 GHz | 92 / 122 ppm | 103 / 136 ppm | 150 / 196 ppm | 166 / 219 ppm | 53 / 71 ppm | 60 / 79 ppm |
-| drift to the other end of 0-100 C, band at 4 GHz | -11.13 % | -11.21 % | -11.10 % | -11.20 % | -11.11 % | -11.15 % |
-| least fine carry (ring deck) | 0.99 LSB | 0.99 LSB | 0.92 LSB | 0.98 LSB | 1.00 LSB | 1.00 LSB |
-| CPU time of the run | 3.8 min | 4.3 min | 3.6 min | 3.7 min | 4.4 min | 5.1 min |
+| fastest code (band 0, fine 0) | 6.707 GHz | 5.954 GHz | 4.739 GHz | 4.216 GHz | 9.290 GHz | 8.241 GHz |
+| slowest code (band 31, fine 2047) | 1.699 GHz | 1.518 GHz | 1.071 GHz | 0.959 GHz | 2.752 GHz | 2.454 GHz |
+| worst band overlap (slower band) | 15.46 % (16) | 17.32 % (13) | 25.20 % (7) | 28.17 % (5) | 9.38 % (31) | 10.24 % (27) |
+| band at 3.0 / 4.0 GHz | 13 / 6 | 10 / 3 | 4 / 0 | 2 / 0 | 29 / 18 | 24 / 14 |
+| fine range in those bands | 21.4 / 29.5 % | 24.1 / 34.7 % | 37.0 / 49.5 % | 42.2 / 49.1 % | 12.1 / 16.1 % | 13.6 / 18.3 % |
+| fine LSB at 3.0 / 4.0 GHz | 95 / 126 ppm | 106 / 140 ppm | 156 / 204 ppm | 173 / 227 ppm | 55 / 74 ppm | 62 / 82 ppm |
+| drift to the other end of 0-100 C, band at 4 GHz | -11.03 % | -11.12 % | -10.98 % | -11.07 % | -10.98 % | -11.03 % |
+| least fine carry (ring deck) | 0.99 LSB | 0.99 LSB | 0.93 LSB | 0.98 LSB | 0.99 LSB | 0.98 LSB |
+| CPU time of the run | 3.8 min | 3.7 min | 3.7 min | 4.0 min | 5.1 min | 5.2 min |
 
 The ring slows by about 11 % from 0 C to 100 C at fixed codes at every corner, so a ring calibrated
-cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 4 % under 3.0 GHz,
-and 3.0 GHz lies in band 31, the last band. Each point is measured within 1.2 ns of a static start,
+cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 8 % under 3.0 GHz,
+and 3.0 GHz lies in band 29. Each point is measured within 1.2 ns of a static start,
 where the ring still runs 0.1-0.2 % slow against its period at 4 ns.
 
 ![Tuning curves and fine carries at tt, 0 C](tuning-curves.png)
 
-The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run above leaves in its folder.
+The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run of commit 055771a left in its folder, before the ring's hold, which runs about 3 % slower at every code; it was not redrawn from the run above.
 
 ## Not yet characterised
 

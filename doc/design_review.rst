@@ -268,7 +268,7 @@ Findings on the revised plan
        to the rails; the wake run measures VDDR's step and the relock figure uses it (design note
        on the fight-free hold)
      - blocks: standby-and-wake run at every corner
-     - First wake edge -4.5 (tt), +9.3 (ss), -12.5 degrees (ff); VDDR 13-16 mV above running in
+     - First wake edge -4.5 (tt), +9.3 (ss), -12.5 degrees (ff); VDDR 16-18 mV above running in
        standby; the ring 2650, 4130 and 1570 ppm fast in the first cycle after release; held ring
        1.1 uA at tt (blocks bench of the sign-off run of commit 09bf9ed, schematic; hand deck for
        the held ring)

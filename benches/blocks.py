@@ -11,7 +11,7 @@ from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 from model.settle import DEC_TRK, SHIFT_TRK
 
-from . import logic, measure, residual, trim
+from . import logic, measure, residual, shared, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, STOP_TIES, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits,
                    find_null, free_run, main, parallel)
@@ -19,7 +19,7 @@ from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, 
 
 # ---- phase response and detector ----
 
-WORKERS = 2  # ngspice runs side by side
+WORKERS = 3  # ngspice runs side by side (the loop bench shares them, module shared)
 PRC_POINTS = 24
 # windows in the transient: more than the table's points, because the response bunches the windows near
 # the zero and leaves wider gaps near the unstable root (24 left a 0.126 UI gap at ss)
@@ -806,9 +806,25 @@ def measure_blocks(corner, workers=WORKERS):
     return block_runs(corner, workers)[0]
 
 
+def null_and_block_runs(deck, n_div=N_DIV, workers=WORKERS):
+    """The null search and every block run on this deck, made once a sign-off run at each corner: the
+    blocks and loop benches both need them, and the first of the two to start makes them (module
+    shared). Returns the null search, the model's parameters and the figures to print."""
+    def make():
+        null = find_null(deck, n_div)
+        params, figures = block_runs(deck.c, workers, deck, null)
+        return {"null": null, "params": params, "figures": figures}
+
+    runs, origin = shared.once(deck.c, f"null_and_blocks_n{n_div}", make)
+    if origin is not None:
+        print(f"note: the null search and the block runs are those of {origin['folder']} in this sign-off run "
+              f"(the same netlist, header and step; {origin['core_minutes']:.1f} core minutes, counted there)")
+    return runs["null"], runs["params"], runs["figures"]
+
+
 def blocks_mode():
     deck = Deck(Corner.from_env())
-    params, figures = block_runs(deck.c, deck=deck)
+    _, params, figures = null_and_block_runs(deck)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:

@@ -20,7 +20,7 @@ SKIP_K = 8  # one window in K skipped
 PRESET_OFFSET_LSB = 8  # the settling run starts this far above the null
 PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
 START_TOLERANCE_DEG = 10.0
-WORKERS = 3  # block runs side by side
+WORKERS = blocks.WORKERS  # block runs side by side
 
 # Tracking run: the logic at the settled codes in its tracking gear. It starts 90 degrees late of
 # the model's locked phase (the phase step), holds 16 injected windows in lock, then the logic
@@ -545,7 +545,7 @@ def core_minutes(cpu):
 def loop_mode():
     bench = Loop(Corner.from_env())
     n_div = bench.n_div
-    null_search = find_null(bench, n_div)
+    null_search, params, block_figures = blocks.null_and_block_runs(bench, n_div, WORKERS)
     band, null = null_search["band"], null_search["null"]
     vddr, vddp, lag = null_search["vddr"], null_search["vddp"], null_search["lag"]
     print(f"note: loop form two-run, N = {n_div}")
@@ -557,7 +557,6 @@ def loop_mode():
     measure.print_figure("free_run_drift_ppm", null_search["drift_ppm"])
     measure.print_figure("vddr_v", vddr)
 
-    params, block_figures = blocks.block_runs(bench.c, WORKERS, bench, null_search)
     try:
         model = Model.fit(params)
     except (ValueError, ModelError) as error:

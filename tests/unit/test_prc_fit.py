@@ -88,7 +88,7 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     corner = types.SimpleNamespace(name="tt", temp=27.0, folder=pathlib.Path("build"))
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
-    monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
+    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: ({}, params, {}))
     # the cold starts' own cases run in the logic bench; here only that their count is printed
     started = []
     monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (

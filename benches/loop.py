@@ -13,7 +13,7 @@ from model.step import FREQ_STEP_CYCLES, PHASE_STEP_CYCLES, freq_step_shift_ui
 
 from . import blocks, cosim, measure, residual
 from .deck import (BAND_BITS, D1_NODE, FINE_BITS, FINE_MAX, FREE_SETTLE, FREF, N_DIV, PHASE_NODES, REF_RISE,
-                   T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, find_null, main)
+                   T_REF, TRIM_BITS, TRIM_MID, BenchError, Corner, Deck, find_null, main, parallel)
 
 TRIM_MAX = 2**TRIM_BITS - 1
 SKIP_K = 8  # one window in K skipped
@@ -22,17 +22,19 @@ PHASE_ERROR_DEG = 90.0  # stage 0's fall this late of d1 at the first window
 START_TOLERANCE_DEG = 10.0
 WORKERS = blocks.WORKERS  # block runs side by side
 
-# Tracking run: the logic at the settled codes in its tracking gear. It starts 90 degrees late of
-# the model's locked phase (the phase step), holds 16 injected windows in lock, then the logic
-# writes fine STEP_LSB off on a falling edge (the frequency step). The write goes below the
-# settled code so that its decisions come out early, against the late ones of the start.
+# Tracking runs: the logic at the settled codes in its tracking gear, two runs side by side. The
+# lock run starts 90 degrees late of the model's locked phase (the phase step) and holds 16 injected
+# windows in lock. The step run starts at the locked phase, and after STEP_LEAD windows the logic
+# writes fine STEP_LSB off on a falling edge (the frequency step). The write goes below the settled
+# code so that its decisions come out early, against the late ones of the lock run's start.
 STEP_LSB = -4
 STEP_PHASE_CYCLES = PHASE_STEP_CYCLES
 LOCK_FROM, LOCK_WINDOWS = 8, 18  # 16 injected windows
 SPUR_K_WINDOWS = 16  # two whole skip periods from LOCK_FROM, for the spur at fref/K
-STEP_AT = LOCK_FROM + LOCK_WINDOWS  # the falling edge of this window's cycle writes fine
+RUN_WINDOWS = LOCK_FROM + LOCK_WINDOWS
+STEP_LEAD = 4  # the falling edge of this window's cycle writes fine
 STEP_FREQ_CYCLES = FREQ_STEP_CYCLES
-RUN_WINDOWS = STEP_AT + STEP_FREQ_CYCLES
+STEP_WINDOWS = STEP_LEAD + STEP_FREQ_CYCLES
 LEAD_PERIODS = 16  # skip periods the model runs at the code before its frequency step
 DECISION_MARGIN_PS = 2.0  # a decision is judged where the phase lies this far from its threshold
 SKIP_JUDGED_PS = 1.0  # a skip's jump and correction are judged where the model's exceed this
@@ -64,9 +66,10 @@ class Skips:
         return [w for w in range(count) if w in self]
 
 
-# Skips at windows 5, 13, 21 and 29: two inside the lock span, one in the phase step and one after
-# the write with two windows after it.
+# Skips at windows 5, 13 and 21 of the lock run (one in the phase step, two inside the lock span),
+# and at window 7 of the step run, three after the write with two windows after it.
 RUN_SKIPS = Skips(SKIP_K, 5)
+STEP_SKIPS = Skips(SKIP_K, STEP_LEAD + 3)
 # The bench top holds the logic in reset until clk_ref's second rising edge, and in the deck the
 # bridge's start gives clk_ref one rising edge at time zero, so the first decision edge falls in
 # window 0 (sign-off sim of the loop bench at tt, the check run's trace).
@@ -218,11 +221,13 @@ def window_codes(rows, fine, trim):
     return np.array(fines_in), np.array(fines_out), np.array(trims)
 
 
-def judge_votes(phis, thresholds, rows, margin):
+def judge_votes(phis, thresholds, rows, margin, names=None):
     """Each decision's vote against the sign the measured phase gives against the sampler's measured
-    threshold, where the two lie more than margin apart (UI). The run must hold such decisions on
-    both sides, so a sampler stuck at either level or inverted fails. Returns (reasons, figures)."""
+    threshold, where the two lie more than margin apart (UI). The runs must hold such decisions on
+    both sides, so a sampler stuck at either level or inverted fails. names: each window's name in
+    the reasons. Returns (reasons, figures)."""
     phis = _trace("decision phases", phis, 1)
+    names = names or [f"window {k}" for k in range(phis.size)]
     thresholds = _trace("thresholds", thresholds, phis.size)
     if len(rows) < phis.size:
         raise ValueError(f"{len(rows)} trace lines for {phis.size} windows")
@@ -230,7 +235,7 @@ def judge_votes(phis, thresholds, rows, margin):
     for k, (phi, threshold) in enumerate(zip(phis, thresholds)):
         row = rows[k]
         if row is None:
-            raise ValueError(f"window {k} has no trace line")
+            raise ValueError(f"{names[k]} has no trace line")
         if row["cls"] not in ("S", "I") or abs(phi - threshold) <= margin:
             continue
         want = int(phi > threshold)
@@ -238,7 +243,7 @@ def judge_votes(phis, thresholds, rows, margin):
         early += 1 - want
         if row["vote"] != want:
             wrong += 1
-            reasons.append(f"window {k}'s class {row['cls']} decision voted {'late' if row['vote'] else 'early'} "
+            reasons.append(f"{names[k]}'s class {row['cls']} decision voted {'late' if row['vote'] else 'early'} "
                            f"with the phase {phi - threshold:+.5f} UI from its threshold")
     if not late:
         reasons.append("no decision clearly late: a sampler stuck at late would pass")
@@ -248,22 +253,22 @@ def judge_votes(phis, thresholds, rows, margin):
 
 
 def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine, start_trim, start_deg,
-              step_at, step_lsb, code_share=0.5):
-    """The tracking run: every cycle holds n phase-0 periods, the planned windows were skipped, the
+              step_at=None, step_lsb=0, code_share=0.5):
+    """One tracking run: every cycle holds n phase-0 periods, the planned windows were skipped, the
     class S decisions follow the skips, the first window lies within START_TOLERANCE_DEG of
-    start_deg, every clear decision has the sign of its measured phase against its threshold, the
-    phase jumped over each skip and the window after it corrected the phase as the model says (the
-    same sign, at least half as far), and the fine write at step_at took and moved the phase the
-    model's way, towards a settled shift.
+    start_deg, the phase jumped over each skip and the window after it corrected the phase as the
+    model says (the same sign, at least half as far), and a fine write at step_at, where there is
+    one, took and moved the phase the model's way, towards a settled shift.
     phis and removed: each window's phase and pull (UI); rows: the logic's trace line of each cycle.
-    Returns (reasons, figures)."""
+    Returns (reasons, figures, decisions, judged): decisions hold each window's phase, the sampler's
+    threshold and trace line for judge_votes, and judged counts the skip checks made."""
     phis = _trace("run phases", phis, 3)
     removed = _trace("run corrections", removed, len(phis))
     counts = np.asarray(counts)
     windows = len(phis)
     if len(rows) < windows or len(counts) < windows:
         raise ValueError(f"{len(rows)} trace lines and {len(counts)} counts for {windows} windows")
-    if not 0 < step_at < windows - 2:
+    if step_at is not None and not 0 < step_at < windows - 2:
         raise ValueError(f"a fine write at window {step_at} of {windows}")
     rows = list(rows[:windows])
     fines_in, fines_out, trims = window_codes(rows, start_fine, start_trim)
@@ -280,18 +285,12 @@ def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine,
     if abs(start_error) > START_TOLERANCE_DEG:
         reasons.append(f"the first window found stage 0 {start_error:+.1f} degrees from the aim, "
                        f"not within +-{START_TOLERANCE_DEG:.0f}")
-    if fines_out[step_at] != start_fine + step_lsb:
-        reasons.append(f"the write at window {step_at} left fine at {fines_out[step_at]}, not "
-                       f"{start_fine + step_lsb}")
-
-    # every decision against its measured phase
     thresholds = [model.detector.threshold(int(trims[k]), rows[k]["cls"] == "S") for k in range(windows)]
-    ui_ps = model.ui_s * 1e12
-    vote_reasons, figures = judge_votes(phis, thresholds, rows, DECISION_MARGIN_PS / ui_ps)
-    reasons += vote_reasons
+    decisions = list(zip(phis, thresholds, rows))
 
     # the phase over each skip and the window after it, against the model from the same phase
     # (in lock the model's jump and correction are a fraction of a ps, too small to judge)
+    ui_ps = model.ui_s * 1e12
     jumps, pulls, judged = [], [], 0
     for w in planned:
         if w + 2 >= windows:
@@ -308,10 +307,24 @@ def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine,
             judged += 1
             if np.sign(got) != np.sign(want) or abs(got) < abs(want) / 2:
                 reasons.append(f"window {w}'s {name} {got:+.5f} UI, the model {want:+.5f} UI")
-    if not judged:
-        reasons.append(f"no skip whose jump or correction exceeds {SKIP_JUDGED_PS} ps in the model: none judged")
+
+    figures = {"run_class_s_decisions": len(class_s), "run_skip_checks_judged": judged,
+               "run_start_error_deg": start_error,
+               "run_fine_start": start_fine, "run_fine_end": int(fines_out[-1]),
+               "run_fine_min": int(np.min(fines_out)), "run_fine_max": int(np.max(fines_out)),
+               "run_trim_min": int(np.min(trims)), "run_trim_max": int(np.max(trims)),
+               "run_counts_min": int(np.min(counts[:windows])), "run_counts_max": int(np.max(counts[:windows]))}
+    for j, ((jump, want_jump), (pull, want_pull)) in enumerate(zip(jumps, pulls)):
+        figures.update({f"run_skip{j}_jump_ps": jump * ui_ps, f"run_skip{j}_jump_model_ps": want_jump * ui_ps,
+                        f"run_skip{j}_removed_ps": pull * ui_ps,
+                        f"run_skip{j}_removed_model_ps": want_pull * ui_ps})
+    if step_at is None:
+        return reasons, figures, decisions, judged
 
     # the fine write
+    if fines_out[step_at] != start_fine + step_lsb:
+        reasons.append(f"the write at window {step_at} left fine at {fines_out[step_at]}, not "
+                       f"{start_fine + step_lsb}")
     shift = phis[step_at:] - phis[step_at]
     injected = [w not in skips for w in range(windows)]
     want = freq_step_model(model, fines_in[step_at:], fines_out[step_at:], injected[step_at:], skips,
@@ -320,18 +333,34 @@ def judge_run(phis, removed, counts, rows, skipped, skips, model, n, start_fine,
         reasons.append(f"the fine write moved the phase {shift[-1]:+.4f} UI, the model {want:+.4f} UI")
     if abs(shift[-1] - shift[-2]) > abs(shift[1] - shift[0]):
         reasons.append("after the fine write the phase still moves as fast as at first: no correction")
+    figures.update({"freq_step_shift_ps": shift[-1] * ui_ps, "freq_step_shift_model_ps": want * ui_ps})
+    return reasons, figures, decisions, judged
 
-    figures.update({"run_class_s_decisions": len(class_s), "run_skip_checks_judged": judged, "run_start_error_deg": start_error,
-                    "run_fine_start": start_fine, "run_fine_end": int(fines_out[-1]),
-                    "run_fine_min": int(np.min(fines_out)), "run_fine_max": int(np.max(fines_out)),
-                    "run_trim_min": int(np.min(trims)), "run_trim_max": int(np.max(trims)),
-                    "run_counts_min": int(np.min(counts[:windows])), "run_counts_max": int(np.max(counts[:windows])),
-                    "freq_step_shift_ps": shift[-1] * ui_ps, "freq_step_shift_model_ps": want * ui_ps})
-    for j, ((jump, want_jump), (pull, want_pull)) in enumerate(zip(jumps, pulls)):
-        figures.update({f"run_skip{j}_jump_ps": jump * ui_ps, f"run_skip{j}_jump_model_ps": want_jump * ui_ps,
-                        f"run_skip{j}_removed_ps": pull * ui_ps,
-                        f"run_skip{j}_removed_model_ps": want_pull * ui_ps})
+
+def judge_runs(lock, step, model, n, start_fine, start_trim, lock_deg, step_deg, code_share=0.5):
+    """The lock run (RUN_SKIPS, from lock_deg, no write) and the step run (STEP_SKIPS, from step_deg,
+    fine written at STEP_LEAD), each as (phis, removed, counts, rows, skipped) and judged by
+    judge_run; every clear decision of the two has the sign of its measured phase against its
+    threshold, the two together hold clear decisions on both sides, and at least one skip is
+    judged against the model. The step run's own figures take the prefix step_. Returns (reasons,
+    figures)."""
+    lock_reasons, figures, lock_decisions, lock_judged = judge_run(
+        *lock, RUN_SKIPS, model, n, start_fine, start_trim, lock_deg, code_share=code_share)
+    step_reasons, step_figures, step_decisions, step_judged = judge_run(
+        *step, STEP_SKIPS, model, n, start_fine, start_trim, step_deg, STEP_LEAD, STEP_LSB, code_share)
+    reasons = [f"lock run: {reason}" for reason in lock_reasons] + [f"step run: {reason}" for reason in step_reasons]
+    names = ([f"lock run window {k}" for k in range(len(lock_decisions))]
+             + [f"step run window {k}" for k in range(len(step_decisions))])
+    phis, thresholds, rows = zip(*(lock_decisions + step_decisions))
+    vote_reasons, vote_figures = judge_votes(phis, thresholds, rows, DECISION_MARGIN_PS / (model.ui_s * 1e12), names)
+    reasons += vote_reasons
+    if not lock_judged + step_judged:
+        reasons.append(f"no skip whose jump or correction exceeds {SKIP_JUDGED_PS} ps in the model: none judged")
+    figures.update(vote_figures)
+    figures.update({f"step_{name}" if name.startswith("run_") else name: value
+                    for name, value in step_figures.items()})
     return reasons, figures
+
 
 # ---- the deck
 
@@ -374,11 +403,18 @@ class Loop(Deck):
 
     def track_deck(self, band, fine, trim, vddr, vddp, t0):
         # the tracking gear throughout and no offset search: the loop as it runs in lock, from the
-        # model's settled codes, with the fine write at STEP_AT
-        return self.logic_deck("track", "tracking run", band, fine, trim, vddr, vddp, t0, acq_s=0,
+        # model's settled codes
+        return self.logic_deck("track", "lock run", band, fine, trim, vddr, vddp, t0, acq_s=0,
                                shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, skip_phase=skip_phase(RUN_SKIPS),
-                               k=RUN_SKIPS.k, ofs_acq=0, load_edge=STEP_AT - (RESET_CYCLES - 1),
-                               load_fine=fine + STEP_LSB, load_skip=load_skip(RUN_SKIPS, STEP_AT - (RESET_CYCLES - 1)))
+                               k=RUN_SKIPS.k, ofs_acq=0)
+
+    def step_deck(self, band, fine, trim, vddr, vddp, t0):
+        # the lock run's logic, with the fine write at STEP_LEAD
+        edge = STEP_LEAD - (RESET_CYCLES - 1)
+        return self.logic_deck("step", "step run", band, fine, trim, vddr, vddp, t0, acq_s=0,
+                               shift_trk=settle.SHIFT_TRK, dec_m=settle.DEC_TRK, skip_phase=skip_phase(STEP_SKIPS),
+                               k=STEP_SKIPS.k, ofs_acq=0, load_edge=edge, load_fine=fine + STEP_LSB,
+                               load_skip=load_skip(STEP_SKIPS, edge))
 
     def closed_deck(self, band, fine, trim, vddr, vddp, t0, cycles):
         # the settling run's schedule: the offset search, then both loops in the two gears
@@ -402,36 +438,52 @@ class Loop(Deck):
             raise BenchError(f"closed run: {len(rows)} decision edges in {cycles} reference cycles")
         return rows
 
-    def run_track(self, band, fine, trim, vddr, vddp, lag, phase_deg):
-        """RUN_WINDOWS reference cycles of the core with the logic, started at phase_deg: each
-        window's phase and pull, the cycles' phase-0 counts, the logic's trace line of each cycle, the
-        skipped windows, and the in-lock figures over LOCK_WINDOWS from LOCK_FROM."""
+    def run_track(self, band, fine, trim, vddr, vddp, lag, lock_deg, step_deg):
+        """The lock run (RUN_WINDOWS reference cycles from lock_deg) and the step run (STEP_WINDOWS
+        from step_deg) side by side: each one's window phases and pulls, the cycles' phase-0 counts,
+        the logic's trace line of each cycle and the skipped windows; the lock run's in-lock figures
+        over LOCK_WINDOWS from LOCK_FROM."""
         if not (0 <= fine + STEP_LSB <= FINE_MAX and 0 <= fine <= FINE_MAX and 0 <= trim <= TRIM_MAX):
-            raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the tracking run")
-        t0 = self.aim("aim_track", self.track_deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
-        w = self.run("track", self.track_deck(band, fine, trim, vddr, vddp, t0),
-                     t0 + RUN_WINDOWS * T_REF + 0.3e-9, self.tstep, RUN_VECTORS)
+            raise BenchError(f"the settled codes (fine {fine}, trim {trim}) leave no room for the tracking runs")
+        codes = (band, fine, trim, vddr, vddp, lag)
+        lock, step = parallel([(self.logic_run, "track", "lock run", self.track_deck, RUN_WINDOWS, *codes, lock_deg),
+                               (self.logic_run, "step", "step run", self.step_deck, STEP_WINDOWS, *codes, step_deg)],
+                              2)
+        w, ref = lock.pop("wave"), lock.pop("ref")
+        step.pop("wave"), step.pop("ref")
         try:
-            trace = cosim.read_trace((self.c.folder / "track" / "run.log").read_text())
+            lock["locked_figures"], lock["figures"] = self.lock_figures(w, ref)
+        except ValueError as error:
+            raise BenchError(f"lock run: {error}") from None
+        lock["figures"]["run_skip_d1_shift_ps"] = lock.pop("d1_shift") * 1e12
+        step["figures"] = {"step_run_skip_d1_shift_ps": step.pop("d1_shift") * 1e12}
+        return {"lock": lock, "step": step}
+
+    def logic_run(self, name, title, deck, windows, band, fine, trim, vddr, vddp, lag, phase_deg):
+        """windows reference cycles of the core with the logic (deck: track_deck or step_deck),
+        started at phase_deg after its aiming run."""
+        t0 = self.aim(f"aim_{name}", deck(band, fine, trim, vddr, vddp, 1.0), lag, phase_deg)
+        w = self.run(name, deck(band, fine, trim, vddr, vddp, t0), t0 + windows * T_REF + 0.3e-9, self.tstep,
+                     RUN_VECTORS)
+        try:
+            trace = cosim.read_trace((self.c.folder / name / "run.log").read_text())
         except cosim.CosimError as error:
-            raise BenchError(f"tracking run: {error}") from None
+            raise BenchError(f"{title}: {error}") from None
         t, half = w["time"], self.c.vdd / 2
         level = float(np.mean(w["v(xcore.vddr)"][t > t0 - 2e-9])) / 2
         ref = measure.edges(t, w["v(refsrc)"], half, rising=True)
         ref = ref[ref > t0 - REF_RISE]
-        if len(ref) < RUN_WINDOWS + 1:
-            raise BenchError(f"tracking run: {len(ref)} reference edges, fewer than {RUN_WINDOWS + 1}")
-        skipped = skipped_windows(t, w["v(injen)"], ref[:RUN_WINDOWS], self.c.vdd)
+        if len(ref) < windows + 1:
+            raise BenchError(f"{title}: {len(ref)} reference edges, fewer than {windows + 1}")
+        skipped = skipped_windows(t, w["v(injen)"], ref[:windows], self.c.vdd)
         try:
             changes = ring_code_changes(trace, band, fine)
-            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, RUN_WINDOWS, level, skipped, changes)
-            rows = check_rows(trace, np.append(ref, np.inf), RUN_WINDOWS)
-            locked_figures, figures = self.lock_figures(w, ref)
+            phis, removed, counts, d1_shift = self.window_phases(w, t0, ref, windows, level, skipped, changes)
+            rows = check_rows(trace, np.append(ref, np.inf), windows)
         except ValueError as error:
-            raise BenchError(f"tracking run: {error}") from None
-        figures["run_skip_d1_shift_ps"] = d1_shift * 1e12
+            raise BenchError(f"{title}: {error}") from None
         return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "skipped": skipped,
-                "locked_figures": locked_figures, "figures": figures}
+                "d1_shift": d1_shift, "wave": w, "ref": ref}
 
     def window_phases(self, w, t0, ref, windows, level, skipped, changes=()):
         """phi at each window (stage 0's fall against d1), the phase-0 count of each cycle, and the
@@ -535,7 +587,7 @@ def settling_run(model):
 
 def core_minutes(cpu):
     """CPU minutes by group: the block runs' as the blocks bench groups them, then the tracking run."""
-    track = {name: seconds for name, seconds in cpu.items() if name in ("aim_track", "track")}
+    track = {name: seconds for name, seconds in cpu.items() if name in ("aim_track", "track", "aim_step", "step")}
     out = blocks.cost_groups({name: seconds for name, seconds in cpu.items() if name not in track})
     out["track"] = sum(track.values()) / 60
     out["total"] = sum(cpu.values()) / 60
@@ -569,30 +621,34 @@ def loop_mode():
     for name, value in settled_figures.items():
         measure.print_figure(name, value)
 
-    # the tracking run, 90 degrees late of the model's locked phase at the settled code
+    # the tracking runs at the settled codes: the lock run 90 degrees late of the model's locked
+    # phase, the step run at it
     try:
-        start_deg = (model.prc.fixed_point(model.tuning.slip_ui(settled.fine)) * 360 + PHASE_ERROR_DEG)
+        step_deg = model.prc.fixed_point(model.tuning.slip_ui(settled.fine)) * 360
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
-    run = bench.run_track(band, settled.fine, settled.trim, vddr, vddp, lag, start_deg)
+    lock_deg = step_deg + PHASE_ERROR_DEG
+    runs = bench.run_track(band, settled.fine, settled.trim, vddr, vddp, lag, lock_deg, step_deg)
+    lock, step = runs["lock"], runs["step"]
+    cases = [(run["phis"], run["removed"], run["counts"], run["rows"], run["skipped"]) for run in (lock, step)]
     try:
-        reasons, run_figures = judge_run(run["phis"], run["removed"], run["counts"], run["rows"], run["skipped"],
-                                         RUN_SKIPS, model, n_div, settled.fine, settled.trim, start_deg, STEP_AT,
-                                         STEP_LSB)
-        fines_in, fines_out, _ = window_codes(run["rows"], settled.fine, settled.trim)
+        reasons, run_figures = judge_runs(*cases, model, n_div, settled.fine, settled.trim, lock_deg, step_deg)
+        fines_in, fines_out, _ = window_codes(lock["rows"], settled.fine, settled.trim)
         injected = [w not in RUN_SKIPS for w in range(RUN_WINDOWS)]
-        phis = run["phis"]
+        step_in, step_out, _ = window_codes(step["rows"], settled.fine, settled.trim)
+        step_injected = [w not in STEP_SKIPS for w in range(STEP_WINDOWS)]
         step_figures = {
-            "phase_step_start_deg": (phis[0] - model.prc.zero) * 360,
-            "phase_step_err_pct": phase_step_err_pct(model, phis[:STEP_PHASE_CYCLES], fines_in, fines_out,
+            "phase_step_start_deg": (lock["phis"][0] - model.prc.zero) * 360,
+            "phase_step_err_pct": phase_step_err_pct(model, lock["phis"][:STEP_PHASE_CYCLES], fines_in, fines_out,
                                                      injected),
-            "freq_step_err_pct": freq_step_err_pct(model, phis[STEP_AT:], fines_in[STEP_AT:], fines_out[STEP_AT:],
-                                                   injected[STEP_AT:], RUN_SKIPS, STEP_AT, STEP_LSB)}
+            "freq_step_err_pct": freq_step_err_pct(model, step["phis"][STEP_LEAD:], step_in[STEP_LEAD:],
+                                                   step_out[STEP_LEAD:], step_injected[STEP_LEAD:], STEP_SKIPS,
+                                                   STEP_LEAD, STEP_LSB)}
     except (ValueError, ModelError) as error:
-        raise BenchError(f"tracking run: {error}") from None
+        raise BenchError(f"tracking runs: {error}") from None
 
     reasons = ([f"settling run (model): {reason}" for reason in settled.reasons]
-               + [f"tracking run (schematic): {reason}" for reason in reasons])
+               + [f"tracking runs (schematic): {reason}" for reason in reasons])
     locked = int(settled.locked and not reasons)
     for reason in reasons:
         print(f"not locked: {reason}", file=sys.stderr)
@@ -601,8 +657,9 @@ def loop_mode():
     fig.update(run_figures)
     fig.update(step_figures)
     # an unlocked run's phase error and spur are not the loop's: they print under other names
-    fig.update({name if locked else f"{name}_unlocked": value for name, value in run["locked_figures"].items()})
-    fig.update(run["figures"])
+    fig.update({name if locked else f"{name}_unlocked": value for name, value in lock["locked_figures"].items()})
+    fig.update(lock["figures"])
+    fig.update(step["figures"])
     for name, value in fig.items():
         measure.print_figure(name, value)
     for group, minutes in core_minutes(bench.cpu_seconds).items():

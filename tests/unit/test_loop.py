@@ -57,16 +57,19 @@ def _working(phi, threshold):
     return int(phi > threshold)
 
 
-def _run_case(model, fine=NULL, sampler=_working, start_deg=None, windows=loop.RUN_WINDOWS):
-    """What the tracking run sees when the transistors act as the model and the logic as its twin:
-    (phis, removed, counts, rows, skipped), the trim and the aimed start."""
+def _run_case(model, fine=NULL, sampler=_working, start_deg=None, step=False):
+    """What a tracking run sees when the transistors act as the model and the logic as its twin:
+    (phis, removed, counts, rows, skipped), the trim and the aimed start. The lock run by default,
+    the step run with step."""
     settled = model.prc.fixed_point(model.tuning.slip_ui(fine))
     trim = int(round(model.detector.trim_for(settled)))
-    start_deg = settled * 360 + loop.PHASE_ERROR_DEG if start_deg is None else start_deg
-    skips = loop.RUN_SKIPS
+    if start_deg is None:
+        start_deg = settled * 360 + (0.0 if step else loop.PHASE_ERROR_DEG)
+    skips = loop.STEP_SKIPS if step else loop.RUN_SKIPS
+    windows = loop.STEP_WINDOWS if step else loop.RUN_WINDOWS
     track = Track(k=skips.k, reset_band=model.band, reset_fine=fine, reset_trim=trim,
                   reset_skip=loop.skip_phase(skips), reset_ofs_acq=0, reset_inj=1)
-    edge = loop.STEP_AT - (loop.RESET_CYCLES - 1)
+    edge = loop.STEP_LEAD - (loop.RESET_CYCLES - 1) if step else -1
     phi, code, inj, last_inj = start_deg / 360, fine, 1, 1
     phis, removed, rows, skipped = [], [], [], []
     for k in range(windows):
@@ -87,14 +90,20 @@ def _run_case(model, fine=NULL, sampler=_working, start_deg=None, windows=loop.R
     return (np.array(phis), np.array(removed), np.full(windows, model.n), rows, skipped), trim, start_deg
 
 
-def _judge(model, case, trim, start_deg, fine=NULL):
-    return loop.judge_run(*case, loop.RUN_SKIPS, model, model.n, fine, trim, start_deg, loop.STEP_AT,
-                          loop.STEP_LSB)
+def _judge(model, lock, step, trim, lock_deg, step_deg, fine=NULL):
+    return loop.judge_runs(lock, step, model, model.n, fine, trim, lock_deg, step_deg)
 
 
-def _codes(case, fine=NULL, trim=128):
+def _both(model, sampler=_working):
+    """The lock run and the step run of the model's own behaviour: (lock, step, trim, lock_deg, step_deg)."""
+    lock, trim, lock_deg = _run_case(model, sampler=sampler)
+    step, _, step_deg = _run_case(model, sampler=sampler, step=True)
+    return lock, step, trim, lock_deg, step_deg
+
+
+def _codes(case, fine=NULL, trim=128, skips=loop.RUN_SKIPS):
     fines_in, fines_out, _ = loop.window_codes(case[3], fine, trim)
-    return fines_in, fines_out, [w not in loop.RUN_SKIPS for w in range(len(fines_in))]
+    return fines_in, fines_out, [w not in skips for w in range(len(fines_in))]
 
 
 def test_code_trace_drifts_freely_over_a_skip():
@@ -136,10 +145,10 @@ def test_phase_step_matches_its_own_model_and_catches_beta_and_sign():
 
 
 def test_freq_step_matches_its_own_model_and_catches_the_lsb_and_sign():
-    model, at = _skip_model(), loop.STEP_AT
-    case, _, _ = _run_case(model)
-    fines_in, fines_out, injected = _codes(case)
-    args = (fines_in[at:], fines_out[at:], injected[at:], loop.RUN_SKIPS, at)
+    model, at = _skip_model(), loop.STEP_LEAD
+    case, _, _ = _run_case(model, step=True)
+    fines_in, fines_out, injected = _codes(case, skips=loop.STEP_SKIPS)
+    args = (fines_in[at:], fines_out[at:], injected[at:], loop.STEP_SKIPS, at)
     own = 0.01 + loop.freq_step_model(model, *args)
     assert loop.freq_step_err_pct(model, own, *args, loop.STEP_LSB) == pytest.approx(0.0, abs=1e-9)
     double_lsb = loop.freq_step_model(_skip_model(lsb_ppm=206.0), *args)
@@ -196,15 +205,30 @@ def test_spur_fref_k_refuses_a_partial_period_or_no_phase():
 
 def test_tracking_run_passes_the_model_s_own_behaviour():
     model = _skip_model()
-    case, trim, start = _run_case(model)
-    assert case[4] == [5, 13, 21, 29]
-    reasons, figures = _judge(model, case, trim, start)
+    both = _both(model)
+    assert both[0][4] == [5, 13, 21] and both[1][4] == [7]
+    reasons, figures = _judge(model, *both)
     assert reasons == []
-    assert figures["run_class_s_decisions"] == 4 and figures["votes_wrong"] == 0
+    assert figures["run_class_s_decisions"] == 3 and figures["step_run_class_s_decisions"] == 1
+    assert figures["votes_wrong"] == 0
     assert figures["votes_late_clear"] >= 1 and figures["votes_early_clear"] >= 1
-    assert figures["run_skip3_jump_ps"] == pytest.approx(figures["run_skip3_jump_model_ps"])
-    assert figures["run_skip3_jump_ps"] < -1 and figures["run_skip3_removed_ps"] < -1   # fast after the write
+    assert figures["step_run_skip0_jump_ps"] == pytest.approx(figures["step_run_skip0_jump_model_ps"])
+    assert figures["step_run_skip0_jump_ps"] < -1 and figures["step_run_skip0_removed_ps"] < -1   # fast after the write
     assert figures["freq_step_shift_ps"] == pytest.approx(figures["freq_step_shift_model_ps"])
+    assert abs(figures["step_run_start_error_deg"]) < 1e-6 and abs(figures["run_start_error_deg"]) < 1e-6
+
+
+def test_each_run_alone_holds_decisions_on_one_side_only():
+    """The lock run's start gives the clear late decisions, the step run's write the clear early ones,
+    so the votes are judged over the two together."""
+    model = _skip_model()
+    lock, step, trim, lock_deg, step_deg = _both(model)
+    ui_ps = model.ui_s * 1e12
+    for case, deg, skips, at, missing in ((lock, lock_deg, loop.RUN_SKIPS, None, "early"),
+                                          (step, step_deg, loop.STEP_SKIPS, loop.STEP_LEAD, "late")):
+        _, _, decisions, _ = loop.judge_run(*case, skips, model, model.n, NULL, trim, deg, at, loop.STEP_LSB)
+        reasons, _ = loop.judge_votes(*zip(*decisions), loop.DECISION_MARGIN_PS / ui_ps)
+        assert reasons == [f"no decision clearly {missing}: a sampler stuck at {missing} would pass"]
 
 
 @pytest.mark.parametrize("sampler,words", [
@@ -214,16 +238,14 @@ def test_tracking_run_passes_the_model_s_own_behaviour():
 ])
 def test_tracking_run_fails_a_dead_detector(sampler, words):
     model = _skip_model()
-    case, trim, start = _run_case(model, sampler=sampler)
-    reasons, figures = _judge(model, case, trim, start)
+    reasons, figures = _judge(model, *_both(model, sampler))
     assert any(words in reason for reason in reasons), reasons
     assert figures["votes_wrong"] >= 1
 
 
 def test_inverted_detector_fails_on_both_sides():
     model = _skip_model()
-    case, trim, start = _run_case(model, sampler=lambda phi, threshold: int(phi <= threshold))
-    reasons, _ = _judge(model, case, trim, start)
+    reasons, _ = _judge(model, *_both(model, lambda phi, threshold: int(phi <= threshold)))
     assert any("voted early with the phase +" in reason for reason in reasons)
     assert any("voted late with the phase -" in reason for reason in reasons)
 
@@ -262,46 +284,62 @@ def _garble_rows(case, change):
     return phis, removed, counts, [change(k, row) for k, row in enumerate(rows)], skipped
 
 
-@pytest.mark.parametrize("garble,words", [
-    (lambda c: (2 * c[0][0] - c[0], *c[1:]), "voted"),                                     # swapped sign
-    (lambda c: (c[0], -c[1], *c[2:]), "next window removed"),                             # wrong correction
-    (lambda c: (c[0], c[1] / 3, *c[2:]), "next window removed"),
-    (lambda c: (c[0], c[1], np.where(np.arange(34) == 30, 15, c[2]), *c[3:]), "phase-0 periods"),
-    (lambda c: (*c[:4], [5, 13, 21]), "were skipped"),
-    (lambda c: _garble_rows(c, lambda k, row: dict(row, cls="I") if row["cls"] == "S" else row),
-     "class S decisions"),
-    (lambda c: _garble_rows(c, lambda k, row: dict(row, fine=NULL) if k == loop.STEP_AT else row),
-     "the write at window"),
-    (lambda c: (c[0] + 15 / 360, *c[1:]), "degrees from the aim"),
+@pytest.mark.parametrize("run,garble,words", [
+    ("lock", lambda c: (2 * c[0][0] - c[0], *c[1:]), "voted"),                             # swapped sign
+    ("step", lambda c: (c[0], -c[1], *c[2:]), "step run: window 7's next window removed"),  # wrong correction
+    ("step", lambda c: (c[0], c[1] / 3, *c[2:]), "step run: window 7's next window removed"),
+    ("lock", lambda c: (c[0], c[1], np.where(np.arange(26) == 20, 15, c[2]), *c[3:]), "lock run: the cycles hold"),
+    ("step", lambda c: (c[0], c[1], np.where(np.arange(12) == 10, 17, c[2]), *c[3:]), "step run: the cycles hold"),
+    ("lock", lambda c: (*c[:4], [5, 13]), "lock run: windows [5, 13] were skipped"),
+    ("step", lambda c: (*c[:4], []), "step run: windows [] were skipped"),
+    ("lock", lambda c: _garble_rows(c, lambda k, row: dict(row, cls="I") if row["cls"] == "S" else row),
+     "lock run: class S decisions"),
+    ("step", lambda c: _garble_rows(c, lambda k, row: dict(row, fine=NULL) if k == loop.STEP_LEAD else row),
+     "step run: the write at window 4"),
+    ("lock", lambda c: (c[0] + 15 / 360, *c[1:]), "lock run: the first window found stage 0 +15.0 degrees"),
+    ("step", lambda c: (c[0] - 15 / 360, *c[1:]), "step run: the first window found stage 0 -15.0 degrees"),
 ])
-def test_tracking_run_catches(garble, words):
+def test_tracking_runs_catch(run, garble, words):
     model = _skip_model()
-    case, trim, start = _run_case(model)
-    reasons, _ = _judge(model, garble(case), trim, start)
+    lock, step, trim, lock_deg, step_deg = _both(model)
+    if run == "lock":
+        lock = garble(lock)
+    else:
+        step = garble(step)
+    reasons, _ = _judge(model, lock, step, trim, lock_deg, step_deg)
     assert any(words in reason for reason in reasons), reasons
 
 
-def test_tracking_run_catches_a_write_that_moves_nothing():
+def test_tracking_runs_catch_a_write_that_moves_nothing():
     model = _skip_model()
-    case, trim, start = _run_case(model)
-    phis = case[0].copy()
-    phis[loop.STEP_AT:] = phis[loop.STEP_AT]
-    reasons, _ = _judge(model, (phis, *case[1:]), trim, start)
-    assert any("the fine write moved the phase" in reason for reason in reasons), reasons
+    lock, step, *rest = _both(model)
+    phis = step[0].copy()
+    phis[loop.STEP_LEAD:] = phis[loop.STEP_LEAD]
+    reasons, _ = _judge(model, lock, (phis, *step[1:]), *rest)
+    assert any("step run: the fine write moved the phase" in reason for reason in reasons), reasons
 
 
-def test_tracking_run_refuses_garbled_input():
+def test_tracking_runs_refuse_garbled_input():
     model = _skip_model()
-    case, trim, start = _run_case(model)
-    phis, removed, counts, rows, skipped = case
-    for bad in ((phis, removed, counts, rows[:-1] + [None], skipped),
-                (phis, removed, counts, [None] + rows[1:], skipped),
-                (np.where(np.arange(34) == 3, np.nan, phis), removed, counts, rows, skipped),
-                (phis, removed[:4], counts, rows, skipped),
-                (phis, removed, counts[:4], rows, skipped),
-                (phis[:20], removed[:20], counts, rows, skipped)):
-        with pytest.raises(ValueError):
-            _judge(model, bad, trim, start)
+    lock, step, trim, lock_deg, step_deg = _both(model)
+    for case in (lock, step):
+        phis, removed, counts, rows, skipped = case
+        n = len(phis)
+        for bad in ((phis, removed, counts, rows[:-1] + [None], skipped),
+                    (phis, removed, counts, [None] + rows[1:], skipped),
+                    (np.where(np.arange(n) == 3, np.nan, phis), removed, counts, rows, skipped),
+                    (phis, removed[:4], counts, rows, skipped),
+                    (phis, removed, counts[:4], rows, skipped),
+                    (phis, removed, counts, rows[:n - 1], skipped)):
+            with pytest.raises(ValueError):
+                if case is lock:
+                    _judge(model, bad, step, trim, lock_deg, step_deg)
+                else:
+                    _judge(model, lock, bad, trim, lock_deg, step_deg)
+    # a step run too short to hold its write and two windows after it
+    with pytest.raises(ValueError):
+        _judge(model, lock, tuple(part[:loop.STEP_LEAD + 2] for part in step[:4]) + (step[4],), trim, lock_deg,
+               step_deg)
 
 
 def test_skip_phase_of_the_bench_top():
@@ -399,12 +437,16 @@ def test_loop_mode_runs_the_tracking_run_at_the_settled_codes(monkeypatch, capsy
         def __init__(self, corner):
             pass
 
-        def run_track(self, band, fine, trim, vddr, vddp, lag, start):
-            calls.append(("track", fine, trim, start))
-            case, _, _ = _run_case(model, fine, start_deg=start)
-            phis, removed, counts, rows, skipped = case
-            return {"phis": phis, "removed": removed, "counts": counts, "rows": rows, "skipped": skipped,
-                    "locked_figures": {"spe_ps": 0.5, "spur_dbc": -50.0}, "figures": {"power_mw": 0.8}}
+        def run_track(self, band, fine, trim, vddr, vddp, lag, lock_deg, step_deg):
+            calls.append(("track", fine, trim, lock_deg, step_deg))
+            runs = {}
+            for name, start, step in (("lock", lock_deg, False), ("step", step_deg, True)):
+                case, _, _ = _run_case(model, fine, start_deg=start, step=step)
+                phis, removed, counts, rows, skipped = case
+                runs[name] = {"phis": phis, "removed": removed, "counts": counts, "rows": rows,
+                              "skipped": skipped, "figures": {}}
+            runs["lock"].update({"locked_figures": {"spe_ps": 0.5, "spur_dbc": -50.0}, "figures": {"power_mw": 0.8}})
+            return runs
 
     null = {"band": 16, "null": NULL, "vddr": 0.68, "vddp": 0.676, "lag": 0.1e-9, "slope_hz_per_code": -400e3,
             "f_null_hz": 4e9, "drift_ppm": 0.0}
@@ -415,6 +457,7 @@ def test_loop_mode_runs_the_tracking_run_at_the_settled_codes(monkeypatch, capsy
     out = capsys.readouterr().out
     settled, _ = loop.settling_run(model)
     assert [call[:3] for call in calls] == [("track", settled.fine, settled.trim)]
+    assert calls[0][3] - calls[0][4] == pytest.approx(loop.PHASE_ERROR_DEG)
     for name in ("settled_fine", "run_locked", "votes_early_clear", "phase_step_err_pct", "freq_step_err_pct",
                  "power_mw", "core_minutes_track", "core_minutes_total"):
         assert re.search(rf"^{name} = ", out, re.M), name

@@ -809,7 +809,8 @@ def measure_blocks(corner, workers=WORKERS):
 def null_and_block_runs(deck, n_div=N_DIV, workers=WORKERS):
     """The null search and every block run on this deck, made once a sign-off run at each corner: the
     blocks and loop benches both need them, and the first of the two to start makes them (module
-    shared). Returns the null search, the model's parameters and the figures to print."""
+    shared). Returns the null search, the model's parameters, the figures to print and whether this
+    bench made the runs (their CPU time is counted where they were made)."""
     def make():
         null = find_null(deck, n_div)
         params, figures = block_runs(deck.c, workers, deck, null)
@@ -819,12 +820,12 @@ def null_and_block_runs(deck, n_div=N_DIV, workers=WORKERS):
     if origin is not None:
         print(f"note: the null search and the block runs are those of {origin['folder']} in this sign-off run "
               f"(the same netlist, header and step; {origin['core_minutes']:.1f} core minutes, counted there)")
-    return runs["null"], runs["params"], runs["figures"]
+    return runs["null"], runs["params"], runs["figures"], origin is None
 
 
 def blocks_mode():
     deck = Deck(Corner.from_env())
-    _, params, figures = null_and_block_runs(deck)
+    _, params, figures, made_here = null_and_block_runs(deck)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
@@ -866,8 +867,9 @@ def blocks_mode():
     measure.print_figure("core_minutes_cold_starts", (after.children_user + after.children_system
                                                       - before.children_user - before.children_system) / 60)
 
-    for group, minutes in cost_groups(deck.cpu_seconds).items():
-        measure.print_figure(f"core_minutes_{group}", minutes)
+    if made_here:
+        for group, minutes in cost_groups(deck.cpu_seconds).items():
+            measure.print_figure(f"core_minutes_{group}", minutes)
 
 
 # each group's runs, by the start of their names; the rest go to other

@@ -597,7 +597,7 @@ def core_minutes(cpu):
 def loop_mode():
     bench = Loop(Corner.from_env())
     n_div = bench.n_div
-    null_search, params, block_figures = blocks.null_and_block_runs(bench, n_div, WORKERS)
+    null_search, params, block_figures, made_here = blocks.null_and_block_runs(bench, n_div, WORKERS)
     band, null = null_search["band"], null_search["null"]
     vddr, vddp, lag = null_search["vddr"], null_search["vddp"], null_search["lag"]
     print(f"note: loop form two-run, N = {n_div}")
@@ -663,7 +663,8 @@ def loop_mode():
     for name, value in fig.items():
         measure.print_figure(name, value)
     for group, minutes in core_minutes(bench.cpu_seconds).items():
-        measure.print_figure(f"core_minutes_{group}", minutes)
+        if made_here or group in ("track", "total"):
+            measure.print_figure(f"core_minutes_{group}", minutes)
 
 
 def closed_mode():

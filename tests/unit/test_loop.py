@@ -452,7 +452,7 @@ def test_loop_mode_runs_the_tracking_run_at_the_settled_codes(monkeypatch, capsy
             "f_null_hz": 4e9, "drift_ppm": 0.0}
     monkeypatch.setattr(loop, "Loop", FakeLoop)
     monkeypatch.setattr(loop.Corner, "from_env", classmethod(lambda cls: None))
-    monkeypatch.setattr(loop.blocks, "null_and_block_runs", lambda bench, n, workers: (null, given, {"beta": model.beta}))
+    monkeypatch.setattr(loop.blocks, "null_and_block_runs", lambda bench, n, workers: (null, given, {"beta": model.beta}, True))
     loop.loop_mode()
     out = capsys.readouterr().out
     settled, _ = loop.settling_run(model)

@@ -75,7 +75,7 @@ class FakeDeck:
         self.cpu_seconds = {}
 
 
-def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
+def blocks_lines(monkeypatch, capsys, values, cold_starts=None, made_here=True):
     from benches import blocks
 
     params = {
@@ -88,7 +88,7 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     corner = types.SimpleNamespace(name="tt", temp=27.0, folder=pathlib.Path("build"))
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
-    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: ({}, params, {}))
+    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: ({}, params, {}, made_here))
     # the cold starts' own cases run in the logic bench; here only that their count is printed
     started = []
     monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (
@@ -117,6 +117,13 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     # the skip-referenced filter's tracking gear, one vote a skip period
     assert 0.1 < lines["track_bw_mhz"] < 2.0
     assert lines["cal_locked"] == 4
+    assert lines["core_minutes_null"] == 0 and "core_minutes_cold_starts" in lines
+
+
+def test_blocks_prints_no_cost_of_runs_made_by_the_loop_bench(monkeypatch, capsys):
+    lines = blocks_lines(monkeypatch, capsys, table(constant=-0.0135, h2=0.029), made_here=False)
+    assert not [name for name in lines if name.startswith("core_minutes_") and name != "core_minutes_cold_starts"]
+    assert lines["relock_ns"] > 0
 
 
 def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):

@@ -1,0 +1,165 @@
+"""The jitter estimate: the ring's phase noise from its impulse sensitivity and device noise, shaped
+by the injection lock, and each source's timing noise integrated over a band."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from .common import ModelError, _real
+
+BAND_HZ = (10e3, 125e6)
+GRID_POINTS = 2000  # log-spaced frequencies across the band
+
+# The stated reference for the second figure: a 250 MHz crystal oscillator's phase noise (dBc/Hz),
+# log-linear between points and flat beyond both ends.
+REFERENCE_PROFILE = ((1e3, -110.0), (1e4, -130.0), (1e5, -145.0), (1e6, -150.0))
+
+
+def _array(name, values, size=None):
+    try:
+        v = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds something that is not a number") from None
+    if v.ndim != 1 or (size is not None and v.size != size) or v.size < 1:
+        raise ModelError(f"{name} must be a 1-d sequence" + (f" of {size}" if size else ""))
+    if not np.all(np.isfinite(v)):
+        raise ModelError(f"{name} holds NaN or infinity")
+    return v
+
+
+def band_grid(band=BAND_HZ, points=GRID_POINTS):
+    lo, hi = band
+    if not 0 < lo < hi:
+        raise ModelError(f"band {band} is not 0 < low < high")
+    return np.geomspace(lo, hi, points)
+
+
+def integrate_rms(f, psd):
+    """rms of a one-sided PSD over its grid: sqrt(integral S df), trapezoid in log f."""
+    f = _array("frequencies", f)
+    psd = _array("PSD", psd, f.size)
+    if f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ModelError("the frequencies must be positive and strictly increasing")
+    if np.any(psd < 0):
+        raise ModelError("a PSD cannot be negative")
+    return float(math.sqrt(np.trapezoid(psd * f, np.log(f))))
+
+
+# ---- the free ring from its impulse sensitivity ----
+
+@dataclasses.dataclass(frozen=True)
+class RingNoise:
+    """The free ring's timing noise, x in seconds, one-sided:
+
+        S_x(f) = (white + flicker / f) / (2 pi f)^2
+
+    white   = nodes sum_d mean_t(g^2 W_d)                    (s^2 Hz)
+    flicker = nodes sum_d mean_t(g sqrt(F_d))^2              (s^2 Hz^2)
+
+    g(t) is the delay a charge into one ring node adds at time t of the cycle (s/C), and device d's
+    drain noise at the bias of time t is W_d(t) + F_d(t)/f (A^2/Hz). Every node is taken as alike, so
+    one node's sum is multiplied by the node count. Flicker only reaches the phase through the
+    cycle's mean of g sqrt(F), the slow part of the sensitivity."""
+    white: float
+    flicker: float
+
+    def psd(self, f):
+        f = np.asarray(f, dtype=float)
+        return (self.white + self.flicker / f) / (2 * np.pi * f) ** 2
+
+    def cycle_jitter_s(self, period):
+        """rms of the white part's walk over one period (s)."""
+        return math.sqrt(self.white * period / 2)
+
+
+def ring_noise(isf, white, flicker, nodes=8):
+    """RingNoise from the sensitivity g at M evenly spaced times of one cycle (s/C) and each device's
+    white (A^2/Hz) and flicker (A^2) parts at the same times, arrays of shape (devices, M)."""
+    g = _array("isf", isf)
+    w = np.asarray(white, dtype=float)
+    fl = np.asarray(flicker, dtype=float)
+    if w.ndim != 2 or fl.shape != w.shape or w.shape[1] != g.size:
+        raise ModelError(f"device noise must be (devices, {g.size}), got {w.shape} and {fl.shape}")
+    if not (np.all(np.isfinite(w)) and np.all(np.isfinite(fl))) or np.any(w < 0) or np.any(fl < 0):
+        raise ModelError("device noise must be finite and not negative")
+    if not (isinstance(nodes, int) and nodes >= 1):
+        raise ModelError(f"nodes = {nodes!r}")
+    white_part = nodes * float(np.sum(np.mean(g ** 2 * w, axis=1)))
+    flicker_part = nodes * float(np.sum(np.mean(g * np.sqrt(fl), axis=1) ** 2))
+    return RingNoise(white_part, flicker_part)
+
+
+def flicker_white_fit(f, psd):
+    """(W, F) of S(f) = W + F/f through a device's noise spectrum, least squares on relative error.
+    Raises when the two terms do not describe the spectrum within 20 %."""
+    f = _array("frequencies", f)
+    s = _array("noise spectrum", psd, f.size)
+    if f.size < 3 or np.any(f <= 0) or np.any(s <= 0):
+        raise ModelError("the spectrum needs three or more positive points")
+    design = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (w, fl), *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+    w, fl = max(w, 0.0), max(fl, 0.0)
+    worst = float(np.max(np.abs((w + fl / f) / s - 1)))
+    if worst > 0.2:
+        raise ModelError(f"W + F/f misses the spectrum by {worst * 100:.0f} %")
+    return float(w), float(fl)
+
+
+# ---- the injection lock, one window a reference cycle ----
+
+def _pole(f, beta, fref):
+    beta = _real("beta", beta, 0.0, 2.0)
+    if not 0 < beta < 2:
+        raise ModelError(f"beta = {beta}: the lock is not stable")
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / fref)
+    return z, np.abs(z - (1 - beta)) ** 2
+
+
+def lock_highpass(f, beta, fref):
+    """|phi / theta_free|^2 for phi[k+1] = (1 - beta) phi[k] + (theta[k+1] - theta[k])."""
+    z, den = _pole(f, beta, fref)
+    return np.abs(z - 1) ** 2 / den
+
+
+def lock_lowpass(f, beta, fref):
+    """|phi / u|^2 for phi[k+1] = (1 - beta) phi[k] + beta u[k]: the reference's timing passes."""
+    _, den = _pole(f, beta, fref)
+    return beta ** 2 / den
+
+
+def ring_locked_psd(ring, f, beta, fref):
+    """The locked ring's own timing noise. The white walk is taken sampled exactly, one step of
+    variance white T / 2 a reference cycle, which the lock turns into white T^2 / |z - (1 - beta)|^2;
+    the flicker part goes through the high pass."""
+    _, den = _pole(f, beta, fref)
+    t_ref = 1 / fref
+    return ring.white * t_ref ** 2 / den + ring.flicker / f / (2 * np.pi * f) ** 2 * lock_highpass(f, beta, fref)
+
+
+def reference_psd(f, fref, profile=REFERENCE_PROFILE):
+    """The reference's timing noise (s^2/Hz, one-sided) from its phase noise L(f) in dBc/Hz at fref:
+    S_x = 2 L / (2 pi fref)^2."""
+    points = np.asarray(profile, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or np.any(np.diff(points[:, 0]) <= 0):
+        raise ModelError("the reference profile must be (Hz, dBc/Hz) rows at rising frequencies")
+    level = np.interp(np.log10(f), np.log10(points[:, 0]), points[:, 1])
+    return 2 * 10 ** (level / 10) / (2 * np.pi * fref) ** 2
+
+
+def series_rms(trace, fref, band=BAND_HZ):
+    """rms of a per-reference-cycle timing series (s) in the band, from its periodogram. The series
+    must be long enough that its first bin lies in the band."""
+    x = _array("timing series", trace)
+    if x.size < 16:
+        raise ModelError(f"{x.size} cycles: too short for a spectrum")
+    spectrum = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    f = np.fft.rfftfreq(x.size, 1 / fref)
+    if f[1] > band[0] * 10:
+        raise ModelError(f"the series' first bin, {f[1]:.3g} Hz, is far above the band's {band[0]:.3g} Hz")
+    scale = np.full(f.size, 2.0)
+    scale[0] = 0.0
+    if x.size % 2 == 0:
+        scale[-1] = 1.0
+    inside = (f >= band[0]) & (f <= band[1])
+    return float(math.sqrt(np.sum(scale[inside] * spectrum[inside]) / x.size ** 2))

@@ -1,16 +1,18 @@
 """Bench blocks: the leaf blocks measured at this corner on the core's deck, short runs side by side,
 and the model fitted from them in the same process."""
+import os
 import sys
 
 import numpy as np
 
 from model.bandwidth import skip_track_bw_mhz
 from model.fit import WAKE_KEYS, Model, ModelError
+from model.jitter import dither_series
 from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 from model.settle import DEC_TRK, SHIFT_TRK
 
-from . import measure, residual, trim
+from . import jitter, measure, residual, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits, find_null,
                    free_run, main, parallel)
@@ -726,9 +728,11 @@ def _detector(rows, own_offset, t_out, lsb):
             "code_offset_lsb": offset, "misses": misses}
 
 
-def block_runs(corner, workers=WORKERS, deck=None, null=None):
+def block_runs(corner, workers=WORKERS, deck=None, null=None, with_jitter=False):
     """Every block run at this corner, side by side after the null. Returns the model's parameters
-    and the figures to print. The loop bench passes its own deck and null search."""
+    and the figures to print. The loop bench passes its own deck and null search. With the jitter
+    estimate's runs the parameters hold the free ring's noise as ring_noise, which the model does
+    not read."""
     deck = deck or Deck(corner)
     null = null or find_null(deck)
     band, fine, vddr = null["band"], null["null"], null["vddr"]
@@ -738,7 +742,8 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
     # the residual run is the longest, so it starts first
-    (skips, _), rows, late_first, early_first, step, edges, divider, wake, trim_delays = parallel([
+    jobs = [(jitter.ring_runs, deck, band, fine, vddr)] if with_jitter else []
+    (skips, _), rows, late_first, early_first, step, edges, divider, wake, trim_delays, *ring = parallel([
         (residual.residual_run, deck, null),
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
@@ -747,7 +752,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
         (standby_wake, deck, band, fine, null["f_null_hz"], vddr),
-        (trim.trim_runs, deck, band, fine, null["vddp"])], workers)
+        (trim.trim_runs, deck, band, fine, null["vddp"])] + jobs, workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)
     params = {
@@ -788,6 +793,9 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None):
         if key != "freq_error_ppm":
             figures[f"wake_{key}"] = value
     figures.update(skips)
+    if ring:
+        params["ring_noise"] = ring[0][0]
+        figures.update({f"jitter_{key}": value for key, value in ring[0][1].items()})
     return params, figures
 
 
@@ -798,11 +806,12 @@ def measure_blocks(corner, workers=WORKERS):
 
 def blocks_mode():
     deck = Deck(Corner.from_env())
-    params, figures = block_runs(deck.c, deck=deck)
+    params, figures = block_runs(deck.c, deck=deck, with_jitter=True)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
         shape = harmonic_fit(params["prc_ui"])
+        ring = params.pop("ring_noise")
         model = Model.fit(params)
         sweep = relock_sweep(model)
         relock = relock_ns(model, sweep)
@@ -828,13 +837,18 @@ def blocks_mode():
     for k, root in enumerate(sweep.roots_deg):
         measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
+    try:
+        dither = dither_series(model, SHIFT_TRK, DEC_TRK)
+        jitter.print_estimate(ring, model.beta, model.fref, dither)
+    except ModelError as error:
+        raise BenchError(f"jitter: {error}") from None
 
     for group, minutes in cost_groups(deck.cpu_seconds).items():
         measure.print_figure(f"core_minutes_{group}", minutes)
 
 
 # each group's runs, by the start of their names; the rest go to other
-COST_GROUPS = {"null": ("band",), "band_step": ("neighbour",), "residual": ("residual",), "prc": ("prc",),
+COST_GROUPS = {"jitter": ("jitter_",), "null": ("band",), "band_step": ("neighbour",), "residual": ("residual",), "prc": ("prc",),
                "sampler": ("sampler",), "trim": ("trim_",), "wake": ("wake_",), "edges_divider": ("edges_", "divider")}
 
 
@@ -849,4 +863,5 @@ def cost_groups(cpu):
 
 
 if __name__ == "__main__":
-    sys.exit(main(blocks_mode))
+    # JEWIL_PART=jitter runs the jitter estimate's runs alone, at the codes of JEWIL_JITTER_AT
+    sys.exit(main(jitter.jitter_mode if os.environ.get("JEWIL_PART") == "jitter" else blocks_mode))

@@ -235,6 +235,24 @@ class Deck:
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {data} " + " ".join(vectors),
             ".endc", ".end"]) + "\n")
+        return self._ngspice(name, folder, deck)
+
+    def analyse(self, name, lines):
+        """Run a deck that carries its own .control block (an analysis other than the transient);
+        return its folder once the log is clean."""
+        PASS.check()
+        folder = self.c.folder / name
+        folder.mkdir(exist_ok=True)
+        deck = folder / "deck.sp"
+        deck.write_text("\n".join(lines + [".end"]) + "\n")
+        log = self._ngspice(name, folder, deck)
+        try:
+            measure.check_log(log, min_rows=1)
+        except ValueError as error:
+            raise BenchError(f"{name}: {error}") from None
+        return folder
+
+    def _ngspice(self, name, folder, deck):
         # signoff's start-up file (SPICE_USERINIT_DIR) loads the kit's OSDI device and sets one thread
         with open(folder / "run.log", "w") as log_file:
             with PASS.lock:

@@ -163,3 +163,31 @@ def series_rms(trace, fref, band=BAND_HZ):
         scale[-1] = 1.0
     inside = (f >= band[0]) & (f <= band[1])
     return float(math.sqrt(np.sum(scale[inside] * spectrum[inside]) / x.size ** 2))
+
+
+# ---- the tracking loop's dither ----
+
+def dither_series(model, shift_trk, dec_m):
+    """The output's timing (s) a reference cycle in the model's own noiseless tracking run, from the
+    null and the trim that balances class I there, second half only."""
+    from .bandwidth import SKIP_DITHER_PERIODS
+    from .window import Stage, skip_run
+
+    trim = min(max(int(round(model.detector.trim_for(model.prc.zero))), 0), 255)
+    stage = Stage("tracking", True, True, gear=1, shift_trk=shift_trk, dec_m=dec_m, skips=SKIP_DITHER_PERIODS)
+    r = skip_run(model, model.prc.zero, model.null, trim, [stage])
+    phi = np.asarray(r.phi, dtype=float)
+    return phi[phi.size // 2:] * model.ui_s
+
+
+# ---- the estimate ----
+
+def estimate(ring, beta, fref, dither=None, band=BAND_HZ):
+    """Each source's rms timing noise in the band (s), with a noiseless reference, and the stated
+    reference's beside them: {source: seconds}."""
+    f = band_grid(band)
+    out = {"ring": integrate_rms(f, ring_locked_psd(ring, f, beta, fref))}
+    if dither is not None:
+        out["dither"] = series_rms(dither, fref, band)
+    out["reference_profile"] = integrate_rms(f, reference_psd(f, fref) * lock_lowpass(f, beta, fref))
+    return out

@@ -184,8 +184,9 @@ def test_window_targets_cover_the_grid_once():
 def test_cost_groups_by_run_name():
     cpu = {"band6_fine1098": 60, "band0_fine1024": 30, "neighbour_band7_fine1098": 90, "residual_aim": 12,
            "residual": 108, "residual_finer_band6_fine1098": 60, "prc_pre": 30, "prc": 270, "sampler1_03": 6,
-           "trim_127": 6, "wake_b6_f1098": 120, "edges_b6_f1098": 18, "divider": 24, "odd": 6}
+           "trim_127": 6, "wake_b6_f1098": 120, "edges_b6_f1098": 18, "divider": 24, "odd": 6,
+           "jitter_isf_pre": 12, "jitter_isf": 96, "jitter_noise": 3}
     got = blocks.cost_groups(cpu)
     assert got == pytest.approx({"null": 1.5, "band_step": 1.5, "residual": 3.0, "prc": 5.0, "sampler": 0.1,
-                                 "trim": 0.1, "wake": 2.0, "edges_divider": 0.7, "other": 0.1})
+                                 "trim": 0.1, "wake": 2.0, "edges_divider": 0.7, "jitter": 1.85, "other": 0.1})
     assert sum(got.values()) == pytest.approx(sum(cpu.values()) / 60)

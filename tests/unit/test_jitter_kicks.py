@@ -1,0 +1,67 @@
+"""The kick run's measurement: each kick's phase and added delay from the ring's falls, the
+sensitivity put on the bias grid, and the spectra's fit."""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches.jitter import KICKS, kick_shifts, kick_times, on_grid
+
+PERIOD = 250e-12
+
+
+def falls_with(kicks, delays, drift=0.0, count=110, t0=1.3e-9):
+    """Stage 0's falls of a ring of PERIOD, each kick adding its delay to every later fall, and a
+    slow drift of the period."""
+    n = np.arange(count)
+    t = t0 + n * PERIOD + drift * (n / count) ** 2
+    for k, d in zip(kicks, delays):
+        t = t + np.where(t > k, d, 0.0)
+    return t
+
+
+def test_known_shifts_and_phases():
+    kicks, period = kick_times(1.3e-9 + np.arange(5) * PERIOD, 2.5e-9)
+    assert period == pytest.approx(PERIOD)
+    delays = 0.4e-12 * np.sin(2 * np.pi * np.arange(KICKS) / KICKS) + 0.1e-12
+    falls = falls_with(kicks, delays, drift=2e-12)
+    phases, shifts, cycle = kick_shifts(falls, kicks, period)
+    assert cycle == pytest.approx(PERIOD, rel=1e-3)
+    assert shifts == pytest.approx(delays, abs=1e-16)
+    phases, _, _ = kick_shifts(falls_with(kicks, delays), kicks, period)
+    # kick j sits j/KICKS of a cycle after a fall of the free ring, less the delays before it
+    expected = np.arange(KICKS) / KICKS - np.concatenate([[0.0], np.cumsum(delays)[:-1]]) / PERIOD
+    error = (phases - expected + 0.5) % 1.0 - 0.5
+    assert np.max(np.abs(error)) < 1e-6
+
+
+def test_twice_the_delay_and_its_sign_are_seen():
+    kicks, period = kick_times(1.3e-9 + np.arange(5) * PERIOD, 2.5e-9)
+    delays = np.linspace(-0.5e-12, 0.3e-12, KICKS)
+    _, once, _ = kick_shifts(falls_with(kicks, delays), kicks, period)
+    _, twice, _ = kick_shifts(falls_with(kicks, 2 * delays), kicks, period)
+    _, flipped, _ = kick_shifts(falls_with(kicks, -delays), kicks, period)
+    assert twice == pytest.approx(2 * once, abs=1e-16)
+    assert flipped == pytest.approx(-once, abs=1e-16)
+    assert once[0] < 0 < once[-1]
+
+
+def test_lost_fall_and_garbled_input_fail():
+    kicks, period = kick_times(1.3e-9 + np.arange(5) * PERIOD, 2.5e-9)
+    falls = falls_with(kicks, np.zeros(KICKS))
+    with pytest.raises(ValueError):
+        kick_shifts(np.delete(falls, 40), kicks, period)
+    with pytest.raises(ValueError):
+        kick_shifts(np.where(np.arange(falls.size) == 7, math.nan, falls), kicks, period)
+    with pytest.raises(ValueError):
+        kick_shifts(falls[:20], kicks, period)  # the later kicks have no falls
+
+
+def test_on_grid_known_answer_and_gap():
+    phases = (np.arange(KICKS) + 0.5) / KICKS
+    values = np.cos(2 * np.pi * phases)
+    grid = on_grid(phases, values, points=KICKS)
+    assert grid[0] == pytest.approx((values[0] + values[-1]) / 2)
+    with pytest.raises(ValueError):
+        on_grid(phases[: KICKS // 2], values[: KICKS // 2])

@@ -65,3 +65,65 @@ def test_on_grid_known_answer_and_gap():
     assert grid[0] == pytest.approx((values[0] + values[-1]) / 2)
     with pytest.raises(ValueError):
         on_grid(phases[: KICKS // 2], values[: KICKS // 2])
+
+
+# ---- the device noise runs ----
+
+class FakeDeck:
+    """Cells from the repository's netlists; analyse() writes each device's spectrum as ngspice's
+    wrdata would, white W and flicker F at every bias point."""
+
+    def __init__(self, folder, white=2e-23, flicker=1e-16, drop=None):
+        from benches.deck import subcircuits
+        self.folder, self.white, self.flicker, self.drop = folder, white, flicker, drop
+        self.c = type("C", (), {"name": "tt"})()
+        self.text = subcircuits(open("analog/jw_stage.sp").read())
+        self.lines = None
+
+    def cells(self):
+        return self.text
+
+    def common(self, title):
+        return [f"* {title}", ".include header", ".option method=trap klu"]
+
+    def analyse(self, name, lines):
+        self.lines = lines
+        f = np.geomspace(1e3, 1e10, 15)
+        density = np.sqrt(self.white + self.flicker / f)
+        for line in lines:
+            if line.startswith("wrdata "):
+                path = self.folder / line.split()[1]
+                if path.name == self.drop:
+                    continue
+                rows = "\n".join(f" {a:.10e}  {b:.10e}" for a, b in zip(f, density))
+                path.write_text(" frequency         onoise_spectrum\n" + rows + "\n")
+        return self.folder
+
+
+def bias():
+    from benches.jitter import BIAS_POINTS, STAGE_PORTS
+    return {port: np.full(BIAS_POINTS, 0.3) for port in STAGE_PORTS}
+
+
+def test_device_noise_known_answer(tmp_path):
+    from benches.jitter import BIAS_POINTS, device_noise
+    deck = FakeDeck(tmp_path)
+    white, flicker, names = device_noise(deck, bias())
+    assert names == ["npp", "nnp", "nkpn", "nknn"]  # the devices whose drain is OUTP
+    assert white.shape == (4, BIAS_POINTS)
+    assert white == pytest.approx(np.full_like(white, 2e-23), rel=1e-6)
+    assert flicker == pytest.approx(np.full_like(flicker, 1e-16), rel=1e-6)
+    assert not any(line.startswith(".option") for line in deck.lines)  # no KLU for .noise
+    twice, _, _ = device_noise(FakeDeck(tmp_path, white=4e-23), bias())
+    assert twice == pytest.approx(2 * white, rel=1e-6)
+
+
+def test_device_noise_missing_spectrum_or_bias_fails(tmp_path):
+    from benches.deck import BenchError
+    from benches.jitter import device_noise
+    with pytest.raises(BenchError):
+        device_noise(FakeDeck(tmp_path, drop="noise_nkpn_05.txt"), bias())
+    partial = bias()
+    del partial["inp"]
+    with pytest.raises(BenchError):
+        device_noise(FakeDeck(tmp_path / "x"), partial)

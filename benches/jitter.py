@@ -36,10 +36,10 @@ NOISE_FREQS = (1e3, 1e10, 2)  # start, stop (Hz) and points a decade
 NOISE_VECTOR = "onoise_spectrum"
 
 
-def ring_lines(deck, title, band, fine, vddr, kicks=()):
+def ring_lines(deck, title, band, fine, vddr, kicks=(), charge=KICK_CHARGE):
     """The ring with its bias and loads alone, injection off: the phase buffers' cross-coupled first
     stages on the eight nodes and the divider's clock gates on TP0. Each kick is a triangle of
-    current into P0 centred at its time, of KICK_CHARGE."""
+    current into P0 centred at its time, of `charge`."""
     from .blocks import BUFFER_LOAD, RING_PAIRS  # blocks imports this module
 
     c = deck.c
@@ -57,7 +57,7 @@ def ring_lines(deck, title, band, fine, vddr, kicks=()):
         load = BUFFER_LOAD.format(p=p.lower(), n=n.lower())
         lines += load.replace("VSS", "0").replace("VDD", "vdd").split("\n")
     if kicks:
-        peak = KICK_CHARGE / KICK_EDGE
+        peak = charge / KICK_EDGE
         pwl = ["0 0"]
         for t in kicks:
             pwl += [f"{t - KICK_EDGE:.6e} 0", f"{t:.6e} {peak:.4e}", f"{t + KICK_EDGE:.6e} 0"]
@@ -172,16 +172,37 @@ def isf_run(deck, band, fine, vddr):
         kicks, period = kick_times(falls[falls > PRE_SETTLED], FIRST_KICK)
     except ValueError as error:
         raise BenchError(f"jitter pre-run: {error}") from None
+    # Each kick's breakpoints cut trap's step, which alone moves the phase by up to 0.2 ps (tt, 3 ps
+    # and 1.25 ps steps alike), more than a 0.3 fC kick does. That shift does not follow the
+    # charge, so the kicks run twice, with +q and -q at the same times, and only their difference
+    # is kept.
     stop = kicks[-1] + TAIL_UI * period
-    w = deck.run("jitter_isf", ring_lines(deck, "ring alone, charge kicks into P0", band, fine, vddr, kicks),
-                 stop, deck.tstep, RING_VECTORS)
+    runs = []
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        w = deck.run(f"jitter_isf_{name}", ring_lines(deck, f"ring alone, charge kicks of {sign:+d} q into P0",
+                                                      band, fine, vddr, kicks, sign * KICK_CHARGE),
+                     stop, deck.tstep, RING_VECTORS)
+        try:
+            falls = stage_falls(w["time"], w)
+            runs.append(kick_shifts(falls[falls > PRE_SETTLED], kicks, period))
+        except ValueError as error:
+            raise BenchError(f"jitter kicks, {name}: {error}") from None
+    (phases, up, cycle), (_, down, _) = runs
     try:
-        falls = stage_falls(w["time"], w)
-        phases, shifts, cycle = kick_shifts(falls[falls > PRE_SETTLED], kicks, period)
-        isf = on_grid(phases, shifts / KICK_CHARGE)
+        g, step_shift = sensitivity(up, down, KICK_CHARGE)
+        isf = on_grid(phases, g)
     except ValueError as error:
         raise BenchError(f"jitter kicks: {error}") from None
-    return {"isf": isf, "bias": bias, "period": cycle, "phases": phases, "shifts": shifts}
+    return {"isf": isf, "bias": bias, "period": cycle, "phases": phases, "step_shift": step_shift}
+
+
+def sensitivity(up, down, charge):
+    """The delay a charge adds (s/C) from the kicks of +charge (up) and -charge (down), and the
+    shift that both runs share (s), which the kick's charge does not cause."""
+    up, down = np.asarray(up, float), np.asarray(down, float)
+    if up.shape != down.shape or not (np.all(np.isfinite(up)) and np.all(np.isfinite(down))) or not charge > 0:
+        raise ValueError("the two kick runs' shifts must match in length, be finite, and the charge positive")
+    return (up - down) / (2 * charge), (up + down) / 2
 
 
 def stage_devices(cells):
@@ -254,6 +275,7 @@ def ring_runs(deck, band, fine, vddr):
     figures = {"ring_period_ps": isf["period"] * 1e12, "isf_peak_ps_per_fc": float(np.max(np.abs(g))) * 1e-3,
                "isf_rms_ps_per_fc": float(np.sqrt(np.mean(g ** 2))) * 1e-3,
                "isf_mean_ps_per_fc": float(np.mean(g)) * 1e-3,
+               "isf_step_shift_max_fs": float(np.max(np.abs(isf["step_shift"]))) * 1e15,
                "ring_cycle_jitter_fs": ring.cycle_jitter_s(isf["period"]) * 1e15,
                "ring_white_s2hz": ring.white, "ring_flicker_s2hz2": ring.flicker}
     for d, name in enumerate(names):

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from benches.jitter import KICKS, kick_shifts, kick_times, on_grid
+from benches.jitter import KICK_CHARGE, KICKS, kick_shifts, kick_times, on_grid, sensitivity
 
 PERIOD = 250e-12
 
@@ -45,6 +45,23 @@ def test_twice_the_delay_and_its_sign_are_seen():
     assert twice == pytest.approx(2 * once, abs=1e-16)
     assert flipped == pytest.approx(-once, abs=1e-16)
     assert once[0] < 0 < once[-1]
+
+
+def test_the_shift_both_signs_share_is_taken_out():
+    """The kick's breakpoints shift the phase whatever its charge: only the difference of +q and
+    -q runs is the sensitivity."""
+    kicks, period = kick_times(1.3e-9 + np.arange(5) * PERIOD, 2.5e-9)
+    g = 1.2e-12 / 1e-15 * np.cos(2 * np.pi * np.arange(KICKS) / KICKS)  # 1.2 ps a fC
+    step = 0.15e-12 * np.sin(2 * np.pi * np.arange(KICKS) / KICKS + 1.0)
+    _, up, _ = kick_shifts(falls_with(kicks, g * KICK_CHARGE + step), kicks, period)
+    _, down, _ = kick_shifts(falls_with(kicks, -g * KICK_CHARGE + step), kicks, period)
+    found, shared = sensitivity(up, down, KICK_CHARGE)
+    assert found == pytest.approx(g, rel=1e-6, abs=1e-3 * g.max())
+    assert shared == pytest.approx(step, abs=1e-17)
+    swapped, _ = sensitivity(down, up, KICK_CHARGE)
+    assert swapped == pytest.approx(-found)
+    with pytest.raises(ValueError):
+        sensitivity(up, down[:-1], KICK_CHARGE)
 
 
 def test_lost_fall_and_garbled_input_fail():

@@ -108,14 +108,16 @@ then calls `make test`.
   flow. `tests/rtl/` holds its Icarus testbenches.
 - `model/` the loop's behavioural model, fitted per corner from the blocks bench, one module for each
   thing it models: the phase response (`prc.py`), tuning, the detector, the filter's twin (`track.py`),
-  the per-window map (`window.py`), the settling run, relock, the tracking bandwidth and the step
-  comparison.
+  the per-window map (`window.py`), the settling run, relock, the tracking bandwidth, the step
+  comparison and the jitter estimate's shaping and integration (`jitter.py`).
 - `benches/` a Python package: one module a bench (`tuning.py`, `blocks.py`, `loop.py`) over the shared
   deck (`deck.py`), the block runs that the blocks bench calls (`trim.py` for SCLK's trim on the pulse
-  block, `residual.py` for the detector's residual and the skip's charge), the measurements
+  block, `residual.py` for the detector's residual and the skip's charge, `jitter.py` for the ring's
+  charge kicks and its devices' noise at the cycle's bias points), the measurements
   (`measure.py`), the co-simulation bridge (`cosim.py`, `tb/`), the
   kit cells that benches place (`kit.py`) and the netlist lint; `gate_cap.sp`, a plain deck for the
   kit's gate capacitance a fin.
 - `signoff/` the configuration `jewil.toml`, the locked limits `jewil.limits.toml` and `pending`.
 - `tests/` unit tests; `doc/` the review table (`doc/design_review.rst`), design notes, the datasheet
-  and the tuning curves (`doc/plot_tuning.py` draws `doc/tuning-curves.png`).
+  the tuning curves (`doc/plot_tuning.py` draws `doc/tuning-curves.png`) and the jitter's sources
+  (`doc/plot_jitter.py` draws `doc/jitter-sources.png` from a blocks bench run's log).

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model.common import ModelError
+from model.jitter import RingNoise
 from model.prc import PRC_POINTS, harmonic_fit
 
 AMPLITUDE = 0.1
@@ -85,9 +86,11 @@ def blocks_lines(monkeypatch, capsys, values):
         "trim_step_ps": 0.1, "trim_ref_code": 128, "residual_ps": 0.0}
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: "tt"))
-    monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None: (params, {}))
+    ring = {"ring_noise": RingNoise(white=1e-16, flicker=5e-11)}
+    monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None, with_jitter=False: (params | ring, {}))
     blocks.blocks_mode()
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    out = capsys.readouterr().out.splitlines()
+    lines = dict(line.split(" = ") for line in out if not line.startswith("note:"))
     return {name: float(value) for name, value in lines.items()}
 
 
@@ -108,6 +111,10 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
     # the skip-referenced filter's tracking gear, one vote a skip period
     assert 0.1 < lines["track_bw_mhz"] < 2.0
+    # the jitter's sources, and no total while the pulse path and the sampler are missing
+    assert lines["jitter_ring_ps"] > 0 and lines["jitter_dither_ps"] > 0
+    assert lines["jitter_ring_share_pct"] + lines["jitter_dither_share_pct"] == pytest.approx(100.0)
+    assert "jitter_ps" not in lines
 
 
 def test_blocks_with_a_bad_table_fails(monkeypatch, capsys):

@@ -177,6 +177,41 @@ still fights stage 0, so standby draws more than the running core. The CI run of
 took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
 run alone, at the 2 ps step, took 47.5 CPU minutes.
 
+## Jitter estimate (bench blocks, model)
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The ring's impulse sensitivity
+comes from 24 charge kicks of +0.3 and -0.3 fC into P0 on the ring alone at the null's codes, and
+the drain noise of the devices that drive P0 from `.noise` at 24 bias points of its cycle. The lock
+high-passes the ring's noise and passes the reference's, both through the pole at 1 - beta, and
+each source is integrated from 10 kHz to 125 MHz at 4 GHz with a noiseless reference. The stated
+reference beside it is a 250 MHz crystal oscillator at -130 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz
+and -150 dBc/Hz from 1 MHz on. The method and its one trap are in the design note on the jitter
+estimate.
+
+Runs: hand runs of the jitter part of the blocks bench on commit 4e9d223 (JEWIL_PART=jitter) at the
+codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt on the same commit,
+which gave the same ring figures at its own null (band 6, fine 948) and the dither. The dither at
+ss and ff waits for the blocks bench there.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| impulse sensitivity, rms / peak | 0.56 / 1.05 ps a fC | 0.85 / 1.64 ps a fC | 0.38 / 0.70 ps a fC |
+| free ring's cycle jitter | 110 fs | 151 fs | 86 fs |
+| ring, locked | 0.45 ps | 0.62 ps | 0.36 ps |
+| tracking loop's dither (model) | 0.30 ps | not run | not run |
+| sum of the sources measured, noiseless reference | 0.54 ps | not run | not run |
+| stated reference, passed | 0.29 ps | 0.29 ps | 0.29 ps |
+| sum of the sources measured, stated reference | 0.62 ps | not run | not run |
+| CPU time of the jitter runs | 2.5 min | 2.3 min | 3.5 min |
+
+The pulse path, the sampler, the supply noise on VDDR and the banks' switches are not in the
+estimate yet, so the bench prints no `jitter_ps` and the row stays on `signoff/pending`.
+
+![Phase noise by source at tt](jitter-sources.png)
+
+The plot is drawn by `doc/plot_jitter.py` from the command log of the blocks bench at tt above.
+
 ## Capacitor area
 
 Every ideal capacitor of the core is given an area as if it were built from the kit's thin-oxide
@@ -234,6 +269,6 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-Mismatch (phase spacing, duty, SPE), the jitter estimate, the cold starts around the model and the
-logic's cocotb bench are not built yet, and the relock misses at tt and ff. `signoff/pending` lists
+Mismatch (phase spacing, duty, SPE), the jitter estimate's pulse path and sampler, the cold starts
+around the model and the logic's cocotb bench are not built yet, and the relock misses at tt and ff. `signoff/pending` lists
 each with its reason.

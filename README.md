@@ -63,6 +63,12 @@ The wake runs +673 (tt), +687 (ss) and +616 ppm (ff) fast in its first reference
 and buffers' rise-minus-fall delays are within 1.0 ps at every corner and the divider is right at
 N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks bench); the fine code is
 monotonic, its LSB at most 218 ppm at ss and 4 GHz (tuning bench at every corner on commit 17bd777).
+
+The jitter estimate's ring part (model, the jitter part of the blocks bench on commit 4e9d223): the
+locked ring gives 0.45 ps (tt), 0.62 ps (ss) and 0.36 ps (ff) from 10 kHz to 125 MHz, and the
+tracking loop's dither 0.30 ps at tt. The pulse path and the sampler are not in it yet, so the bench
+prints no jitter_ps.
+
 The logic's cases (lock on the votes, writes while locked, standby in every state, the band ends,
 reset) run in Icarus around a behavioural ring in `make unit`. The design notes in
 `doc/design-notes/` give each fault met, its cause and its fix, and `doc/design_review.rst` gives

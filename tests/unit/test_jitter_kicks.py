@@ -144,3 +144,12 @@ def test_device_noise_missing_spectrum_or_bias_fails(tmp_path):
     del partial["inp"]
     with pytest.raises(BenchError):
         device_noise(FakeDeck(tmp_path / "x"), partial)
+
+
+@pytest.mark.parametrize("text", ["", "6,948", "6,948,0.68,x", "6.5,948,0.68,0.9"])
+def test_jitter_part_refuses_garbled_codes(monkeypatch, text):
+    from benches import jitter
+    from benches.deck import BenchError
+    monkeypatch.setenv("JEWIL_JITTER_AT", text)
+    with pytest.raises(BenchError):
+        jitter.jitter_mode()

@@ -14,7 +14,7 @@ from .deck import BAND_BITS, FINE_BITS, FREF, BenchError, Corner, Deck, bank_sta
 # ---- impulse sensitivity ----
 
 KICKS = 24
-KICK_CHARGE = 0.3e-15  # about 2 % of the node's charge swing: a shift of a few tenths of a ps
+KICK_CHARGE = 0.3e-15  # shifts of up to 0.3 ps at tt; 0.6 fC gave the same sensitivity
 KICK_EDGE = 3e-12  # a triangle of 6 ps, 2.4 % of the cycle
 KICK_SPACING_UI = 4
 FIRST_KICK = 2.5e-9

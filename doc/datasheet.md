@@ -190,19 +190,19 @@ and -150 dBc/Hz from 1 MHz on. The method and its one trap are in the design not
 estimate.
 
 Runs: hand runs of the jitter part of the blocks bench on commit 4e9d223 (JEWIL_PART=jitter) at the
-codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt on the same commit,
-which gave the same ring figures at its own null (band 6, fine 948) and the dither. The dither at
-ss and ff waits for the blocks bench there.
+codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt and ss on the same
+commit, which gave the same ring figures at its own nulls (band 6, fine 948 and band 0, fine 348)
+and the dither. The dither at ff waits for the blocks bench there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | impulse sensitivity, rms / peak | 0.56 / 1.05 ps a fC | 0.85 / 1.64 ps a fC | 0.38 / 0.70 ps a fC |
 | free ring's cycle jitter | 110 fs | 151 fs | 86 fs |
 | ring, locked | 0.45 ps | 0.62 ps | 0.36 ps |
-| tracking loop's dither (model) | 0.30 ps | not run | not run |
-| sum of the sources measured, noiseless reference | 0.54 ps | not run | not run |
+| tracking loop's dither (model) | 0.30 ps | 0.54 ps | not run |
+| sum of the sources measured, noiseless reference | 0.54 ps | 0.82 ps | not run |
 | stated reference, passed | 0.29 ps | 0.29 ps | 0.29 ps |
-| sum of the sources measured, stated reference | 0.62 ps | not run | not run |
+| sum of the sources measured, stated reference | 0.62 ps | 0.87 ps | not run |
 | CPU time of the jitter runs | 2.5 min | 2.3 min | 3.5 min |
 
 The pulse path, the sampler, the supply noise on VDDR and the banks' switches are not in the

@@ -190,8 +190,8 @@ and -150 dBc/Hz from 1 MHz on. The method and its one trap are in the design not
 estimate.
 
 Runs: hand runs of the jitter part of the blocks bench on commit 4e9d223 (JEWIL_PART=jitter) at the
-codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt and ss on the same
-commit, which gave the same ring figures at its own nulls (band 6, fine 948 and band 0, fine 348)
+codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt (the same commit) and
+ss (commit d39768f, the same benches), which gave the same ring figures at its own nulls (band 6, fine 948 and band 0, fine 348)
 and the dither. The dither at ff waits for the blocks bench there.
 
 | Figure | tt | ss | ff |

@@ -66,7 +66,8 @@ monotonic, its LSB at most 218 ppm at ss and 4 GHz (tuning bench at every corner
 
 The jitter estimate's ring part (model, the jitter part of the blocks bench on commit 4e9d223): the
 locked ring gives 0.45 ps (tt), 0.62 ps (ss) and 0.36 ps (ff) from 10 kHz to 125 MHz, and the
-tracking loop's dither 0.30 ps (tt) and 0.54 ps (ss). The pulse path and the sampler are not in it yet, so the bench
+tracking loop's dither 0.30 ps (tt) and 0.54 ps (ss) in the whole blocks bench there (commits
+4e9d223 and d39768f). The pulse path and the sampler are not in it yet, so the bench
 prints no jitter_ps.
 
 The logic's cases (lock on the votes, writes while locked, standby in every state, the band ends,

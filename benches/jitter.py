@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from model.common import ModelError
-from model.jitter import estimate, flicker_white_fit, ring_noise
+from model.jitter import cell_fit, estimate, ring_noise
 
 from . import measure
 from .deck import BAND_BITS, FINE_BITS, FREF, BenchError, Corner, Deck, bank_start, bits
@@ -29,6 +29,7 @@ RING_NODES = 8
 RING_VECTORS = ["v(rp0)", "v(rn0)", "v(rp3)", "v(rn3)", "v(vddr)"]
 # stage 0's ports against the vectors of the run; the stage takes the twist (INP = N3, INN = P3)
 STAGE_PORTS = {"outp": "v(rp0)", "outn": "v(rn0)", "inp": "v(rn3)", "inn": "v(rp3)", "vddr": "v(vddr)"}
+STAGE_ORDER = ("vddr", "vss", "inp", "inn", "outp", "outn", "stop", "stopb")
 
 # ---- device noise ----
 
@@ -46,8 +47,8 @@ def ring_lines(deck, title, band, fine, vddr, kicks=(), charge=KICK_CHARGE):
     codes = ["tie_hi" if b else "tie_lo" for b in bits(band, BAND_BITS) + bits(fine, FINE_BITS)]
     lines = deck.common(title) + [
         "xbias vdd 0 vddr vddp jw_bias",
-        # UP, DN low and UPB, DNB high: stage 0's injector off, as on the other stages
-        "xring vdd 0 vddr " + " ".join(codes) + " 0 0 vdd vdd 0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3"
+        # UP, DN low and UPB, DNB high: stage 0's injector off, as on the other stages; STOP low
+        "xring vdd 0 vddr " + " ".join(codes) + " 0 0 vdd vdd 0 vdd rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3"
         " tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 jw_ring",
         "Nldn 0 tp0 0 0 nmos_slvt l=20n nfin=13 delvtrand=0",
         "Nldp vdd tp0 vdd vdd pmos_slvt l=20n nfin=10 delvtrand=0",
@@ -205,62 +206,83 @@ def sensitivity(up, down, charge):
     return (up - down) / (2 * charge), (up + down) / 2
 
 
-def stage_devices(cells):
-    """Stage devices that drive OUTP: [(name, model and parameters, (d, g, s, b) ports)]."""
+def devices_of(cells, cell, nodes=None):
+    """A subcircuit's transistors, [(name, model and parameters, (d, g, s, b))], those whose drain is
+    one of `nodes` when given."""
     out = []
-    for line in cells["jw_stage"][1:]:
+    for line in cells[cell][1:]:
         words = line.split()
-        if words[0].startswith("n") and words[1] == "outp":
+        if words[0].startswith("n") and (nodes is None or words[1] in nodes):
             out.append((words[0], " ".join(words[5:]), tuple(words[1:5])))
     if not out:
-        raise BenchError("jw_stage: no device drives OUTP")
+        raise BenchError(f"{cell}: no transistor" + (f" drives {', '.join(nodes)}" if nodes else ""))
     return out
 
 
-def noise_lines(deck, title, bias, devices):
-    """Every device at every bias point, each terminal held by a source of its own; a CCVS turns
-    the drain source's current into a voltage for .noise. No KLU: it breaks .noise."""
+def stage_cell(cells, tag, levels, sense):
+    """One jw_stage with every port held at `levels` ({port: volts}), its own header and footer
+    nodes free, and the current into port `sense` sensed: its noise comes from every device of the
+    stage, the header's and footer's through the drivers."""
+    devices = [name for name, _, _ in devices_of(cells, "jw_stage")]
+    ports = ["0" if port == "vss" else f"{port}_{tag}" for port in STAGE_ORDER]
+    held = {f"{port}_{tag}": levels[port] for port in STAGE_ORDER if port != "vss"}
+    return {"tag": tag, "lines": [f"Xc{tag} " + " ".join(ports) + " jw_stage"], "held": held,
+            "sense": f"{sense}_{tag}", "input": f"{sense}_{tag}",
+            "vectors": [f"onoise_n.xc{tag}.{name}" for name in devices]}
+
+
+def cell_noise(deck, name, title, cells):
+    """Every cell's sensed current noise in one deck of held sources, a .noise a cell; per-device
+    summaries give each device's part. Returns the frequencies and, a cell, its total and its
+    devices' parts (A^2/Hz), (devices, f).
+    No KLU: it breaks .noise."""
     lines = [line for line in deck.common(title) if not line.startswith(".option")]
-    levels = dict(bias, vss=np.zeros(BIAS_POINTS))
     control = [".control", "set wr_vecnames"]
     start, stop, per = NOISE_FREQS
-    run = 0
-    for m in range(BIAS_POINTS):
-        for name, model, ports in devices:
-            tag = f"{name}_{m:02d}"
-            nodes = []
-            for role, port in zip("dgsb", ports):
-                if port not in levels:
-                    raise BenchError(f"jw_stage: {name}'s port {port} has no bias")
-                node = f"{role}_{tag}"
-                ac = " ac 1" if role == "d" else ""
-                lines.append(f"V{role}_{tag} {node} 0 dc {levels[port][m]:.5f}{ac}")
-                nodes.append(node)
-            lines += [f"N{tag} {' '.join(nodes)} {model}", f"Hs_{tag} sense_{tag} 0 Vd_{tag} 1"]
-            control += [f"noise v(sense_{tag}) Vd_{tag} dec {per} {start:.0e} {stop:.0e}",
-                        f"setplot noise{2 * run + 1}", f"wrdata noise_{tag}.txt {NOISE_VECTOR}"]
-            run += 1
-    return lines + control + [".endc"], run
+    total = NOISE_VECTOR
+    for run, cell in enumerate(cells):
+        tag = cell["tag"]
+        for node, level in cell["held"].items():
+            ac = " ac 1" if node == cell["input"] else ""
+            lines.append(f"V{node} {node} 0 dc {level:.5f}{ac}")
+        lines += cell["lines"] + [f"Hs_{tag} sense_{tag} 0 V{cell['sense']} 1"]
+        control += [f"noise v(sense_{tag}) V{cell['input']} dec {per} {start:.0e} {stop:.0e} 1",
+                    f"setplot noise{2 * run + 1}",
+                    f"wrdata noise_{tag}.txt {total} " + " ".join(cell["vectors"])]
+    folder = deck.analyse(name, lines + control + [".endc"])
+    out = []
+    try:
+        for cell in cells:
+            data = measure.read_wrdata(folder / f"noise_{cell['tag']}.txt", [total] + cell["vectors"])
+            f = data["time"]  # the scale column
+            parts = np.array([data[vector] ** 2 for vector in cell["vectors"]])
+            out.append((data[total] ** 2, parts))
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return f, out
 
 
 def device_noise(deck, bias):
-    """Each stage device's white (A^2/Hz) and flicker (A^2) drain noise at each bias point:
-    arrays (devices, points), and the devices' names."""
-    devices = stage_devices(deck.cells())
-    lines, runs = noise_lines(deck, "stage 0's output devices at the cycle's bias points", bias, devices)
-    folder = deck.analyse("jitter_noise", lines)
-    white = np.zeros((len(devices), BIAS_POINTS))
+    """Stage 0's devices' parts of the noise into OUTP, white (A^2/Hz) and flicker (A^2), at each
+    bias point: arrays (devices, points), and the devices' names."""
+    cells = deck.cells()
+    names = [name for name, _, _ in devices_of(cells, "jw_stage")]
+    stage = []
+    for m in range(BIAS_POINTS):
+        levels = {port: float(bias[port][m]) for port in STAGE_PORTS if port in bias}
+        missing = [port for port in STAGE_PORTS if port not in levels]
+        if missing:
+            raise BenchError(f"jw_stage: no bias for {', '.join(missing)}")
+        stage.append(stage_cell(cells, f"s{m:02d}", levels | {"stop": 0.0, "stopb": deck.c.vdd}, "outp"))
+    f, spectra = cell_noise(deck, "jitter_noise", "stage 0 at the cycle's bias points", stage)
+    white = np.zeros((len(names), BIAS_POINTS))
     flicker = np.zeros_like(white)
     try:
-        for m in range(BIAS_POINTS):
-            for d, (name, _, _) in enumerate(devices):
-                spectrum = measure.read_wrdata(folder / f"noise_{name}_{m:02d}.txt", [NOISE_VECTOR])
-                f = spectrum["time"]  # the scale column
-                density = spectrum[NOISE_VECTOR]
-                white[d, m], flicker[d, m] = flicker_white_fit(f, density ** 2)
-    except (ValueError, ModelError) as error:
+        for m, (total, parts) in enumerate(spectra):
+            white[:, m], flicker[:, m] = cell_fit(f, parts, total)
+    except ModelError as error:
         raise BenchError(f"jitter noise: {error}") from None
-    return white, flicker, [name for name, _, _ in devices]
+    return white, flicker, names
 
 
 def ring_runs(deck, band, fine, vddr):

@@ -106,6 +106,31 @@ def flicker_white_fit(f, psd):
     return float(w), float(fl)
 
 
+def cell_fit(f, devices, total, tolerance=0.2):
+    """(W, F) arrays of each device's part of one sensed current, W + F/f by least squares on
+    relative error each. A device's own part may be too small to fit well, so the sum of the fits is
+    held to the total spectrum instead, within `tolerance`."""
+    f = _array("frequencies", f)
+    s = _array("noise spectrum", total, f.size)
+    parts = np.asarray(devices, dtype=float)
+    if parts.ndim != 2 or parts.shape[1] != f.size or parts.shape[0] < 1:
+        raise ModelError(f"device spectra must be (devices, {f.size}), got {parts.shape}")
+    if f.size < 3 or np.any(f <= 0) or np.any(s <= 0) or not np.all(np.isfinite(parts)) or np.any(parts < 0):
+        raise ModelError("the spectra need three or more positive frequencies and no negative part")
+    white, flicker = np.zeros(parts.shape[0]), np.zeros(parts.shape[0])
+    for d, part in enumerate(parts):
+        if not np.any(part > 0):
+            continue
+        weight = np.maximum(part, s * 1e-9)
+        design = np.column_stack([np.ones_like(f), 1 / f]) / weight[:, None]
+        (w, fl), *_ = np.linalg.lstsq(design, part / weight, rcond=None)
+        white[d], flicker[d] = max(w, 0.0), max(fl, 0.0)
+    worst = float(np.max(np.abs((white.sum() + flicker.sum() / f) / s - 1)))
+    if worst > tolerance:
+        raise ModelError(f"the devices' W + F/f miss the total spectrum by {worst * 100:.0f} %")
+    return white, flicker
+
+
 # ---- the injection lock, one window a reference cycle ----
 
 def _pole(f, beta, fref):

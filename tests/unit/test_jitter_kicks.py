@@ -87,13 +87,15 @@ def test_on_grid_known_answer_and_gap():
 # ---- the device noise runs ----
 
 class FakeDeck:
-    """Cells from the repository's netlists; analyse() writes each device's spectrum as ngspice's
-    wrdata would, white W and flicker F at every bias point."""
+    """Cells from the repository's netlists; analyse() writes each cell's spectra as ngspice's
+    wrdata would: every device of the stage gives white W and flicker F into OUTP at every bias
+    point, and the total is their sum."""
 
-    def __init__(self, folder, white=2e-23, flicker=1e-16, drop=None):
+    def __init__(self, folder, white=2e-23, flicker=1e-16, drop=None, total_scale=1.0):
         from benches.deck import subcircuits
         self.folder, self.white, self.flicker, self.drop = folder, white, flicker, drop
-        self.c = type("C", (), {"name": "tt"})()
+        self.total_scale = total_scale
+        self.c = type("C", (), {"name": "tt", "vdd": 0.7})()
         self.text = subcircuits(open("analog/jw_stage.sp").read())
         self.lines = None
 
@@ -109,11 +111,17 @@ class FakeDeck:
         density = np.sqrt(self.white + self.flicker / f)
         for line in lines:
             if line.startswith("wrdata "):
-                path = self.folder / line.split()[1]
+                words = line.split()
+                path = self.folder / words[1]
                 if path.name == self.drop:
                     continue
-                rows = "\n".join(f" {a:.10e}  {b:.10e}" for a, b in zip(f, density))
-                path.write_text(" frequency         onoise_spectrum\n" + rows + "\n")
+                parts = len(words) - 3
+                total = np.sqrt(parts * self.total_scale) * density
+                columns = [total] + [density] * parts
+                head = "".join(f" frequency {name}" for name in words[2:])
+                rows = "\n".join(" ".join(f"{a:.10e} {column[k]:.10e}" for column in columns)
+                                 for k, a in enumerate(f))
+                path.write_text(head + "\n" + rows + "\n")
         return self.folder
 
 
@@ -126,24 +134,31 @@ def test_device_noise_known_answer(tmp_path):
     from benches.jitter import BIAS_POINTS, device_noise
     deck = FakeDeck(tmp_path)
     white, flicker, names = device_noise(deck, bias())
-    assert names == ["npp", "nnp", "nkpn", "nknn"]  # the devices whose drain is OUTP
-    assert white.shape == (4, BIAS_POINTS)
+    # every device of the stage, the header and footer too, as each gives its part into OUTP
+    assert names == ["nhd", "nft", "npp", "nnp", "npn", "nnn", "nkpp", "nknp", "nkpn", "nknn"]
+    assert white.shape == (10, BIAS_POINTS)
     assert white == pytest.approx(np.full_like(white, 2e-23), rel=1e-6)
     assert flicker == pytest.approx(np.full_like(flicker, 1e-16), rel=1e-6)
     assert not any(line.startswith(".option") for line in deck.lines)  # no KLU for .noise
+    # stage 0 runs: STOP held low and STOPB high
+    assert any(line.startswith("Vstop_s00 ") and line.split()[-1] == "0.00000" for line in deck.lines)
+    assert any(line.startswith("Vstopb_s00 ") and line.split()[-1] == "0.70000" for line in deck.lines)
     twice, _, _ = device_noise(FakeDeck(tmp_path, white=4e-23), bias())
     assert twice == pytest.approx(2 * white, rel=1e-6)
 
 
-def test_device_noise_missing_spectrum_or_bias_fails(tmp_path):
+def test_device_noise_missing_spectrum_bias_or_part_fails(tmp_path):
     from benches.deck import BenchError
     from benches.jitter import device_noise
     with pytest.raises(BenchError):
-        device_noise(FakeDeck(tmp_path, drop="noise_nkpn_05.txt"), bias())
+        device_noise(FakeDeck(tmp_path, drop="noise_s05.txt"), bias())
     partial = bias()
     del partial["inp"]
     with pytest.raises(BenchError):
         device_noise(FakeDeck(tmp_path / "x"), partial)
+    # a total twice the devices' sum: a part is missing
+    with pytest.raises(BenchError):
+        device_noise(FakeDeck(tmp_path, total_scale=2.0), bias())
 
 
 @pytest.mark.parametrize("text", ["", "6,948", "6,948,0.68,x", "6.5,948,0.68,0.9"])

@@ -128,3 +128,18 @@ def test_series_rms_known_answer():
         series_rms(x[:10], FREF)
     with pytest.raises(ModelError):
         series_rms(np.concatenate([x, [math.inf]]), FREF)
+
+
+# ---- a cell's noise split by device
+
+def test_cell_fit_known_answer_and_a_sum_that_misses_fails():
+    from model.jitter import cell_fit
+    f = np.geomspace(1e3, 1e10, 15)
+    parts = np.array([2e-23 + 4e-16 / f, 1e-23 + 0 * f, 0 * f])
+    white, flicker = cell_fit(f, parts, parts.sum(axis=0))
+    assert white == pytest.approx([2e-23, 1e-23, 0.0], rel=1e-6, abs=1e-30)
+    assert flicker == pytest.approx([4e-16, 0.0, 0.0], rel=1e-6, abs=1e-24)
+    with pytest.raises(ModelError):
+        cell_fit(f, parts, 2 * parts.sum(axis=0))  # a device's part left out
+    with pytest.raises(ModelError):
+        cell_fit(f, parts[:, :-1], parts.sum(axis=0))

@@ -12,7 +12,7 @@ from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 from model.settle import DEC_TRK, SHIFT_TRK
 
-from . import jitter, logic, measure, residual, trim
+from . import jitter, logic, measure, residual, shared, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, STOP_TIES, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits,
                    find_null, free_run, main, parallel)
@@ -20,7 +20,7 @@ from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, 
 
 # ---- phase response and detector ----
 
-WORKERS = 2  # ngspice runs side by side
+WORKERS = 3  # ngspice runs side by side (the loop bench shares them, module shared)
 PRC_POINTS = 24
 # windows in the transient: more than the table's points, because the response bunches the windows near
 # the zero and leaves wider gaps near the unstable root (24 left a 0.126 UI gap at ss)
@@ -737,11 +737,9 @@ def _detector(rows, own_offset, t_out, lsb):
             "code_offset_lsb": offset, "misses": misses}
 
 
-def block_runs(corner, workers=WORKERS, deck=None, null=None, with_jitter=False):
+def block_runs(corner, workers=WORKERS, deck=None, null=None):
     """Every block run at this corner, side by side after the null. Returns the model's parameters
-    and the figures to print. The loop bench passes its own deck and null search. With the jitter
-    estimate's runs the parameters hold the free ring's noise as ring_noise, which the model does
-    not read."""
+    and the figures to print. The loop bench passes its own deck and null search."""
     deck = deck or Deck(corner)
     null = null or find_null(deck)
     band, fine, vddr = null["band"], null["null"], null["vddr"]
@@ -751,8 +749,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None, with_jitter=False)
         raise BenchError(f"the fine code's slope {null['slope_hz_per_code']:.4g} Hz a code is not negative")
     neighbour = band + 1 if band < BAND_MAX else band - 1
     # the residual run is the longest, so it starts first
-    jobs = [(jitter.ring_runs, deck, band, fine, vddr)] if with_jitter else []
-    (skips, _), rows, late_first, early_first, step, edges, divider, wake, trim_delays, *ring = parallel([
+    (skips, _), rows, late_first, early_first, step, edges, divider, wake, trim_delays = parallel([
         (residual.residual_run, deck, null),
         (phase_response, deck, band, fine, vddr),
         (sampler_offset, deck, band, fine, vddr, 1),
@@ -761,7 +758,7 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None, with_jitter=False)
         (edge_skews, deck, band, fine, vddr),
         (divider_counts, deck),
         (standby_wake, deck, band, fine, null["f_null_hz"]),
-        (trim.trim_runs, deck, band, fine, null["vddp"])] + jobs, workers)
+        (trim.trim_runs, deck, band, fine, null["vddp"])], workers)
     own = (late_first + early_first) / 2
     detector = _detector(rows, own, t_out, lsb)
     params = {
@@ -802,9 +799,6 @@ def block_runs(corner, workers=WORKERS, deck=None, null=None, with_jitter=False)
         if key != "freq_error_ppm":
             figures[f"wake_{key}"] = value
     figures.update(skips)
-    if ring:
-        params["ring_noise"] = ring[0][0]
-        figures.update({f"jitter_{key}": value for key, value in ring[0][1].items()})
     return params, figures
 
 
@@ -813,14 +807,29 @@ def measure_blocks(corner, workers=WORKERS):
     return block_runs(corner, workers)[0]
 
 
+def null_and_block_runs(deck, n_div=N_DIV, workers=WORKERS):
+    """The null search and every block run on this deck, made once a sign-off run at each corner: the
+    blocks and loop benches both need them, and the first of the two to start makes them (module
+    shared). Returns the null search, the model's parameters and the figures to print."""
+    def make():
+        null = find_null(deck, n_div)
+        params, figures = block_runs(deck.c, workers, deck, null)
+        return {"null": null, "params": params, "figures": figures}
+
+    runs, origin = shared.once(deck.c, f"null_and_blocks_n{n_div}", make)
+    if origin is not None:
+        print(f"note: the null search and the block runs are those of {origin['folder']} in this sign-off run "
+              f"(the same netlist, header and step; {origin['core_minutes']:.1f} core minutes, counted there)")
+    return runs["null"], runs["params"], runs["figures"]
+
+
 def blocks_mode():
     deck = Deck(Corner.from_env())
-    params, figures = block_runs(deck.c, deck=deck, with_jitter=True)
+    null, params, figures = null_and_block_runs(deck)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
         shape = harmonic_fit(params["prc_ui"])
-        ring = params.pop("ring_noise")
         model = Model.fit(params)
         sweep = relock_sweep(model)
         relock = relock_ns(model, sweep)
@@ -846,6 +855,11 @@ def blocks_mode():
     for k, root in enumerate(sweep.roots_deg):
         measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
+
+    # the jitter estimate's runs are this bench's own, so they run beside the loop bench's tracking run
+    ring, ring_figures, _ = jitter.ring_runs(deck, null["band"], null["null"], null["vddr"])
+    for name, value in ring_figures.items():
+        measure.print_figure(f"jitter_{name}", value)
     try:
         dither = dither_series(model, SHIFT_TRK, DEC_TRK)
         jitter.print_estimate(ring, model.beta, model.fref, dither)

@@ -89,8 +89,10 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     corner = types.SimpleNamespace(name="tt", temp=27.0, folder=pathlib.Path("build"))
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
-    ring = {"ring_noise": RingNoise(white=1e-16, flicker=5e-11)}
-    monkeypatch.setattr(blocks, "block_runs", lambda corner, deck=None, with_jitter=False: (params | ring, {}))
+    null = {"band": 5, "null": 1024, "vddr": 0.68, "vddp": 0.675}
+    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: (null, params, {}))
+    ring = RingNoise(white=1e-16, flicker=5e-11)
+    monkeypatch.setattr(blocks.jitter, "ring_runs", lambda deck, band, fine, vddr: (ring, {}, {}))
     # the cold starts' own cases run in the logic bench; here only that their count is printed
     started = []
     monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (

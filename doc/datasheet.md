@@ -190,33 +190,37 @@ measured phase and the sampler's measured balance give, and the run must hold cl
 early decisions, so a sampler stuck at either level or inverted fails it (design note on the check
 and a dead detector). Every cycle must hold 16 phase-0 periods.
 
-Runs: the CI run of commit 6f0064f (`.ci/run` on a clean clone), tt 25 C, ss 100 C, ff 0 C, the
-blocks bench for the wake and standby rows.
+Runs: the sign-off run of commit 09bf9ed (`signoff run signoff/jewil.toml`, the first with the ring's
+fight-free hold), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and standby rows.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, null fine code, local fine LSB | 6, 948, 125 ppm | 0, 348, 218 ppm | 19, 1019, 71 ppm |
-| settled fine and trim codes (model) | 949, 130 | 349, 143 | 1020, 127 |
-| settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 1 LSB | 0 / 1 LSB |
+| band, null fine code, local fine LSB | 5, 1090, 130 ppm | 0, 235, 224 ppm | 18, 911, 74 ppm |
+| settled fine and trim codes (model) | 1091, 126 | 237, 146 | 912, 122 |
+| settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 0 LSB | 0 / 1 LSB |
 | locked | yes | yes | yes |
-| clear decisions late / early / against the phase | 2 / 5 / 0 | 2 / 6 / 0 | 2 / 1 / 0 |
-| static phase error | 0.03 ps | 0.40 ps | 0.13 ps |
-| worst spur at fref over eight phases | -53.9 dBc | -53.6 dBc | -53.5 dBc |
-| spur at fref/8 | -73.5 dBc | -59.0 dBc | -65.5 dBc |
-| peak-to-peak deterministic jitter | 2.80 ps | 2.20 ps | 2.71 ps |
-| core power with eight buffers | 0.78 mW | 0.53 mW | 1.17 mW |
-| model against the run, phase step | 5.9 % | 8.9 % | 7.6 % |
-| model against the run, -4 LSB frequency step | 6.3 % | 7.4 % | 5.4 % |
-| first wake edge's error (blocks bench, standby and wake) | 6.8 degrees | 18.6 degrees | 0.5 degrees |
-| core power in standby / running (the reference running through standby) | 1.01 / 0.77 mW | 0.67 / 0.52 mW | 1.57 / 1.15 mW |
-| wake's frequency error in its first reference cycle | +673 ppm | +687 ppm | +616 ppm |
-| CPU time, loop bench | 71.4 min | 67.9 min | 99.8 min |
+| clear decisions late / early / against the phase | 2 / 6 / 0 | 2 / 5 / 0 | 2 / 1 / 0 |
+| static phase error | 0.28 ps | 0.99 ps | 0.10 ps |
+| worst spur at fref over eight phases | -52.5 dBc | -48.0 dBc | -53.5 dBc |
+| spur at fref/8 | -59.3 dBc | -50.3 dBc | -68.6 dBc |
+| peak-to-peak deterministic jitter | 2.76 ps | 2.17 ps | 2.85 ps |
+| core power with eight buffers | 0.76 mW | 0.51 mW | 1.13 mW |
+| model against the run, phase step | 4.8 % | 8.9 % | 7.4 % |
+| model against the run, -4 LSB frequency step | 78.5 % | 12.4 % | 19.1 % |
+| first wake edge's error (blocks bench, standby and wake) | -4.5 degrees | +9.3 degrees | -12.5 degrees |
+| core power in standby / running (the reference running through standby) | 0.079 / 0.743 mW | 0.069 / 0.499 mW | 0.114 / 1.114 mW |
+| wake's frequency error in its first reference cycle | +2650 ppm | +4130 ppm | +1570 ppm |
+| CPU time, loop bench | 90.5 min | 85.2 min | 119.1 min |
 
 The offset loop leaves the trim where the class I decisions balance, so the phase error in lock
 holds the residual, the loops' dither and the kick of every code change, and no sampler offset. The
 decks start the off fine bits' mid nodes held at their bank node's level. Turning F10 on at ff still
-kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The standby hold
-still fights stage 0, so standby draws more than the running core. The CI run of commit 6f0064f
+kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The -4 LSB write
+changes one fine switch at ss, three at ff and five at tt (1091 to 1087 crosses bit 6), and the
+model's step error grows with them, to 78.5 % at tt, while the settled shift still agrees (-2.35 ps
+in the run against -2.28 ps in the model). The model has no kick at a code change, so this row is
+pending (design note on the frequency step across a carry). Standby draws 10.2 to 13.8 % of the
+running core, against a target of 10 %, from the bias and the replica that stay on. The CI run of commit 6f0064f
 took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
 run alone, at the 2 ps step, took 47.5 CPU minutes. The CI run of commit fe7cbe8, which adds the
 logic bench, the flow bench and the cold starts, took 103 minutes of wall time (the spec check
@@ -288,29 +292,29 @@ and each of them beats the run pair by more than twice the model's error. The fi
 on the ring with its header, banks and taps alone and are counted in that deck's own LSB. Every other
 figure comes from the whole core.
 
-Runs: the tuning bench of the sign-off run (`.ci/run` on a clean clone of commit 055771a), at each
-column's corner and temperature, schematic.
+Runs: the tuning bench of the sign-off run of commit 09bf9ed (`signoff run`, the first with the ring's
+fight-free hold), at each column's corner and temperature, schematic.
 
 | Figure | tt, 0 C | tt, 100 C | ss, 0 C | ss, 100 C | ff, 0 C | ff, 100 C |
 |---|---|---|---|---|---|---|
-| fastest code (band 0, fine 0) | 7.108 GHz | 6.302 GHz | 5.013 GHz | 4.453 GHz | 9.870 GHz | 8.745 GHz |
-| slowest code (band 31, fine 2047) | 1.775 GHz | 1.583 GHz | 1.118 GHz | 0.999 GHz | 2.880 GHz | 2.564 GHz |
-| worst band overlap (slower band) | 15.17 % (17) | 16.84 % (14) | 23.99 % (8) | 26.84 % (6) | 9.47 % (31) | 9.88 % (29) |
-| band at 3.0 / 4.0 GHz | 14 / 7 | 11 / 4 | 4 / 0 | 2 / 0 | 31 / 19 | 26 / 15 |
-| fine range in those bands | 20.8 / 28.4 % | 23.4 / 33.2 % | 37.6 / 50.3 % | 42.9 / 49.9 % | 11.7 / 15.9 % | 13.1 / 17.9 % |
-| fine LSB at 3.0 / 4.0 GHz | 92 / 122 ppm | 103 / 136 ppm | 150 / 196 ppm | 166 / 219 ppm | 53 / 71 ppm | 60 / 79 ppm |
-| drift to the other end of 0-100 C, band at 4 GHz | -11.13 % | -11.21 % | -11.10 % | -11.20 % | -11.11 % | -11.15 % |
-| least fine carry (ring deck) | 0.99 LSB | 0.99 LSB | 0.92 LSB | 0.98 LSB | 1.00 LSB | 1.00 LSB |
-| CPU time of the run | 3.8 min | 4.3 min | 3.6 min | 3.7 min | 4.4 min | 5.1 min |
+| fastest code (band 0, fine 0) | 6.707 GHz | 5.954 GHz | 4.739 GHz | 4.216 GHz | 9.290 GHz | 8.241 GHz |
+| slowest code (band 31, fine 2047) | 1.699 GHz | 1.518 GHz | 1.071 GHz | 0.959 GHz | 2.752 GHz | 2.454 GHz |
+| worst band overlap (slower band) | 15.46 % (16) | 17.32 % (13) | 25.20 % (7) | 28.17 % (5) | 9.38 % (31) | 10.24 % (27) |
+| band at 3.0 / 4.0 GHz | 13 / 6 | 10 / 3 | 4 / 0 | 2 / 0 | 29 / 18 | 24 / 14 |
+| fine range in those bands | 21.4 / 29.5 % | 24.1 / 34.7 % | 37.0 / 49.5 % | 42.2 / 49.1 % | 12.1 / 16.1 % | 13.6 / 18.3 % |
+| fine LSB at 3.0 / 4.0 GHz | 95 / 126 ppm | 106 / 140 ppm | 156 / 204 ppm | 173 / 227 ppm | 55 / 74 ppm | 62 / 82 ppm |
+| drift to the other end of 0-100 C, band at 4 GHz | -11.03 % | -11.12 % | -10.98 % | -11.07 % | -10.98 % | -11.03 % |
+| least fine carry (ring deck) | 0.99 LSB | 0.99 LSB | 0.93 LSB | 0.98 LSB | 0.99 LSB | 0.98 LSB |
+| CPU time of the run | 3.8 min | 3.7 min | 3.7 min | 4.0 min | 5.1 min | 5.2 min |
 
 The ring slows by about 11 % from 0 C to 100 C at fixed codes at every corner, so a ring calibrated
-cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 4 % under 3.0 GHz,
-and 3.0 GHz lies in band 31, the last band. Each point is measured within 1.2 ns of a static start,
+cold is carried through the warm-up by band hops. At ff, 0 C the slowest code runs 8 % under 3.0 GHz,
+and 3.0 GHz lies in band 29. Each point is measured within 1.2 ns of a static start,
 where the ring still runs 0.1-0.2 % slow against its period at 4 ns.
 
 ![Tuning curves and fine carries at tt, 0 C](tuning-curves.png)
 
-The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run above leaves in its folder.
+The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run of commit 055771a left in its folder, before the ring's hold, which runs about 3 % slower at every code; it was not redrawn from the run above.
 
 ## Not yet characterised
 

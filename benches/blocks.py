@@ -857,12 +857,14 @@ def blocks_mode():
     measure.print_figure("track_bw_mhz", bandwidth)
 
     # the jitter estimate's runs are this bench's own, so they run beside the loop bench's tracking run
-    ring, ring_figures, _ = jitter.ring_runs(deck, null["band"], null["null"], null["vddr"])
-    for name, value in ring_figures.items():
-        measure.print_figure(f"jitter_{name}", value)
+    ring, sampler, pulse, jitter_figures = jitter.jitter_runs(deck, null["band"], null["null"], null["vddr"],
+                                                              null["vddp"])
+    for name, value in jitter_figures.items():
+        measure.print_figure(name if name.startswith("core_minutes") else f"jitter_{name}", value)
     try:
         dither = dither_series(model, SHIFT_TRK, DEC_TRK)
-        jitter.print_estimate(ring, model.beta, model.fref, dither)
+        noisy = dither_series(model, SHIFT_TRK, DEC_TRK, noise_ps=sampler * 1e12)
+        jitter.print_estimate(ring, model.beta, model.fref, pulse, dither, noisy)
     except ModelError as error:
         raise BenchError(f"jitter: {error}") from None
 

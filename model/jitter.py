@@ -131,6 +131,74 @@ def cell_fit(f, devices, total, tolerance=0.2):
     return white, flicker
 
 
+# ---- one edge through a chain: the pulse path ----
+
+@dataclasses.dataclass(frozen=True)
+class EdgeNoise:
+    """The timing noise of an edge made once a reference cycle, x in seconds: a white part of
+    variance `white_var` an edge, and a flicker part whose one-sided PSD is flicker / f (s^2).
+    Sampled at fref, the white part's one-sided PSD is 2 white_var / fref up to fref / 2."""
+    white_var: float
+    flicker: float
+
+    def psd(self, f, fref):
+        f = np.asarray(f, dtype=float)
+        return 2 * self.white_var / fref + self.flicker / f
+
+
+def edge_noise(sensitivity, windows, white, flicker):
+    """EdgeNoise of an edge from each node's sensitivity (s/C, the edge's delay a charge adds while
+    that node switches) and its devices' noise at evenly spaced points of the node's switching window.
+
+        white_var = sum_n g_n^2 / 2 * sum_d mean(W_nd) w_n
+        flicker   = sum_n sum_d (g_n mean(sqrt(F_nd)) w_n)^2
+
+    The charge a white current of one-sided PSD W leaves in a window w has variance W w / 2, and a
+    flicker current is all but constant over one window. Sensitivity, windows (s): one a node;
+    white (A^2/Hz), flicker (A^2): one (devices, points) array a node."""
+    g = _array("sensitivity", sensitivity)
+    w = _array("windows", windows, g.size)
+    if np.any(w <= 0):
+        raise ModelError("a switching window must be longer than zero")
+    if not (len(white) == len(flicker) == g.size):
+        raise ModelError(f"device noise must be given for each of the {g.size} nodes")
+    white_var = flicker_part = 0.0
+    for n in range(g.size):
+        wn, fn = np.asarray(white[n], dtype=float), np.asarray(flicker[n], dtype=float)
+        if wn.ndim != 2 or fn.shape != wn.shape or wn.size == 0:
+            raise ModelError(f"node {n}: device noise must be (devices, points) for white and flicker alike")
+        if not (np.all(np.isfinite(wn)) and np.all(np.isfinite(fn))) or np.any(wn < 0) or np.any(fn < 0):
+            raise ModelError(f"node {n}: device noise must be finite and not negative")
+        white_var += g[n] ** 2 / 2 * float(np.sum(np.mean(wn, axis=1))) * w[n]
+        flicker_part += float(np.sum((g[n] * np.mean(np.sqrt(fn), axis=1) * w[n]) ** 2))
+    return EdgeNoise(white_var, flicker_part)
+
+
+# ---- the sampler's timing noise ----
+
+def sampler_timing_s(f, densities, slopes, integration_s, low=BAND_HZ[0]):
+    """rms timing noise of one decision (s): each device's gate-referred noise (V^2/Hz on the grid f)
+    integrated from `low` to 1 / (2 integration_s), the bandwidth of a window that integrates over
+    integration_s, over the slope of the signal on its gate (V/s) at the decision."""
+    f = _array("frequencies", f)
+    t_int = _real("integration time", integration_s, 1e-15, 1e-9)
+    k = _array("slopes", slopes)
+    if np.any(np.abs(k) <= 0):
+        raise ModelError("a slope of zero gives no timing")
+    s = np.asarray(densities, dtype=float)
+    if s.shape != (k.size, f.size) or not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise ModelError(f"densities must be ({k.size}, {f.size}), finite and not negative")
+    high = 1 / (2 * t_int)
+    if not f[0] <= low < high <= f[-1]:
+        raise ModelError(f"the spectra ({f[0]:.3g}-{f[-1]:.3g} Hz) must span {low:.3g}-{high:.3g} Hz")
+    grid = np.geomspace(low, high, GRID_POINTS)
+    total = 0.0
+    for density, slope in zip(s, k):
+        level = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.maximum(density, 1e-60))))
+        total += integrate_rms(grid, level) ** 2 / slope ** 2
+    return math.sqrt(total)
+
+
 # ---- the injection lock, one window a reference cycle ----
 
 def _pole(f, beta, fref):
@@ -192,27 +260,36 @@ def series_rms(trace, fref, band=BAND_HZ):
 
 # ---- the tracking loop's dither ----
 
-def dither_series(model, shift_trk, dec_m):
-    """The output's timing (s) a reference cycle in the model's own noiseless tracking run, from the
-    null and the trim that balances class I there, second half only."""
+def dither_series(model, shift_trk, dec_m, noise_ps=0.0, seed=1):
+    """The output's timing (s) a reference cycle in the model's own tracking run, from the null and
+    the trim that balances class I there, second half only; noise_ps is the sampler's timing noise
+    (rms, seeded), 0 for the noiseless run."""
     from .bandwidth import SKIP_DITHER_PERIODS
     from .window import Stage, skip_run
 
     trim = min(max(int(round(model.detector.trim_for(model.prc.zero))), 0), 255)
     stage = Stage("tracking", True, True, gear=1, shift_trk=shift_trk, dec_m=dec_m, skips=SKIP_DITHER_PERIODS)
-    r = skip_run(model, model.prc.zero, model.null, trim, [stage])
+    r = skip_run(model, model.prc.zero, model.null, trim, [stage], noise_ps=noise_ps, seed=seed)
     phi = np.asarray(r.phi, dtype=float)
     return phi[phi.size // 2:] * model.ui_s
 
 
 # ---- the estimate ----
 
-def estimate(ring, beta, fref, dither=None, band=BAND_HZ):
+def estimate(ring, beta, fref, pulse=None, dither=None, dither_noisy=None, band=BAND_HZ):
     """Each source's rms timing noise in the band (s), with a noiseless reference, and the stated
-    reference's beside them: {source: seconds}."""
+    reference's beside them: {source: seconds}. The pulse path's edge is passed as the reference's
+    is. The sampler reaches the output only through the tracking loop's votes, so its share is what
+    the dither with the sampler's noise (dither_noisy) holds beyond the noiseless dither."""
     f = band_grid(band)
     out = {"ring": integrate_rms(f, ring_locked_psd(ring, f, beta, fref))}
+    if pulse is not None:
+        out["pulse_path"] = integrate_rms(f, pulse.psd(f, fref) * lock_lowpass(f, beta, fref))
     if dither is not None:
         out["dither"] = series_rms(dither, fref, band)
+    if dither_noisy is not None:
+        if dither is None:
+            raise ModelError("the sampler's share needs the noiseless dither beside the noisy one")
+        out["sampler"] = math.sqrt(max(series_rms(dither_noisy, fref, band) ** 2 - out["dither"] ** 2, 0.0))
     out["reference_profile"] = integrate_rms(f, reference_psd(f, fref) * lock_lowpass(f, beta, fref))
     return out

@@ -161,7 +161,8 @@ def test_device_noise_missing_spectrum_bias_or_part_fails(tmp_path):
         device_noise(FakeDeck(tmp_path, total_scale=2.0), bias())
 
 
-@pytest.mark.parametrize("text", ["", "6,948", "6,948,0.68,x", "6.5,948,0.68,0.9"])
+@pytest.mark.parametrize("text", ["", "6,948", "6,948,0.68,0.9", "6,948,0.68,0.676,x", "6.5,948,0.68,0.676,0.9",
+                                  "6,948,0.68,0.676,0.9,1"])
 def test_jitter_part_refuses_garbled_codes(monkeypatch, text):
     from benches import jitter
     from benches.deck import BenchError

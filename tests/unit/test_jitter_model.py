@@ -130,7 +130,7 @@ def test_series_rms_known_answer():
         series_rms(np.concatenate([x, [math.inf]]), FREF)
 
 
-# ---- a cell's noise split by device
+# ---- the pulse path's edge and the sampler
 
 def test_cell_fit_known_answer_and_a_sum_that_misses_fails():
     from model.jitter import cell_fit
@@ -143,3 +143,58 @@ def test_cell_fit_known_answer_and_a_sum_that_misses_fails():
         cell_fit(f, parts, 2 * parts.sum(axis=0))  # a device's part left out
     with pytest.raises(ModelError):
         cell_fit(f, parts[:, :-1], parts.sum(axis=0))
+
+
+def test_edge_noise_known_answer():
+    """One node, g = 1 ps/fC over a 10 ps window, W = 2e-23 A^2/Hz: variance g^2 W w / 2."""
+    from model.jitter import edge_noise
+    g, w, white, flicker = 1e3, 10e-12, 2e-23, 1e-16
+    edge = edge_noise([g], [w], [np.full((1, 4), white)], [np.full((1, 4), flicker)])
+    assert edge.white_var == pytest.approx(g ** 2 * white * w / 2, rel=1e-12)
+    assert edge.flicker == pytest.approx((g * math.sqrt(flicker) * w) ** 2, rel=1e-12)
+    # twice the sensitivity, of either sign, is four times the variance; two alike nodes twice it
+    twice = edge_noise([-2 * g], [w], [np.full((1, 4), white)], [np.full((1, 4), flicker)])
+    assert twice.white_var == pytest.approx(4 * edge.white_var, rel=1e-12)
+    both = edge_noise([g, g], [w, w], [np.full((1, 4), white)] * 2, [np.full((1, 4), flicker)] * 2)
+    assert both.white_var == pytest.approx(2 * edge.white_var, rel=1e-12)
+    assert edge.psd(np.array([1e12]), FREF)[0] == pytest.approx(2 * edge.white_var / FREF, rel=1e-6)
+    with pytest.raises(ModelError):
+        edge_noise([g], [0.0], [np.full((1, 4), white)], [np.full((1, 4), flicker)])
+    with pytest.raises(ModelError):
+        edge_noise([g, g], [w, w], [np.full((1, 4), white)], [np.full((1, 4), flicker)])
+    with pytest.raises(ModelError):
+        edge_noise([g], [w], [np.full((1, 4), -white)], [np.full((1, 4), flicker)])
+
+
+def test_sampler_timing_known_answer():
+    """A flat 1e-16 V^2/Hz over 10 kHz to 1/(2 * 5 ps) = 100 GHz, at 0.02 V/ps: sqrt(S B) / slope."""
+    from model.jitter import sampler_timing_s
+    f = np.geomspace(1e3, 1e12, 19)
+    sigma = sampler_timing_s(f, [np.full(f.size, 1e-16)], [0.02e12], 5e-12)
+    assert sigma == pytest.approx(math.sqrt(1e-16 * (100e9 - 10e3)) / 0.02e12, rel=1e-3)
+    assert sampler_timing_s(f, [np.full(f.size, 1e-16)], [0.04e12], 5e-12) == pytest.approx(sigma / 2, rel=1e-9)
+    two = sampler_timing_s(f, [np.full(f.size, 1e-16)] * 2, [0.02e12, -0.02e12], 5e-12)
+    assert two == pytest.approx(sigma * math.sqrt(2), rel=1e-9)
+    with pytest.raises(ModelError):
+        sampler_timing_s(f[:5], [np.full(5, 1e-16)], [0.02e12], 5e-12)  # spectra end below 100 GHz
+    with pytest.raises(ModelError):
+        sampler_timing_s(f, [np.full(f.size, 1e-16)], [0.0], 5e-12)
+
+
+def test_estimate_passes_the_pulse_path_and_takes_the_sampler_from_the_dither():
+    from model.jitter import EdgeNoise, estimate
+    ring = RingNoise(white=1e-16, flicker=0.0)
+    pulse = EdgeNoise(white_var=(100e-15) ** 2, flicker=0.0)
+    n = 8192
+    rng = np.random.default_rng(1)
+    clean = 0.3e-12 * np.sin(2 * np.pi * 64 * np.arange(n) / n)
+    noisy = clean + 0.2e-12 * rng.standard_normal(n)
+    out = estimate(ring, 0.9, FREF, pulse, clean, noisy)
+    # beta = 0.9 passes the white edge noise over the band about whole (its Nyquist share is beta / (2 - beta))
+    assert out["pulse_path"] == pytest.approx(100e-15 * math.sqrt(0.9 / 1.1), rel=0.05)
+    assert out["dither"] == pytest.approx(0.3e-12 / math.sqrt(2), rel=0.01)
+    assert out["sampler"] == pytest.approx(0.2e-12, rel=0.05)
+    # the noisy dither below the clean one leaves no sampler share, whichever is passed first
+    assert estimate(ring, 0.9, FREF, pulse, noisy, clean)["sampler"] == 0.0
+    with pytest.raises(ModelError):
+        estimate(ring, 0.9, FREF, pulse, None, noisy)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model.common import ModelError
-from model.jitter import RingNoise
+from model.jitter import EdgeNoise, RingNoise
 from model.prc import PRC_POINTS, harmonic_fit
 
 AMPLITUDE = 0.1
@@ -92,13 +92,21 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None):
     null = {"band": 5, "null": 1024, "vddr": 0.68, "vddp": 0.675}
     monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: (null, params, {}))
     ring = RingNoise(white=1e-16, flicker=5e-11)
-    monkeypatch.setattr(blocks.jitter, "ring_runs", lambda deck, band, fine, vddr: (ring, {}, {}))
+    pulse = EdgeNoise(white_var=(80e-15) ** 2, flicker=0.0)
+    jitter_at = []
+
+    def jitter_runs(deck, band, fine, vddr, vddp):
+        jitter_at.append((band, fine, vddr, vddp))
+        return ring, 0.2e-12, pulse, {"sampler_timing_fs": 200.0, "core_minutes_jitter_ring": 1.5}
+
+    monkeypatch.setattr(blocks.jitter, "jitter_runs", jitter_runs)
     # the cold starts' own cases run in the logic bench; here only that their count is printed
     started = []
     monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (
         lambda fitted, name, temp, build: started.append((fitted, name, temp)) or 4))
     blocks.blocks_mode()
     assert cold_starts or started == [(params, "tt", 27.0)]  # the ring's noise is not the model's
+    assert jitter_at == [(5, 1024, 0.68, 0.675)]  # the null's codes and both supplies, in that order
     out = capsys.readouterr().out.splitlines()
     lines = dict(line.split(" = ") for line in out if not line.startswith("note:"))
     return {name: float(value) for name, value in lines.items()}
@@ -121,10 +129,17 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
     # the skip-referenced filter's tracking gear, one vote a skip period
     assert 0.1 < lines["track_bw_mhz"] < 2.0
-    # the jitter's sources, and no total while the pulse path and the sampler are missing
+    # the jitter's sources with a noiseless reference, their shares, and the stated reference beside
+    sources = ("ring", "pulse_path", "dither", "sampler")
+    assert all(lines[f"jitter_{name}_ps"] >= 0 for name in sources)
     assert lines["jitter_ring_ps"] > 0 and lines["jitter_dither_ps"] > 0
-    assert lines["jitter_ring_share_pct"] + lines["jitter_dither_share_pct"] == pytest.approx(100.0)
-    assert "jitter_ps" not in lines
+    assert lines["jitter_pulse_path_ps"] == pytest.approx(0.08 * math.sqrt(0.905 / 1.095), rel=0.1)
+    assert sum(lines[f"jitter_{name}_share_pct"] for name in sources) == pytest.approx(100.0)
+    total = math.sqrt(sum(lines[f"jitter_{name}_ps"] ** 2 for name in sources))
+    assert lines["jitter_ps"] == pytest.approx(total, rel=1e-4)
+    assert lines["jitter_ref_ps"] == pytest.approx(math.hypot(total, lines["jitter_reference_profile_ps"]), rel=1e-4)
+    assert "jitter_measured_ps" not in lines
+    assert lines["jitter_sampler_timing_fs"] == 200.0 and lines["core_minutes_jitter_ring"] == 1.5
     assert lines["cal_locked"] == 4
 
 

@@ -174,8 +174,9 @@ The loop bench fits the model to its own block runs and settles both loops on it
 LSB, the trim at mid-code and a 90 degree error (the settling run). The logic in the settling run is
 the bench top's twin, configured with the same gears, search length and skip period that the bench
 writes into the logic for its transistor run. The settling run is judged twice, noiseless and with
-0.3 ps rms of sampler noise (an assumed figure until the jitter estimate measures it), and both must
-meet the lock rule. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
+0.3 ps rms of sampler noise, and both must meet the lock rule. The jitter estimate measures the
+sampler's decision at 55 fs (tt), 78 fs (ss) and 39 fs (ff) rms, so 0.3 ps holds a margin of more
+than three. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
 null over the judged cycles, and the bench prints it for each run.
 
 The bench then runs the whole core on transistors once (the tracking run), with jw_track through
@@ -231,35 +232,42 @@ logic bench, the flow bench and the cold starts, took 103 minutes of wall time (
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The ring's impulse sensitivity
 comes from 24 charge kicks of +0.3 and -0.3 fC into P0 on the ring alone at the null's codes, and
-the drain noise of the devices that drive P0 from `.noise` at 24 bias points of its cycle. The lock
-high-passes the ring's noise and passes the reference's, both through the pole at 1 - beta, and
-each source is integrated from 10 kHz to 125 MHz at 4 GHz with a noiseless reference. The stated
-reference beside it is a 250 MHz crystal oscillator at -130 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz
-and -150 dBc/Hz from 1 MHz on. The method and its one trap are in the design note on the jitter
-estimate.
+its devices' drain noise from `.noise` at 24 bias points of its cycle. The pulse path (reference
+buffer, shaping stage and replica up to d1) gets a kick of +-0.1 fC on each of its 12 nodes in turn
+and `.noise` at four bias points of each node's edge. The sampler's noise referred to the gates of
+its data path, over the data's slope, gives its decision's timing noise, which the model's tracking
+run applies to every vote. The lock high-passes the ring's noise and passes the injected edge's and
+the reference's, both through the pole at 1 - beta, and each source is integrated from 10 kHz to
+125 MHz at 4 GHz with a noiseless reference. The stated reference beside it is a 250 MHz crystal
+oscillator at -130 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz and -150 dBc/Hz from 1 MHz on. The
+method and its traps are in the design note on the jitter estimate.
 
-Runs: hand runs of the jitter part of the blocks bench on commit 4e9d223 (JEWIL_PART=jitter) at the
-codes and beta of the CI run of commit 6f0064f, and the whole blocks bench at tt (the same commit) and
-ss (commit d39768f, the same benches), which gave the same ring figures at its own nulls (band 6, fine 948 and band 0, fine 348)
-and the dither. The dither at ff waits for the blocks bench there.
+Runs: the jitter part of the blocks bench alone (JEWIL_PART=jitter) on commit 6aab21a at the codes,
+supplies and beta of the sign-off run of commit 09bf9ed. The dither comes from the whole blocks
+bench at tt (commit 4e9d223) and ss (commit d39768f), which gave the same ring figures at their own
+nulls. The whole blocks bench with the pulse path and the sampler, which prints `jitter_ps` and
+`jitter_ref_ps`, was not run yet.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| impulse sensitivity, rms / peak | 0.56 / 1.05 ps a fC | 0.85 / 1.64 ps a fC | 0.38 / 0.70 ps a fC |
-| free ring's cycle jitter | 110 fs | 151 fs | 86 fs |
-| ring, locked | 0.45 ps | 0.62 ps | 0.36 ps |
-| tracking loop's dither (model) | 0.30 ps | 0.54 ps | not run |
-| sum of the sources measured, noiseless reference | 0.54 ps | 0.82 ps | not run |
+| impulse sensitivity, rms / peak | 0.58 / 1.08 ps a fC | 0.88 / 1.68 ps a fC | 0.40 / 0.77 ps a fC |
+| free ring's cycle jitter | 112 fs | 152 fs | 87 fs |
+| ring, locked | 0.46 ps | 0.62 ps | 0.36 ps |
+| pulse path's edge, one edge | 105 fs | 146 fs | 85 fs |
+| pulse path, passed | 0.10 ps | 0.13 ps | 0.08 ps |
+| sampler's decision | 55 fs | 78 fs | 39 fs |
+| ring and pulse path, noiseless reference | 0.47 ps | 0.64 ps | 0.37 ps |
+| tracking loop's dither | 0.30 ps | 0.54 ps | not run |
 | stated reference, passed | 0.29 ps | 0.29 ps | 0.29 ps |
-| sum of the sources measured, stated reference | 0.62 ps | 0.87 ps | not run |
-| CPU time of the jitter runs | 2.5 min | 2.3 min | 3.5 min |
+| core minutes of the jitter runs | 3.6 | 4.0 | 5.2 |
 
-The pulse path, the sampler, the supply noise on VDDR and the banks' switches are not in the
-estimate yet, so the bench prints no `jitter_ps` and the row stays on `signoff/pending`.
+The supply noise on VDDR and VDDP and the banks' switches are not in the estimate.
 
 ![Phase noise by source at tt](jitter-sources.png)
 
-The plot is drawn by `doc/plot_jitter.py` from the command log of the blocks bench at tt above.
+The plot shows the ring's part alone. It was drawn by `doc/plot_jitter.py` from the command log of
+the blocks bench at tt on commit 4e9d223, and was not redrawn from the runs above because matplotlib
+was not installed where they ran.
 
 ## Capacitor area
 
@@ -318,8 +326,8 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-Mismatch (phase spacing, duty, SPE) and the jitter estimate's pulse path and sampler are not built
-yet, and the relock misses at tt and ff. The blocks bench's cold starts at N = 12..16 around the
+Mismatch (phase spacing, duty, SPE) is not built yet, the jitter estimate has not run in the whole
+blocks bench with its pulse path and sampler, and the relock misses at tt and ff. The blocks bench's cold starts at N = 12..16 around the
 model fitted in the same run have run at tt only (all five lock, blocks bench on commit bed569c);
 around the model with the ss and ff parameters of the CI run of commit 6f0064f all five lock too
 (hand runs, model). `signoff/pending` lists each open item with its reason.

@@ -358,7 +358,8 @@ INVERTER_NODES = {"inb": ("jw_refbuf", "inb", {"in": "ref", "out": "clkref"}),
                   "rt": ("jw_pulse", "rt", {"ref": "clkref"}),
                   "d1": ("jw_tap", "out", {"in": "r1n", "out": "d1"})}
 PULSE_FIRST = 0.15e-9
-PULSE_PERIOD = 0.4e-9  # one edge a node; the trim's runs found an edge 0.4 ns after another unchanged
+# one edge a node; at tt a kick on INB, R0N or D1 moved the next edge's d1 by under 0.001 fs
+PULSE_PERIOD = 0.4e-9
 PULSE_HIGH = 0.2e-9
 PULSE_TAIL = 0.25e-9
 PULSE_KICK_EDGE = 2e-12  # the reference buffer's output switches in a few ps

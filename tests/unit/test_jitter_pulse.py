@@ -86,3 +86,41 @@ def test_integration_time_from_clk_to_the_x_nodes_mean():
         integration_time(T, ramp(200e-12, 220e-12), xp, xn, 0.7)
     with pytest.raises(ValueError):
         integration_time(T, np.zeros(T.size), xp, xn, 0.7)
+
+
+# ---- the cells that drive each path node, for .noise
+
+def path_cells_at(node, levels=None):
+    from benches.deck import subcircuits
+    from benches.jitter import PATH_NODES, path_cells
+    text = "\n".join(open(f"analog/{cell}.sp").read() for cell in ("jw_stage", "jw_tap", "jw_refbuf", "jw_pulse"))
+    w = levels or {f"v({name})": np.full(T.size, 0.1 * k / len(PATH_NODES)) for k, name in enumerate(("ref",) + PATH_NODES)}
+    return path_cells(subcircuits(text), (100e-12, 120e-12, True), T, w, 0.7, 0.68, node)
+
+
+def test_path_cells_hold_each_driver_at_the_node_levels():
+    from benches.jitter import EDGE_POINTS, PATH_NODES
+    level = {name: 0.1 * k / len(PATH_NODES) for k, name in enumerate(("ref",) + PATH_NODES)}
+    # d1: jw_tap's pair, its input on R1N, the current into D1 sensed
+    cells = path_cells_at("d1")
+    assert len(cells) == EDGE_POINTS
+    d1 = cells[0]
+    assert sorted(line.split()[0] for line in d1["lines"]) == ["Nnn1_d10", "Nnp1_d10"]
+    assert d1["sense"] == "d1_d10"
+    assert d1["held"]["r1n_d10"] == pytest.approx(level["r1n"]) and d1["held"]["d1_d10"] == pytest.approx(level["d1"])
+    assert d1["held"]["vdd_d10"] == 0.7
+    # inb: jw_refbuf's first inverter on REF, not its output stage
+    inb = path_cells_at("inb")[0]
+    assert all(line.split()[2] == "ref_inb0" and line.split()[1] == "inb_inb0" for line in inb["lines"])
+    # shn: the shaping stage as a whole jw_stage on VDDP, its OUTN sensed, run with STOP low
+    shn = path_cells_at("shn")[0]
+    assert shn["lines"][0].split()[-1] == "jw_stage" and shn["sense"] == "outn_shn0"
+    assert shn["held"]["vddr_shn0"] == 0.68 and shn["held"]["stop_shn0"] == 0.0
+    assert shn["held"]["inp_shn0"] == pytest.approx(level["rb"]) and shn["held"]["inn_shn0"] == pytest.approx(level["rt"])
+    assert shn["held"]["outn_shn0"] == pytest.approx(level["shn"])
+
+
+def test_path_cells_without_a_node_wave_fail():
+    w = {f"v({name})": np.zeros(T.size) for name in ("ref", "inb", "clkref")}
+    with pytest.raises(KeyError):
+        path_cells_at("d1", w)

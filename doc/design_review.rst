@@ -433,8 +433,8 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
        LSB, and runs the bench top's twin with the gears the bench writes into the logic (design note
        on the settling run's margin)
      - loop: ``model_noiseless_margin_lsb``, ``model_noise_margin_lsb``; ``tests/unit/test_model_settle.py``
-     - Both runs lock at every corner; margins noiseless/with noise 0/1 (tt), 0/1 (ss) and 0/1 LSB (ff), so the noiseless lock has no LSB to spare. The noise figure stays assumed until the jitter estimate measures it (pending
-       ``jewil:spec:jitter``)
+     - Both runs lock at every corner; margins noiseless/with noise 0/1 (tt), 0/1 (ss) and 0/1 LSB (ff), so the noiseless lock has no LSB to spare. The jitter estimate measures the sampler's decision at 55 fs (tt), 78 fs (ss) and 39 fs (ff) rms (jitter part of the blocks bench on
+       commit 6aab21a, model), so the assumed 0.3 ps is more than three times the measured figure; the settling run was not rerun with it
    * - V5 the relock figure next to a root inside the span depends on a chosen distance
      - medium
      - While a root lies inside +-170 degrees the relock row stays unmet with the root stated

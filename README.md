@@ -71,7 +71,8 @@ of the sign-off run of commit 09bf9ed): the locked ring gives 0.46 ps (tt), 0.62
 (ff) from 10 kHz to 125 MHz and the pulse path 0.10, 0.13 and 0.08 ps, and the sampler decides with
 55, 78 and 39 fs rms. The tracking loop's dither was 0.30 ps (tt) and 0.54 ps (ss) in the whole
 blocks bench on commits 4e9d223 and d39768f. The blocks bench prints jitter_ps with all four sources;
-it was not run whole with them.
+it was not run whole with them, and a hand run of its last part at tt on the model of the sign-off
+run of commit 09bf9ed printed 0.57 ps (0.64 ps with the stated reference).
 
 The logic's directed cases (lock on the votes, writes while locked, standby in every state, the
 band ends, reset) run in Icarus around a behavioural ring in `make unit`, and the logic bench

@@ -246,7 +246,10 @@ Runs: the jitter part of the blocks bench alone (JEWIL_PART=jitter) on commit 6a
 supplies and beta of the sign-off run of commit 09bf9ed. The dither comes from the whole blocks
 bench at tt (commit 4e9d223) and ss (commit d39768f), which gave the same ring figures at their own
 nulls. The whole blocks bench with the pulse path and the sampler, which prints `jitter_ps` and
-`jitter_ref_ps`, was not run yet.
+`jitter_ref_ps`, was not run yet. A hand run of its last part at tt (commit e0e283e), on the model
+fitted from the blocks figures of the sign-off run of commit 09bf9ed instead of its own block runs,
+printed `jitter_ps` = 0.57 ps and `jitter_ref_ps` = 0.64 ps, with the dither at 0.32 ps and the
+sampler through the votes at 0.008 ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -79,10 +79,19 @@ codes, supplies and beta of the sign-off run of commit 09bf9ed).**
 The ring is about 96 % of the variance of the two. With beta near 0.9 every window removes most of
 the phase error, and what stays is the walk of the 16 free cycles between windows, which the lock
 can't remove. In the pulse path the d1 tap's own node (g = -13.8 ps a fC over a 10.8 ps window) holds 57 % of
-the edge's variance at tt and the replica's second stage 13 %. The tracking loop's dither was 0.30 ps (tt) and
-0.54 ps (ss) in the whole blocks bench on commits 4e9d223 and d39768f (model), and the whole blocks
-bench with these runs, which prints jitter_ps with the dither and the sampler through the votes,
-was not run here.
+the edge's variance at tt and the replica's second stage 13 %. The same runs took 4.6 core minutes at
+tt in the hand run below, on a busier machine.
+
+The whole blocks bench with these runs was not run. A hand run of its last part at tt (commit
+e0e283e), with the null and the model's parameters taken from the blocks figures of the sign-off
+run of commit 09bf9ed in place of its own block runs and without the cold starts, printed
+jitter_ps = 0.57 ps and jitter_ref_ps = 0.64 ps: the ring 0.458 ps (65 % of the variance), the
+tracking loop's dither 0.322 ps (32 %), the pulse path 0.097 ps (3 %) and the sampler through the
+votes 0.008 ps. The sampler's 55 fs turns some votes over, but the tracking run's output stays
+within 0.01 ps of the noiseless run's. The same sum by hand from the ss and ff runs above and the
+models of that sign-off run gives 0.83 ps (ss, dither 0.54 ps) and 0.41 ps (ff, dither 0.19 ps),
+where the noisy run's output was no wider than the noiseless one, which gives the sampler a share
+of zero.
 
 **What is not in it.** The noise on VDDR and VDDP from jw_bias (both are held ideal in these decks),
 the bank switches' and the off injectors' noise on the ring and replica nodes, and the buffers after

@@ -10,7 +10,7 @@ from model.jitter import EdgeNoise, cell_fit, edge_noise, estimate, ring_noise, 
 
 from . import measure
 from .deck import (BAND_BITS, FINE_BITS, FREF, REF_RISE, TRIM_BITS, BenchError, Corner, Deck, bank_start, bits,
-                   replica_rest)
+                   parallel, replica_rest)
 
 # ---- impulse sensitivity ----
 
@@ -667,8 +667,6 @@ COST_GROUPS = {"jitter_ring": ("jitter_isf", "jitter_noise"), "jitter_pulse": ("
 def jitter_runs(deck, band, fine, vddr, vddp, workers=2):
     """Every run of the estimate at these codes and supplies, the ring and the sampler beside the
     pulse path: (RingNoise, the sampler's timing noise in s, EdgeNoise, the figures of all)."""
-    from .deck import parallel
-
     (ring, sigma, figures), (pulse, pulse_figures) = parallel([
         (ring_sampler_runs, deck, band, fine, vddr), (pulse_runs, deck, band, fine, vddp)], workers)
     figures = figures | pulse_figures | {"vddr_v": vddr, "vddp_v": vddp}

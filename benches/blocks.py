@@ -7,11 +7,12 @@ import numpy as np
 
 from model.bandwidth import skip_track_bw_mhz
 from model.fit import WAKE_KEYS, Model, ModelError
+from model.jitter import dither_series
 from model.prc import harmonic_fit
 from model.relock import relock_ns, relock_sweep
 from model.settle import DEC_TRK, SHIFT_TRK
 
-from . import logic, measure, residual, shared, trim
+from . import jitter, logic, measure, residual, shared, trim
 from .deck import (BAND_BITS, BAND_MAX, D1_NODE, FINE_BITS, FINE_MAX, FO4_CELL, FREF, N_DIV, PHASE_NODES, REF_RISE,
                    REF_START_FREE, STOP_TIES, T_REF, TRIM_BITS, VDDR_START, BenchError, Corner, Deck, bank_start, bits,
                    find_null, free_run, main, parallel)
@@ -825,7 +826,7 @@ def null_and_block_runs(deck, n_div=N_DIV, workers=WORKERS):
 
 def blocks_mode():
     deck = Deck(Corner.from_env())
-    _, params, figures, made_here = null_and_block_runs(deck)
+    null, params, figures, made_here = null_and_block_runs(deck)
     for name, value in figures.items():
         measure.print_figure(name, value)
     try:
@@ -856,6 +857,18 @@ def blocks_mode():
         measure.print_figure(f"relock_root_{k}_deg", root)
     measure.print_figure("track_bw_mhz", bandwidth)
 
+    # the jitter estimate's runs are this bench's own, so they run beside the loop bench's tracking run
+    ring, sampler, pulse, jitter_figures = jitter.jitter_runs(deck, null["band"], null["null"], null["vddr"],
+                                                              null["vddp"])
+    for name, value in jitter_figures.items():
+        measure.print_figure(name if name.startswith("core_minutes") else f"jitter_{name}", value)
+    try:
+        dither = dither_series(model, SHIFT_TRK, DEC_TRK)
+        noisy = dither_series(model, SHIFT_TRK, DEC_TRK, noise_ps=sampler * 1e12)
+        jitter.print_estimate(ring, model.beta, model.fref, pulse, dither, noisy)
+    except ModelError as error:
+        raise BenchError(f"jitter: {error}") from None
+
     # cold starts of the logic around this corner's model, in Icarus beside the block runs' pool
     before = os.times()
     try:
@@ -873,7 +886,7 @@ def blocks_mode():
 
 
 # each group's runs, by the start of their names; the rest go to other
-COST_GROUPS = {"null": ("band",), "band_step": ("neighbour",), "residual": ("residual",), "prc": ("prc",),
+COST_GROUPS = {"jitter": ("jitter_",), "null": ("band",), "band_step": ("neighbour",), "residual": ("residual",), "prc": ("prc",),
                "sampler": ("sampler",), "trim": ("trim_",), "wake": ("wake_",), "edges_divider": ("edges_", "divider")}
 
 
@@ -888,4 +901,5 @@ def cost_groups(cpu):
 
 
 if __name__ == "__main__":
-    sys.exit(main(blocks_mode))
+    # JEWIL_PART=jitter runs the jitter estimate's runs alone, at the codes of JEWIL_JITTER_AT
+    sys.exit(main(jitter.jitter_mode if os.environ.get("JEWIL_PART") == "jitter" else blocks_mode))

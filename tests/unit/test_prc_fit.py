@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model.common import ModelError
+from model.jitter import EdgeNoise, RingNoise
 from model.prc import PRC_POINTS, harmonic_fit
 
 AMPLITUDE = 0.1
@@ -88,14 +89,26 @@ def blocks_lines(monkeypatch, capsys, values, cold_starts=None, made_here=True):
     monkeypatch.setattr(blocks, "Deck", FakeDeck)
     corner = types.SimpleNamespace(name="tt", temp=27.0, folder=pathlib.Path("build"))
     monkeypatch.setattr(blocks.Corner, "from_env", classmethod(lambda cls: corner))
-    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: ({}, params, {}, made_here))
+    null = {"band": 5, "null": 1024, "vddr": 0.68, "vddp": 0.675}
+    monkeypatch.setattr(blocks, "null_and_block_runs", lambda deck: (null, params, {}, made_here))
+    ring = RingNoise(white=1e-16, flicker=5e-11)
+    pulse = EdgeNoise(white_var=(80e-15) ** 2, flicker=0.0)
+    jitter_at = []
+
+    def jitter_runs(deck, band, fine, vddr, vddp):
+        jitter_at.append((band, fine, vddr, vddp))
+        return ring, 0.2e-12, pulse, {"sampler_timing_fs": 200.0, "core_minutes_jitter_ring": 1.5}
+
+    monkeypatch.setattr(blocks.jitter, "jitter_runs", jitter_runs)
     # the cold starts' own cases run in the logic bench; here only that their count is printed
     started = []
     monkeypatch.setattr(blocks.logic, "cold_starts", cold_starts or (
         lambda fitted, name, temp, build: started.append((fitted, name, temp)) or 4))
     blocks.blocks_mode()
-    assert cold_starts or started == [(params, "tt", 27.0)]
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert cold_starts or started == [(params, "tt", 27.0)]  # the ring's noise is not the model's
+    assert jitter_at == [(5, 1024, 0.68, 0.675)]  # the null's codes and both supplies, in that order
+    out = capsys.readouterr().out.splitlines()
+    lines = dict(line.split(" = ") for line in out if not line.startswith("note:"))
     return {name: float(value) for name, value in lines.items()}
 
 
@@ -116,13 +129,26 @@ def test_blocks_prints_the_fit_and_the_relock(monkeypatch, capsys):
     assert lines["relock_ns"] >= lines["relock_root_side_ns"] > 0
     # the skip-referenced filter's tracking gear, one vote a skip period
     assert 0.1 < lines["track_bw_mhz"] < 2.0
+    # the jitter's sources with a noiseless reference, their shares, and the stated reference beside
+    sources = ("ring", "pulse_path", "dither", "sampler")
+    assert all(lines[f"jitter_{name}_ps"] >= 0 for name in sources)
+    assert lines["jitter_ring_ps"] > 0 and lines["jitter_dither_ps"] > 0
+    assert lines["jitter_pulse_path_ps"] == pytest.approx(0.08 * math.sqrt(0.905 / 1.095), rel=0.1)
+    assert sum(lines[f"jitter_{name}_share_pct"] for name in sources) == pytest.approx(100.0)
+    total = math.sqrt(sum(lines[f"jitter_{name}_ps"] ** 2 for name in sources))
+    assert lines["jitter_ps"] == pytest.approx(total, rel=1e-4)
+    assert lines["jitter_ref_ps"] == pytest.approx(math.hypot(total, lines["jitter_reference_profile_ps"]), rel=1e-4)
+    assert "jitter_measured_ps" not in lines
+    assert lines["jitter_sampler_timing_fs"] == 200.0 and lines["core_minutes_jitter_ring"] == 1.5
     assert lines["cal_locked"] == 4
     assert lines["core_minutes_null"] == 0 and "core_minutes_cold_starts" in lines
 
 
 def test_blocks_prints_no_cost_of_runs_made_by_the_loop_bench(monkeypatch, capsys):
     lines = blocks_lines(monkeypatch, capsys, table(constant=-0.0135, h2=0.029), made_here=False)
-    assert not [name for name in lines if name.startswith("core_minutes_") and name != "core_minutes_cold_starts"]
+    made = [name for name in lines if name.startswith("core_minutes_")
+            and not name.startswith(("core_minutes_cold_starts", "core_minutes_jitter"))]
+    assert made == [] and "core_minutes_cold_starts" in lines
     assert lines["relock_ns"] > 0
 
 

@@ -174,8 +174,9 @@ The loop bench fits the model to its own block runs and settles both loops on it
 LSB, the trim at mid-code and a 90 degree error (the settling run). The logic in the settling run is
 the bench top's twin, configured with the same gears, search length and skip period that the bench
 writes into the logic for its transistor run. The settling run is judged twice, noiseless and with
-0.3 ps rms of sampler noise (an assumed figure until the jitter estimate measures it), and both must
-meet the lock rule. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
+0.3 ps rms of sampler noise, and both must meet the lock rule. The jitter estimate measures the
+sampler's decision at 55 fs (tt), 78 fs (ss) and 39 fs (ff) rms, so 0.3 ps holds a margin of more
+than three. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
 null over the judged cycles, and the bench prints it for each run.
 
 The bench then runs the whole core on transistors once (the tracking run), with jw_track through
@@ -225,6 +226,51 @@ took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest 
 run alone, at the 2 ps step, took 47.5 CPU minutes. The CI run of commit fe7cbe8, which adds the
 logic bench, the flow bench and the cold starts, took 103 minutes of wall time (the spec check
 5776 s), with the same loop figures at every corner and the ff loop bench again the longest job.
+
+## Jitter estimate (bench blocks, model)
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The ring's impulse sensitivity
+comes from 24 charge kicks of +0.3 and -0.3 fC into P0 on the ring alone at the null's codes, and
+its devices' drain noise from `.noise` at 24 bias points of its cycle. The pulse path (reference
+buffer, shaping stage and replica up to d1) gets a kick of +-0.1 fC on each of its 12 nodes in turn
+and `.noise` at four bias points of each node's edge. The sampler's noise referred to the gates of
+its data path, over the data's slope, gives its decision's timing noise, which the model's tracking
+run applies to every vote. The lock high-passes the ring's noise and passes the injected edge's and
+the reference's, both through the pole at 1 - beta, and each source is integrated from 10 kHz to
+125 MHz at 4 GHz with a noiseless reference. The stated reference beside it is a 250 MHz crystal
+oscillator at -130 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz and -150 dBc/Hz from 1 MHz on. The
+method and its traps are in the design note on the jitter estimate.
+
+Runs: the jitter part of the blocks bench alone (JEWIL_PART=jitter) on commit 6aab21a at the codes,
+supplies and beta of the sign-off run of commit 09bf9ed. The dither comes from the whole blocks
+bench at tt (commit 4e9d223) and ss (commit d39768f), which gave the same ring figures at their own
+nulls. The whole blocks bench with the pulse path and the sampler, which prints `jitter_ps` and
+`jitter_ref_ps`, was not run yet. A hand run of its last part at tt (commit e0e283e), on the model
+fitted from the blocks figures of the sign-off run of commit 09bf9ed instead of its own block runs,
+printed `jitter_ps` = 0.57 ps and `jitter_ref_ps` = 0.64 ps, with the dither at 0.32 ps and the
+sampler through the votes at 0.008 ps.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| impulse sensitivity, rms / peak | 0.58 / 1.08 ps a fC | 0.88 / 1.68 ps a fC | 0.40 / 0.77 ps a fC |
+| free ring's cycle jitter | 112 fs | 152 fs | 87 fs |
+| ring, locked | 0.46 ps | 0.62 ps | 0.36 ps |
+| pulse path's edge, one edge | 105 fs | 146 fs | 85 fs |
+| pulse path, passed | 0.10 ps | 0.13 ps | 0.08 ps |
+| sampler's decision | 55 fs | 78 fs | 39 fs |
+| ring and pulse path, noiseless reference | 0.47 ps | 0.64 ps | 0.37 ps |
+| tracking loop's dither | 0.30 ps | 0.54 ps | not run |
+| stated reference, passed | 0.29 ps | 0.29 ps | 0.29 ps |
+| core minutes of the jitter runs | 3.6 | 4.0 | 5.2 |
+
+The supply noise on VDDR and VDDP and the banks' switches are not in the estimate.
+
+![Phase noise by source at tt](jitter-sources.png)
+
+The plot shows the ring's part alone. It was drawn by `doc/plot_jitter.py` from the command log of
+the blocks bench at tt on commit 4e9d223, and was not redrawn from the runs above because matplotlib
+was not installed where they ran.
 
 ## Capacitor area
 
@@ -283,8 +329,8 @@ The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of
 
 ## Not yet characterised
 
-Mismatch (phase spacing, duty, SPE) and the jitter estimate are not built yet, and the relock misses
-at tt and ff. The blocks bench's cold starts at N = 12..16 around the model fitted in the same run
-have run at tt only (all five lock, blocks bench on commit bed569c); around the model with the ss
-and ff parameters of the CI run of commit 6f0064f all five lock too (hand runs, model).
-`signoff/pending` lists each open item with its reason.
+Mismatch (phase spacing, duty, SPE) is not built yet, the jitter estimate has not run in the whole
+blocks bench with its pulse path and sampler, and the relock misses at tt and ff. The blocks bench's cold starts at N = 12..16 around the
+model fitted in the same run have run at tt only (all five lock, blocks bench on commit bed569c);
+around the model with the ss and ff parameters of the CI run of commit 6f0064f all five lock too
+(hand runs, model). `signoff/pending` lists each open item with its reason.

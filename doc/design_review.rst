@@ -418,8 +418,9 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
      - high
      - Every clear decision of the tracking run is judged against the sign that its measured phase
        and the sampler's measured threshold give, and the run must hold clear late and clear early
-       decisions; all 34 cycles counted, the start held to +-10 degrees, an unknown level of bb_late
-       fails the run (design note on the check and a dead detector)
+       decisions; every cycle counted, the start held to +-10 degrees, an unknown level of bb_late
+       fails the run (design note on the check and a dead detector). Since commit 7d01fa6 the run is
+       two runs side by side, the lock run and the step run, and the votes are judged over both
      - ``tests/unit/test_loop.py`` (stuck late, stuck early, inverted); loop: tracking run
      - Unit tests pass: each dead sampler fails the judge. Tracking run: 2/5 (tt), 2/6 (ss) and 2/1 (ff) clear late/early decisions, none against its phase; 16 periods in every cycle; start -2.2, -1.0 and -2.3 degrees from the aim
    * - V3 "locks at every corner" rests on runs of three different commits
@@ -518,9 +519,12 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
      - The null placed from short runs and the local slope, the residual at every other code in ten
        windows, CPU time printed by group, runs side by side capped by JEWIL_CORES; the loop's check
        and frozen runs replaced by one tracking run. ff still needs 2 ps, since its runs stop at
-       3 ps at a sampler decision (design notes on the blocks bench's cost and the ff step)
+       3 ps at a sampler decision (design notes on the blocks bench's cost and the ff step). The
+       null search and block runs made once a sign-off run for the blocks and loop benches, and the
+       tracking run split into a lock run and a step run side by side (design note on the shared
+       block runs)
      - ``core_minutes_*`` of every bench; CI's wall time
-     - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``)
+     - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``). The clean-clone CI of commit 1cc6d66 took 117 minutes. On commit 7d01fa6 at tt the shared block runs took 43.1 CPU minutes (21 of wall time) and the two tracking runs 52.3 (31 of wall time, against 38 for the one run)
 
 The closed loop at tt
 ---------------------

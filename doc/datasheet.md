@@ -179,17 +179,21 @@ sampler's decision at 55 fs (tt), 78 fs (ss) and 39 fs (ff) rms, so 0.3 ps holds
 than three. Its margin is the lock rule's 2 LSB less the largest distance of fine from the
 null over the judged cycles, and the bench prints it for each run.
 
-The bench then runs the whole core on transistors once (the tracking run), with jw_track through
-d_cosim in its tracking gear, from the settled fine and trim codes and one window in eight skipped.
-The run starts 90 degrees late of the model's locked phase, which is the phase step. Windows 8 to 25
-are 16 injected cycles in lock, and the static phase error, the spurs, the jitter and the power
-come from them, with the offset loop's and the tracking loop's dither and every code change they
-make. At window 26 the logic writes fine 4 LSB down, which is the frequency step. The model is run
-through the same sequence on the logic's codes, and the two step errors compare it with the run.
-Every decision that lies clear of the sampler's threshold is held against the sign that the ring's
-measured phase and the sampler's measured balance give, and the run must hold clear late and clear
-early decisions, so a sampler stuck at either level or inverted fails it (design note on the check
-and a dead detector). Every cycle must hold 16 phase-0 periods.
+The bench then runs the whole core on transistors twice, side by side (the tracking runs), with
+jw_track through d_cosim in its tracking gear, from the settled fine and trim codes and one window in
+eight skipped. The lock run starts 90 degrees late of the model's locked phase, which is the phase
+step. Its windows 8 to 25 are 16 injected cycles in lock, and the static phase error, the spurs, the
+jitter and the power come from them, with the offset loop's and the tracking loop's dither and every
+code change they make. The step run starts at the locked phase, and at its fifth window the logic
+writes fine 4 LSB down, which is the frequency step. The model is run through the same sequences on
+the logic's codes, and the two step errors compare it with the runs. Every decision of both runs
+that lies clear of the sampler's threshold is held against the sign that the ring's measured phase
+and the sampler's measured balance give, and the two runs together must hold clear late and clear
+early decisions, so a sampler stuck at either level or inverted fails them (design note on the check
+and a dead detector). Every cycle must hold 16 phase-0 periods. In a sign-off run the null search and
+the block runs are made once at each corner and shared with the blocks bench (design note on the
+shared block runs). The run of commit 7d01fa6 at tt, the first in this form, gave the same lock
+figures as the table below.
 
 Runs: the sign-off run of commit 09bf9ed (`signoff run signoff/jewil.toml`, the first with the ring's
 fight-free hold), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and standby rows.

@@ -589,6 +589,7 @@ def core_minutes(cpu):
     """CPU minutes by group: the block runs' as the blocks bench groups them, then the tracking run."""
     track = {name: seconds for name, seconds in cpu.items() if name in ("aim_track", "track", "aim_step", "step")}
     out = blocks.cost_groups({name: seconds for name, seconds in cpu.items() if name not in track})
+    del out["jitter"]  # the blocks bench's own runs
     out["track"] = sum(track.values()) / 60
     out["total"] = sum(cpu.values()) / 60
     return out

@@ -397,7 +397,7 @@ def test_core_minutes_by_group():
     cpu = {"band5_fine1024": 60, "band6_fine1024": 120, "neighbour_band7_fine948": 42, "prc_3": 300,
            "trim_c3": 30, "aim_track": 12, "track": 228, "sampler_p": 6, "residual_a": 54, "free": 18}
     got = loop.core_minutes(cpu)
-    assert got == pytest.approx({"jitter": 0.0, "null": 3.0, "band_step": 0.7, "residual": 0.9, "prc": 5.0, "sampler": 0.1,
+    assert got == pytest.approx({"null": 3.0, "band_step": 0.7, "residual": 0.9, "prc": 5.0, "sampler": 0.1,
                                  "trim": 0.5, "wake": 0.0, "edges_divider": 0.0, "other": 0.3, "track": 4.0,
                                  "total": 14.5})
 

@@ -39,6 +39,8 @@ Each figure names the run that made it and whether it comes from the model or th
 Every bench figure below comes from one sign-off run, `signoff run signoff/jewil.toml` on commit
 09bf9ed (the sign-off run of commit 09bf9ed, the first with the ring's fight-free hold), at all three
 corners; its full figures are in that run's spec tables (`build/signoff/jewil/spec/`).
+The CI run of commit 01c5a63, with the block runs shared and the tracking run split in two, gave
+the same figures at every corner, except the frequency step's, which names it.
 
 | Row (limit) | Figure | Run |
 |---|---|---|
@@ -49,7 +51,7 @@ corners; its full figures are in that run's spec tables (`build/signoff/jewil/sp
 | static_phase_error (<= 6 ps), ref_spur (<= -32 dBc) | 0.28 ps and -52.5 dBc (tt), 0.99 ps and -48.0 dBc (ss), 0.10 ps and -53.5 dBc (ff); the spur at fref/8 -59.3, -50.3 and -68.6 dBc | loop, the tracking run's 16 injected cycles at the settled codes with jw_track through d_cosim, schematic |
 | power (<= 12 mW, tt) | 0.76 mW (0.51 at ss, 1.13 at ff) | loop, same cycles, schematic |
 | relock (<= 40 ns), tracking_bandwidth (<= 2 MHz) | relock 68 ns (tt), 88 ns (ss), 68 ns (ff), not met, pending; bandwidth of the tracking gear 0.84, 1.03 and 0.93 MHz | blocks, model |
-| model_phase_step, model_freq_step (<= 20 %) | phase 4.8 % (tt), 8.9 % (ss), 7.4 % (ff); frequency (fine written 4 LSB down) 78.5 % (not met, pending), 12.4 % and 19.1 % | loop, the tracking run against the model on the logic's codes |
+| model_phase_step, model_freq_step (<= 20 %) | phase 4.8 % (tt), 8.9 % (ss), 7.4 % (ff); frequency (fine written 4 LSB down) 78.6 % (not met, pending), 8.6 % and 18.6 % (CI run of commit 01c5a63) | loop, the lock run and the step run against the model on the logic's codes |
 
 Detector figures (schematic, blocks bench): the SCLK trim spans 17.4 ps (tt), 19.1 ps
 (ss) and 17.6 ps (ff) with its largest step 0.078, 0.086 and 0.073 ps, and the code that puts the
@@ -66,13 +68,13 @@ and buffers' rise-minus-fall delays are within 1.0 ps at every corner and the di
 N = 12..16 up to 7.3 GHz (tt), 4.7 (ss), 10.4 (ff) (dev runs of the blocks bench); the fine code is
 monotonic, its LSB at most 218 ppm at ss and 4 GHz (tuning bench at every corner on commit 17bd777).
 
-The jitter estimate (model, the jitter part of the blocks bench alone on commit 6aab21a at the codes
-of the sign-off run of commit 09bf9ed): the locked ring gives 0.46 ps (tt), 0.62 ps (ss) and 0.36 ps
-(ff) from 10 kHz to 125 MHz and the pulse path 0.10, 0.13 and 0.08 ps, and the sampler decides with
-55, 78 and 39 fs rms. The tracking loop's dither was 0.30 ps (tt) and 0.54 ps (ss) in the whole
-blocks bench on commits 4e9d223 and d39768f. The blocks bench prints jitter_ps with all four sources;
-it was not run whole with them, and a hand run of its last part at tt on the model of the sign-off
-run of commit 09bf9ed printed 0.57 ps (0.64 ps with the stated reference).
+The jitter estimate (model, the blocks bench in the CI run of commit 01c5a63, integrated from 10 kHz
+to 125 MHz at 4 GHz with a noiseless reference): jitter_ps 0.57 ps (tt), 0.83 ps (ss) and 0.41 ps
+(ff) against 3 ps, and 0.64, 0.88 and 0.51 ps with the stated reference profile. The locked ring
+gives 0.46, 0.62 and 0.36 ps, the tracking loop's dither 0.32, 0.54 and 0.19 ps and the pulse path
+0.10, 0.13 and 0.08 ps; the sampler decides with 55, 78 and 39 fs rms (jitter part alone on commit
+6aab21a), and the dither with that noise came out no wider than without it (jitter_sampler_ps 0). It is an estimate
+from simulated sensitivities and device noise, not a measured random jitter.
 
 The logic's directed cases (lock on the votes, writes while locked, standby in every state, the
 band ends, reset) run in Icarus around a behavioural ring in `make unit`, and the logic bench
@@ -81,13 +83,13 @@ with the Icarus reset test. The design notes in
 `doc/design-notes/` give each fault met, its cause and its fix, and `doc/design_review.rst` gives
 every review finding with its latest result.
 
-The benches' cost in the same run (CPU minutes, tt / ss / ff): blocks 38.2 / 36.5 / 52.5, loop
-71.4 / 67.9 / 99.8, tuning 2.7 to 3.8 a corner and temperature, against budgets of 10, 25 and 5. The
-sign-off took 86 minutes of wall time on 8 cores, the ff loop bench the longest job. ff runs at a
-2 ps step, tt and ss at 3 ps. With the logic bench, the flow bench and the cold starts added, the CI
-run of commit fe7cbe8 took 103 minutes in all (the spec check 5776 s, every bench at one priority):
-blocks 48.1 / 46.3 / 65.0 and loop 86.4 / 82.8 / 112.9 CPU minutes on a fully loaded machine, the
-logic bench 4.0 and the flow bench 24.5 (26 minutes of wall time).
+The benches' cost in the CI run of commit 01c5a63 (CPU minutes, tt / ss / ff): loop 92.8 / 88.8 /
+128.3, of which 43.7 / 42.5 / 57.6 are the null search and block runs that it made for both benches
+and 49.1 / 46.3 / 70.7 its two tracking runs; blocks 4.7 / 4.5 / 6.7 (the jitter estimate's runs and
+the cold starts); tuning 3.5 to 4.9 a corner and temperature; logic 3.5; flow 22.7. The budgets are
+10 for blocks, 25 for loop, 5 for tuning and logic and 20 for flow. That CI run took 86 minutes of
+wall time on 8 cores (117 on commit 1cc6d66, before the block runs were shared and the tracking run
+split), the ff loop bench the longest job at 73 minutes. ff runs at a 2 ps step, tt and ss at 3 ps.
 
 The rows not met yet, and every part of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.

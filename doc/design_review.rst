@@ -422,7 +422,7 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
        fails the run (design note on the check and a dead detector). Since commit 7d01fa6 the run is
        two runs side by side, the lock run and the step run, and the votes are judged over both
      - ``tests/unit/test_loop.py`` (stuck late, stuck early, inverted); loop: tracking run
-     - Unit tests pass: each dead sampler fails the judge. Tracking run: 2/5 (tt), 2/6 (ss) and 2/1 (ff) clear late/early decisions, none against its phase; 16 periods in every cycle; start -2.2, -1.0 and -2.3 degrees from the aim
+     - Unit tests pass: each dead sampler fails the judge. Lock and step runs together (CI run of commit 01c5a63): 2/7 (tt), 2/7 (ss) and 2/1 (ff) clear late/early decisions, none against its phase; 16 periods in every cycle; lock run's start -2.2, -1.1 and -2.4 degrees from the aim
    * - V3 "locks at every corner" rests on runs of three different commits
      - high
      - The locked rows are cited only from one CI run of one commit at all three corners
@@ -524,7 +524,7 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
        tracking run split into a lock run and a step run side by side (design note on the shared
        block runs)
      - ``core_minutes_*`` of every bench; CI's wall time
-     - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``). The clean-clone CI of commit 1cc6d66 took 117 minutes. On commit 7d01fa6 at tt the shared block runs took 43.1 CPU minutes (21 of wall time) and the two tracking runs 52.3 (31 of wall time, against 38 for the one run)
+     - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``). The clean-clone CI of commit 1cc6d66 took 117 minutes; that of commit 01c5a63 took 86, with the shared block runs at 43.7 / 42.5 / 57.6 and the loop's two tracking runs at 49.1 / 46.3 / 70.7 CPU minutes (pending ``loop_bench_cost``)
 
 The closed loop at tt
 ---------------------

@@ -192,11 +192,12 @@ and the sampler's measured balance give, and the two runs together must hold cle
 early decisions, so a sampler stuck at either level or inverted fails them (design note on the check
 and a dead detector). Every cycle must hold 16 phase-0 periods. In a sign-off run the null search and
 the block runs are made once at each corner and shared with the blocks bench (design note on the
-shared block runs). The run of commit 7d01fa6 at tt, the first in this form, gave the same lock
-figures as the table below.
+shared block runs).
 
-Runs: the sign-off run of commit 09bf9ed (`signoff run signoff/jewil.toml`, the first with the ring's
-fight-free hold), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and standby rows.
+Runs: the CI run of commit 01c5a63 (`signoff run signoff/jewil.toml` on a clean clone, the first
+with the two tracking runs), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and standby
+rows. The sign-off run of commit 09bf9ed, with the one tracking run, gave the same figures except
+the decisions and the frequency step, 78.5, 12.4 and 19.1 % there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -204,32 +205,30 @@ fight-free hold), tt 25 C, ss 100 C, ff 0 C, the blocks bench for the wake and s
 | settled fine and trim codes (model) | 1091, 126 | 237, 146 | 912, 122 |
 | settling run's margin, noiseless / with noise | 0 / 1 LSB | 0 / 0 LSB | 0 / 1 LSB |
 | locked | yes | yes | yes |
-| clear decisions late / early / against the phase | 2 / 6 / 0 | 2 / 5 / 0 | 2 / 1 / 0 |
+| clear decisions late / early / against the phase | 2 / 7 / 0 | 2 / 7 / 0 | 2 / 1 / 0 |
 | static phase error | 0.28 ps | 0.99 ps | 0.10 ps |
 | worst spur at fref over eight phases | -52.5 dBc | -48.0 dBc | -53.5 dBc |
 | spur at fref/8 | -59.3 dBc | -50.3 dBc | -68.6 dBc |
 | peak-to-peak deterministic jitter | 2.76 ps | 2.17 ps | 2.85 ps |
 | core power with eight buffers | 0.76 mW | 0.51 mW | 1.13 mW |
 | model against the run, phase step | 4.8 % | 8.9 % | 7.4 % |
-| model against the run, -4 LSB frequency step | 78.5 % | 12.4 % | 19.1 % |
+| model against the run, -4 LSB frequency step | 78.6 % | 8.6 % | 18.6 % |
 | first wake edge's error (blocks bench, standby and wake) | -4.5 degrees | +9.3 degrees | -12.5 degrees |
 | core power in standby / running (the reference running through standby) | 0.079 / 0.743 mW | 0.069 / 0.499 mW | 0.114 / 1.114 mW |
 | wake's frequency error in its first reference cycle | +2650 ppm | +4130 ppm | +1570 ppm |
-| CPU time, loop bench | 90.5 min | 85.2 min | 119.1 min |
+| CPU time, loop bench | 92.8 min | 88.8 min | 128.3 min |
 
 The offset loop leaves the trim where the class I decisions balance, so the phase error in lock
 holds the residual, the loops' dither and the kick of every code change, and no sampler offset. The
 decks start the off fine bits' mid nodes held at their bank node's level. Turning F10 on at ff still
 kicks the phase by about -0.9 ps (design note on the kick at a fine code change). The -4 LSB write
 changes one fine switch at ss, three at ff and five at tt (1091 to 1087 crosses bit 6), and the
-model's step error grows with them, to 78.5 % at tt, while the settled shift still agrees (-2.35 ps
+model's step error grows with them, to 78.6 % at tt, while the settled shift still agrees (-2.32 ps
 in the run against -2.28 ps in the model). The model has no kick at a code change, so this row is
 pending (design note on the frequency step across a carry). Standby draws 10.2 to 13.8 % of the
-running core, against a target of 10 %, from the bias and the replica that stay on. The CI run of commit 6f0064f
-took 86 minutes of wall time on 8 cores (5163 s), the ff loop bench the longest job: its tracking
-run alone, at the 2 ps step, took 47.5 CPU minutes. The CI run of commit fe7cbe8, which adds the
-logic bench, the flow bench and the cold starts, took 103 minutes of wall time (the spec check
-5776 s), with the same loop figures at every corner and the ff loop bench again the longest job.
+running core, against a target of 10 %, from the bias and the replica that stay on. The CI run of
+commit 01c5a63 took 86 minutes of wall time on 8 cores, the ff loop bench the longest job at 73
+minutes (Bench cost).
 
 ## Jitter estimate (bench blocks, model)
 
@@ -246,14 +245,11 @@ the reference's, both through the pole at 1 - beta, and each source is integrate
 oscillator at -130 dBc/Hz at 10 kHz, -145 dBc/Hz at 100 kHz and -150 dBc/Hz from 1 MHz on. The
 method and its traps are in the design note on the jitter estimate.
 
-Runs: the jitter part of the blocks bench alone (JEWIL_PART=jitter) on commit 6aab21a at the codes,
-supplies and beta of the sign-off run of commit 09bf9ed. The dither comes from the whole blocks
-bench at tt (commit 4e9d223) and ss (commit d39768f), which gave the same ring figures at their own
-nulls. The whole blocks bench with the pulse path and the sampler, which prints `jitter_ps` and
-`jitter_ref_ps`, was not run yet. A hand run of its last part at tt (commit e0e283e), on the model
-fitted from the blocks figures of the sign-off run of commit 09bf9ed instead of its own block runs,
-printed `jitter_ps` = 0.57 ps and `jitter_ref_ps` = 0.64 ps, with the dither at 0.32 ps and the
-sampler through the votes at 0.008 ps.
+Runs: the blocks bench in the CI run of commit 01c5a63 (model, each corner at its own null and
+beta); the impulse sensitivity, the free ring's cycle jitter, the pulse path's edge and the
+sampler's decision from the jitter part of the blocks bench alone (JEWIL_PART=jitter) on commit
+6aab21a at the codes of the sign-off run of commit 09bf9ed, which gave the same ring and pulse path
+figures.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -263,11 +259,14 @@ sampler through the votes at 0.008 ps.
 | pulse path's edge, one edge | 105 fs | 146 fs | 85 fs |
 | pulse path, passed | 0.10 ps | 0.13 ps | 0.08 ps |
 | sampler's decision | 55 fs | 78 fs | 39 fs |
-| ring and pulse path, noiseless reference | 0.47 ps | 0.64 ps | 0.37 ps |
-| tracking loop's dither | 0.30 ps | 0.54 ps | not run |
-| stated reference, passed | 0.29 ps | 0.29 ps | 0.29 ps |
-| core minutes of the jitter runs | 3.6 | 4.0 | 5.2 |
+| tracking loop's dither | 0.32 ps | 0.54 ps | 0.19 ps |
+| sampler through the votes | 0 | 0 | 0 |
+| jitter_ps, noiseless reference (limit 3 ps) | 0.57 ps | 0.83 ps | 0.41 ps |
+| jitter_ref_ps, stated reference | 0.64 ps | 0.88 ps | 0.51 ps |
+| core minutes of the jitter runs | 3.6 | 3.5 | 5.6 |
 
+The sampler's noise reaches the output only through the tracking loop's votes, and the dither
+run with that noise came out no wider than the noiseless one at any corner.
 The supply noise on VDDR and VDDP and the banks' switches are not in the estimate.
 
 ![Phase noise by source at tt](jitter-sources.png)
@@ -331,10 +330,28 @@ where the ring still runs 0.1-0.2 % slow against its period at 4 ns.
 
 The plot is drawn by `doc/plot_tuning.py` from the table that the tt, 0 C run of the sign-off run of commit 055771a left in its folder, before the ring's hold, which runs about 3 % slower at every code; it was not redrawn from the run above.
 
+## Bench cost
+
+Every bench prints its CPU time (`core_minutes`). In a sign-off run the null search and the block runs
+at each corner are made once, by the loop bench or the blocks bench, whichever starts first, and the
+other takes their results (design note on the shared block runs). Figures in CPU minutes from the CI
+run of commit 01c5a63, on 8 cores:
+
+| Bench | tt | ss | ff | Budget a point |
+|---|---|---|---|---|
+| tuning, 0 C / 100 C | 3.6 / 3.5 | 3.7 / 3.7 | 4.9 / 4.8 | 5 |
+| null search and block runs (made by the loop bench) | 43.7 | 42.5 | 57.6 | |
+| loop, two tracking runs | 49.1 | 46.3 | 70.7 | |
+| loop, whole | 92.8 | 88.8 | 128.3 | 25 |
+| blocks, jitter runs and cold starts | 4.7 | 4.5 | 6.7 | 10 |
+| logic | 3.5 | | | 5 |
+| flow | 22.7 | | | 20 |
+
+The sum is 376 CPU minutes. The CI run took 86 minutes of wall time, 77 of them for the spec check,
+where the ff loop bench (73 minutes) was the longest job, and 6 for the two faults.
+
 ## Not yet characterised
 
-Mismatch (phase spacing, duty, SPE) is not built yet, the jitter estimate has not run in the whole
-blocks bench with its pulse path and sampler, and the relock misses at tt and ff. The blocks bench's cold starts at N = 12..16 around the
-model fitted in the same run have run at tt only (all five lock, blocks bench on commit bed569c);
-around the model with the ss and ff parameters of the CI run of commit 6f0064f all five lock too
-(hand runs, model). `signoff/pending` lists each open item with its reason.
+Mismatch (phase spacing, duty, SPE) is not built yet, and the relock misses at every corner. The
+crossings of the corners ran on the tuning bench only (Corner crossings). `signoff/pending` lists
+each open item with its reason.

@@ -34,3 +34,10 @@ cost 52.3 CPU minutes against 39.6 for the one run, because each has its own aim
 Clear decisions were 2 late and 7 early, none against its phase. The blocks bench, started by hand
 in the same spec folder, took that run's results and printed beta 0.913, relock 68 ns and 5 cold
 starts in 1.2 CPU minutes.
+
+The CI run of commit 01c5a63 (`.ci/run` on a clean clone, 8 cores) took 86 minutes, against 117 for
+commit 1cc6d66. The loop bench made the block runs at every corner (43.7, 42.5 and 57.6 CPU minutes
+at tt, ss and ff) and the blocks bench took them, then ran the jitter estimate and the cold starts
+in 4.7, 4.5 and 6.7. At ff the block runs took 29 minutes of wall time against 49 in the sign-off
+run of commit 09bf9ed, and the lock run 40 against 50 for the one run. Every lock figure was that
+of commit 09bf9ed at every corner.

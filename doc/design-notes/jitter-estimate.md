@@ -82,7 +82,9 @@ can't remove. In the pulse path the d1 tap's own node (g = -13.8 ps a fC over a 
 the edge's variance at tt and the replica's second stage 13 %. The same runs took 4.6 core minutes at
 tt in the hand run below, on a busier machine.
 
-The whole blocks bench with these runs was not run. A hand run of its last part at tt (commit
+The whole blocks bench with these runs first ran in the CI run of commit 01c5a63 (each corner on its
+own null and model): jitter_ps 0.57 (tt), 0.83 (ss) and 0.41 ps (ff), the same as the figures below.
+Before that, a hand run of its last part at tt (commit
 e0e283e), with the null and the model's parameters taken from the blocks figures of the sign-off
 run of commit 09bf9ed in place of its own block runs and without the cold starts, printed
 jitter_ps = 0.57 ps and jitter_ref_ps = 0.64 ps: the ring 0.458 ps (65 % of the variance), the

@@ -3,11 +3,12 @@ Design review table
 
 Five rounds of review found the faults below: R1-R11 on the first plan, four cases of a second
 reading of the plan (S1-S4), L1-L9 on the first closed loop, P1-P5 on the revised plan, C1-C10 on
-the corners and the skip-referenced detector, and V1-V17 on the locked loop, the logic and the
-benches' cost. Each row gives the failing case in short, its severity, what the design does about
-it, the test or run that covers it and its latest result. "Schematic" figures are transistor runs
-(nothing analog is drawn on ASAP7); "model" figures come from the behavioural loop fitted to the
-blocks bench. A row whose test or run is not built yet says so and stands on ``signoff/pending``.
+the corners and the skip-referenced detector, and V1-V18 on the locked loop, the logic, the benches'
+cost and the core's interface. Each row gives the failing case in short, its severity, what the
+design does about it, the test or run that covers it and its latest result. "Schematic" figures are
+transistor runs (nothing analog is drawn on ASAP7); "model" figures come from the behavioural loop
+fitted to the blocks bench. A row whose test or run is not built yet says so and stands on
+``signoff/pending``.
 
 The benches named here are run by ``signoff sim signoff/jewil.toml BENCH --corner C``; a "dev run"
 is the same bench run from a private copy of the configuration while the part was being built.
@@ -393,10 +394,10 @@ corner at a time on the commits named (``signoff sim``).
 Findings on the locked loop, the logic and the benches' cost
 ------------------------------------------------------------
 
-V1-V6 are on the evidence behind the locked rows, V7-V13 on the logic, V14-V16 on the circuits and
-V17 on the benches' cost. Bench figures below come from the CI run of commit 4882fef (``.ci/run`` on
-a clean clone with an empty HOME) unless another run is named; the logic's cases run in Icarus on a
-behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
+V1-V6 are on the evidence behind the locked rows, V7-V13 on the logic, V14-V16 on the circuits, V17
+on the benches' cost and V18 on the core's interface. Bench figures below come from the CI run of
+commit 4882fef (``.ci/run`` on a clean clone with an empty HOME) unless another run is named; the
+logic's cases run in Icarus on a behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +526,11 @@ behavioural ring from ``make unit`` (``tests/unit/test_ctrl.py``).
        block runs)
      - ``core_minutes_*`` of every bench; CI's wall time
      - blocks 38.2 / 36.5 / 52.5 and loop 71.4 / 67.9 / 99.8 CPU minutes at tt / ss / ff against 10 and 25 (61.7 / 58.9 / 83.7 and 105 / 102 / 146 in the CI run of commit 9b55345); sign-off 86 minutes of wall time (pending ``blocks_bench_cost``, ``loop_bench_cost``). The clean-clone CI of commit 1cc6d66 took 117 minutes; that of commit 01c5a63 took 86, with the shared block runs at 43.7 / 42.5 / 57.6 and the loop's two tracking runs at 49.1 / 46.3 / 70.7 CPU minutes (pending ``loop_bench_cost``)
+   * - V18 ARM's driver and power-up level unstated
+     - high
+     - Datasheet: ARM is stop inverted, low while VDD rises
+     - hand power-up decks (schematic), no bench
+     - ARM high at power-up: ring stuck in common mode (tt, ss 0 C); ARM low: started
 
 The closed loop at tt
 ---------------------

@@ -9,7 +9,8 @@
 *   VDD VSS            supply (VDD also feeds the phase buffers and the divider)
 *   REF                reference input, 250 MHz, from the bench's kit inverters
 *   INJEN              injection enable (logic: inj_en)
-*   ARM                ring release (logic: stop_arm); low holds the ring stopped
+*   ARM                ring release (logic: stop inverted, held low while rst_n is low, so that it is low
+*                      while VDD comes up); low holds the ring stopped
 *   OE                 phase-buffer enable (logic: out_en), glitch-free in each buffer
 *   DIVRSTB            divider reset, active low (logic: div_rst)
 *   B0..B4 F0..F10     band and fine codes (logic, registered on clk_ref's falling edge)

@@ -12,7 +12,7 @@ model. Each figure names the run that made it.
 | VDD, VSS | supply | 0.7 V core supply; the phase buffers and the divider are on VDD |
 | REF | in | 250 MHz reference |
 | INJEN | in | injection enable (logic: inj_en) |
-| ARM | in | ring release; low holds the ring stopped with its codes |
+| ARM | in | ring release; low holds the ring stopped with its codes. Drive it with the logic's stop inverted and hold it low while VDD comes up (gated low by rst_n, for example), so that the ring starts from that hold. With ARM already high at power-up the ring latched with both nodes of every stage equal and never ran (hand power-up decks, schematic: typical corner, and slow corner at 0 C) |
 | OE | in | phase-buffer enable, glitch-free in each buffer (taken only while its input is low) |
 | DIVRSTB | in | divider reset, active low |
 | B0..B4, F0..F10 | in | band and fine capacitor codes; code 0 is the fastest band, a higher fine code is slower |
@@ -118,7 +118,7 @@ every wake write (the blanking is 16), and the ramp crosses 4 bands (model at tt
 | bus_wdata, bus_rdata | in, out | 32 each | write and read data |
 | band, fine, trim | out | 5, 11, 8 | bank and SCLK trim codes |
 | inj_en | out | 1 | injection enable, low for a skipped window |
-| stop, arm | out | 1 each | ring stop in standby, release on wake |
+| stop, arm | out | 1 each | stop is high while asleep and low from reset, and jw_core's ARM is its complement, held low while rst_n is low; arm is a two-cycle pulse at a wake that jw_core does not use |
 | div_rst | out | 1 | divider reset, released on a falling edge |
 | n_div | out | 5 | divide ratio, 12 to 16 |
 | out_en | out | 1 | output buffer enable |

@@ -391,8 +391,8 @@ corner at a time on the commits named (``signoff sim``).
      - blocks: ``residual_tstep_ps``, ``null_tstep_ps``; ``tests/unit/test_residual.py``
      - 3/3 ps at tt and ss, 4/3 and 4/3 ps at ff (residual runs); unit tests of the rerun pass
 
-Findings on the locked loop, the logic and the benches' cost
-------------------------------------------------------------
+Findings on the locked loop, the logic, the benches' cost and the core's interface
+----------------------------------------------------------------------------------
 
 V1-V6 are on the evidence behind the locked rows, V7-V13 on the logic, V14-V16 on the circuits, V17
 on the benches' cost and V18 on the core's interface. Bench figures below come from the CI run of
